@@ -1,0 +1,4 @@
+* clock_buffer placeholder
+.subckt clock_buffer vdd vss
+Rdummy vdd vss 1meg
+.ends clock_buffer

@@ -1,0 +1,4 @@
+* loop_filter placeholder
+.subckt loop_filter vdd vss
+Rdummy vdd vss 1meg
+.ends loop_filter

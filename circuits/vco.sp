@@ -1,0 +1,4 @@
+* vco placeholder
+.subckt vco vdd vss
+Rdummy vdd vss 1meg
+.ends vco
