@@ -1,0 +1,51 @@
+# =============================================================================
+# Makefile  Build, benches and sign-off of Mitrel
+# =============================================================================
+
+SIGNOFF  ?= signoff
+CONFIG   := signoff/mitrel.toml
+CORES    ?= $(shell nproc)
+PYTHON   ?= python3
+BUILD    := build
+
+RTL      := $(wildcard rtl/*.sv)
+BENCHES  := vco_bands divider pfd pump preset
+
+.PHONY: all build rtl test pytest signoff lock benches pending clean
+
+all: build
+
+# build from source
+build: rtl
+
+rtl: $(BUILD)/rtl/mash2.vvp
+
+$(BUILD)/rtl/mash2.vvp: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+	yosys -q -p "read_slang $(RTL); hierarchy -check -top mash2; synth -top mash2; stat" > $(BUILD)/rtl/mash2_synth.log
+
+# tests, then the whole sign-off
+test: build pytest pending signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $(CORES)
+
+# closed loop at the typical corner, with the lock transient drawn
+lock: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/mitrel.sim.loop/spec/loop/tt/loop_wave.txt doc/figures/lock_tt.png
+
+# block benches at the typical corner
+benches:
+	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+clean:
+	rm -rf $(BUILD)
