@@ -21,7 +21,7 @@ xbuffer  vdd vss en_buf out clk_out clock_buffer
 
 * divider
 xdiv1    vdd vss en_div out outb i1 ib1 q1 qb1 div2
-xdiv2    vdd vss en_div i1 ib1 p0 p90 p180 p270 div2
+xdiv2    vdd vss en_div i1 ib1 p0 p180 p90 p270 div2
 xselect  vdd vss en_div p0 p90 p180 p270 swallow prescaled phase_select
 xcounter vdd vss en_div prescaled m2 m1 m0 s1 s0 tc swallow modulus_counter
 xretime  vdd vss prescaled tc div_clk retime

@@ -1,4 +1,216 @@
-* vco placeholder
-.subckt vco vdd vss
-Rdummy vdd vss 1meg
+* =============================================================================
+* vco.sp  Current-starved three-stage ring with coarse and band control
+* =============================================================================
+
+.subckt vco vdd vss vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0 en out outb
+
+* -----------------------------------------------------------------------------
+* Local gates
+* -----------------------------------------------------------------------------
+
+.subckt vco_inv a y vdd vss
+Np  y  a  vdd  vdd  pmos_lvt  l=20n  nfin=2   $ 2 fins: static control levels only
+Nn  y  a  vss  vss  nmos_lvt  l=20n  nfin=2   $ 2 fins: static control levels only
+.ends vco_inv
+
+.subckt vco_pass a y s sb vdd vss
+Nn  a  s   y  vss  nmos_lvt  l=20n  nfin=2   $ 2 fins: passes a DC bias into gate load
+Np  a  sb  y  vdd  pmos_lvt  l=20n  nfin=2   $ 2 fins: passes a DC bias into gate load
+.ends vco_pass
+
+* -----------------------------------------------------------------------------
+* Ring stage with its band bank
+* -----------------------------------------------------------------------------
+
+* Coarse slices scale the stage drive by 0.57, 1, 1.5 and 2.3 of coarse 01.
+* The step below coarse 01 is the larger one because the fast corner needs more
+* reach than the slow one. A slice is switched at the gates of its starving
+* devices, so that no switch sits in series with the ring current.
+.subckt vco_stage in out pb pb0 pb1 pb10 nb nb0 nb1 nb10 band4 band3 band2 band1 band0 hold4 hold3 hold2 hold1 hold0 vdd vss
+
+* base slice
+Npb    topb   pb    vdd   vdd  pmos_lvt  l=40n  nfin=34   $ 34 fins: coarse 00 reaches the fast corner
+Npib   out    in    topb  vdd  pmos_lvt  l=20n  nfin=27   $ 0.8 of the starving width
+Nnib   out    in    botb  vss  nmos_lvt  l=20n  nfin=20   $ 0.6 of the starving width
+Nnb    botb   nb    vss   vss  nmos_lvt  l=40n  nfin=34   $ 34 fins: coarse 00 reaches the fast corner
+
+* coarse0 slice
+Np0    top0   pb0   vdd   vdd  pmos_lvt  l=40n  nfin=26   $ with the base: 60 fins at coarse 01
+Npi0   out    in    top0  vdd  pmos_lvt  l=20n  nfin=21   $ 0.8 of the starving width
+Nni0   out    in    bot0  vss  nmos_lvt  l=20n  nfin=16   $ 0.6 of the starving width
+Nn0    bot0   nb0   vss   vss  nmos_lvt  l=40n  nfin=26   $ with the base: 60 fins at coarse 01
+
+* coarse1 slice
+Np1    top1   pb1   vdd   vdd  pmos_lvt  l=40n  nfin=56   $ with the base: 1.5 times coarse 01
+Npi1   out    in    top1  vdd  pmos_lvt  l=20n  nfin=45   $ 0.8 of the starving width
+Nni1   out    in    bot1  vss  nmos_lvt  l=20n  nfin=34   $ 0.6 of the starving width
+Nn1    bot1   nb1   vss   vss  nmos_lvt  l=40n  nfin=56   $ with the base: 1.5 times coarse 01
+
+* slice for both coarse bits set
+Np10   top10  pb10  vdd   vdd  pmos_lvt  l=40n  nfin=22   $ all slices: 1.5 times coarse 10
+Npi10  out    in    top10 vdd  pmos_lvt  l=20n  nfin=18   $ 0.8 of the starving width
+Nni10  out    in    bot10 vss  nmos_lvt  l=20n  nfin=13   $ 0.6 of the starving width
+Nn10   bot10  nb10  vss   vss  nmos_lvt  l=40n  nfin=22   $ all slices: 1.5 times coarse 10
+
+* fixed and switched capacitance
+Cfix  out  vss   {15.2f*cap_scale}
+C4    out  cap4  {15.02f*cap_scale}
+C3    out  cap3  {7.63f*cap_scale}
+C2    out  cap2  {3.90f*cap_scale}
+C1    out  cap1  {2.035f*cap_scale}
+C0    out  cap0  {1.074f*cap_scale}
+Ns4   cap4 band4 vdd  vdd  pmos_lvt  l=20n  nfin=32   $ 2 fins per unit: RC well under a period
+Ns3   cap3 band3 vdd  vdd  pmos_lvt  l=20n  nfin=16   $ 2 fins per unit
+Ns2   cap2 band2 vdd  vdd  pmos_lvt  l=20n  nfin=8    $ 2 fins per unit
+Ns1   cap1 band1 vdd  vdd  pmos_lvt  l=20n  nfin=4    $ 2 fins per unit
+Ns0   cap0 band0 vdd  vdd  pmos_lvt  l=20n  nfin=2    $ 2 fins per unit
+
+* An open capacitor would float and pump its own bias through the switch, so
+* its bottom plate is pulled low through a resistor with RC near 0.2 ns. The
+* resistor carries no current while the switch is closed.
+Rh4   cap4 hold4  {13.3k*res_scale}
+Rh3   cap3 hold3  {26.2k*res_scale}
+Rh2   cap2 hold2  {51.3k*res_scale}
+Rh1   cap1 hold1  {98.3k*res_scale}
+Rh0   cap0 hold0  {186k*res_scale}
+
+Cw_topb   topb   vss  {0.15f*wire_scale}
+Cw_botb   botb   vss  {0.15f*wire_scale}
+Cw_top0   top0   vss  {0.15f*wire_scale}
+Cw_bot0   bot0   vss  {0.15f*wire_scale}
+Cw_top1   top1   vss  {0.15f*wire_scale}
+Cw_bot1   bot1   vss  {0.15f*wire_scale}
+Cw_top10  top10  vss  {0.15f*wire_scale}
+Cw_bot10  bot10  vss  {0.15f*wire_scale}
+Cw_cap4  cap4  vss  {0.15f*wire_scale}
+Cw_cap3  cap3  vss  {0.15f*wire_scale}
+Cw_cap2  cap2  vss  {0.15f*wire_scale}
+Cw_cap1  cap1  vss  {0.15f*wire_scale}
+Cw_cap0  cap0  vss  {0.15f*wire_scale}
+.ends vco_stage
+
+* -----------------------------------------------------------------------------
+* Control decode
+* -----------------------------------------------------------------------------
+
+xinv_en   en       enb      vdd vss vco_inv
+xinv_c0   coarse0  c0b      vdd vss vco_inv
+xinv_c1   coarse1  c1b      vdd vss vco_inv
+xinv_c10  c10b     c10      vdd vss vco_inv
+
+* coarse1 and coarse0 both set
+Nna1  c10b  coarse1  mid10  vss  nmos_lvt  l=20n  nfin=2   $ 2 fins: static level
+Nna0  mid10 coarse0  vss    vss  nmos_lvt  l=20n  nfin=2   $ 2 fins: static level
+Npa1  c10b  coarse1  vdd    vdd  pmos_lvt  l=20n  nfin=2   $ 2 fins: static level
+Npa0  c10b  coarse0  vdd    vdd  pmos_lvt  l=20n  nfin=2   $ 2 fins: static level
+
+* A band bit low connects its capacitor, so a higher code runs faster.
+xinv_b4   band4  hold4  vdd vss vco_inv
+xinv_b3   band3  hold3  vdd vss vco_inv
+xinv_b2   band2  hold2  vdd vss vco_inv
+xinv_b1   band1  hold1  vdd vss vco_inv
+xinv_b0   band0  hold0  vdd vss vco_inv
+
+* -----------------------------------------------------------------------------
+* Bias and tuning current
+* -----------------------------------------------------------------------------
+
+* ib_vco termination and fixed share
+Nib     ib_vco  ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=4    $ 4 fins: 20 uA at moderate inversion
+Nfix    fixsrc  ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=10   $ 10/4 of ib_vco: 50 uA fixed share
+Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=4    $ 4 fins: small drop at 50 uA
+
+* Rtune degenerates the tuning device, and its LVT knee offsets the ring's own
+* compression, so that the local gain stays within 8% over vdd/2 +- 70 mV.
+* The enable sits below Rtune, where its gate drive is a full vdd.
+Ntune   tunep   vtune   tunesrc vss nmos_lvt   l=40n  nfin=12   $ 12 fins: knee offsets the ring's compression
+Rtune   tunesrc tuneen  {6k*res_scale}
+Ntunen  tuneen  en      vss    vss  nmos_lvt   l=20n  nfin=8    $ 8 fins: a few hundred ohms beside Rtune
+Ntuned  tunep   tunep   vdd    vdd  pmos_slvt  l=40n  nfin=6    $ 6 fins: low Vsg keeps Ntune saturated
+Ntunem  tunesrc2 tunep  vdd    vdd  pmos_slvt  l=40n  nfin=3    $ half mirror sets the tuning range
+Ntuneon nbias   enb     tunesrc2 vdd pmos_lvt  l=20n  nfin=4    $ 4 fins: small drop at 10 uA
+
+* ring bias and PMOS replica
+Nbias   nbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=4    $ 1/15 of the coarse 01 starving width
+Nbiasoff nbias  enb     vss    vss  nmos_lvt   l=20n  nfin=2    $ 2 fins: holds nbias low when off
+Nrep    pbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=4    $ equal to Nbias: replica current
+Nprep   pbias   pbias   vdd    vdd  pmos_lvt   l=40n  nfin=4    $ 1/15 of the coarse 01 starving width
+Npbiasoff pbias en      vdd    vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: holds pbias high when off
+Cnbias  nbias   vss     {20f*cap_scale}
+Cpbias  pbias   vdd     {20f*cap_scale}
+
+* coarse leg gate nets, pulled off when their leg is not selected
+xpass_n0   nbias  nbias0   coarse0  c0b   vdd vss vco_pass
+xpass_p0   pbias  pbias0   coarse0  c0b   vdd vss vco_pass
+xpass_n1   nbias  nbias1   coarse1  c1b   vdd vss vco_pass
+xpass_p1   pbias  pbias1   coarse1  c1b   vdd vss vco_pass
+xpass_n10  nbias  nbias10  c10      c10b  vdd vss vco_pass
+xpass_p10  pbias  pbias10  c10      c10b  vdd vss vco_pass
+Nnoff0   nbias0   c0b     vss  vss  nmos_lvt  l=20n  nfin=1 $ 1 fin: DC hold
+Npoff0   pbias0   coarse0 vdd  vdd  pmos_lvt  l=20n  nfin=1 $ 1 fin: DC hold
+Nnoff1   nbias1   c1b     vss  vss  nmos_lvt  l=20n  nfin=1 $ 1 fin: DC hold
+Npoff1   pbias1   coarse1 vdd  vdd  pmos_lvt  l=20n  nfin=1 $ 1 fin: DC hold
+Nnoff10  nbias10  c10b    vss  vss  nmos_lvt  l=20n  nfin=1 $ 1 fin: DC hold
+Npoff10  pbias10  c10     vdd  vdd  pmos_lvt  l=20n  nfin=1 $ 1 fin: DC hold
+
+* -----------------------------------------------------------------------------
+* Ring
+* -----------------------------------------------------------------------------
+
+xstage1  ring3 ring1 pbias pbias0 pbias1 pbias10 nbias nbias0 nbias1 nbias10 band4 band3 band2 band1 band0 hold4 hold3 hold2 hold1 hold0 vdd vss vco_stage
+xstage2  ring1 ring2 pbias pbias0 pbias1 pbias10 nbias nbias0 nbias1 nbias10 band4 band3 band2 band1 band0 hold4 hold3 hold2 hold1 hold0 vdd vss vco_stage
+xstage3  ring2 ring3 pbias pbias0 pbias1 pbias10 nbias nbias0 nbias1 nbias10 band4 band3 band2 band1 band0 hold4 hold3 hold2 hold1 hold0 vdd vss vco_stage
+
+* A ring node held low while disabled gives a defined restart without a kick.
+Nstop   ring3  enb  vss  vss  nmos_lvt  l=20n  nfin=2   $ 2 fins: beats leakage of the starved stage
+
+* -----------------------------------------------------------------------------
+* Outputs
+* -----------------------------------------------------------------------------
+
+Npoutb  outb  ring3  vdd  vdd  pmos_lvt  l=20n  nfin=4   $ 4 fins: drives the out inverter, div2 and wire
+Nnoutb  outb  ring3  vss  vss  nmos_lvt  l=20n  nfin=3   $ 3 fins: matched to the PMOS
+Npout   out   outb   vdd  vdd  pmos_lvt  l=20n  nfin=6   $ 6 fins: buffer, div2 and wire near 3 fF
+Nnout   out   outb   vss  vss  nmos_lvt  l=20n  nfin=4   $ 4 fins: matched to the PMOS
+
+* The other two ring nodes carry equal taps to keep the stages balanced.
+Npdum1  dummy1  ring1  vdd  vdd  pmos_lvt  l=20n  nfin=4   $ equal to Npoutb
+Nndum1  dummy1  ring1  vss  vss  nmos_lvt  l=20n  nfin=3   $ equal to Nnoutb
+Npdum2  dummy2  ring2  vdd  vdd  pmos_lvt  l=20n  nfin=4   $ equal to Npoutb
+Nndum2  dummy2  ring2  vss  vss  nmos_lvt  l=20n  nfin=3   $ equal to Nnoutb
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+Cw_enb       enb       vss  {0.15f*wire_scale}
+Cw_c0b       c0b       vss  {0.15f*wire_scale}
+Cw_c1b       c1b       vss  {0.15f*wire_scale}
+Cw_c10       c10       vss  {0.15f*wire_scale}
+Cw_c10b      c10b      vss  {0.15f*wire_scale}
+Cw_mid10     mid10     vss  {0.15f*wire_scale}
+Cw_hold4     hold4     vss  {0.15f*wire_scale}
+Cw_hold3     hold3     vss  {0.15f*wire_scale}
+Cw_hold2     hold2     vss  {0.15f*wire_scale}
+Cw_hold1     hold1     vss  {0.15f*wire_scale}
+Cw_hold0     hold0     vss  {0.15f*wire_scale}
+Cw_fixsrc    fixsrc    vss  {0.15f*wire_scale}
+Cw_tunep     tunep     vss  {0.15f*wire_scale}
+Cw_tunesrc   tunesrc   vss  {0.15f*wire_scale}
+Cw_tuneen    tuneen    vss  {0.15f*wire_scale}
+Cw_tunesrc2  tunesrc2  vss  {0.15f*wire_scale}
+Cw_nbias     nbias     vss  {0.15f*wire_scale}
+Cw_pbias     pbias     vss  {0.15f*wire_scale}
+Cw_nbias0    nbias0    vss  {0.15f*wire_scale}
+Cw_pbias0    pbias0    vss  {0.15f*wire_scale}
+Cw_nbias1    nbias1    vss  {0.15f*wire_scale}
+Cw_pbias1    pbias1    vss  {0.15f*wire_scale}
+Cw_nbias10   nbias10   vss  {0.15f*wire_scale}
+Cw_pbias10   pbias10   vss  {0.15f*wire_scale}
+Cw_ring1     ring1     vss  {0.15f*wire_scale}
+Cw_ring2     ring2     vss  {0.15f*wire_scale}
+Cw_ring3     ring3     vss  {0.15f*wire_scale}
+Cw_dummy1    dummy1    vss  {0.15f*wire_scale}
+Cw_dummy2    dummy2    vss  {0.15f*wire_scale}
+
 .ends vco

@@ -35,63 +35,89 @@ def read_subcircuits(path):
     return subcircuits
 
 
-def clean_name(name):
-    return name.replace("%", "_")
+class Nets:
+    """Union of nets joined by the extractor's resistors."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, net):
+        net = net.lower()
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            self.parent[net] = self.parent[self.parent[net]]
+            net = self.parent[net]
+        return net
+
+    def join(self, first, second, keep):
+        first, second = self.find(first), self.find(second)
+        if first == second:
+            return
+        # a port name survives the merge
+        if second in keep:
+            first, second = second, first
+        self.parent[second] = first
 
 
-def rewrite(line):
-    # drop the extractor's annotations ($X=, $layer=, ...)
-    line = re.sub(r"\s\$\S*", "", line).rstrip()
-    if not line or line.startswith("*"):
-        return None
-    words = line.split()
-    head = words[0].lower()
+def cards(body):
+    for line in body:
+        line = re.sub(r"\s\$\S*", "", line).strip()
+        if line and not line.startswith("*"):
+            yield line.split()
 
-    if head == ".subckt":
-        words[1] = clean_name(words[1])
-    elif head.startswith("m"):
+
+def flatten(name, subcircuits):
+    """The cell's transistors with every parasitic R shorted and every C dropped."""
+    words = next(cards(subcircuits[name]))
+    ports = words[2:]
+    keep = {port.lower() for port in ports}
+    nets = Nets()
+    devices = []
+
+    for card in cards(subcircuits[name][1:-1]):
+        kind = card[0][0].lower()
+        if kind == "m":
+            devices.append(card)
+        elif kind == "r":
+            nets.join(card[1], card[2], keep)
+        elif kind == "x":
+            inner = subcircuits[card[-1]]
+            inner_ports = next(cards(inner))[2:]
+            outer = dict(zip((port.lower() for port in inner_ports), card[1:-1]))
+            local = Nets()
+            for part in cards(inner[1:-1]):
+                if part[0][0].lower() == "r":
+                    local.join(part[1], part[2], set())
+            groups = {}
+            for port, net in outer.items():
+                groups.setdefault(local.find(port), []).append(net)
+            for group in groups.values():
+                for net in group[1:]:
+                    nets.join(group[0], net, keep)
+
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for card in devices:
+        terminals = [nets.find(net) for net in card[1:5]]
         # the OSDI BSIM-CMG models need device names starting with N, and take
         # their width from nfin, so W= is left out
-        words[0] = "N" + words[0]
-        words = [w for w in words if not w.lower().startswith("w=")]
-    elif head.startswith("x"):
-        words[0] = clean_name(words[0])
-        words[-1] = clean_name(words[-1])
-    return " ".join(words)
-
-
-def references(body):
-    for line in body:
-        words = line.split()
-        if words and words[0].lower().startswith("x"):
-            yield words[-1]
+        sizes = [word for word in card[6:] if not word.lower().startswith("w=")]
+        lines.append(" ".join(["N" + card[0], *terminals, card[5], *sizes]))
+    lines.append(f".ends {name}")
+    return lines
 
 
 def extract(cells, library):
     subcircuits = read_subcircuits(library)
-    order = []
-    pending = list(cells)
-    while pending:
-        name = pending.pop()
-        if name in order:
-            continue
+    lines = []
+    for name in cells:
         if name not in subcircuits:
             raise KeyError(f"{name} not found in {library}")
-        order.append(name)
-        pending.extend(references(subcircuits[name]))
-
-    lines = []
-    for name in reversed(order):
-        for line in subcircuits[name]:
-            text = rewrite(line)
-            if text:
-                lines.append(text)
-        lines.append("")
+        lines += flatten(name, subcircuits) + [""]
     return lines
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Writes kit cells as plain transistor subcircuits.")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--library")

@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+# =============================================================================
+# loop.py  Closed-loop bench with mash2 in co-simulation
+# =============================================================================
+
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+
+BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vco", "clock_buffer",
+          "div2", "phase_select", "modulus_counter", "retime"]
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+FREF         = 250e6
+N_INT        = 19
+FRAC         = 6207570          # 0.37 x 2^24
+RATIO        = N_INT + FRAC / 2**24
+TRIM         = 40               # 40 uA
+PHASE_ERROR  = 100e-12          # reference early, so the divider starts late
+WAKE         = 50e-12
+STOP         = 400e-9
+OPEN_STOP    = 14e-9
+OPEN_FROM    = 3e-9
+TUNE_FROM    = 1e-9
+LOCK_TOL     = 0.2e-3
+
+# Converged at a 2 ps maximum step: the open-loop frequency of the transistor
+# oscillator at the lock voltage moved by 0.03% at 1 ps. The 1 ps open-loop
+# run stopped with "timestep too small" at a reference edge near 11 ns, so
+# that comparison covers 3 to 11 ns against 3 to 14 ns.
+STEP         = 2e-12
+
+CPU_PER_DEVICE_STEP = 20e-6
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                    r"mismatched|cannot open|failed to", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Run folder
+# -----------------------------------------------------------------------------
+
+class Run:
+    def __init__(self, folder, header, netlist, standins, core, step):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.standins = standins
+        self.core = core
+        self.step = step
+        self.cpu = 0.0
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or read_vdd(header))
+
+    def fields(self, **more):
+        values = {
+            "HEADER":   self.header,
+            "NETLIST":  self.netlist,
+            "STANDINS": BENCHES / "standins.sp",
+            "KITCELLS": self.folder / "kitcells.sp",
+            "MASH2":    BENCHES / "loop_mash2.sp",
+            "STEP":     f"{self.step:.4g}",
+            "HALF":     f"{self.vdd / 2:.6g}",
+            "WAKE":     f"{WAKE:.4g}",
+            "WAKE_HIGH": f"{WAKE + 20e-12:.4g}",
+        }
+        for block in BLOCKS:
+            values[block.upper()] = self.subcircuit(block)
+        values.update(more)
+        return values
+
+    def subcircuit(self, block):
+        return f"{block}_standin" if block in self.standins else block
+
+    def ngspice(self, template, name, **fields):
+        text = (BENCHES / template).read_text()
+        for key, value in self.fields(**fields).items():
+            text = text.replace(f"@{key}@", str(value))
+        left = re.findall(r"@[A-Z_0-9]+@", text)
+        if left:
+            raise BenchError(f"{template}: unfilled fields {sorted(set(left))}")
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+
+        # only the run folder's own start-up file is read
+        environment = {key: value for key, value in os.environ.items()
+                       if key != "SPICE_USERINIT_DIR"}
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                              capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        found = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
+        if done.returncode != 0 or found:
+            reason = found[0] if found else f"exit code {done.returncode}"
+            raise BenchError(f"{name}: {reason} (see {self.folder / (name + '.log')})")
+        return log
+
+
+def read_vdd(header):
+    match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([\d.eE+-]+)", pathlib.Path(header).read_text())
+    if not match:
+        raise BenchError(f"no vdd in {header}")
+    return match[1]
+
+
+def prepare(run):
+    folder = run.folder
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+
+    # the kit buffers behind the co-simulation bridges
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "kitcell.py"), "BUFx2_ASAP7_75t_R",
+                    "-o", str(folder / "kitcells.sp")], check=True)
+
+    # ngspice lowers the case of sim_args, so the image gets a lower-case name here
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "mash2_cosim.vvp"),
+                    f"-Pmash2_cosim.N_INT={N_INT}", f"-Pmash2_cosim.FRAC={FRAC}",
+                    str(ROOT / "rtl" / "mash2.sv"), str(BENCHES / "mash2_cosim.sv")],
+                   check=True)
+
+    core = run.core.read_text()
+    for block in BLOCKS:
+        core = re.sub(rf"(?im)^(x\S+\s.*\s){block}\s*$", rf"\g<1>{run.subcircuit(block)}", core)
+    (folder / "core_loop.sp").write_text(core)
+
+    # open loop: no pump, filter held
+    held = re.sub(r"(?im)^xcp\s.*$", "", core)
+    held = re.sub(r"(?im)^(xfilter\s.*\s)\S+\s*$", r"\g<1>loop_filter_hold", held)
+    (folder / "core_open.sp").write_text(held)
+
+
+def code_fields(prefix, value, bits, vdd):
+    return {f"{prefix}{k}": (vdd if value >> k & 1 else 0) for k in range(bits)}
+
+
+# -----------------------------------------------------------------------------
+# 1 Tuning: coarse and band nearest the target at vdd/2
+# -----------------------------------------------------------------------------
+
+def frequency(run, coarse, band, vtune):
+    fields = code_fields("COARSE", coarse, 2, run.vdd) | code_fields("BAND", band, 5, run.vdd)
+    name = f"tune_c{coarse}_b{band}"
+    wave = run.folder / f"{name}.txt"
+    run.ngspice("loop_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, **fields)
+    return mean_frequency(run, wave, TUNE_FROM, name)
+
+
+def mean_frequency(run, wave, start, name):
+    if not wave.exists():
+        raise BenchError(f"{name} wrote no waveform")
+    table = np.loadtxt(wave, skiprows=1, ndmin=2)
+    edges = rising_edges(table[:, 0], table[:, 1], run.vdd / 2)
+    edges = edges[edges > start]
+    if len(edges) < 5:
+        raise BenchError(f"{name}: the oscillator gave {len(edges)} edges after {start * 1e9:g} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def tune(run, target):
+    middle = run.vdd / 2
+    cache = {}
+
+    def f(coarse, band):
+        if (coarse, band) not in cache:
+            cache[coarse, band] = frequency(run, coarse, band, middle)
+        return cache[coarse, band]
+
+    for coarse in range(4):
+        low, high = sorted((f(coarse, 0), f(coarse, 31)))
+        if low <= target <= high:
+            break
+    else:
+        raise BenchError(f"no coarse setting reaches {target / 1e9:.4f} GHz at vdd/2")
+
+    # binary search over the bank, whichever way it tunes
+    rising = f(coarse, 31) > f(coarse, 0)
+    first, last = 0, 31
+    while last - first > 1:
+        half = (first + last) // 2
+        if (f(coarse, half) < target) == rising:
+            first = half
+        else:
+            last = half
+
+    band = min((first, last), key=lambda b: abs(f(coarse, b) - target))
+    return coarse, band, cache
+
+
+# -----------------------------------------------------------------------------
+# 2 Lock voltage: open-loop runs, secant on the mean period
+# -----------------------------------------------------------------------------
+
+def rising_edges(time, values, threshold):
+    below = values[:-1] < threshold
+    above = values[1:] >= threshold
+    i = np.nonzero(below & above)[0]
+    fraction = (threshold - values[i]) / (values[i + 1] - values[i])
+    return time[i] + fraction * (time[i + 1] - time[i])
+
+
+def check_ratios(run, table, divided, name):
+    """The ratios on m2..s0 before each divided edge must follow the modulator model."""
+    half = run.vdd / 2
+    index = np.searchsorted(table[:, 0], divided, side="left") - 1
+    bits = (table[index, 5:10] > half).astype(int)
+    seen = 16 * bits[:, 0] + 8 * bits[:, 1] + 4 * bits[:, 2] + 2 * bits[:, 3] + bits[:, 4]
+    expected = modulator_ratios(len(seen))
+    if not np.array_equal(seen, expected):
+        raise BenchError(f"{name}: divider saw ratios {seen.tolist()}, modulator model gives "
+                         f"{expected.tolist()}")
+
+
+def open_loop(run, coarse, band, vtune):
+    fields = (code_fields("COARSE", coarse, 2, run.vdd) | code_fields("BAND", band, 5, run.vdd)
+              | code_fields("TRIM", TRIM, 6, run.vdd))
+    name = f"open_{vtune * 1e3:.2f}mV"
+    run.ngspice("loop_open.sp", name, CORE=run.folder / "core_open.sp", VTUNE=f"{vtune:.6g}",
+                STOP=f"{OPEN_STOP:.4g}", REF_HIGH=f"{0.5 / FREF - 20e-12:.4g}",
+                REF_PERIOD=f"{1 / FREF:.4g}", **fields)
+    wave = run.folder / "open_wave.txt"
+    if not wave.exists():
+        raise BenchError(f"{name} wrote no waveform")
+    table = np.loadtxt(wave, skiprows=1)
+    wave.rename(run.folder / f"{name}.txt")
+    time = table[:, 0]
+    half = run.vdd / 2
+
+    fvco = mean_frequency(run, run.folder / f"{name}.txt", OPEN_FROM, name)
+
+    divided = rising_edges(time, table[:, 2], half)
+    source = rising_edges(time, table[:, 3], half)
+    ref = rising_edges(time, table[:, 4], half)
+    if len(divided) < 2 or len(source) < 1 or len(ref) < 1:
+        raise BenchError(f"{name}: no divided or reference edges")
+    ref_delay = ref[0] - source[0]
+    check_ratios(run, table, divided, name)
+    return fvco, divided, ref_delay
+
+
+def lock_voltage(run, coarse, band, target):
+    """Secant search; returns the voltage, the open-loop result there and every point."""
+    v = run.vdd / 2
+    result = open_loop(run, coarse, band, v)
+    points = [(v, result[0])]
+    v += 0.02 if result[0] < target else -0.02
+
+    for _ in range(8):
+        result = open_loop(run, coarse, band, v)
+        points.append((v, result[0]))
+        (va, fa), (vb, fb) = points[-2], points[-1]
+        if fb == fa:
+            raise BenchError("open-loop frequency does not move with vtune")
+        step = (target - fb) * (vb - va) / (fb - fa)
+        if abs(step) < LOCK_TOL:
+            return vb, result, points
+        v = min(max(vb + step, 0.05), run.vdd - 0.05)
+    raise BenchError(f"lock voltage search did not close to {LOCK_TOL * 1e3:g} mV: {points}")
+
+
+# -----------------------------------------------------------------------------
+# 3 Loop run
+# -----------------------------------------------------------------------------
+
+def modulator_ratios(count):
+    """The ratios that mash2 hands the divider from reset, one per divided cycle."""
+    ratios = [N_INT]
+    first = second = carry_last = 0
+    while len(ratios) < count:
+        first += FRAC
+        carry1, first = first >> 24, first & 0xFFFFFF
+        second += first
+        carry2, second = second >> 24, second & 0xFFFFFF
+        ratios.append(N_INT + carry1 + carry2 - carry_last)
+        carry_last = carry2
+    return np.array(ratios)
+
+
+def locked_offset(count):
+    """Mean lag of the divided edges behind a grid at fref when the mean ratio is exact."""
+    excess = modulator_ratios(count) - RATIO
+    offsets = np.concatenate(([0.0], np.cumsum(excess)[:-1])) / (RATIO * FREF)
+    return float(np.mean(offsets))
+
+
+def count_devices(paths, top):
+    """Transistors under one subcircuit, every instance counted."""
+    own, children, stack = {}, {}, []
+    for path in paths:
+        for line in pathlib.Path(path).read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                stack.append(words[1].lower())
+                own.setdefault(stack[-1], 0)
+                children.setdefault(stack[-1], [])
+            elif head.startswith(".ends") and stack:
+                stack.pop()
+            elif stack and head.startswith("n"):
+                own[stack[-1]] += 1
+            elif stack and head.startswith("x"):
+                name = [word for word in words if "=" not in word][-1].lower()
+                children[stack[-1]].append(name)
+
+    def count(name):
+        return own.get(name, 0) + sum(count(child) for child in children.get(name, []))
+
+    return count(top.lower())
+
+
+def loop_run(run, coarse, band, vlock, divided, ref_delay):
+    # every divided edge of the open-loop run at vlock falls on t0 + k/fref
+    # plus the modulator's own offset, so the reference is laid on that grid
+    # in lock the reference sits on the mean of the divided edges, which the
+    # modulator's running error moves away from the first one
+    offset = locked_offset(int(run.stop * FREF))
+    delay = divided[0] + offset - PHASE_ERROR - ref_delay
+    if delay < 20e-12:
+        raise BenchError(f"the first divided edge at {divided[0] * 1e12:.0f} ps leaves no room "
+                         "for the reference ahead of it")
+    fields = (code_fields("COARSE", coarse, 2, run.vdd) | code_fields("BAND", band, 5, run.vdd)
+              | code_fields("TRIM", TRIM, 6, run.vdd))
+    run.ngspice("loop_run.sp", "loop", CORE=run.folder / "core_loop.sp", VLOCK=f"{vlock:.6g}",
+                STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
+                REF_HIGH=f"{0.5 / FREF - 20e-12:.4g}", REF_PERIOD=f"{1 / FREF:.4g}", **fields)
+    wave = run.folder / "loop_wave.txt"
+    if not wave.exists() or wave.stat().st_size == 0:
+        raise BenchError("the loop run wrote no waveform")
+    return wave
+
+
+def measure(run, wave):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "loopmeas.py"), str(wave),
+                           "--vdd", f"{run.vdd:g}", "--ratio", f"{RATIO:.8g}",
+                           "--fref", f"{FREF:g}", "--out", "v(xcore.out)"],
+                          capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    return done.returncode
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed-loop Mitrel bench with mash2 in d_cosim.")
+    parser.add_argument("--standin", default="",
+                        help="comma-separated blocks replaced by their benches/standins.sp models")
+    parser.add_argument("--core", default=str(ROOT / "circuits" / "mitrel_core.sp"))
+    parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
+    parser.add_argument("--stop", type=float, default=STOP * 1e9, help="loop run length in ns")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--setting", metavar="COARSE,BAND,MV",
+                        help="skip the searches and start from this setting and lock voltage")
+    parser.add_argument("--tune-only", action="store_true",
+                        help="stop after the tuning and lock-voltage runs")
+    args = parser.parse_args()
+
+    if not (args.header and args.netlist and args.dir):
+        parser.error("give SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR or --header --netlist --dir")
+    standins = {name for name in args.standin.split(",") if name}
+    unknown = standins - set(BLOCKS)
+    if unknown:
+        parser.error(f"no stand-in for {sorted(unknown)}")
+
+    folder = pathlib.Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    run = Run(folder, pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(),
+              standins, pathlib.Path(args.core).resolve(), args.step * 1e-12)
+    run.stop = args.stop * 1e-9
+    target = RATIO * FREF
+
+    try:
+        prepare(run)
+
+        if args.setting:
+            coarse, band, millivolts = args.setting.split(",")
+            coarse, band, vlock = int(coarse), int(band), float(millivolts) * 1e-3
+            fvco, divided, ref_delay = open_loop(run, coarse, band, vlock)
+        else:
+            coarse, band, tried = tune(run, target)
+            print(f"tune_runs = {len(tried)}")
+            vlock, (fvco, divided, ref_delay), points = lock_voltage(run, coarse, band, target)
+            (va, fa), (vb, fb) = points[0], points[1]
+            print(f"open_runs = {len(points)}")
+            print(f"kvco_ghz_per_v = {(fb - fa) / (vb - va) / 1e9:.4g}")
+        print(f"coarse = {coarse}")
+        print(f"band = {band}")
+        print(f"lock_mv = {vlock * 1e3:.2f}")
+        print(f"lock_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
+        print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
+        if args.tune_only:
+            print(f"cpu_s = {run.cpu:.1f}")
+            print(f"step_ps = {args.step:g}")
+            return 0
+
+        # the reference driver and the five bridge buffers sit outside the core
+        files = [run.netlist, BENCHES / "standins.sp", run.folder / "kitcells.sp",
+                 run.folder / "core_loop.sp"]
+        devices = (count_devices(files, "mitrel_core") + 4
+                   + 5 * count_devices(files, "BUFx2_ASAP7_75t_R"))
+        estimate = devices * run.stop / run.step * CPU_PER_DEVICE_STEP
+        print(f"loop_devices = {devices}")
+        print(f"loop_cpu_estimate_s = {estimate:.0f}")
+        sys.stdout.flush()
+
+        wave = loop_run(run, coarse, band, vlock, divided, ref_delay)
+        status = measure(run, wave)
+    except (BenchError, subprocess.CalledProcessError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        print(f"cpu_s = {run.cpu:.1f}")
+        return 1
+
+    print(f"cpu_s = {run.cpu:.1f}")
+    print(f"step_ps = {args.step:g}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+Mitrel loop bench: open-loop run at a held control voltage
+* =============================================================================
+* loop_open.sp  Oscillator and divider chain with vtune held
+* =============================================================================
+* Fields between @ signs are filled in by benches/loop.py. The core copy has no pump and
+* its filter is replaced by loop_filter_hold.
+
+.include @HEADER@
+.include @NETLIST@
+.include @STANDINS@
+.include @KITCELLS@
+.include @CORE@
+.include @MASH2@
+.param vhold=@VTUNE@
+
+* -----------------------------------------------------------------------------
+* Supplies and settings
+* -----------------------------------------------------------------------------
+Vdd      vdd      0  {vdd}
+Von      on       0  {vdd}
+Voff     off      0  0
+Vwake    wake     0  pwl(0 0 @WAKE@ 0 @WAKE_HIGH@ {vdd})
+Vcoarse1 coarse1  0  @COARSE1@
+Vcoarse0 coarse0  0  @COARSE0@
+Vband4   band4    0  @BAND4@
+Vband3   band3    0  @BAND3@
+Vband2   band2    0  @BAND2@
+Vband1   band1    0  @BAND1@
+Vband0   band0    0  @BAND0@
+Vtrim5   trim5    0  @TRIM5@
+Vtrim4   trim4    0  @TRIM4@
+Vtrim3   trim3    0  @TRIM3@
+Vtrim2   trim2    0  @TRIM2@
+Vtrim1   trim1    0  @TRIM1@
+Vtrim0   trim0    0  @TRIM0@
+
+* -----------------------------------------------------------------------------
+* Reference driver, timed here against its source
+* -----------------------------------------------------------------------------
+Vref     ref_source  0  pulse(0 {vdd} 1n 20p 20p @REF_HIGH@ @REF_PERIOD@)
+Nref1n   ref_b  ref_source  0    0    nmos_rvt  l=20n  nfin=2
+Nref1p   ref_b  ref_source  vdd  vdd  pmos_rvt  l=20n  nfin=2
+Nref2n   ref    ref_b       0    0    nmos_rvt  l=20n  nfin=4
+Nref2p   ref    ref_b       vdd  vdd  pmos_rvt  l=20n  nfin=4
+
+* -----------------------------------------------------------------------------
+* Core, pump and detector off
+* -----------------------------------------------------------------------------
+xcore    vdd 0 ref on off off wake on wake coarse1 coarse0 band4 band3 band2 band1 band0
++        trim5 trim4 trim3 trim2 trim1 trim0 off off m2 m1 m0 s1 s0 clk_out div_clk mitrel_core
+Ctree    clk_out  0  20f
+
+.tran @STEP@ @STOP@ 0 @STEP@
+.save v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0)
+
+.control
+set norefvalue
+run
+set wr_singlescale
+set wr_vecnames
+wrdata open_wave.txt v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0)
+.endc
+
+.end

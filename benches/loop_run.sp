@@ -1,0 +1,68 @@
+Mitrel loop bench: closed loop with mash2 acting
+* =============================================================================
+* loop_run.sp  Whole loop from the lock voltage with a phase error
+* =============================================================================
+* Fields between @ signs are filled in by benches/loop.py.
+
+.include @HEADER@
+.include @NETLIST@
+.include @STANDINS@
+.include @KITCELLS@
+.include @CORE@
+.include @MASH2@
+
+* -----------------------------------------------------------------------------
+* Supplies and settings
+* -----------------------------------------------------------------------------
+Vdd      vdd      0  {vdd}
+Von      on       0  {vdd}
+Voff     off      0  0
+Vwake    wake     0  pwl(0 0 @WAKE@ 0 @WAKE_HIGH@ {vdd})
+Vcoarse1 coarse1  0  @COARSE1@
+Vcoarse0 coarse0  0  @COARSE0@
+Vband4   band4    0  @BAND4@
+Vband3   band3    0  @BAND3@
+Vband2   band2    0  @BAND2@
+Vband1   band1    0  @BAND1@
+Vband0   band0    0  @BAND0@
+Vtrim5   trim5    0  @TRIM5@
+Vtrim4   trim4    0  @TRIM4@
+Vtrim3   trim3    0  @TRIM3@
+Vtrim2   trim2    0  @TRIM2@
+Vtrim1   trim1    0  @TRIM1@
+Vtrim0   trim0    0  @TRIM0@
+
+* -----------------------------------------------------------------------------
+* Reference, placed against the open-loop divided edges
+* -----------------------------------------------------------------------------
+Vref     ref_source  0  pulse(0 {vdd} @REF_DELAY@ 20p 20p @REF_HIGH@ @REF_PERIOD@)
+Nref1n   ref_b  ref_source  0    0    nmos_rvt  l=20n  nfin=2
+Nref1p   ref_b  ref_source  vdd  vdd  pmos_rvt  l=20n  nfin=2
+Nref2n   ref    ref_b       0    0    nmos_rvt  l=20n  nfin=4
+Nref2p   ref    ref_b       vdd  vdd  pmos_rvt  l=20n  nfin=4
+
+* -----------------------------------------------------------------------------
+* Core
+* -----------------------------------------------------------------------------
+* The detector leaves reset with the oscillator and dividers, because its
+* operating point with the reset loop closed is an undefined mid-rail state.
+xcore    vdd 0 ref on wake on wake on wake coarse1 coarse0 band4 band3 band2 band1 band0
++        trim5 trim4 trim3 trim2 trim1 trim0 off off m2 m1 m0 s1 s0 clk_out div_clk mitrel_core
+Ctree    clk_out  0  20f
+
+* Only vtune is set: gate leakage of the oscillator drops about 0.3 mV across
+* R3, and the operating point puts vctrl above it by that much.
+.ic v(xcore.vtune)=@VLOCK@
+
+.tran @STEP@ @STOP@ 0 @STEP@
+.save v(xcore.out) v(div_clk) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl)
+
+.control
+set norefvalue
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop_wave.txt v(ref) v(div_clk) v(xcore.out) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl)
+.endc
+
+.end
