@@ -9,7 +9,7 @@ PYTHON   ?= python3
 BUILD    := build
 
 RTL      := $(wildcard rtl/*.sv)
-BENCHES  := vco_bands divider pfd pump preset
+BENCHES  := vco_bands divider pfd pump pump_lock preset
 
 .PHONY: all build rtl test pytest signoff lock benches pending clean
 

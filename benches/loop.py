@@ -28,6 +28,7 @@ FRAC         = 6207570          # 0.37 x 2^24
 RATIO        = N_INT + FRAC / 2**24
 TRIM         = 40               # 40 uA
 PHASE_ERROR  = 100e-12          # reference early, so the divider starts late
+REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
 STOP         = 400e-9
 OPEN_STOP    = 14e-9
@@ -76,6 +77,7 @@ class Run:
             "HALF":     f"{self.vdd / 2:.6g}",
             "WAKE":     f"{WAKE:.4g}",
             "WAKE_HIGH": f"{WAKE + 20e-12:.4g}",
+            "REF_EDGE": f"{REF_EDGE:.4g}",
         }
         for block in BLOCKS:
             values[block.upper()] = self.subcircuit(block)
@@ -233,7 +235,7 @@ def open_loop(run, coarse, band, vtune):
               | code_fields("TRIM", TRIM, 6, run.vdd))
     name = f"open_{vtune * 1e3:.2f}mV"
     run.ngspice("loop_open.sp", name, CORE=run.folder / "core_open.sp", VTUNE=f"{vtune:.6g}",
-                STOP=f"{OPEN_STOP:.4g}", REF_HIGH=f"{0.5 / FREF - 20e-12:.4g}",
+                STOP=f"{OPEN_STOP:.4g}", REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}",
                 REF_PERIOD=f"{1 / FREF:.4g}", **fields)
     wave = run.folder / "open_wave.txt"
     if not wave.exists():
@@ -333,7 +335,8 @@ def loop_run(run, coarse, band, vlock, divided, ref_delay):
     # in lock the reference sits on the mean of the divided edges, which the
     # modulator's running error moves away from the first one
     offset = locked_offset(int(run.stop * FREF))
-    delay = divided[0] + offset - PHASE_ERROR - ref_delay
+    # ref_delay runs from the source's mid-rail crossing, half an edge after the pulse starts
+    delay = divided[0] + offset - PHASE_ERROR - ref_delay - REF_EDGE / 2
     if delay < 20e-12:
         raise BenchError(f"the first divided edge at {divided[0] * 1e12:.0f} ps leaves no room "
                          "for the reference ahead of it")
@@ -341,7 +344,7 @@ def loop_run(run, coarse, band, vlock, divided, ref_delay):
               | code_fields("TRIM", TRIM, 6, run.vdd))
     run.ngspice("loop_run.sp", "loop", CORE=run.folder / "core_loop.sp", VLOCK=f"{vlock:.6g}",
                 STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
-                REF_HIGH=f"{0.5 / FREF - 20e-12:.4g}", REF_PERIOD=f"{1 / FREF:.4g}", **fields)
+                REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}", **fields)
     wave = run.folder / "loop_wave.txt"
     if not wave.exists() or wave.stat().st_size == 0:
         raise BenchError("the loop run wrote no waveform")

@@ -35,7 +35,10 @@ Vtrim0   trim0    0  @TRIM0@
 * -----------------------------------------------------------------------------
 * Reference, placed against the open-loop divided edges
 * -----------------------------------------------------------------------------
-Vref     ref_source  0  pulse(0 {vdd} @REF_DELAY@ 20p 20p @REF_HIGH@ @REF_PERIOD@)
+* The source drives the gates through 200 ohm, because a bare source on a
+* gate collapsed the time step at a reference edge 273 ns into the run.
+Vref     ref_pulse   0  pulse(0 {vdd} @REF_DELAY@ @REF_EDGE@ @REF_EDGE@ @REF_HIGH@ @REF_PERIOD@)
+Rref     ref_pulse   ref_source  200
 Nref1n   ref_b  ref_source  0    0    nmos_rvt  l=20n  nfin=2
 Nref1p   ref_b  ref_source  vdd  vdd  pmos_rvt  l=20n  nfin=2
 Nref2n   ref    ref_b       0    0    nmos_rvt  l=20n  nfin=4

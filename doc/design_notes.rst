@@ -57,3 +57,4 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Reference placed on the first divided edge.** The modulator's running error puts the locked position about 77 ps from the first divided edge, so a reference 100 ps from that edge barely moved the loop. The reference is placed 100 ps from the mean of the divided edges.
 - **Detector started undefined.** With en_pfd high at the operating point, up and dn sat at 0.648 V, dn then stuck high and vctrl fell 48 mV. The loop bench raises en_pfd only at the wake step.
 - **Gate leakage through R3.** The oscillator input leaks enough to drop about 0.3 mV across R3, so forcing both vctrl and vtune was inconsistent. Only vtune is set, and vctrl follows.
+- **Step check of the loop bench cut short.** The open-loop run at a 1 ps step stopped with "timestep too small" at a reference edge near 11 ns, even with that edge moved. The 2 ps step is therefore supported only by the open-loop frequency over 3 to 11 ns, which moved 0.03% (4.844137 against 4.842659 GHz). A full 1 ps comparison of the closed loop has not been run.

@@ -1,0 +1,74 @@
+# Mitrel
+
+Mitrel is a spread-spectrum fractional-N clock generator IP for a system on chip, at transistor level on the ASAP7 predictive FinFET models at 0.7 V. It multiplies a 250 MHz reference to 3.4 to 5.0 GHz with a charge-pump loop, calibrates its own band and pump current, and keeps its codes in a standby state that relocks fast.
+
+What sets Mitrel apart is its divider. Two static latch divide-by-two stages give four phases at a quarter of the output rate, and a glitch-free phase selector makes a 4/5 prescaler from them. The selector moves to the next lagging phase only while the old and the new phase are both high, so every switch in its selection tree changes between two high inputs and the prescaler output cannot glitch. A swallow request allows exactly one move: the move consumes it and the next rising edge of the output re-arms it, because a request held by the counter would otherwise move the selection again at every later phase edge and stall the prescaler. The modulus counter and a second-order MASH modulator then swing the instantaneous ratio from 12 to 22.
+
+## 1 Block diagram
+
+The loop is drawn below. Every analog block is a hand-written transistor subcircuit in `circuits/`, wired by `circuits/mitrel_core.sp` with a 1 fF wire load on every net between blocks. The modulator is synthesisable SystemVerilog in `rtl/`.
+
+```
+ ref 250 MHz ──► pfd ──up/dn──► charge_pump ──vctrl──► loop_filter ──vtune──► vco ──► clock_buffer ──► clk_out (20 fF)
+                  ▲                ▲ trim[5:0]            ▲ preset[1:0]      ▲ coarse[1:0] band[4:0]
+                  │ div_clk        │                      │                  │ out, outb
+                retime ◄── modulus_counter ◄── phase_select ◄── div2 ◄── div2 ◄┘
+                  │          ▲ m[2:0] s[1:0]     (4/5)          p0 p90 p180 p270 at fvco/4
+                  ▼          │
+               div_clk ──► mash2 (N = 4M + S, 12 to 22)
+        bias (constant gm) ──► ib_cp, ib_vco, ib_pre
+```
+
+## 2 Results
+
+The table gives the figures measured so far at the typical corner (tt, 0.70 V, 25 °C). All of them come from schematic netlists with estimated wire loads; nothing is drawn or extracted. The loop figures come from the `loop` bench in the CI run of `.ci/run` on a clean clone, and the block figures from `make benches` (`signoff sim signoff/mitrel.toml BENCH --corner tt`) on the same sources.
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Phase settling from a 100 ps error to ±20 ps (row lock_tt, limit 300 ns) | LOOP_SETTLE ns | loop, CI | schematic |
+| Divided cycles with a wrong count (row lock_tt_count, limit 0) | LOOP_COUNT of LOOP_CYCLES | loop, CI | schematic |
+| Lock setting for N = 19.37 (4.8425 GHz) | coarse 1, band 18, vtune LOOP_MV mV | loop, CI | schematic |
+| Oscillator gain at the lock setting | LOOP_KVCO GHz/V | loop, CI | schematic |
+| Loop bench CPU time (2 ps step, LOOP_DEVICES devices) | LOOP_CPU s | loop, CI | schematic |
+| Band range at coarse 01 (band 0 at 0.20 V to band 31 at 0.50 V) | 3.23 to 7.20 GHz | vco_bands | schematic |
+| Least overlap of adjacent bands, least tuning of a band | 5.54%, 8.22% | vco_bands | schematic |
+| Oscillator gain near 4.84 GHz, local against average | 1.72 GHz/V, 5.9% | vco_bands | schematic |
+| Oscillator and buffer power near 4.88 GHz | 0.41 mW, 0.07 mW | vco_bands | schematic |
+| Clock buffer edge and duty cycle into 20 fF | 13.5 ps, 49.5% | vco_bands | schematic |
+| Divider count errors at 5 GHz and 9 GHz, glitches | 0, 0, 0 | divider | schematic |
+| Swallow request margin at 5 GHz | 127 ps | divider | schematic |
+| Detector reset pulse, dead zone | 55.8 ps, none | pfd | schematic |
+| Pump current at codes 16, 40, 63 | 17.2, 41.4, 62.8 µA | pump | schematic |
+| Worst up/down mismatch over 0.20 V to vdd - 0.20 V, at 0.70 V and 0.665 V | 0.26%, 0.25% | pump | schematic |
+| Static phase offset at lock (trim 40) | -5.1 ps | pump_lock | schematic |
+| Presets low, middle, high | 0.301, 0.350, 0.396 V | preset | schematic |
+| Bias power, start-up time | 42.8 µW, 0.17 ns | preset | schematic |
+
+CI's wall time for `.ci/run` on 8 cores was CI_WALL minutes, most of it the loop bench. Every other row of the specification is still open and is printed from `signoff/pending` with its reason.
+
+## 3 Getting started
+
+Two commands set up and check a fresh machine:
+
+```
+make lock     # closed loop at tt on transistors, then doc/figures/lock_tt.png
+make test     # builds, runs the tests, then signoff run on all cores
+```
+
+`make test` is the command that `.ci/run` calls after installing what it uses. `make benches` runs the block benches at tt.
+
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the corners of `signoff/mitrel.limits.toml` and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The other tools are ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, Yosys with read_slang, and Python 3 with numpy, matplotlib and pytest.
+
+## 4 Files
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one transistor subcircuit a block, and `mitrel_core.sp`, the wiring that decks include |
+| `rtl/` | `mash2.sv`, the second-order MASH modulator |
+| `benches/` | block benches, the loop bench runner `loop.py` with its deck templates, behavioural stand-ins for debugging the loop |
+| `scripts/` | `loopmeas.py` (the loop measurement), `kitcell.py` (kit buffer cell for the modulator's bridges), `plot_lock.py` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement, the divider checker and the modulator |
+| `doc/` | design review table, design notes, figures |
