@@ -46,6 +46,10 @@ The table gives the figures measured so far at the typical corner (tt, 0.70 V, 2
 
 CI's wall time for `.ci/run` on 8 cores was CI_WALL minutes, most of it the loop bench. Every other row of the specification is still open and is printed from `signoff/pending` with its reason.
 
+The loop bench (`benches/loop.py`) first picks the coarse setting and band for N = 19.37 from short oscillator runs on the real loads, then finds the lock voltage to 0.2 mV by a secant search over open-loop runs of the oscillator, buffer and divider chain. The closed-loop run starts the whole core from that voltage with the modulator acting through d_cosim, pump trim 40 (about 40 µA) and the reference placed 100 ps early against the locked divided edges. The phase error is taken at every divided edge, less the modulator's own accumulated quantization offset, and the settling time is the start of the last stretch in which its 4-cycle mean stays within 20 ps of the mean of the last 16 cycles. The run uses a 2 ps maximum step. At 1 ps the open-loop frequency moved by 0.03%, but that comparison ended at 11 ns with a time step failure, and the closed loop has not been run at 1 ps (doc/design_notes.rst).
+
+![Lock transient at tt](doc/figures/lock_tt.png)
+
 ## 3 Getting started
 
 Two commands set up and check a fresh machine:
