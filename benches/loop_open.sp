@@ -53,9 +53,9 @@ xcore    vdd 0 ref on off off wake on wake coarse1 coarse0 band4 band3 band2 ban
 +        trim5 trim4 trim3 trim2 trim1 trim0 off off m2 m1 m0 s1 s0 clk_out div_clk mitrel_core
 Ctree    clk_out  0  20f
 
-* Gate-only sources carry picoamps, and at the default abstol their branch
-* currents failed to converge, which collapsed the time step (on vref and
-* vtrim0, 129 ns and 273 ns into two runs).
+* Gate-only sources carry picoamps, near the default abstol. Two loop runs
+* collapsed the time step with trouble at such a source's branch (vref at
+* 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
 .options abstol=1e-10 itl4=30
 .tran @STEP@ @STOP@ 0 @STEP@
 .save v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0)

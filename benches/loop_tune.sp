@@ -37,9 +37,9 @@ Cw_ib1   ib1      0  {1f*wire_scale}
 Cw_q1    q1       0  {1f*wire_scale}
 Cw_qb1   qb1      0  {1f*wire_scale}
 
-* Gate-only sources carry picoamps, and at the default abstol their branch
-* currents failed to converge, which collapsed the time step (on vref and
-* vtrim0, 129 ns and 273 ns into two runs).
+* Gate-only sources carry picoamps, near the default abstol. Two loop runs
+* collapsed the time step with trouble at such a source's branch (vref at
+* 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
 .options abstol=1e-10 itl4=30
 .tran @STEP@ 4n 0 @STEP@
 .save v(out)

@@ -21,15 +21,16 @@ The loop is drawn below. Every analog block is a hand-written transistor subcirc
 
 ## 2 Results
 
-The table gives the figures measured so far at the typical corner (tt, 0.70 V, 25 °C). All of them come from schematic netlists with estimated wire loads; nothing is drawn or extracted. The loop figures come from the `loop` bench in the CI run of `.ci/run` on a clean clone, and the block figures from `make benches` (`signoff sim signoff/mitrel.toml BENCH --corner tt`) on the same sources.
+The table gives the figures measured so far at the typical corner (tt, 0.70 V, 25 °C). All of them come from schematic netlists with estimated wire loads; nothing is drawn or extracted. The loop figures come from the `loop` bench in a run of `.ci/run` on a clean clone of revision 3aa1593 (its circuits and benches differ from this revision's only in comments), and the block figures from `make benches` (`signoff sim signoff/mitrel.toml BENCH --corner tt`) on the same sources.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Phase settling from a 100 ps error to ±20 ps (row lock_tt, limit 300 ns) | LOOP_SETTLE ns | loop, CI | schematic |
-| Divided cycles with a wrong count (row lock_tt_count, limit 0) | LOOP_COUNT of LOOP_CYCLES | loop, CI | schematic |
-| Lock setting for N = 19.37 (4.8425 GHz) | coarse 1, band 18, vtune LOOP_MV mV | loop, CI | schematic |
-| Oscillator gain at the lock setting | LOOP_KVCO GHz/V | loop, CI | schematic |
-| Loop bench CPU time (2 ps step, LOOP_DEVICES devices) | LOOP_CPU s | loop, CI | schematic |
+| Phase settling from a 100 ps error to ±20 ps (row lock_tt, limit 300 ns) | 89.4 ns | loop, CI | schematic |
+| Largest phase error from the final value | 113.9 ps | loop, CI | schematic |
+| Divided cycles with a wrong count (row lock_tt_count, limit 0) | 0 of 99 | loop, CI | schematic |
+| Lock setting for N = 19.37 (4.8425 GHz) | coarse 1, band 18, vtune 323.3 mV | loop, CI | schematic |
+| Oscillator gain at the lock setting | 1.73 GHz/V | loop, CI | schematic |
+| Loop bench CPU time (2 ps step, 549 devices) | 2543 s | loop, CI | schematic |
 | Band range at coarse 01 (band 0 at 0.20 V to band 31 at 0.50 V) | 3.23 to 7.20 GHz | vco_bands | schematic |
 | Least overlap of adjacent bands, least tuning of a band | 5.54%, 8.22% | vco_bands | schematic |
 | Oscillator gain near 4.84 GHz, local against average | 1.72 GHz/V, 5.9% | vco_bands | schematic |
@@ -44,7 +45,7 @@ The table gives the figures measured so far at the typical corner (tt, 0.70 V, 2
 | Presets low, middle, high | 0.301, 0.350, 0.396 V | preset | schematic |
 | Bias power, start-up time | 42.8 µW, 0.17 ns | preset | schematic |
 
-CI's wall time for `.ci/run` on 8 cores was CI_WALL minutes, most of it the loop bench. Every other row of the specification is still open and is printed from `signoff/pending` with its reason.
+CI's wall time for `.ci/run` on 8 cores was 44.5 minutes (2667 s), most of it the loop bench. Every other row of the specification is still open and is printed from `signoff/pending` with its reason.
 
 The loop bench (`benches/loop.py`) first picks the coarse setting and band for N = 19.37 from short oscillator runs on the real loads, then finds the lock voltage to 0.2 mV by a secant search over open-loop runs of the oscillator, buffer and divider chain. The closed-loop run starts the whole core from that voltage with the modulator acting through d_cosim, pump trim 40 (about 40 µA) and the reference placed 100 ps early against the locked divided edges. The phase error is taken at every divided edge, less the modulator's own accumulated quantization offset, and the settling time is the start of the last stretch in which its 4-cycle mean stays within 20 ps of the mean of the last 16 cycles. The run uses a 2 ps maximum step. At 1 ps the open-loop frequency moved by 0.03%, but that comparison ended at 11 ns with a time step failure, and the closed loop has not been run at 1 ps (doc/design_notes.rst).
 
