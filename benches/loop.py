@@ -16,6 +16,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from loopmeas import rising_edges  # noqa: E402
+
 BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vco", "clock_buffer",
           "div2", "phase_select", "modulus_counter", "retime"]
 
@@ -209,14 +212,6 @@ def tune(run, target):
 # -----------------------------------------------------------------------------
 # 2 Lock voltage: open-loop runs, secant on the mean period
 # -----------------------------------------------------------------------------
-
-def rising_edges(time, values, threshold):
-    below = values[:-1] < threshold
-    above = values[1:] >= threshold
-    i = np.nonzero(below & above)[0]
-    fraction = (threshold - values[i]) / (values[i + 1] - values[i])
-    return time[i] + fraction * (time[i + 1] - time[i])
-
 
 def check_ratios(run, table, divided, name):
     """The ratios on m2..s0 before each divided edge must follow the modulator model."""
