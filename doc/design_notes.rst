@@ -5,10 +5,12 @@ Mitrel design notes
 1 Failures met in design
 ========================
 
-Each note gives what failed, its cause and the fix. Figures are from schematic runs at the typical corner unless a note names another.
+Each note gives what failed, its cause and the fix. Every figure is from a schematic run at the typical corner unless the note names another corner. The runs are the block benches named in each section's first sentence, made on the version of the circuit that the note describes during design, so a figure before a fix has not been rerun on the current circuit.
 
 1.1 Bias, detector, pump and filter
 -----------------------------------
+
+Runs: the pfd, pump, pump_lock and preset benches, and their runs at ss, ff and the two crossings.
 
 - **Trailing device comments.** A ``*`` after an element line is not a comment in ngspice, and the netlist failed with "unknown parameter (*)". Device comments use ``$``.
 - **Reset pulse too wide.** The first pfd, on RVT devices with 2 fF of delay load, gave an 86 ps reset pulse. LVT logic and an SLVT delay stage with 1.35 fF bring it to 56 ps at tt, 79 ps at ss and 41 ps at ff.
@@ -22,6 +24,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 
 1.2 Oscillator and clock buffer
 -------------------------------
+
+Runs: the vco_bands bench at tt, ss and ff, and hand decks of the oscillator alone.
 
 - **Coarse steps too small.** With one inverter per stage and coarse switching only starving legs, 1.5x current steps gave 1.26, 1.19 and 1.14x in frequency, because a lightly starved ring is partly limited by its own inverter devices. Each coarse slice has its own inverter devices, switched at the starving gates, and the steps are about 1.5x.
 - **Fast corner above the low limit.** With 1.5x steps from the base, the lowest setting at ff and -40 °C measured 3.41 GHz. The base slice was cut from 40 to 34 fins and the coarse0 slice raised from 20 to 26, so coarse 00 is 0.57 of coarse 01 and the lowest setting at ff is 2.85 GHz (bench with a resistor-fed ib_vco, not the bias cell).
@@ -37,6 +41,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 1.3 Divider chain
 -----------------
 
+Runs: the divider bench at tt, ss, ff, the two crossings and doubled wire loads, and hand decks of div2 alone.
+
 - **Ratioed keepers.** A 1-fin keeper fought a 1-fin driver through the slave transmission gate, so an internal node of retime sat at 0.24 V, the divided clock never rose and counter bits stuck. A longer channel barely weakens these devices (43 µA at 20 nm, 25 µA at 80 nm). The keepers are clocked and turn off while the slave writes.
 - **Quadrature skew of div2.** With the enable device in the master stack only, the phase spacing at 9 GHz was 97.6 and 124.6 ps. A matching enable device in the slave stack gives 111.0 and 111.2 ps.
 - **div2 speed with doubled wire loads.** At tt with wire_scale = 2 the first stage failed at 9 GHz and the chain divided by 8. The write stack went from 4/6/8 fins (data, clock, enable) to 8/8/12, and div2 alone divides to 11 GHz at tt with doubled wires. It still fails at 9 GHz at ss with doubled wires (6 count errors), which the doubled wire-load report must carry.
@@ -49,6 +55,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 
 1.4 Modulator and closed loop
 -----------------------------
+
+Runs: the loop bench with stand-ins and with transistors at tt, the open-loop runs inside it, and the modulator's Icarus self-check.
 
 - **Co-simulation stalled.** With the kit's extracted BUFx2, d_cosim runs stalled below 0.1 ns and the operating point failed, from the cell's parasitic network. The bench's cell extraction shorts its resistors and drops its capacitors.
 - **$isunknown in Icarus 13.** ``$isunknown({m, s})`` in an automatic task returned 1 for known values, so the modulator's self-check failed every cycle. It tests ``(^{m, s}) !== 1'bx``.
