@@ -67,3 +67,4 @@ Runs: the loop bench with stand-ins and with transistors at tt, the open-loop ru
 - **Gate leakage through R3.** The oscillator input leaks enough to drop about 0.3 mV across R3, so forcing both vctrl and vtune was inconsistent. Only vtune is set, and vctrl follows.
 - **Step check of the loop bench cut short.** The open-loop run at a 1 ps step stopped with "timestep too small" at a reference edge near 11 ns, even with that edge moved. The 2 ps step is therefore supported only by the open-loop frequency over 3 to 11 ns, which moved 0.03% (4.844137 against 4.842659 GHz). A full 1 ps comparison of the closed loop has not been run.
 - **Time step collapse in the closed loop.** Two whole-loop runs stopped with "timestep too small" at 2.5e-24 s, 273 ns in with trouble at the reference source's branch and 129 ns in at the trim0 source's branch. Both sources drive gates only, so their branch currents are picoamps, near the default abstol of 1 pA. That is taken as the likely cause, because the failure did not depend on the step size, but it has not been shown apart from the fix. The reference source drives its inverter through 200 Ω with 40 ps edges, and the loop decks set abstol to 100 pA and allow 30 iterations a time point.
+- **Reference half an edge late.** The bench measured the reference driver's delay from the source's mid-rail crossing but placed the pulse by its start, so the reference came half a source edge (10 ps) later than intended and the phase step was not the stated 100 ps. The pulse start is moved back by half its edge (``REF_EDGE / 2`` in the loop bench).
