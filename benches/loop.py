@@ -7,7 +7,6 @@ import argparse
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -18,6 +17,7 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from loopmeas import rising_edges  # noqa: E402
+from spicerun import BenchError, SpiceRun  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vco", "clock_buffer",
           "div2", "phase_select", "modulus_counter", "retime"]
@@ -46,33 +46,22 @@ LOCK_TOL     = 0.2e-3
 STEP         = 2e-12
 
 CPU_PER_DEVICE_STEP = 20e-6
-ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                    r"mismatched|cannot open|failed to", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 # -----------------------------------------------------------------------------
 # Run folder
 # -----------------------------------------------------------------------------
 
-class Run:
+class Run(SpiceRun):
     def __init__(self, folder, header, netlist, standins, core, step):
-        self.folder = folder
-        self.header = header
-        self.netlist = netlist
+        super().__init__(folder, header, netlist)
         self.standins = standins
         self.core = core
         self.step = step
-        self.cpu = 0.0
-        self.vdd = float(os.environ.get("SIGNOFF_VDD") or read_vdd(header))
 
-    def fields(self, **more):
-        values = {
-            "HEADER":   self.header,
-            "NETLIST":  self.netlist,
+    def fields(self):
+        values = super().fields()
+        values.update({
             "STANDINS": BENCHES / "standins.sp",
             "KITCELLS": self.folder / "kitcells.sp",
             "MASH2":    BENCHES / "loop_mash2.sp",
@@ -81,55 +70,20 @@ class Run:
             "WAKE":     f"{WAKE:.4g}",
             "WAKE_HIGH": f"{WAKE + 20e-12:.4g}",
             "REF_EDGE": f"{REF_EDGE:.4g}",
-        }
+        })
         for block in BLOCKS:
             values[block.upper()] = self.subcircuit(block)
-        values.update(more)
         return values
 
     def subcircuit(self, block):
         return f"{block}_standin" if block in self.standins else block
 
     def ngspice(self, template, name, **fields):
-        text = (BENCHES / template).read_text()
-        for key, value in self.fields(**fields).items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z_0-9]+@", text)
-        if left:
-            raise BenchError(f"{template}: unfilled fields {sorted(set(left))}")
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-
-        # only the run folder's own start-up file is read
-        environment = {key: value for key, value in os.environ.items()
-                       if key != "SPICE_USERINIT_DIR"}
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                              capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        found = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-        if done.returncode != 0 or found:
-            reason = found[0] if found else f"exit code {done.returncode}"
-            raise BenchError(f"{name}: {reason} (see {self.folder / (name + '.log')})")
-        return log
-
-
-def read_vdd(header):
-    match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([\d.eE+-]+)", pathlib.Path(header).read_text())
-    if not match:
-        raise BenchError(f"no vdd in {header}")
-    return match[1]
+        return super().ngspice(BENCHES / template, name, **fields)
 
 
 def prepare(run):
     folder = run.folder
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\n"
-        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
 
     # the kit buffers behind the co-simulation bridges
     subprocess.run([sys.executable, str(ROOT / "scripts" / "kitcell.py"), "BUFx2_ASAP7_75t_R",
