@@ -32,13 +32,34 @@ Ne2_p    en       en_a     vdd  vdd  pmos_rvt  l=20n  nfin=1
 Ne2_n    en       en_a     0    0    nmos_rvt  l=20n  nfin=1
 xbias    vdd_bias vss_bias en ib_cp ib_vco ib_pre  bias
 
-* Consumer loads: the pump and vco diodes, with ib_cp read through Vm_cp
-Vm_cp    vdd      cp_top   0
-Nl_cp    ib_cp    ib_cp    cp_top  cp_top  pmos_lvt  l=40n  nfin=10   $ pump reference diode
+* Consumer loads: the pump and the vco diode, with ib_cp read through Vm_cp
+Vm_cp    ib_cp    ib_cp_p  0
 Nl_vco   ib_vco   ib_vco   vdd     vdd     pmos_lvt  l=40n  nfin=4    $ vco diode load
 Cw_cp    ib_cp    0        {1f*wire_scale}
 Cw_vco   ib_vco   0        {1f*wire_scale}
 Cw_pre   ib_pre   0        {1f*wire_scale}
+
+* -----------------------------------------------------------------------------
+* Pump at code 40
+* -----------------------------------------------------------------------------
+* The pump shares en with the bias, and its output is held at
+* vdd/2 by Vpump, which reads Icp. pump_up selects up alone or dn alone.
+.param pump_up = 1
+Vs_up    up_s     0        {pump_up*vdd}
+Vs_dn    dn_s     0        {(1-pump_up)*vdd}
+Nub_p    upb      up_s     vdd  vdd  pmos_lvt  l=20n  nfin=2
+Nub_n    upb      up_s     0    0    nmos_lvt  l=20n  nfin=2
+Nu_p     up       upb      vdd  vdd  pmos_lvt  l=20n  nfin=2
+Nu_n     up       upb      0    0    nmos_lvt  l=20n  nfin=2
+Ndb_p    dnb      dn_s     vdd  vdd  pmos_lvt  l=20n  nfin=2
+Ndb_n    dnb      dn_s     0    0    nmos_lvt  l=20n  nfin=2
+Nd_p     dn       dnb      vdd  vdd  pmos_lvt  l=20n  nfin=2
+Nd_n     dn       dnb      0    0    nmos_lvt  l=20n  nfin=2
+Vpump    vpump    0        {vdd/2}
+xcp      vdd 0 up upb dn dnb ib_cp_p  vdd 0 vdd 0 0 0  en vpump  charge_pump
+
+* res_scale as a node voltage, for R1 in the ratio
+Vscale   scale    0        {res_scale}
 
 * -----------------------------------------------------------------------------
 * Filter
@@ -47,14 +68,15 @@ Vp1      p1s      0        {code1*vdd}
 Vp0      p0s      0        {code0*vdd}
 Rp1      p1s      preset1  1k
 Rp0      p0s      preset0  1k
-xdut     vdd 0 vctrl vtune preset1 preset0 ib_pre  loop_filter
+xdut     vdd 0 vctrl vtune nz preset1 preset0 ib_pre  loop_filter
 Vprobe   probe    0        {probe_v}
 Rprobe   probe    vctrl    {probe_r}
 
 * With the bias off, nodes between off switches in the filter are held only by
 * femtoamps at -40 C and the operating point fails, so every node gets a 1e14
-* ohm shunt. That is 3.5 fA at vdd/2, under 0.2% of preset_leak_na.
-.options method=trap rshunt=1e14
+* ohm shunt. That is 3.5 fA at vdd/2, under 0.2% of preset_leak_na. With the
+* pump in place the operating point at -40 C also needs 1000 iterations.
+.options method=trap rshunt=1e14 itl1=1000
 .tran 5p 100n 0 5p
 
 .control
@@ -89,6 +111,18 @@ let preset_high_v = v(vctrl)
 echo "preset_high_v = $&preset_high_v"
 let dv_mv = 1000 * (preset_high_v - $low_v)
 echo "dv_mv = $&dv_mv"
+set dv = "$&dv_mv"
+let i_up = abs(i(Vpump))
+set up_current = "$&i_up"
+alterparam pump_up = 0
+reset
+op
+let icp40_ua = 0.5e6 * ($up_current + abs(i(Vpump)))
+echo "icp40_ua = $&icp40_ua"
+let r1_kohm = 5.6 * v(scale)
+let preset_ratio = $dv / (icp40_ua * r1_kohm)
+echo "preset_ratio = $&preset_ratio"
+alterparam pump_up = 1
 
 * source resistance at the middle preset, vctrl forced 10 mV either side
 alterparam code1 = 1
@@ -122,7 +156,11 @@ alterparam code1 = 1
 alterparam code0 = 0
 alterparam en_start = 0
 reset
-tran 5p 100n 0 5p
+
+* With the bias and the pump both off, the operating point at -40 C fails,
+* so the start-up run begins from uic. Every node has settled long before en
+* rises at 1 ns.
+tran 5p 100n 0 5p uic
 let i_cp = abs(i(Vm_cp))
 meas tran i_final avg i_cp from=80n to=100n
 let i_target = 0.9 * i_final

@@ -2,9 +2,13 @@ vco_bands  band, tuning and coarse sweep of the vco with its loads
 * =============================================================================
 * vco_bands.sp  Band, tuning and coarse sweep of the vco
 * =============================================================================
-* Converged at a 2 ps maximum step. At 1 ps every frequency, gain and power
-* figure moved by less than 0.3%, edge_ps by 0.2 ps (1.4%) and kvco_dev_pct by
-* 0.2 points.
+* Converged at a 2 ps maximum step. At 1 ps the fine step and spans moved by
+* under 0.01 points (tt). Runs 1 to 3 were checked at 1 ps before the bias
+* cell and the gated buffer went in: every frequency, gain and power figure
+* moved by less than 0.3%, edge_ps by 0.2 ps and kvco_dev_pct by 0.2 points.
+* Every run starts from uic with the ring disabled, because with the bias
+* cell in place the operating point fails at -40 C. The bias starts within
+* 0.2 ns and no window is read before 3.7 ns.
 
 * -----------------------------------------------------------------------------
 * Sweep timing
@@ -15,7 +19,7 @@ vco_bands  band, tuning and coarse sweep of the vco with its loads
 * nearest 4.84 GHz and steps vtune around vdd/2, then holds band 15 at vdd/2
 * and counts the coarse code up. Run 3 visits the lowest setting and then the
 * highest.
-.param slot     = 1n
+.param slot     = 1.6n
 .param edge     = 20p
 .param swing    = {vdd/2-0.2}
 .param start2   = 3n
@@ -25,7 +29,8 @@ vco_bands  band, tuning and coarse sweep of the vco with its loads
 .param top3     = 5.5n
 
 * run selectors and control timing, changed by alterparam between runs
-.param run1 = 1  run2 = 0  run3 = 0
+.param run1 = 1  run2 = 0  run3 = 0  run4 = 0
+.param fslot    = 5n
 .param cl1 = 0      ch1 = 0      ctd1 = {coarse2+2*cslot}  cpw1 = 1          cper1 = 2
 .param cl0 = {vdd}  ch0 = {vdd}  ctd0 = {coarse2}          cpw0 = {cslot}    cper0 = {2*cslot}
 .param bl4 = 0  bh4 = {vdd}  td4 = {48*slot}  pw4 = {48*slot-edge}  per4 = {96*slot}
@@ -42,11 +47,15 @@ Vvco     vdd_vco  0  {vdd}
 Vbuf     vdd_buf  0  {vdd}
 Vctl     vdd_ctl  0  {vdd}
 
-* ib_vco from a resistor-fed NMOS mirror, near 20 uA at tt. Its spread over
-* the corners is that of this mirror, not that of the constant-gm bias.
-Rref     vdd_ctl  ref      {16.5k*res_scale}
-Nref     ref      ref      0  0  nmos_lvt  l=40n  nfin=4   $ 4 fins: 20 uA near 0.37 V
-Nmirror  ib_vco   ref      0  0  nmos_lvt  l=40n  nfin=4   $ 1:1 sink into ib_vco
+* ib_vco from the bias cell, with the pump and filter diodes on its other
+* outputs. The bias has its own supply, so power_mw holds the vco alone.
+Vbsup    vdd_bias 0        {vdd}
+xbias    vdd_bias 0  vdd_bias  ib_cp  ib_vco  ib_pre  bias
+Nl_cp    ib_cp    ib_cp    vdd_bias  vdd_bias  pmos_lvt  l=40n  nfin=10   $ pump reference diode
+Nl_pre   ib_pre   ib_pre   vdd_bias  vdd_bias  pmos_lvt  l=40n  nfin=4    $ filter diode load
+Cw_cp    ib_cp    0        {1f*wire_scale}
+Cw_vco   ib_vco   0        {1f*wire_scale}
+Cw_pre   ib_pre   0        {1f*wire_scale}
 
 * -----------------------------------------------------------------------------
 * Control inputs
@@ -87,6 +96,51 @@ Vc0  c0src  0  pulse({cl0} {ch0} {ctd0} {edge} {edge} {cpw0} {cper0})
 Rc1  c1src  coarse1  1k
 Rc0  c0src  coarse0  1k
 
+* fine at 64 in runs 1 to 3. Run 4 holds each of these codes for one fslot:
+* 64, 0, 1, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 65, 127.
+Vf6  f6src  0  pwl(0 {vdd} {fslot} {vdd} {fslot+edge} {(1-run4)*vdd}
++                  {12*fslot} {(1-run4)*vdd} {12*fslot+edge} {vdd})
+Vf5  f5src  0  pwl(0 0 {10*fslot} 0 {10*fslot+edge} {run4*vdd} {12*fslot} {run4*vdd}
++                  {12*fslot+edge} 0 {14*fslot} 0 {14*fslot+edge} {run4*vdd})
+Vf4  f4src  0  pwl(0 0 {8*fslot} 0 {8*fslot+edge} {run4*vdd} {10*fslot} {run4*vdd}
++                  {10*fslot+edge} 0 {11*fslot} 0 {11*fslot+edge} {run4*vdd}
++                  {12*fslot} {run4*vdd} {12*fslot+edge} 0 {14*fslot} 0
++                  {14*fslot+edge} {run4*vdd})
+Vf3  f3src  0  pwl(0 0 {6*fslot} 0 {6*fslot+edge} {run4*vdd} {8*fslot} {run4*vdd}
++                  {8*fslot+edge} 0 {9*fslot} 0 {9*fslot+edge} {run4*vdd}
++                  {10*fslot} {run4*vdd} {10*fslot+edge} 0 {11*fslot} 0
++                  {11*fslot+edge} {run4*vdd} {12*fslot} {run4*vdd} {12*fslot+edge} 0
++                  {14*fslot} 0 {14*fslot+edge} {run4*vdd})
+Vf2  f2src  0  pwl(0 0 {4*fslot} 0 {4*fslot+edge} {run4*vdd} {6*fslot} {run4*vdd}
++                  {6*fslot+edge} 0 {7*fslot} 0 {7*fslot+edge} {run4*vdd}
++                  {8*fslot} {run4*vdd} {8*fslot+edge} 0 {9*fslot} 0
++                  {9*fslot+edge} {run4*vdd} {10*fslot} {run4*vdd} {10*fslot+edge} 0
++                  {11*fslot} 0 {11*fslot+edge} {run4*vdd} {12*fslot} {run4*vdd}
++                  {12*fslot+edge} 0 {14*fslot} 0 {14*fslot+edge} {run4*vdd})
+Vf1  f1src  0  pwl(0 0 {3*fslot} 0 {3*fslot+edge} {run4*vdd} {4*fslot} {run4*vdd}
++                  {4*fslot+edge} 0 {5*fslot} 0 {5*fslot+edge} {run4*vdd}
++                  {6*fslot} {run4*vdd} {6*fslot+edge} 0 {7*fslot} 0
++                  {7*fslot+edge} {run4*vdd} {8*fslot} {run4*vdd} {8*fslot+edge} 0
++                  {9*fslot} 0 {9*fslot+edge} {run4*vdd} {10*fslot} {run4*vdd}
++                  {10*fslot+edge} 0 {11*fslot} 0 {11*fslot+edge} {run4*vdd}
++                  {12*fslot} {run4*vdd} {12*fslot+edge} 0 {14*fslot} 0
++                  {14*fslot+edge} {run4*vdd})
+Vf0  f0src  0  pwl(0 0 {2*fslot} 0 {2*fslot+edge} {run4*vdd} {4*fslot} {run4*vdd}
++                  {4*fslot+edge} 0 {5*fslot} 0 {5*fslot+edge} {run4*vdd}
++                  {6*fslot} {run4*vdd} {6*fslot+edge} 0 {7*fslot} 0
++                  {7*fslot+edge} {run4*vdd} {8*fslot} {run4*vdd} {8*fslot+edge} 0
++                  {9*fslot} 0 {9*fslot+edge} {run4*vdd} {10*fslot} {run4*vdd}
++                  {10*fslot+edge} 0 {11*fslot} 0 {11*fslot+edge} {run4*vdd}
++                  {12*fslot} {run4*vdd} {12*fslot+edge} 0 {13*fslot} 0
++                  {13*fslot+edge} {run4*vdd})
+Rf6  f6src  fine6  1k
+Rf5  f5src  fine5  1k
+Rf4  f4src  fine4  1k
+Rf3  f3src  fine3  1k
+Rf2  f2src  fine2  1k
+Rf1  f1src  fine1  1k
+Rf0  f0src  fine0  1k
+
 * the ring starts from en low in each run
 Ven   ensrc  0  pulse(0 {vdd} 50p {edge} {edge} 1 2)
 Ren   ensrc  en      1k
@@ -96,7 +150,8 @@ Rbuf  vdd_ctl  en_buf  1k
 * Device under test and loads
 * -----------------------------------------------------------------------------
 
-xdut     vdd_vco  0  vtune  ib_vco  coarse1 coarse0 band4 band3 band2 band1 band0  en  out  outb  vco
+xdut     vdd_vco  0  vtune  ib_vco  coarse1 coarse0 band4 band3 band2 band1 band0
++        fine6 fine5 fine4 fine3 fine2 fine1 fine0  en  out  outb  vco
 xbuffer  vdd_buf  0  en_buf  out  clk_out  clock_buffer
 
 * div2 clock inputs and wires, taken as 1.5 fF and 1 fF on each output
@@ -112,13 +167,15 @@ Ctree      clk_out  0  20f
 * Run 1: every band at three vtune levels
 * =============================================================================
 
-tran 2p 102.5n 0 2p
+tran 2p 164n 0 2p uic
 meas tran vsupply find v(vdd_vco) at=1n
 let vmid   = vsupply/2
-let slot   = 1e-9
-let settle = 0.45e-9
+let slot   = 1.6e-9
+let settle = 0.6e-9
 * Frequency is the mean period between the first and last rising edges of a
-* window. A window too short for two edges falls back to the first period.
+* window. A window too short for two edges falls back to the first period,
+* which then runs past the window, so windows are 1 ns long and hold two
+* rising edges down to 2 GHz.
 let freq   = vector(102)*0
 let s = 6
 while s < 102
@@ -239,7 +296,7 @@ alterparam ch0=0
 alterparam run1=0
 alterparam run2=1
 reset
-tran 2p 18.3n 0 2p
+tran 2p 18.3n 0 2p uic
 
 * vtune stairs at vdd/2 -70, -50, 0, +50 and +70 mV, then coarse 00 to 11
 let tstart = vector(9)
@@ -333,7 +390,7 @@ end
 alterparam run2=0
 alterparam run3=1
 reset
-tran 2p 7.5n 0 2p
+tran 2p 7.5n 0 2p uic
 
 let fends = vector(2)*0
 let tstart = vector(2)
@@ -360,6 +417,61 @@ let f_lowest_ghz = fends[0]
 let f_highest_ghz = fends[1]
 
 * =============================================================================
+* Run 4: fine codes at the band nearest 4.84 GHz, vtune at vdd/2
+* =============================================================================
+
+* The DAC slices share one gate reference and one drain node, so each code
+* step is a sum of carries. Monotonic over every carry 2^k - 1 to 2^k
+* therefore means monotonic over all 128 codes.
+let rest = tran1.kband
+foreach bit 0 1 2 3 4
+  let level = (rest - 2*floor(rest/2))*tran1.vsupply
+  alterparam bl$bit=$&level
+  alterparam bh$bit=$&level
+  let rest = floor(rest/2)
+end
+alterparam cl1=0
+alterparam ch1=0
+alterparam cl0=$&tran1.vsupply
+alterparam ch0=$&tran1.vsupply
+alterparam run3=0
+alterparam run4=1
+reset
+tran 2p 75n 0 2p uic
+
+* Each code settles for 3.8 ns, because the 64-unit slice takes about 3 ns
+* to charge to within 0.01% of its current at ss.
+let ffine = vector(15)*0
+let i = 1
+while i < 15
+  let ts = i*5e-9 + 3.8e-9
+  let te = (i+1)*5e-9
+  meas tran ta when v(out)=$&tran1.vmid rise=1 from=$&ts to=$&te
+  meas tran tb when v(out)=$&tran1.vmid rise=2 from=$&ts
+  meas tran tl when v(out)=$&tran1.vmid rise=last from=$&ts to=$&te
+  let cycles = floor((tl-ta)/(tb-ta)+0.5)
+  let ffine[i] = 1/(tb-ta)/1e9
+  if cycles > 0
+    let ffine[i] = cycles/(tl-ta)/1e9
+  end
+  let i = i + 1
+end
+
+* slots 1 to 14 hold codes 0, 1, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 65, 127
+let f_fine_mid_ghz = ffine[12]
+let fine_step_pct = (ffine[13]-ffine[11])/2/ffine[12]*100
+let fine_span_low_pct = (ffine[12]-ffine[1])/ffine[12]*100
+let fine_span_high_pct = (ffine[14]-ffine[12])/ffine[12]*100
+let fine_monotonic = 1
+let i = 2
+while i < 15
+  if ffine[i] <= ffine[i-1]
+    let fine_monotonic = 0
+  end
+  let i = i + 1
+end
+
+* =============================================================================
 * Figures
 * =============================================================================
 
@@ -380,8 +492,13 @@ echo "f_coarse0_ghz = $&tran2.f_coarse0_ghz"
 echo "f_coarse1_ghz = $&tran2.f_coarse1_ghz"
 echo "f_coarse2_ghz = $&tran2.f_coarse2_ghz"
 echo "f_coarse3_ghz = $&tran2.f_coarse3_ghz"
-echo "f_lowest_ghz = $&f_lowest_ghz"
-echo "f_highest_ghz = $&f_highest_ghz"
+echo "f_lowest_ghz = $&tran3.f_lowest_ghz"
+echo "f_highest_ghz = $&tran3.f_highest_ghz"
+echo "f_fine_mid_ghz = $&f_fine_mid_ghz"
+echo "fine_step_pct = $&fine_step_pct"
+echo "fine_span_low_pct = $&fine_span_low_pct"
+echo "fine_span_high_pct = $&fine_span_high_pct"
+echo "fine_monotonic = $&fine_monotonic"
 .endc
 
 .end

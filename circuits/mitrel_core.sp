@@ -4,8 +4,9 @@
 
 .subckt mitrel_core vdd vss ref en_bias en_pfd en_cp en_vco en_buf en_div
 + coarse1 coarse0 band4 band3 band2 band1 band0
++ fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + trim5 trim4 trim3 trim2 trim1 trim0 preset1 preset0
-+ m2 m1 m0 s1 s0 clk_out div_clk
++ strobe m2 m1 m0 s1 s0 clk_out div_clk hi lo
 
 * bias
 xbias    vdd vss en_bias ib_cp ib_vco ib_pre bias
@@ -13,10 +14,14 @@ xbias    vdd vss en_bias ib_cp ib_vco ib_pre bias
 * detector, pump, filter
 xpfd     vdd vss en_pfd ref div_clk up upb dn dnb pfd
 xcp      vdd vss up upb dn dnb ib_cp trim5 trim4 trim3 trim2 trim1 trim0 en_cp vctrl charge_pump
-xfilter  vdd vss vctrl vtune preset1 preset0 ib_pre loop_filter
+xfilter  vdd vss vctrl vtune nz preset1 preset0 ib_pre loop_filter
+
+* centring monitor, on while the pump is
+xmonitor vdd vss en_cp strobe nz hi lo vctrl_monitor
 
 * oscillator and output
-xvco     vdd vss vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0 en_vco out outb vco
+xvco     vdd vss vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0
++        fine6 fine5 fine4 fine3 fine2 fine1 fine0 en_vco out outb vco
 xbuffer  vdd vss en_buf out clk_out clock_buffer
 
 * divider
@@ -37,6 +42,10 @@ Cw_dn        dn        vss {1f*wire_scale}
 Cw_dnb       dnb       vss {1f*wire_scale}
 Cw_vctrl     vctrl     vss {1f*wire_scale}
 Cw_vtune     vtune     vss {1f*wire_scale}
+Cw_nz        nz        vss {1f*wire_scale}
+Cw_strobe    strobe    vss {1f*wire_scale}
+Cw_hi        hi        vss {1f*wire_scale}
+Cw_lo        lo        vss {1f*wire_scale}
 Cw_out       out       vss {1f*wire_scale}
 Cw_outb      outb      vss {1f*wire_scale}
 Cw_clk_out   clk_out   vss {1f*wire_scale}
@@ -57,5 +66,12 @@ Cw_m1        m1        vss {1f*wire_scale}
 Cw_m0        m0        vss {1f*wire_scale}
 Cw_s1        s1        vss {1f*wire_scale}
 Cw_s0        s0        vss {1f*wire_scale}
+Cw_fine6     fine6     vss {1f*wire_scale}
+Cw_fine5     fine5     vss {1f*wire_scale}
+Cw_fine4     fine4     vss {1f*wire_scale}
+Cw_fine3     fine3     vss {1f*wire_scale}
+Cw_fine2     fine2     vss {1f*wire_scale}
+Cw_fine1     fine1     vss {1f*wire_scale}
+Cw_fine0     fine0     vss {1f*wire_scale}
 
 .ends mitrel_core

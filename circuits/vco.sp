@@ -2,7 +2,8 @@
 * vco.sp  Current-starved three-stage ring with coarse and band control
 * =============================================================================
 
-.subckt vco vdd vss vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0 en out outb
+.subckt vco vdd vss vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0
++ fine6 fine5 fine4 fine3 fine2 fine1 fine0 en out outb
 
 * -----------------------------------------------------------------------------
 * Local gates
@@ -130,6 +131,47 @@ Ntuned  tunep   tunep   vdd    vdd  pmos_slvt  l=40n  nfin=6    $ 6 fins: low Vs
 Ntunem  tunesrc2 tunep  vdd    vdd  pmos_slvt  l=40n  nfin=3    $ half mirror sets the tuning range
 Ntuneon nbias   enb     tunesrc2 vdd pmos_lvt  l=20n  nfin=4    $ 4 fins: small drop at 10 uA
 
+* -----------------------------------------------------------------------------
+* Fine current DAC
+* -----------------------------------------------------------------------------
+
+* A 1:8 step from ib_vco and a 7:32 step give a 135 nA unit at tt. The DAC
+* sources fine x unit into nbias and a fixed sink takes 64 units back out, so
+* code 64 leaves the ring current where it was without the DAC and the step
+* follows ib_vco. The unit is larger than the ring alone needs, because a
+* rise of nbias takes back about a third of each step from the fixed share.
+Nfinea   fina    ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=1    $ 1 fin: 5 uA, a quarter of Nib
+Nfineen  fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: small drop at 5 uA
+Nfdn     fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=8    $ 8 fins: 0.62 uA a fin
+Nfsink   nbias   fdn     vss    vss  nmos_lvt   l=40n  nfin=14   $ 14 fins: takes back code 64
+Nfineb   fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=7    $ 7 fins: 4.3 uA into the slice diode
+Nfdp     fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 135 nA a fin
+
+* Each slice gate is passed from fdp or pulled to vdd, so no switch carries
+* ring current. RVT keeps an off slice under 0.5% of its on current at 125 C,
+* where an LVT slice at this density leaks 3%.
+Nf6      nbias   fg6     vdd    vdd  pmos_rvt   l=40n  nfin=64   $ 64 units
+Nf5      nbias   fg5     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 units
+Nf4      nbias   fg4     vdd    vdd  pmos_rvt   l=40n  nfin=16   $ 16 units
+Nf3      nbias   fg3     vdd    vdd  pmos_rvt   l=40n  nfin=8    $ 8 units
+Nf2      nbias   fg2     vdd    vdd  pmos_rvt   l=40n  nfin=4    $ 4 units
+Nf1      nbias   fg1     vdd    vdd  pmos_rvt   l=40n  nfin=2    $ 2 units
+Nf0      nbias   fg0     vdd    vdd  pmos_rvt   l=40n  nfin=1    $ 1 unit
+Nfp6     fg6     fine6   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
+Nfp5     fg5     fine5   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
+Nfp4     fg4     fine4   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
+Nfp3     fg3     fine3   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
+Nfp2     fg2     fine2   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
+Nfp1     fg1     fine1   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
+Nfp0     fg0     fine0   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
+Nfu6     fg6     fine6   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu5     fg5     fine5   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu4     fg4     fine4   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu3     fg3     fine3   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu2     fg2     fine2   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu1     fg1     fine1   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu0     fg0     fine0   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+
 * ring bias and PMOS replica
 Nbias   nbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=4    $ 1/15 of the coarse 01 starving width
 Nbiasoff nbias  enb     vss    vss  nmos_lvt   l=20n  nfin=2    $ 2 fins: holds nbias low when off
@@ -207,6 +249,16 @@ Cw_nbias1    nbias1    vss  {0.15f*wire_scale}
 Cw_pbias1    pbias1    vss  {0.15f*wire_scale}
 Cw_nbias10   nbias10   vss  {0.15f*wire_scale}
 Cw_pbias10   pbias10   vss  {0.15f*wire_scale}
+Cw_fina      fina      vss  {0.15f*wire_scale}
+Cw_fdn       fdn       vss  {0.15f*wire_scale}
+Cw_fdp       fdp       vss  {0.15f*wire_scale}
+Cw_fg6       fg6       vss  {0.15f*wire_scale}
+Cw_fg5       fg5       vss  {0.15f*wire_scale}
+Cw_fg4       fg4       vss  {0.15f*wire_scale}
+Cw_fg3       fg3       vss  {0.15f*wire_scale}
+Cw_fg2       fg2       vss  {0.15f*wire_scale}
+Cw_fg1       fg1       vss  {0.15f*wire_scale}
+Cw_fg0       fg0       vss  {0.15f*wire_scale}
 Cw_ring1     ring1     vss  {0.15f*wire_scale}
 Cw_ring2     ring2     vss  {0.15f*wire_scale}
 Cw_ring3     ring3     vss  {0.15f*wire_scale}
