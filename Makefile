@@ -18,12 +18,21 @@ all: build
 # build from source
 build: rtl
 
-rtl: $(BUILD)/rtl/mash2.vvp
+rtl: $(BUILD)/rtl/mash2.vvp $(BUILD)/rtl/mitrel_ctrl.vvp $(BUILD)/rtl/mitrel_ctrl_synth.v
 
-$(BUILD)/rtl/mash2.vvp: $(RTL)
+$(BUILD)/rtl/mash2.vvp: rtl/mash2.sv
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wall -o $@ $(RTL)
-	yosys -q -p "read_slang $(RTL); hierarchy -check -top mash2; synth -top mash2; stat" > $(BUILD)/rtl/mash2_synth.log
+	iverilog -g2012 -Wall -o $@ rtl/mash2.sv
+	yosys -q -p "read_slang rtl/mash2.sv; hierarchy -check -top mash2; synth -top mash2; stat" > $(BUILD)/rtl/mash2_synth.log
+
+$(BUILD)/rtl/mitrel_ctrl.vvp: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -s mitrel_ctrl -o $@ $(RTL)
+
+# the netlist is written only when no latch cell is left, and the log stays either way
+$(BUILD)/rtl/mitrel_ctrl_synth.v: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	yosys -q -l $(BUILD)/rtl/mitrel_ctrl_synth.log -p 'read_slang $(RTL); hierarchy -check -top mitrel_ctrl; synth -top mitrel_ctrl; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*; stat; write_verilog -noattr $@'
 
 # tests, then the whole sign-off
 test: build pytest pending signoff

@@ -33,13 +33,14 @@ module mash2 (
                  + $signed({6'b0, sum2[24]})
                  - $signed({6'b0, carry2_last});
 
+    // reset holds ratio 20, the calibration ratio, whatever n_int is
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc1        <= '0;
             acc2        <= '0;
             carry2_last <= 1'b0;
-            m           <= n_int[4:2];
-            s           <= n_int[1:0];
+            m           <= 3'd5;
+            s           <= 2'd0;
         end else if (en) begin
             acc1        <= sum1[23:0];
             acc2        <= sum2[23:0];

@@ -32,8 +32,8 @@ module test_mash2;
         rst_n = 1'b0;
         repeat (2) @(negedge clk);
 
-        // reset value is the integer part alone
-        assert ((^{m, s}) !== 1'bx && 4 * m + s == integer_part)
+        // reset holds the calibration ratio 20 whatever n_int is
+        assert ((^{m, s}) !== 1'bx && m == 3'd5 && s == 2'd0)
         else begin
             $error("reset: m=%0d s=%0d for n_int=%0d", m, s, integer_part);
             failures++;

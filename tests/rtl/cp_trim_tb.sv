@@ -1,0 +1,164 @@
+// =============================================================================
+// cp_trim_tb.sv  Pump trim against a toy oscillator and forced counts
+// =============================================================================
+
+`timescale 1ps / 1ps
+
+module cp_trim_tb;
+
+    localparam real F_REF = 250.0e6;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic        abort = 1'b0;
+    logic [15:0] preset_wait = 16'd1024;
+    logic [15:0] gate_cycles = 16'd2048;
+    logic [15:0] trim_target = 16'd36811;
+    logic [28:0] n_word;
+    logic [15:0] count_in = '0;
+    logic [1:0]  preset_request;
+    logic [5:0]  trim;
+    logic        busy, done, fail;
+    logic [3:0]  fail_cause;
+
+    cp_trim dut (
+        .clk, .rst_n, .start, .abort, .preset_wait, .gate_cycles, .trim_target, .n_word,
+        .count_in, .preset_request, .trim, .busy, .done, .fail, .fail_cause
+    );
+
+    always #2000 clk = ~clk;
+
+    // toy ring at the three presets; gain in Hz/V, the presets 100 mV apart
+    real gain = 1.7e9;
+    real centre = 4.8425e9;
+
+    function automatic real oscillator(input logic [1:0] preset);
+        case (preset)
+            2'b01:   return centre - 0.05 * gain;
+            2'b11:   return centre + 0.05 * gain;
+            default: return centre;
+        endcase
+    endfunction
+
+    real edges = 0.0;
+    always @(posedge clk) begin
+        edges    <= edges + oscillator(preset_request) / (20.0 * F_REF);
+        count_in <= 16'($rtoi(edges) % 65536);
+    end
+
+    // preset changes must lead the start of each count by at least preset_wait
+    int since_change = 0;
+    logic [1:0] preset_last = 2'b10;
+    always @(posedge clk) begin
+        since_change <= (preset_request != preset_last) ? 1 : since_change + 1;
+        preset_last  <= preset_request;
+    end
+
+    int failures = 0;
+    int short_waits = 0;
+    always @(posedge clk)
+        if (dut.probe.phase == dut.probe.SETTLE && dut.probe.timer >= preset_wait
+            && since_change < preset_wait)
+            short_waits++;
+
+    task automatic check(input string what, input logic condition);
+        if (!condition) begin
+            $display("FAIL %s", what);
+            failures++;
+        end
+    endtask
+
+    logic failed;
+
+    task automatic trim_run(input real ratio);
+        n_word = 29'($rtoi(ratio * 2.0 ** 24));
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        while (!done && !fail) @(negedge clk);
+        failed = fail;
+        @(negedge clk);
+    endtask
+
+    // rounded code from the count difference the trim measured
+    function automatic int expected(input real ratio, input int dcount);
+        real x;
+        if (dcount <= 0) return 127;
+        x = trim_target * $floor(ratio * 2.0 ** 12) / 2.0 ** 12 * gate_cycles
+            / (real'(dcount) * 2.0 ** 19);
+        return $rtoi($floor(x + 0.5));
+    endfunction
+
+    int         dcount_seen;
+    logic [5:0] trim_kept;
+    always @(posedge clk) if (dut.step == dut.PRODUCT) dcount_seen = dut.difference;
+
+    initial begin
+        n_word = 29'd0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        check("reset", trim == 6'd40 && preset_request == 2'b10 && !busy);
+
+        // typical loop: dcount near 69.6, code 40
+        trim_run(19.37);
+        $display("typical: dcount %0d trim %0d", dcount_seen, trim);
+        check("typical passes", !failed);
+        check("typical code", trim == 6'(expected(19.37, dcount_seen)) && trim >= 6'd39 && trim <= 6'd41);
+        check("preset back to middle", preset_request == 2'b10);
+
+        // a longer gate and a higher ratio give the same code within a step
+        gate_cycles = 16'd8192;
+        trim_run(19.37);
+        check("gate 8192 code", trim == 6'(expected(19.37, dcount_seen)) && trim >= 6'd39 && trim <= 6'd41);
+        gate_cycles = 16'd2048;
+
+        gain = 1.2e9;
+        trim_run(13.53);
+        $display("N 13.53, 1.2 GHz/V: dcount %0d trim %0d", dcount_seen, trim);
+        check("N 13.53 code", trim == 6'(expected(13.53, dcount_seen)));
+        trim_kept = trim;
+        gain = 1.7e9;
+
+        // codes outside 16 to 63
+        trim_target = 16'd8000;
+        trim_run(19.37);
+        check("code below 16", failed && fail_cause == 4'd3);
+        trim_target = 16'd65000;
+        trim_run(19.37);
+        check("code above 63", failed && fail_cause == 4'd4);
+        check("failed trim keeps the code", trim == trim_kept);
+
+        // a ring that slows as vtune rises gives dcount 0 and the top cause
+        trim_target = 16'd36811;
+        gain = -1.7e9;
+        trim_run(19.37);
+        check("falling gain", failed && fail_cause == 4'd4);
+        gain = 1.7e9;
+
+        check("preset wait honoured", short_waits == 0);
+
+        // rounding at x = 40.49 and 40.51 with dcount forced to 100 and N = 16:
+        // x = TRIM_TARGET / 1600
+        force dut.dcount = 16'd100;
+        trim_target = 16'd64784;
+        trim_run(16.0);
+        check("40.49 rounds down", trim == 6'd40);
+        trim_target = 16'd64816;
+        trim_run(16.0);
+        check("40.51 rounds up", trim == 6'd41);
+        trim_target = 16'd25599;      // 15.999
+        trim_run(16.0);
+        check("15.999 is 16", !failed && trim == 6'd16);
+        trim_target = 16'd24799;      // 15.499
+        trim_run(16.0);
+        check("15.499 fails low", failed && fail_cause == 4'd3);
+        release dut.dcount;
+
+        if (failures != 0) $fatal(1, "FAIL %0d", failures);
+        $display("PASS");
+        $finish;
+    end
+
+endmodule
