@@ -7,6 +7,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import wrdata  # noqa: E402
+
 # ----------------------------------------------------------------------------
 # Limits of the checks
 # ----------------------------------------------------------------------------
@@ -30,36 +33,17 @@ class CheckError(Exception):
 # ----------------------------------------------------------------------------
 # Input
 # ----------------------------------------------------------------------------
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and
-    wr_singlescale, by vector name."""
-    if not os.path.isfile(path):
-        raise CheckError("missing data file %s" % path)
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise CheckError("%s has no vector names" % path)
-        columns = {name: [] for name in header}
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise CheckError("%s line %d has %d fields, not %d"
-                                 % (path, number, len(fields), len(header)))
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise CheckError("%s line %d is not numeric" % (path, number))
-            if any(math.isnan(value) or math.isinf(value) for value in values):
-                raise CheckError("%s line %d holds nan or inf" % (path, number))
-            for name, value in zip(header, values):
-                columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 100:
-        raise CheckError("%s holds only %d rows" % (path, len(time)))
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise CheckError("%s has a time column that runs backwards" % path)
+def read_columns(path):
+    """Columns of an ngspice wrdata file by vector name, as lists."""
+    try:
+        waves = wrdata.read_wrdata(path)
+    except wrdata.WaveformError as error:
+        raise CheckError(str(error))
+    if next(iter(waves)) != "time":
+        raise CheckError("%s has no vector names" % path)
+    columns = {name: values.tolist() for name, values in waves.items()}
+    if len(columns["time"]) < 100:
+        raise CheckError("%s holds only %d rows" % (path, len(columns["time"])))
     missing = [name for name in SIGNALS if name not in columns]
     if missing:
         raise CheckError("%s lacks %s" % (path, ", ".join(missing)))
@@ -249,7 +233,7 @@ def main():
     glitches_total = 0
     narrowest_total = math.inf
     for name, (file_name, cycles_expected, required, run) in RUNS.items():
-        columns = read_wrdata(os.path.join(folder, file_name))
+        columns = read_columns(os.path.join(folder, file_name))
         time = columns["time"]
         high_level = max(columns["v(clk)"])
         level = 0.5 * high_level

@@ -4,6 +4,8 @@
 # =============================================================================
 
 import argparse
+import importlib.util
+import json
 import os
 import pathlib
 import re
@@ -16,28 +18,30 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
+import loopmeas  # noqa: E402
 from loopmeas import rising_edges  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 
-BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vco", "clock_buffer",
+BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor", "vco", "clock_buffer",
           "div2", "phase_select", "modulus_counter", "retime"]
 
 # -----------------------------------------------------------------------------
 # Operating point
 # -----------------------------------------------------------------------------
 FREF         = 250e6
-N_INT        = 19
-FRAC         = 6207570          # 0.37 x 2^24
-RATIO        = N_INT + FRAC / 2**24
+RATIO        = 19.37
 TRIM         = 40               # 40 uA
-PHASE_ERROR  = 100e-12          # reference early, so the divider starts late
+FINE         = 64               # middle of the fine DAC
+PHASE_STEP   = 100e-12          # reference early, so the divider starts late
+RESET_RATIO  = 20               # mash2 leaves reset at the calibration ratio
 REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
-STOP         = 400e-9
+STOP         = 300e-9
 OPEN_STOP    = 14e-9
 OPEN_FROM    = 3e-9
 TUNE_FROM    = 1e-9
 LOCK_TOL     = 0.2e-3
+PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 
 # Converged at a 2 ps maximum step: the open-loop frequency of the transistor
 # oscillator at the lock voltage moved by 0.03% at 1 ps. The 1 ps open-loop
@@ -46,6 +50,9 @@ LOCK_TOL     = 0.2e-3
 STEP         = 2e-12
 
 CPU_PER_DEVICE_STEP = 20e-6
+
+# block measurements that the loop-only model needs besides the open-loop points
+MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
 
 
 # -----------------------------------------------------------------------------
@@ -58,6 +65,17 @@ class Run(SpiceRun):
         self.standins = standins
         self.core = core
         self.step = step
+        self.set_ratio(RATIO)
+        self.trim = TRIM
+        self.phase_step = PHASE_STEP
+        self.stop = STOP
+
+    def set_ratio(self, ratio):
+        self.n_int = int(np.floor(ratio))
+        self.frac = int(round((ratio - self.n_int) * 2**24))
+        if self.frac == 2**24:
+            self.n_int, self.frac = self.n_int + 1, 0
+        self.ratio = self.n_int + self.frac / 2**24
 
     def fields(self):
         values = super().fields()
@@ -91,11 +109,12 @@ def prepare(run):
 
     # ngspice lowers the case of sim_args, so the image gets a lower-case name here
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "mash2_cosim.vvp"),
-                    f"-Pmash2_cosim.N_INT={N_INT}", f"-Pmash2_cosim.FRAC={FRAC}",
+                    f"-Pmash2_cosim.N_INT={run.n_int}", f"-Pmash2_cosim.FRAC={run.frac}",
                     str(ROOT / "rtl" / "mash2.sv"), str(BENCHES / "mash2_cosim.sv")],
                    check=True)
 
-    core = run.core.read_text()
+    # continuation lines are joined so that every instance is one line
+    core = re.sub(r"\n\+", " ", run.core.read_text())
     for block in BLOCKS:
         core = re.sub(rf"(?im)^(x\S+\s.*\s){block}\s*$", rf"\g<1>{run.subcircuit(block)}", core)
     (folder / "core_loop.sp").write_text(core)
@@ -110,12 +129,17 @@ def code_fields(prefix, value, bits, vdd):
     return {f"{prefix}{k}": (vdd if value >> k & 1 else 0) for k in range(bits)}
 
 
+def setting_fields(run, coarse, band):
+    return (code_fields("COARSE", coarse, 2, run.vdd) | code_fields("BAND", band, 5, run.vdd)
+            | code_fields("FINE", FINE, 7, run.vdd) | code_fields("TRIM", run.trim, 6, run.vdd))
+
+
 # -----------------------------------------------------------------------------
 # 1 Tuning: coarse and band nearest the target at vdd/2
 # -----------------------------------------------------------------------------
 
 def frequency(run, coarse, band, vtune):
-    fields = code_fields("COARSE", coarse, 2, run.vdd) | code_fields("BAND", band, 5, run.vdd)
+    fields = setting_fields(run, coarse, band)
     name = f"tune_c{coarse}_b{band}"
     wave = run.folder / f"{name}.txt"
     run.ngspice("loop_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, **fields)
@@ -173,15 +197,14 @@ def check_ratios(run, table, divided, name):
     index = np.searchsorted(table[:, 0], divided, side="left") - 1
     bits = (table[index, 5:10] > half).astype(int)
     seen = 16 * bits[:, 0] + 8 * bits[:, 1] + 4 * bits[:, 2] + 2 * bits[:, 3] + bits[:, 4]
-    expected = modulator_ratios(len(seen))
+    expected = modulator_ratios(len(seen), run.n_int, run.frac)
     if not np.array_equal(seen, expected):
         raise BenchError(f"{name}: divider saw ratios {seen.tolist()}, modulator model gives "
                          f"{expected.tolist()}")
 
 
 def open_loop(run, coarse, band, vtune):
-    fields = (code_fields("COARSE", coarse, 2, run.vdd) | code_fields("BAND", band, 5, run.vdd)
-              | code_fields("TRIM", TRIM, 6, run.vdd))
+    fields = setting_fields(run, coarse, band)
     name = f"open_{vtune * 1e3:.2f}mV"
     run.ngspice("loop_open.sp", name, CORE=run.folder / "core_open.sp", VTUNE=f"{vtune:.6g}",
                 STOP=f"{OPEN_STOP:.4g}", REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}",
@@ -203,7 +226,22 @@ def open_loop(run, coarse, band, vtune):
         raise BenchError(f"{name}: no divided or reference edges")
     ref_delay = ref[0] - source[0]
     check_ratios(run, table, divided, name)
-    return fvco, divided, ref_delay
+    return fvco, grid_origin(run, divided, fvco, name), ref_delay
+
+
+def grid_origin(run, divided, fvco, name):
+    """Where the first divided edge would lie on the grid of the settled ring.
+
+    The ring runs slow for its first ten or so periods after the wake, which
+    puts the later divided edges about 14 ps behind the first one at tt.
+    """
+    ratios = modulator_ratios(len(divided), run.n_int, run.frac)
+    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
+    settled = divided > OPEN_FROM
+    if np.count_nonzero(settled) < 3:
+        raise BenchError(f"{name}: fewer than three divided edges after "
+                         f"{OPEN_FROM * 1e9:g} ns")
+    return float(np.mean(divided[settled] - lag[settled]))
 
 
 def lock_voltage(run, coarse, band, target):
@@ -230,24 +268,25 @@ def lock_voltage(run, coarse, band, target):
 # 3 Loop run
 # -----------------------------------------------------------------------------
 
-def modulator_ratios(count):
+def modulator_ratios(count, n_int, frac):
     """The ratios that mash2 hands the divider from reset, one per divided cycle."""
-    ratios = [N_INT]
+    ratios = [RESET_RATIO]
     first = second = carry_last = 0
     while len(ratios) < count:
-        first += FRAC
+        first += frac
         carry1, first = first >> 24, first & 0xFFFFFF
         second += first
         carry2, second = second >> 24, second & 0xFFFFFF
-        ratios.append(N_INT + carry1 + carry2 - carry_last)
+        ratios.append(n_int + carry1 + carry2 - carry_last)
         carry_last = carry2
-    return np.array(ratios)
+    return np.array(ratios[:count])
 
 
-def locked_offset(count):
+def locked_offset(count, n_int, frac):
     """Mean lag of the divided edges behind a grid at fref when the mean ratio is exact."""
-    excess = modulator_ratios(count) - RATIO
-    offsets = np.concatenate(([0.0], np.cumsum(excess)[:-1])) / (RATIO * FREF)
+    ratio = n_int + frac / 2**24
+    excess = modulator_ratios(count, n_int, frac) - ratio
+    offsets = np.concatenate(([0.0], np.cumsum(excess)[:-1])) / (ratio * FREF)
     return float(np.mean(offsets))
 
 
@@ -278,19 +317,17 @@ def count_devices(paths, top):
     return count(top.lower())
 
 
-def loop_run(run, coarse, band, vlock, divided, ref_delay):
-    # every divided edge of the open-loop run at vlock falls on t0 + k/fref
-    # plus the modulator's own offset, so the reference is laid on that grid
-    # in lock the reference sits on the mean of the divided edges, which the
-    # modulator's running error moves away from the first one
-    offset = locked_offset(int(run.stop * FREF))
+def loop_run(run, coarse, band, vlock, origin, ref_delay):
+    # Every settled divided edge of the open-loop run at vlock falls on
+    # origin + k/fref plus the modulator's own offset. In lock the reference
+    # sits on the mean of that offset, so it is laid there, less the step.
+    offset = locked_offset(int(run.stop * FREF), run.n_int, run.frac)
     # ref_delay runs from the source's mid-rail crossing, half an edge after the pulse starts
-    delay = divided[0] + offset - PHASE_ERROR - ref_delay - REF_EDGE / 2
+    delay = origin + offset - run.phase_step - ref_delay - REF_EDGE / 2
     if delay < 20e-12:
-        raise BenchError(f"the first divided edge at {divided[0] * 1e12:.0f} ps leaves no room "
+        raise BenchError(f"the first divided edge at {origin * 1e12:.0f} ps leaves no room "
                          "for the reference ahead of it")
-    fields = (code_fields("COARSE", coarse, 2, run.vdd) | code_fields("BAND", band, 5, run.vdd)
-              | code_fields("TRIM", TRIM, 6, run.vdd))
+    fields = setting_fields(run, coarse, band)
     run.ngspice("loop_run.sp", "loop", CORE=run.folder / "core_loop.sp", VLOCK=f"{vlock:.6g}",
                 STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
                 REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}", **fields)
@@ -302,17 +339,117 @@ def loop_run(run, coarse, band, vlock, divided, ref_delay):
 
 def measure(run, wave):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "loopmeas.py"), str(wave),
-                           "--vdd", f"{run.vdd:g}", "--ratio", f"{RATIO:.8g}",
+                           "--vdd", f"{run.vdd:g}", "--ratio", f"{run.ratio:.10g}",
                            "--fref", f"{FREF:g}", "--out", "v(xcore.out)"],
                           capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     sys.stderr.write(done.stderr)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    if "static_phase_ps" in figures:
+        print(f"static phase: {figures['static_phase_ps']:.1f} ps in the loop, "
+              f"{PUMP_OFFSET * 1e12:.1f} ps from the pump_lock bench at tt")
     return done.returncode
+
+
+# -----------------------------------------------------------------------------
+# 4 Model from the same state
+# -----------------------------------------------------------------------------
+
+def load_fit():
+    spec = importlib.util.spec_from_file_location("modelbench", BENCHES / "model.py")
+    modelbench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(modelbench)
+    import model_run
+    import modelfit
+    return modelbench, modelfit, model_run
+
+
+def model_compare(run, state, wave):
+    """Runs the loop-only model from the transistor run's start and prints step_error_pct.
+
+    The model's ring runs settled from the start, so its first divided edge is
+    placed at the grid origin of the open-loop run rather than where the
+    transistor ring's slow first periods put it.
+    """
+    modelbench, modelfit, model_run = load_fit()
+
+    # transistor response and its reference
+    waves = loopmeas.read_wrdata(wave)
+    ref_edges = rising_edges(waves["time"], loopmeas.pick_column(waves, "v(ref)"), run.vdd / 2)
+    _, corrected, ratios = loopmeas.corrected_phase(waves, run.vdd, run.ratio, FREF)
+
+    # The model's tuning line passes through the lock point and its nearest
+    # open-loop neighbour, so the model starts at the transistors' lock frequency.
+    points = sorted(state["points"], key=lambda point: abs(point[0] - state["vlock"]))[:2]
+
+    # block measurements at this corner
+    measurements = modelbench.measure(run, parts=MODEL_PARTS)
+    try:
+        parameters = modelfit.fit(measurements, local_tuning=points)
+    except modelfit.FitError as error:
+        raise BenchError(f"fit: {error}")
+    params = run.folder / "params_loop.svh"
+    modelfit.write_params(parameters, params, "benches/loop.py",
+                          os.environ.get("SIGNOFF_CORNER", "loop"))
+
+    plusargs = {
+        "coarse": state["coarse"], "band": state["band"], "fine": FINE, "trim": run.trim,
+        "n_int": run.n_int, "frac": run.frac,
+        "vctrl": f"{state['vlock']:.6f}", "nz": f"{state['vlock']:.6f}",
+        "vtune": f"{state['vlock']:.6f}",
+        "t_div0_ns": f"{state['origin'] * 1e9:.6f}", "ref_t0_ns": f"{ref_edges[0] * 1e9:.6f}",
+        "cycles": len(corrected),
+    }
+    try:
+        result = model_run.run(run.folder / "model", "loop", params, plusargs=plusargs,
+                               rtl=ROOT / "rtl")
+    except model_run.ModelError as error:
+        raise BenchError(f"model: {error}")
+    run.cpu += result["cpu_s"]
+
+    model, model_ratios = loopmeas.model_corrected(result["files"]["div.txt"], run.ratio, FREF)
+    common = min(len(ratios), len(model_ratios)) - 1
+    if not np.array_equal(ratios[:common], model_ratios[:common]):
+        raise BenchError("the model's modulator sequence differs from the transistor run's")
+    error = loopmeas.step_error(corrected, model, run.phase_step)
+    print(f"model_edges = {len(corrected)}")
+    print(f"step_error_pct = {100 * error:.2f}")
 
 
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
+
+def lock_setting(run, args, target):
+    """Codes, lock voltage and open-loop points, printed as figures."""
+    if args.setting:
+        coarse, band, millivolts = args.setting.split(",")
+        coarse, band, vlock = int(coarse), int(band), float(millivolts) * 1e-3
+        fvco, origin, ref_delay = open_loop(run, coarse, band, vlock)
+
+        # a second point gives the model its local gain
+        vnear = vlock + 0.01
+        points = [(vlock, fvco), (vnear, open_loop(run, coarse, band, vnear)[0])]
+    else:
+        coarse, band, tried = tune(run, target)
+        print(f"tune_runs = {len(tried)}")
+        vlock, (fvco, origin, ref_delay), points = lock_voltage(run, coarse, band, target)
+        print(f"open_runs = {len(points)}")
+    (va, fa), (vb, fb) = points[0], points[1]
+    print(f"kvco_ghz_per_v = {(fb - fa) / (vb - va) / 1e9:.4g}")
+    print(f"coarse = {coarse}")
+    print(f"band = {band}")
+    print(f"lock_mv = {vlock * 1e3:.2f}")
+    print(f"lock_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
+    print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
+    state = {"coarse": coarse, "band": band, "vlock": vlock, "points": points,
+             "origin": origin, "ratio": run.ratio, "trim": run.trim,
+             "phase_step": run.phase_step}
+    return state, ref_delay
+
 
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop Mitrel bench with mash2 in d_cosim.")
@@ -321,6 +458,10 @@ def main():
     parser.add_argument("--core", default=str(ROOT / "circuits" / "mitrel_core.sp"))
     parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
     parser.add_argument("--stop", type=float, default=STOP * 1e9, help="loop run length in ns")
+    parser.add_argument("--ratio", type=float, default=RATIO, help="mean division ratio N")
+    parser.add_argument("--trim", type=int, default=TRIM, help="pump trim code")
+    parser.add_argument("--phase-step", type=float, default=PHASE_STEP * 1e12,
+                        help="initial phase error in ps, reference early")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -328,6 +469,9 @@ def main():
                         help="skip the searches and start from this setting and lock voltage")
     parser.add_argument("--tune-only", action="store_true",
                         help="stop after the tuning and lock-voltage runs")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the transistor runs from the folder of an earlier run and "
+                             "repeat only the measurement and the model (development only)")
     args = parser.parse_args()
 
     if not (args.header and args.netlist and args.dir):
@@ -336,51 +480,55 @@ def main():
     unknown = standins - set(BLOCKS)
     if unknown:
         parser.error(f"no stand-in for {sorted(unknown)}")
+    if not 13 <= args.ratio <= 20:
+        parser.error("the ratio must lie between 13 and 20")
+    if not 0 <= args.trim <= 63:
+        parser.error("the trim code must lie between 0 and 63")
 
     folder = pathlib.Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     run = Run(folder, pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(),
               standins, pathlib.Path(args.core).resolve(), args.step * 1e-12)
     run.stop = args.stop * 1e-9
-    target = RATIO * FREF
+    run.set_ratio(args.ratio)
+    run.trim = args.trim
+    run.phase_step = args.phase_step * 1e-12
+    target = run.ratio * FREF
+    state_file = folder / "loop_state.json"
 
     try:
-        prepare(run)
-
-        if args.setting:
-            coarse, band, millivolts = args.setting.split(",")
-            coarse, band, vlock = int(coarse), int(band), float(millivolts) * 1e-3
-            fvco, divided, ref_delay = open_loop(run, coarse, band, vlock)
+        if args.reuse:
+            state = json.loads(state_file.read_text())
+            run.set_ratio(state["ratio"])
+            run.trim = state["trim"]
+            run.phase_step = state["phase_step"]
+            wave = folder / "loop_wave.txt"
         else:
-            coarse, band, tried = tune(run, target)
-            print(f"tune_runs = {len(tried)}")
-            vlock, (fvco, divided, ref_delay), points = lock_voltage(run, coarse, band, target)
-            (va, fa), (vb, fb) = points[0], points[1]
-            print(f"open_runs = {len(points)}")
-            print(f"kvco_ghz_per_v = {(fb - fa) / (vb - va) / 1e9:.4g}")
-        print(f"coarse = {coarse}")
-        print(f"band = {band}")
-        print(f"lock_mv = {vlock * 1e3:.2f}")
-        print(f"lock_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
-        print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
-        if args.tune_only:
-            print(f"cpu_s = {run.cpu:.1f}")
-            print(f"step_ps = {args.step:g}")
-            return 0
+            prepare(run)
+            state, ref_delay = lock_setting(run, args, target)
+            state_file.write_text(json.dumps(state, indent=1) + "\n")
+            if args.tune_only:
+                print(f"cpu_s = {run.cpu:.1f}")
+                print(f"step_ps = {args.step:g}")
+                return 0
 
-        # the reference driver and the five bridge buffers sit outside the core
-        files = [run.netlist, BENCHES / "standins.sp", run.folder / "kitcells.sp",
-                 run.folder / "core_loop.sp"]
-        devices = (count_devices(files, "mitrel_core") + 4
-                   + 5 * count_devices(files, "BUFx2_ASAP7_75t_R"))
-        estimate = devices * run.stop / run.step * CPU_PER_DEVICE_STEP
-        print(f"loop_devices = {devices}")
-        print(f"loop_cpu_estimate_s = {estimate:.0f}")
-        sys.stdout.flush()
+            # the reference driver and the five bridge buffers sit outside the core
+            files = [run.netlist, BENCHES / "standins.sp", run.folder / "kitcells.sp",
+                     run.folder / "core_loop.sp"]
+            devices = (count_devices(files, "mitrel_core") + 4
+                       + 5 * count_devices(files, "BUFx2_ASAP7_75t_R"))
+            estimate = devices * run.stop / run.step * CPU_PER_DEVICE_STEP
+            print(f"loop_devices = {devices}")
+            print(f"loop_cpu_estimate_s = {estimate:.0f}")
+            sys.stdout.flush()
 
-        wave = loop_run(run, coarse, band, vlock, divided, ref_delay)
+            wave = loop_run(run, state["coarse"], state["band"], state["vlock"], state["origin"],
+                            ref_delay)
         status = measure(run, wave)
-    except (BenchError, subprocess.CalledProcessError) as error:
+        sys.stdout.flush()
+        model_compare(run, state, wave)
+    except (BenchError, loopmeas.MeasureError, loopmeas.WaveformError,
+            subprocess.CalledProcessError, OSError, ValueError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)
         print(f"cpu_s = {run.cpu:.1f}")
         return 1

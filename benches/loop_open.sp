@@ -27,6 +27,13 @@ Vband3   band3    0  @BAND3@
 Vband2   band2    0  @BAND2@
 Vband1   band1    0  @BAND1@
 Vband0   band0    0  @BAND0@
+Vfine6   fine6    0  @FINE6@
+Vfine5   fine5    0  @FINE5@
+Vfine4   fine4    0  @FINE4@
+Vfine3   fine3    0  @FINE3@
+Vfine2   fine2    0  @FINE2@
+Vfine1   fine1    0  @FINE1@
+Vfine0   fine0    0  @FINE0@
 Vtrim5   trim5    0  @TRIM5@
 Vtrim4   trim4    0  @TRIM4@
 Vtrim3   trim3    0  @TRIM3@
@@ -50,7 +57,8 @@ Nref2p   ref    ref_b       vdd  vdd  pmos_rvt  l=20n  nfin=4
 * Core, pump and detector off
 * -----------------------------------------------------------------------------
 xcore    vdd 0 ref on off off wake on wake coarse1 coarse0 band4 band3 band2 band1 band0
-+        trim5 trim4 trim3 trim2 trim1 trim0 off off m2 m1 m0 s1 s0 clk_out div_clk mitrel_core
++        fine6 fine5 fine4 fine3 fine2 fine1 fine0 trim5 trim4 trim3 trim2 trim1 trim0 off off
++        off m2 m1 m0 s1 s0 clk_out div_clk hi lo mitrel_core
 Ctree    clk_out  0  20f
 
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs

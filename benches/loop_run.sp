@@ -25,6 +25,13 @@ Vband3   band3    0  @BAND3@
 Vband2   band2    0  @BAND2@
 Vband1   band1    0  @BAND1@
 Vband0   band0    0  @BAND0@
+Vfine6   fine6    0  @FINE6@
+Vfine5   fine5    0  @FINE5@
+Vfine4   fine4    0  @FINE4@
+Vfine3   fine3    0  @FINE3@
+Vfine2   fine2    0  @FINE2@
+Vfine1   fine1    0  @FINE1@
+Vfine0   fine0    0  @FINE0@
 Vtrim5   trim5    0  @TRIM5@
 Vtrim4   trim4    0  @TRIM4@
 Vtrim3   trim3    0  @TRIM3@
@@ -50,7 +57,8 @@ Nref2p   ref    ref_b       vdd  vdd  pmos_rvt  l=20n  nfin=4
 * The detector leaves reset with the oscillator and dividers, because its
 * operating point with the reset loop closed is an undefined mid-rail state.
 xcore    vdd 0 ref on wake on wake on wake coarse1 coarse0 band4 band3 band2 band1 band0
-+        trim5 trim4 trim3 trim2 trim1 trim0 off off m2 m1 m0 s1 s0 clk_out div_clk mitrel_core
++        fine6 fine5 fine4 fine3 fine2 fine1 fine0 trim5 trim4 trim3 trim2 trim1 trim0 off off
++        off m2 m1 m0 s1 s0 clk_out div_clk hi lo mitrel_core
 Ctree    clk_out  0  20f
 
 * Only vtune is set: gate leakage of the oscillator drops about 0.3 mV across
@@ -62,14 +70,15 @@ Ctree    clk_out  0  20f
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
 .options abstol=1e-10 itl4=30
 .tran @STEP@ @STOP@ 0 @STEP@
-.save v(xcore.out) v(div_clk) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl)
+.save v(xcore.out) v(div_clk) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl) v(xcore.nz)
++      v(xcore.vtune)
 
 .control
 set norefvalue
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop_wave.txt v(ref) v(div_clk) v(xcore.out) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl)
+wrdata loop_wave.txt v(ref) v(div_clk) v(xcore.out) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl) v(xcore.nz) v(xcore.vtune)
 .endc
 
 .end

@@ -21,12 +21,20 @@ Vband3   band3    0  @BAND3@
 Vband2   band2    0  @BAND2@
 Vband1   band1    0  @BAND1@
 Vband0   band0    0  @BAND0@
+Vfine6   fine6    0  @FINE6@
+Vfine5   fine5    0  @FINE5@
+Vfine4   fine4    0  @FINE4@
+Vfine3   fine3    0  @FINE3@
+Vfine2   fine2    0  @FINE2@
+Vfine1   fine1    0  @FINE1@
+Vfine0   fine0    0  @FINE0@
 
 * -----------------------------------------------------------------------------
 * Oscillator, clock tree and first divider
 * -----------------------------------------------------------------------------
 xbias    vdd 0 vdd ib_cp ib_vco ib_pre @BIAS@
-xvco     vdd 0 vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0 wake out outb @VCO@
+xvco     vdd 0 vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0
++        fine6 fine5 fine4 fine3 fine2 fine1 fine0 wake out outb @VCO@
 xbuffer  vdd 0 vdd out clk_out @CLOCK_BUFFER@
 xdiv1    vdd 0 wake out outb i1 ib1 q1 qb1 @DIV2@
 Ctree    clk_out  0  20f

@@ -58,7 +58,7 @@ Bpump vss  vctrl  I = 1u * (32*u(v(trim5,vss) - {vdd/2}) + 16*u(v(trim4,vss) - {
 * -----------------------------------------------------------------------------
 * Filter: same passives, presets through 10k
 * -----------------------------------------------------------------------------
-.subckt loop_filter_standin vdd vss vctrl vtune preset1 preset0 ib_pre
+.subckt loop_filter_standin vdd vss vctrl vtune nz preset1 preset0 ib_pre
 Rib   vdd    ib_pre  20k
 R1    vctrl  nz      {5.6k*res_scale}
 C1    nz     vss     {68p*cap_scale}
@@ -74,17 +74,41 @@ Bpre  vctrl  vss  I = (1 - (1 - u(v(preset1,vss) - {vdd/2})) * (1 - u(v(preset0,
 .ends loop_filter_standin
 
 * -----------------------------------------------------------------------------
+* Centring monitor: comparators at vdd/2 +- 50 mV, read on strobe
+* -----------------------------------------------------------------------------
+.subckt vctrl_monitor_standin vdd vss en strobe nz hi lo
+Ain    [strobe en]  [dstrobe den]  standin_in
+Aupper [nz]  [above]  upper_threshold
+Alower [nz]  [not_below]  lower_threshold
+Abelow not_below  below  standin_inv
+Aoff   den  off  standin_inv
+Ahi    above  dstrobe  NULL  off  dhi  dhib  standin_ff
+Alo    below  dstrobe  NULL  off  dlo  dlob  standin_ff
+Aout   [dhi dlo]  [hi lo]  standin_out
+.model upper_threshold adc_bridge (in_low={vdd/2 + 0.05} in_high={vdd/2 + 0.05}
++                                  rise_delay=1p fall_delay=1p)
+.model lower_threshold adc_bridge (in_low={vdd/2 - 0.05} in_high={vdd/2 - 0.05}
++                                  rise_delay=1p fall_delay=1p)
+.ends vctrl_monitor_standin
+
+* -----------------------------------------------------------------------------
 * Oscillator: phase integrator, 1 V of phase is one cycle
 * -----------------------------------------------------------------------------
-* The centre frequency is 3 GHz x (1 + coarse/2) x (1 + band/25) and the gain
-* 0.31/V of it (1.5 GHz/V at 4.8 GHz). The phase current is held off at the
-* operating point, so the phase node starts at zero.
-.subckt vco_standin vdd vss vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0 en out outb
+* The centre frequency is 3 GHz x (1 + coarse/2) x (1 + band/25) x (1 + 0.08%
+* a fine step from 64), and the gain 0.31/V of it (1.5 GHz/V at 4.8 GHz). The
+* phase current is held off at the operating point, so the phase node starts
+* at zero.
+.subckt vco_standin vdd vss vtune ib_vco coarse1 coarse0 band4 band3 band2 band1 band0
++ fine6 fine5 fine4 fine3 fine2 fine1 fine0 en out outb
 Rib   vdd  ib_vco  20k
 Bfreq freq 0  V = 3 * (1 + 0.5 * (2*u(v(coarse1,vss) - {vdd/2}) + u(v(coarse0,vss) - {vdd/2})))
 +               * (1 + 0.04 * (16*u(v(band4,vss) - {vdd/2}) + 8*u(v(band3,vss) - {vdd/2})
 +                              + 4*u(v(band2,vss) - {vdd/2}) + 2*u(v(band1,vss) - {vdd/2})
 +                              + u(v(band0,vss) - {vdd/2})))
++               * (1 + 0.0008 * (64*u(v(fine6,vss) - {vdd/2}) + 32*u(v(fine5,vss) - {vdd/2})
++                                + 16*u(v(fine4,vss) - {vdd/2}) + 8*u(v(fine3,vss) - {vdd/2})
++                                + 4*u(v(fine2,vss) - {vdd/2}) + 2*u(v(fine1,vss) - {vdd/2})
++                                + u(v(fine0,vss) - {vdd/2}) - 64))
 +               * (1 + 0.31 * (v(vtune,vss) - {vdd/2}))
 +               * u(v(en,vss) - {vdd/2})
 Bphase 0  phase  I = v(freq) * u(time - 1f)
@@ -185,8 +209,9 @@ Aout  [dq]  [q]  standin_out
 * -----------------------------------------------------------------------------
 * Filter replaced by a held control voltage (open-loop runs)
 * -----------------------------------------------------------------------------
-.subckt loop_filter_hold vdd vss vctrl vtune preset1 preset0 ib_pre
+.subckt loop_filter_hold vdd vss vctrl vtune nz preset1 preset0 ib_pre
 Rib   vdd    ib_pre  20k
 Vhold vtune  vss     {vhold}
 Rctrl vctrl  vtune   1k
+Rnz   nz     vtune   1k
 .ends loop_filter_hold

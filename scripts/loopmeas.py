@@ -11,9 +11,12 @@ wraps and the phase error would be read with the wrong sign.
 
 import argparse
 import sys
-import warnings
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import WaveformError, read_wrdata  # noqa: E402
 
 WINDOW     = 4
 TAIL       = 16
@@ -27,72 +30,6 @@ class MeasureError(Exception):
 # -----------------------------------------------------------------------------
 # Waveform file
 # -----------------------------------------------------------------------------
-
-def read_wrdata(path):
-    try:
-        with open(path) as handle:
-            header = handle.readline()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path} is not a text file")
-
-    names = header.split()
-    if not names:
-        raise MeasureError(f"{path} is empty")
-    if _is_number(names[0]):
-        raise MeasureError(f"{path} has no header line (set wr_vecnames)")
-
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError:
-        raise MeasureError(_bad_row(path, len(names)))
-    if table.size == 0:
-        raise MeasureError(f"{path} holds no data rows")
-    if table.shape[1] != len(names):
-        raise MeasureError(f"{path} has {table.shape[1]} columns but "
-                           f"{len(names)} names")
-
-    bad = np.argwhere(~np.isfinite(table))
-    if len(bad):
-        row, column = bad[0]
-        raise MeasureError(f"{path} line {row + 2}: {names[column]} is "
-                           f"not a finite number")
-
-    time = table[:, 0]
-    step = np.diff(time)
-    if np.any(step <= 0):
-        row = int(np.argmax(step <= 0)) + 1
-        raise MeasureError(f"{path} line {row + 2}: time does not increase "
-                           f"({time[row - 1]:.6g} then {time[row]:.6g})")
-
-    return {name: table[:, i] for i, name in enumerate(names)}
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
-def _bad_row(path, width):
-    # np.loadtxt does not say which line failed, so find it again here
-    with open(path, errors="replace") as handle:
-        for number, line in enumerate(handle, start=1):
-            if number == 1 or not line.strip():
-                continue
-            fields = line.split()
-            if len(fields) != width:
-                return (f"{path} line {number}: {len(fields)} fields, "
-                        f"expected {width}")
-            if not all(_is_number(field) for field in fields):
-                return f"{path} line {number}: cannot parse '{line.strip()}'"
-    return f"{path}: cannot parse data rows"
-
 
 def pick_column(waves, name):
     for key, values in waves.items():
@@ -179,6 +116,15 @@ def quantization_offset(ratios, ratio_mean, fref):
     return period_out * np.concatenate(([0.0], np.cumsum(excess)[:-1]))
 
 
+def static_phase(corrected, offset, tail=TAIL):
+    """Mean divided-edge lag in lock, with the modulator's own mean lag put back.
+
+    The loop nulls the mean raw error, so the settled corrected error sits
+    below the static offset by the mean quantization offset of the run.
+    """
+    return float(np.mean(np.asarray(corrected)[-tail:]) + np.mean(offset))
+
+
 def settle_time(times, corrected, band, window=WINDOW, tail=TAIL):
     """Return (settle time or None, final value)."""
     corrected = np.asarray(corrected, dtype=float)
@@ -192,6 +138,93 @@ def settle_time(times, corrected, band, window=WINDOW, tail=TAIL):
     if first >= len(running) or k >= len(corrected) - tail:
         return None, final
     return float(times[k]), final
+
+
+# -----------------------------------------------------------------------------
+# Model against transistors
+# -----------------------------------------------------------------------------
+
+def corrected_phase(waves, vdd, ratio, fref, ref="v(ref)", div="v(div_clk)",
+                    m="v(m2),v(m1),v(m0)", s="v(s1),v(s0)"):
+    """Phase error of every divided edge of a wrdata run, less the quantization offset."""
+    time = next(iter(waves.values()))
+    threshold = vdd / 2
+    ref_edges = rising_edges(time, pick_column(waves, ref), threshold)
+    div_edges = rising_edges(time, pick_column(waves, div), threshold)
+    m_bits = [pick_column(waves, name) for name in m.split(",")]
+    s_bits = [pick_column(waves, name) for name in s.split(",")]
+    ratios = divided_ratios(time, div_edges, m_bits, s_bits, threshold)
+    errors, ref_times = phase_errors(div_edges, ref_edges, 1.0 / fref)
+    return ref_times, errors - quantization_offset(ratios, ratio, fref), ratios
+
+
+def read_table(path, columns):
+    """Named columns of a text table whose first line is '# name name ...'."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text file")
+    if not header or header[0] != "#":
+        raise MeasureError(f"{path} has no '#' header line")
+    names = header[1:]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if not rows:
+        raise MeasureError(f"{path} holds no data rows")
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} row {number}: {len(fields)} fields, "
+                               f"expected {len(names)}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a data row is not numeric")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: table[:, names.index(name)] for name in columns}
+
+
+def model_corrected(path, ratio, fref):
+    """Corrected phase error of every divided edge of the model's div.txt.
+
+    Each row holds the ratio loaded at its edge, which is the ratio of the
+    cycle that starts there, as divided_ratios reads it from the wires.
+    """
+    table = read_table(path, ["err", "ratio"])
+    ratios = table["ratio"].astype(int)
+    return table["err"] - quantization_offset(ratios, ratio, fref), ratios
+
+
+def step_response(corrected, window=WINDOW, tail=TAIL):
+    """Running mean of the corrected error less its own final value."""
+    corrected = np.asarray(corrected, dtype=float)
+    final = np.mean(corrected[-tail:])
+    return np.convolve(corrected - final, np.ones(window) / window, mode="valid")
+
+
+def step_error(transistor, model, step, window=WINDOW, tail=TAIL):
+    """Largest gap between the two step responses, as a fraction of the step.
+
+    Both runs are cut to the transistor run's edges, and each response is
+    taken from its own final value, so a difference of static offset alone
+    does not count.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(transistor) < window + tail:
+        raise MeasureError(f"only {len(transistor)} transistor edges, at least "
+                           f"{window + tail} are needed")
+    if len(model) < len(transistor):
+        raise MeasureError(f"the model gave {len(model)} edges against "
+                           f"{len(transistor)} on transistors")
+    model = model[:len(transistor)]
+    gap = step_response(transistor, window, tail) - step_response(model, window, tail)
+    return float(np.max(np.abs(gap)) / abs(step))
 
 
 # -----------------------------------------------------------------------------
@@ -222,9 +255,11 @@ def measure(waves, args, emit):
     emit("count_errors", count_errors(out_edges, div_edges, ratios))
 
     errors, ref_times = phase_errors(div_edges, ref_edges, 1.0 / args.fref)
-    corrected = errors - quantization_offset(ratios, args.ratio, args.fref)
+    offset = quantization_offset(ratios, args.ratio, args.fref)
+    corrected = errors - offset
     settle, final = settle_time(ref_times, corrected, args.band)
     emit("final_phase_ps", final * 1e12)
+    emit("static_phase_ps", static_phase(corrected, offset) * 1e12)
     emit("peak_error_ps", np.max(np.abs(corrected - final)) * 1e12)
 
     if settle is None:
@@ -265,7 +300,7 @@ def main(argv=None):
 
     try:
         measure(read_wrdata(args.file), args, emit)
-    except MeasureError as error:
+    except (MeasureError, WaveformError) as error:
         print(f"loopmeas: {error}", file=sys.stderr)
         return 1
     return 0

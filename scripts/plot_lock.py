@@ -24,41 +24,58 @@ def main(argv=None):
     parser.add_argument("--ratio", type=float, default=19.37)
     parser.add_argument("--fref",  type=float, default=250e6)
     parser.add_argument("--band",  type=float, default=20e-12)
-    parser.add_argument("--title", default="Loop bench, typical corner, transistors")
+    parser.add_argument("--model", help="the loop-only model's div.txt "
+                                        "(default: model/div.txt beside the wave, if there)")
+    parser.add_argument("--title")
     args = parser.parse_args(argv)
 
     waves = loopmeas.read_wrdata(args.wave)
     time = next(iter(waves.values()))
     threshold = args.vdd / 2
-    pick = lambda name: loopmeas.pick_column(waves, name)
+    ref_edges = loopmeas.rising_edges(time, loopmeas.pick_column(waves, "v(ref)"), threshold)
+    div_edges = loopmeas.rising_edges(time, loopmeas.pick_column(waves, "v(div_clk)"), threshold)
+    errors, _ = loopmeas.phase_errors(div_edges, ref_edges, 1 / args.fref)
+    ref_times, corrected, ratios = loopmeas.corrected_phase(waves, args.vdd, args.ratio,
+                                                            args.fref)
+    settle, _ = loopmeas.settle_time(ref_times, corrected, args.band)
 
-    ref_edges = loopmeas.rising_edges(time, pick("v(ref)"), threshold)
-    div_edges = loopmeas.rising_edges(time, pick("v(div_clk)"), threshold)
-    m_bits = [pick(f"v(m{bit})") for bit in (2, 1, 0)]
-    s_bits = [pick(f"v(s{bit})") for bit in (1, 0)]
-    ratios = loopmeas.divided_ratios(time, div_edges, m_bits, s_bits, threshold)
-
-    errors, ref_times = loopmeas.phase_errors(div_edges, ref_edges, 1 / args.fref)
-    corrected = errors - loopmeas.quantization_offset(ratios, args.ratio, args.fref)
-    settle, final = loopmeas.settle_time(ref_times, corrected, args.band)
+    # The corrected error is drawn about the mean quantization offset, so that it
+    # settles at the static phase offset rather than where the offset starts.
+    offset = loopmeas.quantization_offset(ratios, args.ratio, args.fref)
+    corrected = corrected + np.mean(offset)
+    final = loopmeas.static_phase(corrected - np.mean(offset), offset)
     running = np.convolve(corrected, np.ones(4) / 4, mode="valid")
+
+    model_file = Path(args.model) if args.model else Path(args.wave).parent / "model" / "div.txt"
+    model = None
+    if args.model or model_file.exists():
+        model, _ = loopmeas.model_corrected(model_file, args.ratio, args.fref)
+        model = model[:len(corrected)]
 
     # phase error against time
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axis.plot(ref_times * 1e9, errors * 1e12, ".", color="0.7", markersize=3,
               label="div - ref")
     axis.plot(ref_times * 1e9, corrected * 1e12, ".-", linewidth=0.8,
-              markersize=3, label="less quantization offset")
+              markersize=3, label="less quantization offset, about its mean")
     axis.plot(ref_times[3:] * 1e9, running * 1e12, linewidth=1.6,
               label="4-cycle mean")
+    if model is not None:
+        # each response is drawn from its own final value, as step_error_pct compares them
+        shift = np.mean(corrected[-loopmeas.TAIL:]) - np.mean(model[-loopmeas.TAIL:])
+        axis.plot(ref_times[:len(model)] * 1e9, (model + shift) * 1e12, "--",
+                  color="black", linewidth=1.0, label="model, same final value")
     axis.axhspan((final - args.band) * 1e12, (final + args.band) * 1e12,
-                 color="tab:green", alpha=0.15, label="final ± 20 ps")
+                 color="tab:green", alpha=0.15,
+                 label=f"static phase {final * 1e12:.1f} ps ± {args.band * 1e12:.0f} ps")
     if settle is not None:
         axis.axvline(settle * 1e9, color="tab:red", linestyle="--",
                      label=f"settled at {settle * 1e9:.0f} ns")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("phase error (ps)")
-    axis.set_title(args.title, fontsize=10)
+    title = args.title or ("Loop bench at tt, schematic" if model is None else
+                           "Loop bench at tt, schematic and loop-only model")
+    axis.set_title(title, fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
     figure.tight_layout()

@@ -220,17 +220,27 @@ class DividerCheckTest(unittest.TestCase):
             self.assertAlmostEqual(figures["swallow_margin_ps"], 60.0,
                                    delta=1.0)
 
-    def test_repeated_time_point_is_accepted(self):
+    def test_repeated_time_point_keeps_the_last_sample(self):
+        # the first sample at the repeated time is all zeros, so keeping it
+        # would cut a runt into the prescaler output, which is high there
         folder, _ = self.run_pair()
         path = os.path.join(folder, "divider_5g.dat")
         with open(path) as handle:
             lines = handle.readlines()
-        lines.insert(500, lines[500])
+        row = next(k for k in range(500, len(lines))
+                   if float(lines[k].split()[2]) > 0.99 * VDD)
+        fields = lines[row].split()
+        lines.insert(row, " ".join([fields[0]] + ["0"] * (len(fields) - 1)) + "\n")
         with open(path, "w") as handle:
             handle.writelines(lines)
         code, figures = run_check(folder)
         self.assertEqual(code, 0)
         self.assertEqual(figures["count_errors_5g"], 0)
+        self.assertEqual(figures["glitches"], 0)
+
+        columns = divider_check.read_columns(path)
+        self.assertEqual(len(columns["time"]), len(lines) - 2)
+        self.assertEqual(columns["v(prescaled)"][row - 1], float(fields[2]))
 
     def test_time_running_backwards_fails(self):
         folder, _ = self.run_pair()

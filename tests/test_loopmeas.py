@@ -234,6 +234,28 @@ def test_phase_sign(capsys, tmp_path, offset):
     assert figures["final_phase_ps"] == pytest.approx(offset * 1e12, abs=0.5)
 
 
+@pytest.mark.parametrize("static", [8e-12, -8e-12])
+def test_static_phase(capsys, tmp_path, static):
+    # mash2 leaves reset at ratio 20, so the mean quantization offset is far from zero
+    ratios = [20] + mash_ratios(100)
+    lag = T_OUT * np.concatenate(([0.0], np.cumsum(np.array(ratios) - RATIO)[:-1]))
+    assert np.mean(lag) > 100e-12
+
+    # locked: the mean raw error is the static offset
+    table = build_waves(ratios, lambda t: static - np.mean(lag) + 0 * t)
+    path = write_waves(tmp_path / "static.txt", table)
+    code, figures, _ = run(capsys, path)
+    assert code == 0
+    assert figures["static_phase_ps"] == pytest.approx(static * 1e12, abs=0.5)
+    assert figures["final_phase_ps"] == pytest.approx((static - np.mean(lag)) * 1e12, abs=0.5)
+
+
+def test_static_phase_values():
+    corrected = np.array([50.0, 9.0, 3.0, 5.0]) * 1e-12
+    offset = np.array([0.0, 2.0, -4.0, 10.0]) * 1e-12
+    assert loopmeas.static_phase(corrected, offset, tail=2) == pytest.approx(6e-12)
+
+
 def test_late_divider_is_positive():
     ref = np.array([0.0, 4e-9, 8e-9])
     late, _ = loopmeas.phase_errors(ref + 30e-12, ref, T_REF)
@@ -395,13 +417,34 @@ def test_nan_value(capsys, nominal):
     assert code != 0 and not figures and "v(out)" in err
 
 
-@pytest.mark.parametrize("row", [51, 50])
-def test_time_not_increasing(capsys, nominal, row):
-    # row 51 swaps two samples, row 50 repeats one
-    def change(lines):
-        lines[50], lines[51] = lines[row], lines[50]
-    code, figures, err = run(capsys, rewrite(nominal, change))
-    assert code != 0 and not figures and "time" in err
+def test_time_running_backwards(capsys, nominal):
+    def swap(lines):
+        lines[50], lines[51] = lines[51], lines[50]
+    code, figures, err = run(capsys, rewrite(nominal, swap))
+    assert code != 0 and not figures and "line 52" in err and "backwards" in err
+
+
+def test_repeated_time_keeps_last_sample(capsys, nominal):
+    # a sample of zeros ahead of the real one would add edges if it were kept
+    def repeat(lines):
+        fields = lines[200].split()
+        lines.insert(200, " ".join([fields[0]] + ["0"] * (len(fields) - 1)) + "\n")
+    path = rewrite(nominal, repeat)
+    code, figures, _ = run(capsys, path)
+    assert code == 0 and figures["count_errors"] == 0
+
+    table = np.loadtxt(nominal, skiprows=1)
+    waves = loopmeas.read_wrdata(path)
+    assert len(waves["time"]) == len(table) - 1
+    assert np.array_equal(waves["v(out)"], np.delete(table[:, 3], 199))
+
+
+def test_repeated_time_in_small_file(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text("time v(a)\n0 1\n1e-12 2\n1e-12 3\n1e-12 4\n2e-12 5\n")
+    waves = loopmeas.read_wrdata(path)
+    assert list(waves["time"]) == [0, 1e-12, 2e-12]
+    assert list(waves["v(a)"]) == [1, 4, 5]
 
 
 def test_missing_column(capsys, nominal):
@@ -456,4 +499,102 @@ def test_command_line(nominal):
     assert result.stderr == ""
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["cycles", "count_errors", "final_phase_ps",
-                     "peak_error_ps", "settle_ns"]
+                     "static_phase_ps", "peak_error_ps", "settle_ns"]
+
+
+# -----------------------------------------------------------------------------
+# Model against transistors
+# -----------------------------------------------------------------------------
+
+def write_model_edges(path, errors, ratios, start=2e-9):
+    """A div.txt of the model: each row holds the ratio of the cycle starting there."""
+    with open(path, "w") as handle:
+        handle.write("# j t_div t_ref err ratio\n")
+        for j, (error, ratio) in enumerate(zip(errors, ratios)):
+            t_ref = start + j * T_REF
+            handle.write(f"{j} {t_ref + error:.12e} {t_ref:.12e} {error:.12e} {ratio}\n")
+    return path
+
+
+def decay(count, amplitude=100e-12, tau=40e-9, offset=0.0):
+    return offset + amplitude * np.exp(-np.arange(count) * T_REF / tau)
+
+
+def test_step_error_of_equal_runs_is_zero():
+    response = decay(75)
+    assert loopmeas.step_error(response, response, 100e-12) == 0
+
+
+def test_step_error_ignores_static_offset():
+    response = decay(75)
+    assert loopmeas.step_error(response, response + 7e-12, 100e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_error_of_a_bump():
+    # a 15 ps gap held for four cycles gives a 4-cycle mean of exactly 15 ps
+    transistor = decay(75)
+    model = transistor.copy()
+    model[20:24] += 15e-12
+    assert loopmeas.step_error(transistor, model, 100e-12) == pytest.approx(0.15, abs=1e-6)
+    assert loopmeas.step_error(transistor, model, 50e-12) == pytest.approx(0.30, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(12e-12, -20e-12), (-20e-12, 12e-12)])
+def test_step_error_picks_largest_gap(first, second):
+    transistor = decay(75)
+    model = transistor.copy()
+    model[10:14] += first
+    model[30:34] += second
+    assert loopmeas.step_error(transistor, model, 100e-12) == pytest.approx(0.20, abs=1e-6)
+
+
+def test_step_error_of_late_model():
+    # the model holds the step two cycles longer, so one 4-cycle mean differs by half of it
+    transistor = np.where(np.arange(75) < 10, 100e-12, 0.0)
+    model = np.where(np.arange(75) < 12, 100e-12, 0.0)
+    assert loopmeas.step_error(transistor, model, 100e-12) == pytest.approx(0.5)
+    assert loopmeas.step_error(model, transistor, 100e-12) == pytest.approx(0.5)
+
+
+def test_step_error_refuses_short_model():
+    with pytest.raises(loopmeas.MeasureError, match="model gave 50"):
+        loopmeas.step_error(decay(75), decay(50), 100e-12)
+
+
+def test_model_edges_corrected(tmp_path):
+    ratios = [20] + mash_ratios(60)
+    lag = T_OUT * np.concatenate(([0.0], np.cumsum(np.array(ratios) - RATIO)[:-1]))
+    response = decay(len(ratios))
+    path = write_model_edges(tmp_path / "div.txt", response + lag, ratios)
+    corrected, seen = loopmeas.model_corrected(path, RATIO, FREF)
+    assert np.allclose(corrected, response, atol=1e-15)
+    assert list(seen) == ratios
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("j t_div t_ref err ratio\n0 1 1 0 20\n", "header"),
+    ("# j t_div t_ref ratio\n0 1 1 20\n", "lacks err"),
+    ("# j t_div t_ref err ratio\n", "no data"),
+    ("# j t_div t_ref err ratio\n0 1 1 0\n", "fields"),
+    ("# j t_div t_ref err ratio\n0 1 1 x 20\n", "not numeric"),
+    ("# j t_div t_ref err ratio\n0 1 1 nan 20\n", "not finite"),
+])
+def test_model_edges_garbled(tmp_path, text, message):
+    path = tmp_path / "div.txt"
+    path.write_text(text)
+    with pytest.raises(loopmeas.MeasureError, match=message):
+        loopmeas.model_corrected(path, RATIO, FREF)
+
+
+def test_model_edges_missing(tmp_path):
+    with pytest.raises(loopmeas.MeasureError, match="cannot read"):
+        loopmeas.model_corrected(tmp_path / "absent.txt", RATIO, FREF)
+
+
+def test_corrected_phase_matches_measure(capsys, nominal):
+    waves = loopmeas.read_wrdata(nominal)
+    _, corrected, ratios = loopmeas.corrected_phase(waves, VDD, RATIO, FREF, div="v(div_clk)")
+    assert len(ratios) == 151
+    assert corrected[0] == pytest.approx(100e-12, abs=0.5e-12)
+    assert abs(np.mean(corrected[-16:])) < 0.5e-12
