@@ -9,7 +9,7 @@ PYTHON   ?= python3
 BUILD    := build
 
 RTL      := $(wildcard rtl/*.sv)
-BENCHES  := vco_bands divider pfd pump pump_lock preset
+BENCHES  := vco_bands clock_gate divider pfd pump pump_lock preset monitor
 
 .PHONY: all build rtl test pytest signoff lock benches pending clean
 

@@ -39,6 +39,13 @@ class ModelError(Exception):
     pass
 
 
+class CalibrationFailed(ModelError):
+    def __init__(self, scenario, cause):
+        super().__init__(f"calibration failed in the {scenario} run: cause {cause} "
+                         f"({FAIL_CAUSES.get(cause, 'unknown')})")
+        self.cause = cause
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -123,8 +130,7 @@ def run(folder, scenario, params, plusargs=None, rtl=RTL):
         raise ModelError(f"the {scenario} run did not report a clean finish")
     cause = int(summary.get("fail_cause", 0))
     if cause:
-        raise ModelError(f"calibration failed in the {scenario} run: cause {cause} "
-                         f"({FAIL_CAUSES.get(cause, 'unknown')})")
+        raise CalibrationFailed(scenario, cause)
     return {"summary": summary, "files": files, "cpu_s": cpu}
 
 
