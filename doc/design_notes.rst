@@ -20,6 +20,11 @@ Runs: the pfd, pump, pump_lock and preset benches, and their runs at ss, ff and 
 - **Source headroom at ss and 125 °C.** At code 63 a 16-fin source with 4-fin switches ran out of headroom at the top of the window (17 to 32% mismatch). The source is 32 fins of LVT with 8-fin switches, and the replica is scaled to match.
 - **Tri-state leakage.** With only vbn clamped, the DAC current flowed into the clamp and held vbn tens of mV up, so 104 nA leaked. ib_cp is pulled to vdd while en is low.
 - **Operating point at ss and -40 °C.** Several nodes are held only by femtoamps of leakage and the DC solution failed in the preset, pfd and pump_lock benches. Those decks place a shunt of 1e11 to 1e14 Ω on every node, which moved no figure at tt by more than 0.1%. The preset bench at ff and -40 °C also failed with vctrl floating, and starts from the middle preset.
+- **Preset step against the pump.** ΔV / (Icp·R1) at code 40 was 0.4095, 0.3804 and 0.4181 at tt, ss and ff (preset bench with the pump added), -7.1% and +2.1% against tt. The pump side held within 1.6%, but the preset currents were short (the 5 µA source gave 0.92, 0.82 and 0.96 of ib_pre/2), because each side passed two 1-fin switches in series and left the 40 nm source 0.15 to 0.19 V. One decoded 4-fin SLVT switch a side and 80 nm mirrors give 0.4434, 0.4436 and 0.4379 (+0.04% and -1.25%).
+- **Preset bench at ff.** With the pump added the operating points at -40 °C failed at the pump's trim gates and in the bias start-up run. The deck sets itl1 = 1000 beside the shunts, the pump shares en with the bias, and the start-up run starts from uic.
+- **Monitor hysteresis.** The first vctrl_monitor drove a NAND SR latch straight from the StrongARM outputs. The latch's load depends on its state, so the comparator favoured its last decision (+56.1 and -54.1 mV against taps at +49.5 and -50.4 mV, monitor bench at tt). An inverter on each comparator output gives an equal load whatever the state, and a NOR latch follows. The thresholds are now +49.6 and -50.6 mV.
+- **Monitor bench time step.** A strobe driver fed through 1 kΩ into a bare gate made a 0.1 ps pole, and the run stopped with "timestep too small". At ff the run also stopped at a 5 ps step whatever the tolerances. The pulse source drives the driver gates directly and the bench runs at 2 ps.
+- **Pump current offset (left as it is).** Icp is about 1.73 µA + 0.969 µA × code at vdd/2 (17.24 µA at code 16, 62.80 µA at code 63, pump bench at tt). The trim slices sit at a higher drain voltage than their reference, and the diode's drain sits at vbn while the output sinks sit near vctrl. A cure needs a regulated or cascoded diode, which moves the pump's match, headroom and spur at every corner, so the model uses the measured current against code and the trim's target absorbs the offset at tt.
 - **Values across ngspice resets.** Vectors do not survive ``reset``, and ``$v.txt`` is read as a variable named ``v.txt``. Control blocks carry values in ``set`` variables and read earlier plots as ``{$plot}.vector``.
 
 1.2 Oscillator and clock buffer
@@ -37,6 +42,14 @@ Runs: the vco_bands bench at tt, ss and ff, and hand decks of the oscillator alo
 - **Bench settling.** A 20 kΩ vtune source and 50 fF of bias decoupling left a 0.25 ns time constant that biased 1 ns measuring slots. Decoupling is 20 fF, the bench source 2 kΩ, vtune steps one level at a time, and the second run waits 3 ns for start-up.
 - **Failed measurements.** Slots too short for two rising edges made a .meas fail, which voids a run, and failed slots left index values in the table. The second edge is searched past the slot with a one-period fallback, and vectors start at zero.
 - **Unscaled bench wire loads.** The bench's 1 fF output loads lacked wire_scale, so the doubled-load run was refused. They carry ``{1f*wire_scale}``.
+
+- **Fine DAC leakage at ss.** The first fine DAC (two 1:8 mirror steps, 77 nA unit, LVT) was not monotonic at ss (-0.065% at 63 to 64), because an off LVT slice leaks 2.7% of its current at 125 °C and the diode node moved by 1.3 mV between those codes. RVT slices and a 7:32 second step with 4.3 µA in the diode (135 nA unit) make every carry monotonic at every corner.
+- **Fine step larger than planned.** The ring's frequency moves only 0.28 to 0.40 times as fast as its nbias current, the top of the code range compresses, and the fixed share's output conductance takes back about a third of each step at ss. A 0.08% step reached only +2.8% at ss, so the unit was raised until +4.5% was met. The step is now 0.106, 0.102 and 0.137% at tt, ss and ff and the span at least -7.1/+4.8% (vco_bands). The model takes the measured step.
+- **Oscillator benches on the bias cell.** With ib_vco from the bias cell the operating point failed at -40 °C in every vco_bands run. Every run starts from uic with the ring disabled. A 1 ns measuring slot read band 15 at 0.20 V as 3.19 GHz at ss, because the window held a single rising edge and the fallback period ran across the next band change. The slots are 1.6 ns with 0.6 ns of settling.
+- **Band tuning at ss (open).** With the bias cell feeding the ring at coarse 01, 125 °C and 0.665 V, the least band tuning is 5.44%, the least adjacent overlap 2.46% and the local gain 9.1% off its average (vco_bands at ss). The same bench gave 6.70% and 3.75% for the earlier vco on a resistor-fed mirror. The fine DAC is not the cause, because the ring current with and without it agrees within 0.3%. The range rows come with the vco bench.
+- **Gain against temperature.** The ring's tuning gain at vdd/2 falls from 2.45 to 1.60 and 1.02 GHz/V at -40, 25 and 125 °C at tt (model bench), while the tuning current moves by the same 29 mV of nbias at each temperature. The ring is only lightly starved, so at 125 °C its own inverter devices set more of the delay. The trim follows this, but the codes it needs span more of the 16 to 63 range than planned.
+- **Gate duty cycle.** The first glitch-free gate gave 54.8% duty at tt, because the NOR's single pull-down fell slower than its PMOS pair rose. A 4/2 input inverter and a 4-fin pull-down give 49.9%.
+- **Runaway measurement.** In the clock_gate bench the search for the next pulse started exactly on a vdd/4 crossing and looped on a failed measure. The search starts 1 ps after each pulse, needs 1% of vdd above the threshold, and stops after 2000 pulses with the figure unprinted.
 
 1.3 Divider chain
 -----------------
@@ -67,4 +80,41 @@ Runs: the loop bench with stand-ins and with transistors at tt, the open-loop ru
 - **Gate leakage through R3.** The oscillator input leaks enough to drop about 0.3 mV across R3, so forcing both vctrl and vtune was inconsistent. Only vtune is set, and vctrl follows.
 - **Step check of the loop bench cut short.** The open-loop run at a 1 ps step stopped with "timestep too small" at a reference edge near 11 ns, even with that edge moved. The 2 ps step is therefore supported only by the open-loop frequency over 3 to 11 ns, which moved 0.03% (4.844137 against 4.842659 GHz). A full 1 ps comparison of the closed loop has not been run.
 - **Time step collapse in the closed loop.** Two whole-loop runs stopped with "timestep too small" at 2.5e-24 s, 273 ns in with trouble at the reference source's branch and 129 ns in at the trim0 source's branch. Both sources drive gates only, so their branch currents are picoamps, near the default abstol of 1 pA. That is taken as the likely cause, because the failure did not depend on the step size, but it has not been shown apart from the fix. The reference source drives its inverter through 200 Ω with 40 ps edges, and the loop decks set abstol to 100 pA and allow 30 iterations a time point.
+- **Repeated time points.** A whole-loop run wrote five samples at one time after a time-step cut, the measurement refused the file as "time does not increase", and the bench failed although the loop had locked. One reader (scripts/wrdata.py) now serves the loop and divider measurements. It keeps the last sample at a repeated time and refuses only time running backwards.
+- **Final phase is not the static offset.** The settled corrected error sits below the static offset by the mean of the modulator's cumulative quantization offset (about 127 ps at N = 19.37). The loop bench prints static_phase_ps, the corrected error plus that mean, and the plot draws the error about it. At 300 ns the R1·C1 tail has not finished, so the figure reads about 11 ps low (the model gives -11.0 ps by the same measure with no detector offset).
+- **Phase step larger than stated.** The transistor ring runs slow for its first ten or so periods after the wake, so every later divided edge sat 14.2 ps behind the first one, and the reference placed on the first edge gave a step of about 114 ps. The reference is placed against a grid fitted to the settled divided edges after 3 ns, and the model's first edge starts on that grid. The model comparison of the same waveform fell from 22.8% to 8.0%.
+- **Modulator sequence of the loop-only model.** The model first released the modulator's reset after the first divided edge, so its ratios ran one cycle late and its locked position moved by about 130 ps. The model releases the reset before that edge, and the loop bench refuses a comparison whose sequences differ.
+- **First ratio after reset.** mash2 resets to M = 5, S = 0 (ratio 20). The loop bench's open-loop ratio check refused the old bench model of the modulator, as it should, and the bench's sequence now starts at 20.
+- **First divided edge after a wake.** The counter presets two cycles before its terminal count, so the first divided edge comes 4 output periods plus about 0.13 ns after en_div rises, not one reference period later (model bench, divider measurement). The detector and pump are released on the falling edge of ref_clk 2 ns after the divider. The detector therefore never sees that first edge, and its first comparison pairs the next reference edge with the next divided edge, about 1 ns apart, with the right sign. The logic bench checks that the release lies at least 0.25 ns from every edge (841 to 1254 ps measured) and that the first comparison is shorter than half a reference period. The first-edge error is about 1 ns instead of one output period, and the relock row carries it.
 - **Reference half an edge late.** The bench measured the reference driver's delay from the source's mid-rail crossing but placed the pulse by its start, so the reference came half a source edge (10 ps) later than intended and the phase step was not the stated 100 ps. The pulse start is moved back by half its edge (``REF_EDGE / 2`` in the loop bench).
+
+1.5 Logic
+---------
+
+Runs: the unit benches under tests/rtl/, the reset test and the logic bench around the model with the committed typical parameters.
+
+- **Track strobe period.** The first track restarted its 4096-cycle timer after the read, three cycles after the strobe, so strobes came every 4099 cycles (track unit bench). The timer now runs through the strobe and read steps and wraps at the strobe.
+- **Reset test that could not fail.** With rst_n initialised to 0 in its declaration Icarus raises no negedge, so the flops were set only by the first clock edge under reset. The reset test starts rst_n at x, lowers it at 0.5 ns and checks at 1 ns, before any clock edge.
+- **Spread at the bottom of the ratio range.** A 0.5% down-spread from N = 13.0 takes the integer part to 12, and the modulator then asks for ratio 11. regs refuses a write that leaves spread_en set with N below 13.0653.
+- **Ordered stop.** Turning the ring off in the same cycle as the gate enable could leave clk_out high, because the gate needs falling edges of the ring to close. A 4-cycle STOP state closes the gate first, and standby entry does the same.
+- **Enable order.** The first standby module dropped en_div and en_vco on the edge that requested the pump off, so en_pfd stayed high half a cycle after the divider stopped, and a recalibration from lock applied the middle preset before the pump was off. The model's sequence assertions flag both. Interlocks in the standby output stage now order every enable, and the preset pin lags the sequencer by two cycles, so every preset wait is PRESET_WAIT + 2.
+- **Modulator reset timing.** The modulator reset came from ref_clk, so M and S could jump to 5 and 0 at any point of a divided cycle. The reset is synchronised into div_clk, so M and S change only just after a divided edge.
+- **Centring steps lost in lock.** band_search applied track's steps only in its idle state, which the hold from the sequencer bypassed, so fine never moved in lock (logic bench, end-stop case: 55 strobes with hi held and fine unchanged). Steps are applied whenever the search is idle or held.
+- **Calibration repeatability.** Two calibrations at the same point can pick neighbouring bands, because the target can lie near the middle of a pair and one count decides, and the trim then differs by one code through the local gain. The logic bench treats the same coarse code, a band within one and a trim within one as the same calibration.
+- **Short preset wait.** The legal minimum of PRESET_WAIT (256 cycles) is about one time constant of the preset into C1, so the logic bench's short-wait case uses 256 cycles and must see the trim come out two or more codes away from a calibration with the normal wait.
+
+1.6 Loop model and its fit
+--------------------------
+
+Runs: the model bench at tt, ss and ff, model runs with hand-written parameters during development, and the loop bench's comparison.
+
+- **Timers that never die.** The first model scheduled every predicted event with fork and join_none. Icarus keeps every finished child of a process that never joins, so CPU grew with the square of the run (2000 cycles took 154 s). One sleeper process now waits for the next event and is disabled when the plan moves.
+- **Tuning linearised too long.** The phase between events used the tuning curve linearised at the start of a segment. During calibration, with the detector off, nothing advanced the state between code changes, so the preset settling was integrated on one segment's slope, band search failed, and the step-response transfer showed a 4 dB spike at 8.8 MHz. Every divided edge now advances the state when the last advance is over 2 ns old.
+- **Real variables in Icarus.** A read of a real scalar costs about 700 instructions and a task call about 2000 (callgrind). Every real of the event path lives in one array with named indices.
+- **Temperature in a deck.** An ``option temp`` followed by ``reset`` left the BSIM-CMG devices at the header's temperature. The bench writes one deck per temperature with ``.temp`` after the includes.
+- **Operating points at -40 °C.** The tuning deck's operating point failed even with shunts, so it starts from uic with the ring enabled after the bias has started. At ff the filter's operating point failed with the presets open, so the DC deck starts with a preset applied.
+- **Ring period alternates.** The first div2 loads out and outb in turn, so the period alternates by about 0.5%. Frequencies are read over an even number of periods.
+- **Fine step through a transient.** A fine code change at -40 °C was far from settled 1.5 ns later, so the step is read at DC through the ring's nbias node and mapped to frequency by the same temperature's tuning sweep.
+- **Bank weights.** A linear fit of 1/f against the switched capacitors misses by up to 1.1% at tt (bands 16 and 31). The model's ring equation is linear in the bank, so that fit is used and its error is printed (bank_fit_error_pct).
+- **Spread jitter and the digital depth.** Against the ideal 0.5% profile alone the residual drifted by 28 ps over 18000 cycles, because the logic's depth is 0.49993% and the mean frequency sits 0.4 ppm off. The measurement removes the best straight line with the profile, and a wrong profile period still shows.
+- **Fine-step phase excursion.** One fine step moves the output phase by up to 90 ps in the temperature ramps at tt, against the 25 to 30 ps estimated for a 0.08% step. The step is 0.107% at 25 °C and 0.128% at -40 °C, and the loop's response to it is a clean single overshoot. The figure stands as the stretch row ramp_fine_excursion.

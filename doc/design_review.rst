@@ -30,12 +30,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Presets drift out of the window: an ib_pre × R middle preset reached 0.47 V at ss and 125 °C.
      - high
      - Middle preset vdd/2 from a resistor divider; trim presets vdd/2 ± ib_pre·R_t/2; neighbour comparison in band search.
-     - Partly: the preset bench measures the three presets at tt. The corner and crossing runs and the model's calibration do not exist yet.
+     - The preset bench at every corner (row preset_ratio) and the model bench's calibration at every corner. The crossing runs are not built yet.
    * - 4
      - Relock after a long standby: vctrl droops 14 mV/ms and the ring drifts 0.3%/K, so relock failed after about 1.3 ms.
      - high
      - Refresh every 50 µs in standby; pfd held in reset; ring started before the divider is released; pump enabled on the first divided edge.
-     - Not run yet. The model bench (row relock), the wake bench and the logic-bench refresh case do not exist yet.
+     - The model bench (row relock at every corner, at the end of a 50 µs standby with the measured leakage and wake delay) and the logic bench's refresh case. There is no separate transistor wake bench. The model bench measures the wake delay on the divider chain.
    * - 5
      - Replica amplifier headroom: an RVT complementary input pair is dead between about 0.27 and 0.40 V at 0.665 V.
      - medium
@@ -50,17 +50,17 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Preset accuracy of the lock run: 1.5 mV of vctrl start error leaves an 18 ps/mV phase tail decaying with R1·C1.
      - high
      - Lock voltage found to 0.2 mV by an open-loop oscillator run on the real loads; transistors and model start from it.
-     - The loop bench (rows lock_tt, lock_tt_count). The model half (row model_match_tt) does not exist yet.
+     - The loop bench (rows lock_tt, lock_tt_count and model_match_tt). The model starts from the same lock voltage and uses the open-loop points nearest it.
    * - 8
      - Trim gain against local gain: a local gain 0.6 times the average gave 2.9 MHz.
      - high
      - ±8% linearity budget over the middle ±70 mV, 2048-cycle count gate, codes 16 to 63, ±15.7% error budget.
-     - Partly: vco_bands reports the local gain near the middle of the window at tt. The model bench's bandwidth rows do not exist yet.
+     - The model bench (rows bandwidth_low, bandwidth_high and peaking at N = 13.53, 16.8 and 20.0 at every corner, after calibration). The local-gain row comes with the vco bench, which is not built.
    * - 9
      - Calibration not testable in the model: no preset path, and presets applied at once.
      - medium
      - Preset voltages and source resistance measured per corner and modelled; sequencer waits five time constants; a logic case with too short a wait must fail.
-     - Partly: the preset bench measures the source resistance at tt. The model and logic benches do not exist yet.
+     - The model bench (presets and their source resistance measured at every corner and modelled as a switch and resistance) and the logic bench's preset_wait_short case.
    * - 10
      - Double move in phase_select: a held swallow request moves the selection at every later phase edge and the prescaler stalls.
      - medium
@@ -70,9 +70,84 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Slow slips missed by lock detection: a slip of less than one count a window is never flagged.
      - medium
      - The count difference accumulates across windows.
-     - Not run yet. The logic bench's slow-slip case does not exist yet.
+     - The logic bench's slow_slip case.
    * - 12
      - Concurrent assertions: Icarus 13 rejects assert property.
      - low
      - Immediate assertions only.
-     - Not run yet for the model, which does not exist yet. The modulator builds in Icarus in CI.
+     - The model builds and runs in Icarus in the model, loop and logic benches, with immediate assertions only.
+
+2 Review of the changed plan
+============================
+
+After the first loop locked, the plan changed in its blocks, presets, oscillator range, centring, standby, logic, model and verification. One fresh reviewer, who saw only the specification and the changed plan, worked concrete cases through the changes by reading and hand calculation. The findings were fixed in the plan before the work below, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Relock could not be shown at clk_out within 1 µs: with the output gate opening 800 ns after the exit request, the first 64-cycle average made wholly of clk_out edges ends at 1.056 µs.
+     - high
+     - The gate opens from a timer, wake_open, default 150 reference cycles (600 ns). Each average is dated at its end and must lie wholly after the gate opening.
+     - The model bench (row relock at every corner, the worse of the two first-edge cases, judged at clk_out from the exit request) and the logic bench's gate_timer case (en_buf rises exactly WAKE_OPEN cycles after the exit).
+   * - 14
+     - Top pair of bands at ss: a 2.2:1 bank in 31 binary steps has a 3.9% top step, and with 6.4% tuning a band the top pair overlaps by about 2.4%.
+     - high
+     - The bank spans about 1.7:1 within a coarse step, each band tunes at least 8.5% at 0.665 V, and band search ends with a binary fine search.
+     - Not run yet. The vco bench (row band_overlap at -40, 25 and 125 °C, every pair, every corner) is not built. The fine search is in rtl/band_search.sv and is exercised by the logic bench.
+   * - 15
+     - Fine range smaller than the drift: at ff the ring falls 3.7% from 25 to 125 °C, more than a 6-bit fine at 0.1% a step spans.
+     - medium
+     - fine[6:0], about 0.08% a step, at least ±4.5% around code 64, and the lock point centred by the fine search.
+     - The vco_bands bench (rows fine_span_low, fine_span_high and fine_monotonic at every corner) and the model bench's temperature ramps from -40, 25 and 125 °C (rows ramp_lock_losses, ramp_fine_low and ramp_fine_high).
+   * - 16
+     - Temperature treated as monotonic: tt and ff run fastest near 25 °C, so a lowest setting can pass at both ends and miss 3.4 GHz at 25 °C.
+     - medium
+     - Tuning tables at -40, 25 and 125 °C with piecewise interpolation; project range rows repeated at 25 °C; ramps start from 25 °C too.
+     - Partly. The model bench measures the tuning at -40, 25 and 125 °C and interpolates piecewise, and its ramps start from 25 °C as well. The range rows at 25 °C come with the vco bench, which is not built, so they stand on the pending list (range-at-25c).
+   * - 17
+     - Output gate enable not synchronised: the timer runs on ref_clk, so its enable reaches the gate latch at a random phase of the 5 GHz output and can cut a short first pulse.
+     - medium
+     - The enable passes two flops clocked on the falling edge of the oscillator output, then a latch transparent while that output is low.
+     - The clock_gate bench (row gate_runts at ss: the enable swept over a whole 5 GHz period in 1 ps steps, every opening and closing checked for a runt).
+
+3 Cases of a second review
+==========================
+
+A second review of the plan worked four cases by reading, with no simulation. Each was then run in the shortest simulation that shows it, and each stays as a row of the project's configuration or on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - Warming after calibration drives the locked loop out of its control window. Codes are set at start-up only, and a band tunes only 6.4% over the window at ss, while temperature moves the ring by up to 3.7% at fixed codes. Every row calibrates and runs at one temperature, so all of them pass.
+     - high
+     - Centring: track strobes vctrl_monitor on the C1 node every 4096 reference cycles and steps fine against the error, so nz stays within vdd/2 ± 50 mV over the temperature range.
+     - The model bench's temperature ramps at every corner (rows ramp_lock_losses, ramp_fine_low and ramp_fine_high, and the stretch row ramp_fine_excursion) and the logic bench's fine_end_stop case.
+   * - B
+     - The range rows can pass at ss and -40 °C while calibration refuses 5.0 GHz, because the rows take the highest setting at the top of the window and the coarse search works at the middle preset.
+     - high
+     - Project rows at -40, 25 and 125 °C at every corner: the highest setting above 5.0 GHz and the lowest below 3.4 GHz at vtune = vdd/2 with fine at its middle code.
+     - Not run yet. The vco bench that measures these rows is not built, so the case stands on the pending list (range-mid-preset) with the rows that the bench must print.
+   * - C
+     - On wake the pfd can miss the first divided edge when it lands before the reference edge, and the loop then sees a whole reference cycle of error instead of the first-edge error.
+     - high
+     - pfd and pump are released together on the falling edge of ref_clk half a reference cycle before the first divided edge is due. Relock is judged with that edge one output period before and one after the reference edge.
+     - The model bench's relock row, with the first divided edge one output period before and one after its measured position, and the logic bench's gate_timer and wake_after cases (release at least 0.25 ns from every edge, first comparison shorter than half a reference period). The transistor counter gives its first edge about 1 ns after the release, so the first-edge error is about 1 ns (design notes, section 1.4).
+   * - D
+     - The output's reopening after standby was not defined. Waiting for lock_detect takes 4.1 µs, and opening at once clocks the SoC while the loop still corrects.
+     - medium
+     - A fixed gate timer, wake_open (default 150 reference cycles, 600 ns), opens the glitch-free gate without waiting for lock. Relock is measured at clk_out from the exit request.
+     - The logic bench's gate_timer case, the clock_gate bench (row gate_runts) and the model bench's relock row, judged at clk_out from the exit request.
