@@ -11,7 +11,7 @@ BUILD    := build
 RTL      := $(wildcard rtl/*.sv)
 BENCHES  := vco_bands clock_gate divider pfd pump pump_lock preset monitor
 
-.PHONY: all build rtl test pytest signoff lock benches pending clean
+.PHONY: all build rtl test pytest signoff lock benches params pending clean
 
 all: build
 
@@ -58,3 +58,11 @@ benches:
 
 clean:
 	rm -rf $(BUILD)
+
+# typical model parameters for the logic bench, from the model bench at tt
+params:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(BUILD)/params
+	$(PYTHON) benches/model.py --header $(BUILD)/params/spec/model/tt/header.spice \
+	    --netlist $(BUILD)/params/spec/model/tt/cells.spice --dir $(BUILD)/params/fit --corner tt \
+	    --measurements $(BUILD)/params/spec/model/tt/measurements.json --no-model \
+	    --write-params model/params_tt.svh

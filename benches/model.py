@@ -573,8 +573,10 @@ class ModelRuns:
             return None
         self.figures[f"ramp_cal_cause_{label}"] = 0
         result = modelmeas.ramp(folder)
+        self.figures[f"ramp_lock_losses_{label}"] = result["lock_losses"]
         self.figures[f"ramp_fine_low_{label}"] = result["fine_low"]
         self.figures[f"ramp_fine_high_{label}"] = result["fine_high"]
+        self.figures[f"ramp_fine_excursion_ps_{label}"] = result["excursion_s"] * 1e12
         return result
 
 

@@ -6,18 +6,39 @@ What sets Mitrel apart is its divider. Two static latch divide-by-two stages giv
 
 ## 1 Block diagram
 
-The loop is drawn below. Every analog block is a hand-written transistor subcircuit in `circuits/`, wired by `circuits/mitrel_core.sp` with a 1 fF wire load on every net between blocks. The modulator is synthesisable SystemVerilog in `rtl/`.
+The loop is drawn below. Every analog block is a hand-written transistor subcircuit in `circuits/`, wired by `circuits/mitrel_core.sp` with a 1 fF wire load on every net between blocks. The logic is synthesisable SystemVerilog in `rtl/` under one top, `mitrel_ctrl`.
 
 ```
  ref 250 MHz ──► pfd ──up/dn──► charge_pump ──vctrl──► loop_filter ──vtune──► vco ──► clock_buffer ──► clk_out (20 fF)
-                  ▲                ▲ trim[5:0]            ▲ preset[1:0]      ▲ coarse[1:0] band[4:0]
-                  │ div_clk        │                      │                  │ out, outb
+                  ▲                ▲ trim[5:0]            ▲ preset[1:0]      ▲ coarse[1:0] band[4:0] fine[6:0]
+                  │ div_clk        │                      │ nz ──► vctrl_monitor ──► hi, lo
                 retime ◄── modulus_counter ◄── phase_select ◄── div2 ◄── div2 ◄┘
                   │          ▲ m[2:0] s[1:0]     (4/5)          p0 p90 p180 p270 at fvco/4
                   ▼          │
-               div_clk ──► mash2 (N = 4M + S, 12 to 22)
+               div_clk ──► mash2, spread_profile                     (div_clk domain)
+               ref_clk ──► regs, sequencer, band_search, cp_trim,    (ref_clk domain)
+                           lock_detect, track, standby
         bias (constant gm) ──► ib_cp, ib_vco, ib_pre
 ```
+
+Start-up calibration runs at the middle preset with the divider at ratio 20. Band search raises coarse until the fastest band passes the target, searches the bank, keeps the nearer of two neighbouring bands and ends with a binary search of fine. The trim then counts the divided clock at the low and high presets and sets the pump current so that code × Δf / N meets TRIM_TARGET, which holds the bandwidth near 5 MHz. In lock, track strobes vctrl_monitor every 4096 reference cycles and steps fine by one against the C1 voltage, which keeps the loop centred as temperature drifts. Standby gates the output glitch-free, stops the ring and dividers and refreshes the loop every 50 µs. An exit opens the output gate from a timer (WAKE_OPEN, 150 reference cycles) without waiting for lock.
+
+The register port of mitrel_ctrl runs on ref_clk. A write of an illegal value is refused, the register keeps its value and STATUS.refused is set until STATUS is read.
+
+| Address | Register | Bits | Reset | Legal values |
+|---|---|---|---|---|
+| 0 | CTRL | [0] run, [1] standby, [2] spread_en, [3] recal | 0 | recal only in lock or in the fail state |
+| 1 | N_INT | [4:0] | 19 | 13 to 20 |
+| 2 | FRAC | [23:0] of 2^24 | 0 | 0 with N_INT = 20 |
+| 3 | TRIM_TARGET | [15:0], code × dcount × 256 / N at GATE 2048 | 36811 | not 0 |
+| 4 | REFRESH | [19:0] reference cycles | 12500 | 2048 or more |
+| 5 | WAKE_OPEN | [9:0] reference cycles | 150 | 16 to 250 |
+| 6 | PRESET_WAIT | [15:0] reference cycles | 2048 | 256 or more |
+| 7 | GATE | [15:0] reference cycles | 2048 | 512 to 16384 |
+| 8 | STATUS | [3:0] state, [7:4] fail cause, [8] locked, [9] cal_done, [10] recal, [11] refused | | read only |
+| 9 | CODES | [1:0] coarse, [6:2] band, [13:7] fine, [19:14] trim | | read only |
+
+Spread is refused below N = 13.0653, where the down-spread would ask the divider for ratio 11. The fail causes are 1 (target above the range), 2 (target below the range), 3 (trim code below 16), 4 (trim code above 63) and 5 (no lock).
 
 ## 2 Results
 
@@ -60,7 +81,7 @@ make lock     # closed loop at tt on transistors, then doc/figures/lock_tt.png
 make test     # builds, runs the tests, then signoff run on all cores
 ```
 
-`make test` is the command that `.ci/run` calls after installing what it uses. `make benches` runs the block benches at tt.
+`make test` is the command that `.ci/run` calls after installing what it uses. `make benches` runs the block benches at tt, and `make params` regenerates the model's typical parameters (`model/params_tt.svh`, used by the logic bench) from the model bench at tt.
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the corners of `signoff/mitrel.limits.toml` and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The other tools are ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, Yosys with read_slang, and Python 3 with numpy, matplotlib and pytest.
 
@@ -71,9 +92,10 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `circuits/` | one transistor subcircuit a block, and `mitrel_core.sp`, the wiring that decks include |
-| `rtl/` | `mash2.sv`, the second-order MASH modulator |
-| `benches/` | block benches, the loop bench runner `loop.py` with its deck templates, behavioural stand-ins for debugging the loop |
-| `scripts/` | `loopmeas.py` (the loop measurement), `kitcell.py` (kit buffer cell for the modulator's bridges), `plot_lock.py` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement, the divider checker and the modulator |
+| `rtl/` | `mitrel_ctrl` and its modules, one a file, and `mash2.sv`, the second-order MASH modulator |
+| `model/` | the real-number loop model (`mitrel_analog.sv`, `mitrel_model.sv`, `mitrel_loop.sv`), its own datasheet and the generated typical parameters |
+| `benches/` | block benches; `model.py`, the model bench (measure, fit, run); `loop.py`, the loop bench, which goes on from the same measurements to the whole transistor deck and the comparison; the logic bench and reset test; behavioural stand-ins for debugging the loop |
+| `scripts/` | measurement and fitting code (`loopmeas.py`, `modelmeas.py`, `modelfit.py`, `wrdata.py`), the ngspice and model runners, `kitcell.py`, `plot_lock.py` |
+| `signoff/` | the configuration, the locked limits, the project's own rows and the pending list |
+| `tests/` | pytest tests of the measurements, fits and checkers, Icarus unit benches of the logic, test inputs in `tests/cases/`, the planted fault in `tests/faults/` |
 | `doc/` | design review table, design notes, figures |
