@@ -47,7 +47,7 @@ Runs: the vco_bands bench at tt, ss and ff, and hand decks of the oscillator alo
 - **Fine step larger than planned.** The ring's frequency moves only 0.28 to 0.40 times as fast as its nbias current, the top of the code range compresses, and the fixed share's output conductance takes back about a third of each step at ss. A 0.08% step reached only +2.8% at ss, so the unit was raised until +4.5% was met. The step is now 0.106, 0.102 and 0.137% at tt, ss and ff and the span at least -7.1/+4.8% (vco_bands). The model takes the measured step.
 - **Oscillator benches on the bias cell.** With ib_vco from the bias cell the operating point failed at -40 °C in every vco_bands run. Every run starts from uic with the ring disabled. A 1 ns measuring slot read band 15 at 0.20 V as 3.19 GHz at ss, because the window held a single rising edge and the fallback period ran across the next band change. The slots are 1.6 ns with 0.6 ns of settling.
 - **Band tuning at ss (open).** With the bias cell feeding the ring at coarse 01, 125 °C and 0.665 V, the least band tuning is 5.44%, the least adjacent overlap 2.46% and the local gain 9.1% off its average (vco_bands at ss). The same bench gave 6.70% and 3.75% for the earlier vco on a resistor-fed mirror. The fine DAC is not the cause, because the ring current with and without it agrees within 0.3%. The range rows come with the vco bench.
-- **Gain against temperature.** The ring's tuning gain at vdd/2 falls from 2.45 to 1.60 and 1.02 GHz/V at -40, 25 and 125 °C at tt (model bench), while the tuning current moves by the same 29 mV of nbias at each temperature. The ring is only lightly starved, so at 125 °C its own inverter devices set more of the delay. The trim follows this, but the codes it needs span more of the 16 to 63 range than planned.
+- **Gain against temperature.** The ring's tuning gain at vdd/2 falls from 2.45 to 1.60 and 1.02 GHz/V at -40, 25 and 125 °C at tt (model bench), while the tuning current moves by the same 29 mV of nbias at each temperature. The ring is only lightly starved, so at 125 °C its own inverter devices set more of the delay. The trim follows this, but the codes it needs span more of the 16 to 63 range than planned. At ff the gain falls from 3.65 to 1.35 GHz/V, so a calibration at ff and 125 °C needs a trim code near 78 and is refused with cause 4 (model bench at ff in the CI run on e0b84ca, row ramp_cal_failures). That is the one attempt recorded so far. Lowering TRIM_TARGET to the 5.0 MHz value of tt (35911) would bring the code only to about 76 and the bandwidth at ss to about 4.7 MHz, so the target stays at 36811. The cure is a ring starved harder, whose gain holds over temperature, which comes with the vco bench.
 - **Gate duty cycle.** The first glitch-free gate gave 54.8% duty at tt, because the NOR's single pull-down fell slower than its PMOS pair rose. A 4/2 input inverter and a 4-fin pull-down give 49.9%.
 - **Runaway measurement.** In the clock_gate bench the search for the next pulse started exactly on a vdd/4 crossing and looped on a failed measure. The search starts 1 ps after each pulse, needs 1% of vdd above the threshold, and stops after 2000 pulses with the figure unprinted.
 
