@@ -135,10 +135,10 @@ Ntuneon nbias   enb     tunesrc2 vdd pmos_lvt  l=20n  nfin=4    $ 4 fins: small 
 * Fine current DAC
 * -----------------------------------------------------------------------------
 
-* A 1:8 step from ib_vco and a 7:32 step give a 135 nA unit at tt. The DAC
-* sources fine x unit into nbias and a fixed sink takes 64 units back out, so
-* code 64 leaves the ring current where it was without the DAC and the step
-* follows ib_vco. The unit is larger than the ring alone needs, because a
+* A 1:4 mirror of ib_vco, a 7:8 copy and a 32-fin slice diode give a 135 nA
+* unit at tt. The DAC sources fine x unit into nbias and a fixed sink takes
+* 64 units back out, so code 64 leaves the ring current where it was without
+* the DAC and the step follows ib_vco. The unit is larger than the ring alone needs, because a
 * rise of nbias takes back about a third of each step from the fixed share.
 Nfinea   fina    ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=1    $ 1 fin: 5 uA, a quarter of Nib
 Nfineen  fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: small drop at 5 uA
