@@ -5,6 +5,9 @@ pump  current against code, up/down match and leakage of the charge pump
 * DC analysis only, so no time step applies. The pump is fed by the real bias
 * cell, and vctrl is held by the measuring source. Mismatch is 2(Iup - Idn) /
 * (Iup + Idn) over 0.20 V to vdd - 0.20 V, worst over codes 16, 40 and 63.
+* The operating point with the pump disabled fails at -40 C, so every node
+* carries a 100 Tohm shunt (rshunt). It adds under 0.01 pA to the leakage.
+.option rshunt=1e14
 
 * -----------------------------------------------------------------------------
 * Settings
