@@ -9,7 +9,7 @@ PYTHON   ?= python3
 BUILD    := build
 
 RTL      := $(wildcard rtl/*.sv)
-BENCHES  := vco_bands clock_gate divider pfd pump pump_lock preset monitor
+BENCHES  := vco clock_gate divider pfd pump pump_lock preset monitor
 
 .PHONY: all build rtl test pytest signoff lock benches params pending clean
 
@@ -66,3 +66,21 @@ params:
 	    --netlist $(BUILD)/params/spec/model/tt/cells.spice --dir $(BUILD)/params/fit --corner tt \
 	    --measurements $(BUILD)/params/spec/model/tt/measurements.json --no-model \
 	    --write-params model/params_tt.svh
+
+# =============================================================================
+# Reports outside CI
+# =============================================================================
+
+REPORT_JOBS    ?= 4
+WIRELOAD_ARGS  ?=
+CROSSINGS_ARGS ?=
+
+.PHONY: wireload crossings
+
+# row benches at wire_scale 2 against the last whole run
+wireload:
+	$(PYTHON) scripts/wireload.py --config $(CONFIG) --signoff $(SIGNOFF) -j $(REPORT_JOBS) $(WIRELOAD_ARGS)
+
+# shortest block benches at the corner crossings
+crossings:
+	$(PYTHON) scripts/crossings.py --config $(CONFIG) --signoff $(SIGNOFF) -j $(REPORT_JOBS) $(CROSSINGS_ARGS)

@@ -60,11 +60,11 @@ FINE_CODES    = (0, 32, 64, 96, 127)
 BANK_COARSE   = 1
 WAKE_MIDDLE   = 310e-12         # the ring's en crosses vdd/2
 START         = 1.0e-9
-RAMPS         = (3.5e-9, 2.5e-9, 2.5e-9, 2.5e-9)   # by coarse, slowest ring longest
+RAMPS         = (4.5e-9, 2.5e-9, 2.5e-9, 2.5e-9)   # by coarse, slowest ring longest
 TURN          = 0.1e-9
 COARSE_SETTLE = 1.3e-9
 RAMP_LEAD     = 0.6e-9
-HOLD          = 1.6e-9
+HOLD          = 2.4e-9          # three edges down to 1.54 GHz (coarse 01, band 0, ss, -40 C)
 HOLD_SETTLE   = 0.45e-9
 
 # -----------------------------------------------------------------------------

@@ -23,43 +23,42 @@ Np  a  sb  y  vdd  pmos_lvt  l=20n  nfin=2   $ 2 fins: passes a DC bias into gat
 * Ring stage with its band bank
 * -----------------------------------------------------------------------------
 
-* Coarse slices scale the stage drive by 0.57, 1, 1.5 and 2.3 of coarse 01.
-* The step below coarse 01 is the larger one because the fast corner needs more
-* reach than the slow one. A slice is switched at the gates of its starving
-* devices, so that no switch sits in series with the ring current.
+* Coarse slices scale the stage drive by 0.67, 1, 1.5 and 2.25 of coarse 01.
+* A slice is switched at the gates of its starving devices, so that no switch
+* sits in series with the ring current.
 .subckt vco_stage in out pb pb0 pb1 pb10 nb nb0 nb1 nb10 band4 band3 band2 band1 band0 hold4 hold3 hold2 hold1 hold0 vdd vss
 
 * base slice
-Npb    topb   pb    vdd   vdd  pmos_lvt  l=40n  nfin=34   $ 34 fins: coarse 00 reaches the fast corner
-Npib   out    in    topb  vdd  pmos_lvt  l=20n  nfin=27   $ 0.8 of the starving width
-Nnib   out    in    botb  vss  nmos_lvt  l=20n  nfin=20   $ 0.6 of the starving width
-Nnb    botb   nb    vss   vss  nmos_lvt  l=40n  nfin=34   $ 34 fins: coarse 00 reaches the fast corner
+Npb    topb   pb    vdd   vdd  pmos_lvt  l=40n  nfin=40   $ 40 fins: coarse 00 at 2/3 of coarse 01
+Npib   out    in    topb  vdd  pmos_lvt  l=20n  nfin=32   $ 0.8 of the starving width
+Nnib   out    in    botb  vss  nmos_lvt  l=20n  nfin=24   $ 0.6 of the starving width
+Nnb    botb   nb    vss   vss  nmos_lvt  l=40n  nfin=40   $ 40 fins: coarse 00 at 2/3 of coarse 01
 
 * coarse0 slice
-Np0    top0   pb0   vdd   vdd  pmos_lvt  l=40n  nfin=26   $ with the base: 60 fins at coarse 01
-Npi0   out    in    top0  vdd  pmos_lvt  l=20n  nfin=21   $ 0.8 of the starving width
-Nni0   out    in    bot0  vss  nmos_lvt  l=20n  nfin=16   $ 0.6 of the starving width
-Nn0    bot0   nb0   vss   vss  nmos_lvt  l=40n  nfin=26   $ with the base: 60 fins at coarse 01
+Np0    top0   pb0   vdd   vdd  pmos_lvt  l=40n  nfin=20   $ with the base: 60 fins at coarse 01
+Npi0   out    in    top0  vdd  pmos_lvt  l=20n  nfin=16   $ 0.8 of the starving width
+Nni0   out    in    bot0  vss  nmos_lvt  l=20n  nfin=12   $ 0.6 of the starving width
+Nn0    bot0   nb0   vss   vss  nmos_lvt  l=40n  nfin=20   $ with the base: 60 fins at coarse 01
 
 * coarse1 slice
-Np1    top1   pb1   vdd   vdd  pmos_lvt  l=40n  nfin=56   $ with the base: 1.5 times coarse 01
-Npi1   out    in    top1  vdd  pmos_lvt  l=20n  nfin=45   $ 0.8 of the starving width
-Nni1   out    in    bot1  vss  nmos_lvt  l=20n  nfin=34   $ 0.6 of the starving width
-Nn1    bot1   nb1   vss   vss  nmos_lvt  l=40n  nfin=56   $ with the base: 1.5 times coarse 01
+Np1    top1   pb1   vdd   vdd  pmos_lvt  l=40n  nfin=50   $ with the base: 1.5 times coarse 01
+Npi1   out    in    top1  vdd  pmos_lvt  l=20n  nfin=40   $ 0.8 of the starving width
+Nni1   out    in    bot1  vss  nmos_lvt  l=20n  nfin=30   $ 0.6 of the starving width
+Nn1    bot1   nb1   vss   vss  nmos_lvt  l=40n  nfin=50   $ with the base: 1.5 times coarse 01
 
 * slice for both coarse bits set
-Np10   top10  pb10  vdd   vdd  pmos_lvt  l=40n  nfin=22   $ all slices: 1.5 times coarse 10
-Npi10  out    in    top10 vdd  pmos_lvt  l=20n  nfin=18   $ 0.8 of the starving width
-Nni10  out    in    bot10 vss  nmos_lvt  l=20n  nfin=13   $ 0.6 of the starving width
-Nn10   bot10  nb10  vss   vss  nmos_lvt  l=40n  nfin=22   $ all slices: 1.5 times coarse 10
+Np10   top10  pb10  vdd   vdd  pmos_lvt  l=40n  nfin=25   $ all slices: 1.5 times coarse 10
+Npi10  out    in    top10 vdd  pmos_lvt  l=20n  nfin=20   $ 0.8 of the starving width
+Nni10  out    in    bot10 vss  nmos_lvt  l=20n  nfin=15   $ 0.6 of the starving width
+Nn10   bot10  nb10  vss   vss  nmos_lvt  l=40n  nfin=25   $ all slices: 1.5 times coarse 10
 
 * fixed and switched capacitance
-Cfix  out  vss   {15.2f*cap_scale}
-C4    out  cap4  {15.02f*cap_scale}
-C3    out  cap3  {7.63f*cap_scale}
-C2    out  cap2  {3.90f*cap_scale}
-C1    out  cap1  {2.035f*cap_scale}
-C0    out  cap0  {1.074f*cap_scale}
+Cfix  out  vss   {15.2f*cap_scale}   $ with the stage devices, sets band 31
+C4    out  cap4  {8.7f*cap_scale}    $ bank spans about 1.7 : 1 over 32 codes
+C3    out  cap3  {4.43f*cap_scale}
+C2    out  cap2  {2.26f*cap_scale}
+C1    out  cap1  {1.18f*cap_scale}
+C0    out  cap0  {0.62f*cap_scale}
 Ns4   cap4 band4 vdd  vdd  pmos_lvt  l=20n  nfin=32   $ 2 fins per unit: RC well under a period
 Ns3   cap3 band3 vdd  vdd  pmos_lvt  l=20n  nfin=16   $ 2 fins per unit
 Ns2   cap2 band2 vdd  vdd  pmos_lvt  l=20n  nfin=8    $ 2 fins per unit
@@ -69,11 +68,11 @@ Ns0   cap0 band0 vdd  vdd  pmos_lvt  l=20n  nfin=2    $ 2 fins per unit
 * An open capacitor would float and pump its own bias through the switch, so
 * its bottom plate is pulled low through a resistor with RC near 0.2 ns. The
 * resistor carries no current while the switch is closed.
-Rh4   cap4 hold4  {13.3k*res_scale}
-Rh3   cap3 hold3  {26.2k*res_scale}
-Rh2   cap2 hold2  {51.3k*res_scale}
-Rh1   cap1 hold1  {98.3k*res_scale}
-Rh0   cap0 hold0  {186k*res_scale}
+Rh4   cap4 hold4  {23k*res_scale}
+Rh3   cap3 hold3  {45.1k*res_scale}
+Rh2   cap2 hold2  {88.5k*res_scale}
+Rh1   cap1 hold1  {169k*res_scale}
+Rh0   cap0 hold0  {322k*res_scale}
 
 Cw_topb   topb   vss  {0.15f*wire_scale}
 Cw_botb   botb   vss  {0.15f*wire_scale}
@@ -116,40 +115,58 @@ xinv_b0   band0  hold0  vdd vss vco_inv
 * Bias and tuning current
 * -----------------------------------------------------------------------------
 
-* ib_vco termination and fixed share
+* ib_vco termination
 Nib     ib_vco  ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=4    $ 4 fins: 20 uA at moderate inversion
-Nfix    fixsrc  ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=10   $ 10/4 of ib_vco: 50 uA fixed share
-Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=4    $ 4 fins: small drop at 50 uA
 
-* Rtune degenerates the tuning device, and its LVT knee offsets the ring's own
-* compression, so that the local gain stays within 8% over vdd/2 +- 70 mV.
-* The enable sits below Rtune, where its gate drive is a full vdd.
-Ntune   tunep   vtune   tunesrc vss nmos_lvt   l=40n  nfin=12   $ 12 fins: knee offsets the ring's compression
-Rtune   tunesrc tuneen  {6k*res_scale}
+* The ring current is set by resistors into the nbias diode rather than by
+* ib_vco. At about 5 uA a fin the diode voltage moves by only 20 mV from -40 to
+* 125 C, so the ring current and frequency hold over temperature, whereas
+* ib_vco rises by half over that range.
+
+* fixed share
+Rfix    vdd     fixsrc  {2.7k*res_scale}                         $ 2.7k: about 85 uA at tt, nbias near 0.37 V
+Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=12   $ 12 fins: small drop at 85 uA
+
+* The NMOS and PMOS paths add their slopes at nbias. Each one bends where its
+* device nears threshold at one end of the window, and the bends cancel around
+* vdd/2, as do their temperature drifts.
+
+* NMOS tuning path
+Ntune   tunep   vtune   tunesrc vss nmos_lvt   l=40n  nfin=24   $ 24 fins: low Vgs keeps it on at the window bottom
+Rtune   tunesrc tuneen  {13k*res_scale}                          $ 13k: 8 uA at vdd/2, gain near 45 %/V
 Ntunen  tuneen  en      vss    vss  nmos_lvt   l=20n  nfin=8    $ 8 fins: a few hundred ohms beside Rtune
 Ntuned  tunep   tunep   vdd    vdd  pmos_slvt  l=40n  nfin=6    $ 6 fins: low Vsg keeps Ntune saturated
-Ntunem  tunesrc2 tunep  vdd    vdd  pmos_slvt  l=40n  nfin=3    $ half mirror sets the tuning range
-Ntuneon nbias   enb     tunesrc2 vdd pmos_lvt  l=20n  nfin=4    $ 4 fins: small drop at 10 uA
+Ntunem  tunesrc2 tunep  vdd    vdd  pmos_slvt  l=40n  nfin=4    $ 2/3 mirror: tilts the gain against the ring
+Ntuneon nbias   enb     tunesrc2 vdd pmos_lvt  l=20n  nfin=4    $ 4 fins: small drop at 5 uA
+
+* PMOS tuning path
+Ntupen  tupen   enb     vdd    vdd  pmos_lvt   l=20n  nfin=8    $ 8 fins: a few hundred ohms beside Rtunp
+Rtunp   tupen   tupsrc  {13k*res_scale}                          $ 13k: equal to Rtune
+Ntup    tupn    vtune   tupsrc vdd  pmos_lvt   l=40n  nfin=48   $ 48 fins: twice Ntune for the weaker PMOS
+Ntupd   tupn    tupn    vss    vss  nmos_lvt   l=40n  nfin=4    $ 4 fins: diode of the sink mirror
+Ntupm   nbias   tupn    vss    vss  nmos_lvt   l=40n  nfin=2    $ half mirror out of nbias
 
 * -----------------------------------------------------------------------------
 * Fine current DAC
 * -----------------------------------------------------------------------------
 
-* A 1:4 mirror of ib_vco, a 7:8 copy and a 32-fin slice diode give a 135 nA
-* unit at tt. The DAC sources fine x unit into nbias and a fixed sink takes
+* Rfina and a 4-fin diode copy about a fifth of the fixed share, so the unit
+* tracks the ring current. A 1:4 mirror and a 32-fin slice diode give a 130 nA
+* unit at tt. The DAC sources fine x unit into nbias and a 2-fin sink takes
 * 64 units back out, so code 64 leaves the ring current where it was without
-* the DAC and the step follows ib_vco. The unit is larger than the ring alone needs, because a
-* rise of nbias takes back about a third of each step from the fixed share.
-Nfinea   fina    ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=1    $ 1 fin: 5 uA, a quarter of Nib
-Nfineen  fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: small drop at 5 uA
-Nfdn     fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=8    $ 8 fins: 0.62 uA a fin
-Nfsink   nbias   fdn     vss    vss  nmos_lvt   l=40n  nfin=14   $ 14 fins: takes back code 64
-Nfineb   fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=7    $ 7 fins: 4.3 uA into the slice diode
-Nfdp     fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 135 nA a fin
+* the DAC.
+Rfina   vdd     fina    {13.3k*res_scale}                        $ 13.3k: sets the fine step near 0.1%
+Nfineen fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: its 0.12 V drop is part of the reference
+Nfdn    fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=4    $ 4 fins: near the density of Nbias
+Nfsink  nbias   fdn     vss    vss  nmos_lvt   l=40n  nfin=2    $ 2 fins: takes back code 64
+Nfineb  fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=1    $ 1 fin: a quarter into the slice diode
+Nfdp    fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 130 nA a fin
 
 * Each slice gate is passed from fdp or pulled to vdd, so no switch carries
 * ring current. RVT keeps an off slice under 0.5% of its on current at 125 C,
-* where an LVT slice at this density leaks 3%.
+* where an LVT slice at this density leaks 3%. The pull-ups are RVT as well,
+* because an off LVT pull-up leaks through its conducting pass device into fdp
+* and made the step at the middle carry 15% large at 125 C.
 Nf6      nbias   fg6     vdd    vdd  pmos_rvt   l=40n  nfin=64   $ 64 units
 Nf5      nbias   fg5     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 units
 Nf4      nbias   fg4     vdd    vdd  pmos_rvt   l=40n  nfin=16   $ 16 units
@@ -164,19 +181,19 @@ Nfp3     fg3     fine3   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate p
 Nfp2     fg2     fine2   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
 Nfp1     fg1     fine1   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
 Nfp0     fg0     fine0   fdp    vss  nmos_slvt  l=20n  nfin=1    $ 1 fin: gate pass, no DC current
-Nfu6     fg6     fine6   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
-Nfu5     fg5     fine5   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
-Nfu4     fg4     fine4   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
-Nfu3     fg3     fine3   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
-Nfu2     fg2     fine2   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
-Nfu1     fg1     fine1   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
-Nfu0     fg0     fine0   vdd    vdd  pmos_lvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu6     fg6     fine6   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu5     fg5     fine5   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu4     fg4     fine4   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu3     fg3     fine3   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu2     fg2     fine2   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu1     fg1     fine1   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds the slice off
+Nfu0     fg0     fine0   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds the slice off
 
 * ring bias and PMOS replica
-Nbias   nbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=4    $ 1/15 of the coarse 01 starving width
+Nbias   nbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=16   $ 16 fins: starving devices near 0.37 V
 Nbiasoff nbias  enb     vss    vss  nmos_lvt   l=20n  nfin=2    $ 2 fins: holds nbias low when off
-Nrep    pbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=4    $ equal to Nbias: replica current
-Nprep   pbias   pbias   vdd    vdd  pmos_lvt   l=40n  nfin=4    $ 1/15 of the coarse 01 starving width
+Nrep    pbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=16   $ equal to Nbias: replica current
+Nprep   pbias   pbias   vdd    vdd  pmos_lvt   l=40n  nfin=16   $ equal to Nbias: same starving ratio
 Npbiasoff pbias en      vdd    vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: holds pbias high when off
 Cnbias  nbias   vss     {20f*cap_scale}
 Cpbias  pbias   vdd     {20f*cap_scale}
@@ -237,6 +254,9 @@ Cw_hold2     hold2     vss  {0.15f*wire_scale}
 Cw_hold1     hold1     vss  {0.15f*wire_scale}
 Cw_hold0     hold0     vss  {0.15f*wire_scale}
 Cw_fixsrc    fixsrc    vss  {0.15f*wire_scale}
+Cw_tupen     tupen     vss  {0.15f*wire_scale}
+Cw_tupsrc    tupsrc    vss  {0.15f*wire_scale}
+Cw_tupn      tupn      vss  {0.15f*wire_scale}
 Cw_tunep     tunep     vss  {0.15f*wire_scale}
 Cw_tunesrc   tunesrc   vss  {0.15f*wire_scale}
 Cw_tuneen    tuneen    vss  {0.15f*wire_scale}

@@ -118,3 +118,20 @@ Runs: the model bench at tt, ss and ff, model runs with hand-written parameters 
 - **Bank weights.** A linear fit of 1/f against the switched capacitors misses by up to 1.1% at tt (bands 16 and 31). The model's ring equation is linear in the bank, so that fit is used and its error is printed (bank_fit_error_pct).
 - **Spread jitter and the digital depth.** Against the ideal 0.5% profile alone the residual drifted by 28 ps over 18000 cycles, because the logic's depth is 0.49993% and the mean frequency sits 0.4 ppm off. The measurement removes the best straight line with the profile, and a wrong profile period still shows.
 - **Fine-step phase excursion.** One fine step moves the output phase by up to 90 ps in the temperature ramps at tt, against the 25 to 30 ps estimated for a 0.08% step. The step is 0.107% at 25 °C and 0.128% at -40 °C, and the loop's response to it is a clean single overshoot. The figure stands as the stretch row ramp_fine_excursion.
+
+1.7 Oscillator mend and the corner benches
+------------------------------------------
+
+Runs: the vco bench at tt, ss and ff at -40, 25 and 125 °C, the model bench at tt, ss and ff, the loop bench at tt, and the settle, cycles, spur, power and quad benches, each through ``signoff sim`` on schematic netlists.
+
+- **Ring barely starved.** The 4-fin nbias diode sat at 0.43 to 0.47 V, so frequency followed the nbias current with an exponent near 0.2. Bands tuned 5.4% at ss and 125 °C, the top pair of coarse 0 overlapped by 1.76%, and the local gain at coarse 3, band 31 was 18.7% off its average (vco bench, previous circuit, ss 125 °C). The nbias diode and its PMOS replica are now 16 fins, so nbias sits near 0.37 V and the exponent is 0.65 to 0.9.
+- **Ring current against temperature.** ib_vco rises by half from -40 to 125 °C, and a starved ring follows its current, which the fine range can't track. The fixed share, the tuning paths and the fine unit now come from resistors from vdd, whose current holds within 1.3% over temperature. The ring therefore moves with the supply, and a temperature-flat current from the bias cell is listed as open (vco-bias).
+- **Tuning linearity.** One degenerated NMOS at vtune bent by 12 to 32% over vdd/2 ± 70 mV. A matched PMOS path now subtracts a mirrored current, and the two bends and temperature drifts cancel around vdd/2. The worst local gain is 5.3% off its average (vco bench, ss -40 °C).
+- **Bank span.** Once starved, the old bank spanned 2.05 to 2.26:1 within a coarse step. Every switched capacitor is scaled by 0.58, which gives about 1.7:1, and the least adjacent overlap is 9.06% (ss 125 °C).
+- **Gain spread and trim.** The fractional gain at the calibration setting is 41.0 to 50.2 %/V over nine corner-temperatures, so the trim codes are 27 to 35 at every corner and the calibration at ff and 125 °C that needed code 78 is gone (model bench, ff).
+- **Fine DAC leakage.** LVT pull-ups on the fine slices leaked into fdp and made the middle carry's step 14 to 17% large at 125 °C. The pull-ups are RVT.
+- **Model tuning hold.** At ss and -40 °C coarse 01, band 0 runs at 1.9 GHz, and the model bench's 1.15 ns bank window caught two edges and stopped. HOLD is 2.4 ns and the coarse 00 ramps are 4.5 ns.
+- **Pump start from uic.** Where the operating point fails at -40 °C, a start from uic leaves vbp near vdd and the dummy node near ground, so the first pump pulses draw charge the wrong way. The settle bench's step_error_pct at ff was 25.07% from this. The loop deck now finds its operating point with a 10 Gohm shunt on every node instead (5.66%). The cycles bench delays the wake by 15 ns below 0 °C for the same reason.
+- **Spur fault not caught.** The pump's source pair gated from dn settles the loop about 2 ns from the reference, yet gives only -35.59 dBc at ff, because the filter turns even a square wave of the pump current into about -36 dBc. The circuit fault that CI runs is the replica amplifier with swapped inputs on the pump bench.
+- **Quadrature.** phase_select loads the four div2 phases unequally, which gives 1.27° with nominal devices and 3.35° at the worst of 30 seeds (quad bench, tt).
+- **CPU.** The vco bench costs 460 to 640 s a run and runs nine times, and the cycles, settle and power benches exceed their plans, so a whole CI run costs about 270 core-minutes against 200.

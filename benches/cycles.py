@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+# =============================================================================
+# cycles.py  Ten locked reference cycles on transistors
+# =============================================================================
+
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import cyclemeas  # noqa: E402
+import loop  # noqa: E402
+from loopmeas import MeasureError  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+from wrdata import WaveformError, read_wrdata  # noqa: E402
+
+# -----------------------------------------------------------------------------
+# Run settings
+# -----------------------------------------------------------------------------
+CYCLES       = 10
+EARLY        = 5                # cycles with the reference early
+OFFSET       = 50e-12           # reference early, then late by as much
+LOCK_TOL     = 1e-3             # ring-only secant, corrected once on the whole deck
+LOCK_RUNS    = 4
+MEAN_CYCLES  = 4096             # modulator offset averaged as in a long lock
+TAIL         = 0.3e-9           # run past the last divided edge
+COLD_WAKE    = 15e-9            # wake below 0 C, see Run
+PROBE        = "i(v.xcore.vpump)"
+
+# loop.py's 14 ns open-loop run ends 0.06 ns before the third settled divided
+# edge at ss, where the first one comes at 2.02 ns, so it is lengthened here.
+loop.OPEN_STOP = 16e-9
+
+# At 1 ps the closed run at tt gave the same counts and signs, the charge slope
+# within 0.01% and every phase within 10 ps. The open-loop run does not finish at
+# 1 ps ("timestep too small" near 11 ns), so that run was made from the 2 ps lock.
+STEP         = 2e-12
+
+
+# -----------------------------------------------------------------------------
+# Run folder
+# -----------------------------------------------------------------------------
+
+def temperature(header):
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value:
+        return float(value)
+    match = re.search(r"(?im)^\.temp\s+([-\d.eE+]+)", pathlib.Path(header).read_text())
+    if not match:
+        raise BenchError(f"no .temp in {header}")
+    return float(match[1])
+
+
+class Run(loop.Run):
+    # Below 0 C every deck starts with uic, enables low, because the operating
+    # point of loop_tune.sp and of the whole deck failed at ff and -40 C. div_clk
+    # then starts at its reset level, high, or its first rise from 0 V would be
+    # read as a divided edge. From uic the pump's source side stays off for about
+    # 10 ns (sink 110 uA, source under 10 uA in the first three comparisons at
+    # ff), so the wake of the open and closed runs is moved to COLD_WAKE.
+    def __init__(self, *args):
+        super().__init__(*args)
+        self.cold = temperature(self.header) < 0
+        if self.cold:
+            loop.WAKE = COLD_WAKE
+            loop.OPEN_FROM += COLD_WAKE
+            loop.OPEN_STOP += COLD_WAKE
+
+    def fill(self, template, **more):
+        text = super().fill(template, **more)
+        if not self.cold:
+            return text
+        start = " uic"
+        if re.search(r"(?m)^[^*\n].*\bdiv_clk\b", text):
+            start += f"\n.ic v(div_clk)={self.vdd:g}"
+        text, found = re.subn(r"(?im)^(\.tran\s.*?)\s*$", lambda match: match[1] + start, text)
+        if found != 1:
+            raise BenchError(f"{pathlib.Path(template).name}: no single .tran line")
+        return text
+
+
+# -----------------------------------------------------------------------------
+# Pump probe
+# -----------------------------------------------------------------------------
+
+def add_probe(run):
+    """Core copy whose pump drives vctrl through a 0 V ammeter."""
+    core = (run.folder / "core_loop.sp").read_text()
+    core, found = re.subn(r"(?im)^(xcp\s.*\s)vctrl(\s+charge_pump)\s*$", r"\1pump_out\2", core)
+    if found != 1:
+        raise BenchError("no single pump instance driving vctrl in the core")
+    probe = ("* Ammeter: a 0 V probe in series with the pump output, read by cyclemeas.py.\n"
+             "Vpump    pump_out  vctrl  0\n")
+    core = re.sub(r"(?im)^(\.ends\b.*)$", lambda match: probe + match[1], core, count=1)
+    path = run.folder / "core_cycles.sp"
+    path.write_text(core)
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Codes and lock voltage
+# -----------------------------------------------------------------------------
+
+def tune(run, target):
+    """Coarse and band at vdd/2 in the order that band_search takes them.
+
+    The search never runs band 0 of a coarse setting below the target, because
+    at ss the slowest setting gives too few edges in loop_tune.sp's 4 ns.
+    """
+    cache = {}
+
+    def f(coarse, band):
+        if (coarse, band) not in cache:
+            cache[coarse, band] = loop.frequency(run, coarse, band, run.vdd / 2)
+        return cache[coarse, band]
+
+    for coarse in range(4):
+        if f(coarse, 31) > target:
+            break
+    else:
+        raise BenchError(f"no coarse setting passes {target / 1e9:.4f} GHz at vdd/2")
+
+    first, last = 0, 31
+    while last - first > 1:
+        half = (first + last) // 2
+        if f(coarse, half) < target:
+            first = half
+        else:
+            last = half
+
+    band = min((first, last), key=lambda b: abs(f(coarse, b) - target))
+    return coarse, band, cache
+
+
+def lock_voltage(run, coarse, band, target, first):
+    """Secant on the ring-only runs of loop.frequency from vdd/2 (already run)."""
+    v = run.vdd / 2
+    points = [(v, first)]
+    v += 0.02 if first < target else -0.02
+    for _ in range(LOCK_RUNS):
+        points.append((v, loop.frequency(run, coarse, band, v)))
+        (va, fa), (vb, fb) = points[-2], points[-1]
+        if fb == fa:
+            raise BenchError("the ring frequency does not move with vtune")
+        step = (target - fb) * (vb - va) / (fb - fa)
+        if abs(step) < LOCK_TOL:
+            return vb + step, points
+        v = min(max(vb + step, 0.05), run.vdd - 0.05)
+    raise BenchError(f"lock voltage search did not close to {LOCK_TOL * 1e3:g} mV: {points}")
+
+
+def local_gain(points, voltage):
+    (va, fa), (vb, fb) = sorted(points, key=lambda point: abs(point[0] - voltage))[:2]
+    return (fb - fa) / (vb - va)
+
+
+# -----------------------------------------------------------------------------
+# Reference with a phase jump
+# -----------------------------------------------------------------------------
+
+def reference_edges(run, origin, ref_delay, fvco):
+    """Start times of the reference source, early for EARLY cycles, then late."""
+    mean = loop.locked_offset(MEAN_CYCLES, run.n_int, run.frac)
+    start = origin + mean - ref_delay - loop.REF_EDGE / 2
+    shift = np.where(np.arange(CYCLES + 1) < EARLY, -OFFSET, OFFSET)
+    edges = start + np.arange(CYCLES + 1) / loop.FREF + shift
+    if edges[0] < 20e-12:
+        raise BenchError(f"the first divided edge at {origin * 1e12:.0f} ps leaves no room "
+                         "for the reference ahead of it")
+    ratios = loop.modulator_ratios(CYCLES, run.n_int, run.frac)
+    stop = origin + ratios.sum() / fvco + TAIL
+    return edges, stop
+
+
+def pwl(edges, vdd, high):
+    points = ["0 0"]
+    for t in edges:
+        rise = t + loop.REF_EDGE
+        points += [f"{t:.9g} 0", f"{rise:.9g} {vdd:g}", f"{rise + high:.9g} {vdd:g}",
+                   f"{rise + high + loop.REF_EDGE:.9g} 0"]
+    lines = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def cycles_deck(run, core, coarse, band, vlock, edges, stop):
+    """loop_run.sp with the jumped reference and the probe current written out."""
+    high = 0.5 / loop.FREF - loop.REF_EDGE
+    text = run.fill(loop.BENCHES / "loop_run.sp", CORE=core, VLOCK=f"{vlock:.6g}",
+                    STOP=f"{stop:.4g}", REF_DELAY=f"{edges[0]:.9g}", REF_HIGH=f"{high:.4g}",
+                    REF_PERIOD=f"{1 / loop.FREF:.4g}", **loop.setting_fields(run, coarse, band))
+
+    edits = [
+        (r"(?im)^(Vref\s+ref_pulse\s+0\s+)pulse\(.*\)\s*$",
+         lambda match: match[1] + pwl(edges, run.vdd, high)),
+        (r"(?im)^(\.tran\s.*)$",
+         lambda match: f".save {PROBE}\n" + match[1]),
+        (r"(?im)^wrdata\s+loop_wave\.txt(.*)$",
+         lambda match: f"wrdata cycles_wave.txt{match[1]} {PROBE}"),
+    ]
+    if run.cold:
+        edits.append((r"(?im)^(\.ic\s+v\(xcore\.vtune\).*)$",
+                      lambda match: f"{match[1]}\n.ic v(xcore.vctrl)={vlock:.6g} "
+                                    f"v(xcore.nz)={vlock:.6g}"))
+    for pattern, replace in edits:
+        text, found = re.subn(pattern, replace, text)
+        if found != 1:
+            raise BenchError(f"loop_run.sp: no single line for {pattern}")
+    deck = run.folder / "cycles.sp"
+    deck.write_text(text)
+    return deck
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench(run):
+    target = run.ratio * loop.FREF
+
+    loop.prepare(run)
+    core = add_probe(run)
+
+    # codes and lock voltage on the ring alone
+    coarse, band, tried = tune(run, target)
+    vlock, points = lock_voltage(run, coarse, band, target, tried[coarse, band])
+    print(f"tune_runs = {len(tried)}")
+    print(f"ring_runs = {len(points) - 1}")
+    print(f"coarse = {coarse}")
+    print(f"band = {band}")
+
+    # The whole-deck ring runs a few hundred ppm off the ring alone, so the one
+    # open-loop run at vlock is used to move vlock by the ring's local gain. A
+    # residual of 1 mV drifts the phase by about 1.4 ps a cycle at tt, and each
+    # sign is judged against the cycle's measured phase, so the check stands.
+    fvco, origin, ref_delay = loop.open_loop(run, coarse, band, vlock)
+    gain = local_gain(points, vlock)
+    print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
+    vlock += (target - fvco) / gain
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")
+    print(f"lock_mv = {vlock * 1e3:.2f}")
+    print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
+
+    edges, stop = reference_edges(run, origin, ref_delay, target)
+    deck = cycles_deck(run, core, coarse, band, vlock, edges, stop)
+    sys.stdout.flush()
+    run.run_deck(deck)
+    wave = run.folder / "cycles_wave.txt"
+    if not wave.exists() or wave.stat().st_size == 0:
+        raise BenchError("the cycles run wrote no waveform")
+
+    figures, rows = cyclemeas.measure(read_wrdata(wave), run.vdd, loop.FREF, PROBE,
+                                      cycles=CYCLES, out="v(xcore.out)")
+    expected = loop.modulator_ratios(CYCLES, run.n_int, run.frac)
+    if not np.array_equal(rows["ratio"], expected):
+        raise BenchError(f"the divider saw ratios {rows['ratio'].tolist()}, the modulator "
+                         f"model gives {expected.tolist()}")
+    cyclemeas.report(figures, rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Ten locked Mitrel reference cycles on "
+                                                 "transistors, with mash2 in d_cosim.")
+    parser.add_argument("--core", default=str(ROOT / "circuits" / "mitrel_core.sp"))
+    parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir):
+        parser.error("give SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, "
+                     "or --header, --netlist and --dir")
+
+    folder = pathlib.Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    run = Run(folder, pathlib.Path(args.header).resolve(),
+                   pathlib.Path(args.netlist).resolve(), set(),
+                   pathlib.Path(args.core).resolve(), args.step * 1e-12)
+
+    status = 0
+    try:
+        bench(run)
+    except (BenchError, MeasureError, WaveformError, subprocess.CalledProcessError, OSError,
+            ValueError, KeyError) as error:
+        print(f"cycles: {error}", file=sys.stderr)
+        status = 1
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"step_ps = {args.step:g}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+# =============================================================================
+# vco.py  Range, overlap, gain and fine sweep of the oscillator
+# =============================================================================
+
+import argparse
+import dataclasses
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import vcomeas  # noqa: E402
+from spicerun import ERRORS, BenchError, SpiceRun  # noqa: E402
+from vcomeas import BANDS, COARSE_STEPS, FINE_CODES, FINE_MIDDLE, STAIRS  # noqa: E402
+from wrdata import WaveformError, read_wrdata  # noqa: E402
+
+# -----------------------------------------------------------------------------
+# Settings and timing
+# -----------------------------------------------------------------------------
+TARGET          = 4.84e9
+WINDOW_EDGE     = 0.20          # window ends sit 0.20 V inside the rails
+EDGE            = 20e-12
+
+# Converged at a 2 ps maximum step (see the deck).
+STEP            = 2e-12
+
+STARTUP         = 3.0e-9        # bias and ring start from uic
+SETTLE_BITS     = (0.2e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.6e-9)
+SETTLE_COARSE   = 2.0e-9        # also the step between window ends
+SETTLE_VTUNE    = 1.5e-9
+SETTLE_FINE     = 2.0e-9
+SETTLE_PROBE    = 0.4e-9
+
+# Probe windows by coarse step. Each must hold 1.5 periods of band 0 at the
+# window bottom at the slowest corner, because nothing is known before it.
+PROBE_WINDOWS   = (1.5e-9, 1.0e-9, 0.8e-9, 0.6e-9)
+
+# A sweep window holds 1.5 periods of the estimate, so that out or outb has
+# two crossings of one direction inside it at any phase. The estimate came
+# out an upper bound at tt, so the margin covers only the probe's own error.
+SWEEP_PERIODS   = 1.5
+SWEEP_MARGIN    = 1.1
+HOLD_PERIODS    = 2.5
+HOLD_WINDOW     = 0.8e-9
+
+FINE_ORDER      = (65, 127, 63, 32, 31, 16, 15, 8, 7, 4, 3, 2, 1, 0)
+
+MARKER          = "@@vco-bench-done@@"
+
+
+@dataclasses.dataclass
+class Slot:
+    label: str
+    coarse: int
+    band: int
+    fine: int
+    vtune: float
+    settle: float
+    window: float
+    start: float = 0.0
+
+    @property
+    def read_from(self):
+        return self.start + self.settle
+
+    @property
+    def end(self):
+        return self.start + self.settle + self.window
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+# -----------------------------------------------------------------------------
+# Source waveforms
+# -----------------------------------------------------------------------------
+
+def place(slots):
+    """Slot start times one after another; returns the stop time."""
+    time = 0.0
+    for slot in slots:
+        slot.start = time
+        time = slot.end
+    return time
+
+
+def bit_levels(slots, field, bit, vdd):
+    return [vdd if getattr(slot, field) >> bit & 1 else 0.0 for slot in slots]
+
+
+def pwl(slots, levels):
+    """PWL points that hold each slot's level and change with EDGE at its start."""
+    points = [(0.0, levels[0])]
+    for slot, before, after in zip(slots[1:], levels, levels[1:]):
+        if after != before:
+            points += [(slot.start, before), (slot.start + EDGE, after)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def deck_fields(slots, vdd):
+    fields = {"VTUNE": pwl(slots, [slot.vtune for slot in slots])}
+    for bit in range(2):
+        fields[f"COARSE{bit}"] = pwl(slots, bit_levels(slots, "coarse", bit, vdd))
+    for bit in range(5):
+        fields[f"BAND{bit}"] = pwl(slots, bit_levels(slots, "band", bit, vdd))
+    for bit in range(7):
+        fields[f"FINE{bit}"] = pwl(slots, bit_levels(slots, "fine", bit, vdd))
+    return fields
+
+
+# -----------------------------------------------------------------------------
+# One ngspice session
+# -----------------------------------------------------------------------------
+
+class Session(SpiceRun):
+    """ngspice in pipe mode, one process for every sweep of a run."""
+
+    def __init__(self, folder, header, netlist, step):
+        super().__init__(folder, header, netlist)
+        self.step = step
+        self.log = []
+        self.process = None
+
+    def open(self):
+        environment = {key: value for key, value in os.environ.items()
+                       if key != "SPICE_USERINIT_DIR"}
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set wr_singlescale\nset wr_vecnames")
+
+    def command(self, text):
+        self.process.stdin.write(f"{text}\necho {MARKER}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == MARKER:
+                break
+            lines.append(line)
+        else:
+            self.log += lines
+            raise BenchError(f"ngspice ended during: {text.splitlines()[0]}")
+        self.log += lines
+        found = [line.strip() for line in lines if ERRORS.search(line)]
+        if found:
+            raise BenchError(f"{text.splitlines()[0]}: {found[0]}")
+        return "".join(lines)
+
+    def close(self):
+        if self.process is None:
+            return
+        try:
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.log.append(self.process.stdout.read())
+        code = self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += ((after.ru_utime - self.before.ru_utime)
+                     + (after.ru_stime - self.before.ru_stime))
+        (self.folder / "session.log").write_text("".join(self.log))
+        self.process = None
+        if code != 0:
+            raise BenchError(f"ngspice exit code {code} (see {self.folder / 'session.log'})")
+
+    def sweep(self, name, slots):
+        """Simulate one slot sequence and return the crossings of out and outb."""
+        stop = place(slots)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(self.fill(BENCHES / "vco_sweep.sp", **deck_fields(slots, self.vdd)))
+        wave = self.folder / f"{name}.txt"
+        wave.unlink(missing_ok=True)
+        self.command(f"source {deck.name}")
+        stop = float(f"{stop:.9g}")
+        self.command(f"tran {self.step:.4g} {stop:.9g} 0 {self.step:.4g} uic")
+        self.command(f"wrdata {wave.name} v(out) v(outb)\ndestroy all")
+
+        waves = read_wrdata(wave)
+        time = waves["time"]
+        if time[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{name} stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f}")
+        return vcomeas.edge_sets(time, [waves["v(out)"], waves["v(outb)"]], self.vdd / 2)
+
+
+def measure(edges, slots):
+    return {slot.label: vcomeas.window_frequency(edges, slot.read_from, slot.end)
+            for slot in slots if slot.label}
+
+
+# -----------------------------------------------------------------------------
+# Sweeps
+# -----------------------------------------------------------------------------
+
+def levels(vdd):
+    return {"bottom": WINDOW_EDGE, "top": vdd - WINDOW_EDGE}
+
+
+def probe_slots(vdd):
+    """Band 0 and band 31 of every coarse step at the window bottom, to size the sweep."""
+    bottom = levels(vdd)["bottom"]
+    slots = [Slot("", 0, 0, FINE_MIDDLE, bottom, STARTUP, 0.0)]
+    for coarse in range(COARSE_STEPS):
+        bands = (0, BANDS - 1) if coarse % 2 == 0 else (BANDS - 1, 0)
+        for band in bands:
+            slots.append(Slot(f"{coarse} {band}", coarse, band, FINE_MIDDLE, bottom,
+                              SETTLE_PROBE, PROBE_WINDOWS[coarse]))
+    slots[1].settle = 0.0
+    return slots
+
+
+def sweep_slots(vdd, probe):
+    """Every setting at the window bottom, then at its top, bands in Gray order.
+
+    A slot's window scales with the period at the window bottom, taken
+    linear in band between the probe's band 0 and band 31 because a binary
+    bank steps its capacitance evenly. The top of the window runs faster, so
+    its windows hold more than they need.
+    """
+    level = levels(vdd)
+    last = BANDS - 1
+    slots = [Slot("", 0, 0, FINE_MIDDLE, level["bottom"], STARTUP, 0.0)]
+    for name, order in (("bottom", range(COARSE_STEPS)),
+                        ("top", range(COARSE_STEPS - 1, -1, -1))):
+        for position, coarse in enumerate(order):
+            first, final = 1 / probe[f"{coarse} 0"], 1 / probe[f"{coarse} {last}"]
+            sequence = range(BANDS) if position % 2 == 0 else range(BANDS - 1, -1, -1)
+            previous = None
+            for index in sequence:
+                band = gray(index)
+                if previous is None:
+                    settle = SETTLE_COARSE
+                else:
+                    settle = SETTLE_BITS[(band ^ previous).bit_length() - 1]
+                period = first + (final - first) * band / last
+                slots.append(Slot(f"{coarse} {band} {name}", coarse, band, FINE_MIDDLE,
+                                  level[name], settle, SWEEP_PERIODS * SWEEP_MARGIN * period))
+                previous = band
+    slots[1].settle = 0.0
+    return slots
+
+
+def hold_window(frequency):
+    return max(HOLD_WINDOW, HOLD_PERIODS / frequency)
+
+
+def detail_slots(vdd, settings, sweep):
+    """Gain stairs at the given settings, then the fine codes at the last of them.
+
+    The stairs of every setting but the last run down and up in turn, so
+    that vtune steps by one stair at a time. The last setting ends at vdd/2,
+    where the fine codes follow.
+    """
+    slots = []
+    for number, (name, coarse, band) in enumerate(settings):
+        window = hold_window(sweep[f"{coarse} {band} bottom"])
+        if number == len(settings) - 1:
+            offsets = [offset for offset in STAIRS if offset] + [0.0]
+        else:
+            offsets = STAIRS if number % 2 == 0 else STAIRS[::-1]
+        for step, offset in enumerate(offsets):
+            settle = SETTLE_VTUNE if step else SETTLE_COARSE
+            slots.append(Slot(f"{name} {offset * 1e3:+.0f}", coarse, band, FINE_MIDDLE,
+                              vdd / 2 + offset, settle, window))
+    for code in FINE_ORDER:
+        slots.append(Slot(f"fine {code}", coarse, band, code, vdd / 2, SETTLE_FINE, window))
+    first = slots[0]
+    slots.insert(0, Slot("", first.coarse, first.band, FINE_MIDDLE, first.vtune, STARTUP, 0.0))
+    slots[1].settle = 0.0
+    return slots
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def stair_gain(frequencies, prefix):
+    offsets = list(STAIRS)
+    values = [frequencies[f"{prefix} {offset * 1e3:+.0f}"] for offset in offsets]
+    return vcomeas.gain_figures(offsets, values)
+
+
+def report(figures, lines):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for line in lines:
+        print(line)
+
+
+def run_bench(session, target):
+    vdd = session.vdd
+    last = BANDS - 1
+    top_coarse = COARSE_STEPS - 1
+    figures = {}
+    lines = []
+
+    # bank ends, to size the sweep windows
+    probe_set = probe_slots(vdd)
+    probe = measure(session.sweep("vco_probe", probe_set), probe_set)
+
+    # every setting at both ends of the window
+    sweep_set = sweep_slots(vdd, probe)
+    sweep = measure(session.sweep("vco_sweep", sweep_set), sweep_set)
+    bottom = np.array([[sweep[f"{c} {b} bottom"] for b in range(BANDS)]
+                       for c in range(COARSE_STEPS)])
+    top = np.array([[sweep[f"{c} {b} top"] for b in range(BANDS)]
+                    for c in range(COARSE_STEPS)])
+    overlap, overlap_pair = vcomeas.worst(vcomeas.overlaps(bottom, top))
+    tuning, tuning_setting = vcomeas.worst(vcomeas.tunings(bottom, top))
+    np.savetxt(session.folder / "vco_bank.txt",
+               np.column_stack([np.repeat(np.arange(COARSE_STEPS), BANDS),
+                                np.tile(np.arange(BANDS), COARSE_STEPS),
+                                bottom.ravel() / 1e9, top.ravel() / 1e9]),
+               fmt=["%d", "%d", "%.6f", "%.6f"], header="coarse band f_bottom_ghz f_top_ghz")
+
+    # gain stairs at both ends of the range and at the calibration setting,
+    # then the fine codes there
+    coarse, band = vcomeas.calibration_setting(bottom, top, target)
+    settings = [("low", 0, 0), ("high", top_coarse, last), ("centre", coarse, band)]
+    detail_set = detail_slots(vdd, settings, sweep)
+    detail = measure(session.sweep("vco_detail", detail_set), detail_set)
+    gains = {name: stair_gain(detail, name) for name, _, _ in settings}
+    fine_map = {code: detail[f"fine {code}"] for code in FINE_ORDER}
+    fine_map[FINE_MIDDLE] = detail["centre +0"]
+    fine = vcomeas.fine_figures(fine_map)
+
+    figures["f_low_ghz"] = bottom[0, 0] / 1e9
+    figures["f_high_ghz"] = top[top_coarse, last] / 1e9
+    figures["overlap_min_pct"] = overlap
+    figures["tune_min_pct"] = tuning
+    figures["mid_low_ghz"] = gains["low"]["centre_hz"] / 1e9
+    figures["mid_high_ghz"] = gains["high"]["centre_hz"] / 1e9
+    lines.append(f"least overlap: {overlap_pair}")
+    lines.append(f"least tuning: {tuning_setting}")
+
+    worst_name = max(gains, key=lambda name: gains[name]["worst_dev_pct"])
+    figures["local_gain_dev_pct"] = gains[worst_name]["worst_dev_pct"]
+    for name, _, _ in settings:
+        figures[f"local_gain_dev_{name}_pct"] = gains[name]["worst_dev_pct"]
+    figures["kvco_coarse"] = coarse
+    figures["kvco_band"] = band
+    figures["f_centre_ghz"] = gains["centre"]["centre_hz"] / 1e9
+    figures["kvco_ghz_per_v"] = gains["centre"]["gain_hz_per_v"] / 1e9
+    figures["kvco_frac_pct_per_v"] = gains["centre"]["fraction_pct_per_v"]
+    figures["kvco_low_ghz_per_v"] = gains["low"]["gain_hz_per_v"] / 1e9
+    figures["kvco_high_ghz_per_v"] = gains["high"]["gain_hz_per_v"] / 1e9
+    segment = gains[worst_name]["worst_segment"]
+    described = {name: f"coarse {c} band {b}" for name, c, b in settings}
+    lines.append(f"local gain: centre {described['centre']}, low {described['low']}, "
+                 f"high {described['high']}; worst at {worst_name}, "
+                 f"{segment[0] * 1e3:+.0f} to {segment[1] * 1e3:+.0f} mV")
+
+    for name in ("fine_step_pct", "fine_step_centre_pct", "fine_span_low_pct",
+                 "fine_span_high_pct", "fine_monotonic", "fine_least_rise_pct"):
+        figures[name] = fine[name]
+    lines.append(f"least fine rise: codes {fine['fine_least_rise']}")
+    return figures, lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Oscillator range, overlap, gain and fine bench.")
+    parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir):
+        parser.error("give SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR or --header --netlist --dir")
+
+    session = Session(pathlib.Path(args.dir), args.header, args.netlist, args.step * 1e-12)
+    status = 0
+    try:
+        session.open()
+        figures, lines = run_bench(session, TARGET)
+    except (BenchError, vcomeas.MeasureError, WaveformError, KeyError, OSError) as error:
+        print(f"vco: {error}", file=sys.stderr)
+        status = 1
+    finally:
+        try:
+            session.close()
+        except BenchError as error:
+            print(f"vco: {error}", file=sys.stderr)
+            status = 1
+    if status == 0:
+        report(figures, lines)
+    print(f"cpu_s = {session.cpu:.1f}")
+    print(f"step_ps = {args.step:g}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
