@@ -42,6 +42,8 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 ## 2 Results
 
+The oscillator was reworked after the run below, and the vco, settle, cycles, spur, power and quad benches were added. Their figures so far come from single-bench `signoff sim` runs on schematic netlists, given in section 2.1, and no whole `.ci/run` has been made on this revision yet. The ring's current is now set by resistors from vdd, and a whole run is estimated at about 270 core-minutes, over the 200 allowed. Both stand on the pending list.
+
 The tables give the figures of one whole run of `.ci/run` on a clean clone of revision e0b84ca (`signoff run signoff/mitrel.toml`). Every figure comes from schematic netlists with estimated wire loads, or from the loop model with its parameters measured on those netlists in the same bench at the same corner. Nothing is drawn or extracted.
 
 The rows of the specification that this revision meets are listed below.
@@ -118,6 +120,30 @@ The CPU time of each bench in that run is given below. The deck benches do not p
 | reset | 0.1 s |
 
 CI's wall time for `.ci/run` on 8 cores was 44.1 minutes (2646 s), with another run of `.ci/run` sharing the machine for its first 15 minutes, and its CPU time was 109 core-minutes, the loop bench's 2545 s included. Every other row of the specification is still open and is printed from `signoff/pending` with its reason.
+
+### 2.1 Single-bench runs on the reworked oscillator
+
+Each figure below comes from one `signoff sim signoff/mitrel.toml BENCH --corner C` run on schematic netlists with the reworked ring, worst over the temperatures the bench ran.
+
+| Figure (limit) | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| out_low, lowest setting at 0.20 V (at most 3.4 GHz), -40/25/125 °C | 1.72 GHz | 1.18 GHz | 2.52 GHz | vco |
+| out_high, highest setting at vdd - 0.20 V (at least 5.0 GHz) | 10.35 GHz | 7.45 GHz | 14.15 GHz | vco |
+| band_overlap, least adjacent overlap (at least 3%) | 10.40% | 9.06% | 10.97% | vco |
+| band_tuning, least tuning of a band (at least 8.5%) | 12.20% | 11.18% | 12.98% | vco |
+| local_gain, worst against the trim presets' average (at most 8%) | 4.53% | 5.29% | 4.07% | vco |
+| fine step, span from code 64 (at least ±4.5%) | 0.097 to 0.101%, -6.44/+5.84% | 0.090 to 0.094%, -5.95/+5.53% | 0.100 to 0.104%, -6.69/+6.04% | vco |
+| lock, settling with behavioural ring and dividers (at most 300 ns) | 77.5 ns | 181.5 ns | 85.3 ns | settle |
+| model_match (at most 20%) | 6.02% | 3.99% | 5.66% | settle |
+| lock_count, lock_sign (0) | 0, 0 | 0, 0 (earlier ring) | 0, 0 (earlier ring) | cycles |
+| spur, worst of nominal and 8 seeds (at most -35 dBc) | -108.9 dBc | -108.6 dBc | -105.5 dBc | spur |
+| power at 5.0 GHz (at most 16 mW) | 0.726 mW | | | power |
+| quadrature, stretch (at most 3°) | 3.35° | | | quad |
+| lock_tt, model_match_tt | 77.4 ns, 5.50% | | | loop |
+| relock, bandwidth, peaking | 0.90 µs, 5.16 to 5.20 MHz, 1.14 dB | 0.864 µs, 5.12 to 5.13 MHz, 1.43 dB | 0.872 µs, 5.09 to 5.15 MHz, 1.36 dB | model |
+| trim codes at N = 13.53, 16.8, 20.0 | 29, 29, 29 | 27, 27, 27 | 34, 34, 35 | model |
+
+The settle bench runs every corner at trim code 40, not at the calibrated code. The cycles bench ran at ss and ff only on the earlier ring. The CPU time of one run was 460 to 640 s for vco, 325 to 428 s for settle, 417 to 564 s for cycles, 222 to 255 s for spur, 570 s for power, 114 s for quad and 2477 s for loop.
 
 ## 3 Getting started
 
