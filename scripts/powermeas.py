@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wrdata import WaveformError, read_wrdata  # noqa: E402
+from loopmeas import rising_edges  # noqa: E402,F401
 
 SUPPLY_PREFIX = "i(vsupply_"
 
@@ -22,16 +23,6 @@ class MeasureError(Exception):
 # -----------------------------------------------------------------------------
 # Edges and window
 # -----------------------------------------------------------------------------
-
-def rising_edges(time, values, threshold):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    below = values[:-1] < threshold
-    above = values[1:] >= threshold
-    i = np.nonzero(below & above)[0]
-    fraction = (threshold - values[i]) / (values[i + 1] - values[i])
-    return time[i] + fraction * (time[i + 1] - time[i])
-
 
 def window(ref_edges, after, cycles):
     """From the first reference edge at or after `after` to the edge `cycles` later."""
