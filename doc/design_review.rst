@@ -20,12 +20,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Ring range with the bias spread: at ff, 0.735 V, 125 °C, R -20% the lowest band sits near 4 GHz, and at ss, 0.665 V, -40 °C, R +20% the top band falls to about 4.8 GHz.
      - high
      - Coarse ring current (coarse[1:0], steps of about 1.5) chosen before a bank of about 2.2 to 1.
-     - Not run yet. The vco bench over every coarse setting, corner and temperature end (rows out_low, out_high) does not exist yet; vco_bands covers one coarse setting at tt.
+     - The vco bench (rows out_low, out_high at -40 and 125 °C, and the project rows range_low_mid, range_high_mid, out_low_25, out_high_25) over every coarse setting and band at tt, ss and ff, run once a corner and temperature through ``signoff sim`` on the reworked ring. The crossing runs are built (``make crossings``) but not run yet.
    * - 2
      - Overlap of the top bands: a binary bank's top step is the largest, and at 0.665 V the overlap fell to about 2%.
      - high
      - Smaller bank span, at least 8% tuning per band at 0.665 V, 4% design overlap at both temperature ends.
-     - Partly: vco_bands reports the least overlap over all bands at one coarse setting at tt. The row band_overlap at every corner and both temperatures does not exist yet.
+     - The vco bench (rows band_overlap and band_overlap_25 over every adjacent pair of every coarse step at -40, 25 and 125 °C, and band_tuning). Least overlap 9.06% at ss and 125 °C in single-bench runs.
    * - 3
      - Presets drift out of the window: an ib_pre × R middle preset reached 0.47 V at ss and 125 °C.
      - high
@@ -40,7 +40,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Replica amplifier headroom: an RVT complementary input pair is dead between about 0.27 and 0.40 V at 0.665 V.
      - medium
      - LVT or SLVT inputs, or a topology that spans the window.
-     - The pump bench sweeps vctrl over the window at 0.7 V and 0.665 V at tt and reports the worst up/down mismatch. The slow-and-cold crossing is not run yet.
+     - The pump bench (project rows pump_match and pump_match_0v665 at -40 and 125 °C at every corner, so ss at 0.665 V and -40 °C is slow and cold), 0.10% at ss and -40 °C, and the planted fault replica_inputs_swapped.
    * - 6
      - CPU budget: the whole transistor loop takes 40 to 60 minutes and repeated sweeps pushed CI past its limit.
      - medium
@@ -100,7 +100,7 @@ After the first loop locked, the plan changed in its blocks, presets, oscillator
      - Top pair of bands at ss: a 2.2:1 bank in 31 binary steps has a 3.9% top step, and with 6.4% tuning a band the top pair overlaps by about 2.4%.
      - high
      - The bank spans about 1.7:1 within a coarse step, each band tunes at least 8.5% at 0.665 V, and band search ends with a binary fine search.
-     - Not run yet. The vco bench (row band_overlap at -40, 25 and 125 °C, every pair, every corner) is not built. The fine search is in rtl/band_search.sv and is exercised by the logic bench.
+     - The vco bench (rows band_overlap, band_overlap_25 and band_tuning, every pair, every corner, -40, 25 and 125 °C). The fine search is in rtl/band_search.sv and is exercised by the logic bench.
    * - 15
      - Fine range smaller than the drift: at ff the ring falls 3.7% from 25 to 125 °C, more than a 6-bit fine at 0.1% a step spans.
      - medium
@@ -110,7 +110,7 @@ After the first loop locked, the plan changed in its blocks, presets, oscillator
      - Temperature treated as monotonic: tt and ff run fastest near 25 °C, so a lowest setting can pass at both ends and miss 3.4 GHz at 25 °C.
      - medium
      - Tuning tables at -40, 25 and 125 °C with piecewise interpolation; project range rows repeated at 25 °C; ramps start from 25 °C too.
-     - Partly. The model bench measures the tuning at -40, 25 and 125 °C and interpolates piecewise, and its ramps start from 25 °C as well. The range rows at 25 °C come with the vco bench, which is not built, so they stand on the pending list (range-at-25c).
+     - The model bench measures the tuning at -40, 25 and 125 °C and interpolates piecewise, and its ramps start from 25 °C as well. The vco bench's rows out_low_25, out_high_25 and band_overlap_25 repeat the range rows at 25 °C.
    * - 17
      - Output gate enable not synchronised: the timer runs on ref_clk, so its enable reaches the gate latch at a random phase of the 5 GHz output and can cut a short first pulse.
      - medium
