@@ -72,10 +72,12 @@ Cw_dn    dn       0        {1f*wire_scale}
 Cw_dnb   dnb      0        {1f*wire_scale}
 
 * With the pump off, nodes between off switches are held only by femtoamps at
-* -40 C and the operating point fails, so every node gets a 1e14 ohm shunt
-* (3.5 fA at vdd/2, far under the leakage read here). The filter has its own
-* deck, because with it in this one the pump's operating points failed at ff.
-.options rshunt=1e14
+* -40 C and the operating point fails, so every node gets a 1e13 ohm shunt
+* (35 fA at vdd/2, about 1% of the pump leakage read here). 1e14 ohm left
+* the operating points of codes 32 and 45 unsolved at ff, -40 C, when a DAC
+* slice was changed. The filter has its own deck, because with it in this one
+* the pump's operating points failed at ff.
+.options rshunt=1e13
 
 .control
 * Each op opens a new plot, so values are carried in shell variables.

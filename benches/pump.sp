@@ -1,12 +1,13 @@
-pump  current against code, up/down match and leakage of the charge pump
+pump  current against code and up/down match of the charge pump
 * =============================================================================
-* pump.sp  Current, match and leakage of the charge pump
+* pump.sp  Current and up/down match of the charge pump
 * =============================================================================
 * DC analysis only, so no time step applies. The pump is fed by the real bias
 * cell, and vctrl is held by the measuring source. Mismatch is 2(Iup - Idn) /
 * (Iup + Idn) over 0.20 V to vdd - 0.20 V, worst over codes 16, 40 and 63.
-* The operating point with the pump disabled fails at -40 C, so every node
-* carries a 100 Tohm shunt (rshunt). It adds under 0.01 pA to the leakage.
+* Every node carries a 100 Tohm shunt (rshunt), as in pump_leak.sp; it adds
+* under 0.01 pA to currents read in microamps. The leakage has its own deck, so
+* that an operating point that fails there cannot void the match rows.
 .option rshunt=1e14
 
 * -----------------------------------------------------------------------------
@@ -162,33 +163,6 @@ foreach supply $nominal_vdd 0.665
   set pass = 1
 end
 
-* tri-state leakage at vdd/2 with en low. leak_na has up and dn low, as the
-* pfd holds them in standby. The worst of up or dn left on is printed as well.
-alterparam vdd = $nominal_vdd
-alterparam enable = 0
-alterparam state_up = 0
-alterparam state_dn = 0
-reset
-alter vctrl dc = $half_vdd
-op
-let leak_na = 1e9 * abs(i(vctrl))
-echo "leak_na = $&leak_na"
-alterparam state_up = 1
-reset
-alter vctrl dc = $half_vdd
-op
-let leak_up = abs(i(vctrl))
-set leak_first = "$&leak_up"
-alterparam state_up = 0
-alterparam state_dn = 1
-reset
-alter vctrl dc = $half_vdd
-op
-let leak_on_na = 1e9 * abs(i(vctrl))
-if $leak_first gt abs(i(vctrl))
-  let leak_on_na = 1e9 * $leak_first
-end
-echo "leak_switch_on_na = $&leak_on_na"
 .endc
 
 .end
