@@ -273,9 +273,12 @@ def log_figures(log, names, name):
 
 def measure_dc(run):
     name = "model_dc"
-    log = run.ngspice("model_dc.sp", name, STEP=f"{STEP:.4g}",
+    log = run.ngspice("model_dc.sp", name, STEP=f"{STEP:.4g}", PART=1, SHUNT="1e12",
                       CODES=" ".join(str(code) for code in PUMP_CODES))
-    result = log_figures(log, ("leak_pump", "bias_start", "bias_current"), name)
+    result = log_figures(log, ("bias_start", "bias_current"), name)
+    pump_leak = run.ngspice("model_dc.sp", "model_dc_leak", STEP=f"{STEP:.4g}", PART=2,
+                            SHUNT="1e14", CODES=PUMP_CODES[0])
+    result.update(log_figures(pump_leak, ("leak_pump",), "model_dc_leak"))
     leakage = run.ngspice("model_preset.sp", "model_preset_leak", PART=1, SHUNT="1e14")
     result.update(log_figures(leakage, ("leak_filter",), "model_preset_leak"))
     presets = run.ngspice("model_preset.sp", "model_preset", PART=2, SHUNT="1e13")

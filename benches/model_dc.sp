@@ -71,15 +71,19 @@ Cw_upb   upb      0        {1f*wire_scale}
 Cw_dn    dn       0        {1f*wire_scale}
 Cw_dnb   dnb      0        {1f*wire_scale}
 
+* Every node gets a shunt, because the operating points fail without one.
 * With the pump off, nodes between off switches are held only by femtoamps at
-* -40 C and the operating point fails, so every node gets a 1e13 ohm shunt
-* (35 fA at vdd/2, about 1% of the pump leakage read here). 1e14 ohm left
-* the operating points of codes 32 and 45 unsolved at ff, -40 C, when a DAC
-* slice was changed. The filter has its own deck, because with it in this one
-* the pump's operating points failed at ff.
-.options rshunt=1e13
+* -40 C, and the leakage point converges with 1e14 ohm (3.5 fA at vdd/2, far
+* under the leakage read here). The pump current at each code failed at some
+* codes at ff, -40 C with 1e14 and 1e13 ohm, and solved at every code and
+* corner with 1e12 ohm (0.35 pA, under 1e-7 of the current read). So the deck
+* runs twice (@PART@ selects the half). The filter has its own deck, because
+* with it in this one the pump's operating points failed at ff.
+.options rshunt=@SHUNT@
 
 .control
+let part = @PART@
+if part = 1
 * Each op opens a new plot, so values are carried in shell variables.
 
 * =============================================================================
@@ -113,19 +117,6 @@ foreach code @CODES@
 end
 
 * =============================================================================
-* Leakage onto vctrl at vdd/2, pump off
-* =============================================================================
-* Read as current into vctrl, which raises it.
-alterparam state_up = 0
-alterparam state_dn = 0
-alterparam pump_en = 0
-reset
-op
-let leak_pump = i(Vcp)
-echo "leak_pump = $&leak_pump"
-alterparam pump_en = 1
-
-* =============================================================================
 * Bias start-up from en low
 * =============================================================================
 * The operating point with the bias off failed at tt, so the run starts from
@@ -141,6 +132,22 @@ meas tran t_up when i_cp=$&i_target rise=1 from=2n
 let bias_start = t_up - 2.01n
 echo "bias_start = $&bias_start"
 echo "bias_current = $&i_final"
+else
+
+* =============================================================================
+* Leakage onto vctrl at vdd/2, pump off
+* =============================================================================
+* Read as current into vctrl, which raises it.
+alterparam state_up = 0
+alterparam state_dn = 0
+alterparam pump_en = 0
+reset
+op
+let leak_pump = i(Vcp)
+echo "leak_pump = $&leak_pump"
+alterparam pump_en = 1
+
+end
 .endc
 
 .end

@@ -135,3 +135,11 @@ Runs: the vco bench at tt, ss and ff at -40, 25 and 125 °C, the model bench at 
 - **Spur fault not caught.** The pump's source pair gated from dn settles the loop about 2 ns from the reference, yet gives only -35.59 dBc at ff, because the filter turns even a square wave of the pump current into about -36 dBc. The circuit fault that CI runs is the replica amplifier with swapped inputs on the pump bench.
 - **Quadrature.** phase_select loads the four div2 phases unequally, which gives 1.27° with nominal devices and 3.35° at the worst of 30 seeds (quad bench, tt).
 - **CPU.** The vco bench costs 460 to 640 s a run and runs nine times, and the cycles, settle and power benches exceed their plans, so a whole CI run costs about 270 core-minutes against 200.
+
+1.8 Faults voided by their own operating points
+-----------------------------------------------
+
+Runs: the whole ``.ci/run`` of revision 12d937a (CI's run after that revision, exit 2, 2943 s), then ``signoff sim`` of the pump bench at ss and the model bench at tt and ff on copies with each fault's patch applied (revision 6e53cb8).
+
+- **Pump fault voided.** With the replica amplifier's inputs swapped, the pump bench printed 177% mismatch at ss and -40 °C, but a later operating point of the leakage section (pump disabled, up on) did not converge, and an ngspice error voids the whole run, so the fault check saw no value. No row reads the leakage, so it now has its own deck (benches/pump_leak.sp, bench pump_leak), and the match rows run alone: the fault gives 177.1 and 199.4% at ss, -40 and 125 °C, and fails pump_match.
+- **Trim fault at codes no corner uses.** The fault on the DAC's top slice moved codes 32 to 63, but the reworked ring calibrates at codes 27 to 35, so tt and ss were untouched, and at ff, -40 °C the model bench's operating points for codes 32 and 45 did not converge with a 1e14 ohm shunt. The fault now halves the slice of bit 4, which the codes at tt (29) and ss (27) carry: bandwidth_low reads 3.76 MHz at tt. The model's DC deck runs twice: the pump current at each code with a 1e12 ohm shunt on every node (0.35 pA, under 1e-7 of the current read), and the leakage with 1e14 ohm as before. A 1e13 ohm shunt solved the fault's codes but left codes 16, 33, 48 and 58 unsolved at ff, -40 °C without the fault, and a node set on the bias cell's nodes did not help; with 1e12 ohm every code solved at tt, ss and ff with and without the fault (single ngspice runs of the DC deck on the model bench's netlists).
