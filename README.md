@@ -143,6 +143,8 @@ Each figure below comes from one `signoff sim signoff/mitrel.toml BENCH --corner
 | relock, bandwidth, peaking | 0.90 µs, 5.16 to 5.20 MHz, 1.14 dB | 0.864 µs, 5.12 to 5.13 MHz, 1.43 dB | 0.872 µs, 5.09 to 5.15 MHz, 1.36 dB | model |
 | trim codes at N = 13.53, 16.8, 20.0 | 29, 29, 29 | 27, 27, 27 | 34, 34, 35 | model |
 
+The crossing runs (`make crossings`) were made once on revision 12d937a and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold and fast-hot crossings except the preset bench, whose operating point does not converge at ss, 0.665 V and -40 °C. The vco bench's fine_span_high read 4.447% (at least 4.5%) with ss devices and ff passives. signoff refused the passive crossings of the other six benches because their decks do not name res_scale or cap_scale. All three stand on the pending list. The doubled wire-load run (`make wireload`) has not been made.
+
 The settle bench runs every corner at trim code 40, not at the calibrated code. The cycles bench ran at ss and ff only on the earlier ring. The CPU time of one run was 460 to 640 s for vco, 325 to 428 s for settle, 417 to 564 s for cycles, 222 to 255 s for spur, 570 s for power, 114 s for quad and 2477 s for loop.
 
 ## 3 Getting started
@@ -170,5 +172,5 @@ The repository is laid out as follows.
 | `benches/` | block benches; `model.py`, the model bench (measure, fit, run); `loop.py`, the loop bench, which goes on from the same measurements to the whole transistor deck and the comparison; the logic bench and reset test; behavioural stand-ins for debugging the loop |
 | `scripts/` | measurement and fitting code (`loopmeas.py`, `modelmeas.py`, `modelfit.py`, `wrdata.py`), the ngspice and model runners, `kitcell.py`, `plot_lock.py` |
 | `signoff/` | the configuration, the locked limits, the project's own rows and the pending list |
-| `tests/` | pytest tests of the measurements, fits and checkers, Icarus unit benches of the logic, test inputs in `tests/cases/`, the planted fault in `tests/faults/` |
-| `doc/` | design review table, design notes, figures |
+| `tests/` | pytest tests of the measurements, fits and checkers, Icarus unit benches of the logic, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes, the crossing report, figures |
