@@ -20,7 +20,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Ring range with the bias spread: at ff, 0.735 V, 125 °C, R -20% the lowest band sits near 4 GHz, and at ss, 0.665 V, -40 °C, R +20% the top band falls to about 4.8 GHz.
      - high
      - Coarse ring current (coarse[1:0], steps of about 1.5) chosen before a bank of about 2.2 to 1.
-     - The vco bench (rows out_low, out_high at -40 and 125 °C, and the project rows range_low_mid, range_high_mid, out_low_25, out_high_25) over every coarse setting and band at tt, ss and ff, run once a corner and temperature through ``signoff sim`` on the reworked ring. The crossing runs are built (``make crossings``) but not run yet.
+     - The vco bench (rows out_low, out_high at -40 and 125 °C, and the project rows range_low_mid, range_high_mid, out_low_25, out_high_25) over every coarse setting and band at tt, ss and ff, run once a corner and temperature through ``signoff sim`` on the reworked ring. The crossing runs of revision 12d937a (``make crossings``, doc/crossings.rst) ran it at ss, -40 °C and at ff, 0.665 V, 125 °C, where its rows were met, and with the passives of the other corner, where fine_span_high read 4.447% with ss devices and ff passives (pending row crossing-vco-fine-span).
    * - 2
      - Overlap of the top bands: a binary bank's top step is the largest, and at 0.665 V the overlap fell to about 2%.
      - high
