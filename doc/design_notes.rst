@@ -139,7 +139,7 @@ Runs: the vco bench at tt, ss and ff at -40, 25 and 125 °C, the model bench at 
 1.8 Faults voided by their own operating points
 -----------------------------------------------
 
-Runs: the whole ``.ci/run`` of revision 12d937a (CI's run after that revision, exit 2, 2943 s), then ``signoff sim`` of the pump bench at ss and the model bench at tt and ff on copies with each fault's patch applied (revision 6e53cb8).
+Runs: CI's whole ``.ci/run`` of revision 12d937a (exit 2, 2943 s); ``signoff sim`` on schematic netlists of the model bench at tt on 12d937a with the bit-4 patch applied, and of the pump bench at ss on the tree of 6e53cb8 with the replica patch applied; single ngspice runs of the model's DC deck at tt, ss and ff; then the whole ``.ci/run`` of fcc464a on a clean clone (exit 0, SIGNOFF OPEN, both faults caught).
 
 - **Pump fault voided.** With the replica amplifier's inputs swapped, the pump bench printed 177% mismatch at ss and -40 °C, but a later operating point of the leakage section (pump disabled, up on) did not converge, and an ngspice error voids the whole run, so the fault check saw no value. No row reads the leakage, so it now has its own deck (benches/pump_leak.sp, bench pump_leak), and the match rows run alone: the fault gives 177.1 and 199.4% at ss, -40 and 125 °C, and fails pump_match.
 - **Trim fault at codes no corner uses.** The fault on the DAC's top slice moved codes 32 to 63, but the reworked ring calibrates at codes 27 to 35, so tt and ss were untouched, and at ff, -40 °C the model bench's operating points for codes 32 and 45 did not converge with a 1e14 ohm shunt. The fault now halves the slice of bit 4, which the codes at tt (29) and ss (27) carry: bandwidth_low reads 3.76 MHz at tt. The model's DC deck runs twice: the pump current at each code with a 1e12 ohm shunt on every node (0.35 pA, under 1e-7 of the current read), and the leakage with 1e14 ohm as before. A 1e13 ohm shunt solved the fault's codes but left codes 16, 33, 48 and 58 unsolved at ff, -40 °C without the fault, and a node set on the bias cell's nodes did not help; with 1e12 ohm every code solved at tt, ss and ff with and without the fault (single ngspice runs of the DC deck on the model bench's netlists).

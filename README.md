@@ -42,7 +42,7 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 ## 2 Results
 
-The oscillator was reworked after the run below, and the vco, settle, cycles, spur, power and quad benches were added. Their figures so far come from single-bench `signoff sim` runs on schematic netlists, given in section 2.1, and no whole `.ci/run` has been made on this revision yet. The ring's current is now set by resistors from vdd, and a whole run is estimated at about 270 core-minutes, over the 200 allowed. Both stand on the pending list.
+The oscillator was reworked after the run below, and the vco, settle, cycles, spur, power and quad benches were added. Their figures come from single-bench `signoff sim` runs on schematic netlists, given in section 2.1, and from the whole run of fcc464a given after it. The ring's current is now set by resistors from vdd, and a whole run is estimated at about 270 core-minutes, over the 200 allowed. Both stand on the pending list.
 
 The tables give the figures of one whole run of `.ci/run` on a clean clone of revision e0b84ca (`signoff run signoff/mitrel.toml`). Every figure comes from schematic netlists with estimated wire loads, or from the loop model with its parameters measured on those netlists in the same bench at the same corner. Nothing is drawn or extracted.
 
@@ -143,7 +143,9 @@ Each figure below comes from one `signoff sim signoff/mitrel.toml BENCH --corner
 | relock, bandwidth, peaking | 0.90 µs, 5.16 to 5.20 MHz, 1.14 dB | 0.864 µs, 5.12 to 5.13 MHz, 1.43 dB | 0.872 µs, 5.09 to 5.15 MHz, 1.36 dB | model |
 | trim codes at N = 13.53, 16.8, 20.0 | 29, 29, 29 | 27, 27, 27 | 34, 34, 35 | model |
 
-The crossing runs (`make crossings`) were made once on revision 12d937a and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold and fast-hot crossings except the preset bench, whose operating point does not converge at ss, 0.665 V and -40 °C. The vco bench's fine_span_high read 4.447% (at least 4.5%) with ss devices and ff passives. signoff refused the passive crossings of the other six benches because their decks do not name res_scale or cap_scale. All three stand on the pending list. The doubled wire-load run (`make wireload`) has not been made.
+A whole `.ci/run` of revision fcc464a on a clean clone with an empty HOME ended in SIGNOFF OPEN (exit 0) after 4294 s of wall time on 8 cores, with all three planted faults caught (1405 s of that run). On schematic netlists it gave lock 77.5, 181.5 and 85.3 ns, model_match 6.02, 3.99 and 5.66%, lock_count and lock_sign 0, and spur -108.96, -108.66 and -105.61 dBc (tt, ss, ff). It gave power 0.726 mW at tt and out_low at most 2.52 GHz, out_high at least 7.46 GHz and band_overlap at least 9.06% over every corner at -40 and 125 °C. Its CPU time was not summed; the estimate of about 270 core-minutes stands on the pending list.
+
+The crossing runs (`make crossings`) were made once on revision 12d937a, on schematic netlists, and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold and fast-hot crossings except the preset bench, whose operating point does not converge at ss, 0.665 V and -40 °C. The vco bench's fine_span_high read 4.447% (at least 4.5%) with ss devices and ff passives. signoff refused the passive crossings of the other six benches because their decks do not name res_scale or cap_scale. All three stand on the pending list. The doubled wire-load run (`make wireload`) has not been made.
 
 The settle bench runs every corner at trim code 40, not at the calibrated code. The cycles bench ran at ss and ff only on the earlier ring. The CPU time of one run was 460 to 640 s for vco, 325 to 428 s for settle, 417 to 564 s for cycles, 222 to 255 s for spur, 570 s for power, 114 s for quad and 2477 s for loop.
 
