@@ -29,8 +29,6 @@ from wrdata import WaveformError, read_wrdata  # noqa: E402
 CYCLES       = 10
 EARLY        = 5                # cycles with the reference early
 OFFSET       = 50e-12           # reference early, then late by as much
-LOCK_TOL     = 1e-3             # ring-only secant, corrected once on the whole deck
-LOCK_RUNS    = 4
 MEAN_CYCLES  = 4096             # modulator offset averaged as in a long lock
 TAIL         = 0.3e-9           # run past the last divided edge
 COLD_WAKE    = 15e-9            # wake below 0 C, see Run
@@ -43,7 +41,10 @@ loop.OPEN_STOP = 16e-9
 # At 1 ps the closed run at tt gave the same counts and signs, the charge slope
 # within 0.01% and every phase within 10 ps. The open-loop run does not finish at
 # 1 ps ("timestep too small" near 11 ns), so that run was made from the 2 ps lock.
-STEP         = 2e-12
+# At 3 ps (tt, against 2 ps on the same revision) the counts and signs were
+# the same, every phase within 0.2 ps, every charge within 0.01 fC and the
+# charge slope within 0.01%, for 384 s of CPU against 472 s.
+STEP         = 3e-12
 
 
 # -----------------------------------------------------------------------------
@@ -141,28 +142,6 @@ def tune(run, target):
     return coarse, band, cache
 
 
-def lock_voltage(run, coarse, band, target, first):
-    """Secant on the ring-only runs of loop.frequency from vdd/2 (already run)."""
-    v = run.vdd / 2
-    points = [(v, first)]
-    v += 0.02 if first < target else -0.02
-    for _ in range(LOCK_RUNS):
-        points.append((v, loop.frequency(run, coarse, band, v)))
-        (va, fa), (vb, fb) = points[-2], points[-1]
-        if fb == fa:
-            raise BenchError("the ring frequency does not move with vtune")
-        step = (target - fb) * (vb - va) / (fb - fa)
-        if abs(step) < LOCK_TOL:
-            return vb + step, points
-        v = min(max(vb + step, 0.05), run.vdd - 0.05)
-    raise BenchError(f"lock voltage search did not close to {LOCK_TOL * 1e3:g} mV: {points}")
-
-
-def local_gain(points, voltage):
-    (va, fa), (vb, fb) = sorted(points, key=lambda point: abs(point[0] - voltage))[:2]
-    return (fb - fa) / (vb - va)
-
-
 # -----------------------------------------------------------------------------
 # Reference with a phase jump
 # -----------------------------------------------------------------------------
@@ -236,7 +215,7 @@ def bench(run):
 
     # codes and lock voltage on the ring alone
     coarse, band, tried = tune(run, target)
-    vlock, points = lock_voltage(run, coarse, band, target, tried[coarse, band])
+    vlock, points = loop.ring_lock_voltage(run, coarse, band, target, tried[coarse, band])
     print(f"tune_runs = {len(tried)}")
     print(f"ring_runs = {len(points) - 1}")
     print(f"coarse = {coarse}")
@@ -247,7 +226,7 @@ def bench(run):
     # residual of 1 mV drifts the phase by about 1.4 ps a cycle at tt, and each
     # sign is judged against the cycle's measured phase, so the check stands.
     fvco, origin, ref_delay = loop.open_loop(run, coarse, band, vlock)
-    gain = local_gain(points, vlock)
+    gain = loop.local_gain(points, vlock)
     print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
     vlock += (target - fvco) / gain
     print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")

@@ -36,7 +36,10 @@ PHASE_STEP   = 100e-12          # reference early, so the divider starts late
 RESET_RATIO  = 20               # mash2 leaves reset at the calibration ratio
 REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
-STOP         = 300e-9
+# 200 ns holds the settling at tt (77.5 ns in a 300 ns run of fcc464a) and the
+# 16 reference cycles of the final mean after it, at two thirds of the CPU.
+# The settle bench keeps 300 ns, because it settles at 181 ns at ss.
+STOP         = 200e-9
 OPEN_STOP    = 14e-9
 OPEN_FROM    = 3e-9
 TUNE_FROM    = 1e-9
@@ -47,7 +50,10 @@ PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 # oscillator at the lock voltage moved by 0.03% at 1 ps. The 1 ps open-loop
 # run stopped with "timestep too small" at a reference edge near 11 ns, so
 # that comparison covers 3 to 11 ns against 3 to 14 ns.
-STEP         = 2e-12
+# The loop runs at 3 ps: on this deck the cycles bench at 3 ps against 2 ps
+# (tt) gave every divided-edge phase within 0.2 ps and every pump charge
+# within 0.01 fC over ten locked cycles, for about two thirds of the CPU.
+STEP         = 3e-12
 
 CPU_PER_DEVICE_STEP = 20e-6
 
@@ -262,6 +268,34 @@ def lock_voltage(run, coarse, band, target):
             return vb, result, points
         v = min(max(vb + step, 0.05), run.vdd - 0.05)
     raise BenchError(f"lock voltage search did not close to {LOCK_TOL * 1e3:g} mV: {points}")
+
+
+RING_LOCK_TOL  = 1e-3          # ring-only secant, corrected once on the whole deck
+RING_LOCK_RUNS = 4
+
+
+def ring_lock_voltage(run, coarse, band, target, first):
+    """Secant on the ring-only runs of frequency() from vdd/2, where first was measured."""
+    v = run.vdd / 2
+    points = [(v, first)]
+    v += 0.02 if first < target else -0.02
+    for _ in range(RING_LOCK_RUNS):
+        points.append((v, frequency(run, coarse, band, v)))
+        (va, fa), (vb, fb) = points[-2], points[-1]
+        if fb == fa:
+            raise BenchError("the ring frequency does not move with vtune")
+        step = (target - fb) * (vb - va) / (fb - fa)
+        if abs(step) < RING_LOCK_TOL:
+            return vb + step, points
+        v = min(max(vb + step, 0.05), run.vdd - 0.05)
+    raise BenchError(f"ring lock voltage search did not close to {RING_LOCK_TOL * 1e3:g} mV: "
+                     f"{points}")
+
+
+def local_gain(points, voltage):
+    """Slope through the two points nearest the voltage."""
+    (va, fa), (vb, fb) = sorted(points, key=lambda point: abs(point[0] - voltage))[:2]
+    return (fb - fa) / (vb - va)
 
 
 # -----------------------------------------------------------------------------

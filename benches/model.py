@@ -31,6 +31,11 @@ PARTS        = ("dc", "pfd", "divider", "tune", "monitor")
 # vco_bands, divider and loop benches converged at.
 STEP         = 2e-12
 EDGE         = 20e-12
+# The tuning decks run at 3 ps. Against 2 ps at tt the ring frequencies read
+# 0.03% lower, the gains 0.1% lower and the fine figures within 0.005 points;
+# bw_min_mhz read 5.152 against 5.179 MHz, peaking 1.136 against 1.135 dB and
+# relock 0.904 against 0.900 us, for 547 s of CPU against 596 s.
+TUNE_STEP    = 3e-12
 
 # -----------------------------------------------------------------------------
 # Pump, detector, divider and monitor
@@ -187,7 +192,7 @@ def measure_tuning(run, temp):
     name = f"model_tune_{temp}"
     wave = run.folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("model_tune.sp", name, TEMP=temp, CONTROLS=plan.sources(), STEP=f"{STEP:.4g}",
+    run.ngspice("model_tune.sp", name, TEMP=temp, CONTROLS=plan.sources(), STEP=f"{TUNE_STEP:.4g}",
                 STOP=f"{plan.time:.6g}", WAVE=wave.name)
     try:
         waves = read_wrdata(wave)

@@ -28,8 +28,10 @@ SETTLE       = 2e-9             # the ring runs slow for its first ten or so per
 MARGIN       = 0.3e-9
 
 # Converged at a 2 ps maximum step. The same deck at 1 ps gave 0.6555 mW
-# against 0.6556 mW, and no block moved by more than 0.6%.
-STEP         = 2e-12
+# against 0.6556 mW, and no block moved by more than 0.6%. At 3 ps,
+# with the lock voltage found on the ring alone, the total at tt read 0.7269 mW
+# against 0.7264 mW at 2 ps, for 382 s of CPU against 684 s.
+STEP         = 3e-12
 
 # supply of each block, by subcircuit
 SUPPLIES = {
@@ -119,16 +121,23 @@ def main():
     target = run.ratio * loop.FREF
 
     try:
-        # lock setting and voltage, as the loop bench finds them
+        # lock setting as the loop bench finds it; lock voltage by a secant on the
+        # ring alone, moved once by the ring's gain after one open-loop run of the
+        # whole deck, as the cycles bench does. Power moves by well under 0.1% for
+        # a lock error of a few hundred ppm, so the loop bench's three or more
+        # whole-deck runs are not needed here.
         loop.prepare(run)
         coarse, band, tried = loop.tune(run, target)
-        vlock, (fvco, origin, ref_delay), points = loop.lock_voltage(run, coarse, band, target)
+        vlock, points = loop.ring_lock_voltage(run, coarse, band, target, tried[coarse, band])
+        fvco, origin, ref_delay = loop.open_loop(run, coarse, band, vlock)
+        gain = loop.local_gain(points, vlock)
         print(f"tune_runs = {len(tried)}")
-        print(f"open_runs = {len(points)}")
+        print(f"ring_runs = {len(points) - 1}")
         print(f"coarse = {coarse}")
         print(f"band = {band}")
+        print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
+        vlock += (target - fvco) / gain
         print(f"lock_mv = {vlock * 1e3:.2f}")
-        print(f"lock_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
         sys.stdout.flush()
 
         (folder / "core_power.sp").write_text(

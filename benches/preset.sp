@@ -74,7 +74,7 @@ Rprobe   probe    vctrl    {probe_r}
 
 * With the bias off, nodes between off switches in the filter are held only by
 * femtoamps at -40 C and the operating point fails, so every node gets a 1e14
-* ohm shunt. That is 3.5 fA at vdd/2, under 0.2% of preset_leak_na. With the
+* ohm shunt. That is 3.5 fA at vdd/2, under 0.2% of preset_leak_na (preset_leak.sp). With the
 * pump in place the operating point at -40 C also needs 1000 iterations.
 .options method=trap rshunt=1e14 itl1=1000
 .tran 5p 100n 0 5p
@@ -141,14 +141,7 @@ op
 let rsrc_kohm = 0.02 / abs($current_high - i(Vprobe)) / 1000
 echo "rsrc_kohm = $&rsrc_kohm"
 
-* switch leakage with the preset off, vctrl at vdd/2
-alterparam code1 = 0
-alterparam code0 = 0
-alterparam probe_v = $half_vdd
-reset
-op
-let leak_na = 1e9 * abs(i(Vprobe))
-echo "preset_leak_na = $&leak_na"
+* the switch leakage with the preset off is read by preset_leak.sp
 
 * bias start-up from en low, and power once running
 alterparam probe_r = 1e12

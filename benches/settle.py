@@ -53,6 +53,10 @@ OPEN_STOP    = 18e-9
 # At 10 ps a run stopped with "timestep too small" at a reference edge.
 STEP         = 5e-12
 
+# Length of the loop run: the settling at ss (181 ns) and the 16 reference
+# cycles of the final mean after it.
+STOP         = 300e-9
+
 # -----------------------------------------------------------------------------
 # Fitting runs on transistors
 # -----------------------------------------------------------------------------
@@ -463,7 +467,7 @@ def main():
     parser.add_argument("--core", default=str(ROOT / "circuits" / "mitrel_core.sp"))
     parser.add_argument("--step", type=float, default=STEP * 1e12,
                         help="maximum step of the loop run in ps")
-    parser.add_argument("--stop", type=float, default=loop.STOP * 1e9, help="loop run in ns")
+    parser.add_argument("--stop", type=float, default=STOP * 1e9, help="loop run in ns")
     parser.add_argument("--setting", metavar="COARSE,BAND",
                         help="skip the band search and use this setting")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))

@@ -29,8 +29,8 @@ TARGET          = 4.84e9
 WINDOW_EDGE     = 0.20          # window ends sit 0.20 V inside the rails
 EDGE            = 20e-12
 
-# Converged at a 2 ps maximum step (see the deck).
-STEP            = 2e-12
+# Run at a 3 ps maximum step (see the deck for its difference from 2 ps).
+STEP            = 3e-12
 
 STARTUP         = 3.0e-9        # bias and ring start from uic
 SETTLE_BITS     = (0.2e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.6e-9)

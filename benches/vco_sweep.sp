@@ -2,7 +2,14 @@ Mitrel vco bench: one sweep of the oscillator on its real loads
 * =============================================================================
 * vco_sweep.sp  Oscillator sweep deck filled in by benches/vco.py
 * =============================================================================
-* Converged at a 2 ps maximum step. At 1 ps (tt, 25 C) the frequencies moved
+* Runs at a 3 ps maximum step (vco.py), to hold the sweep near 6.5 minutes of
+* CPU a run. Against 2 ps at tt (-40, 25 and 125 C, one run each) the
+* frequencies read up to 0.28% lower (10.6 GHz, coarse 3 band 31) and 0.055%
+* lower at the calibration setting, tune_min_pct up to 0.11 points lower,
+* overlap_min_pct within 0.023 points, the fine figures within 0.008 points,
+* and local_gain_dev_pct 0.10 to 0.43 points higher; CPU fell from 535-562 s
+* to 390-396 s a run.
+* On an earlier, faster ring, 2 ps against 1 ps (tt, 25 C) moved the frequencies
 * by 0.3% at most (15.7 GHz, coarse 3 band 31) and under 0.05% below 5 GHz,
 * overlap_min_pct by 0.4% and the fine figures by 0.05%. local_gain_dev_pct
 * moved by up to 0.12 points, which is 7 ppm of frequency on one stair.

@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from wireload import (CONFIG, JOBS, ROOT, ReportError, last_words, list_table,  # noqa: E402
+from wireload import (CONFIG, JOBS, ROOT, ReportError, last_words, list_table, revision,  # noqa: E402
                       load_config, number, parse_where, read_sim_log, read_values, run_all)
 
 RUNS    = "build/crossings"
@@ -177,18 +177,6 @@ def setting_cells(config, crossing):
     values = effective(config, crossing.corner, crossing.settings)
     return [crossing.name, crossing.corner, f"{values['vdd']:g}", f"{values['temp']:g}",
             f"{values['res_scale']:g}", f"{values['cap_scale']:g}", crossing.words]
-
-
-def revision(root=ROOT):
-    """The short commit of the checkout that ran the benches, marked when its design or benches changed."""
-    def git(*words):
-        return subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
-    head = git("rev-parse", "--short", "HEAD")
-    if head.returncode != 0:
-        raise ReportError(f"no git revision in {root}: {head.stderr.strip()}")
-    changed = git("status", "--porcelain", "--untracked-files=no", "--",
-                  "circuits", "benches", "signoff", "rtl", "model").stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
 def write_report(path, config, crossing_list, bench_names, runs, config_path):

@@ -290,6 +290,18 @@ def simulate(command, log):
             return 127
 
 
+def revision(root=ROOT):
+    """The short commit of the checkout that ran the benches, marked when its design or benches changed."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        raise ReportError(f"no git revision in {root}: {head.stderr.strip()}")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--",
+                  "circuits", "benches", "signoff", "rtl", "model").stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
 def run_all(jobs, tasks):
     """Runs (label, command, log) tasks, jobs at a time."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -433,7 +445,8 @@ def list_table(caption, header, rows):
     return "\n".join(text) + "\n"
 
 
-def write_report(path, lines, baseline_path, runs, config_path):
+def write_report(path, lines, baseline_path, runs, config_path,
+                 runs_revision="not recorded", baseline_revision="not given"):
     counts = {"failed": 0, "missing": 0, "not run": 0}
     for line in lines:
         if isinstance(line.double, str):
@@ -461,7 +474,9 @@ place of an extracted netlist. Every other setting of the corner is kept.
 Every bench of {config_path} that feeds a row is run at each corner its rows name,
 and at the temperatures that a row lists, with
 ``signoff sim {config_path} BENCH --corner C --at wire_scale=2 --out {runs}/BENCH_C``.
-The figures at wire_scale 1 are those of the whole run in {baseline_path}. Transistor
+The runs at wire_scale 2 were made on revision {runs_revision}, and the figures at
+wire_scale 1 are those of the whole run in {baseline_path}, made on revision
+{baseline_revision}. Transistor
 figures are from schematic netlists with estimated wire loads, and those of the model
 bench come from the loop model with its parameters measured on those netlists in the
 same run. Benches that no corner bears on (RTL in Icarus) are not run again. The margin is the distance to the nearer limit, positive when the row is met, and
@@ -500,6 +515,10 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
     parser.add_argument("--report-only", action="store_true",
                         help="write the report from the runs already in --runs")
+    parser.add_argument("--runs-only", action="store_true",
+                        help="make the wire_scale 2 runs and write no report")
+    parser.add_argument("--baseline-revision", default="not given",
+                        help="revision of the whole run that wrote --baseline")
     parser.add_argument("--signoff", default="signoff")
     args = parser.parse_args(argv)
 
@@ -508,8 +527,12 @@ def main(argv=None):
         for bench in args.bench or []:
             if bench not in config.benches:
                 raise ReportError(f"no bench {bench} in {args.config}")
-        baseline = baseline_values(config, read_values(ROOT / args.baseline))
+        if not args.runs_only:
+            baseline = baseline_values(config, read_values(ROOT / args.baseline))
+        runs = ROOT / args.runs
         if not args.report_only:
+            runs.mkdir(parents=True, exist_ok=True)
+            (runs / "revision.txt").write_text(revision() + "\n")
             tasks = []
             for bench, corner in plan(config, args.bench, args.corner):
                 folder, log = run_folder(ROOT / args.runs, bench, corner)
@@ -517,8 +540,14 @@ def main(argv=None):
                            "--at", f"wire_scale={WIRE_SCALE:g}", "--out", str(folder)]
                 tasks.append((f"{bench} {corner}", command, log))
             run_all(args.jobs, tasks)
-        lines = build_lines(config, baseline, ROOT / args.runs, args.bench, args.corner)
-        counts = write_report(ROOT / args.out, lines, args.baseline, args.runs, args.config)
+        if args.runs_only:
+            print(f"wireload: runs in {args.runs}, no report written")
+            return 0
+        marker = runs / "revision.txt"
+        runs_revision = marker.read_text().strip() if marker.is_file() else "not recorded"
+        lines = build_lines(config, baseline, runs, args.bench, args.corner)
+        counts = write_report(ROOT / args.out, lines, args.baseline, args.runs, args.config,
+                              runs_revision, args.baseline_revision)
     except ReportError as error:
         print(f"wireload: {error}", file=sys.stderr)
         return 1

@@ -178,3 +178,12 @@ def test_sim_log_figures_and_failures():
     assert wireload.parse_figures("a=-1.5..0.25, b=3") == ({"a": (-1.5, 0.25), "b": (3.0, 3.0)}, 0)
     assert wireload.parse_figures("a=2, b=3 and 59 more") == ({"a": (2.0, 2.0), "b": (3.0, 3.0)}, 59)
     assert wireload.parse_figures("the command of bench x exited with 3: boom") is None
+
+
+def test_report_names_both_revisions(config, runs, tmp_path):
+    baseline = wireload.baseline_values(config, wireload.read_values(CASES / "wireload_base.csv"))
+    lines = wireload.build_lines(config, baseline, runs)
+    out = tmp_path / "wireload.rst"
+    wireload.write_report(out, lines, "base.csv", "runs", CONFIG, "1a2b3c4", "5d6e7f8")
+    text = out.read_text()
+    assert "revision 1a2b3c4" in text and "revision\n5d6e7f8" in text
