@@ -382,12 +382,14 @@ def measure_divider(run):
             "buffer": float(np.mean(buffered[buffered > 1e-9] - out[after])),
         }
 
-    # The same oscillator edge must give the same delay at both frequencies.
-    spread = np.abs(runs["FAST"]["candidates"] - runs["SLOW"]["candidates"])
-    back = int(np.argmin(spread))
-    if spread[back] > 10e-12:
+    # One delay behind an oscillator edge must fit both frequencies. It may pass
+    # one period of the faster run (207 ps at ss with doubled wire loads), so the
+    # edges are paired by delay.
+    common = modelfit.common_delay(runs["FAST"]["candidates"], runs["SLOW"]["candidates"], 10e-12)
+    if common is None:
+        spread = np.abs(runs["FAST"]["candidates"][:, None] - runs["SLOW"]["candidates"][None, :])
         raise BenchError(f"{name}: no oscillator edge gives one divider delay at both "
-                         f"frequencies (closest {spread[back] * 1e12:.1f} ps apart)")
+                         f"frequencies (closest {spread.min() * 1e12:.1f} ps apart)")
 
     # The first divided edge after the release follows a fixed number of output
     # periods (the counter is preset, so not the ratio), and then a fixed delay.
@@ -397,8 +399,7 @@ def measure_divider(run):
         raise BenchError(f"{name}: no whole number of output periods gives one wake delay at "
                          f"both frequencies (closest {spread[periods] * 1e12:.1f} ps apart)")
     return {
-        "divider_delay": float((runs["FAST"]["candidates"][back]
-                                + runs["SLOW"]["candidates"][back]) / 2),
+        "divider_delay": common[0],
         "wake_periods": periods,
         "wake_delay": float((runs["FAST"]["wake"][periods] + runs["SLOW"]["wake"][periods]) / 2),
         "buffer_delay": float((runs["FAST"]["buffer"] + runs["SLOW"]["buffer"]) / 2),

@@ -143,3 +143,13 @@ Runs: CI's whole ``.ci/run`` of revision 12d937a (exit 2, 2943 s); ``signoff sim
 
 - **Pump fault voided.** With the replica amplifier's inputs swapped, the pump bench printed 177% mismatch at ss and -40 °C, but a later operating point of the leakage section (pump disabled, up on) did not converge, and an ngspice error voids the whole run, so the fault check saw no value. No row reads the leakage, so it now has its own deck (benches/pump_leak.sp, bench pump_leak), and the match rows run alone: the fault gives 177.1 and 199.4% at ss, -40 and 125 °C, and fails pump_match.
 - **Trim fault at codes no corner uses.** The fault on the DAC's top slice moved codes 32 to 63, but the reworked ring calibrates at codes 27 to 35, so tt and ss were untouched, and at ff, -40 °C the model bench's operating points for codes 32 and 45 did not converge with a 1e14 ohm shunt. The fault now halves the slice of bit 4, which the codes at tt (29) and ss (27) carry: bandwidth_low reads 3.76 MHz at tt. The model's DC deck runs twice: the pump current at each code with a 1e12 ohm shunt on every node (0.35 pA, under 1e-7 of the current read), and the leakage with 1e14 ohm as before. A 1e13 ohm shunt solved the fault's codes but left codes 16, 33, 48 and 58 unsolved at ff, -40 °C without the fault, and a node set on the bias cell's nodes did not help; with 1e12 ohm every code solved at tt, ss and ff with and without the fault (single ngspice runs of the DC deck on the model bench's netlists).
+
+1.9 CPU of a whole run, and the preset at the slow-cold crossing
+----------------------------------------------------------------
+
+Runs: ``signoff sim`` on schematic netlists at tt of the vco, cycles, settle, power and model benches and of every deck bench on revision a230ed0, the same benches at 3 ps on the tree of ebb606a, and the preset bench at ss, 0.665 V, -40 °C on both; then ``make test`` on a clean clone of ebb606a (@BASELINE@).
+
+- **Maximum step bound the sweeps.** The vco sweep of 194 ns held 98,660 time points at a 2 ps maximum step, one every 2 ps, so the maximum step and not the ring's edges set its CPU. At 3 ps the vco bench fell from 535 to 562 s to 390 to 396 s a run at tt; frequencies moved by at most 0.28% (10.6 GHz) and 0.055% at the calibration setting, and local_gain_dev_pct rose by 0.10 to 0.43 points. The cycles bench at 3 ps gave the same counts and signs with every phase within 0.2 ps (384 s against 472 s), the power bench 0.7269 against 0.7264 mW, and the model bench's tuning decks bw_min_mhz 5.152 against 5.179 MHz (547 s against 596 s). The loop bench runs the same whole deck as cycles and now runs at 3 ps as well.
+- **Three whole-deck runs to find a lock voltage for power.** The power bench found its lock voltage to 0.2 mV with three open-loop runs of the whole deck (270 s of its 684 s). It now takes the secant on the ring alone and moves the voltage once by the ring's gain after one whole-deck run, as the cycles bench does.
+- **Loop run longer than its measure needs.** The loop bench settles at 77.5 ns at tt, and its measure needs the 16 reference cycles of the final mean after it, so the run is 200 ns instead of 300 ns. The settle bench keeps 300 ns, because at ss it settles at 181.5 ns.
+- **Preset run voided at the slow-cold crossing.** At ss, 0.665 V and -40 °C the preset bench gave preset_ratio 0.44965, inside its row, but the operating point of the leakage section (both preset switches off) did not converge, and the ngspice error voided the run. A 1e12 ohm shunt in that step still failed; 1e10 ohm converged but read 0.20 nA, which is the shunts' own current and not the switches'; ``alter`` of the sources without ``reset`` failed the same way. The leakage now has its own deck (benches/preset_leak.sp, bench preset_leak; no row reads it), which reads 2.6 pA at tt and still does not converge at that crossing.

@@ -31,6 +31,25 @@ def mean_frequency(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+def common_delay(fast, slow, tolerance):
+    """The delay that the divided edge keeps behind its oscillator edge at both frequencies.
+
+    fast and slow hold, for a run at each frequency, the time from each of the
+    last oscillator edges (nearest first) to the divided edge. The divider's
+    delay does not depend on the frequency, but it may exceed one period of the
+    faster run, so the edges are paired by delay and not by their place in the
+    lists. Returns (delay, index in fast, index in slow), or None when no pair
+    lies within the tolerance.
+    """
+    fast = np.asarray(fast, dtype=float)
+    slow = np.asarray(slow, dtype=float)
+    spread = np.abs(fast[:, None] - slow[None, :])
+    i, j = np.unravel_index(int(np.argmin(spread)), spread.shape)
+    if spread[i, j] > tolerance:
+        return None
+    return float((fast[i] + slow[j]) / 2), int(i), int(j)
+
+
 def ramp_table(times, frequency, vtune_at, grid, degree=4, max_lag=0.5e-9, reach=None):
     """Tuning curve from up and down ramps, read as f(t) = P(vtune(t - lag)).
 

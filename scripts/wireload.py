@@ -302,6 +302,22 @@ def revision(root=ROOT):
     return head.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
+def run_revisions(runs):
+    """'abc1234' or 'abc1234 (40 runs) and def5678 (bench_corner)', from each run's .revision file."""
+    made = {}
+    for path in sorted(pathlib.Path(runs).glob("*.revision")):
+        made.setdefault(path.read_text().strip(), []).append(path.stem)
+    if not made:
+        return "not recorded"
+    if len(made) == 1:
+        return next(iter(made))
+    parts = []
+    for name, folders in sorted(made.items(), key=lambda item: -len(item[1])):
+        what = f"{len(folders)} runs" if len(folders) > 3 else ", ".join(folders)
+        parts.append(f"{name} ({what})")
+    return ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
 def run_all(jobs, tasks):
     """Runs (label, command, log) tasks, jobs at a time."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -532,10 +548,11 @@ def main(argv=None):
         runs = ROOT / args.runs
         if not args.report_only:
             runs.mkdir(parents=True, exist_ok=True)
-            (runs / "revision.txt").write_text(revision() + "\n")
+            made_on = revision() + "\n"
             tasks = []
             for bench, corner in plan(config, args.bench, args.corner):
                 folder, log = run_folder(ROOT / args.runs, bench, corner)
+                log.with_suffix(".revision").write_text(made_on)
                 command = [args.signoff, "sim", args.config, bench, "--corner", corner,
                            "--at", f"wire_scale={WIRE_SCALE:g}", "--out", str(folder)]
                 tasks.append((f"{bench} {corner}", command, log))
@@ -543,8 +560,7 @@ def main(argv=None):
         if args.runs_only:
             print(f"wireload: runs in {args.runs}, no report written")
             return 0
-        marker = runs / "revision.txt"
-        runs_revision = marker.read_text().strip() if marker.is_file() else "not recorded"
+        runs_revision = run_revisions(runs)
         lines = build_lines(config, baseline, runs, args.bench, args.corner)
         counts = write_report(ROOT / args.out, lines, args.baseline, args.runs, args.config,
                               runs_revision, args.baseline_revision)

@@ -286,3 +286,22 @@ def test_write_params_round_trip(tmp_path):
     assert values == pytest.approx(params["P_ICP"], rel=1e-9)
     scalar = re.search(r"(?m)^localparam real\s+P_T_RESET\s+= (\S+);$", text)
     assert float(scalar[1]) == pytest.approx(56e-12)
+
+
+def test_common_delay_pairs_edges_by_delay_past_one_period():
+    # 207 ps behind its edge: one period and 7 ps at 5 GHz, under one period at 4 GHz
+    fast = [7e-12, 207e-12, 407e-12, 607e-12]
+    slow = [207.4e-12, 457.4e-12, 707.4e-12, 957.4e-12]
+    delay, i, j = modelfit.common_delay(fast, slow, 10e-12)
+    assert (i, j) == (1, 0)
+    assert abs(delay - 207.2e-12) < 1e-15
+
+
+def test_common_delay_keeps_the_first_pair_under_one_period():
+    fast = [120e-12, 320e-12, 520e-12, 720e-12]
+    slow = [121e-12, 371e-12, 621e-12, 871e-12]
+    assert modelfit.common_delay(fast, slow, 10e-12)[1:] == (0, 0)
+
+
+def test_common_delay_without_a_pair_is_none():
+    assert modelfit.common_delay([7e-12, 207e-12], [150e-12, 400e-12], 10e-12) is None

@@ -187,3 +187,12 @@ def test_report_names_both_revisions(config, runs, tmp_path):
     wireload.write_report(out, lines, "base.csv", "runs", CONFIG, "1a2b3c4", "5d6e7f8")
     text = out.read_text()
     assert "revision 1a2b3c4" in text and "revision\n5d6e7f8" in text
+
+
+def test_run_revisions_names_each_revision_and_its_runs(tmp_path):
+    assert wireload.run_revisions(tmp_path) == "not recorded"
+    for name in ("vco_tt", "vco_ss", "pump_tt", "pump_ss"):
+        (tmp_path / f"{name}.revision").write_text("1a2b3c4\n")
+    assert wireload.run_revisions(tmp_path) == "1a2b3c4"
+    (tmp_path / "model_ss.revision").write_text("5d6e7f8\n")
+    assert wireload.run_revisions(tmp_path) == "1a2b3c4 (4 runs) and 5d6e7f8 (model_ss)"
