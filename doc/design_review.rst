@@ -20,12 +20,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Ring range with the bias spread: at ff, 0.735 V, 125 °C, R -20% the lowest band sits near 4 GHz, and at ss, 0.665 V, -40 °C, R +20% the top band falls to about 4.8 GHz.
      - high
      - Coarse ring current (coarse[1:0], steps of about 1.5) chosen before a bank of about 2.2 to 1.
-     - The vco bench (rows out_low, out_high at -40 and 125 °C, and the project rows range_low_mid, range_high_mid, out_low_25, out_high_25) over every coarse setting and band at tt, ss and ff, run once a corner and temperature through ``signoff sim`` on the reworked ring. The crossing runs of revision 12d937a (``make crossings``, doc/crossings.rst) ran it at ss, -40 °C and at ff, 0.665 V, 125 °C, where its rows were met, and with the passives of the other corner, where fine_span_high read 4.447% with ss devices and ff passives (pending row crossing-vco-fine-span).
+     - The vco bench (rows out_low, out_high at -40 and 125 °C, and the project rows range_low_mid, range_high_mid, out_low_25, out_high_25) over every coarse setting and band at tt, ss and ff, in the whole run of ebb606a (``make test`` on a clean clone, SIGNOFF OPEN): out_low at most 2.52 GHz and out_high at least 7.45 GHz. The crossing runs of ebb606a (``make crossings``, doc/crossings.rst) ran it at ss, -40 °C and at ff, 0.665 V, 125 °C, where its rows were met, and with the passives of the other corner, where fine_span_high read 4.442% with ss devices and ff passives (pending row crossing-vco-fine-span). The doubled wire-load runs (doc/wireload.rst) met every range row.
    * - 2
      - Overlap of the top bands: a binary bank's top step is the largest, and at 0.665 V the overlap fell to about 2%.
      - high
      - Smaller bank span, at least 8% tuning per band at 0.665 V, 4% design overlap at both temperature ends.
-     - The vco bench (rows band_overlap and band_overlap_25 over every adjacent pair of every coarse step at -40, 25 and 125 °C, and band_tuning). Least overlap 9.06% at ss and 125 °C in single-bench runs.
+     - The vco bench (rows band_overlap and band_overlap_25 over every adjacent pair of every coarse step at -40, 25 and 125 °C, and band_tuning) in the whole run of ebb606a (``make test`` on a clean clone, SIGNOFF OPEN): least overlap 9.05% at ss and 125 °C, least tuning 11.19%. With every wire load doubled the least overlap is 8.51% at ss and 125 °C (doc/wireload.rst).
    * - 3
      - Presets drift out of the window: an ib_pre × R middle preset reached 0.47 V at ss and 125 °C.
      - high
@@ -40,12 +40,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Replica amplifier headroom: an RVT complementary input pair is dead between about 0.27 and 0.40 V at 0.665 V.
      - medium
      - LVT or SLVT inputs, or a topology that spans the window.
-     - The pump bench (project rows pump_match and pump_match_0v665 at -40 and 125 °C at every corner, so ss at 0.665 V and -40 °C is slow and cold), 0.10% at ss and -40 °C, and the planted fault replica_inputs_swapped.
+     - The pump bench (project rows pump_match and pump_match_0v665 at -40 and 125 °C at every corner, so ss at 0.665 V and -40 °C is slow and cold) in the whole run of ebb606a (``make test`` on a clean clone, SIGNOFF OPEN), at most 1.18%, and the planted fault replica_inputs_swapped, caught in the same run.
    * - 6
      - CPU budget: the whole transistor loop takes 40 to 60 minutes and repeated sweeps pushed CI past its limit.
      - medium
      - Loop starts first and is budgeted honestly; sweeps run once per bench in one ngspice session; faults on short benches; CPU times recorded.
-     - The loop bench prints cpu_s and the README records it with CI's wall time.
+     - Every command bench prints cpu_s, and the README records them with the wall time. ``make test`` of ebb606a used 227.4 core-minutes against 200, which stands on the pending list (ci-cpu-budget).
    * - 7
      - Preset accuracy of the lock run: 1.5 mV of vctrl start error leaves an 18 ps/mV phase tail decaying with R1·C1.
      - high
@@ -100,17 +100,17 @@ After the first loop locked, the plan changed in its blocks, presets, oscillator
      - Top pair of bands at ss: a 2.2:1 bank in 31 binary steps has a 3.9% top step, and with 6.4% tuning a band the top pair overlaps by about 2.4%.
      - high
      - The bank spans about 1.7:1 within a coarse step, each band tunes at least 8.5% at 0.665 V, and band search ends with a binary fine search.
-     - The vco bench (rows band_overlap, band_overlap_25 and band_tuning, every pair, every corner, -40, 25 and 125 °C). The fine search is in rtl/band_search.sv and is exercised by the logic bench.
+     - The vco bench (rows band_overlap, band_overlap_25 and band_tuning, every pair, every corner, -40, 25 and 125 °C) in the whole run of ebb606a (``make test`` on a clean clone, SIGNOFF OPEN). The fine search is in rtl/band_search.sv and is exercised by the logic bench.
    * - 15
      - Fine range smaller than the drift: at ff the ring falls 3.7% from 25 to 125 °C, more than a 6-bit fine at 0.1% a step spans.
      - medium
      - fine[6:0], about 0.08% a step, at least ±4.5% around code 64, and the lock point centred by the fine search.
-     - The vco_bands bench (rows fine_span_low, fine_span_high and fine_monotonic at every corner) and the model bench's temperature ramps from -40, 25 and 125 °C (rows ramp_lock_losses, ramp_fine_low and ramp_fine_high).
+     - The vco bench (rows fine_span_low, fine_span_high and fine_monotonic at every corner and at -40, 25 and 125 °C) and the model bench's temperature ramps from -40, 25 and 125 °C (rows ramp_lock_losses, ramp_fine_low and ramp_fine_high).
    * - 16
      - Temperature treated as monotonic: tt and ff run fastest near 25 °C, so a lowest setting can pass at both ends and miss 3.4 GHz at 25 °C.
      - medium
      - Tuning tables at -40, 25 and 125 °C with piecewise interpolation; project range rows repeated at 25 °C; ramps start from 25 °C too.
-     - The model bench measures the tuning at -40, 25 and 125 °C and interpolates piecewise, and its ramps start from 25 °C as well. The vco bench's rows out_low_25, out_high_25 and band_overlap_25 repeat the range rows at 25 °C.
+     - The model bench measures the tuning at -40, 25 and 125 °C and interpolates piecewise, and its ramps start from 25 °C as well. The vco bench's rows out_low_25, out_high_25 and band_overlap_25 repeat the range rows at 25 °C, met at every corner in the whole run of ebb606a (``make test`` on a clean clone, SIGNOFF OPEN) (out_low_25 at most 2.47 GHz).
    * - 17
      - Output gate enable not synchronised: the timer runs on ref_clk, so its enable reaches the gate latch at a random phase of the 5 GHz output and can cut a short first pulse.
      - medium

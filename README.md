@@ -42,112 +42,99 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 ## 2 Results
 
-The oscillator was reworked after the run below, and the vco, settle, cycles, spur, power and quad benches were added. Their figures come from single-bench `signoff sim` runs on schematic netlists, given in section 2.1, and from the whole run of fcc464a given after it. The ring's current is now set by resistors from vdd, and a whole run is estimated at about 270 core-minutes, over the 200 allowed. Both stand on the pending list.
+The tables give the figures of `make test` on a clean clone of revision ebb606a with an empty HOME (`signoff run signoff/mitrel.toml` after the tests), which ended in SIGNOFF OPEN with exit 0 and caught all three planted faults. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, the corner's own temperature otherwise); a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revision e5d1daa changes only how the model bench pairs the divider's edges, which gives the same pair wherever the divider's delay is under one period, as it is at every corner here.
 
-The tables give the figures of one whole run of `.ci/run` on a clean clone of revision e0b84ca (`signoff run signoff/mitrel.toml`). Every figure comes from schematic netlists with estimated wire loads, or from the loop model with its parameters measured on those netlists in the same bench at the same corner. Nothing is drawn or extracted.
+The rows of the specification are listed below. jitter and the five flow rows have no bench yet and stand on the pending list.
 
-The rows of the specification that this revision meets are listed below.
-
-| Row (limit) | tt | ss | ff | Source, bench |
+| Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_tt, settling from a 100 ps phase step to ±20 ps (at most 300 ns) | 97.7 ns | | | schematic, loop |
-| lock_tt_count, divided cycles with a wrong count (0) | 0 of 74 | | | schematic, loop |
-| model_match_tt, model against transistors after the step (at most 20%) | 7.27% | | | model and schematic, loop |
-| relock, from the exit request at clk_out to 100 ppm (at most 1 µs) | 0.908 µs | 0.904 µs | 0.888 µs | model, model |
-| bandwidth_low, least over N = 13.53, 16.8, 20.0 (at least 4 MHz) | 5.08 MHz | 4.79 MHz | 4.93 MHz | model, model |
-| bandwidth_high, most over the same ratios (at most 6 MHz) | 5.19 MHz | 4.86 MHz | 5.19 MHz | model, model |
-| peaking (at most 2 dB) | 1.14 dB | 1.30 dB | 1.38 dB | model, model |
-| spread_jitter, after removing the ideal profile (at most 30 ps) | 5.35 ps | 7.55 ps | 4.00 ps | model, model |
-| spread_low and spread_high (0.45 to 0.55%) | 0.4998 to 0.5020% | 0.5000 to 0.5020% | 0.5002 to 0.5023% | model, model |
-| logic_failures, logic_cases (0 failures, at least 8 cases) | 0 of 13 | | | RTL with the model at typical parameters, logic |
-| reset_unknown (0) | 0 | | | RTL, reset |
+| out_low | ≤ 3.4 GHz | 1.718 | 1.177 | 2.517 |
+| out_high | ≥ 5 GHz | 10.33 | 7.452 | 14.09 |
+| band_overlap | ≥ 3 % | 10.37 | 9.045 | 10.91 |
+| relock | ≤ 1 us | 0.904 | 0.864 | 0.884 |
+| bandwidth_low | ≥ 4 MHz | 5.152 | 5.112 | 5.084 |
+| bandwidth_high | ≤ 6 MHz | 5.191 | 5.136 | 5.147 |
+| peaking | ≤ 2 dB | 1.136 | 1.432 | 1.359 |
+| spread_jitter | ≤ 30 ps | 5.256 | 6.989 | 3.956 |
+| spread_low | ≥ 0.45 % | 0.4997 | 0.4999 | 0.5003 |
+| spread_high | ≤ 0.55 % | 0.502 | 0.502 | 0.5023 |
+| spur | ≤ -35 dBc | -109 | -108.6 | -105.6 |
+| power | ≤ 16 mW | 0.7269 |  |  |
+| lock_tt | ≤ 300 ns | 85.42 |  |  |
+| lock_tt_count | ≤ 0  | 0 |  |  |
+| lock | ≤ 300 ns | 77.48 | 181.5 | 85.25 |
+| lock_count | ≤ 0  | 0 | 0 | 0 |
+| lock_sign | ≤ 0  | 0 | 0 | 0 |
+| model_match_tt | ≤ 20 % | 6.01 |  |  |
+| model_match | ≤ 20 % | 6.02 | 3.99 | 5.66 |
+| logic_failures | ≤ 0  | 0 |  |  |
+| logic_cases | ≥ 8  | 13 |  |  |
+| reset_unknown | ≤ 0  | 0 |  |  |
+| quadrature (stretch) | ≤ 3 deg | 3.352 |  |  |
 
-The project's own rows are met at every corner they name, except the one calibration refused at ff (see below). They are listed in the next table.
+The bench for each row: out_low, out_high, band_overlap from vco; relock, bandwidth, peaking and spread from model; spur from spur; power from power; lock_tt, lock_tt_count, model_match_tt from loop; lock and model_match from settle; lock_count and lock_sign from cycles; logic and reset from the RTL benches; quadrature from quad.
 
-| Row (limit) | tt | ss | ff | Bench |
+The project's own rows are listed below.
+
+| Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| fine_span_low, fine_span_high, code 64 to 0 and to 127 (at least 4.5%) | -8.02, +5.77% | -7.12, +4.77% | -10.0, +7.75% | vco_bands |
-| fine_monotonic | yes | yes | yes | vco_bands |
-| gate_runts, enable swept over a 5 GHz period in 1 ps steps (0) | | 0 | | clock_gate |
-| gate_edge (at most 20 ps), gate_duty (45 to 55%) | 11.8 ps, 49.9% | 17.0 ps, 49.7% | 8.7 ps, 50.0% | clock_gate |
-| preset_ratio, ΔV / (Icp·R1) at code 40 (within 3% of tt) | 0.4434 | 0.4436 (+0.04%) | 0.4379 (-1.25%) | preset |
-| monitor_hi, monitor_lo against vdd/2 (±40 to 60 mV) | +49.6, -50.6 mV | +47.1, -48.1 mV | +52.1, -52.6 mV | monitor |
-| monitor_kickback (at most 100 µV), monitor_decision (at most 1 ns) | 2.4 µV, 0.075 ns | 1.8 µV, 0.100 ns | 3.3 µV, 0.057 ns | monitor |
-| ramp_cal_failures, calibrations refused at a ramp's start (0) | 0 | 0 | 1 (at 125 °C) | model |
-| ramp_lock_losses (0) | 0 | 0 | 0 in the two ramps run | model |
-| fine codes reached in the ramps (1 to 126) | 58 to 73 | 57 to 92 | 64 to 107 in the two ramps run | model |
-| ramp_fine_excursion, stretch (at most 37 ps) | 90.2 ps | 83.8 ps | 82.0 ps in the two ramps run | model |
+| range_low_mid | ≤ 3.4 GHz | 1.845 | 1.249 | 2.718 |
+| range_high_mid | ≥ 5 GHz | 9.777 | 7.036 | 13.3 |
+| out_low_25 | ≤ 3.4 GHz | 1.694 | 1.159 | 2.465 |
+| out_high_25 | ≥ 5 GHz | 10.45 | 7.442 | 14.44 |
+| band_overlap_25 | ≥ 3 % | 11.29 | 10 | 12.33 |
+| band_tuning | ≥ 8.5 % | 12.14 | 11.19 | 12.93 |
+| local_gain | ≤ 8 % | 4.965 | 5.151 | 5.33 |
+| fine_span_low | ≥ 4.5 % | 6.437 | 6.136 | 6.685 |
+| fine_span_high | ≥ 4.5 % | 5.829 | 5.569 | 6.028 |
+| fine_monotonic | ≥ 1  | 1 | 1 | 1 |
+| gate_runts | ≤ 0  |  | 0 |  |
+| gate_edge | ≤ 20 ps | 11.81 | 16.97 | 8.732 |
+| gate_duty | ≥ 45 and ≤ 55 % | 49.94 | 49.67 | 50.04 |
+| pump_match | ≤ 5 % | 1.102 | 1.043 | 1.181 |
+| pump_match_0v665 | ≤ 5 % | 0.9883 | 1.043 | 0.964 |
+| preset_ratio | ≥ 0.4301 and ≤ 0.4567  | 0.4434 | 0.4436 | 0.4379 |
+| monitor_hi | ≥ 40 and ≤ 60 mV | 49.58 | 47.06 | 52.11 |
+| monitor_lo | ≥ -60 and ≤ -40 mV | -50.58 | -48.06 | -52.61 |
+| monitor_kickback | ≤ 100 uV | 2.355 | 1.784 | 3.308 |
+| monitor_decision | ≤ 1 ns | 0.07508 | 0.09964 | 0.0565 |
+| ramp_lock_losses | ≤ 0  | 0 | 0 | 0 |
+| ramp_fine_low | ≥ 1  | 57 | 56 | 44 |
+| ramp_fine_high | ≤ 126  | 68 | 71 | 95 |
+| ramp_fine_excursion (stretch) | ≤ 37 ps | 0 | 0 | 47.86 |
+| ramp_cal_failures | ≤ 0  | 0 | 0 | 0 |
 
-At ff the ring's gain at vdd/2 falls from 3.65 GHz/V at -40 °C to 1.35 GHz/V at 125 °C, so a calibration at ff and 125 °C needs a trim code near 78 and is refused with cause 4. The rows of that ramp stay on the pending list with this reason, and the ring's gain over temperature is mended with the vco bench. The fine step is 0.107% at 25 °C, larger than the planned 0.08% so that fine spans +4.5% at ss, and one step moves the output phase by up to 90 ps.
-
-The calibration and the measured blocks behind the model rows are given below, all from the model bench.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Trim code at N = 13.53, 16.8, 20.0 | 40, 40, 41 | 49, 50, 51 | 29, 29, 30 |
-| Ring gain at vdd/2, -40, 25, 125 °C (GHz/V) | 2.47, 1.61, 1.04 | 1.54, 1.08, 0.77 | 3.65, 2.28, 1.35 |
-| Pump current at code 40 | 41.4 µA | 38.5 µA | 44.4 µA |
-| Detector reset pulse | 56.1 ps | 79.7 ps | 40.8 ps |
-| Preset source resistance into C1 | 12.2 kΩ | 15.2 kΩ | 9.5 kΩ |
-| First divided edge after en_div | 4 periods + 127 ps | 4 periods + 166 ps | 4 periods + 99 ps |
-
-The loop bench gives these figures at tt.
-
-| Figure | Value |
-|---|---|
-| Lock setting for N = 19.37 (4.8425 GHz) | coarse 1, band 18, fine 64, vtune 326.0 mV |
-| Oscillator gain at the lock setting | 1.71 GHz/V |
-| Largest phase error from the final value | 118.0 ps |
-| Static phase offset at 300 ns (the model reads -11.0 ps by the same measure, with no detector offset) | -17.7 ps |
-
-The loop bench places the reference 100 ps early against a grid fitted to the settled divided edges of an open-loop run at the lock voltage (found to 0.2 mV), runs the whole transistor loop for 300 ns with the modulator acting through d_cosim, and then runs the model's loop-only scenario from the same state with the same modulator sequence. step_error_pct is the largest difference between the two 4-cycle-mean phase responses after the step, as a percentage of the step. The run uses a 2 ps maximum step. At 1 ps the open-loop frequency moved by 0.03%, and the closed loop has not been run at 1 ps.
+The model bench calibrates at trim codes 29 (tt), 27 (ss) and 34 to 35 (ff) over N = 13.53, 16.8 and 20.0, with the ring's gain at vdd/2 from 1.75 to 1.50 GHz/V (tt), 1.27 to 1.12 GHz/V (ss) and 2.39 to 2.02 GHz/V (ff) from -40 to 125 °C. It measures the pump at 41.4, 38.5 and 44.4 µA at code 40 and the divider's delay at 104, 139 and 79 ps. The loop bench locks N = 19.37 at coarse 2, band 11, vtune 343.3 mV (2.31 GHz/V); its largest phase error after the 100 ps step is 124.9 ps, and the static phase offset 200 ns after the step reads -25.3 ps, against -17.7 ps at 300 ns in the run of e0b84ca, because the R1·C1 tail has not finished. At 5.0 GHz the ring takes 0.486 mW of the 0.727 mW, the clock buffer 0.083 mW and the pump 0.081 mW.
 
 ![Lock transient at tt](doc/figures/lock_tt.png)
 
-Bandwidth is the -3 dB point of the closed-loop reference-to-output phase transfer. The model runs each cold start twice from reset, once with a 20 ps step on every reference edge from a fixed cycle after lock and once without, and the difference of the two divided-edge phase records is the pure step response, because the modulator's sequence is the same in both. Its derivative is the impulse response, and its discrete Fourier transform gives the transfer. In a development run with hand-written typical parameters (not measured), the continuous-time loop with the same filter, pump current and gain gave 5.232 MHz and 1.128 dB at N = 20 against 5.250 MHz and 1.130 dB from the model.
+The loop bench places the reference 100 ps early against a grid fitted to the settled divided edges of an open-loop run at the lock voltage (found to 0.2 mV), runs the whole transistor loop for 200 ns at a 3 ps maximum step with the modulator acting through d_cosim, and then runs the model's loop-only scenario from the same state with the same modulator sequence. step_error_pct is the largest difference between the two 4-cycle-mean phase responses after the step, as a percentage of the step. The run of fcc464a, at 2 ps for 300 ns, gave lock_tt 77.5 ns and model_match_tt 5.50%; this run gives 85.4 ns and 6.01%, with its final mean taken 100 ns earlier on the R1·C1 tail. The settle bench runs every corner at trim code 40, not at the calibrated code.
 
-The CPU time of each bench in that run is given below. The deck benches do not print their own CPU time, so for them the table gives the duration of the single-threaded ngspice run from its files.
+Bandwidth is the -3 dB point of the closed-loop reference-to-output phase transfer. The model runs each cold start twice from reset, once with a 20 ps step on every reference edge from a fixed cycle after lock and once without, and the difference of the two divided-edge phase records is the pure step response, because the modulator's sequence is the same in both. Its derivative is the impulse response, and its discrete Fourier transform gives the transfer.
 
-| Bench | CPU time a corner |
+### 2.1 CPU and wall time
+
+`make test` used 227.4 core-minutes of CPU (13589 s user and 56 s system, measured with `/usr/bin/time`), over the 200 allowed, and took 4508 s of wall time on 8 cores that it shared with the doubled wire-load and crossing runs; it stands on the pending list (ci-cpu-budget). The CPU time that each bench printed in that run is given below (deck benches print none).
+
+| Bench | CPU time a run (tt, ss, ff) |
 |---|---|
-| loop (tt) | 2486 s |
-| model | 587, 567 and 555 s at tt, ss and ff, of which 314 to 356 s are block measurements |
-| vco_bands | 528, 493 and 564 s (run duration) |
-| clock_gate | 149, 137 and 131 s (run duration) |
-| monitor | 131, 129 and 128 s (run duration) |
-| preset | 26, 26 and 29 s (run duration) |
-| logic | 26 s, and 26 s again for its planted fault |
-| reset | 0.1 s |
+| vco, at -40, 25 and 125 °C | 443, 406, 434 s; 492, 446, 486 s; 417, 370, 406 s |
+| model | 577, 562, 565 s |
+| loop (tt) | 1455 s |
+| settle | 389, 412, 462 s |
+| cycles | 443, 415, 456 s |
+| spur | 250, 232, 271 s |
+| power (tt) | 417 s |
+| quad (tt) | 125 s |
+| logic | 27 s |
 
-CI's wall time for `.ci/run` on 8 cores was 44.1 minutes (2646 s), with another run of `.ci/run` sharing the machine for its first 15 minutes, and its CPU time was 109 core-minutes, the loop bench's 2545 s included. Every other row of the specification is still open and is printed from `signoff/pending` with its reason.
+The three planted faults took 1155 s of wall time in that run, the model bench's at three corners among them. The last whole `.ci/run`, of revision fcc464a on a clean clone with an empty HOME, ended in SIGNOFF OPEN (exit 0) after 4294 s of wall time on 8 cores.
 
-### 2.1 Single-bench runs on the reworked oscillator
+### 2.2 Crossings and doubled wire loads
 
-Each figure below comes from one `signoff sim signoff/mitrel.toml BENCH --corner C` run on schematic netlists with the reworked ring, worst over the temperatures the bench ran.
+The crossing runs (`make crossings`) were made on revision ebb606a and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold and fast-hot crossings; the preset bench now gives preset_ratio 0.4496 at ss, 0.665 V and -40 °C, where the leakage deck (preset_leak, no row) still does not converge. The vco bench's fine_span_high read 4.442% (at least 4.5%) with ss devices and ff passives. signoff refused the passive crossings of the other six benches because their decks do not name res_scale or cap_scale. Both stand on the pending list.
 
-| Figure (limit) | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| out_low, lowest setting at 0.20 V (at most 3.4 GHz), -40/25/125 °C | 1.72 GHz | 1.18 GHz | 2.52 GHz | vco |
-| out_high, highest setting at vdd - 0.20 V (at least 5.0 GHz) | 10.35 GHz | 7.45 GHz | 14.15 GHz | vco |
-| band_overlap, least adjacent overlap (at least 3%) | 10.40% | 9.06% | 10.97% | vco |
-| band_tuning, least tuning of a band (at least 8.5%) | 12.20% | 11.18% | 12.98% | vco |
-| local_gain, worst against the trim presets' average (at most 8%) | 4.53% | 5.29% | 4.07% | vco |
-| fine step, span from code 64 (at least ±4.5%) | 0.097 to 0.101%, -6.44/+5.84% | 0.090 to 0.094%, -5.95/+5.53% | 0.100 to 0.104%, -6.69/+6.04% | vco |
-| lock, settling with behavioural ring and dividers (at most 300 ns) | 77.5 ns | 181.5 ns | 85.3 ns | settle |
-| model_match (at most 20%) | 6.02% | 3.99% | 5.66% | settle |
-| lock_count, lock_sign (0) | 0, 0 | 0, 0 (earlier ring) | 0, 0 (earlier ring) | cycles |
-| spur, worst of nominal and 8 seeds (at most -35 dBc) | -108.9 dBc | -108.6 dBc | -105.5 dBc | spur |
-| power at 5.0 GHz (at most 16 mW) | 0.726 mW | | | power |
-| quadrature, stretch (at most 3°) | 3.35° | | | quad |
-| lock_tt, model_match_tt | 77.4 ns, 5.50% | | | loop |
-| relock, bandwidth, peaking | 0.90 µs, 5.16 to 5.20 MHz, 1.14 dB | 0.864 µs, 5.12 to 5.13 MHz, 1.43 dB | 0.872 µs, 5.09 to 5.15 MHz, 1.36 dB | model |
-| trim codes at N = 13.53, 16.8, 20.0 | 29, 29, 29 | 27, 27, 27 | 34, 34, 35 | model |
-
-A whole `.ci/run` of revision fcc464a on a clean clone with an empty HOME ended in SIGNOFF OPEN (exit 0) after 4294 s of wall time on 8 cores, with all three planted faults caught (1405 s of that run). On schematic netlists it gave lock 77.5, 181.5 and 85.3 ns, model_match 6.02, 3.99 and 5.66%, lock_count and lock_sign 0, and spur -108.96, -108.66 and -105.61 dBc (tt, ss, ff). It gave power 0.726 mW at tt and out_low at most 2.52 GHz, out_high at least 7.46 GHz and band_overlap at least 9.06% over every corner at -40 and 125 °C. Its CPU time was not summed; the estimate of about 270 core-minutes stands on the pending list.
-
-The crossing runs (`make crossings`) were made once on revision 12d937a, on schematic netlists, and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold and fast-hot crossings except the preset bench, whose operating point does not converge at ss, 0.665 V and -40 °C. The vco bench's fine_span_high read 4.447% (at least 4.5%) with ss devices and ff passives. signoff refused the passive crossings of the other six benches because their decks do not name res_scale or cap_scale. All three stand on the pending list. The doubled wire-load run (`make wireload`) has not been made.
-
-The settle bench runs every corner at trim code 40, not at the calibrated code. The cycles bench ran at ss and ff only on the earlier ring. The CPU time of one run was 460 to 640 s for vco, 325 to 428 s for settle, 417 to 564 s for cycles, 222 to 255 s for spur, 570 s for power, 114 s for quad and 2477 s for loop.
+The doubled wire-load report (`make wireload`) is recorded in `doc/wireload.rst`: every row bench at wire_scale = 2 at every corner, on revision ebb606a and, for the model and settle benches at ss, on e5d1daa, against the run above. No run failed, and every row stays met except the two stretch rows that miss at wire_scale 1 as well (quadrature 4.84°, ramp_fine_excursion 48.3 ps). The largest losses of margin are band_overlap at ff and 125 °C (1.97 points, to 8.94%), spur (up to 4.7 dB), lock_tt (4.1 ns) and local_gain at ff and -40 °C (1.6 points). The divider's delay at ss grows from 139 to 207 ps, past one 5 GHz period, and it still counts every ratio.
 
 ## 3 Getting started
 
