@@ -36,7 +36,7 @@ PHASE_STEP   = 100e-12          # reference early, so the divider starts late
 RESET_RATIO  = 20               # mash2 leaves reset at the calibration ratio
 REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
-# 200 ns holds the settling at tt (77.5 ns in a 300 ns run of fcc464a) and the
+# 200 ns holds the settling at tt (77.4 ns in a 300 ns single run before ebb606a) and the
 # 16 reference cycles of the final mean after it, at two thirds of the CPU.
 # The settle bench keeps 300 ns, because it settles at 181 ns at ss.
 STOP         = 200e-9
@@ -52,7 +52,10 @@ PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 # that comparison covers 3 to 11 ns against 3 to 14 ns.
 # The loop runs at 3 ps: on this deck the cycles bench at 3 ps against 2 ps
 # (tt) gave every divided-edge phase within 0.2 ps and every pump charge
-# within 0.01 fC over ten locked cycles, for about two thirds of the CPU.
+# within 0.01 fC over ten locked cycles, for 81% of the CPU. At 3 ps and
+# 200 ns the loop read lock_tt 85.4 ns and model_match_tt 6.01% (ebb606a),
+# against 77.4 ns and 5.50% at 2 ps and 300 ns (a single run before it); the two changes
+# were made together and their shares are not separated.
 STEP         = 3e-12
 
 CPU_PER_DEVICE_STEP = 20e-6

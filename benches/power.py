@@ -123,9 +123,10 @@ def main():
     try:
         # lock setting as the loop bench finds it; lock voltage by a secant on the
         # ring alone, moved once by the ring's gain after one open-loop run of the
-        # whole deck, as the cycles bench does. Power moves by well under 0.1% for
-        # a lock error of a few hundred ppm, so the loop bench's three or more
-        # whole-deck runs are not needed here.
+        # whole deck, as the cycles bench does. The ring's power follows its
+        # frequency, so a lock error of a few hundred ppm moves the total by a few
+        # hundredths of a percent, and the loop bench's three or more whole-deck
+        # runs are not needed here.
         loop.prepare(run)
         coarse, band, tried = loop.tune(run, target)
         vlock, points = loop.ring_lock_voltage(run, coarse, band, target, tried[coarse, band])

@@ -151,7 +151,7 @@ Runs: ``signoff sim`` on schematic netlists at tt of the vco, cycles, settle, po
 
 - **Maximum step bound the sweeps.** The vco sweep of 194 ns held 98,660 time points at a 2 ps maximum step, one every 2 ps, so the maximum step and not the ring's edges set its CPU. At 3 ps the vco bench fell from 535 to 562 s to 390 to 396 s a run at tt; frequencies moved by at most 0.28% (10.6 GHz) and 0.055% at the calibration setting, and local_gain_dev_pct rose by 0.10 to 0.43 points. The cycles bench at 3 ps gave the same counts and signs with every phase within 0.2 ps (384 s against 472 s), the power bench 0.7269 against 0.7264 mW, and the model bench's tuning decks bw_min_mhz 5.152 against 5.179 MHz (547 s against 596 s). The loop bench runs the same whole deck as cycles and now runs at 3 ps as well.
 - **Three whole-deck runs to find a lock voltage for power.** The power bench found its lock voltage to 0.2 mV with three open-loop runs of the whole deck (270 s of its 684 s). It now takes the secant on the ring alone and moves the voltage once by the ring's gain after one whole-deck run, as the cycles bench does.
-- **Loop run longer than its measure needs.** The loop bench settles at 77.5 ns at tt, and its measure needs the 16 reference cycles of the final mean after it, so the run is 200 ns instead of 300 ns. The settle bench keeps 300 ns, because at ss it settles at 181.5 ns.
+- **Loop run longer than its measure needs.** The loop bench settled at 77.4 ns at tt in a 300 ns single run, and its measure needs the 16 reference cycles of the final mean after it, so the run is 200 ns instead of 300 ns. The settle bench keeps 300 ns, because at ss it settles at 181.5 ns.
 - **Preset run voided at the slow-cold crossing.** At ss, 0.665 V and -40 °C the preset bench gave preset_ratio 0.44965, inside its row, but the operating point of the leakage section (both preset switches off) did not converge, and the ngspice error voided the run. A 1e12 ohm shunt in that step still failed; 1e10 ohm converged but read 0.20 nA, which is the shunts' own current and not the switches'; ``alter`` of the sources without ``reset`` failed the same way. The leakage now has its own deck (benches/preset_leak.sp, bench preset_leak; no row reads it), which reads 2.6 pA at tt and still does not converge at that crossing.
 - **Divider delay past one period.** With every wire load doubled at ss, the model bench's divider measurement stopped: the divided edge came 7 ps after an oscillator edge at 5 GHz and 207 ps after one at 4 GHz, and the bench paired the edges by their place before the divided edge, which holds only while the delay is under one period of the faster run. The divider counted 12 periods at both frequencies; its delay had grown from 139 ps to 207 ps, past the 200 ps period. The bench now pairs the edges by delay (scripts/modelfit.py, common_delay, with its tests), which gives the same pair as before wherever the delay is under one period, and the model and settle benches at ss with doubled wires then ran and met their rows (``make wireload`` runs of e5d1daa, doc/wireload.rst).
 - **CPU still over.** After these cuts ``make test`` used 227.4 core-minutes (13589 s user and 56 s system, faults included) against 200, measured while two other runs shared the machine. The vco bench takes 65 core-minutes over its nine runs and the model bench 57 with its planted fault. It stays on the pending list (ci-cpu-budget).

@@ -108,7 +108,7 @@ The model bench calibrates at trim codes 29 (tt), 27 (ss) and 34 to 35 (ff) over
 
 ![Lock transient at tt](doc/figures/lock_tt.png)
 
-The loop bench places the reference 100 ps early against a grid fitted to the settled divided edges of an open-loop run at the lock voltage (found to 0.2 mV), runs the whole transistor loop for 200 ns at a 3 ps maximum step with the modulator acting through d_cosim, and then runs the model's loop-only scenario from the same state with the same modulator sequence. step_error_pct is the largest difference between the two 4-cycle-mean phase responses after the step, as a percentage of the step. The run of fcc464a, at 2 ps for 300 ns, gave lock_tt 77.5 ns and model_match_tt 5.50%; this run gives 85.4 ns and 6.01%, with its final mean taken 100 ns earlier on the R1·C1 tail. The settle bench runs every corner at trim code 40, not at the calibrated code.
+The loop bench places the reference 100 ps early against a grid fitted to the settled divided edges of an open-loop run at the lock voltage (found to 0.2 mV), runs the whole transistor loop for 200 ns at a 3 ps maximum step with the modulator acting through d_cosim, and then runs the model's loop-only scenario from the same state with the same modulator sequence. step_error_pct is the largest difference between the two 4-cycle-mean phase responses after the step, as a percentage of the step. A single loop-bench run before ebb606a, at 2 ps for 300 ns, gave lock_tt 77.4 ns and model_match_tt 5.50%; this run gives 85.4 ns and 6.01%. The step and the length changed together, so their shares are not separated; the final mean is now taken 100 ns earlier on the R1·C1 tail. The settle bench runs every corner at trim code 40, not at the calibrated code.
 
 Bandwidth is the -3 dB point of the closed-loop reference-to-output phase transfer. The model runs each cold start twice from reset, once with a 20 ps step on every reference edge from a fixed cycle after lock and once without, and the difference of the two divided-edge phase records is the pure step response, because the modulator's sequence is the same in both. Its derivative is the impulse response, and its discrete Fourier transform gives the transfer.
 
@@ -128,7 +128,7 @@ Bandwidth is the -3 dB point of the closed-loop reference-to-output phase transf
 | quad (tt) | 125 s |
 | logic | 27 s |
 
-The three planted faults took 1155 s of wall time in that run, the model bench's at three corners among them. The last whole `.ci/run`, of revision fcc464a on a clean clone with an empty HOME, ended in SIGNOFF OPEN (exit 0) after 4294 s of wall time on 8 cores.
+The three planted faults took 1155 s of wall time in that run, the model bench's at three corners among them. The last whole `.ci/run`, of revision aef99e2 on a clean clone with an empty HOME and the machine to itself, ended in SIGNOFF OPEN (exit 0) after 2822 s (47.0 minutes) of wall time on 8 cores: 46 of 52 spec items passed in 1730 s, the six open items being jitter and the five flow rows, and all three faults were caught in 1061 s. Its CPU time was not measured; the figure above is from `make test` of ebb606a.
 
 ### 2.2 Crossings and doubled wire loads
 
