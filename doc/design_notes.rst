@@ -154,5 +154,5 @@ Runs: ``signoff sim`` on schematic netlists at tt of the vco, cycles, settle, po
 - **Loop run longer than its measure needs.** The loop bench settled at 77.4 ns at tt in a 300 ns single run, and its measure needs the 16 reference cycles of the final mean after it, so the run is 200 ns instead of 300 ns. The settle bench keeps 300 ns, because at ss it settles at 181.5 ns.
 - **Preset run voided at the slow-cold crossing.** At ss, 0.665 V and -40 °C the preset bench gave preset_ratio 0.44965, inside its row, but the operating point of the leakage section (both preset switches off) did not converge, and the ngspice error voided the run. A 1e12 ohm shunt in that step still failed; 1e10 ohm converged but read 0.20 nA, which is the shunts' own current and not the switches'; ``alter`` of the sources without ``reset`` failed the same way. The leakage now has its own deck (benches/preset_leak.sp, bench preset_leak; no row reads it), which reads 2.6 pA at tt and still does not converge at that crossing.
 - **Divider delay past one period.** With every wire load doubled at ss, the model bench's divider measurement stopped: the divided edge came 7 ps after an oscillator edge at 5 GHz and 207 ps after one at 4 GHz, and the bench paired the edges by their place before the divided edge, which holds only while the delay is under one period of the faster run. The divider counted 12 periods at both frequencies; its delay had grown from 139 ps to 207 ps, past the 200 ps period. The bench now pairs the edges by delay (scripts/modelfit.py, common_delay, with its tests), which gives the same pair as before wherever the delay is under one period, and the model and settle benches at ss with doubled wires then ran and met their rows (``make wireload`` runs of e5d1daa, doc/wireload.rst).
-- **CPU still over.** After these cuts ``make test`` used 227.4 core-minutes (13589 s user and 56 s system, faults included) against 200, measured while two other runs shared the machine. The vco bench takes 65 core-minutes over its nine runs and the model bench 57 with its planted fault. It stays on the pending list (ci-cpu-budget).
+- **CPU still over.** After these cuts ``make test`` used 227.4 core-minutes (13589 s user and 56 s system, faults included) against 200, measured while two other runs shared the machine. The vco bench takes 65 core-minutes over its nine runs and the model bench 57 with its planted fault. A whole ``.ci/run`` of 82a2112 with the machine to itself used 203.7 core-minutes, installs and faults included, so the sharing had added about a tenth. It stays on the pending list (ci-cpu-budget).
 - **Divider margin at 9 GHz with doubled wires.** The divider bench at ss with every wire load doubled counts 6 of 16 cycles wrong at its 9 GHz margin input and none at 5 GHz, with 62.6 ps of swallow margin (``signoff sim`` at wire_scale = 2 on e5d1daa). No row reads that bench and the output stops at 5.0 GHz, so the margin is listed (divider-9ghz-doubled-wires) and not mended.

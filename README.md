@@ -128,7 +128,7 @@ Bandwidth is the -3 dB point of the closed-loop reference-to-output phase transf
 | quad (tt) | 125 s |
 | logic | 27 s |
 
-The three planted faults took 1155 s of wall time in that run, the model bench's at three corners among them. The last whole `.ci/run`, of revision aef99e2 on a clean clone with an empty HOME and the machine to itself, ended in SIGNOFF OPEN (exit 0) after 2822 s (47.0 minutes) of wall time on 8 cores: 46 of 52 spec items passed in 1730 s, the six open items being jitter and the five flow rows, and all three faults were caught in 1061 s. Its CPU time was not measured; the figure above is from `make test` of ebb606a.
+The three planted faults took 1155 s of wall time in that run, the model bench's at three corners among them. The last whole `.ci/run`, of revision aef99e2 on a clean clone with an empty HOME and the machine to itself, ended in SIGNOFF OPEN (exit 0) after 2822 s (47.0 minutes) of wall time on 8 cores: 46 of 52 spec items passed in 1730 s, the six open items being jitter and the five flow rows, and all three faults were caught in 1061 s. A second whole `.ci/run`, of 82a2112 (comments and documents changed since aef99e2), alone on the machine, used 203.7 core-minutes of CPU (12177 s user and 43 s system, installs and faults included) in 2790 s of wall time, still over the 200 allowed; it also ended in SIGNOFF OPEN with exit 0 and all three faults caught.
 
 ### 2.2 Crossings and doubled wire loads
 
