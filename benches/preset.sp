@@ -83,8 +83,6 @@ Rprobe   probe    vctrl    {probe_r}
 op
 let nominal = v(vdd)
 set nominal_vdd = "$&nominal"
-let half = nominal / 2
-set half_vdd = "$&half"
 
 * preset voltages, en high in the operating point
 alterparam code1 = 0

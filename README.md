@@ -42,7 +42,7 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 ## 2 Results
 
-The tables give the figures of `make test` on a clean clone of revision ebb606a with an empty HOME (`signoff run signoff/mitrel.toml` after the tests), which ended in SIGNOFF OPEN with exit 0 and caught all three planted faults. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, the corner's own temperature otherwise); a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revision e5d1daa changes only how the model bench pairs the divider's edges, which gives the same pair wherever the divider's delay is under one period, as it is at every corner here.
+The tables give the figures of `make test` on a clean clone of revision ebb606a with an empty HOME (`signoff run signoff/mitrel.toml` after the tests), which ended in SIGNOFF OPEN with exit 0 and caught all three planted faults. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, the corner's own temperature otherwise); a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. Of the benches, the later revision e5d1daa changes only how the model bench pairs the divider's edges, which gives the same pair wherever the divider's delay is under one period, as it is at every corner here.
 
 The rows of the specification are listed below. jitter and the five flow rows have no bench yet and stand on the pending list.
 
