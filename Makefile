@@ -81,6 +81,6 @@ CROSSINGS_ARGS ?=
 wireload:
 	$(PYTHON) scripts/wireload.py --config $(CONFIG) --signoff $(SIGNOFF) -j $(REPORT_JOBS) $(WIRELOAD_ARGS)
 
-# shortest block benches at the corner crossings
+# shortest block benches at the corner crossings, passives crossed through their own corners
 crossings:
-	$(PYTHON) scripts/crossings.py --config $(CONFIG) --signoff $(SIGNOFF) -j $(REPORT_JOBS) $(CROSSINGS_ARGS)
+	$(PYTHON) scripts/crossings.py --config $(CONFIG) --passives signoff/crossings.toml --signoff $(SIGNOFF) -j $(REPORT_JOBS) $(CROSSINGS_ARGS)

@@ -11,12 +11,16 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from wireload import (CONFIG, JOBS, ROOT, ReportError, last_words, list_table, revision,  # noqa: E402
-                      load_config, number, parse_where, read_sim_log, read_values, run_all)
+from wireload import (CONFIG, JOBS, ROOT, ReportError, last_words, list_table, load_config,  # noqa: E402
+                      number, parse_where, read_sim_log, read_tables, read_values, revision,
+                      run_all)
 
-RUNS    = "build/crossings"
-OUTPUT  = "doc/crossings.rst"
-BENCHES = ("clock_gate", "divider", "pfd", "pump", "preset", "monitor", "vco")
+RUNS     = "build/crossings"
+OUTPUT   = "doc/crossings.rst"
+PASSIVES = "signoff/crossings.toml"
+BENCHES  = ("clock_gate", "divider", "pfd", "pump", "preset", "monitor", "vco")
+
+PASSIVE_PARAMS = ("res_scale", "cap_scale")
 
 # The ring's own bench takes over from vco_bands once it is in the configuration.
 STANDINS = {"vco": "vco_bands"}
@@ -32,28 +36,68 @@ class Crossing:
     corner: str
     settings: dict
     words: str
+    devices: str
+    passive: bool = False       # runs through the passive-crossing configuration
 
 
-def crossings(config):
-    """Each crossing from the slow and fast corners of the configuration."""
+def corner_processes(path, root=ROOT):
+    """Device process of every corner of a configuration and its includes."""
+    return {entry["name"]: entry.get("process")
+            for table in read_tables(path, pathlib.Path(root), set())
+            for entry in table.get("corner", [])}
+
+
+def load_passives(config, path, root=ROOT):
+    """The passive-crossing configuration, which must hold the main one unchanged."""
+    passives = load_config(path, root)
+    for name, corner in config.corners.items():
+        if passives.corners.get(name) != corner:
+            raise ReportError(f"{path} does not hold corner {name} as the main configuration has it")
+    if passives.benches != config.benches or passives.rows != config.rows:
+        raise ReportError(f"{path} changes the benches or rows of the main configuration")
+    return passives, corner_processes(path, root)
+
+
+def passive_corner(config, processes, name, devices, others):
+    """A corner with the process, supply and temperature of devices and the passives of others."""
+    corner = config.corners.get(name)
+    if corner is None:
+        raise ReportError(f"no corner {name} for the passive crossing")
+    want = {"vdd": devices.vdd, "temp": devices.temp,
+            **devices.params, **{key: others.params[key] for key in PASSIVE_PARAMS}}
+    have = {"vdd": corner.vdd, "temp": corner.temp, **corner.params}
+    if processes.get(name) != processes.get(devices.name) or set(have) != set(want) or \
+            not all(math.isclose(have[key], want[key], abs_tol=1e-9) for key in want):
+        raise ReportError(f"corner {name} is not {devices.name} devices with {others.name} passives")
+    return corner
+
+
+def crossings(config, processes):
+    """Each crossing from the slow and fast corners of the configuration.
+
+    signoff sim refuses --at res_scale or cap_scale for a deck that leaves them to
+    its cells, so the passive crossings are corners of their own in a configuration
+    that holds the main one.
+    """
     if "ss" not in config.corners or "ff" not in config.corners:
         raise ReportError("the configuration has no ss and ff corners to cross")
     slow, fast = config.corners["ss"], config.corners["ff"]
-    passives = ("res_scale", "cap_scale")
     for corner in (slow, fast):
-        if any(name not in corner.params for name in passives):
+        if any(name not in corner.params for name in PASSIVE_PARAMS):
             raise ReportError(f"corner {corner.name} sets no res_scale or cap_scale")
+    slow_fast = passive_corner(config, processes, "slow_fast_passives", slow, fast)
+    fast_slow = passive_corner(config, processes, "fast_slow_passives", fast, slow)
     return [
         Crossing("slow_cold", "ss", {"temp": fast.temp},
-                 "ss devices and passives at the slow supply and the cold end"),
+                 "ss devices and passives at the slow supply and the cold end", "ss"),
         Crossing("fast_hot_low", "ff", {"vdd": slow.vdd, "temp": slow.temp},
-                 "ff devices and passives at the slow supply and the hot end"),
-        Crossing("slow_fast_passives", "ss",
-                 {"temp": slow.temp} | {name: fast.params[name] for name in passives},
-                 "ss devices with ff passives at the slow corner's supply and temperature"),
-        Crossing("fast_slow_passives", "ff",
-                 {"temp": fast.temp} | {name: slow.params[name] for name in passives},
-                 "ff devices with ss passives at the fast corner's supply and temperature"),
+                 "ff devices and passives at the slow supply and the hot end", "ff"),
+        Crossing("slow_fast_passives", slow_fast.name, {"temp": slow_fast.temp},
+                 "ss devices with ff passives at the slow corner's supply and temperature",
+                 "ss", passive=True),
+        Crossing("fast_slow_passives", fast_slow.name, {"temp": fast_slow.temp},
+                 "ff devices with ss passives at the fast corner's supply and temperature",
+                 "ff", passive=True),
     ]
 
 
@@ -85,6 +129,20 @@ def benches(config, names=None):
 def run_folder(runs, bench, crossing):
     folder = pathlib.Path(runs) / f"{bench}_{crossing.name}"
     return folder, folder.parent / f"{folder.name}.log"
+
+
+def run_revisions(runs, bench_names, crossing_list):
+    """'abc1234', or each revision with the runs it made, from the runs' .revision files."""
+    made = {}
+    for bench in bench_names:
+        for crossing in crossing_list:
+            _, log = run_folder(runs, bench, crossing)
+            record = log.with_suffix(".revision")
+            name = record.read_text().strip() if record.is_file() else "not recorded"
+            made.setdefault(name, []).append(f"{bench} {crossing.name}")
+    if len(made) == 1:
+        return next(iter(made))
+    return "; ".join(f"{name} ({', '.join(labels)})" for name, labels in sorted(made.items()))
 
 
 def command(signoff, config_path, bench, crossing, folder):
@@ -175,11 +233,11 @@ def bench_table(config, bench, crossing_list, results):
 
 def setting_cells(config, crossing):
     values = effective(config, crossing.corner, crossing.settings)
-    return [crossing.name, crossing.corner, f"{values['vdd']:g}", f"{values['temp']:g}",
+    return [crossing.name, crossing.devices, f"{values['vdd']:g}", f"{values['temp']:g}",
             f"{values['res_scale']:g}", f"{values['cap_scale']:g}", crossing.words]
 
 
-def write_report(path, config, crossing_list, bench_names, runs, config_path):
+def write_report(path, config, crossing_list, bench_names, runs, config_path, passives_path):
     failed = 0
     text = f""".. Generated by scripts/crossings.py from the runs in {runs}. Do not edit.
 
@@ -201,10 +259,13 @@ shortest bench is run once outside CI. Passives are carried by res_scale and cap
                        [setting_cells(config, crossing) for crossing in crossing_list])
     text += f"""
 Each run is ``signoff sim {config_path} BENCH --corner C --at NAME=VALUE --out
-{runs}/BENCH_CROSSING``, with one ``--at`` for each setting of the crossing. The
+{runs}/BENCH_CROSSING``, with one ``--at`` for each setting of the crossing. signoff
+refuses res_scale and cap_scale as settings for a deck that leaves them to its cells, so
+the passive crossings are corners of their own in {passives_path}, which includes
+{config_path} unchanged, and run with ``--corner CROSSING`` through it. The
 temperature is always given, because a row's own list of temperatures would otherwise
 add runs. Every figure is from schematic netlists with estimated wire loads at wire_scale 1.
-The runs were made on revision {revision()}.
+The runs were made on revision {run_revisions(ROOT / runs, bench_names, crossing_list)}.
 
 2 Results
 =========
@@ -244,6 +305,8 @@ marked failed in every line, and its reason follows the table.
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block benches at the corner crossings.")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--passives", default=PASSIVES,
+                        help="configuration holding --config and the passive crossings' corners")
     parser.add_argument("--runs", default=RUNS)
     parser.add_argument("--out", default=OUTPUT)
     parser.add_argument("-j", "--jobs", type=int, default=JOBS)
@@ -255,8 +318,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        config = load_config(args.config)
-        crossing_list = crossings(config)
+        config, processes = load_passives(load_config(args.config), args.passives)
+        crossing_list = crossings(config, processes)
         if args.crossing:
             unknown = set(args.crossing) - {crossing.name for crossing in crossing_list}
             if unknown:
@@ -265,15 +328,19 @@ def main(argv=None):
                              if crossing.name in args.crossing]
         bench_names = benches(config, args.bench)
         if not args.report_only:
+            made_on = revision() + "\n"
             tasks = []
             for bench in bench_names:
                 for crossing in crossing_list:
                     folder, log = run_folder(ROOT / args.runs, bench, crossing)
+                    log.parent.mkdir(parents=True, exist_ok=True)
+                    log.with_suffix(".revision").write_text(made_on)
+                    through = args.passives if crossing.passive else args.config
                     tasks.append((f"{bench} {crossing.name}",
-                                  command(args.signoff, args.config, bench, crossing, folder), log))
+                                  command(args.signoff, through, bench, crossing, folder), log))
             run_all(args.jobs, tasks)
         failed = write_report(ROOT / args.out, config, crossing_list, bench_names,
-                              args.runs, args.config)
+                              args.runs, args.config, args.passives)
     except ReportError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
