@@ -36,8 +36,8 @@ EDGE           = 15e-12
 START          = 0.6e-9         # first phase edge measured, en rises at 0.3 ns
 CYCLES         = 3.0            # fvco/4 periods after START
 
-# Converged at a 2 ps maximum step. Over a 4.9 ns run the nominal error at
-# 5 GHz read 1.2719 degrees, against 1.2678 at 1 ps and 1.2674 at 0.5 ps.
+# Converged at a 2 ps maximum step. Over a 4.9 ns run at 5 GHz the worst
+# seed (14) read 3.4548 degrees, against 3.4563 at 1 ps.
 STEP           = 2e-12
 
 KIT_CELLS      = ("INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R")

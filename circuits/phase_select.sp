@@ -53,6 +53,25 @@ Cw_kn1     kn1     vss {0.15f*wire_scale}
 Cw_kn2     kn2     vss {0.15f*wire_scale}
 .ends flop
 
+* Input gates of the output stage and of the flop clock gate, as phase loads
+.subckt stage_load vdd vss en in
+Nopa   outn    in     vdd     vdd pmos_lvt l=20n nfin=2  $ as Nopa of the output stage
+Nope   outn    en     vdd     vdd pmos_lvt l=20n nfin=2  $ as Nope
+Nona   outn    in     omid    vss nmos_lvt l=20n nfin=3  $ as Nona
+None   omid    en     vss     vss nmos_lvt l=20n nfin=3  $ as None
+Cw_outn outn vss {0.15f*wire_scale}
+Cw_omid omid vss {0.15f*wire_scale}
+.ends stage_load
+
+.subckt clock_load vdd vss en clock
+Npc    clockn  clock  vdd     vdd pmos_lvt l=20n nfin=1  $ as Npc of the flop
+Npe    clockn  en     vdd     vdd pmos_lvt l=20n nfin=1  $ as Npe
+Nnc    clockn  clock  cmid    vss nmos_lvt l=20n nfin=2  $ as Nnc
+Nne    cmid    en     vss     vss nmos_lvt l=20n nfin=2  $ as Nne
+Cw_clockn clockn vss {0.15f*wire_scale}
+Cw_cmid   cmid   vss {0.15f*wire_scale}
+.ends clock_load
+
 * -----------------------------------------------------------------------------
 * Phase tree
 * -----------------------------------------------------------------------------
@@ -71,6 +90,44 @@ Ntnx0  x0      an     tree    vss nmos_lvt l=20n nfin=2  $ 2 fins: second TG lev
 Ntpx0  x0      a      tree    vdd pmos_lvt l=20n nfin=2  $ 2 fins: second TG level
 Ntnx1  x1      a      tree    vss nmos_lvt l=20n nfin=2  $ 2 fins: second TG level
 Ntpx1  x1      an     tree    vdd pmos_lvt l=20n nfin=2  $ 2 fins: second TG level
+
+* -----------------------------------------------------------------------------
+* Balancing tree
+* -----------------------------------------------------------------------------
+* The selected phase drives the output stage, so the load on each phase
+* followed the state and the phase spacing of div2 was off by up to 1.5
+* degrees at 5 GHz. A mirror tree on the complementary phases, and second
+* levels that pass the unselected x nets to copies of the output stage, give
+* every phase one on and one off TG with the same load behind them in every
+* state. The mirror switches from its own copies of a and b, so each flop
+* output carries one more gate only.
+Nmn180 p180    bnm    x2      vss nmos_lvt l=20n nfin=2  $ as Ntn0, mirror of p0
+Nmp180 p180    bm     x2      vdd pmos_lvt l=20n nfin=2  $ as Ntp0
+Nmn270 p270    bm     x2      vss nmos_lvt l=20n nfin=2  $ as Ntn90, mirror of p90
+Nmp270 p270    bnm    x2      vdd pmos_lvt l=20n nfin=2  $ as Ntp90
+Nmn90  p90     bnm    x3      vss nmos_lvt l=20n nfin=2  $ as Ntn270, mirror of p270
+Nmp90  p90     bm     x3      vdd pmos_lvt l=20n nfin=2  $ as Ntp270
+Nmn0   p0      bm     x3      vss nmos_lvt l=20n nfin=2  $ as Ntn180, mirror of p180
+Nmp0   p0      bnm    x3      vdd pmos_lvt l=20n nfin=2  $ as Ntp180
+Ndnx0  x0      am     spare   vss nmos_lvt l=20n nfin=2  $ as Ntnx0, on while x1 is selected
+Ndpx0  x0      anm    spare   vdd pmos_lvt l=20n nfin=2  $ as Ntpx0
+Ndnx1  x1      anm    spare   vss nmos_lvt l=20n nfin=2  $ as Ntnx1, on while x0 is selected
+Ndpx1  x1      am     spare   vdd pmos_lvt l=20n nfin=2  $ as Ntpx1
+Nmnx2  x2      vdd    mirror  vss nmos_lvt l=20n nfin=2  $ as Ntnx0, always on
+Nmpx2  x2      vss    mirror  vdd pmos_lvt l=20n nfin=2  $ as Ntpx0, always on
+Nmnx3  x3      vss    mirror  vss nmos_lvt l=20n nfin=2  $ as Ntnx1, always off
+Nmpx3  x3      vdd    mirror  vdd pmos_lvt l=20n nfin=2  $ as Ntpx1, always off
+Nsnx3  x3      vdd    mirror_spare vss nmos_lvt l=20n nfin=2  $ as Ndnx1, always on
+Nspx3  x3      vss    mirror_spare vdd pmos_lvt l=20n nfin=2  $ as Ndpx1, always on
+Nsnx2  x2      vss    mirror_spare vss nmos_lvt l=20n nfin=2  $ as Ndnx0, always off
+Nspx2  x2      vdd    mirror_spare vdd pmos_lvt l=20n nfin=2  $ as Ndpx0, always off
+xspare        vdd vss en spare        stage_load
+xmirror       vdd vss en mirror       stage_load
+xmirror_spare vdd vss en mirror_spare stage_load
+xcopya  an am  vdd vss inverter
+xcopyan a  anm vdd vss inverter
+xcopyb  bn bm  vdd vss inverter
+xcopybn b  bnm vdd vss inverter
 
 * -----------------------------------------------------------------------------
 * Output, held low while en is low
@@ -96,6 +153,20 @@ Ncn90  p90     an     clock_b vss nmos_lvt l=20n nfin=1  $ 1 fin: as Ncn0
 Ncp90  p90     a      clock_b vdd pmos_lvt l=20n nfin=1  $ 1 fin: as Ncp0
 Ncn270 p270    a      clock_b vss nmos_lvt l=20n nfin=1  $ 1 fin: as Ncn0
 Ncp270 p270    an     clock_b vdd pmos_lvt l=20n nfin=1  $ 1 fin: as Ncp0
+
+* The mirror clocks take the two phases that clock_a and clock_b leave, and
+* carry the same gates, so each phase drives one clock in every state.
+Nkn180 p180    bnm    clock_am vss nmos_lvt l=20n nfin=1  $ as Ncn0, mirror of p0
+Nkp180 p180    bm     clock_am vdd pmos_lvt l=20n nfin=1  $ as Ncp0
+Nkn0   p0      bm     clock_am vss nmos_lvt l=20n nfin=1  $ as Ncn180, mirror of p180
+Nkp0   p0      bnm    clock_am vdd pmos_lvt l=20n nfin=1  $ as Ncp180
+Nkn270 p270    anm    clock_bm vss nmos_lvt l=20n nfin=1  $ as Ncn90, mirror of p90
+Nkp270 p270    am     clock_bm vdd pmos_lvt l=20n nfin=1  $ as Ncp90
+Nkn90  p90     am     clock_bm vss nmos_lvt l=20n nfin=1  $ as Ncn270, mirror of p270
+Nkp90  p90     anm    clock_bm vdd pmos_lvt l=20n nfin=1  $ as Ncp270
+xclock_am vdd vss en clock_am clock_load
+xclock_bm vdd vss en clock_bm clock_load
+xwindowm  clock_am clock_bm window_m vdd vss nand2
 
 * -----------------------------------------------------------------------------
 * One move per request
@@ -148,5 +219,17 @@ Cw_a        a        vss {0.15f*wire_scale}
 Cw_an       an       vss {0.15f*wire_scale}
 Cw_b        b        vss {0.15f*wire_scale}
 Cw_bn       bn       vss {0.15f*wire_scale}
+Cw_x2       x2       vss {0.15f*wire_scale}
+Cw_x3       x3       vss {0.15f*wire_scale}
+Cw_spare    spare    vss {0.15f*wire_scale}
+Cw_mirror   mirror   vss {0.15f*wire_scale}
+Cw_mspare   mirror_spare vss {0.15f*wire_scale}
+Cw_clock_am clock_am vss {0.15f*wire_scale}
+Cw_clock_bm clock_bm vss {0.15f*wire_scale}
+Cw_window_m window_m vss {0.15f*wire_scale}
+Cw_am       am       vss {0.15f*wire_scale}
+Cw_anm      anm      vss {0.15f*wire_scale}
+Cw_bm       bm       vss {0.15f*wire_scale}
+Cw_bnm      bnm      vss {0.15f*wire_scale}
 
 .ends phase_select
