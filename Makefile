@@ -9,7 +9,7 @@ PYTHON   ?= python3
 BUILD    := build
 
 RTL      := $(wildcard rtl/*.sv)
-BENCHES  := vco clock_gate divider pfd pump pump_leak pump_lock preset preset_leak monitor
+BENCHES  := vco clock_gate divider pfd pump pump_leak pump_lock preset preset_leak monitor bias
 
 .PHONY: all build rtl test pytest signoff lock benches params pending clean
 

@@ -1,5 +1,5 @@
 * =============================================================================
-* bias.sp  Constant-gm bias with start-up and enable
+* bias.sp  Constant-gm bias with a CTAT share for the ring
 * =============================================================================
 
 .subckt bias vdd vss en ib_cp ib_vco ib_pre
@@ -22,7 +22,7 @@ Nn2     vbp     vbn  ns   vss  nmos_lvt  l=40n  nfin=16  $ 16 fins: 8x density r
 Rb      ns      vss  {10k*res_scale}  $ 10k: 10 uA a branch at tt
 
 * -----------------------------------------------------------------------------
-* Start-up
+* Core start-up
 * -----------------------------------------------------------------------------
 * The pull-up is gated by vbn itself, so it fades once the core runs.
 Nsu1    su1     vbn  vdd  vdd  pmos_rvt  l=40n  nfin=1   $ 1 fin at 40 nm: weak pull-up
@@ -32,26 +32,76 @@ Nsoff   st      enb  vss  vss  nmos_rvt  l=20n  nfin=1   $ 1 fin: holds st low w
 Nkick   vbp     st   vbn  vss  nmos_rvt  l=20n  nfin=1   $ 1 fin: injects start current vbp to vbn
 
 * -----------------------------------------------------------------------------
+* CTAT loop
+* -----------------------------------------------------------------------------
+* The amplifier holds vres at the Vgs of Nvgs, so Rctat carries Vgs/R, which
+* falls with temperature. Nvgs runs at twice that current and is mirrored
+* into ib_vco by Novco_ct.
+Npvgs   vgs     vamp vdd  vdd  pmos_lvt  l=40n  nfin=2   $ 2 fins: twice the resistor branch, 3.7 uA
+Nvgs    vgs     vgs  vss  vss  nmos_rvt  l=40n  nfin=1   $ 1 fin: Vgs 0.42 V at tt, 25 C
+Npres   vres    vamp vdd  vdd  pmos_lvt  l=40n  nfin=1   $ 1 fin: 1.9 uA into Rctat
+Rctat   vres    vss  {224k*res_scale}  $ 224k: ib_vco of 20 uA at tt, 25 C
+
+* NMOS input pair in weak inversion, because its common mode is one Vgs and
+* the tail needs about 0.2 V at ss, -40 C, 0.665 V.
+Ntail   tail    vbn  vss  vss  nmos_lvt  l=40n  nfin=1   $ 1 fin: 5 uA from the core
+Nina    ampm    vres tail vss  nmos_slvt l=40n  nfin=4   $ 4 fins: weak inversion at 2.5 uA
+Ninb    vamp    vgs  tail vss  nmos_slvt l=40n  nfin=4   $ equal to Nina
+Nlda    ampm    ampm vdd  vdd  pmos_lvt  l=40n  nfin=2   $ 2 fins: mirror load
+Nldb    vamp    ampm vdd  vdd  pmos_lvt  l=40n  nfin=2   $ equal to Nlda
+Camp    vamp    vdd  {200f*cap_scale}  $ dominant pole of the loop, referred to vdd
+
+* -----------------------------------------------------------------------------
+* CTAT start-up
+* -----------------------------------------------------------------------------
+* The loop can rest with no current while the core runs, so it has its own
+* sense on vgs. The pull-up is limited by the core (vbp) and fades as vgs rises.
+Nsu3    su3     vbp  vdd  vdd  pmos_lvt  l=40n  nfin=1   $ 1 fin: at most a core unit
+Nsu4    stc     vgs  su3  vdd  pmos_rvt  l=40n  nfin=1   $ 1 fin: fades as vgs rises
+Nsensec stc     vgs  vss  vss  nmos_lvt  l=20n  nfin=4   $ 4 fins: holds stc low once vgs is up
+Nsoffc  stc     enb  vss  vss  nmos_rvt  l=20n  nfin=1   $ 1 fin: holds stc low when disabled
+Nkickc  vamp    stc  vss  vss  nmos_rvt  l=20n  nfin=1   $ 1 fin: pulls vamp down to start the loop
+
+* -----------------------------------------------------------------------------
 * Power-down clamps
 * -----------------------------------------------------------------------------
 Noffn   vbn     enb  vss  vss  nmos_rvt  l=20n  nfin=1   $ 1 fin: clamps vbn to vss
 Noffp   vbp     en   vdd  vdd  pmos_rvt  l=20n  nfin=1   $ 1 fin: clamps vbp to vdd
+Noffg   vgs     enb  vss  vss  nmos_rvt  l=20n  nfin=1   $ 1 fin: clamps vgs to vss
+Noffa   vamp    en   vdd  vdd  pmos_rvt  l=20n  nfin=1   $ 1 fin: clamps vamp to vdd
 
 * -----------------------------------------------------------------------------
 * Outputs
 * -----------------------------------------------------------------------------
 Nocp    ib_cp   vbn  vss  vss  nmos_lvt  l=40n  nfin=2   $ 2 fins: 10 uA, matches Nn1
-Novco   ib_vco  vbn  vss  vss  nmos_lvt  l=40n  nfin=4   $ 4 fins: 20 uA
 Nopre   ib_pre  vbn  vss  vss  nmos_lvt  l=40n  nfin=2   $ 2 fins: 10 uA
+
+* ib_vco is 2.2 uA of constant-gm current (+59% from -40 to 125 C at tt) and
+* 17.9 uA of CTAT current (-6%).
+* Rweight sets the weight of the two and is the one value to retune against
+* the ring. With Rctat held, the change of ib_vco from -40 to 125 C at tt is
+* +4.5% at 0 (a plain mirror), +2.3% at 8k and -0.5% at 30k, while ib_vco at
+* 25 C falls from 22.7 to 19.9 uA. The CTAT share alone falls by 6%.
+Novco_gm ib_vco vbn  sgm  vss  nmos_lvt  l=40n  nfin=1   $ 1 fin: constant-gm share
+Rweight  sgm    vss  {24k*res_scale}  $ 24k: ib_vco flat within 0.7% at tt
+Novco_ct ib_vco vgs  vss  vss  nmos_rvt  l=40n  nfin=5   $ 5 fins: CTAT share, 5x Nvgs
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-Cw_enb  enb  vss  {0.15f*wire_scale}
-Cw_vbn  vbn  vss  {0.15f*wire_scale}
-Cw_vbp  vbp  vss  {0.15f*wire_scale}
-Cw_ns   ns   vss  {0.15f*wire_scale}
-Cw_su1  su1  vss  {0.15f*wire_scale}
-Cw_st   st   vss  {0.15f*wire_scale}
+Cw_enb   enb   vss  {0.15f*wire_scale}
+Cw_vbn   vbn   vss  {0.15f*wire_scale}
+Cw_vbp   vbp   vss  {0.15f*wire_scale}
+Cw_ns    ns    vss  {0.15f*wire_scale}
+Cw_su1   su1   vss  {0.15f*wire_scale}
+Cw_st    st    vss  {0.15f*wire_scale}
+Cw_vgs   vgs   vss  {0.15f*wire_scale}
+Cw_vres  vres  vss  {0.15f*wire_scale}
+Cw_vamp  vamp  vss  {0.15f*wire_scale}
+Cw_ampm  ampm  vss  {0.15f*wire_scale}
+Cw_tail  tail  vss  {0.15f*wire_scale}
+Cw_su3   su3   vss  {0.15f*wire_scale}
+Cw_stc   stc   vss  {0.15f*wire_scale}
+Cw_sgm   sgm   vss  {0.15f*wire_scale}
 
 .ends bias
