@@ -31,7 +31,7 @@ FIGURES = (
     "ib_vco_spread_pct",
 )
 
-FIGURE_LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S*)\s*$", re.M)
+FIGURE_LINE = re.compile(r"^[ \t]*([a-z_0-9]+)[ \t]*=[ \t]*(\S*)[ \t]*$", re.M)
 
 
 def read_figures(log, names=FIGURES):

@@ -54,9 +54,11 @@ Cw_pre   ib_pre   0        {1f*wire_scale}
 * -----------------------------------------------------------------------------
 * Start-up
 * -----------------------------------------------------------------------------
-* Both ib_vco and the core current (ib_cp) must stay within 1% of their values
-* over the last 100 ns. A run that ends unsettled, or settles with either
-* current under half its typical value, reads the whole run as its start time.
+* start_ns runs from en rising to the last time that ib_vco or the core current
+* (ib_cp) lies more than 1% from its final value, the mean of the last 20 ns.
+* The currents must then stay in that band for at least the last 100 ns, and
+* neither may end under half its typical value. A run that fails either test
+* reads the whole run as its start time.
 tran 20p 400n 0 20p uic
 let nominal = vecmax(v(vdd))
 set nominal_vdd = "$&nominal"
@@ -66,12 +68,12 @@ let i_vco = abs(i(Vm_vco))
 let i_cp  = abs(i(Vm_cp))
 let i_pre = abs(i(Vm_pre))
 meas tran t_en when v(en)=$half_vdd rise=1
-meas tran vco_final avg i_vco from=300n to=400n
-meas tran cp_final  avg i_cp  from=300n to=400n
-meas tran pre_final avg i_pre from=300n to=400n
-meas tran ground    avg i(Vbgnd) from=300n to=400n
+meas tran vco_final avg i_vco from=380n to=400n
+meas tran cp_final  avg i_cp  from=380n to=400n
+meas tran pre_final avg i_pre from=380n to=400n
+meas tran ground    avg i(Vbgnd) from=380n to=400n
 
-* The trapezoidal rule leaves a step-to-step ringing of about 1% in the
+* The trapezoidal rule leaves a step-to-step ringing of about +-1% in the
 * currents through the diode loads, which never decays after the uic start.
 * The band is therefore judged on the mean of each pair of neighbouring
 * samples, which cancels it.
@@ -85,15 +87,15 @@ let t_settle = vecmax(vco_out * t_pair)
 if vecmax(cp_out * t_pair) gt t_settle
   let t_settle = vecmax(cp_out * t_pair)
 end
-let run_ns   = 1e9 * (400n - t_en)
+let run_ns   = 1e9 * (400e-9 - t_en)
 let start_ns = 1e9 * (t_settle - t_en)
-if t_settle ge 300n
+if t_settle ge 300e-9
   let start_ns = run_ns
 end
-if vco_final lt 10u
+if vco_final lt 10e-6
   let start_ns = run_ns
 end
-if cp_final lt 5u
+if cp_final lt 5e-6
   let start_ns = run_ns
 end
 echo "start_ns = $&start_ns"
