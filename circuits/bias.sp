@@ -37,13 +37,13 @@ Nkick   vbp     st   vbn  vss  nmos_rvt  l=20n  nfin=1   $ 1 fin: injects start 
 * The amplifier holds vres at the Vgs of Nvgs, so Rctat carries Vgs/R, which
 * falls with temperature. Nvgs runs at twice that current and is mirrored
 * into ib_vco by Novco_ct.
-Npvgs   vgs     vamp vdd  vdd  pmos_lvt  l=40n  nfin=2   $ 2 fins: twice the resistor branch, 3.7 uA
+Npvgs   vgs     vamp vdd  vdd  pmos_lvt  l=40n  nfin=4   $ 4 fins: twice the resistor branch, 3.7 uA
 Nvgs    vgs     vgs  vss  vss  nmos_rvt  l=40n  nfin=1   $ 1 fin: Vgs 0.42 V at tt, 25 C
-Npres   vres    vamp vdd  vdd  pmos_lvt  l=40n  nfin=1   $ 1 fin: 1.9 uA into Rctat
-Rctat   vres    vss  {224k*res_scale}  $ 224k: ib_vco of 20 uA at tt, 25 C
+Npres   vres    vamp vdd  vdd  pmos_lvt  l=40n  nfin=2   $ 2 fins: 1.9 uA into Rctat
+Rctat   vres    vss  {223k*res_scale}  $ 223k: ib_vco of 20 uA at tt, 25 C
 
-* NMOS input pair in weak inversion, because its common mode is one Vgs and
-* the tail needs about 0.2 V at ss, -40 C, 0.665 V.
+* The input pair is SLVT in weak inversion, because its common mode is only
+* one Vgs. That leaves the tail about 0.2 V at every corner and temperature.
 Ntail   tail    vbn  vss  vss  nmos_lvt  l=40n  nfin=1   $ 1 fin: 5 uA from the core
 Nina    ampm    vres tail vss  nmos_slvt l=40n  nfin=4   $ 4 fins: weak inversion at 2.5 uA
 Ninb    vamp    vgs  tail vss  nmos_slvt l=40n  nfin=4   $ equal to Nina
@@ -76,14 +76,14 @@ Noffa   vamp    en   vdd  vdd  pmos_rvt  l=20n  nfin=1   $ 1 fin: clamps vamp to
 Nocp    ib_cp   vbn  vss  vss  nmos_lvt  l=40n  nfin=2   $ 2 fins: 10 uA, matches Nn1
 Nopre   ib_pre  vbn  vss  vss  nmos_lvt  l=40n  nfin=2   $ 2 fins: 10 uA
 
-* ib_vco is 2.2 uA of constant-gm current (+59% from -40 to 125 C at tt) and
-* 17.9 uA of CTAT current (-6%).
+* ib_vco is 1.9 uA of constant-gm current (+59% from -40 to 125 C at tt) and
+* 18.1 uA of CTAT current (-5%).
 * Rweight sets the weight of the two and is the one value to retune against
 * the ring. With Rctat held, the change of ib_vco from -40 to 125 C at tt is
-* +4.5% at 0 (a plain mirror), +2.3% at 8k and -0.5% at 30k, while ib_vco at
-* 25 C falls from 22.7 to 19.9 uA. The CTAT share alone falls by 6%.
+* +4.9% at 0 (a plain mirror), +2.3% at 10k, 0 at 30k, -1.5% at 60k and -4.8%
+* with Novco_gm removed, while ib_vco at 25 C goes from 22.9 to 18.2 uA.
 Novco_gm ib_vco vbn  sgm  vss  nmos_lvt  l=40n  nfin=1   $ 1 fin: constant-gm share
-Rweight  sgm    vss  {24k*res_scale}  $ 24k: ib_vco flat within 0.7% at tt
+Rweight  sgm    vss  {30k*res_scale}  $ 30k: ib_vco flat within 0.7% at tt
 Novco_ct ib_vco vgs  vss  vss  nmos_rvt  l=40n  nfin=5   $ 5 fins: CTAT share, 5x Nvgs
 
 * -----------------------------------------------------------------------------
