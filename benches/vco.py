@@ -18,6 +18,7 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import vcomeas  # noqa: E402
+from ringstart import ring_start  # noqa: E402
 from spicerun import ERRORS, BenchError, SpiceRun  # noqa: E402
 from vcomeas import BANDS, COARSE_STEPS, FINE_CODES, FINE_MIDDLE, STAIRS  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
@@ -52,6 +53,12 @@ HOLD_PERIODS    = 2.5
 HOLD_WINDOW     = 0.8e-9
 
 FINE_ORDER      = (65, 127, 63, 32, 31, 16, 15, 8, 7, 4, 3, 2, 1, 0)
+
+# Supply pushing runs at the calibration setting, fine 64, vtune held at the
+# nominal vdd/2, each from its own DC start at its supply.
+PUSH_SUPPLIES   = (0.99, 1.01)
+PUSH_SETTLE     = 2.0e-9
+PUSH_PERIODS    = 10
 
 MARKER          = "@@vco-bench-done@@"
 
@@ -129,6 +136,7 @@ class Session(SpiceRun):
         self.step = step
         self.log = []
         self.process = None
+        self.starts = {}
 
     def open(self):
         environment = {key: value for key, value in os.environ.items()
@@ -173,11 +181,25 @@ class Session(SpiceRun):
         if code != 0:
             raise BenchError(f"ngspice exit code {code} (see {self.folder / 'session.log'})")
 
-    def sweep(self, name, slots):
+    def start(self, supply):
+        """.ic lines for the bias cell and the gate filter at this supply, run once each."""
+        key = f"{supply:.6g}"
+        if key not in self.starts:
+            cpu = self.cpu
+            self.starts[key] = "\n".join(ring_start(self, supply, name=f"ring_start_{key}"))
+
+            # close() counts this child with the session's own, so take it back out here
+            if self.process is not None:
+                self.cpu = cpu
+        return self.starts[key]
+
+    def sweep(self, name, slots, supply=None):
         """Simulate one slot sequence and return the crossings of out and outb."""
+        supply = self.vdd if supply is None else supply
         stop = place(slots)
         deck = self.folder / f"{name}.sp"
-        deck.write_text(self.fill(BENCHES / "vco_sweep.sp", **deck_fields(slots, self.vdd)))
+        deck.write_text(self.fill(BENCHES / "vco_sweep.sp", SUPPLY=f"{supply:.9g}",
+                                  START=self.start(supply), **deck_fields(slots, supply)))
         wave = self.folder / f"{name}.txt"
         wave.unlink(missing_ok=True)
         self.command(f"source {deck.name}")
@@ -279,6 +301,12 @@ def detail_slots(vdd, settings, sweep):
     return slots
 
 
+def push_slots(vdd, coarse, band, frequency):
+    window = PUSH_PERIODS / frequency
+    return [Slot("", coarse, band, FINE_MIDDLE, vdd / 2, STARTUP, 0.0),
+            Slot("push", coarse, band, FINE_MIDDLE, vdd / 2, PUSH_SETTLE, window)]
+
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
@@ -363,6 +391,18 @@ def run_bench(session, target):
                  "fine_span_high_pct", "fine_monotonic", "fine_least_rise_pct"):
         figures[name] = fine[name]
     lines.append(f"least fine rise: codes {fine['fine_least_rise']}")
+
+    # supply pushing at the calibration setting
+    pushed = []
+    for scale in PUSH_SUPPLIES:
+        push_set = push_slots(vdd, coarse, band, detail["centre +0"])
+        edges = session.sweep(f"vco_push_{scale:g}", push_set, supply=scale * vdd)
+        pushed.append(measure(edges, push_set)["push"])
+    low, high = (scale * vdd for scale in PUSH_SUPPLIES)
+    figures["pushing_pct_per_v"] = vcomeas.pushing(pushed[0], pushed[1], low, high)
+    figures["pushing_abs_pct_per_v"] = abs(figures["pushing_pct_per_v"])
+    figures["pushing_f_low_ghz"] = pushed[0] / 1e9
+    figures["pushing_f_high_ghz"] = pushed[1] / 1e9
     return figures, lines
 
 

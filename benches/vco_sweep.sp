@@ -14,7 +14,10 @@ Mitrel vco bench: one sweep of the oscillator on its real loads
 * overlap_min_pct by 0.4% and the fine figures by 0.05%. local_gain_dev_pct
 * moved by up to 0.12 points, which is 7 ppm of frequency on one stair.
 * Every run starts from uic with the ring and divider disabled, because the
-* operating point fails at -40 C with the bias cell in place.
+* operating point fails at -40 C with the bias cell in place. The bias cell,
+* ib_vco, the ring's gate filter and vdd start at their DC values from a
+* separate operating point of the bias cell and the stopped ring
+* (scripts/ringstart.py), since the filter alone takes microseconds to settle.
 
 .include @HEADER@
 .include @NETLIST@
@@ -23,7 +26,7 @@ Mitrel vco bench: one sweep of the oscillator on its real loads
 * Supply and bias
 * -----------------------------------------------------------------------------
 
-Vdd      vdd      0  {vdd}
+Vdd      vdd      0  @SUPPLY@
 
 * ib_vco from the bias cell, with the pump and filter diodes on its other outputs
 xbias    vdd 0 vdd ib_cp ib_vco ib_pre bias
@@ -42,7 +45,7 @@ Cw_pre   ib_pre   0  {1f*wire_scale}
 Vtune    tsrc     0  pwl(@VTUNE@)
 Rtune    tsrc     vtune  {2k*res_scale}
 
-Ven      ensrc    0  pwl(0 0 50p 0 70p {vdd})
+Ven      ensrc    0  pwl(0 0 50p 0 70p @SUPPLY@)
 Ren      ensrc    en     1k
 
 Vc1      c1src    0  pwl(@COARSE1@)
@@ -92,5 +95,7 @@ Cw_q1    q1       0  {1f*wire_scale}
 Cw_qb1   qb1      0  {1f*wire_scale}
 
 .save v(out) v(outb)
+
+@START@
 
 .end

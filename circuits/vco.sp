@@ -115,16 +115,18 @@ xinv_b0   band0  hold0  vdd vss vco_inv
 * Bias and tuning current
 * -----------------------------------------------------------------------------
 
-* ib_vco termination
-Nib     ib_vco  ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=4    $ 4 fins: 20 uA at moderate inversion
+* ib_vco diode and gate filter
+Nib     ib_vco  ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=4    $ 4 fins: 5 uA a fin, the density of every mirror below
 
-* The ring current is set by resistors into the nbias diode rather than by
-* ib_vco. At about 5 uA a fin the diode voltage moves by only 20 mV from -40 to
-* 125 C, so the ring current and frequency hold over temperature, whereas
-* ib_vco rises by half over that range.
+* The filter holds the mirror gate through standby and the ring is stopped at
+* its starving gates instead, so a wake finds the gate settled. Its capacitor
+* goes to vdd to keep the mirror's Vsg steady against supply ripple above the
+* pole. A 40k resistor keeps its own noise near that of the filtered core.
+Rgate   ib_vco     bias_gate  {40k*res_scale}                    $ 40k x 8 pF: 320 ns, pole near 500 kHz
+Cgate   bias_gate  vdd        {8p*cap_scale}
 
 * fixed share
-Rfix    vdd     fixsrc  {2.7k*res_scale}                         $ 2.7k: about 85 uA at tt, nbias near 0.37 V
+Nfix    fixsrc  bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=17   $ 17:4 of ib_vco, about 85 uA at tt
 Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=12   $ 12 fins: small drop at 85 uA
 
 * The NMOS and PMOS paths add their slopes at nbias. Each one bends where its
@@ -150,13 +152,12 @@ Ntupm   nbias   tupn    vss    vss  nmos_lvt   l=40n  nfin=2    $ half mirror ou
 * Fine current DAC
 * -----------------------------------------------------------------------------
 
-* Rfina and a 4-fin diode copy about a fifth of the fixed share, so the unit
-* tracks the ring current. A 1:4 mirror and a 32-fin slice diode give a 130 nA
-* unit at tt. The DAC sources fine x unit into nbias and a 2-fin sink takes
-* 64 units back out, so code 64 leaves the ring current where it was without
-* the DAC.
-Rfina   vdd     fina    {13.3k*res_scale}                        $ 13.3k: sets the fine step near 0.1%
-Nfineen fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: its 0.12 V drop is part of the reference
+* A 4-fin copy of ib_vco feeds the 4-fin diode fdn, so the unit tracks the
+* fixed share. A 1:4 mirror and a 32-fin slice diode give a 150 nA unit at
+* tt. The DAC sources fine x unit into nbias and a 2-fin sink takes 64 units
+* back out, so code 64 leaves the ring current where it was without the DAC.
+Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=4    $ 4 fins: 20 uA, sets the fine step near 0.1%
+Nfineen fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: switch only, the mirror sets the current
 Nfdn    fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=4    $ 4 fins: near the density of Nbias
 Nfsink  nbias   fdn     vss    vss  nmos_lvt   l=40n  nfin=2    $ 2 fins: takes back code 64
 Nfineb  fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=1    $ 1 fin: a quarter into the slice diode
@@ -254,6 +255,7 @@ Cw_hold2     hold2     vss  {0.15f*wire_scale}
 Cw_hold1     hold1     vss  {0.15f*wire_scale}
 Cw_hold0     hold0     vss  {0.15f*wire_scale}
 Cw_fixsrc    fixsrc    vss  {0.15f*wire_scale}
+Cw_gate      bias_gate vss  {0.15f*wire_scale}
 Cw_tupen     tupen     vss  {0.15f*wire_scale}
 Cw_tupsrc    tupsrc    vss  {0.15f*wire_scale}
 Cw_tupn      tupn      vss  {0.15f*wire_scale}

@@ -200,6 +200,21 @@ def gain_figures(offsets, frequencies):
 
 
 # -----------------------------------------------------------------------------
+# Supply pushing
+# -----------------------------------------------------------------------------
+
+def pushing(f_low, f_high, vdd_low, vdd_high):
+    """Frequency change per volt of supply in % of the mean frequency, signed."""
+    values = np.array([f_low, f_high, vdd_low, vdd_high], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise MeasureError("pushing needs two positive frequencies and supplies")
+    if not vdd_high > vdd_low:
+        raise MeasureError("pushing needs the higher supply second")
+    middle = (f_low + f_high) / 2
+    return (f_high - f_low) / (vdd_high - vdd_low) / middle * 100
+
+
+# -----------------------------------------------------------------------------
 # Fine DAC
 # -----------------------------------------------------------------------------
 

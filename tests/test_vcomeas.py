@@ -300,3 +300,19 @@ def test_control_waveform_changes_only_at_slot_starts():
                                    2e-9, VDD, 2e-9 + bench.EDGE, 0])
     band2 = bench.pwl(slots, bench.bit_levels(slots, "band", 2, VDD)).split()
     assert [float(x) for x in band2] == pytest.approx([0, 0, 1e-9, 0, 1e-9 + bench.EDGE, VDD])
+
+
+# -----------------------------------------------------------------------------
+# Supply pushing
+# -----------------------------------------------------------------------------
+
+def test_pushing_known_answer_and_sign():
+    assert vcomeas.pushing(4.8e9, 4.9e9, 0.693, 0.707) == pytest.approx(147.275, rel=1e-4)
+    assert vcomeas.pushing(4.9e9, 4.8e9, 0.693, 0.707) == pytest.approx(-147.275, rel=1e-4)
+
+
+@pytest.mark.parametrize("args", [(4.8e9, 4.9e9, 0.707, 0.693), (4.8e9, 4.9e9, 0.7, 0.7),
+                                  (float("nan"), 4.9e9, 0.693, 0.707), (0.0, 4.9e9, 0.693, 0.707)])
+def test_pushing_refuses_bad_input(args):
+    with pytest.raises(MeasureError):
+        vcomeas.pushing(*args)
