@@ -4,7 +4,8 @@ Mitrel bias bench: start-up, output currents and drift of the bias cell
 * =============================================================================
 * The start-up runs from uic with every node at zero, because operating points
 * at -40 C fail with the cell off. en rises at 5 ns, long after the supply.
-* Converged at a 20 ps maximum step (10 ps moved start_ns by under 1%).
+* Converged at a 20 ps maximum step. At tt, 25 C start_ns read 5.489 ns,
+* against 5.529 ns at 10 ps and 5.520 ns at 5 ps.
 
 .include @HEADER@
 .include @NETLIST@
