@@ -19,7 +19,7 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT / "scripts"))
 import vcomeas  # noqa: E402
 from ringstart import ring_start  # noqa: E402
-from spicerun import ERRORS, BenchError, SpiceRun  # noqa: E402
+from spicerun import ERRORS, BenchError, SpiceRun, corner_param  # noqa: E402
 from vcomeas import BANDS, COARSE_STEPS, FINE_CODES, FINE_MIDDLE, STAIRS  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -30,24 +30,38 @@ TARGET          = 4.84e9
 WINDOW_EDGE     = 0.20          # window ends sit 0.20 V inside the rails
 EDGE            = 20e-12
 
-# Run at a 3 ps maximum step (see the deck for its difference from 2 ps).
+# Every run takes a maximum step of one fortieth of the fastest period it can
+# reach, from 3 to 5 ps (see the deck for both against 3 ps fixed). A 10 ps
+# step stopped at tt with a time step too small.
 STEP            = 3e-12
+STEP_LONGEST    = 5e-12
+STEPS_PER_CYCLE = 40
+TOP_RATIO       = 1.25          # window top over bottom, above any band's tuning
+FASTEST_MARGIN  = 1.1           # fine 127 and the top stair against the window top
 
-STARTUP         = 3.0e-9        # bias and ring start from uic
-SETTLE_BITS     = (0.2e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.6e-9)
-SETTLE_COARSE   = 2.0e-9        # also the step between window ends
-SETTLE_VTUNE    = 1.5e-9
-SETTLE_FINE     = 2.0e-9
+STARTUP         = 1.0e-9        # ring start after the DC start of its bias
+
+# Band settling by bit, at tt passives. A bit that opens its capacitor waits
+# for the plate to discharge through its hold resistor, so it takes longer
+# than one that closes it. Both scale with res_scale x cap_scale.
+SETTLE_OPEN     = (0.1e-9, 0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9)
+SETTLE_CLOSE    = (0.1e-9, 0.1e-9, 0.1e-9, 0.2e-9, 0.3e-9)
+SETTLE_ENDS     = 0.3e-9        # vtune from one window end to the other
+SETTLE_VTUNE    = 0.8e-9
+SETTLE_FINE     = 1.0e-9
 SETTLE_PROBE    = 0.4e-9
+PUSH_SETTLE     = 1.0e-9
 
 # Probe windows by coarse step. Each must hold 1.5 periods of band 0 at the
 # window bottom at the slowest corner, because nothing is known before it.
 PROBE_WINDOWS   = (1.5e-9, 1.0e-9, 0.8e-9, 0.6e-9)
 
-# A sweep window holds 1.5 periods of the estimate, so that out or outb has
-# two crossings of one direction inside it at any phase. The estimate came
-# out an upper bound at tt, so the margin covers only the probe's own error.
-SWEEP_PERIODS   = 1.5
+# The three ring nodes cross in turn about every sixth of a period, so a
+# window of 1.25 periods of the estimate holds two crossings of one node in
+# one direction at any phase. The estimate came out an upper bound at tt, so
+# the margin covers only the probe's own error.
+SIGNALS         = ("v(out)", "v(outb)", "v(xvco.ring1)", "v(xvco.ring2)", "v(xvco.ring3)")
+SWEEP_PERIODS   = 1.25
 SWEEP_MARGIN    = 1.1
 HOLD_PERIODS    = 2.5
 HOLD_WINDOW     = 0.8e-9
@@ -57,7 +71,6 @@ FINE_ORDER      = (65, 127, 63, 32, 31, 16, 15, 8, 7, 4, 3, 2, 1, 0)
 # Supply pushing runs at the calibration setting, fine 64, vtune held at the
 # nominal vdd/2, each from its own DC start at its supply.
 PUSH_SUPPLIES   = (0.99, 1.01)
-PUSH_SETTLE     = 2.0e-9
 PUSH_PERIODS    = 10
 
 MARKER          = "@@vco-bench-done@@"
@@ -131,12 +144,16 @@ def deck_fields(slots, vdd):
 class Session(SpiceRun):
     """ngspice in pipe mode, one process for every sweep of a run."""
 
-    def __init__(self, folder, header, netlist, step):
+    def __init__(self, folder, header, netlist, step, fixed_step=False):
         super().__init__(folder, header, netlist)
         self.step = step
+        self.fixed_step = fixed_step
+        self.settle_scale = (corner_param(self.header, "res_scale")
+                             * corner_param(self.header, "cap_scale"))
         self.log = []
         self.process = None
         self.starts = {}
+        self.repeated = []
 
     def open(self):
         environment = {key: value for key, value in os.environ.items()
@@ -193,9 +210,10 @@ class Session(SpiceRun):
                 self.cpu = cpu
         return self.starts[key]
 
-    def sweep(self, name, slots, supply=None):
+    def sweep(self, name, slots, supply=None, step=None):
         """Simulate one slot sequence and return the crossings of out and outb."""
         supply = self.vdd if supply is None else supply
+        step = self.step if step is None or self.fixed_step else step
         stop = place(slots)
         deck = self.folder / f"{name}.sp"
         deck.write_text(self.fill(BENCHES / "vco_sweep.sp", SUPPLY=f"{supply:.9g}",
@@ -204,14 +222,24 @@ class Session(SpiceRun):
         wave.unlink(missing_ok=True)
         self.command(f"source {deck.name}")
         stop = float(f"{stop:.9g}")
-        self.command(f"tran {self.step:.4g} {stop:.9g} 0 {self.step:.4g} uic")
-        self.command(f"wrdata {wave.name} v(out) v(outb)\ndestroy all")
+
+        # A longer step can stop with a time step too small (ff, -40 C at 5 ps),
+        # so such a run is repeated at STEP, which ran at every corner.
+        try:
+            self.command(f"tran {STEP:.4g} {stop:.9g} 0 {step:.4g} uic")
+        except BenchError as error:
+            if step <= self.step or "timestep too small" not in str(error).lower():
+                raise
+            self.repeated.append(name)
+            self.command(f"destroy all\nsource {deck.name}")
+            self.command(f"tran {STEP:.4g} {stop:.9g} 0 {self.step:.4g} uic")
+        self.command(f"wrdata {wave.name} {' '.join(SIGNALS)}\ndestroy all")
 
         waves = read_wrdata(wave)
         time = waves["time"]
         if time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f}")
-        return vcomeas.edge_sets(time, [waves["v(out)"], waves["v(outb)"]], self.vdd / 2)
+        return vcomeas.edge_sets(time, [waves[signal] for signal in SIGNALS], supply / 2)
 
 
 def measure(edges, slots):
@@ -240,8 +268,24 @@ def probe_slots(vdd):
     return slots
 
 
-def sweep_slots(vdd, probe):
-    """Every setting at the window bottom, then at its top, bands in Gray order.
+def band_settle(previous, band, scale):
+    """Settling after a Gray step, set by the bit that changes and its direction."""
+    bit = (band ^ previous).bit_length() - 1
+    table = SETTLE_OPEN if band >> bit & 1 else SETTLE_CLOSE
+    return table[bit] * scale
+
+
+def run_step(fastest):
+    """Maximum step of a run whose highest frequency is fastest."""
+    return min(STEP_LONGEST, max(STEP, 1 / (fastest * STEPS_PER_CYCLE)))
+
+
+def sweep_step(probe, coarse):
+    return run_step(probe[f"{coarse} {BANDS - 1}"] * TOP_RATIO)
+
+
+def sweep_slots(vdd, probe, coarse, scale):
+    """Every band of one coarse step at the window bottom, then at its top, in Gray order.
 
     A slot's window scales with the period at the window bottom, taken
     linear in band between the probe's band 0 and band 31 because a binary
@@ -250,23 +294,20 @@ def sweep_slots(vdd, probe):
     """
     level = levels(vdd)
     last = BANDS - 1
-    slots = [Slot("", 0, 0, FINE_MIDDLE, level["bottom"], STARTUP, 0.0)]
-    for name, order in (("bottom", range(COARSE_STEPS)),
-                        ("top", range(COARSE_STEPS - 1, -1, -1))):
-        for position, coarse in enumerate(order):
-            first, final = 1 / probe[f"{coarse} 0"], 1 / probe[f"{coarse} {last}"]
-            sequence = range(BANDS) if position % 2 == 0 else range(BANDS - 1, -1, -1)
-            previous = None
-            for index in sequence:
-                band = gray(index)
-                if previous is None:
-                    settle = SETTLE_COARSE
-                else:
-                    settle = SETTLE_BITS[(band ^ previous).bit_length() - 1]
-                period = first + (final - first) * band / last
-                slots.append(Slot(f"{coarse} {band} {name}", coarse, band, FINE_MIDDLE,
-                                  level[name], settle, SWEEP_PERIODS * SWEEP_MARGIN * period))
-                previous = band
+    first, final = 1 / probe[f"{coarse} 0"], 1 / probe[f"{coarse} {last}"]
+    slots = [Slot("", coarse, 0, FINE_MIDDLE, level["bottom"], STARTUP, 0.0)]
+    previous = 0
+    for name, sequence in (("bottom", range(BANDS)), ("top", range(last, -1, -1))):
+        for index in sequence:
+            band = gray(index)
+            if band == previous:
+                settle = SETTLE_ENDS
+            else:
+                settle = band_settle(previous, band, scale)
+            period = first + (final - first) * band / last
+            slots.append(Slot(f"{coarse} {band} {name}", coarse, band, FINE_MIDDLE,
+                              level[name], settle, SWEEP_PERIODS * SWEEP_MARGIN * period))
+            previous = band
     slots[1].settle = 0.0
     return slots
 
@@ -275,28 +316,17 @@ def hold_window(frequency):
     return max(HOLD_WINDOW, HOLD_PERIODS / frequency)
 
 
-def detail_slots(vdd, settings, sweep):
-    """Gain stairs at the given settings, then the fine codes at the last of them.
-
-    The stairs of every setting but the last run down and up in turn, so
-    that vtune steps by one stair at a time. The last setting ends at vdd/2,
-    where the fine codes follow.
-    """
-    slots = []
-    for number, (name, coarse, band) in enumerate(settings):
-        window = hold_window(sweep[f"{coarse} {band} bottom"])
-        if number == len(settings) - 1:
-            offsets = [offset for offset in STAIRS if offset] + [0.0]
-        else:
-            offsets = STAIRS if number % 2 == 0 else STAIRS[::-1]
-        for step, offset in enumerate(offsets):
-            settle = SETTLE_VTUNE if step else SETTLE_COARSE
-            slots.append(Slot(f"{name} {offset * 1e3:+.0f}", coarse, band, FINE_MIDDLE,
-                              vdd / 2 + offset, settle, window))
-    for code in FINE_ORDER:
-        slots.append(Slot(f"fine {code}", coarse, band, code, vdd / 2, SETTLE_FINE, window))
-    first = slots[0]
-    slots.insert(0, Slot("", first.coarse, first.band, FINE_MIDDLE, first.vtune, STARTUP, 0.0))
+def detail_slots(vdd, name, coarse, band, sweep, fine=False):
+    """Gain stairs at one setting, ending at vdd/2 and the fine codes when asked."""
+    window = hold_window(sweep[f"{coarse} {band} bottom"])
+    offsets = [offset for offset in STAIRS if offset] + [0.0] if fine else list(STAIRS)
+    slots = [Slot("", coarse, band, FINE_MIDDLE, vdd / 2 + offsets[0], STARTUP, 0.0)]
+    for offset in offsets:
+        slots.append(Slot(f"{name} {offset * 1e3:+.0f}", coarse, band, FINE_MIDDLE,
+                          vdd / 2 + offset, SETTLE_VTUNE, window))
+    if fine:
+        for code in FINE_ORDER:
+            slots.append(Slot(f"fine {code}", coarse, band, code, vdd / 2, SETTLE_FINE, window))
     slots[1].settle = 0.0
     return slots
 
@@ -335,9 +365,12 @@ def run_bench(session, target):
     probe_set = probe_slots(vdd)
     probe = measure(session.sweep("vco_probe", probe_set), probe_set)
 
-    # every setting at both ends of the window
-    sweep_set = sweep_slots(vdd, probe)
-    sweep = measure(session.sweep("vco_sweep", sweep_set), sweep_set)
+    # every setting at both ends of the window, one run for each coarse step
+    sweep = {}
+    for coarse in range(COARSE_STEPS):
+        sweep_set = sweep_slots(vdd, probe, coarse, session.settle_scale)
+        edges = session.sweep(f"vco_sweep_{coarse}", sweep_set, step=sweep_step(probe, coarse))
+        sweep.update(measure(edges, sweep_set))
     bottom = np.array([[sweep[f"{c} {b} bottom"] for b in range(BANDS)]
                        for c in range(COARSE_STEPS)])
     top = np.array([[sweep[f"{c} {b} top"] for b in range(BANDS)]
@@ -354,8 +387,12 @@ def run_bench(session, target):
     # then the fine codes there
     coarse, band = vcomeas.calibration_setting(bottom, top, target)
     settings = [("low", 0, 0), ("high", top_coarse, last), ("centre", coarse, band)]
-    detail_set = detail_slots(vdd, settings, sweep)
-    detail = measure(session.sweep("vco_detail", detail_set), detail_set)
+    detail = {}
+    for name, coarse_step, band_step in settings:
+        detail_set = detail_slots(vdd, name, coarse_step, band_step, sweep, name == "centre")
+        fastest = sweep[f"{coarse_step} {band_step} top"] * FASTEST_MARGIN
+        edges = session.sweep(f"vco_detail_{name}", detail_set, step=run_step(fastest))
+        detail.update(measure(edges, detail_set))
     gains = {name: stair_gain(detail, name) for name, _, _ in settings}
     fine_map = {code: detail[f"fine {code}"] for code in FINE_ORDER}
     fine_map[FINE_MIDDLE] = detail["centre +0"]
@@ -396,7 +433,8 @@ def run_bench(session, target):
     pushed = []
     for scale in PUSH_SUPPLIES:
         push_set = push_slots(vdd, coarse, band, detail["centre +0"])
-        edges = session.sweep(f"vco_push_{scale:g}", push_set, supply=scale * vdd)
+        edges = session.sweep(f"vco_push_{scale:g}", push_set, supply=scale * vdd,
+                              step=run_step(detail["centre +0"] * FASTEST_MARGIN))
         pushed.append(measure(edges, push_set)["push"])
     low, high = (scale * vdd for scale in PUSH_SUPPLIES)
     figures["pushing_pct_per_v"] = vcomeas.pushing(pushed[0], pushed[1], low, high)
@@ -409,6 +447,8 @@ def run_bench(session, target):
 def main():
     parser = argparse.ArgumentParser(description="Oscillator range, overlap, gain and fine bench.")
     parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
+    parser.add_argument("--fixed-step", action="store_true",
+                        help="run the sweeps at --step too, for a convergence check")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -416,7 +456,8 @@ def main():
     if not (args.header and args.netlist and args.dir):
         parser.error("give SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR or --header --netlist --dir")
 
-    session = Session(pathlib.Path(args.dir), args.header, args.netlist, args.step * 1e-12)
+    session = Session(pathlib.Path(args.dir), args.header, args.netlist, args.step * 1e-12,
+                      args.fixed_step)
     status = 0
     try:
         session.open()
@@ -431,6 +472,8 @@ def main():
             print(f"vco: {error}", file=sys.stderr)
             status = 1
     if status == 0:
+        if session.repeated:
+            lines.append(f"repeated at {args.step:g} ps: {', '.join(session.repeated)}")
         report(figures, lines)
     print(f"cpu_s = {session.cpu:.1f}")
     print(f"step_ps = {args.step:g}")

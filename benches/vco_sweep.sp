@@ -2,17 +2,20 @@ Mitrel vco bench: one sweep of the oscillator on its real loads
 * =============================================================================
 * vco_sweep.sp  Oscillator sweep deck filled in by benches/vco.py
 * =============================================================================
-* Runs at a 3 ps maximum step (vco.py), to hold the sweep near 6.5 minutes of
-* CPU a run. Against 2 ps at tt (-40, 25 and 125 C, one run each) the
-* frequencies read up to 0.28% lower (10.6 GHz, coarse 3 band 31) and 0.055%
-* lower at the calibration setting, tune_min_pct up to 0.11 points lower,
-* overlap_min_pct within 0.023 points, the fine figures within 0.008 points,
-* and local_gain_dev_pct 0.10 to 0.43 points higher; CPU fell from 535-562 s
-* to 390-396 s a run.
-* On an earlier, faster ring, 2 ps against 1 ps (tt, 25 C) moved the frequencies
-* by 0.3% at most (15.7 GHz, coarse 3 band 31) and under 0.05% below 5 GHz,
-* overlap_min_pct by 0.4% and the fine figures by 0.05%. local_gain_dev_pct
-* moved by up to 0.12 points, which is 7 ppm of frequency on one stair.
+* Each run takes a maximum step of a fortieth of the fastest period it
+* reaches, from 3 to 5 ps (vco.py). Against the same bench at 3 ps throughout
+* (tt, 25 C, one run each) every figure moved by under 0.5% except the local
+* gain deviations of the low and centre settings, by 0.13 and 0.09 points
+* (local_gain_dev_pct itself by under 0.001 points), and CPU fell from 476 s
+* to 389 s. A run that stops at the longer step is repeated at 3 ps.
+* On the earlier resistor-fed ring, 3 ps against 2 ps at tt (-40, 25 and 125 C)
+* read the frequencies up to 0.28% lower (10.6 GHz, coarse 3 band 31),
+* tune_min_pct up to 0.11 points lower, overlap_min_pct within 0.023 points,
+* the fine figures within 0.008 points and local_gain_dev_pct 0.10 to 0.43
+* points higher. On a still earlier ring, 2 ps against 1 ps (tt, 25 C) moved
+* the frequencies by 0.3% at most (15.7 GHz) and under 0.05% below 5 GHz.
+* The ring nodes are saved besides out and outb, because their six crossings
+* a period let a window of 1.25 periods hold a whole period of one of them.
 * Every run starts from uic with the ring and divider disabled, because the
 * operating point fails at -40 C with the bias cell in place. The bias cell,
 * ib_vco, the ring's gate filter and vdd start at their DC values from a
@@ -94,7 +97,8 @@ Cw_ib1   ib1      0  {1f*wire_scale}
 Cw_q1    q1       0  {1f*wire_scale}
 Cw_qb1   qb1      0  {1f*wire_scale}
 
-.save v(out) v(outb)
+.option klu
+.save v(out) v(outb) v(xvco.ring1) v(xvco.ring2) v(xvco.ring3)
 
 @START@
 

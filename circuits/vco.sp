@@ -126,7 +126,7 @@ Rgate   ib_vco     bias_gate  {40k*res_scale}                    $ 40k x 8 pF: 3
 Cgate   bias_gate  vdd        {8p*cap_scale}
 
 * fixed share
-Nfix    fixsrc  bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=17   $ 17:4 of ib_vco, about 85 uA at tt
+Nfix    fixsrc  bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=18   $ 18:4 of ib_vco, about 85 uA at tt
 Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=12   $ 12 fins: small drop at 85 uA
 
 * The NMOS and PMOS paths add their slopes at nbias. Each one bends where its
@@ -144,24 +144,24 @@ Ntuneon nbias   enb     tunesrc2 vdd pmos_lvt  l=20n  nfin=4    $ 4 fins: small 
 * PMOS tuning path
 Ntupen  tupen   enb     vdd    vdd  pmos_lvt   l=20n  nfin=8    $ 8 fins: a few hundred ohms beside Rtunp
 Rtunp   tupen   tupsrc  {13k*res_scale}                          $ 13k: equal to Rtune
-Ntup    tupn    vtune   tupsrc vdd  pmos_lvt   l=40n  nfin=48   $ 48 fins: twice Ntune for the weaker PMOS
-Ntupd   tupn    tupn    vss    vss  nmos_lvt   l=40n  nfin=4    $ 4 fins: diode of the sink mirror
-Ntupm   nbias   tupn    vss    vss  nmos_lvt   l=40n  nfin=2    $ half mirror out of nbias
+Ntup    tupn    vtune   tupsrc vdd  pmos_slvt  l=40n  nfin=48   $ 48 fins: twice Ntune; SLVT keeps its gain to the window top at ss
+Ntupd   tupn    tupn    vss    vss  nmos_lvt   l=40n  nfin=5    $ 5 fins: diode of the sink mirror
+Ntupm   nbias   tupn    vss    vss  nmos_lvt   l=40n  nfin=2    $ 2/5 mirror out of nbias, balances the NMOS path
 
 * -----------------------------------------------------------------------------
 * Fine current DAC
 * -----------------------------------------------------------------------------
 
-* A 4-fin copy of ib_vco feeds the 4-fin diode fdn, so the unit tracks the
-* fixed share. A 1:4 mirror and a 32-fin slice diode give a 150 nA unit at
+* A 3-fin copy of ib_vco feeds the 4-fin diode fdn, so the unit tracks the
+* fixed share. A 1:4 mirror and a 32-fin slice diode give a 117 nA unit at
 * tt. The DAC sources fine x unit into nbias and a 2-fin sink takes 64 units
 * back out, so code 64 leaves the ring current where it was without the DAC.
-Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=4    $ 4 fins: 20 uA, sets the fine step near 0.1%
+Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=3    $ 3 fins: 15 uA, sets the fine step near 0.1%
 Nfineen fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: switch only, the mirror sets the current
 Nfdn    fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=4    $ 4 fins: near the density of Nbias
 Nfsink  nbias   fdn     vss    vss  nmos_lvt   l=40n  nfin=2    $ 2 fins: takes back code 64
 Nfineb  fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=1    $ 1 fin: a quarter into the slice diode
-Nfdp    fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 130 nA a fin
+Nfdp    fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 117 nA a fin
 
 * Each slice gate is passed from fdp or pulled to vdd, so no switch carries
 * ring current. RVT keeps an off slice under 0.5% of its on current at 125 C,
@@ -191,6 +191,9 @@ Nfu1     fg1     fine1   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds 
 Nfu0     fg0     fine0   vdd    vdd  pmos_rvt   l=20n  nfin=1    $ 1 fin: holds the slice off
 
 * ring bias and PMOS replica
+* Standby clamps nbias low and pbias high, and the coarse leg gates follow
+* them through their pass gates, so the ring stops while the ib_vco diode and
+* the gate filter stay biased.
 Nbias   nbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=16   $ 16 fins: starving devices near 0.37 V
 Nbiasoff nbias  enb     vss    vss  nmos_lvt   l=20n  nfin=2    $ 2 fins: holds nbias low when off
 Nrep    pbias   nbias   vss    vss  nmos_lvt   l=40n  nfin=16   $ equal to Nbias: replica current

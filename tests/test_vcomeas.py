@@ -278,14 +278,35 @@ def test_sweep_switches_one_capacitor_a_slot():
     bench = load_bench()
     probe = {f"{c} {b}": 3e9 * 1.5 ** c * (1 + 0.01 * b)
              for c in range(COARSE_STEPS) for b in (0, BANDS - 1)}
-    slots = bench.sweep_slots(VDD, probe)[1:]
-    labels = [slot.label for slot in slots]
+    labels = []
+    for coarse in range(COARSE_STEPS):
+        slots = bench.sweep_slots(VDD, probe, coarse, 1.0)[1:]
+        labels += [slot.label for slot in slots]
+        assert {slot.coarse for slot in slots} == {coarse}
+        for before, after in zip(slots, slots[1:]):
+            if before.vtune == after.vtune:
+                assert bin(before.band ^ after.band).count("1") == 1
+            else:
+                assert before.band == after.band
     assert len(labels) == len(set(labels)) == 2 * COARSE_STEPS * BANDS
-    for before, after in zip(slots, slots[1:]):
-        if before.coarse == after.coarse and before.vtune == after.vtune:
-            assert bin(before.band ^ after.band).count("1") == 1
-        else:
-            assert before.band == after.band
+
+
+def test_band_settle_follows_the_bit_and_its_direction():
+    bench = load_bench()
+    assert bench.band_settle(15, 31, 1.0) == bench.SETTLE_OPEN[4]
+    assert bench.band_settle(31, 15, 1.0) == bench.SETTLE_CLOSE[4]
+    assert bench.band_settle(2, 3, 1.38) == pytest.approx(bench.SETTLE_OPEN[0] * 1.38)
+    assert bench.SETTLE_OPEN[4] > bench.SETTLE_CLOSE[4]
+
+
+def test_sweep_step_follows_the_fastest_period():
+    bench = load_bench()
+    probe = {"0 31": 5e9, "1 31": 1e9, "3 31": 10e9}
+    assert bench.sweep_step(probe, 0) == pytest.approx(
+        1 / (5e9 * bench.TOP_RATIO * bench.STEPS_PER_CYCLE))
+    assert bench.STEP < bench.sweep_step(probe, 0) < bench.STEP_LONGEST
+    assert bench.sweep_step(probe, 1) == bench.STEP_LONGEST
+    assert bench.sweep_step(probe, 3) == bench.STEP
 
 
 def test_control_waveform_changes_only_at_slot_starts():
