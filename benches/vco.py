@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# vco.py  Range, overlap, gain and fine sweep of the oscillator
+# vco.py  Range, overlap, gain, fine and pushing of the oscillator
 # =============================================================================
 
 import argparse

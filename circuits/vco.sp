@@ -121,21 +121,22 @@ Nib     ib_vco  ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=4    $ 4 fins: 5 uA a
 * The filter holds the mirror gate through standby and the ring is stopped at
 * its starving gates instead, so a wake finds the gate settled. Its capacitor
 * goes to vdd to keep the mirror's Vsg steady against supply ripple above the
-* pole. A 40k resistor keeps its own noise near that of the filtered core.
+* pole. The resistor is kept small and the capacitor large, because at one
+* pole the resistor's own noise above it falls with the square root of R.
 Rgate   ib_vco     bias_gate  {40k*res_scale}                    $ 40k x 8 pF: 320 ns, pole near 500 kHz
 Cgate   bias_gate  vdd        {8p*cap_scale}
 
 * fixed share
-Nfix    fixsrc  bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=18   $ 18:4 of ib_vco, about 85 uA at tt
-Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=12   $ 12 fins: small drop at 85 uA
+Nfix    fixsrc  bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=18   $ 18:4 of the 20 uA ib_vco
+Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=12   $ 12 fins: small drop at the fixed share
 
 * The NMOS and PMOS paths add their slopes at nbias. Each one bends where its
 * device nears threshold at one end of the window, and the bends cancel around
 * vdd/2, as do their temperature drifts.
 
 * NMOS tuning path
-Ntune   tunep   vtune   tunesrc vss nmos_lvt   l=40n  nfin=24   $ 24 fins: low Vgs keeps it on at the window bottom
-Rtune   tunesrc tuneen  {13k*res_scale}                          $ 13k: 8 uA at vdd/2, gain near 45 %/V
+Ntune   tunep   vtune   tunesrc vss nmos_slvt  l=40n  nfin=24   $ 24 fins, SLVT: stays on at the window bottom at ss, -40 C
+Rtune   tunesrc tuneen  {13k*res_scale}                          $ 13k: sets the NMOS path's gain
 Ntunen  tuneen  en      vss    vss  nmos_lvt   l=20n  nfin=8    $ 8 fins: a few hundred ohms beside Rtune
 Ntuned  tunep   tunep   vdd    vdd  pmos_slvt  l=40n  nfin=6    $ 6 fins: low Vsg keeps Ntune saturated
 Ntunem  tunesrc2 tunep  vdd    vdd  pmos_slvt  l=40n  nfin=4    $ 2/3 mirror: tilts the gain against the ring
