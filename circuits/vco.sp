@@ -153,16 +153,16 @@ Ntupm   nbias   tupn    vss    vss  nmos_lvt   l=40n  nfin=2    $ 2/5 mirror out
 * Fine current DAC
 * -----------------------------------------------------------------------------
 
-* A 3-fin copy of ib_vco feeds the 4-fin diode fdn, so the unit tracks the
-* fixed share. A 1:4 mirror and a 32-fin slice diode give a 117 nA unit at
+* A 5-fin copy of ib_vco feeds the 6-fin diode fdn, so the unit tracks the
+* fixed share. A 1:6 mirror and a 32-fin slice diode give a 130 nA unit at
 * tt. The DAC sources fine x unit into nbias and a 2-fin sink takes 64 units
 * back out, so code 64 leaves the ring current where it was without the DAC.
-Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=3    $ 3 fins: 15 uA, sets the fine step near 0.1%
+Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=5    $ 5 fins: 25 uA, fine spans 4.5% at ss with margin
 Nfineen fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: switch only, the mirror sets the current
-Nfdn    fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=4    $ 4 fins: near the density of Nbias
+Nfdn    fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=6    $ 6 fins: near the density of Nbias
 Nfsink  nbias   fdn     vss    vss  nmos_lvt   l=40n  nfin=2    $ 2 fins: takes back code 64
-Nfineb  fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=1    $ 1 fin: a quarter into the slice diode
-Nfdp    fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 117 nA a fin
+Nfineb  fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=1    $ 1 fin: a sixth into the slice diode
+Nfdp    fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 130 nA a fin
 
 * Each slice gate is passed from fdp or pulled to vdd, so no switch carries
 * ring current. RVT keeps an off slice under 0.5% of its on current at 125 C,
