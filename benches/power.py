@@ -14,6 +14,7 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT / "scripts"))
+import cycles  # noqa: E402
 import loop  # noqa: E402
 import powermeas  # noqa: E402
 from spicerun import BenchError  # noqa: E402
@@ -24,7 +25,10 @@ from wrdata import WaveformError, read_wrdata  # noqa: E402
 # -----------------------------------------------------------------------------
 RATIO        = 20.0             # 5.0 GHz
 CYCLES       = 10               # reference cycles averaged
-SETTLE       = 2e-9             # the ring runs slow for its first ten or so periods
+# The window opens at the first reference edge after SETTLE, past the ring's
+# slow first periods. With 1 ns rather than 2 ns it opens at 1.36 ns rather
+# than 5.36 ns at tt, and on that 2 ns run every block read within 0.015%.
+SETTLE       = 1e-9
 MARGIN       = 0.3e-9
 
 # Converged at a 2 ps maximum step. The same deck at 1 ps gave 0.6555 mW
@@ -115,30 +119,19 @@ def main():
         return 2
 
     folder = pathlib.Path(folder).resolve()
-    run = loop.Run(folder, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(),
-                   set(), ROOT / "circuits" / "mitrel_core.sp", STEP)
+    run = cycles.Run(folder, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(),
+                     set(), ROOT / "circuits" / "mitrel_core.sp", STEP)
     run.set_ratio(RATIO)
     target = run.ratio * loop.FREF
 
     try:
-        # lock setting as the loop bench finds it; lock voltage by a secant on the
-        # ring alone, moved once by the ring's gain after one open-loop run of the
-        # whole deck, as the cycles bench does. The ring's power follows its
-        # frequency, so a lock error of a few hundred ppm moves the total by a few
-        # hundredths of a percent, and the loop bench's three or more whole-deck
-        # runs are not needed here.
+        # Lock setting and voltage as the cycles bench finds them: the lock
+        # voltage from the ring alone, moved once by the ring's gain after one
+        # short open-loop run of the whole deck. The ring's power follows its
+        # frequency, so a lock error of a few hundred ppm moves the total by a
+        # few hundredths of a percent.
         loop.prepare(run)
-        coarse, band, tried = loop.tune(run, target)
-        vlock, points = loop.ring_lock_voltage(run, coarse, band, target, tried[coarse, band])
-        fvco, origin, ref_delay = loop.open_loop(run, coarse, band, vlock)
-        gain = loop.local_gain(points, vlock)
-        print(f"tune_runs = {len(tried)}")
-        print(f"ring_runs = {len(points) - 1}")
-        print(f"coarse = {coarse}")
-        print(f"band = {band}")
-        print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
-        vlock += (target - fvco) / gain
-        print(f"lock_mv = {vlock * 1e3:.2f}")
+        coarse, band, vlock, origin, ref_delay = cycles.lock_point(run, target)
         sys.stdout.flush()
 
         (folder / "core_power.sp").write_text(

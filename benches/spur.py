@@ -46,6 +46,13 @@ SEARCH_MEASURED = 1
 SEARCH_FIRST    = 20e-12
 SEARCH_TOL      = 0.25e-12
 SEARCH_RUNS     = 8
+
+# A seed starts from the nominal lock offset with the nominal slope. One step
+# left the ripple run more than 1 ps off for two of eight seeds at tt, which
+# cost three more ripple runs, so a second search run (a sixth of a ripple
+# run) checks the step first. With it no seed needed a second ripple run.
+SEED_SEARCH_RUNS = 2
+
 # The detector wakes at 0.2 ns and the reference starts at 3 ns, so the first
 # divided edge comes after the wake for any lead up to 0.7 periods.
 LAG_LIMIT       = 0.7 * PERIOD
@@ -56,10 +63,15 @@ LAG_LIMIT       = 0.7 * PERIOD
 RESIDUAL_LIMIT  = 1e-12
 RESIDUAL_SHARE  = 0.02
 
-# Ripple run: the tone is taken from the last 5 of 14 cycles, after the
-# filter's slowest ripple pole (R3 C3, 13 ns at tt) has decayed by e^-2.8.
-RUN_CYCLES   = 14
-TONE_PERIODS = 5
+# Ripple run: the tone is taken from the last 4 of 9 cycles, after the
+# filter's slowest ripple pole (R3 C3, 13 ns at tt) has decayed by e^-1.7.
+# The 14-cycle runs at tt, cut at 9 cycles with a 4-cycle window, gave every
+# spur within 0.29 dB (seed 1) and the worst seed's within 0.10 dB, for 67%
+# of the run. That is small beside the tone's pull by the lag left inside
+# RESIDUAL_LIMIT: seed 5 read -113.97 dBc at 0.51 ps and -110.61 dBc at
+# -0.83 ps from its lock offset.
+RUN_CYCLES   = 9
+TONE_PERIODS = 4
 HARMONICS    = 3
 
 # Converged at a 5 ps maximum step: 2.5 ps moved the nominal spur at tt by
@@ -189,11 +201,15 @@ def nearest_setting(loopbench, run, target):
                 tried[coarse, band] = 0.0
         return tried[coarse, band]
 
-    for coarse in range(4):
-        if f(coarse, 31) >= target:
-            break
+    # coarse 1 first, then down or up from it
+    if f(1, 31) >= target:
+        coarse = 0 if f(0, 31) >= target else 1
     else:
-        raise BenchError(f"no coarse setting reaches {target / 1e9:.4f} GHz at vdd/2")
+        for coarse in (2, 3):
+            if f(coarse, 31) >= target:
+                break
+        else:
+            raise BenchError(f"no coarse setting reaches {target / 1e9:.4f} GHz at vdd/2")
     if f(coarse, 0) > target:
         if coarse and target - f(coarse - 1, 31) < f(coarse, 0) - target:
             return coarse - 1, 31, tried
@@ -304,12 +320,18 @@ def lock_offset(run, tag, guess, slope=None):
     """Divided-edge lag behind the reference at which the pump's net charge is zero.
 
     The zero is bracketed by steps that double from the guess, then closed by
-    false position. With the slope of an earlier search given, one run at the
-    guess is enough, and the ripple run checks the result.
+    false position. With the slope of an earlier search given, Newton steps on
+    that slope are taken from the guess, and the ripple run checks the result.
     """
     charge = net_charge(run, tag, guess)
     if slope:
-        return guess - charge / slope, slope
+        lag = guess - charge / slope
+        for _ in range(SEED_SEARCH_RUNS - 1):
+            if abs(charge / slope) < SEARCH_TOL:
+                break
+            charge = net_charge(run, tag, lag)
+            lag -= charge / slope
+        return lag, slope
 
     # a positive charge means the divided edge must come earlier
     points = [(guess, charge)]

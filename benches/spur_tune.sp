@@ -50,8 +50,10 @@ Cw_qb1   qb1      0  {1f*wire_scale}
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
 * The operating point fails at -40 C at the bias cell's enable inverter, so
 * the run starts from uic. The bias and the ring are settled within 0.6 ns.
+* The run ends at 2.5 ns, not 4 ns: at tt the frequency over 1 to 2.5 ns
+* was within 12 ppm of 1 to 4 ns for the bands near the target.
 .options abstol=1e-10 itl4=30
-.tran @STEP@ 4n 0 @STEP@ uic
+.tran @STEP@ 2.5n 0 @STEP@ uic
 .save v(out)
 
 .control
