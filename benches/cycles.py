@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import cyclemeas  # noqa: E402
 import loop  # noqa: E402
 from loopmeas import MeasureError, rising_edges  # noqa: E402
+from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -86,6 +87,7 @@ class Run(loop.Run):
     def __init__(self, *args):
         super().__init__(*args)
         self.cold = temperature(self.header) < 0
+        self.starts = {}
         self.open_from = loop.OPEN_FROM
         self.open_stop = OPEN_STOP
         if self.cold:
@@ -93,12 +95,29 @@ class Run(loop.Run):
             self.open_from += COLD_WAKE
             self.open_stop += COLD_WAKE
 
+    def start_lines(self, bias, vco):
+        if bias not in self.starts:
+            self.starts[bias] = ring_start(self, bias=bias, vco=vco,
+                                           name=f"ring_start_{bias.replace('.', '_')}")
+        return self.starts[bias]
+
     def fill(self, template, **more):
         text = super().fill(template, **more)
         name = pathlib.Path(template).name
         if name == "loop_tune.sp":
             text = replace_once(text, r"(?im)^(\.tran\s+\S+\s+)\S+",
                                 lambda match: f"{match[1]}{TUNE_STOP:.4g}", name)
+
+        # The bias cell and the ring's gate filter (320 ns) start at their DC
+        # values from the ring start deck, in every deck that holds them.
+        if re.search(r"(?im)^xcore\s", text):
+            lines = self.start_lines("xcore.xbias", "xcore.xvco")
+        elif re.search(r"(?im)^xvco\s", text):
+            lines = self.start_lines("xbias", "xvco")
+        else:
+            raise BenchError(f"{name}: neither the core nor the ring at the top")
+        text = replace_once(text, r"(?im)^(\.tran\s)", lambda match: "\n".join(lines) + "\n"
+                            + match[1], name)
 
         if not self.cold:
             return text

@@ -18,6 +18,7 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import spurmeas  # noqa: E402
+from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -176,7 +177,8 @@ def frequency(loopbench, run, coarse, band, vtune):
     fields = loopbench.setting_fields(run, coarse, band)
     name = f"tune_c{coarse}_b{band}_{vtune * 1e3:.1f}mV"
     wave = run.folder / f"{name}.txt"
-    run.ngspice("spur_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, **fields)
+    run.ngspice("spur_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, START=run.start,
+                **fields)
     return loopbench.mean_frequency(run, wave, loopbench.TUNE_FROM, name)
 
 
@@ -239,6 +241,7 @@ def oscillator_gain(folder, header, netlist, spent):
                         ROOT / "circuits" / "mitrel_core.sp", loopbench.STEP)
     run.trim = TRIM
     spent.append(run)
+    run.start = "\n".join(ring_start(run))
     target = RATIO * FREF
     coarse, band, tried = nearest_setting(loopbench, run, target)
 
@@ -278,11 +281,19 @@ def oscillator_gain(folder, header, netlist, spent):
 # Detector, pump and filter
 # -----------------------------------------------------------------------------
 
+def bias_only(lines, vco="xvco"):
+    """The ring start's .ic lines without the ring's own nodes, for decks without the ring."""
+    items = [item for line in lines for item in line.split()[1:]
+             if not item.lower().startswith(f"v({vco}.")]
+    return [".ic " + " ".join(items[k:k + 4]) for k in range(0, len(items), 4)]
+
+
 class SpurRun(SpiceRun):
-    def __init__(self, folder, header, netlist, vlock, step):
+    def __init__(self, folder, header, netlist, vlock, step, start):
         super().__init__(folder, header, netlist)
         self.vlock = vlock
         self.step = step
+        self.start = start
 
     def fields(self):
         values = super().fields()
@@ -295,6 +306,7 @@ class SpurRun(SpiceRun):
             "HIGH":      f"{PERIOD / 2 - EDGE:.4g}",
             "PERIOD":    f"{PERIOD:.4g}",
             "REF_START": f"{REF_START:.4g}",
+            "START":     "\n".join(self.start),
         })
         return values
 
@@ -435,6 +447,8 @@ def main():
         print(f"trim = {TRIM}")
         sys.stdout.flush()
 
+        # the mismatch cells leave the bias cell alone, so one start serves every seed
+        start = bias_only(ring_start(vt_run))
         source = netlist.read_text()
         print(f"mismatch_devices = {mismatch_netlist(source, 0)[1]}")
         spurs, guess, nominal_slope = {}, 0.0, None
@@ -443,7 +457,7 @@ def main():
             copy = folder / f"netlist_{tag}.sp"
             copy.write_text(mismatch_netlist(source, seed)[0] if seed else source)
 
-            run = SpurRun(folder, header, copy, vlock, args.step * 1e-12)
+            run = SpurRun(folder, header, copy, vlock, args.step * 1e-12, start)
             spent.append(run)
             lag, slope = lock_offset(run, tag, guess, nominal_slope)
             amplitudes, settle_db, residual, limit = ripple(run, tag, lag, slope)

@@ -64,6 +64,9 @@ Cw_vtune vtune   0  {1f*wire_scale}
 * around it, so only the pump's own ripple has to settle.
 .ic v(vctrl)=@VLOCK@ v(nz)=@VLOCK@ v(vtune)=@VLOCK@
 
+* Bias cell at DC
+@START@
+
 * Every node gets 1e10 ohm (70 pA at vdd), because the operating point fails
 * at -40 C with 1e11 ohm for some mismatch seeds.
 .options method=trap rshunt=1e10 abstol=1e-10 itl4=30

@@ -52,6 +52,9 @@ Cw_ib    ib_cp   0  {1f*wire_scale}
 * The source stands in for the filter at the lock voltage
 Vhold    vctrl   0  @VLOCK@
 
+* Bias cell at DC
+@START@
+
 * Every node gets 1e10 ohm (70 pA at vdd), because the operating point fails
 * at -40 C with 1e11 ohm for some mismatch seeds.
 .options method=trap rshunt=1e10 abstol=1e-10 itl4=30
