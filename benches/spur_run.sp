@@ -47,8 +47,8 @@ Vsense   pump    vctrl   0
 xfilter  vdd 0 vctrl vtune nz off off ib_pre  loop_filter
 
 * The two tuning devices of the oscillator are the load on vtune
-Nl_tune  vdd     vtune   0    0    nmos_lvt  l=40n  nfin=24  $ Ntune of the vco
-Nl_tunp  0       vtune   vdd  vdd  pmos_lvt  l=40n  nfin=48  $ Ntup of the vco
+Nl_tune  vdd     vtune   0    0    nmos_slvt l=40n  nfin=24  $ Ntune of the vco
+Nl_tunp  0       vtune   vdd  vdd  pmos_slvt l=40n  nfin=48  $ Ntup of the vco
 
 Cw_up    up      0  {1f*wire_scale}
 Cw_upb   upb     0  {1f*wire_scale}
