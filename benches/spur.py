@@ -18,6 +18,7 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import spurmeas  # noqa: E402
+from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -46,6 +47,13 @@ SEARCH_MEASURED = 1
 SEARCH_FIRST    = 20e-12
 SEARCH_TOL      = 0.25e-12
 SEARCH_RUNS     = 8
+
+# A seed starts from the nominal lock offset with the nominal slope. One step
+# left the ripple run more than 1 ps off for two of eight seeds at tt, which
+# cost three more ripple runs, so a second search run (a sixth of a ripple
+# run) checks the step first. With it no seed needed a second ripple run.
+SEED_SEARCH_RUNS = 2
+
 # The detector wakes at 0.2 ns and the reference starts at 3 ns, so the first
 # divided edge comes after the wake for any lead up to 0.7 periods.
 LAG_LIMIT       = 0.7 * PERIOD
@@ -56,10 +64,15 @@ LAG_LIMIT       = 0.7 * PERIOD
 RESIDUAL_LIMIT  = 1e-12
 RESIDUAL_SHARE  = 0.02
 
-# Ripple run: the tone is taken from the last 5 of 14 cycles, after the
-# filter's slowest ripple pole (R3 C3, 13 ns at tt) has decayed by e^-2.8.
-RUN_CYCLES   = 14
-TONE_PERIODS = 5
+# Ripple run: the tone is taken from the last 4 of 9 cycles, after the
+# filter's slowest ripple pole (R3 C3, 13 ns at tt) has decayed by e^-1.7.
+# The 14-cycle runs at tt, cut at 9 cycles with a 4-cycle window, gave every
+# spur within 0.29 dB (seed 1) and the worst seed's within 0.10 dB, for 67%
+# of the run. That is small beside the tone's pull by the lag left inside
+# RESIDUAL_LIMIT: seed 5 read -113.97 dBc at 0.51 ps and -110.61 dBc at
+# -0.83 ps from its lock offset.
+RUN_CYCLES   = 9
+TONE_PERIODS = 4
 HARMONICS    = 3
 
 # Converged at a 5 ps maximum step: 2.5 ps moved the nominal spur at tt by
@@ -164,7 +177,8 @@ def frequency(loopbench, run, coarse, band, vtune):
     fields = loopbench.setting_fields(run, coarse, band)
     name = f"tune_c{coarse}_b{band}_{vtune * 1e3:.1f}mV"
     wave = run.folder / f"{name}.txt"
-    run.ngspice("spur_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, **fields)
+    run.ngspice("spur_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, START=run.start,
+                **fields)
     return loopbench.mean_frequency(run, wave, loopbench.TUNE_FROM, name)
 
 
@@ -189,11 +203,15 @@ def nearest_setting(loopbench, run, target):
                 tried[coarse, band] = 0.0
         return tried[coarse, band]
 
-    for coarse in range(4):
-        if f(coarse, 31) >= target:
-            break
+    # coarse 1 first, then down or up from it
+    if f(1, 31) >= target:
+        coarse = 0 if f(0, 31) >= target else 1
     else:
-        raise BenchError(f"no coarse setting reaches {target / 1e9:.4f} GHz at vdd/2")
+        for coarse in (2, 3):
+            if f(coarse, 31) >= target:
+                break
+        else:
+            raise BenchError(f"no coarse setting reaches {target / 1e9:.4f} GHz at vdd/2")
     if f(coarse, 0) > target:
         if coarse and target - f(coarse - 1, 31) < f(coarse, 0) - target:
             return coarse - 1, 31, tried
@@ -223,6 +241,7 @@ def oscillator_gain(folder, header, netlist, spent):
                         ROOT / "circuits" / "mitrel_core.sp", loopbench.STEP)
     run.trim = TRIM
     spent.append(run)
+    run.start = "\n".join(ring_start(run))
     target = RATIO * FREF
     coarse, band, tried = nearest_setting(loopbench, run, target)
 
@@ -262,11 +281,19 @@ def oscillator_gain(folder, header, netlist, spent):
 # Detector, pump and filter
 # -----------------------------------------------------------------------------
 
+def bias_only(lines, vco="xvco"):
+    """The ring start's .ic lines without the ring's own nodes, for decks without the ring."""
+    items = [item for line in lines for item in line.split()[1:]
+             if not item.lower().startswith(f"v({vco}.")]
+    return [".ic " + " ".join(items[k:k + 4]) for k in range(0, len(items), 4)]
+
+
 class SpurRun(SpiceRun):
-    def __init__(self, folder, header, netlist, vlock, step):
+    def __init__(self, folder, header, netlist, vlock, step, start):
         super().__init__(folder, header, netlist)
         self.vlock = vlock
         self.step = step
+        self.start = start
 
     def fields(self):
         values = super().fields()
@@ -279,6 +306,7 @@ class SpurRun(SpiceRun):
             "HIGH":      f"{PERIOD / 2 - EDGE:.4g}",
             "PERIOD":    f"{PERIOD:.4g}",
             "REF_START": f"{REF_START:.4g}",
+            "START":     "\n".join(self.start),
         })
         return values
 
@@ -304,12 +332,18 @@ def lock_offset(run, tag, guess, slope=None):
     """Divided-edge lag behind the reference at which the pump's net charge is zero.
 
     The zero is bracketed by steps that double from the guess, then closed by
-    false position. With the slope of an earlier search given, one run at the
-    guess is enough, and the ripple run checks the result.
+    false position. With the slope of an earlier search given, Newton steps on
+    that slope are taken from the guess, and the ripple run checks the result.
     """
     charge = net_charge(run, tag, guess)
     if slope:
-        return guess - charge / slope, slope
+        lag = guess - charge / slope
+        for _ in range(SEED_SEARCH_RUNS - 1):
+            if abs(charge / slope) < SEARCH_TOL:
+                break
+            charge = net_charge(run, tag, lag)
+            lag -= charge / slope
+        return lag, slope
 
     # a positive charge means the divided edge must come earlier
     points = [(guess, charge)]
@@ -413,6 +447,8 @@ def main():
         print(f"trim = {TRIM}")
         sys.stdout.flush()
 
+        # the mismatch cells leave the bias cell alone, so one start serves every seed
+        start = bias_only(ring_start(vt_run))
         source = netlist.read_text()
         print(f"mismatch_devices = {mismatch_netlist(source, 0)[1]}")
         spurs, guess, nominal_slope = {}, 0.0, None
@@ -421,7 +457,7 @@ def main():
             copy = folder / f"netlist_{tag}.sp"
             copy.write_text(mismatch_netlist(source, seed)[0] if seed else source)
 
-            run = SpurRun(folder, header, copy, vlock, args.step * 1e-12)
+            run = SpurRun(folder, header, copy, vlock, args.step * 1e-12, start)
             spent.append(run)
             lag, slope = lock_offset(run, tag, guess, nominal_slope)
             amplitudes, settle_db, residual, limit = ripple(run, tag, lag, slope)

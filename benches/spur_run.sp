@@ -47,8 +47,8 @@ Vsense   pump    vctrl   0
 xfilter  vdd 0 vctrl vtune nz off off ib_pre  loop_filter
 
 * The two tuning devices of the oscillator are the load on vtune
-Nl_tune  vdd     vtune   0    0    nmos_lvt  l=40n  nfin=24  $ Ntune of the vco
-Nl_tunp  0       vtune   vdd  vdd  pmos_lvt  l=40n  nfin=48  $ Ntup of the vco
+Nl_tune  vdd     vtune   0    0    nmos_slvt l=40n  nfin=24  $ Ntune of the vco
+Nl_tunp  0       vtune   vdd  vdd  pmos_slvt l=40n  nfin=48  $ Ntup of the vco
 
 Cw_up    up      0  {1f*wire_scale}
 Cw_upb   upb     0  {1f*wire_scale}
@@ -63,6 +63,9 @@ Cw_vtune vtune   0  {1f*wire_scale}
 * The filter starts at the lock voltage and the operating point is solved
 * around it, so only the pump's own ripple has to settle.
 .ic v(vctrl)=@VLOCK@ v(nz)=@VLOCK@ v(vtune)=@VLOCK@
+
+* Bias cell at DC
+@START@
 
 * Every node gets 1e10 ohm (70 pA at vdd), because the operating point fails
 * at -40 C with 1e11 ohm for some mismatch seeds.
