@@ -49,6 +49,12 @@ DIVIDER_FAST   = 5.0e9
 DIVIDER_SLOW   = 4.0e9
 DIVIDER_RATIO  = 12             # m = 3, s = 0
 DIVIDER_SETTLE = 20e-12
+# The first divided edge came 4 output periods after the release at tt. A run
+# ends 8 periods and 0.5 ns after the release plus one ratio, which leaves
+# room for twice that wake; a whole ratio and 1 ns more gave the same delays
+# at tt (buffer delay within 0.0001 ps) for 83 s of CPU against 52 s.
+DIVIDER_WAKE   = 8
+DIVIDER_TAIL   = 0.5e-9
 
 MONITOR_STEP      = 2e-12       # 5 ps failed within a millivolt of a threshold
 MONITOR_SPAN      = 0.032
@@ -350,7 +356,8 @@ def measure_divider(run):
     for label, frequency in (("FAST", DIVIDER_FAST), ("SLOW", DIVIDER_SLOW)):
         period = 1 / frequency
         fields[f"PERIOD_{label}"] = f"{period:.6g}"
-        fields[f"STOP_{label}"] = f"{(3 + 2 * DIVIDER_RATIO) * period + 1e-9:.6g}"
+        stop = (3 + DIVIDER_WAKE + DIVIDER_RATIO) * period + DIVIDER_TAIL
+        fields[f"STOP_{label}"] = f"{stop:.6g}"
         fields[f"WAVE_{label}"] = f"{name}_{label.lower()}.txt"
         (run.folder / fields[f"WAVE_{label}"]).unlink(missing_ok=True)
     run.ngspice("model_divider.sp", name, **fields)

@@ -15,12 +15,15 @@ Mitrel model bench: vctrl_monitor thresholds
 Vdd      vdd      0        {vdd}
 
 * -----------------------------------------------------------------------------
-* One 4 ns strobe from 2 ns, and en, as from the logic
+* One 4 ns strobe from 0.5 ns, and en, as from the logic
 * -----------------------------------------------------------------------------
+* Every node starts at its operating point, so nothing moves before the
+* strobe. At tt a strobe at 0.5 ns gave every decision of one at 2 ns for 15.5
+* against 25.2 s of CPU.
 * Cst slows the strobe source to a 10 ps time constant. Without it the run
 * stopped with "timestep too small" at the strobe edge at ff (nz 14 mV above
 * the upper threshold), a source-gate pair far stiffer than the 2 ps step.
-Vst      st_src   0        pulse(0 {vdd} 2n {edge} {edge} {4n-edge} 10n)
+Vst      st_src   0        pulse(0 {vdd} 0.5n {edge} {edge} {4n-edge} 10n)
 Rst      st_src   st_in    1k
 Cst      st_in    0        10f
 Ns1_p    st_a     st_in    vdd  vdd  pmos_lvt  l=20n  nfin=2
@@ -70,8 +73,8 @@ repeat @DECISIONS@
   set level_value = "$&middle"
   alterparam level = $&middle
   reset
-  tran @STEP@ 3.6n 0 @STEP@
-  meas tran decision find v(hi) at=3.5n
+  tran @STEP@ 2.1n 0 @STEP@
+  meas tran decision find v(hi) at=2.0n
   let set_high = decision gt half
   if set_high
     set above = "$level_value"
@@ -93,8 +96,8 @@ repeat @DECISIONS@
   set level_value = "$&middle"
   alterparam level = $&middle
   reset
-  tran @STEP@ 3.6n 0 @STEP@
-  meas tran decision find v(lo) at=3.5n
+  tran @STEP@ 2.1n 0 @STEP@
+  meas tran decision find v(lo) at=2.0n
   let set_high = decision lt half
   if set_high
     set above = "$level_value"

@@ -81,7 +81,10 @@ module mitrel_analog (
     localparam int DUE = 81;                            // a new plan is due
     localparam int ENPFD = 82, ENCP = 83;               // copies of en_pfd and en_cp
     localparam int ITER = 84;                           // Newton steps taken
-    localparam int NR = 85;
+    localparam int FIRED = 85, GPEND = 86;              // sleeper woke, gate opening pending
+    localparam int RATIO = 87, LEGAL = 88, RNOW = 89;   // ratio of m and s, its check, ratio in use
+    localparam int KA = 90, KB = 91;                    // times of the two charge packets
+    localparam int NR = 92;
 
     real r [0:NR-1];
     real ftab [0:P_VT_POINTS-1];
@@ -89,8 +92,6 @@ module mitrel_analog (
 
     logic vco_ready = 1'b0;
     logic bias_ready = 1'b0;
-    logic gate_pending = 1'b0;
-    int   ratio_now = 20;
 
     // exported for benches
     real    last_err = 0.0;     // t_div - t_ref of the last comparison
@@ -252,24 +253,36 @@ module mitrel_analog (
             r[Q2] = (r[P2] - r[D]) / r[L2]; \
         end
 
+    // The per-cycle steps below are macros, each one statement, because Icarus
+    // runs every task call as a thread of its own, which costs more than the
+    // arithmetic. Each has a task of the same name for the occasional caller.
+    // A macro argument must be an r[] entry that the macro does not write.
+    `define MITREL_ADVANCE(t) \
+        begin \
+            r[D] = t - r[TS]; \
+            if (!(r[D] <= 0.0)) begin \
+                `MITREL_MODES_AT \
+                r[IVT] = r[V20] * (r[P0] * r[Z0] + r[Q0] * r[G0]) \
+                       + r[V21] * (r[P1] * r[Z1] + r[Q1] * r[G1]) \
+                       + r[V22] * (r[P2] * r[Z2] + r[Q2] * r[G2]); \
+                r[Z0] = r[E0] * r[Z0] + r[P0] * r[G0]; \
+                r[Z1] = r[E1] * r[Z1] + r[P1] * r[G1]; \
+                r[Z2] = r[E2] * r[Z2] + r[P2] * r[G2]; \
+                r[VC] = r[V00] * r[Z0] + r[V01] * r[Z1] + r[V02] * r[Z2]; \
+                r[VT] = r[V20] * r[Z0] + r[V21] * r[Z1] + r[V22] * r[Z2]; \
+                r[PH] = r[PH] + r[OSC] * (r[F0] * r[D] + r[KV] * (r[IVT] - r[V0] * r[D])); \
+                if (r[PH] >= r[PTC] && r[DIVON] > 0.5 && r[TDF] == NEVER && r[TTC] == NEVER) \
+                    r[TTC] = r[TDIV] - r[DDEL]; \
+                r[TS] = t; \
+                `MITREL_TUNE_AT \
+                assert (r[VC] > -0.005 && r[VC] < P_VDD + 0.005) \
+                    else $fatal(1, "rail: vctrl %.4f V at %.4e s", r[VC], r[TS]); \
+            end \
+        end
+
     task advance(input real t);
-        r[D] = t - r[TS];
-        if (r[D] <= 0.0) return;
-        `MITREL_MODES_AT
-        r[IVT] = r[V20] * (r[P0] * r[Z0] + r[Q0] * r[G0]) + r[V21] * (r[P1] * r[Z1] + r[Q1] * r[G1])
-               + r[V22] * (r[P2] * r[Z2] + r[Q2] * r[G2]);
-        r[Z0] = r[E0] * r[Z0] + r[P0] * r[G0];
-        r[Z1] = r[E1] * r[Z1] + r[P1] * r[G1];
-        r[Z2] = r[E2] * r[Z2] + r[P2] * r[G2];
-        r[VC] = r[V00] * r[Z0] + r[V01] * r[Z1] + r[V02] * r[Z2];
-        r[VT] = r[V20] * r[Z0] + r[V21] * r[Z1] + r[V22] * r[Z2];
-        r[PH] = r[PH] + r[OSC] * (r[F0] * r[D] + r[KV] * (r[IVT] - r[V0] * r[D]));
-        if (r[PH] >= r[PTC] && r[DIVON] > 0.5 && r[TDF] == NEVER && r[TTC] == NEVER)
-            r[TTC] = r[TDIV] - r[DDEL];
-        r[TS] = t;
-        `MITREL_TUNE_AT
-        assert (r[VC] > -0.005 && r[VC] < P_VDD + 0.005)
-            else $fatal(1, "rail: vctrl %.4f V at %.4e s", r[VC], t);
+        r[KA] = t;
+        `MITREL_ADVANCE(r[KA])
     endtask
 
     // phase, frequency and voltages at t, state left as it is; a time up to a
@@ -302,177 +315,168 @@ module mitrel_analog (
     endtask
 
     // time at which the phase reaches target with the inputs held, in r[HIT]; the
-    // first guess carries the vtune slope, so one Newton step usually ends it
+    // first guess carries the vtune slope, so one Newton step usually ends it.
+    // Newton on the phase: the error left after a step of h is about 2e5 h^2 (s),
+    // so a step under 10 ps ends it.
+    `define MITREL_PHASE_TIME(target) \
+        begin \
+            r[HIT] = NEVER; \
+            if (!(r[OSC] < 0.5)) begin \
+                r[HIT] = r[TS]; \
+                r[REM] = target - r[PH]; \
+                if (!(r[REM] <= 0.0)) begin \
+                    assert (r[F0] > 0.0) \
+                        else $fatal(1, "ring frequency %.3e Hz at vtune %.4f V", r[F0], r[VT]); \
+                    r[D] = r[REM] / r[F0]; \
+                    r[Y] = r[V20] * (r[L0] * r[Z0] + r[G0]) + r[V21] * (r[L1] * r[Z1] + r[G1]) \
+                         + r[V22] * (r[L2] * r[Z2] + r[G2]); \
+                    r[D] = r[D] - 0.5 * r[KV] * r[Y] * r[D] * r[D] / r[F0]; \
+                    r[STEP] = 1.0; \
+                    r[ITER] = 0.0; \
+                    while (r[STEP] > 1.0e-11 || r[STEP] < -1.0e-11) begin \
+                        r[ITER] = r[ITER] + 1.0; \
+                        assert (r[ITER] < 20.0) \
+                            else $fatal(1, "phase solve does not converge at %.4e s", r[TS]); \
+                        `MITREL_MODES_AT \
+                        r[IVT] = r[V20] * (r[P0] * r[Z0] + r[Q0] * r[G0]) \
+                               + r[V21] * (r[P1] * r[Z1] + r[Q1] * r[G1]) \
+                               + r[V22] * (r[P2] * r[Z2] + r[Q2] * r[G2]); \
+                        r[X] = r[V20] * (r[E0] * r[Z0] + r[P0] * r[G0]) \
+                             + r[V21] * (r[E1] * r[Z1] + r[P1] * r[G1]) \
+                             + r[V22] * (r[E2] * r[Z2] + r[P2] * r[G2]); \
+                        r[FP] = r[F0] + r[KV] * (r[X] - r[V0]); \
+                        if (r[FP] < 0.1 * r[F0]) r[FP] = 0.1 * r[F0]; \
+                        r[STEP] = (r[F0] * r[D] + r[KV] * (r[IVT] - r[V0] * r[D]) - r[REM]) / r[FP]; \
+                        r[D] = r[D] - r[STEP]; \
+                    end \
+                    r[HIT] = r[TS] + r[D]; \
+                end \
+            end \
+        end
 
     task time_at_phase(input real target);
-        r[HIT] = NEVER;
-        if (r[OSC] < 0.5) return;
-        r[HIT] = r[TS];
-        r[REM] = target - r[PH];
-        if (r[REM] <= 0.0) return;
-        assert (r[F0] > 0.0) else $fatal(1, "ring frequency %.3e Hz at vtune %.4f V", r[F0], r[VT]);
-        r[D] = r[REM] / r[F0];
-        r[Y] = r[V20] * (r[L0] * r[Z0] + r[G0]) + r[V21] * (r[L1] * r[Z1] + r[G1])
-             + r[V22] * (r[L2] * r[Z2] + r[G2]);
-        r[D] = r[D] - 0.5 * r[KV] * r[Y] * r[D] * r[D] / r[F0];
-
-        // Newton on the phase; the error left after a step of h is about
-        // 2e5 h^2 (s), so a step under 10 ps ends it
-        r[STEP] = 1.0;
-        r[ITER] = 0.0;
-        while (r[STEP] > 1.0e-11 || r[STEP] < -1.0e-11) begin
-            r[ITER] = r[ITER] + 1.0;
-            assert (r[ITER] < 20.0) else $fatal(1, "phase solve does not converge at %.4e s", r[TS]);
-            `MITREL_MODES_AT
-            r[IVT] = r[V20] * (r[P0] * r[Z0] + r[Q0] * r[G0]) + r[V21] * (r[P1] * r[Z1] + r[Q1] * r[G1])
-                   + r[V22] * (r[P2] * r[Z2] + r[Q2] * r[G2]);
-            r[X] = r[V20] * (r[E0] * r[Z0] + r[P0] * r[G0]) + r[V21] * (r[E1] * r[Z1] + r[P1] * r[G1])
-                 + r[V22] * (r[E2] * r[Z2] + r[P2] * r[G2]);
-            r[FP] = r[F0] + r[KV] * (r[X] - r[V0]);
-            if (r[FP] < 0.1 * r[F0]) r[FP] = 0.1 * r[F0];
-            r[STEP] = (r[F0] * r[D] + r[KV] * (r[IVT] - r[V0] * r[D]) - r[REM]) / r[FP];
-            r[D] = r[D] - r[STEP];
-        end
-        r[HIT] = r[TS] + r[D];
+        r[KA] = target;
+        `MITREL_PHASE_TIME(r[KA])
     endtask
 
     // charge packets q_a at t_a and q_b at t_b, at most a few hundred ps before
     // TS, so a third-order series stands in for each exponential
-    task kick(input real q_a, input real t_a, input real q_b, input real t_b);
-        r[U] = q_a / P_C2;
-        r[Y] = q_b / P_C2;
-        r[A] = r[L0] * (r[TS] - t_a);
-        r[X] = r[L0] * (r[TS] - t_b);
-        r[Z0] = r[Z0] + r[W00] * (r[U] * (1.0 + r[A] * (1.0 + r[A] * (0.5 + r[A] / 6.0)))
-                                + r[Y] * (1.0 + r[X] * (1.0 + r[X] * (0.5 + r[X] / 6.0))));
-        r[A] = r[L1] * (r[TS] - t_a);
-        r[X] = r[L1] * (r[TS] - t_b);
-        r[Z1] = r[Z1] + r[W10] * (r[U] * (1.0 + r[A] * (1.0 + r[A] * (0.5 + r[A] / 6.0)))
-                                + r[Y] * (1.0 + r[X] * (1.0 + r[X] * (0.5 + r[X] / 6.0))));
-        r[A] = r[L2] * (r[TS] - t_a);
-        r[X] = r[L2] * (r[TS] - t_b);
-        r[Z2] = r[Z2] + r[W20] * (r[U] * (1.0 + r[A] * (1.0 + r[A] * (0.5 + r[A] / 6.0)))
-                                + r[Y] * (1.0 + r[X] * (1.0 + r[X] * (0.5 + r[X] / 6.0))));
-        r[VC] = r[V00] * r[Z0] + r[V01] * r[Z1] + r[V02] * r[Z2];
-        r[VT] = r[V20] * r[Z0] + r[V21] * r[Z1] + r[V22] * r[Z2];
-        `MITREL_TUNE_AT
-    endtask
+    `define MITREL_KICK(q_a, t_a, q_b, t_b) \
+        begin \
+            r[KA] = t_a; \
+            r[KB] = t_b; \
+            r[U] = (q_a) / P_C2; \
+            r[Y] = (q_b) / P_C2; \
+            r[A] = r[L0] * (r[TS] - r[KA]); \
+            r[X] = r[L0] * (r[TS] - r[KB]); \
+            r[Z0] = r[Z0] + r[W00] * (r[U] * (1.0 + r[A] * (1.0 + r[A] * (0.5 + r[A] / 6.0))) \
+                                    + r[Y] * (1.0 + r[X] * (1.0 + r[X] * (0.5 + r[X] / 6.0)))); \
+            r[A] = r[L1] * (r[TS] - r[KA]); \
+            r[X] = r[L1] * (r[TS] - r[KB]); \
+            r[Z1] = r[Z1] + r[W10] * (r[U] * (1.0 + r[A] * (1.0 + r[A] * (0.5 + r[A] / 6.0))) \
+                                    + r[Y] * (1.0 + r[X] * (1.0 + r[X] * (0.5 + r[X] / 6.0)))); \
+            r[A] = r[L2] * (r[TS] - r[KA]); \
+            r[X] = r[L2] * (r[TS] - r[KB]); \
+            r[Z2] = r[Z2] + r[W20] * (r[U] * (1.0 + r[A] * (1.0 + r[A] * (0.5 + r[A] / 6.0))) \
+                                    + r[Y] * (1.0 + r[X] * (1.0 + r[X] * (0.5 + r[X] / 6.0)))); \
+            r[VC] = r[V00] * r[Z0] + r[V01] * r[Z1] + r[V02] * r[Z2]; \
+            r[VT] = r[V20] * r[Z0] + r[V21] * r[Z1] + r[V22] * r[Z2]; \
+            `MITREL_TUNE_AT \
+        end
 
     // -------------------------------------------------------------------------
     // Scheduling
     // -------------------------------------------------------------------------
     // One sleeper. Every change of plan aborts its wait, so an event that moves
-    // earlier is never missed.
-    logic fired;
+    // earlier is never missed. The sleeper's own plan needs no abort, because it
+    // is made after its wait has ended.
     event never;
 
-    always begin
-        fired = 1'b0;
-        begin : sleep
-            if (r[TNEXT] < NEVER) #(r[TNEXT] * 1.0e12 - $realtime);
-            else @(never);
-            fired = 1'b1;
+    `define MITREL_REARM \
+        begin \
+            r[X] = r[TDIV]; \
+            if (r[TLONG] < r[X]) r[X] = r[TLONG]; \
+            if (r[GPEND] > 0.5 && r[TGATE] < r[X]) r[X] = r[TGATE]; \
+            if (r[X] != r[TNEXT] || r[FIRED] > 0.5) begin \
+                r[TNEXT] = r[X]; \
+                if (r[FIRED] < 0.5) disable sleep; \
+            end \
         end
-        if (fired) on_timer();
-    end
+
+    `define MITREL_PREDICT \
+        begin \
+            r[DUE] = 0.0; \
+            if (r[DIVON] < 0.5) \
+                r[TDIV] = NEVER; \
+            else if (r[TDF] < NEVER) \
+                r[TDIV] = r[TDF]; \
+            else if (r[TTC] < NEVER) \
+                r[TDIV] = r[TTC] + r[DDEL]; \
+            else begin \
+                `MITREL_PHASE_TIME(r[PTC]) \
+                r[TDIV] = r[HIT] + r[DDEL]; \
+            end \
+            if (r[GPEND] > 0.5) begin \
+                time_at_phase(r[GPH]); \
+                r[TGATE] = r[HIT] + P_T_BUF; \
+            end \
+            `MITREL_REARM \
+        end
 
     task predict();
-        r[DUE] = 0.0;
-        if (r[DIVON] < 0.5)
-            r[TDIV] = NEVER;
-        else if (r[TDF] < NEVER)
-            r[TDIV] = r[TDF];
-        else if (r[TTC] < NEVER)
-            r[TDIV] = r[TTC] + r[DDEL];
-        else begin
-            time_at_phase(r[PTC]);
-            r[TDIV] = r[HIT] + r[DDEL];
-        end
-        if (gate_pending) begin
-            time_at_phase(r[GPH]);
-            r[TGATE] = r[HIT] + P_T_BUF;
-        end
-        rearm();
+        `MITREL_PREDICT
     endtask
 
-    // the sleeper is woken only when its target moves
     task rearm();
-        r[X] = r[TDIV];
-        if (r[TLONG] < r[X]) r[X] = r[TLONG];
-        if (gate_pending && r[TGATE] < r[X]) r[X] = r[TGATE];
-        if (r[X] != r[TNEXT] || fired) begin
-            r[TNEXT] = r[X];
-            disable sleep;
-        end
-    endtask
-
-    task on_timer();
-        r[NOW] = $realtime * 1.0e-12 + TOL;
-        if (r[TLONG] <= r[NOW]) begin
-            advance(r[TLONG]);
-            start_long_pulse();
-        end
-        if (r[TDIV] <= r[NOW])
-            divided_edge();
-        if (gate_pending && r[TGATE] <= r[NOW]) begin
-            gate_pending = 1'b0;
-            gate_open = 1'b1;
-            t_gate_open = r[TGATE];
-        end
-        if (r[DUE] > 0.5) predict();
-        else rearm();
+        `MITREL_REARM
     endtask
 
     // -------------------------------------------------------------------------
     // Divider
     // -------------------------------------------------------------------------
-    int   ratio = 20;
-    logic ratio_legal = 1'b1;
-
     always @(m or s) begin
         r[TMS] = $realtime * 1.0e-12;
-        ratio = 4 * m + s;
-        ratio_legal = m >= 3 && m <= 5 && s <= m && ratio >= 12 && ratio <= 22;
+        r[RATIO] = 4 * m + s;
+        r[LEGAL] = (m >= 3 && m <= 5 && s <= m && r[RATIO] >= 12.0 && r[RATIO] <= 22.0) ? 1.0 : 0.0;
     end
 
-    task divided_edge();
-        r[NOW] = r[TDIV];
-
-        // the counter loads at the terminal count, before mash2 moves on this edge
-        assert (ratio_legal)
-            else $fatal(1, "ratio out of range: m %0d s %0d at %.4e s", m, s, r[NOW]);
-        assert (r[TMS] <= r[NOW] - r[DDEL] - 1.0 / r[F0])
-            else $fatal(1, "m/s changed %.1f ps before a counter load at %.4e s",
-                        (r[NOW] - r[DDEL] - r[TMS]) * 1e12, r[NOW]);
-
-        // the tuning is linearised at the segment start, so a segment never runs
-        // much beyond one divided cycle (a closing comparison advances anyway)
-        if (r[TDF] < NEVER || (r[NOW] - r[TS] > 2.0e-9 && r[ENPFD] * r[UP] < 0.5)) advance(r[NOW]);
-        if (r[TDF] < NEVER) r[PTC] = r[PH] - r[F0] * P_T_DIV;
-        r[PTC] = r[PTC] + ratio;
-        ratio_now = ratio;
-        r[TDF] = NEVER;
-        r[TTC] = NEVER;
-        r[DDEL] = P_T_DIV;
-
-        div_clk = 1'b1;
-        div_clk <= #(4.0e12 / r[F0]) 1'b0;
-
-        r[DUE] = 1.0;
-        if (r[ENPFD] > r[DN]) begin
-            r[DN] = 1.0;
-            r[TDN] = r[NOW];
-            r[TCD] = r[NOW];
-            if (r[UP] > 0.5) begin
-                close_comparison(r[NOW]);
-            end else begin
-                // the next edge is planned when this comparison closes
-                r[TLONG] = r[NOW] + r[TLIM];
-                r[TDIV] = NEVER;
-                r[DUE] = 0.0;
-            end
+    // The counter loads at the terminal count, before mash2 moves on this edge.
+    // The tuning is linearised at the segment start, so a segment never runs
+    // much beyond one divided cycle (a closing comparison advances anyway). A
+    // divided edge ahead of the reference leaves the next edge to be planned
+    // when the comparison closes.
+    `define MITREL_DIVIDED_EDGE \
+        begin \
+            r[NOW] = r[TDIV]; \
+            assert (r[LEGAL] > 0.5) \
+                else $fatal(1, "ratio out of range: m %0d s %0d at %.4e s", m, s, r[NOW]); \
+            assert (r[TMS] <= r[NOW] - r[DDEL] - 1.0 / r[F0]) \
+                else $fatal(1, "m/s changed %.1f ps before a counter load at %.4e s", \
+                            (r[NOW] - r[DDEL] - r[TMS]) * 1e12, r[NOW]); \
+            if (r[TDF] < NEVER || (r[NOW] - r[TS] > 2.0e-9 && r[ENPFD] * r[UP] < 0.5)) \
+                `MITREL_ADVANCE(r[NOW]) \
+            if (r[TDF] < NEVER) r[PTC] = r[PH] - r[F0] * P_T_DIV; \
+            r[PTC] = r[PTC] + r[RATIO]; \
+            r[RNOW] = r[RATIO]; \
+            r[TDF] = NEVER; \
+            r[TTC] = NEVER; \
+            r[DDEL] = P_T_DIV; \
+            div_clk = 1'b1; \
+            div_clk <= #(4.0e12 / r[F0]) 1'b0; \
+            r[DUE] = 1.0; \
+            if (r[ENPFD] > r[DN]) begin \
+                r[DN] = 1.0; \
+                r[TDN] = r[NOW]; \
+                r[TCD] = r[NOW]; \
+                if (r[UP] > 0.5) begin \
+                    `MITREL_CLOSE(r[NOW]) \
+                end else begin \
+                    r[TLONG] = r[NOW] + r[TLIM]; \
+                    r[TDIV] = NEVER; \
+                    r[DUE] = 0.0; \
+                end \
+            end \
         end
-    endtask
 
     // release: the preset counter gives its first divided edge P_WAKE_PERIODS output
     // periods and P_T_WAKE after en_div; +wake_first_edge moves it by whole periods
@@ -488,43 +492,70 @@ module mitrel_analog (
     // Detector and pump
     // -------------------------------------------------------------------------
     // later edge of a comparison: both pulses end P_T_RESET after it
-    task close_comparison(input real t_late);
-        if (r[LONGP] > 0.5) begin
-            advance(t_late);
-            r[TUP] = t_late;
-            r[TDN] = t_late;
-            r[LONGP] = 0.0;
-            set_input();
+    `define MITREL_CLOSE(t_late) \
+        begin \
+            if (r[LONGP] > 0.5) begin \
+                `MITREL_ADVANCE(t_late) \
+                r[TUP] = t_late; \
+                r[TDN] = t_late; \
+                r[LONGP] = 0.0; \
+                set_input(); \
+            end \
+            r[TEND] = t_late + P_T_RESET; \
+            `MITREL_ADVANCE(r[TEND]) \
+            if (r[ENCP] > 0.5) \
+                `MITREL_KICK(r[IUP] * (r[TEND] - r[TUP]), 0.5 * (r[TUP] + r[TEND]), \
+                             -r[IDN] * (r[TEND] - r[TDN]), 0.5 * (r[TDN] + r[TEND])) \
+            last_err = r[TCD] - r[TCR]; \
+            if (rec_div) \
+                $fwrite(div_file, "%0d %.12e %.12e %.12e %0d\n", div_count, r[TCD], r[TCR], \
+                        last_err, $rtoi(r[RNOW])); \
+            div_count = div_count + 1; \
+            r[UP] = 0.0; \
+            r[DN] = 0.0; \
+            r[TLONG] = NEVER; \
+            r[DUE] = 1.0; \
         end
-        r[TEND] = t_late + P_T_RESET;
-        advance(r[TEND]);
-        if (r[ENCP] > 0.5)
-            kick(r[IUP] * (r[TEND] - r[TUP]), 0.5 * (r[TUP] + r[TEND]),
-                 -r[IDN] * (r[TEND] - r[TDN]), 0.5 * (r[TDN] + r[TEND]));
-        last_err = r[TCD] - r[TCR];
-        if (rec_div)
-            $fwrite(div_file, "%0d %.12e %.12e %.12e %0d\n", div_count, r[TCD], r[TCR], last_err,
-                    ratio_now);
-        div_count = div_count + 1;
-        r[UP] = 0.0;
-        r[DN] = 0.0;
-        r[TLONG] = NEVER;
-        r[DUE] = 1.0;
-    endtask
 
     // still open after r[TLIM]: deliver the charge so far, then run the pump in the segment
     task start_long_pulse();
         r[NOW] = r[TLONG];
         r[TLONG] = NEVER;
         if (r[ENCP] > 0.5)
-            kick(r[UP] * r[IUP] * (r[NOW] - r[TUP]), 0.5 * (r[TUP] + r[NOW]),
-                 -r[DN] * r[IDN] * (r[NOW] - r[TDN]), 0.5 * (r[TDN] + r[NOW]));
+            `MITREL_KICK(r[UP] * r[IUP] * (r[NOW] - r[TUP]), 0.5 * (r[TUP] + r[NOW]),
+                         -r[DN] * r[IDN] * (r[NOW] - r[TDN]), 0.5 * (r[TDN] + r[NOW]))
         r[TUP] = r[NOW];
         r[TDN] = r[NOW];
         r[LONGP] = 1.0;
         set_input();
         r[DUE] = 1.0;
     endtask
+
+    // timer: long pulse, divided edge, gate opening, in that order
+    always begin
+        r[FIRED] = 0.0;
+        begin : sleep
+            if (r[TNEXT] < NEVER) #(r[TNEXT] * 1.0e12 - $realtime);
+            else @(never);
+            r[FIRED] = 1.0;
+        end
+        if (r[FIRED] > 0.5) begin
+            r[NOW] = $realtime * 1.0e-12 + TOL;
+            if (r[TLONG] <= r[NOW]) begin
+                advance(r[TLONG]);
+                start_long_pulse();
+            end
+            if (r[TDIV] <= r[NOW])
+                `MITREL_DIVIDED_EDGE
+            if (r[GPEND] > 0.5 && r[TGATE] <= r[NOW]) begin
+                r[GPEND] = 0.0;
+                gate_open = 1'b1;
+                t_gate_open = r[TGATE];
+            end
+            if (r[DUE] > 0.5) `MITREL_PREDICT
+            else `MITREL_REARM
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Start
@@ -565,6 +596,8 @@ module mitrel_analog (
         r[DDEL] = P_T_DIV;
         r[TREF] = -1.0;
         r[TMS] = -1.0e-3;
+        r[RATIO] = 20.0;
+        r[LEGAL] = 1.0;
         r[SLO] = 1.0;
 
         check_filter(0);
@@ -674,11 +707,11 @@ module mitrel_analog (
             r[TUP] = r[TREF];
             r[TCR] = r[TREF];
             if (r[DN] > 0.5) begin
-                close_comparison(r[TREF]);
-                predict();
+                `MITREL_CLOSE(r[TREF])
+                `MITREL_PREDICT
             end else begin
                 r[TLONG] = r[TREF] + r[TLIM];
-                rearm();
+                `MITREL_REARM
             end
         end
     end
@@ -708,13 +741,13 @@ module mitrel_analog (
         advance($realtime * 1.0e-12);
         if (r[OSC] > 0.5) begin
             r[GPH] = $floor(r[PH] - 0.5) + 3.0;
-            gate_pending = 1'b1;
+            r[GPEND] = 1.0;
         end
         predict();
     end
 
     always @(negedge en_buf or negedge en_vco) begin
-        gate_pending = 1'b0;
+        r[GPEND] = 0.0;
         gate_open = 1'b0;
     end
 
@@ -745,3 +778,10 @@ endmodule
 
 `undef MITREL_MODES_AT
 `undef MITREL_TUNE_AT
+`undef MITREL_ADVANCE
+`undef MITREL_PHASE_TIME
+`undef MITREL_KICK
+`undef MITREL_REARM
+`undef MITREL_PREDICT
+`undef MITREL_DIVIDED_EDGE
+`undef MITREL_CLOSE

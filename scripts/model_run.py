@@ -4,6 +4,7 @@
 # =============================================================================
 
 import argparse
+import hashlib
 import pathlib
 import re
 import resource
@@ -33,6 +34,9 @@ FAIL_CAUSES = {1: "target above range", 2: "target below range", 3: "trim code b
                4: "trim code above 63", 5: "no lock"}
 
 FAILURE = re.compile(r"^(FATAL|ERROR|.*\berror\b|.*\bsorry\b)", re.I | re.M)
+
+# compiled models of this process, by top, sources and parameters
+COMPILED = {}
 
 
 class ModelError(Exception):
@@ -73,6 +77,35 @@ def read_summary(path):
     return summary
 
 
+def compile_model(folder, scenario, rtl):
+    """Compile the scenario's top with folder's params.svh, or reuse the same compile.
+
+    Every scenario of a corner runs the same sources with the same parameters,
+    so the first compile serves the rest. A changed source or parameter file
+    gives a new compile."""
+    top = "mitrel_loop" if scenario == "loop" else "mitrel_model"
+    files = [pathlib.Path(path).resolve() for path in sources(scenario, rtl)]
+    digest = hashlib.sha256(top.encode())
+    for path in [folder / "params.svh", *files]:
+        digest.update(str(path.name).encode())
+        digest.update(path.read_bytes())
+    key = digest.hexdigest()
+    if key in COMPILED and COMPILED[key].is_file():
+        (folder / "compile.log").write_text(f"compiled model reused: {COMPILED[key]}\n")
+        return COMPILED[key]
+
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(folder / "model.vvp"),
+         *map(str, files)],
+        cwd=folder, capture_output=True, text=True)
+    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0 or FAILURE.search(compiled.stdout + compiled.stderr):
+        raise ModelError(f"model does not compile (see {folder / 'compile.log'}):\n"
+                         + (compiled.stdout + compiled.stderr)[-2000:])
+    COMPILED[key] = folder / "model.vvp"
+    return COMPILED[key]
+
+
 def ramp_limit(plusargs):
     legs = 4 if "ramp_b" in plusargs else 2
     return 1000 + legs * 1000 * float(plusargs.get("ramp_ms", 2.0)) + 500
@@ -93,15 +126,7 @@ def run(folder, scenario, params, plusargs=None, rtl=RTL):
         (folder / name).unlink(missing_ok=True)
 
     cpu_start = children_cpu()
-    top = "mitrel_loop" if scenario == "loop" else "mitrel_model"
-    compiled = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(folder / "model.vvp"),
-         *map(str, sources(scenario, rtl))],
-        cwd=folder, capture_output=True, text=True)
-    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0 or FAILURE.search(compiled.stdout + compiled.stderr):
-        raise ModelError(f"model does not compile (see {folder / 'compile.log'}):\n"
-                         + (compiled.stdout + compiled.stderr)[-2000:])
+    model = compile_model(folder, scenario, rtl)
 
     if scenario != "loop":
         plusargs["scenario"] = scenario
@@ -110,7 +135,7 @@ def run(folder, scenario, params, plusargs=None, rtl=RTL):
     plusargs["out"] = "."
     arguments = [f"+{name}" if value is True else f"+{name}={value}"
                  for name, value in plusargs.items()]
-    simulated = subprocess.run(["vvp", "-n", "model.vvp", *arguments], cwd=folder,
+    simulated = subprocess.run(["vvp", "-n", str(model), *arguments], cwd=folder,
                                capture_output=True, text=True)
     log = simulated.stdout + simulated.stderr
     (folder / "model.log").write_text(log)
