@@ -21,6 +21,7 @@ import model_run  # noqa: E402
 import modelfit  # noqa: E402
 import modelmeas  # noqa: E402
 from loopmeas import rising_edges  # noqa: E402
+from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError, SpiceRun, corner_param  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -45,6 +46,7 @@ TUNE_STEP    = 3e-12
 PUMP_CODES     = tuple(range(16, 64))
 
 PFD_STEP       = 1e-12          # the pfd bench's converged step
+BIAS_STEP      = 20e-12         # the bias bench's converged start-up step
 DIVIDER_FAST   = 5.0e9
 DIVIDER_SLOW   = 4.0e9
 DIVIDER_RATIO  = 12             # m = 3, s = 0
@@ -95,6 +97,30 @@ TRIM_TARGET_RESET = 36811       # reset value of the TRIM_TARGET register
 class Run(SpiceRun):
     def ngspice(self, template, name, **fields):
         return super().ngspice(BENCHES / template, name, **fields)
+
+
+def start_conditions(run, temp=None, ring=True):
+    """.ic lines that start the bias cell, and with ring the ring's gate filter, at DC.
+
+    The lines come from an operating point at temp (the corner's own by
+    default), because a filter started off its DC value needs microseconds.
+    Without ring the filter node is left out, for a deck without the vco."""
+    start = run
+    label = "corner" if temp is None else temp_label(temp)
+    if temp is not None:
+        header = run.folder / f"ring_start_{label}.inc"
+        header.write_text(f".include {run.header}\n.temp {temp}\n")
+        start = Run(run.folder, run.header, run.netlist)
+        start.header = header
+    lines = ring_start(start, vdd=run.vdd, name=f"ring_start_{label}")
+    if start is not run:
+        run.cpu += start.cpu
+    if ring:
+        return "\n".join(lines)
+    items = [item for line in lines for item in line.split()[1:]
+             if not item.lower().startswith("v(xvco.")]
+    return "\n".join(".ic " + " ".join(items[index:index + 4])
+                     for index in range(0, len(items), 4))
 
 
 def code_bits(prefix, value, bits):
@@ -199,7 +225,7 @@ def measure_tuning(run, temp):
     wave = run.folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
     run.ngspice("model_tune.sp", name, TEMP=temp, CONTROLS=plan.sources(), STEP=f"{TUNE_STEP:.4g}",
-                STOP=f"{plan.time:.6g}", WAVE=wave.name)
+                STOP=f"{plan.time:.6g}", WAVE=wave.name, START=start_conditions(run, temp))
     try:
         waves = read_wrdata(wave)
     except WaveformError as error:
@@ -284,10 +310,10 @@ def log_figures(log, names, name):
 
 def measure_dc(run):
     name = "model_dc"
-    log = run.ngspice("model_dc.sp", name, STEP=f"{STEP:.4g}", PART=1, SHUNT="1e12",
+    log = run.ngspice("model_dc.sp", name, STEP=f"{BIAS_STEP:.4g}", PART=1, SHUNT="1e12",
                       CODES=" ".join(str(code) for code in PUMP_CODES))
     result = log_figures(log, ("bias_start", "bias_current"), name)
-    pump_leak = run.ngspice("model_dc.sp", "model_dc_leak", STEP=f"{STEP:.4g}", PART=2,
+    pump_leak = run.ngspice("model_dc.sp", "model_dc_leak", STEP=f"{BIAS_STEP:.4g}", PART=2,
                             SHUNT="1e14", CODES=PUMP_CODES[0])
     result.update(log_figures(pump_leak, ("leak_pump",), "model_dc_leak"))
     leakage = run.ngspice("model_preset.sp", "model_preset_leak", PART=1, SHUNT="1e14")
@@ -330,7 +356,8 @@ def measure_pfd(run):
     name = "model_pfd"
     wave = f"{name}.txt"
     (run.folder / wave).unlink(missing_ok=True)
-    run.ngspice("model_pfd.sp", name, STEP=f"{PFD_STEP:.4g}", WAVE=wave)
+    run.ngspice("model_pfd.sp", name, STEP=f"{PFD_STEP:.4g}", WAVE=wave,
+                START=start_conditions(run, ring=False))
     waves = waveform(run, wave, name)
     time, half = waves["time"], run.vdd / 2
 

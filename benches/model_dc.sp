@@ -3,8 +3,8 @@ Mitrel model bench: pump current and bias start-up at the corner
 * model_dc.sp  Pump current, leakage and bias start-up
 * =============================================================================
 * Fields between @ signs are filled in by benches/model.py. Operating points,
-* then one start-up transient at a 2 ps maximum step (the preset bench's
-* start-up converged at 5 ps).
+* then one start-up transient at a 20 ps maximum step, the step at which the
+* bias bench's start-up converged.
 
 .include @HEADER@
 .include @NETLIST@
@@ -23,7 +23,7 @@ Vdd      vdd      0        {vdd}
 * ib_cp reaches the pump through Vm_cp, which reads the start-up. A source
 * from a node to ground reads positive for current that the circuit pushes
 * into that node.
-Ven      en_src   0        pwl(0 {en_start*vdd} 2n {en_start*vdd} 2.02n {vdd})
+Ven      en_src   0        pwl(0 {en_start*vdd} 5n {en_start*vdd} 5.02n {vdd})
 Ren      en_src   en       1k
 xbias    vdd 0 en ib_cp_out ib_vco ib_pre bias
 Vm_cp    ib_cp    ib_cp_out  0
@@ -120,16 +120,17 @@ end
 * Bias start-up from en low
 * =============================================================================
 * The operating point with the bias off failed at tt, so the run starts from
-* zero (uic) and holds en low for 2 ns, in which the bias cell's clamps set
-* its off state.
+* zero (uic) and holds en low for 5 ns, in which the bias cell's clamps set
+* its off state. The cell with its CTAT loop takes up to 12 ns to come within
+* 1% (bias bench, ss, 125 C), so the final current is read at 40 to 45 ns.
 alterparam en_start = 0
 reset
-tran @STEP@ 6n 0 @STEP@ uic
+tran @STEP@ 45n 0 @STEP@ uic
 let i_cp = i(Vm_cp)
-meas tran i_final avg i_cp from=5n to=6n
+meas tran i_final avg i_cp from=40n to=45n
 let i_target = 0.9 * i_final
-meas tran t_up when i_cp=$&i_target rise=1 from=2n
-let bias_start = t_up - 2.01n
+meas tran t_up when i_cp=$&i_target rise=1 from=5n
+let bias_start = t_up - 5.01n
 echo "bias_start = $&bias_start"
 echo "bias_current = $&i_final"
 else

@@ -56,7 +56,9 @@ Cw_ib    ib_cp    0        {1f*wire_scale}
 
 * The -40 C operating point failed at ff even with a 1e13 ohm shunt on every
 * node, so the run starts from zero (uic). The first cycle clears the state
-* and is not read.
+* and is not read. The bias cell starts at its operating point, because from
+* zero it takes up to 12 ns (bias bench).
+@START@
 .tran @STEP@ 4.4n 0 @STEP@ uic
 
 .control

@@ -54,8 +54,10 @@ Nl_pre   ib_pre   ib_pre   vdd  vdd  pmos_lvt  l=40n  nfin=4   $ filter terminat
 * Run
 * -----------------------------------------------------------------------------
 * The -40 C operating point failed even with a 1e14 ohm shunt on every node,
-* so the run starts from zero (uic) and the ring is enabled at 0.3 ns, once
-* the bias has started.
+* so the run starts from zero (uic) and the ring is enabled at 0.3 ns. The
+* bias cell and the ring's gate filter start at their operating point at this
+* temperature, because the filter's 320 ns would outlast the run.
+@START@
 .options abstol=1e-10 itl4=30
 .tran @STEP@ @STOP@ 0 @STEP@ uic
 .save v(out)
