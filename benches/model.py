@@ -70,6 +70,9 @@ PITCH         = 0.02
 SWEEP_BAND    = 16
 BANK_CODES    = (31, 30, 29, 27, 23, 15, 0)
 FINE_CODES    = (0, 32, 64, 96, 127)
+# Shunts tried in turn when an operating point of the fine deck fails. 10 Gohm
+# draws under 40 pA, far under the fine unit of about 150 nA.
+FINE_SHUNTS   = (None, 1e10, 1e9)
 BANK_COARSE   = 1
 WAKE_MIDDLE   = 310e-12         # the ring's en crosses vdd/2
 START         = 1.0e-9
@@ -271,9 +274,19 @@ def measure_fine_bias(run, temp, grid):
     table.unlink(missing_ok=True)
     codes = code_bits("coarse", BANK_COARSE, 2) | code_bits("band", SWEEP_BAND, 5)
     sources = "\n".join(f"V{key:<8} {key} 0 {value * run.vdd:.6g}" for key, value in codes.items())
-    log = run.ngspice("model_fine.sp", name, TEMP=temp, CODES=sources, TABLE=table.name,
-                      GRID_START=f"{grid[0]:.6g}", GRID_STOP=f"{grid[-1] + PITCH / 4:.6g}",
-                      GRID_STEP=f"{PITCH:.6g}", FINE_CODES=" ".join(map(str, FINE_CODES)))
+    failures = []
+    for shunt in FINE_SHUNTS:
+        option = f".options rshunt={shunt:.0e}" if shunt else ""
+        try:
+            log = run.ngspice("model_fine.sp", name, TEMP=temp, CODES=sources, TABLE=table.name,
+                              GRID_START=f"{grid[0]:.6g}", GRID_STOP=f"{grid[-1] + PITCH / 4:.6g}",
+                              GRID_STEP=f"{PITCH:.6g}", FINE_CODES=" ".join(map(str, FINE_CODES)),
+                              SHUNT=option)
+            break
+        except BenchError as error:
+            failures.append(f"shunt {shunt:.0e} ohm: {error}" if shunt else f"no shunt: {error}")
+    else:
+        raise BenchError(f"{name}: no operating point; " + "; ".join(failures))
     waves = waveform(run, table.name, name)
     sweep = waves.get("v-sweep", waves.get("v(v-sweep)"))
     if sweep is None or len(sweep) != len(grid) or not np.allclose(sweep, grid, atol=1e-6):

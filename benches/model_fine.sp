@@ -31,6 +31,11 @@ Nl_cp    ib_cp    ib_cp    vdd  vdd  pmos_lvt  l=40n  nfin=10  $ pump reference 
 Nl_pre   ib_pre   ib_pre   vdd  vdd  pmos_lvt  l=40n  nfin=4   $ filter termination diode
 Cw_ibvco ib_vco   0        {1f*wire_scale}
 
+* Nodes between off devices can leave an operating point unsolved at -40 C
+* (ss, fine 96). benches/model.py then reruns the deck with a shunt on every
+* node, given here.
+@SHUNT@
+
 .control
 set wr_singlescale
 set wr_vecnames
