@@ -329,7 +329,17 @@ def measure_dc(run):
     pump_leak = run.ngspice("model_dc.sp", "model_dc_leak", STEP=f"{BIAS_STEP:.4g}", PART=2,
                             SHUNT="1e14", CODES=PUMP_CODES[0])
     result.update(log_figures(pump_leak, ("leak_pump",), "model_dc_leak"))
-    leakage = run.ngspice("model_preset.sp", "model_preset_leak", PART=1, SHUNT="1e14")
+    # The leakage point failed at ff with 1e14 ohm on the re-biased ring; 1e13
+    # ohm draws 35 fA a node, under 1% of the leakage read at tt.
+    failures = []
+    for shunt in ("1e14", "1e13"):
+        try:
+            leakage = run.ngspice("model_preset.sp", "model_preset_leak", PART=1, SHUNT=shunt)
+            break
+        except BenchError as error:
+            failures.append(f"shunt {shunt} ohm: {error}")
+    else:
+        raise BenchError("model_preset_leak: no operating point; " + "; ".join(failures))
     result.update(log_figures(leakage, ("leak_filter",), "model_preset_leak"))
     presets = run.ngspice("model_preset.sp", "model_preset", PART=2, SHUNT="1e13")
     result.update(log_figures(presets, ("preset_low", "preset_mid", "preset_high", "preset_r"),
