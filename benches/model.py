@@ -21,6 +21,7 @@ import model_run  # noqa: E402
 import modelfit  # noqa: E402
 import modelmeas  # noqa: E402
 from loopmeas import rising_edges  # noqa: E402
+from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError, SpiceRun, corner_param  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -45,10 +46,17 @@ TUNE_STEP    = 3e-12
 PUMP_CODES     = tuple(range(16, 64))
 
 PFD_STEP       = 1e-12          # the pfd bench's converged step
+BIAS_STEP      = 20e-12         # the bias bench's converged start-up step
 DIVIDER_FAST   = 5.0e9
 DIVIDER_SLOW   = 4.0e9
 DIVIDER_RATIO  = 12             # m = 3, s = 0
 DIVIDER_SETTLE = 20e-12
+# The first divided edge came 4 output periods after the release at tt. A run
+# ends 8 periods and 0.5 ns after the release plus one ratio, which leaves
+# room for twice that wake; a whole ratio and 1 ns more gave the same delays
+# at tt (buffer delay within 0.0001 ps) for 83 s of CPU against 52 s.
+DIVIDER_WAKE   = 8
+DIVIDER_TAIL   = 0.5e-9
 
 MONITOR_STEP      = 2e-12       # 5 ps failed within a millivolt of a threshold
 MONITOR_SPAN      = 0.032
@@ -62,6 +70,9 @@ PITCH         = 0.02
 SWEEP_BAND    = 16
 BANK_CODES    = (31, 30, 29, 27, 23, 15, 0)
 FINE_CODES    = (0, 32, 64, 96, 127)
+# Shunts tried in turn when an operating point of the fine deck fails. 10 Gohm
+# draws under 40 pA, far under the fine unit of about 150 nA.
+FINE_SHUNTS   = (None, 1e10, 1e9)
 BANK_COARSE   = 1
 WAKE_MIDDLE   = 310e-12         # the ring's en crosses vdd/2
 START         = 1.0e-9
@@ -89,6 +100,30 @@ TRIM_TARGET_RESET = 36811       # reset value of the TRIM_TARGET register
 class Run(SpiceRun):
     def ngspice(self, template, name, **fields):
         return super().ngspice(BENCHES / template, name, **fields)
+
+
+def start_conditions(run, temp=None, ring=True):
+    """.ic lines that start the bias cell, and with ring the ring's gate filter, at DC.
+
+    The lines come from an operating point at temp (the corner's own by
+    default), because a filter started off its DC value needs microseconds.
+    Without ring the filter node is left out, for a deck without the vco."""
+    start = run
+    label = "corner" if temp is None else temp_label(temp)
+    if temp is not None:
+        header = run.folder / f"ring_start_{label}.inc"
+        header.write_text(f".include {run.header}\n.temp {temp}\n")
+        start = Run(run.folder, run.header, run.netlist)
+        start.header = header
+    lines = ring_start(start, vdd=run.vdd, name=f"ring_start_{label}")
+    if start is not run:
+        run.cpu += start.cpu
+    if ring:
+        return "\n".join(lines)
+    items = [item for line in lines for item in line.split()[1:]
+             if not item.lower().startswith("v(xvco.")]
+    return "\n".join(".ic " + " ".join(items[index:index + 4])
+                     for index in range(0, len(items), 4))
 
 
 def code_bits(prefix, value, bits):
@@ -193,7 +228,7 @@ def measure_tuning(run, temp):
     wave = run.folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
     run.ngspice("model_tune.sp", name, TEMP=temp, CONTROLS=plan.sources(), STEP=f"{TUNE_STEP:.4g}",
-                STOP=f"{plan.time:.6g}", WAVE=wave.name)
+                STOP=f"{plan.time:.6g}", WAVE=wave.name, START=start_conditions(run, temp))
     try:
         waves = read_wrdata(wave)
     except WaveformError as error:
@@ -239,9 +274,19 @@ def measure_fine_bias(run, temp, grid):
     table.unlink(missing_ok=True)
     codes = code_bits("coarse", BANK_COARSE, 2) | code_bits("band", SWEEP_BAND, 5)
     sources = "\n".join(f"V{key:<8} {key} 0 {value * run.vdd:.6g}" for key, value in codes.items())
-    log = run.ngspice("model_fine.sp", name, TEMP=temp, CODES=sources, TABLE=table.name,
-                      GRID_START=f"{grid[0]:.6g}", GRID_STOP=f"{grid[-1] + PITCH / 4:.6g}",
-                      GRID_STEP=f"{PITCH:.6g}", FINE_CODES=" ".join(map(str, FINE_CODES)))
+    failures = []
+    for shunt in FINE_SHUNTS:
+        option = f".options rshunt={shunt:.0e}" if shunt else ""
+        try:
+            log = run.ngspice("model_fine.sp", name, TEMP=temp, CODES=sources, TABLE=table.name,
+                              GRID_START=f"{grid[0]:.6g}", GRID_STOP=f"{grid[-1] + PITCH / 4:.6g}",
+                              GRID_STEP=f"{PITCH:.6g}", FINE_CODES=" ".join(map(str, FINE_CODES)),
+                              SHUNT=option)
+            break
+        except BenchError as error:
+            failures.append(f"shunt {shunt:.0e} ohm: {error}" if shunt else f"no shunt: {error}")
+    else:
+        raise BenchError(f"{name}: no operating point; " + "; ".join(failures))
     waves = waveform(run, table.name, name)
     sweep = waves.get("v-sweep", waves.get("v(v-sweep)"))
     if sweep is None or len(sweep) != len(grid) or not np.allclose(sweep, grid, atol=1e-6):
@@ -278,13 +323,23 @@ def log_figures(log, names, name):
 
 def measure_dc(run):
     name = "model_dc"
-    log = run.ngspice("model_dc.sp", name, STEP=f"{STEP:.4g}", PART=1, SHUNT="1e12",
+    log = run.ngspice("model_dc.sp", name, STEP=f"{BIAS_STEP:.4g}", PART=1, SHUNT="1e12",
                       CODES=" ".join(str(code) for code in PUMP_CODES))
     result = log_figures(log, ("bias_start", "bias_current"), name)
-    pump_leak = run.ngspice("model_dc.sp", "model_dc_leak", STEP=f"{STEP:.4g}", PART=2,
+    pump_leak = run.ngspice("model_dc.sp", "model_dc_leak", STEP=f"{BIAS_STEP:.4g}", PART=2,
                             SHUNT="1e14", CODES=PUMP_CODES[0])
     result.update(log_figures(pump_leak, ("leak_pump",), "model_dc_leak"))
-    leakage = run.ngspice("model_preset.sp", "model_preset_leak", PART=1, SHUNT="1e14")
+    # The leakage point failed at ff with 1e14 ohm on the re-biased ring; 1e13
+    # ohm draws 35 fA a node, under 1% of the leakage read at tt.
+    failures = []
+    for shunt in ("1e14", "1e13"):
+        try:
+            leakage = run.ngspice("model_preset.sp", "model_preset_leak", PART=1, SHUNT=shunt)
+            break
+        except BenchError as error:
+            failures.append(f"shunt {shunt} ohm: {error}")
+    else:
+        raise BenchError("model_preset_leak: no operating point; " + "; ".join(failures))
     result.update(log_figures(leakage, ("leak_filter",), "model_preset_leak"))
     presets = run.ngspice("model_preset.sp", "model_preset", PART=2, SHUNT="1e13")
     result.update(log_figures(presets, ("preset_low", "preset_mid", "preset_high", "preset_r"),
@@ -324,7 +379,8 @@ def measure_pfd(run):
     name = "model_pfd"
     wave = f"{name}.txt"
     (run.folder / wave).unlink(missing_ok=True)
-    run.ngspice("model_pfd.sp", name, STEP=f"{PFD_STEP:.4g}", WAVE=wave)
+    run.ngspice("model_pfd.sp", name, STEP=f"{PFD_STEP:.4g}", WAVE=wave,
+                START=start_conditions(run, ring=False))
     waves = waveform(run, wave, name)
     time, half = waves["time"], run.vdd / 2
 
@@ -350,7 +406,8 @@ def measure_divider(run):
     for label, frequency in (("FAST", DIVIDER_FAST), ("SLOW", DIVIDER_SLOW)):
         period = 1 / frequency
         fields[f"PERIOD_{label}"] = f"{period:.6g}"
-        fields[f"STOP_{label}"] = f"{(3 + 2 * DIVIDER_RATIO) * period + 1e-9:.6g}"
+        stop = (3 + DIVIDER_WAKE + DIVIDER_RATIO) * period + DIVIDER_TAIL
+        fields[f"STOP_{label}"] = f"{stop:.6g}"
         fields[f"WAVE_{label}"] = f"{name}_{label.lower()}.txt"
         (run.folder / fields[f"WAVE_{label}"]).unlink(missing_ok=True)
     run.ngspice("model_divider.sp", name, **fields)
