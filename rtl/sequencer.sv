@@ -43,7 +43,9 @@ module sequencer (
     // and the output flop of standby, so the preset waits are that much longer.
     localparam logic [16:0] PRESET_LATENCY = 17'd2;
 
-    localparam logic [16:0] BIAS_CYCLES = 17'd64;
+    // The ring's gate filter (320 ns, 442 ns with slow passives) must settle before the
+    // band search counts, so the bias wait is about six of its time constants at ss.
+    localparam logic [16:0] BIAS_CYCLES = 17'd640;
     localparam logic [16:0] LOCK_CYCLES = 17'd16384;   // 64 windows of 256
     localparam logic [16:0] STOP_CYCLES = 17'd4;
     localparam logic [3:0]  CAUSE_NO_LOCK = 4'd5;
