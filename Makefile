@@ -50,7 +50,8 @@ signoff:
 # closed loop at the typical corner, with the lock transient drawn
 lock: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/mitrel.sim.loop/spec/loop/tt/loop_wave.txt doc/figures/lock_tt.png
+	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/mitrel.sim.loop/spec/loop/tt/loop_wave.txt doc/figures/lock_tt.png \
+	    --revision $$(git rev-parse --short HEAD)
 
 # block benches at the typical corner
 benches:

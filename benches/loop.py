@@ -19,6 +19,7 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import loopmeas  # noqa: E402
+import trimcode  # noqa: E402
 from loopmeas import rising_edges  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 
@@ -30,7 +31,7 @@ BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor", "vco", "
 # -----------------------------------------------------------------------------
 FREF         = 250e6
 RATIO        = 19.37
-TRIM         = 40               # 40 uA
+TRIM         = 40               # reset code of cp_trim, for benches that do not calibrate
 FINE         = 64               # middle of the fine DAC
 PHASE_STEP   = 100e-12          # reference early, so the divider starts late
 RESET_RATIO  = 20               # mash2 leaves reset at the calibration ratio
@@ -62,6 +63,7 @@ CPU_PER_DEVICE_STEP = 20e-6
 
 # block measurements that the loop-only model needs besides the open-loop points
 MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
+TRIM_PARTS   = ("dc",)          # the trim presets are read with the pump currents
 
 
 # -----------------------------------------------------------------------------
@@ -76,6 +78,7 @@ class Run(SpiceRun):
         self.step = step
         self.set_ratio(RATIO)
         self.trim = TRIM
+        self.trim_clipped = False
         self.phase_step = PHASE_STEP
         self.stop = STOP
 
@@ -404,12 +407,27 @@ def load_fit():
     return modelbench, modelfit, model_run
 
 
-def model_compare(run, state, wave):
+def measure_blocks(run, parts, measured=None):
+    """Block measurements of the model bench, adding only the parts not yet in measured."""
+    modelbench, _, _ = load_fit()
+    measured = dict(measured or {})
+    missing = tuple(part for part in parts if part not in measured)
+    if missing:
+        new = modelbench.measure(run, parts=missing)
+        cpu = {**measured.get("cpu", {}), **new["cpu"]}
+        measured.update(new)
+        measured["cpu"] = cpu
+        (run.folder / "measurements.json").write_text(json.dumps(measured, indent=1))
+    return measured
+
+
+def model_compare(run, state, wave, measured=None):
     """Runs the loop-only model from the transistor run's start and prints step_error_pct.
 
     The model's ring runs settled from the start, so its first divided edge is
     placed at the grid origin of the open-loop run rather than where the
-    transistor ring's slow first periods put it.
+    transistor ring's slow first periods put it. The model's pump runs at the
+    state's trim code.
     """
     modelbench, modelfit, model_run = load_fit()
 
@@ -423,7 +441,7 @@ def model_compare(run, state, wave):
     points = sorted(state["points"], key=lambda point: abs(point[0] - state["vlock"]))[:2]
 
     # block measurements at this corner
-    measurements = modelbench.measure(run, parts=MODEL_PARTS)
+    measurements = measure_blocks(run, MODEL_PARTS, measured)
     try:
         parameters = modelfit.fit(measurements, local_tuning=points)
     except modelfit.FitError as error:
@@ -433,7 +451,7 @@ def model_compare(run, state, wave):
                           os.environ.get("SIGNOFF_CORNER", "loop"))
 
     plusargs = {
-        "coarse": state["coarse"], "band": state["band"], "fine": FINE, "trim": run.trim,
+        "coarse": state["coarse"], "band": state["band"], "fine": FINE, "trim": state["trim"],
         "n_int": run.n_int, "frac": run.frac,
         "vctrl": f"{state['vlock']:.6f}", "nz": f"{state['vlock']:.6f}",
         "vtune": f"{state['vlock']:.6f}",
@@ -454,6 +472,51 @@ def model_compare(run, state, wave):
     error = loopmeas.step_error(corrected, model, run.phase_step)
     print(f"model_edges = {len(corrected)}")
     print(f"step_error_pct = {100 * error:.2f}")
+
+
+# -----------------------------------------------------------------------------
+# 5 Calibrated trim
+# -----------------------------------------------------------------------------
+
+def trim_presets(measured):
+    """The low and high trim presets of the filter from the dc measurement."""
+    dc = measured["dc"]
+    low, high = dc["preset_low"], dc["preset_high"]
+    if not 0 < low < high:
+        raise BenchError(f"trim presets out of order: {low * 1e3:.2f} and {high * 1e3:.2f} mV")
+    return low, high
+
+
+def calibrate_trim(run, frequency_low, frequency_high, presets):
+    """Sets run.trim to the code cp_trim picks from the ring at the two presets.
+
+    Calibration fails outside 16 to 63. The bench then runs at the limit,
+    prints trim_clipped = 1 and exits non-zero after its figures.
+    """
+    try:
+        result = trimcode.trim_code(frequency_low, frequency_high, run.ratio)
+    except trimcode.TrimError as error:
+        raise BenchError(f"trim: {error}")
+    print(f"trim_preset_low_mv = {presets[0] * 1e3:.2f}")
+    print(f"trim_preset_high_mv = {presets[1] * 1e3:.2f}")
+    print(f"trim_low_ghz = {frequency_low / 1e9:.6f}")
+    print(f"trim_high_ghz = {frequency_high / 1e9:.6f}")
+    print(f"trim_dcount = {result['dcount']}")
+    print(f"trim_code = {result['code']}")
+    print(f"trim_clipped = {int(result['clipped'])}")
+    if result["clipped"]:
+        print(f"trim: the search gave {result['sar_code']}, which fails calibration",
+              file=sys.stderr)
+    run.trim = result["code"]
+    run.trim_clipped = result["clipped"]
+    return result
+
+
+def preset_trim(run, coarse, band, measured):
+    """Calibrated code from the ring-only tuning runs at the two trim presets."""
+    presets = trim_presets(measured)
+    low, high = (frequency(run, coarse, band, level) for level in presets)
+    return calibrate_trim(run, low, high, presets)
 
 
 # -----------------------------------------------------------------------------
@@ -496,7 +559,8 @@ def main():
     parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
     parser.add_argument("--stop", type=float, default=STOP * 1e9, help="loop run length in ns")
     parser.add_argument("--ratio", type=float, default=RATIO, help="mean division ratio N")
-    parser.add_argument("--trim", type=int, default=TRIM, help="pump trim code")
+    parser.add_argument("--trim", type=int,
+                        help="pump trim code (default: the code calibration picks)")
     parser.add_argument("--phase-step", type=float, default=PHASE_STEP * 1e12,
                         help="initial phase error in ps, reference early")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -519,7 +583,7 @@ def main():
         parser.error(f"no stand-in for {sorted(unknown)}")
     if not 13 <= args.ratio <= 20:
         parser.error("the ratio must lie between 13 and 20")
-    if not 0 <= args.trim <= 63:
+    if args.trim is not None and not 0 <= args.trim <= 63:
         parser.error("the trim code must lie between 0 and 63")
 
     folder = pathlib.Path(args.dir).resolve()
@@ -528,11 +592,11 @@ def main():
               standins, pathlib.Path(args.core).resolve(), args.step * 1e-12)
     run.stop = args.stop * 1e-9
     run.set_ratio(args.ratio)
-    run.trim = args.trim
     run.phase_step = args.phase_step * 1e-12
     target = run.ratio * FREF
     state_file = folder / "loop_state.json"
 
+    measured = None
     try:
         if args.reuse:
             state = json.loads(state_file.read_text())
@@ -543,7 +607,17 @@ def main():
         else:
             prepare(run)
             state, ref_delay = lock_setting(run, args, target)
+
+            # the code calibration picks, unless one is given
+            measured = measure_blocks(run, TRIM_PARTS)
+            if args.trim is None:
+                preset_trim(run, state["coarse"], state["band"], measured)
+            else:
+                run.trim = args.trim
+                print(f"trim_code = {run.trim}")
+            state["trim"] = run.trim
             state_file.write_text(json.dumps(state, indent=1) + "\n")
+            sys.stdout.flush()
             if args.tune_only:
                 print(f"cpu_s = {run.cpu:.1f}")
                 print(f"step_ps = {args.step:g}")
@@ -563,7 +637,7 @@ def main():
                             ref_delay)
         status = measure(run, wave)
         sys.stdout.flush()
-        model_compare(run, state, wave)
+        model_compare(run, state, wave, measured)
     except (BenchError, loopmeas.MeasureError, loopmeas.WaveformError,
             subprocess.CalledProcessError, OSError, ValueError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)
@@ -572,7 +646,7 @@ def main():
 
     print(f"cpu_s = {run.cpu:.1f}")
     print(f"step_ps = {args.step:g}")
-    return status
+    return 1 if run.trim_clipped else status
 
 
 if __name__ == "__main__":

@@ -193,9 +193,12 @@ def children_cpu():
 # Oscillator fit
 # =============================================================================
 
-def hold_schedule(centre, pitch=FIT_PITCH, points=FIT_POINTS):
-    """vtune holds around centre: the PWL pairs, each hold's window, the stop time."""
-    levels = centre + pitch * (np.arange(points) - (points - 1) / 2)
+def hold_schedule(centre, pitch=FIT_PITCH, points=FIT_POINTS, extra=()):
+    """vtune holds around centre, then at the extra levels.
+
+    Returns the PWL pairs, each hold's window and the stop time.
+    """
+    levels = list(centre + pitch * (np.arange(points) - (points - 1) / 2)) + list(extra)
     pairs = [(0.0, levels[0])]
     windows = [(levels[0], FIT_START - FIT_HOLD + FIT_SETTLE, FIT_START)]
     time = FIT_START
@@ -258,11 +261,15 @@ def line_fit(points, target, used=FIT_USED):
             "residual": residual, "used": near[np.argsort(near[:, 0])].tolist()}
 
 
-def fit_oscillator(run, coarse, band, middle, target):
-    """Holds of the transistor ring around the lock voltage guessed from f(vdd/2)."""
+def fit_oscillator(run, coarse, band, middle, target, presets=()):
+    """Holds of the transistor ring around the lock voltage guessed from f(vdd/2).
+
+    The same run then holds vtune at each of the presets, whose frequencies
+    are returned in preset_frequencies.
+    """
     centre = run.vdd / 2 + (target - middle) / (GAIN_GUESS * target)
     centre = round(min(max(centre, 0.1), run.vdd - 0.1), 3)
-    pairs, windows, stop = hold_schedule(centre)
+    pairs, windows, stop = hold_schedule(centre, extra=presets)
     name = "settle_vco"
     wave = run.folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
@@ -278,8 +285,9 @@ def fit_oscillator(run, coarse, band, middle, target):
         raise BenchError(f"{name} stopped at {waves['time'][-1] * 1e9:.3f} ns")
     edges = rising_edges(waves["time"], waves["v(out)"], run.vdd / 2)
     points = [(level, held_frequency(edges, start, end)) for level, start, end in windows]
-    fit = line_fit(points, target)
-    fit["points"] = points
+    fit = line_fit(points[:FIT_POINTS], target)
+    fit["points"] = points[:FIT_POINTS]
+    fit["preset_frequencies"] = [frequency for _, frequency in points[FIT_POINTS:]]
 
     # The stand-in's gate opens on the first ring edge after start, half a
     # period late on average, so that half period is taken off.
@@ -497,8 +505,11 @@ def main():
         print(f"coarse = {coarse}")
         print(f"band = {band}")
 
-        # oscillator and divider fits
-        fit = fit_oscillator(run, coarse, band, middle, target)
+        # oscillator and divider fits, the ring also held at the trim presets
+        measured = loop.measure_blocks(run, loop.TRIM_PARTS)
+        presets = loop.trim_presets(measured)
+        fit = fit_oscillator(run, coarse, band, middle, target, presets)
+        loop.calibrate_trim(run, *fit["preset_frequencies"], presets)
         for level, frequency in fit["points"]:
             print(f"fit_{level * 1e3:.0f}mV_ghz = {frequency / 1e9:.6f}")
         print(f"lock_mv = {fit['vlock'] * 1e3:.2f}")
@@ -538,7 +549,7 @@ def main():
         print(f"loop_cpu_s = {children_cpu() - fit_cpu:.1f}")
         status = loop.measure(run, wave)
         sys.stdout.flush()
-        loop.model_compare(run, state, wave)
+        loop.model_compare(run, state, wave, measured)
     except (BenchError, loopmeas.MeasureError, loopmeas.WaveformError,
             subprocess.CalledProcessError, OSError, ValueError, KeyError) as error:
         print(f"settle: {error}", file=sys.stderr)
@@ -548,7 +559,7 @@ def main():
     print(f"shunt_runs = {run.shunt_runs}")
     print(f"step_ps = {run.step * 1e12:g}")
     print(f"cpu_s = {children_cpu():.1f}")
-    return status
+    return 1 if run.trim_clipped else status
 
 
 if __name__ == "__main__":

@@ -26,8 +26,12 @@ def main(argv=None):
     parser.add_argument("--band",  type=float, default=20e-12)
     parser.add_argument("--model", help="the loop-only model's div.txt "
                                         "(default: model/div.txt beside the wave, if there)")
+    parser.add_argument("--revision", required=True,
+                        help="revision of the run that wrote the wave (git rev-parse --short)")
     parser.add_argument("--title")
     args = parser.parse_args(argv)
+    if not args.revision.strip():
+        parser.error("the revision must not be empty")
 
     waves = loopmeas.read_wrdata(args.wave)
     time = next(iter(waves.values()))
@@ -75,6 +79,7 @@ def main(argv=None):
     axis.set_ylabel("phase error (ps)")
     title = args.title or ("Loop bench at tt, schematic" if model is None else
                            "Loop bench at tt, schematic and loop-only model")
+    title = f"{title}, revision {args.revision.strip()}"
     axis.set_title(title, fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
