@@ -512,10 +512,41 @@ def calibrate_trim(run, frequency_low, frequency_high, presets):
     return result
 
 
+def even_frequency(edges, start):
+    """Mean frequency over an even number of periods after start.
+
+    The first divider loads out and outb in turn, which makes the ring's
+    periods alternate, so an odd count is cut by one.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > start]
+    periods = len(edges) - 1
+    periods -= periods % 2
+    if periods < 4:
+        raise BenchError(f"the oscillator gave {len(edges)} edges after {start * 1e9:g} ns")
+    return periods / (edges[periods] - edges[0])
+
+
+def preset_frequency(run, coarse, band, vtune, name):
+    fields = setting_fields(run, coarse, band)
+    wave = run.folder / f"{name}.txt"
+    wave.unlink(missing_ok=True)
+    run.ngspice("loop_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, **fields)
+    if not wave.exists():
+        raise BenchError(f"{name} wrote no waveform")
+    table = np.loadtxt(wave, skiprows=1, ndmin=2)
+    return even_frequency(rising_edges(table[:, 0], table[:, 1], run.vdd / 2), TUNE_FROM)
+
+
 def preset_trim(run, coarse, band, measured):
-    """Calibrated code from the ring-only tuning runs at the two trim presets."""
+    """Calibrated code from ring-only tuning runs at the two trim presets.
+
+    The ring runs at the bench's own coarse, band and fine 64, where
+    calibration's fine search would leave it within one step.
+    """
     presets = trim_presets(measured)
-    low, high = (frequency(run, coarse, band, level) for level in presets)
+    low, high = (preset_frequency(run, coarse, band, level, f"trim_{side}")
+                 for level, side in zip(presets, ("low", "high")))
     return calibrate_trim(run, low, high, presets)
 
 

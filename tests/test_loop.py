@@ -1,0 +1,62 @@
+# =============================================================================
+# test_loop.py  Trim and frequency helpers of the loop bench
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+
+
+class Bare:
+    ratio = 19.37
+    trim = loop.TRIM
+    trim_clipped = False
+
+
+def test_even_frequency_of_alternating_periods():
+    # 190 and 210 ps in turn average 5 GHz over any even count
+    periods = np.tile([190e-12, 210e-12], 10)
+    edges = 1e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    assert loop.even_frequency(edges, 0.5e-9) == pytest.approx(5e9)
+    assert loop.even_frequency(edges[:-1], 0.5e-9) == pytest.approx(5e9)
+
+
+def test_even_frequency_needs_edges_after_start():
+    edges = 1e-9 + 200e-12 * np.arange(20)
+    with pytest.raises(BenchError):
+        loop.even_frequency(edges, 4.2e-9)
+
+
+def test_trim_presets_in_order():
+    assert loop.trim_presets({"dc": {"preset_low": 0.298, "preset_high": 0.401}}) == (0.298, 0.401)
+    with pytest.raises(BenchError):
+        loop.trim_presets({"dc": {"preset_low": 0.401, "preset_high": 0.298}})
+    with pytest.raises(KeyError):
+        loop.trim_presets({"dc": {"preset_low": 0.298}})
+
+
+def test_calibrate_trim_sets_code(capsys):
+    run = Bare()
+    loop.calibrate_trim(run, 4.740260e9, 4.974816e9, (0.298, 0.401))
+    assert run.trim == 29 and not run.trim_clipped
+    assert "trim_code = 29" in capsys.readouterr().out.splitlines()
+
+
+def test_calibrate_trim_clipped(capsys):
+    run = Bare()
+    loop.calibrate_trim(run, 4.0e9, 5.0e9, (0.298, 0.401))
+    assert run.trim == 16 and run.trim_clipped
+    assert "trim_clipped = 1" in capsys.readouterr().out.splitlines()
+
+
+def test_calibrate_trim_refuses_missing_frequency():
+    with pytest.raises(BenchError):
+        loop.calibrate_trim(Bare(), float("nan"), 4.97e9, (0.298, 0.401))
