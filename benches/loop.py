@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import loopmeas  # noqa: E402
 import trimcode  # noqa: E402
 from loopmeas import rising_edges  # noqa: E402
+from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor", "vco", "clock_buffer",
@@ -70,6 +71,41 @@ TRIM_PARTS   = ("dc",)          # the trim presets are read with the pump curren
 # Run folder
 # -----------------------------------------------------------------------------
 
+# Instance paths of the bias cell and ring, at the top of a deck and inside the core
+START_PATHS  = {"START": ("xbias", "xvco", ""), "START_CORE": ("xcore.xbias", "xcore.xvco", "xcore.")}
+START_ITEMS  = 4                # node values on one .ic line
+
+
+def start_items(lines):
+    """The v(node)=value items of .ic lines."""
+    items = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].lower() != ".ic":
+            raise BenchError(f"not an .ic line: {line!r}")
+        items += words[1:]
+    return items
+
+
+def keep_started(items, bias, vco, parent, bias_real, vco_real):
+    """.ic lines for the transistor blocks only.
+
+    A stand-in has none of the nodes, so the bias cell's nodes go with a bias
+    stand-in, and the filter node and ib_vco with a ring stand-in, which does
+    not load ib_vco.
+    """
+    kept = []
+    for item in items:
+        node = item.partition("=")[0].lower()
+        if node.startswith(f"v({bias}.") and not bias_real:
+            continue
+        if (node.startswith(f"v({vco}.") or node == f"v({parent}ib_vco)") and not vco_real:
+            continue
+        kept.append(item)
+    return [".ic " + " ".join(kept[index:index + START_ITEMS])
+            for index in range(0, len(kept), START_ITEMS)]
+
+
 class Run(SpiceRun):
     def __init__(self, folder, header, netlist, standins, core, step):
         super().__init__(folder, header, netlist)
@@ -81,6 +117,22 @@ class Run(SpiceRun):
         self.trim_clipped = False
         self.phase_step = PHASE_STEP
         self.stop = STOP
+        self.starts = {}
+
+    def start(self, key):
+        """.ic lines that start the bias cell and the ring's gate filter at DC.
+
+        A deck that starts from zero needs them, because the filter takes
+        320 ns a time constant. A deck that starts from an operating point
+        gets the same nodes held while it is solved.
+        """
+        bias, vco, parent = START_PATHS[key]
+        if key not in self.starts:
+            lines = ring_start(self, bias=bias, vco=vco, name=f"ring_{key.lower()}")
+            self.starts[key] = start_items(lines)
+        lines = keep_started(self.starts[key], bias, vco, parent,
+                             self.subcircuit("bias") == "bias", self.subcircuit("vco") == "vco")
+        return "\n".join(lines) if lines else "* no transistor bias cell or ring to start"
 
     def set_ratio(self, ratio):
         self.n_int = int(np.floor(ratio))
@@ -104,6 +156,14 @@ class Run(SpiceRun):
         for block in BLOCKS:
             values[block.upper()] = self.subcircuit(block)
         return values
+
+    def fill(self, template, **more):
+        # the start's operating point runs only for a deck that asks for it
+        text = pathlib.Path(template).read_text()
+        for key in START_PATHS:
+            if f"@{key}@" in text and key not in more:
+                more[key] = self.start(key)
+        return super().fill(template, **more)
 
     def subcircuit(self, block):
         return f"{block}_standin" if block in self.standins else block

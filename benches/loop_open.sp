@@ -61,6 +61,11 @@ xcore    vdd 0 ref on off off wake on wake coarse1 coarse0 band4 band3 band2 ban
 +        off m2 m1 m0 s1 s0 clk_out div_clk hi lo mitrel_core
 Ctree    clk_out  0  20f
 
+* -----------------------------------------------------------------------------
+* Bias cell and ring gate filter at DC
+* -----------------------------------------------------------------------------
+@START_CORE@
+
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.

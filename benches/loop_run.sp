@@ -61,9 +61,14 @@ xcore    vdd 0 ref on wake on wake on wake coarse1 coarse0 band4 band3 band2 ban
 +        off m2 m1 m0 s1 s0 clk_out div_clk hi lo mitrel_core
 Ctree    clk_out  0  20f
 
-* Only vtune is set: gate leakage of the oscillator drops about 0.3 mV across
-* R3, and the operating point puts vctrl above it by that much.
+* Of the filter only vtune is set: gate leakage of the oscillator drops about
+* 0.3 mV across R3, and the operating point puts vctrl above it by that much.
 .ic v(xcore.vtune)=@VLOCK@
+
+* -----------------------------------------------------------------------------
+* Bias cell and ring gate filter at DC
+* -----------------------------------------------------------------------------
+@START_CORE@
 
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at

@@ -45,6 +45,11 @@ Cw_ib1   ib1      0  {1f*wire_scale}
 Cw_q1    q1       0  {1f*wire_scale}
 Cw_qb1   qb1      0  {1f*wire_scale}
 
+* -----------------------------------------------------------------------------
+* Bias cell and ring gate filter at DC
+* -----------------------------------------------------------------------------
+@START@
+
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.

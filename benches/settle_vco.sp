@@ -47,6 +47,11 @@ Cw_ib1   ib1      0  {1f*wire_scale}
 Cw_q1    q1       0  {1f*wire_scale}
 Cw_qb1   qb1      0  {1f*wire_scale}
 
+* -----------------------------------------------------------------------------
+* Bias cell and ring gate filter at DC
+* -----------------------------------------------------------------------------
+@START@
+
 * abstol and itl4 as in the loop decks, against time step collapse
 .options abstol=1e-10 itl4=30
 .tran @STEP@ @STOP@ 0 @STEP@

@@ -60,3 +60,34 @@ def test_calibrate_trim_clipped(capsys):
 def test_calibrate_trim_refuses_missing_frequency():
     with pytest.raises(BenchError):
         loop.calibrate_trim(Bare(), float("nan"), 4.97e9, (0.298, 0.401))
+
+
+# -----------------------------------------------------------------------------
+# Start of the bias cell and ring
+# -----------------------------------------------------------------------------
+
+LINES = [".ic v(vdd)=0.7 v(xcore.xbias.vbn)=0.31 v(xcore.xbias.vbp)=0.42 v(xcore.ib_vco)=0.45",
+         ".ic v(xcore.xvco.bias_gate)=0.45"]
+
+
+def test_start_items_split():
+    assert loop.start_items(LINES)[-1] == "v(xcore.xvco.bias_gate)=0.45"
+    with pytest.raises(BenchError):
+        loop.start_items(["v(vdd)=0.7"])
+
+
+@pytest.mark.parametrize("bias_real, vco_real, expected", [
+    (True, True, 5),
+    (True, False, 3),
+    (False, True, 3),
+    (False, False, 1),
+])
+def test_stand_ins_lose_their_nodes(bias_real, vco_real, expected):
+    lines = loop.keep_started(loop.start_items(LINES), "xcore.xbias", "xcore.xvco", "xcore.",
+                              bias_real, vco_real)
+    items = loop.start_items(lines)
+    assert len(items) == expected
+    assert items[0] == "v(vdd)=0.7"
+    assert all(len(line.split()) <= 1 + loop.START_ITEMS for line in lines)
+    assert ("v(xcore.xvco.bias_gate)=0.45" in items) == vco_real
+    assert ("v(xcore.ib_vco)=0.45" in items) == vco_real
