@@ -38,10 +38,12 @@ PHASE_STEP   = 100e-12          # reference early, so the divider starts late
 RESET_RATIO  = 20               # mash2 leaves reset at the calibration ratio
 REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
-# 200 ns holds the settling at tt (77.4 ns in a 300 ns single run before ebb606a) and the
-# 16 reference cycles of the final mean after it, at two thirds of the CPU.
-# The settle bench keeps 300 ns, because it settles at 181 ns at ss.
-STOP         = 200e-9
+# At the calibrated trim the loop overshoots by about 10 ps and recovers slowly,
+# so the final mean needs the run to go on well past the settling. The settle
+# bench's 300 ns run at tt (trim 23, revision 11fe142), cut short, put the final
+# mean 9.4 ps off and settle_ns 12 ns late at 200 ns, and 3.6 ps off and 4 ns
+# late at 250 ns.
+STOP         = 250e-9
 OPEN_STOP    = 14e-9
 OPEN_FROM    = 3e-9
 TUNE_FROM    = 1e-9
