@@ -125,19 +125,6 @@ def static_phase(corrected, offset, tail=TAIL):
     return float(np.mean(np.asarray(corrected)[-tail:]) + np.mean(offset))
 
 
-def final_drift(corrected, tail=TAIL):
-    """Mean of the last tail errors less the mean of the tail before them.
-
-    A run long enough for its final value shows no drift beyond the noise
-    of the modulator.
-    """
-    corrected = np.asarray(corrected, dtype=float)
-    if len(corrected) < 2 * tail:
-        raise MeasureError(f"only {len(corrected)} phase errors, {2 * tail} are needed "
-                           "for the drift of the final mean")
-    return float(np.mean(corrected[-tail:]) - np.mean(corrected[-2 * tail:-tail]))
-
-
 def settle_time(times, corrected, band, window=WINDOW, tail=TAIL):
     """Return (settle time or None, final value)."""
     corrected = np.asarray(corrected, dtype=float)
@@ -274,7 +261,6 @@ def measure(waves, args, emit):
     emit("final_phase_ps", final * 1e12)
     emit("static_phase_ps", static_phase(corrected, offset) * 1e12)
     emit("peak_error_ps", np.max(np.abs(corrected - final)) * 1e12)
-    emit("final_drift_ps", final_drift(corrected) * 1e12)
 
     if settle is None:
         raise MeasureError(f"loop did not settle within +-"

@@ -334,29 +334,6 @@ def test_settle_needs_sixteen_cycles_after(excursion, settle_index):
         assert settle == pytest.approx(times[settle_index])
 
 
-def test_final_drift_of_a_ramp():
-    # 1 ps a cycle moves the mean of sixteen cycles by 16 ps, rising positive
-    ramp = np.arange(40) * 1e-12
-    assert loopmeas.final_drift(ramp) == pytest.approx(16e-12)
-    assert loopmeas.final_drift(-ramp) == pytest.approx(-16e-12)
-    assert loopmeas.final_drift(np.full(40, 5e-12)) == pytest.approx(0, abs=1e-18)
-
-
-def test_final_drift_needs_two_tails():
-    with pytest.raises(loopmeas.MeasureError):
-        loopmeas.final_drift(np.zeros(2 * loopmeas.TAIL - 1))
-
-
-def test_drift_of_a_run_cut_short(capsys, tmp_path):
-    # 150 cycles of a 40 ns decay against 35 cycles of a 200 ns one
-    table = build_waves(mash_ratios(151), exponential())
-    code, figures, _ = run(capsys, write_waves(tmp_path / "long.txt", table))
-    assert code == 0 and abs(figures["final_drift_ps"]) < 0.1
-    table = build_waves(mash_ratios(36), exponential(tau=200e-9))
-    code, figures, _ = run(capsys, write_waves(tmp_path / "short.txt", table))
-    assert figures["final_drift_ps"] < -5
-
-
 def test_final_is_mean_of_last_sixteen():
     corrected = np.arange(40) * 1e-12
     _, final = loopmeas.settle_time(np.arange(40) * T_REF, corrected, 1.0)
@@ -522,7 +499,7 @@ def test_command_line(nominal):
     assert result.stderr == ""
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["cycles", "count_errors", "final_phase_ps",
-                     "static_phase_ps", "peak_error_ps", "final_drift_ps", "settle_ns"]
+                     "static_phase_ps", "peak_error_ps", "settle_ns"]
 
 
 # -----------------------------------------------------------------------------
