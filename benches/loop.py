@@ -66,7 +66,6 @@ CPU_PER_DEVICE_STEP = 20e-6
 
 # block measurements that the loop-only model needs besides the open-loop points
 MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
-TRIM_PARTS   = ("dc",)          # the trim presets are read with the pump currents
 
 
 # -----------------------------------------------------------------------------
@@ -469,21 +468,7 @@ def load_fit():
     return modelbench, modelfit, model_run
 
 
-def measure_blocks(run, parts, measured=None):
-    """Block measurements of the model bench, adding only the parts not yet in measured."""
-    modelbench, _, _ = load_fit()
-    measured = dict(measured or {})
-    missing = tuple(part for part in parts if part not in measured)
-    if missing:
-        new = modelbench.measure(run, parts=missing)
-        cpu = {**measured.get("cpu", {}), **new["cpu"]}
-        measured.update(new)
-        measured["cpu"] = cpu
-        (run.folder / "measurements.json").write_text(json.dumps(measured, indent=1))
-    return measured
-
-
-def model_compare(run, state, wave, measured=None):
+def model_compare(run, state, wave):
     """Runs the loop-only model from the transistor run's start and prints step_error_pct.
 
     The model's ring runs settled from the start, so its first divided edge is
@@ -503,7 +488,7 @@ def model_compare(run, state, wave, measured=None):
     points = sorted(state["points"], key=lambda point: abs(point[0] - state["vlock"]))[:2]
 
     # block measurements at this corner
-    measurements = measure_blocks(run, MODEL_PARTS, measured)
+    measurements = modelbench.measure(run, parts=MODEL_PARTS)
     try:
         parameters = modelfit.fit(measurements, local_tuning=points)
     except modelfit.FitError as error:
@@ -540,13 +525,24 @@ def model_compare(run, state, wave, measured=None):
 # 5 Calibrated trim
 # -----------------------------------------------------------------------------
 
-def trim_presets(measured):
-    """The low and high trim presets of the filter from the dc measurement."""
-    dc = measured["dc"]
-    low, high = dc["preset_low"], dc["preset_high"]
+def check_presets(figures):
+    low, high = figures["preset_low"], figures["preset_high"]
     if not 0 < low < high:
         raise BenchError(f"trim presets out of order: {low * 1e3:.2f} and {high * 1e3:.2f} mV")
     return low, high
+
+
+def trim_presets(run):
+    """The low and high trim presets of the filter at the corner.
+
+    Only the preset half of the model bench's preset deck runs here. Its
+    leakage half runs with the model's block measurements after the loop
+    run, so that a failure there leaves the loop's own figures standing.
+    """
+    modelbench, _, _ = load_fit()
+    log = run.ngspice("model_preset.sp", "trim_preset", PART=2, SHUNT="1e13")
+    return check_presets(modelbench.log_figures(log, ("preset_low", "preset_high"),
+                                                "trim_preset"))
 
 
 def calibrate_trim(run, frequency_low, frequency_high, presets):
@@ -600,13 +596,13 @@ def preset_frequency(run, coarse, band, vtune, name):
     return even_frequency(rising_edges(table[:, 0], table[:, 1], run.vdd / 2), TUNE_FROM)
 
 
-def preset_trim(run, coarse, band, measured):
+def preset_trim(run, coarse, band):
     """Calibrated code from ring-only tuning runs at the two trim presets.
 
     The ring runs at the bench's own coarse, band and fine 64, where
     calibration's fine search would leave it within one step.
     """
-    presets = trim_presets(measured)
+    presets = trim_presets(run)
     low, high = (preset_frequency(run, coarse, band, level, f"trim_{side}")
                  for level, side in zip(presets, ("low", "high")))
     return calibrate_trim(run, low, high, presets)
@@ -689,7 +685,6 @@ def main():
     target = run.ratio * FREF
     state_file = folder / "loop_state.json"
 
-    measured = None
     try:
         if args.reuse:
             state = json.loads(state_file.read_text())
@@ -702,9 +697,8 @@ def main():
             state, ref_delay = lock_setting(run, args, target)
 
             # the code calibration picks, unless one is given
-            measured = measure_blocks(run, TRIM_PARTS)
             if args.trim is None:
-                preset_trim(run, state["coarse"], state["band"], measured)
+                preset_trim(run, state["coarse"], state["band"])
             else:
                 run.trim = args.trim
                 print(f"trim_code = {run.trim}")
@@ -730,7 +724,7 @@ def main():
                             ref_delay)
         status = measure(run, wave)
         sys.stdout.flush()
-        model_compare(run, state, wave, measured)
+        model_compare(run, state, wave)
     except (BenchError, loopmeas.MeasureError, loopmeas.WaveformError,
             subprocess.CalledProcessError, OSError, ValueError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)

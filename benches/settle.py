@@ -507,8 +507,7 @@ def main():
         print(f"band = {band}")
 
         # oscillator and divider fits, the ring also held at the trim presets
-        measured = loop.measure_blocks(run, loop.TRIM_PARTS)
-        presets = loop.trim_presets(measured)
+        presets = loop.trim_presets(run)
         fit = fit_oscillator(run, coarse, band, middle, target, presets)
         loop.calibrate_trim(run, *fit["preset_frequencies"], presets)
         for level, frequency in fit["points"]:
@@ -550,7 +549,7 @@ def main():
         print(f"loop_cpu_s = {children_cpu() - fit_cpu:.1f}")
         status = loop.measure(run, wave)
         sys.stdout.flush()
-        loop.model_compare(run, state, wave, measured)
+        loop.model_compare(run, state, wave)
     except (BenchError, loopmeas.MeasureError, loopmeas.WaveformError,
             subprocess.CalledProcessError, OSError, ValueError, KeyError) as error:
         print(f"settle: {error}", file=sys.stderr)

@@ -36,11 +36,13 @@ def test_even_frequency_needs_edges_after_start():
 
 
 def test_trim_presets_in_order():
-    assert loop.trim_presets({"dc": {"preset_low": 0.298, "preset_high": 0.401}}) == (0.298, 0.401)
+    assert loop.check_presets({"preset_low": 0.298, "preset_high": 0.401}) == (0.298, 0.401)
     with pytest.raises(BenchError):
-        loop.trim_presets({"dc": {"preset_low": 0.401, "preset_high": 0.298}})
+        loop.check_presets({"preset_low": 0.401, "preset_high": 0.298})
+    with pytest.raises(BenchError):
+        loop.check_presets({"preset_low": -0.1, "preset_high": 0.401})
     with pytest.raises(KeyError):
-        loop.trim_presets({"dc": {"preset_low": 0.298}})
+        loop.check_presets({"preset_low": 0.298})
 
 
 def test_calibrate_trim_sets_code(capsys):
@@ -91,3 +93,25 @@ def test_stand_ins_lose_their_nodes(bias_real, vco_real, expected):
     assert all(len(line.split()) <= 1 + loop.START_ITEMS for line in lines)
     assert ("v(xcore.xvco.bias_gate)=0.45" in items) == vco_real
     assert ("v(xcore.ib_vco)=0.45" in items) == vco_real
+
+
+class PresetLog:
+    def __init__(self, log):
+        self.log = log
+        self.decks = []
+
+    def ngspice(self, template, name, **fields):
+        self.decks.append((template, fields["PART"]))
+        return self.log
+
+
+def test_trim_presets_read_from_preset_half():
+    run = PresetLog("preset_low = 0.297963\npreset_mid = 0.35\npreset_high = 0.400685\n")
+    assert loop.trim_presets(run) == pytest.approx((0.297963, 0.400685))
+    assert run.decks == [("model_preset.sp", 2)]
+
+
+@pytest.mark.parametrize("log", ["preset_low = 0.297963\n", "preset_low = 0.29 x\npreset_high = 0.4\n"])
+def test_trim_presets_missing_or_garbled(log):
+    with pytest.raises(BenchError):
+        loop.trim_presets(PresetLog(log))
