@@ -121,21 +121,22 @@ Nib     ib_vco  ib_vco  vdd    vdd  pmos_lvt   l=40n  nfin=4    $ 4 fins: 5 uA a
 * The filter holds the mirror gate through standby and the ring is stopped at
 * its starving gates instead, so a wake finds the gate settled. Its capacitor
 * goes to vdd to keep the mirror's Vsg steady against supply ripple above the
-* pole. A 40k resistor keeps its own noise near that of the filtered core.
+* pole. The resistor is kept small and the capacitor large, because at one
+* pole the resistor's own noise above it falls with the square root of R.
 Rgate   ib_vco     bias_gate  {40k*res_scale}                    $ 40k x 8 pF: 320 ns, pole near 500 kHz
 Cgate   bias_gate  vdd        {8p*cap_scale}
 
 * fixed share
-Nfix    fixsrc  bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=18   $ 18:4 of ib_vco, about 85 uA at tt
-Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=12   $ 12 fins: small drop at 85 uA
+Nfix    fixsrc  bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=18   $ 18:4 of the 20 uA ib_vco
+Nfixen  nbias   enb     fixsrc vdd  pmos_lvt   l=20n  nfin=12   $ 12 fins: small drop at the fixed share
 
 * The NMOS and PMOS paths add their slopes at nbias. Each one bends where its
 * device nears threshold at one end of the window, and the bends cancel around
 * vdd/2, as do their temperature drifts.
 
 * NMOS tuning path
-Ntune   tunep   vtune   tunesrc vss nmos_lvt   l=40n  nfin=24   $ 24 fins: low Vgs keeps it on at the window bottom
-Rtune   tunesrc tuneen  {13k*res_scale}                          $ 13k: 8 uA at vdd/2, gain near 45 %/V
+Ntune   tunep   vtune   tunesrc vss nmos_slvt  l=40n  nfin=24   $ 24 fins, SLVT: stays on at the window bottom at ss, -40 C
+Rtune   tunesrc tuneen  {13k*res_scale}                          $ 13k: sets the NMOS path's gain
 Ntunen  tuneen  en      vss    vss  nmos_lvt   l=20n  nfin=8    $ 8 fins: a few hundred ohms beside Rtune
 Ntuned  tunep   tunep   vdd    vdd  pmos_slvt  l=40n  nfin=6    $ 6 fins: low Vsg keeps Ntune saturated
 Ntunem  tunesrc2 tunep  vdd    vdd  pmos_slvt  l=40n  nfin=4    $ 2/3 mirror: tilts the gain against the ring
@@ -152,16 +153,16 @@ Ntupm   nbias   tupn    vss    vss  nmos_lvt   l=40n  nfin=2    $ 2/5 mirror out
 * Fine current DAC
 * -----------------------------------------------------------------------------
 
-* A 3-fin copy of ib_vco feeds the 4-fin diode fdn, so the unit tracks the
-* fixed share. A 1:4 mirror and a 32-fin slice diode give a 117 nA unit at
+* A 5-fin copy of ib_vco feeds the 6-fin diode fdn, so the unit tracks the
+* fixed share. A 1:6 mirror and a 32-fin slice diode give a 130 nA unit at
 * tt. The DAC sources fine x unit into nbias and a 2-fin sink takes 64 units
 * back out, so code 64 leaves the ring current where it was without the DAC.
-Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=3    $ 3 fins: 15 uA, sets the fine step near 0.1%
+Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=5    $ 5 fins: 25 uA, fine spans 4.5% at ss with margin
 Nfineen fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: switch only, the mirror sets the current
-Nfdn    fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=4    $ 4 fins: near the density of Nbias
+Nfdn    fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=6    $ 6 fins: near the density of Nbias
 Nfsink  nbias   fdn     vss    vss  nmos_lvt   l=40n  nfin=2    $ 2 fins: takes back code 64
-Nfineb  fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=1    $ 1 fin: a quarter into the slice diode
-Nfdp    fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 117 nA a fin
+Nfineb  fdp     fdn     vss    vss  nmos_lvt   l=40n  nfin=1    $ 1 fin: a sixth into the slice diode
+Nfdp    fdp     fdp     vdd    vdd  pmos_rvt   l=40n  nfin=32   $ 32 fins: 130 nA a fin
 
 * Each slice gate is passed from fdp or pulled to vdd, so no switch carries
 * ring current. RVT keeps an off slice under 0.5% of its on current at 125 C,
