@@ -53,9 +53,11 @@ OPEN_STOP    = 18e-9
 # At 10 ps a run stopped with "timestep too small" at a reference edge.
 STEP         = 5e-12
 
-# Length of the loop run: the settling at ss (177.7 ns at trim 24, revision
-# 11fe142) and the 16 reference cycles of the final mean after it. Its last ten
-# cycles lie within 1 ps of one another there, so the final mean holds.
+# Length of the loop run: the settling and the 16 reference cycles of the final
+# mean after it. At ss the overshoot is about 20 ps, the width of the band, so
+# settle_ns falls either side of it: 177.7 ns at trim 24 (revision 11fe142) and
+# 101.5 ns at trim 30 (affca82). The last eight cycles of both runs lie
+# within 1 ps of one another, so the final mean holds.
 STOP         = 300e-9
 
 # -----------------------------------------------------------------------------
