@@ -19,7 +19,9 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import loopmeas  # noqa: E402
+import trimcode  # noqa: E402
 from loopmeas import rising_edges  # noqa: E402
+from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor", "vco", "clock_buffer",
@@ -30,16 +32,18 @@ BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor", "vco", "
 # -----------------------------------------------------------------------------
 FREF         = 250e6
 RATIO        = 19.37
-TRIM         = 40               # 40 uA
+TRIM         = 40               # reset code of cp_trim, for benches that do not calibrate
 FINE         = 64               # middle of the fine DAC
 PHASE_STEP   = 100e-12          # reference early, so the divider starts late
 RESET_RATIO  = 20               # mash2 leaves reset at the calibration ratio
 REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
-# 200 ns holds the settling at tt (77.4 ns in a 300 ns single run before ebb606a) and the
-# 16 reference cycles of the final mean after it, at two thirds of the CPU.
-# The settle bench keeps 300 ns, because it settles at 181 ns at ss.
-STOP         = 200e-9
+# At the calibrated trim the loop overshoots by about 10 ps and recovers slowly,
+# so the final mean needs the run to go on well past the settling. The settle
+# bench's 300 ns run at tt (trim 23, revision 11fe142), cut short, put the final
+# mean 9.4 ps off and settle_ns 12 ns late at 200 ns, and 3.6 ps off and 4 ns
+# late at 250 ns.
+STOP         = 250e-9
 OPEN_STOP    = 14e-9
 OPEN_FROM    = 3e-9
 TUNE_FROM    = 1e-9
@@ -68,6 +72,41 @@ MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
 # Run folder
 # -----------------------------------------------------------------------------
 
+# Instance paths of the bias cell and ring, at the top of a deck and inside the core
+START_PATHS  = {"START": ("xbias", "xvco", ""), "START_CORE": ("xcore.xbias", "xcore.xvco", "xcore.")}
+START_ITEMS  = 4                # node values on one .ic line
+
+
+def start_items(lines):
+    """The v(node)=value items of .ic lines."""
+    items = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].lower() != ".ic":
+            raise BenchError(f"not an .ic line: {line!r}")
+        items += words[1:]
+    return items
+
+
+def keep_started(items, bias, vco, parent, bias_real, vco_real):
+    """.ic lines for the transistor blocks only.
+
+    A stand-in has none of the nodes, so the bias cell's nodes go with a bias
+    stand-in, and the filter node and ib_vco with a ring stand-in, which does
+    not load ib_vco.
+    """
+    kept = []
+    for item in items:
+        node = item.partition("=")[0].lower()
+        if node.startswith(f"v({bias}.") and not bias_real:
+            continue
+        if (node.startswith(f"v({vco}.") or node == f"v({parent}ib_vco)") and not vco_real:
+            continue
+        kept.append(item)
+    return [".ic " + " ".join(kept[index:index + START_ITEMS])
+            for index in range(0, len(kept), START_ITEMS)]
+
+
 class Run(SpiceRun):
     def __init__(self, folder, header, netlist, standins, core, step):
         super().__init__(folder, header, netlist)
@@ -76,8 +115,25 @@ class Run(SpiceRun):
         self.step = step
         self.set_ratio(RATIO)
         self.trim = TRIM
+        self.trim_clipped = False
         self.phase_step = PHASE_STEP
         self.stop = STOP
+        self.starts = {}
+
+    def start(self, key):
+        """.ic lines that start the bias cell and the ring's gate filter at DC.
+
+        A deck that starts from zero needs them, because the filter takes
+        320 ns a time constant. A deck that starts from an operating point
+        gets the same nodes held while it is solved.
+        """
+        bias, vco, parent = START_PATHS[key]
+        if key not in self.starts:
+            lines = ring_start(self, bias=bias, vco=vco, name=f"ring_{key.lower()}")
+            self.starts[key] = start_items(lines)
+        lines = keep_started(self.starts[key], bias, vco, parent,
+                             self.subcircuit("bias") == "bias", self.subcircuit("vco") == "vco")
+        return "\n".join(lines) if lines else "* no transistor bias cell or ring to start"
 
     def set_ratio(self, ratio):
         self.n_int = int(np.floor(ratio))
@@ -101,6 +157,14 @@ class Run(SpiceRun):
         for block in BLOCKS:
             values[block.upper()] = self.subcircuit(block)
         return values
+
+    def fill(self, template, **more):
+        # the start's operating point runs only for a deck that asks for it
+        text = pathlib.Path(template).read_text()
+        for key in START_PATHS:
+            if f"@{key}@" in text and key not in more:
+                more[key] = self.start(key)
+        return super().fill(template, **more)
 
     def subcircuit(self, block):
         return f"{block}_standin" if block in self.standins else block
@@ -409,7 +473,8 @@ def model_compare(run, state, wave):
 
     The model's ring runs settled from the start, so its first divided edge is
     placed at the grid origin of the open-loop run rather than where the
-    transistor ring's slow first periods put it.
+    transistor ring's slow first periods put it. The model's pump runs at the
+    state's trim code.
     """
     modelbench, modelfit, model_run = load_fit()
 
@@ -433,7 +498,7 @@ def model_compare(run, state, wave):
                           os.environ.get("SIGNOFF_CORNER", "loop"))
 
     plusargs = {
-        "coarse": state["coarse"], "band": state["band"], "fine": FINE, "trim": run.trim,
+        "coarse": state["coarse"], "band": state["band"], "fine": FINE, "trim": state["trim"],
         "n_int": run.n_int, "frac": run.frac,
         "vctrl": f"{state['vlock']:.6f}", "nz": f"{state['vlock']:.6f}",
         "vtune": f"{state['vlock']:.6f}",
@@ -454,6 +519,93 @@ def model_compare(run, state, wave):
     error = loopmeas.step_error(corrected, model, run.phase_step)
     print(f"model_edges = {len(corrected)}")
     print(f"step_error_pct = {100 * error:.2f}")
+
+
+# -----------------------------------------------------------------------------
+# 5 Calibrated trim
+# -----------------------------------------------------------------------------
+
+def check_presets(figures):
+    low, high = figures["preset_low"], figures["preset_high"]
+    if not 0 < low < high:
+        raise BenchError(f"trim presets out of order: {low * 1e3:.2f} and {high * 1e3:.2f} mV")
+    return low, high
+
+
+def trim_presets(run):
+    """The low and high trim presets of the filter at the corner.
+
+    Only the preset half of the model bench's preset deck runs here. Its
+    leakage half runs with the model's block measurements after the loop
+    run, so that a failure there leaves the loop's own figures standing.
+    """
+    modelbench, _, _ = load_fit()
+    log = run.ngspice("model_preset.sp", "trim_preset", PART=2, SHUNT="1e13")
+    return check_presets(modelbench.log_figures(log, ("preset_low", "preset_high"),
+                                                "trim_preset"))
+
+
+def calibrate_trim(run, frequency_low, frequency_high, presets):
+    """Sets run.trim to the code cp_trim picks from the ring at the two presets.
+
+    Calibration fails outside 16 to 63. The bench then runs at the limit,
+    prints trim_clipped = 1 and exits non-zero after its figures.
+    """
+    try:
+        result = trimcode.trim_code(frequency_low, frequency_high, run.ratio)
+    except trimcode.TrimError as error:
+        raise BenchError(f"trim: {error}")
+    print(f"trim_preset_low_mv = {presets[0] * 1e3:.2f}")
+    print(f"trim_preset_high_mv = {presets[1] * 1e3:.2f}")
+    print(f"trim_low_ghz = {frequency_low / 1e9:.6f}")
+    print(f"trim_high_ghz = {frequency_high / 1e9:.6f}")
+    print(f"trim_dcount = {result['dcount']}")
+    print(f"trim_code = {result['code']}")
+    print(f"trim_clipped = {int(result['clipped'])}")
+    if result["clipped"]:
+        print(f"trim: the search gave {result['sar_code']}, which fails calibration",
+              file=sys.stderr)
+    run.trim = result["code"]
+    run.trim_clipped = result["clipped"]
+    return result
+
+
+def even_frequency(edges, start):
+    """Mean frequency over an even number of periods after start.
+
+    The first divider loads out and outb in turn, which makes the ring's
+    periods alternate, so an odd count is cut by one.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > start]
+    periods = len(edges) - 1
+    periods -= periods % 2
+    if periods < 4:
+        raise BenchError(f"the oscillator gave {len(edges)} edges after {start * 1e9:g} ns")
+    return periods / (edges[periods] - edges[0])
+
+
+def preset_frequency(run, coarse, band, vtune, name):
+    fields = setting_fields(run, coarse, band)
+    wave = run.folder / f"{name}.txt"
+    wave.unlink(missing_ok=True)
+    run.ngspice("loop_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, **fields)
+    if not wave.exists():
+        raise BenchError(f"{name} wrote no waveform")
+    table = np.loadtxt(wave, skiprows=1, ndmin=2)
+    return even_frequency(rising_edges(table[:, 0], table[:, 1], run.vdd / 2), TUNE_FROM)
+
+
+def preset_trim(run, coarse, band):
+    """Calibrated code from ring-only tuning runs at the two trim presets.
+
+    The ring runs at the bench's own coarse, band and fine 64, where
+    calibration's fine search would leave it within one step.
+    """
+    presets = trim_presets(run)
+    low, high = (preset_frequency(run, coarse, band, level, f"trim_{side}")
+                 for level, side in zip(presets, ("low", "high")))
+    return calibrate_trim(run, low, high, presets)
 
 
 # -----------------------------------------------------------------------------
@@ -496,7 +648,8 @@ def main():
     parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
     parser.add_argument("--stop", type=float, default=STOP * 1e9, help="loop run length in ns")
     parser.add_argument("--ratio", type=float, default=RATIO, help="mean division ratio N")
-    parser.add_argument("--trim", type=int, default=TRIM, help="pump trim code")
+    parser.add_argument("--trim", type=int,
+                        help="pump trim code (default: the code calibration picks)")
     parser.add_argument("--phase-step", type=float, default=PHASE_STEP * 1e12,
                         help="initial phase error in ps, reference early")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -519,7 +672,7 @@ def main():
         parser.error(f"no stand-in for {sorted(unknown)}")
     if not 13 <= args.ratio <= 20:
         parser.error("the ratio must lie between 13 and 20")
-    if not 0 <= args.trim <= 63:
+    if args.trim is not None and not 0 <= args.trim <= 63:
         parser.error("the trim code must lie between 0 and 63")
 
     folder = pathlib.Path(args.dir).resolve()
@@ -528,7 +681,6 @@ def main():
               standins, pathlib.Path(args.core).resolve(), args.step * 1e-12)
     run.stop = args.stop * 1e-9
     run.set_ratio(args.ratio)
-    run.trim = args.trim
     run.phase_step = args.phase_step * 1e-12
     target = run.ratio * FREF
     state_file = folder / "loop_state.json"
@@ -543,7 +695,16 @@ def main():
         else:
             prepare(run)
             state, ref_delay = lock_setting(run, args, target)
+
+            # the code calibration picks, unless one is given
+            if args.trim is None:
+                preset_trim(run, state["coarse"], state["band"])
+            else:
+                run.trim = args.trim
+                print(f"trim_code = {run.trim}")
+            state["trim"] = run.trim
             state_file.write_text(json.dumps(state, indent=1) + "\n")
+            sys.stdout.flush()
             if args.tune_only:
                 print(f"cpu_s = {run.cpu:.1f}")
                 print(f"step_ps = {args.step:g}")
@@ -572,7 +733,7 @@ def main():
 
     print(f"cpu_s = {run.cpu:.1f}")
     print(f"step_ps = {args.step:g}")
-    return status
+    return 1 if run.trim_clipped else status
 
 
 if __name__ == "__main__":
