@@ -109,15 +109,19 @@ class Run(loop.Run):
                                 lambda match: f"{match[1]}{TUNE_STOP:.4g}", name)
 
         # The bias cell and the ring's gate filter (320 ns) start at their DC
-        # values from the ring start deck, in every deck that holds them.
-        if re.search(r"(?im)^xcore\s", text):
+        # values from the ring start deck, in every deck that holds them. The
+        # loop templates carry the lines already.
+        if re.search(r"(?im)^\.ic\b.*\bv\((xcore\.)?xbias\.", text):
+            lines = []
+        elif re.search(r"(?im)^xcore\s", text):
             lines = self.start_lines("xcore.xbias", "xcore.xvco")
         elif re.search(r"(?im)^xvco\s", text):
             lines = self.start_lines("xbias", "xvco")
         else:
             raise BenchError(f"{name}: neither the core nor the ring at the top")
-        text = replace_once(text, r"(?im)^(\.tran\s)", lambda match: "\n".join(lines) + "\n"
-                            + match[1], name)
+        if lines:
+            text = replace_once(text, r"(?im)^(\.tran\s)", lambda match: "\n".join(lines) + "\n"
+                                + match[1], name)
 
         if not self.cold:
             return text
