@@ -18,7 +18,7 @@ from wireload import (CONFIG, JOBS, ROOT, ReportError, last_words, list_table, l
 RUNS     = "build/crossings"
 OUTPUT   = "doc/crossings.rst"
 PASSIVES = "signoff/crossings.toml"
-BENCHES  = ("clock_gate", "divider", "pfd", "pump", "preset", "monitor", "vco")
+BENCHES  = ("bias", "clock_gate", "divider", "pfd", "pump", "preset", "monitor", "vco")
 
 PASSIVE_PARAMS = ("res_scale", "cap_scale")
 
