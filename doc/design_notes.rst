@@ -156,3 +156,29 @@ Runs: ``signoff sim`` on schematic netlists at tt of the vco, cycles, settle, po
 - **Divider delay past one period.** With every wire load doubled at ss, the model bench's divider measurement stopped: the divided edge came 7 ps after an oscillator edge at 5 GHz and 207 ps after one at 4 GHz, and the bench paired the edges by their place before the divided edge, which holds only while the delay is under one period of the faster run. The divider counted 12 periods at both frequencies; its delay had grown from 139 ps to 207 ps, past the 200 ps period. The bench now pairs the edges by delay (scripts/modelfit.py, common_delay, with its tests), which gives the same pair as before wherever the delay is under one period, and the model and settle benches at ss with doubled wires then ran and met their rows (``make wireload`` runs of e5d1daa, doc/wireload.rst).
 - **CPU still over.** After these cuts ``make test`` used 227.4 core-minutes (13589 s user and 56 s system, faults included) against 200, measured while two other runs shared the machine. The vco bench takes 65 core-minutes over its nine runs and the model bench 57 with its planted fault. A whole ``.ci/run`` of 82a2112 with the machine to itself used 203.7 core-minutes, installs and faults included, so the sharing had added about a tenth. It stays on the pending list (ci-cpu-budget).
 - **Divider margin at 9 GHz with doubled wires.** The divider bench at ss with every wire load doubled counts 6 of 16 cycles wrong at its 9 GHz margin input and none at 5 GHz, with 62.6 ps of swallow margin (``signoff sim`` at wire_scale = 2 on e5d1daa). No row reads that bench and the output stops at 5.0 GHz, so the margin is listed (divider-9ghz-doubled-wires) and not mended.
+
+1.10 Ring fed from the bias cell
+--------------------------------
+
+Runs: the bias bench at tt, ss and ff at -40, 25 and 125 °C on revision cd407f7; the vco bench at the same nine points on 85e01fa and at the four crossings; short ngspice decks of the ring alone on 85e01fa; the model bench at tt, ss and ff on the branch that merged 0f0b9c3; the settle bench at tt, ss and ff and the loop bench at tt on the branches that merged the ring; each through ``signoff sim`` on schematic netlists.
+
+- **Ring current from resistors.** The fixed share, the tuning paths and the fine unit took their currents from resistors to vdd, so the ring moved by +165%/V of supply (3.422, 3.480 and 3.537 GHz at 0.69, 0.70 and 0.71 V, tt, coarse 01, band 16). The fixed share (18:4) and the fine reference now mirror ib_vco from its diode through a gate filter of 40 kΩ and 8 pF (320 ns, pole near 500 kHz), and only the two degenerated tuning paths keep their resistors. The pushing row reads +9 to +115%/V over the nine points.
+- **Bias current against temperature.** The constant-gm current rises by about 5% from -40 to 125 °C into the ring's diode, and the ring follows it. The bias cell adds a CTAT current (one RVT Vgs forced across 223 kΩ by an SLVT amplifier biased from the core) to a degenerated constant-gm share (Rweight 30 kΩ), which leaves ib_vco within 0.61% at tt and 0.90% at ss over the range. The middle setting at tt then moves by +1.20% at -40 °C and -1.79% at 125 °C against 25 °C.
+- **Saturated CTAT feeds.** In the first sizings the 1-fin PMOS feeds of the CTAT loop ran out of headroom, so the amplifier sat at its limit with vres up to 87 mV from vgs, and the current was set by the PMOS drive instead of Vgs/R. The feeds are 4 and 2 fins, which also gives the headroom at ss, -40 °C and 0.665 V, and every sizing is checked for vres within 2 mV of vgs.
+- **CTAT loop at rest.** Without its own kick the CTAT loop started from leakage, 184 ns after the core at tt. A start-up sense on vgs pulls the amplifier output down until the loop runs, and the cell starts in 2.7 to 12 ns at every corner and temperature end.
+- **Bias bench readings.** The trapezoidal rule left a ±1% ringing from one time step to the next in the diode currents, and the first settling rule read it as never settling and passed a 5% drift. The bench judges the mean of neighbouring samples against the mean of the last 20 ns, and asks for the last 100 ns inside the 1% band.
+- **Filter start in every bench.** From uic the gate filter would take microseconds to settle, and a capacitor to vdd starts as if vdd were 0. Every bench that holds the bias cell or the ring now starts the cell's nodes, ib_vco, the filter node and vdd at their DC values from a small operating point (scripts/ringstart.py). At ss and -40 °C that operating point needs a 10 GΩ shunt on every node, with 1 GΩ and 100 MΩ as fallbacks.
+- **Local gain at ss.** The new current balance put the high setting at ss and 125 °C 7.3% off its average gain, and the low setting at ss and -40 °C then 8.0002%. The PMOS and NMOS tuning devices are SLVT and the PMOS path's sink mirror is 2/5, which gives at most 5.3%.
+- **Fine span at ss.** fine_span_high reads 4.67% at ss and 125 °C against 4.5%. A larger fine reference (3:4 to 5:6) moved it by only 0.01 points, and the cause is not found.
+- **Sequencer wait shorter than the filter.** The sequencer waited 64 reference cycles (256 ns) after enabling the bias, while the gate filter needs about 1.4 µs to settle to 1% (1.9 µs with slow passives). It now waits 640 cycles (2.56 µs). The loop model treats the ring as ready after that wait and does not model the filter.
+- **Model decks on the new cell.** The model's fine deck at ss, -40 °C, fine 96 and its filter leakage point at ff, -40 °C lost their operating points. Both rerun with a smaller shunt when the first fails (fine codes moved by 2 µV or less against about 0.1 mV a code).
+- **Crossing with ss devices and ff passives.** At 125 °C the vco bench reads band_tuning 8.18%, fine_span_low 4.14%, fine_span_high 3.69% and supply pushing 179%/V. The constant-gm fixed share grows about as 1/R² with the passives while the degenerated tuning paths grow as 1/R, so the ring runs at more current on slow devices, where its frequency follows current less. Tuning transconductance scaled from ib_vco would cure it. It is listed (crossing-vco-passives).
+
+1.11 Lock at the calibrated trim and equal phase loads
+------------------------------------------------------
+
+Runs: the settle bench at tt, ss and ff and the loop bench at tt on the trim branch, the quad bench at tt and the divider bench at tt, ss and ff on b4a3492, and the passive crossings of f5b0ce4, each through ``signoff sim`` on schematic netlists.
+
+- **Lock judged on a faster loop.** The settle and loop benches ran at trim code 40, while calibration picks 25 to 32. Each bench now derives the code from its own ring at the two trim presets, as cp_trim does (scripts/trimcode.py), and runs and models the loop at it (27 at tt, 30 at ss, 29 at ff). At the calibrated code the loop overshoots by about 10 ps at tt and recovers on the R1·C1 tail, and a 200 ns run left its final mean 9.4 ps off, so the loop run is 250 ns.
+- **Unequal phase loads.** phase_select loaded the four div2 phases unequally (1.27° nominal quadrature error). Every phase now sees one on and one off switch with the same load behind it in every state, and the nominal error is 0.08°. The worst of 30 seeds rose from 3.35° to 3.46°, because the old offset had partly cancelled that seed's own error, and the phase_select grew from 92 to 152 devices.
+- **Passive crossings refused.** signoff refuses res_scale and cap_scale as settings for a deck that leaves them to its cells, so twelve runs had not been made. signoff/crossings.toml, used only by ``make crossings``, pairs ss devices with ff passives and the reverse as corners of their own. There preset_ratio reads 0.4595 and 0.4292 (row 0.4301 to 0.4567), and the monitor bench stops with "timestep too small" at fast devices with slow passives. Both are listed.

@@ -140,7 +140,7 @@ A second review of the plan worked four cases by reading, with no simulation. Ea
      - The range rows can pass at ss and -40 °C while calibration refuses 5.0 GHz, because the rows take the highest setting at the top of the window and the coarse search works at the middle preset.
      - high
      - Project rows at -40, 25 and 125 °C at every corner: the highest setting above 5.0 GHz and the lowest below 3.4 GHz at vtune = vdd/2 with fine at its middle code.
-     - Not run yet. The vco bench that measures these rows is not built, so the case stands on the pending list (range-mid-preset) with the rows that the bench must print.
+     - The vco bench (project rows range_low_mid and range_high_mid at every corner at -40, 25 and 125 °C, lowest and highest settings at vtune = vdd/2 with fine at 64) @RUNB@
    * - C
      - On wake the pfd can miss the first divided edge when it lands before the reference edge, and the loop then sees a whole reference cycle of error instead of the first-edge error.
      - high
@@ -151,3 +151,48 @@ A second review of the plan worked four cases by reading, with no simulation. Ea
      - medium
      - A fixed gate timer, wake_open (default 150 reference cycles, 600 ns), opens the glitch-free gate without waiting for lock. Relock is measured at clk_out from the exit request.
      - The logic bench's gate_timer case, the clock_gate bench (row gate_runts) and the model bench's relock row, judged at clk_out from the exit request.
+
+4 Review of the corners
+=======================
+
+The review after the corner runs read the ring, the bias cell, the settle, spur and power benches and the pending list, and ran short decks on the landed netlists. It found the ring's currents set by resistors from vdd instead of the constant-gm bias cell. The change back to a bias-fed ring was then reviewed by one fresh reviewer, who saw the specification, the plan and the two circuits, by reading and hand calculation. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Ring fed from resistors to vdd: at tt, 25 °C, coarse 01, band 16, fine 64 and vtune 0.35 V the ring runs at 3.422, 3.480 and 3.537 GHz at 0.69, 0.70 and 0.71 V, +165%/V of supply pushing against a tuning gain of 1.64 GHz/V.
+     - high
+     - Fixed share and fine unit mirrored from ib_vco of the bias cell, temperature compensation inside the bias cell, and a supply-pushing row at or under 165%/V.
+     - The vco bench (project row supply_pushing at every corner at -40, 25 and 125 °C, with every range, overlap, tuning, gain and fine row) @RUN18@
+   * - 19
+     - Bias noise outside the loop bandwidth: a mirrored core current with about 3e-7/√Hz of relative noise gives about 14 ps rms into a ring that follows its current.
+     - high
+     - An RC filter on the ring's bias gate with its pole near 500 kHz (40 kΩ and 8 pF in circuits/vco.sp), and a line for it in the jitter budget.
+     - Not covered yet. The jitter budget that must carry the bias and filter lines is not built (pending rows jitter and jitter-budget). A hand .noise run of the new bias cell at tt gave 4.9e-7/√Hz at 10 MHz and 5.2e-7/√Hz at 1 MHz on ib_vco, above the 3e-7 that the review assumed.
+   * - 20
+     - Bias filter clamped in standby: a discharged 500 kHz filter settles to 1% only about 1.4 µs after a restart, past the 1 µs relock.
+     - medium
+     - The bias cell and the filtered node stay on through standby, and clamps on the starving gates behind the filter stop the ring.
+     - A short deck of the ring alone at tt, 25 °C and ss, -40 °C on 85e01fa: after 6 ns stopped, the first edge came 0.43 and 0.48 ns after en, within 1% of the running frequency from 0.87 ns at ss, and the filter node moved by 0.04 mV or less. The model bench's relock row @RUN20@ uses the wake delay that it measures on the divider chain.
+   * - 21
+     - Tuning paths are not bias: the NMOS path alone bends its gain by -17% and +10% of the preset average 70 mV either side of vdd/2.
+     - high
+     - Both resistor-degenerated tuning paths stay, with SLVT tuning devices and a 2/5 sink mirror.
+     - The vco bench (rows local_gain and supply_pushing at every corner at -40, 25 and 125 °C) @RUN21@
+   * - 22
+     - Start-up of the CTAT loop: a Vgs-over-R loop can rest at zero current while the core runs, leaving the ring on about half its current.
+     - high
+     - One Vgs forced across a resistor by an amplifier biased from the core, with its own start-up sense, and a start-up row at the two crossings.
+     - The bias bench (project row bias_start at every corner at -40 and 125 °C, so ss at -40 °C and 0.665 V and ff at 125 °C and 0.735 V among them) @RUN22@
+   * - 23
+     - Lock judged away from the calibrated pump current: settle and loop ran at trim code 40 while calibration picks 29 at tt, 27 at ss and 34 to 35 at ff.
+     - medium
+     - Each bench derives the code that the trim would pick from its own ring at the two trim presets and prints it.
+     - The settle bench at every corner and the loop bench at tt (rows lock, model_match, lock_tt and model_match_tt, figure trim_code) @RUN23@
