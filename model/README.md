@@ -44,7 +44,7 @@ A = [ -(1/R1 + 1/R3)/C2   1/(R1 C2)    1/(R3 C2)
 
 ## 3 Scenarios
 
-`scripts/model_run.py FOLDER SCENARIO PARAMS [+plusarg ...]` compiles and runs one scenario in its own folder and fails on a compile error, an assertion, a time-out or a missing output. The scenarios are listed below.
+`scripts/model_run.py FOLDER SCENARIO PARAMS [+plusarg ...]` compiles and runs one scenario in its own folder (within one bench, a scenario whose top, sources and parameters match an earlier one reuses its compile) and fails on a compile error, an assertion, a time-out or a missing output. The scenarios are listed below.
 
 | Scenario | Run |
 |---|---|
@@ -84,4 +84,4 @@ Each file has a header line naming its columns. Times are in seconds and phase i
 
 ## 5 Accuracy and CPU
 
-The charge packets were checked against `+exact_pump` on 400 loop-only cycles from a 100 ps phase step, where the divided edges differed by 0.018 ps at most. With the example parameters at N = 20 the step pair gave 5.250 MHz and 1.130 dB, against 5.232 MHz and 1.128 dB from the continuous-time linear loop with the same filter, pump current and local oscillator gain. At tt with example parameters (not measured), every scenario together took 225 s of CPU on the shared design machine: 2.1 to 2.6 s for each of the six cold-start runs, 4.0 s for the spread, 2.5 and 2.8 s for the two standby exits, and 50.6, 101.1 and 49.9 s for the ramps from -40, 25 and 125 °C (16 ms of loop time, about 50 µs a reference cycle with the logic). That is above the 3 minutes aimed at. The three ramp runs are independent and can run in parallel.
+The charge packets were checked against `+exact_pump` on 400 loop-only cycles from a 100 ps phase step, where the divided edges differed by 0.018 ps at most. With the example parameters at N = 20 the step pair gave 5.250 MHz and 1.130 dB, against 5.232 MHz and 1.128 dB from the continuous-time linear loop with the same filter, pump current and local oscillator gain. At tt with example parameters (not measured), every scenario together took 225 s of CPU on the shared design machine: 2.1 to 2.6 s for each of the six cold-start runs, 4.0 s for the spread, 2.5 and 2.8 s for the two standby exits, and 50.6, 101.1 and 49.9 s for the ramps from -40, 25 and 125 °C (16 ms of loop time, about 50 µs a reference cycle with the logic). The per-cycle steps of the analog loop are now macros rather than tasks, because every task call starts a thread in Icarus, and the scalar flags live in the state array. That took the loop model from about 205k to 169k instructions a reference cycle, and a short ramp from 13.8 and 14.9 s to 11.8 and 10.7 s (single runs on a shared machine). The ramps are still about 80% of the model's CPU, and the time left a cycle is mostly Icarus reading scalar signals in the logic and the testbench. The three ramp runs are independent and can run in parallel.
