@@ -323,8 +323,19 @@ def log_figures(log, names, name):
 
 def measure_dc(run):
     name = "model_dc"
-    log = run.ngspice("model_dc.sp", name, STEP=f"{BIAS_STEP:.4g}", PART=1, SHUNT="1e12",
-                      CODES=" ".join(str(code) for code in PUMP_CODES))
+    # With the trim slices changed, the start-up point at ff, -40 C failed at 1e12
+    # and 3e12 ohm and solved at 1e11 and 1e13 ohm, with the same currents to
+    # four digits, so the other two are tried in turn.
+    failures = []
+    for shunt in ("1e12", "1e13", "1e11"):
+        try:
+            log = run.ngspice("model_dc.sp", name, STEP=f"{BIAS_STEP:.4g}", PART=1, SHUNT=shunt,
+                              CODES=" ".join(str(code) for code in PUMP_CODES))
+            break
+        except BenchError as error:
+            failures.append(f"shunt {shunt} ohm: {error}")
+    else:
+        raise BenchError(f"{name}: no operating point; " + "; ".join(failures))
     result = log_figures(log, ("bias_start", "bias_current"), name)
     pump_leak = run.ngspice("model_dc.sp", "model_dc_leak", STEP=f"{BIAS_STEP:.4g}", PART=2,
                             SHUNT="1e14", CODES=PUMP_CODES[0])
