@@ -42,99 +42,108 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 ## 2 Results
 
-The tables give the figures of `make test` on a clean clone of revision ebb606a with an empty HOME (`signoff run signoff/mitrel.toml` after the tests), which ended in SIGNOFF OPEN with exit 0 and caught all three planted faults. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, the corner's own temperature otherwise); a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. Of the benches, the later revision e5d1daa changes only how the model bench pairs the divider's edges, which gives the same pair wherever the divider's delay is under one period, as it is at every corner here.
+The tables give the figures of a whole `.ci/run` on a clean clone of revision 54cec44 with an empty HOME (`make test`, which ends in `signoff run signoff/mitrel.toml`). Its spec check ended OPEN with 48 of 54 items met, every failure on the pending list, but the run ended in SIGNOFF FAIL with exit 2, because one of the three planted faults was not counted as caught. With pump_bit4_slice applied, the model bench's DC deck lost its start-up operating point at ff and -40 °C, and signoff takes a run with no value as no catch, although bandwidth_low read 3.63 MHz at tt with the same patch (a single `signoff sim` of the model bench at tt on 57da203). Revision 288da13 makes the deck try two other shunts when that point fails (the deck solved at 1e11 and 1e13 ohm and failed at 1e12 and 3e12 ohm in single ngspice runs of the failing deck), and changes no figure of a run in which the first shunt solves. replica_inputs_swapped and lock_window_reset were caught. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, -40 and 125 °C for bias_start, the corner's own temperature otherwise), and a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revisions change only documents, the pending list, the benches that the crossing script runs and the shunt retry of the model bench's DC deck (288da13).
 
 The rows of the specification are listed below. jitter and the five flow rows have no bench yet and stand on the pending list.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| out_low | ≤ 3.4 GHz | 1.718 | 1.177 | 2.517 |
-| out_high | ≥ 5 GHz | 10.33 | 7.452 | 14.09 |
-| band_overlap | ≥ 3 % | 10.37 | 9.045 | 10.91 |
-| relock | ≤ 1 us | 0.904 | 0.864 | 0.884 |
-| bandwidth_low | ≥ 4 MHz | 5.152 | 5.112 | 5.084 |
-| bandwidth_high | ≤ 6 MHz | 5.191 | 5.136 | 5.147 |
-| peaking | ≤ 2 dB | 1.136 | 1.432 | 1.359 |
-| spread_jitter | ≤ 30 ps | 5.256 | 6.989 | 3.956 |
-| spread_low | ≥ 0.45 % | 0.4997 | 0.4999 | 0.5003 |
+| out_low | ≤ 3.4 GHz | 1.684 | 1.239 | 2.296 |
+| out_high | ≥ 5 GHz | 10.18 | 7.595 | 13.44 |
+| band_overlap | ≥ 3 % | 11.15 | 8.373 | 13.71 |
+| relock | ≤ 1 us | 0.916 | 0.864 | 0.872 |
+| bandwidth_low | ≥ 4 MHz | 5.171 | 5.128 | 4.977 |
+| bandwidth_high | ≤ 6 MHz | 5.194 | 5.146 | 5.105 |
+| peaking | ≤ 2 dB | 1.135 | 1.437 | 1.375 |
+| spread_jitter | ≤ 30 ps | 5.253 | 6.995 | 3.951 |
+| spread_low | ≥ 0.45 % | 0.5001 | 0.4998 | 0.5003 |
 | spread_high | ≤ 0.55 % | 0.502 | 0.502 | 0.5023 |
-| spur | ≤ -35 dBc | -109 | -108.6 | -105.6 |
-| power | ≤ 16 mW | 0.7269 |  |  |
-| lock_tt | ≤ 300 ns | 85.42 |  |  |
-| lock_tt_count | ≤ 0  | 0 |  |  |
-| lock | ≤ 300 ns | 77.48 | 181.5 | 85.25 |
-| lock_count | ≤ 0  | 0 | 0 | 0 |
-| lock_sign | ≤ 0  | 0 | 0 | 0 |
-| model_match_tt | ≤ 20 % | 6.01 |  |  |
-| model_match | ≤ 20 % | 6.02 | 3.99 | 5.66 |
-| logic_failures | ≤ 0  | 0 |  |  |
-| logic_cases | ≥ 8  | 13 |  |  |
-| reset_unknown | ≤ 0  | 0 |  |  |
-| quadrature (stretch) | ≤ 3 deg | 3.352 |  |  |
+| jitter | ≤ 25 ps |  |  |  |
+| spur | ≤ -35 dBc | -108.9 | -109.9 | -103.1 |
+| power | ≤ 16 mW | 0.7477 |  |  |
+| lock_tt | ≤ 300 ns | 101.4 |  |  |
+| lock_tt_count | ≤ 0 | 0 |  |  |
+| lock | ≤ 300 ns | 97.49 | 101.5 | 97.26 |
+| lock_count | ≤ 0 | 0 | 0 | 0 |
+| lock_sign | ≤ 0 | 0 | 0 | 0 |
+| model_match_tt | ≤ 20 % | 6.76 |  |  |
+| model_match | ≤ 20 % | 8.55 | 5.97 | 8.43 |
+| logic_failures | ≤ 0 | 0 |  |  |
+| logic_cases | ≥ 8 | 13 |  |  |
+| reset_unknown | ≤ 0 | 0 |  |  |
+| flow_route | ≤ 0 |  |  |  |
+| flow_setup_slow | ≥ 0 ns |  |  |  |
+| flow_hold_slow | ≥ 0 ns |  |  |  |
+| flow_setup_fast | ≥ 0 ns |  |  |  |
+| flow_hold_fast | ≥ 0 ns |  |  |  |
+| quadrature (stretch) | ≤ 3 deg | 3.455 |  |  |
 
 The bench for each row: out_low, out_high, band_overlap from vco; relock, bandwidth, peaking and spread from model; spur from spur; power from power; lock_tt, lock_tt_count, model_match_tt from loop; lock and model_match from settle; lock_count and lock_sign from cycles; logic and reset from the RTL benches; quadrature from quad.
 
-The project's own rows are listed below.
+The project's own rows are listed below. supply_pushing comes from the vco bench and bias_start from the bias bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low_mid | ≤ 3.4 GHz | 1.845 | 1.249 | 2.718 |
-| range_high_mid | ≥ 5 GHz | 9.777 | 7.036 | 13.3 |
-| out_low_25 | ≤ 3.4 GHz | 1.694 | 1.159 | 2.465 |
-| out_high_25 | ≥ 5 GHz | 10.45 | 7.442 | 14.44 |
-| band_overlap_25 | ≥ 3 % | 11.29 | 10 | 12.33 |
-| band_tuning | ≥ 8.5 % | 12.14 | 11.19 | 12.93 |
-| local_gain | ≤ 8 % | 4.965 | 5.151 | 5.33 |
-| fine_span_low | ≥ 4.5 % | 6.437 | 6.136 | 6.685 |
-| fine_span_high | ≥ 4.5 % | 5.829 | 5.569 | 6.028 |
-| fine_monotonic | ≥ 1  | 1 | 1 | 1 |
-| gate_runts | ≤ 0  |  | 0 |  |
+| range_low_mid | ≤ 3.4 GHz | 1.832 | 1.329 | 2.532 |
+| range_high_mid | ≥ 5 GHz | 9.601 | 7.236 | 12.57 |
+| out_low_25 | ≤ 3.4 GHz | 1.671 | 1.223 | 2.281 |
+| out_high_25 | ≥ 5 GHz | 10.44 | 7.779 | 13.82 |
+| band_overlap_25 | ≥ 3 % | 12.53 | 9.544 | 15.47 |
+| band_tuning | ≥ 8.5 % | 12.94 | 10.24 | 15.26 |
+| local_gain | ≤ 8 % | 4.834 | 5.281 | 4.336 |
+| fine_span_low | ≥ 4.5 % | 6.284 | 5.225 | 6.843 |
+| fine_span_high | ≥ 4.5 % | 5.698 | 4.672 | 6.213 |
+| fine_monotonic | ≥ 1 | 1 | 1 | 1 |
+| supply_pushing | ≤ 165 %/V | 56.59 | 114.7 | 19.55 |
+| gate_runts | ≤ 0 |  | 0 |  |
 | gate_edge | ≤ 20 ps | 11.81 | 16.97 | 8.732 |
 | gate_duty | ≥ 45 and ≤ 55 % | 49.94 | 49.67 | 50.04 |
+| bias_start | ≤ 100 ns | 7.048 | 11.95 | 4.056 |
 | pump_match | ≤ 5 % | 1.102 | 1.043 | 1.181 |
 | pump_match_0v665 | ≤ 5 % | 0.9883 | 1.043 | 0.964 |
-| preset_ratio | ≥ 0.4301 and ≤ 0.4567  | 0.4434 | 0.4436 | 0.4379 |
+| preset_ratio | ≥ 0.4301 and ≤ 0.4567 | 0.4434 | 0.4436 | 0.4379 |
 | monitor_hi | ≥ 40 and ≤ 60 mV | 49.58 | 47.06 | 52.11 |
 | monitor_lo | ≥ -60 and ≤ -40 mV | -50.58 | -48.06 | -52.61 |
 | monitor_kickback | ≤ 100 uV | 2.355 | 1.784 | 3.308 |
 | monitor_decision | ≤ 1 ns | 0.07508 | 0.09964 | 0.0565 |
-| ramp_lock_losses | ≤ 0  | 0 | 0 | 0 |
-| ramp_fine_low | ≥ 1  | 57 | 56 | 44 |
-| ramp_fine_high | ≤ 126  | 68 | 71 | 95 |
-| ramp_fine_excursion (stretch) | ≤ 37 ps | 0 | 0 | 47.86 |
-| ramp_cal_failures | ≤ 0  | 0 | 0 | 0 |
+| ramp_lock_losses | ≤ 0 | 0 | 0 | 0 |
+| ramp_fine_low | ≥ 1 | 57 | 59 | 43 |
+| ramp_fine_high | ≤ 126 | 70 | 95 | 78 |
+| ramp_fine_excursion (stretch) | ≤ 37 ps | 53.32 | 49.06 | 51.8 |
+| ramp_cal_failures | ≤ 0 | 0 | 0 | 0 |
 
-The model bench calibrates at trim codes 29 (tt), 27 (ss) and 34 to 35 (ff) over N = 13.53, 16.8 and 20.0, with the ring's gain at vdd/2 from 1.75 to 1.50 GHz/V (tt), 1.27 to 1.12 GHz/V (ss) and 2.39 to 2.02 GHz/V (ff) from -40 to 125 °C. It measures the pump at 41.4, 38.5 and 44.4 µA at code 40 and the divider's delay at 104, 139 and 79 ps. The loop bench locks N = 19.37 at coarse 2, band 11, vtune 343.3 mV (2.31 GHz/V); its largest phase error after the 100 ps step is 124.9 ps, and the static phase offset 200 ns after the step reads -25.3 ps, against -17.7 ps at 300 ns in the run of e0b84ca, because the R1·C1 tail has not finished. At 5.0 GHz the ring takes 0.486 mW of the 0.727 mW, the clock buffer 0.083 mW and the pump 0.081 mW.
+The model bench calibrates at trim code 27 (tt), 29 (ss) and 28 (ff) over N = 13.53, 16.8 and 20.0. The settle bench derives codes 27, 30 and 29 from its own ring at the trim presets, and the loop bench 27 at tt. At tt and 25 °C the calibration setting for 4.84 GHz runs at 4.824 GHz with a gain of 2.42 GHz/V at vdd/2, and its supply pushing is +56.6%/V. Over the nine vco points the pushing reads +9.2 to +114.7%/V, against +165%/V for the resistor-fed ring that came before. The power bench gives 0.748 mW at 5.0 GHz, of which the ring takes 0.494 mW, the clock buffer 0.083 mW, the pump 0.081 mW, the dividers 0.034 mW and the bias cell 0.022 mW. The loop bench locks N = 19.37 with 765 devices. Its largest phase error after the 100 ps step is 121.9 ps, and the static phase offset at the end of the 250 ns run reads -24.3 ps.
 
 ![Lock transient at tt](doc/figures/lock_tt.png)
 
-The loop bench places the reference 100 ps early against a grid fitted to the settled divided edges of an open-loop run at the lock voltage (found to 0.2 mV), runs the whole transistor loop for 200 ns at a 3 ps maximum step with the modulator acting through d_cosim, and then runs the model's loop-only scenario from the same state with the same modulator sequence. step_error_pct is the largest difference between the two 4-cycle-mean phase responses after the step, as a percentage of the step. A single loop-bench run before ebb606a, at 2 ps for 300 ns, gave lock_tt 77.4 ns and model_match_tt 5.50%; this run gives 85.4 ns and 6.01%. The step and the length changed together, so their shares are not separated; the final mean is now taken 100 ns earlier on the R1·C1 tail. The settle bench runs every corner at trim code 40, not at the calibrated code.
+The loop bench places the reference 100 ps early against a grid fitted to the settled divided edges of an open-loop run at the lock voltage (found to 0.2 mV), runs the whole transistor loop for 250 ns at a 3 ps maximum step with the modulator acting through d_cosim, and then runs the model's loop-only scenario from the same state with the same modulator sequence. step_error_pct is the largest difference between the two 4-cycle-mean phase responses after the step, as a percentage of the step. The settle and loop benches each derive the trim code that calibration would pick at TRIM_TARGET from their own ring at the two trim presets, as cp_trim does, and run and model the loop at that code.
 
 Bandwidth is the -3 dB point of the closed-loop reference-to-output phase transfer. The model runs each cold start twice from reset, once with a 20 ps step on every reference edge from a fixed cycle after lock and once without, and the difference of the two divided-edge phase records is the pure step response, because the modulator's sequence is the same in both. Its derivative is the impulse response, and its discrete Fourier transform gives the transfer.
 
 ### 2.1 CPU and wall time
 
-`make test` used 227.4 core-minutes of CPU (13589 s user and 56 s system, measured with `/usr/bin/time`), over the 200 allowed, and took 4508 s of wall time on 8 cores that it shared with the doubled wire-load and crossing runs; it stands on the pending list (ci-cpu-budget). The CPU time that each bench printed in that run is given below (deck benches print none).
+The whole `.ci/run` of 54cec44 used 327.5 core-minutes of CPU (19588 s user and 60 s system, installs and faults included, measured with `/usr/bin/time`) in 5362 s of wall time on 8 cores. The crossing runs shared the machine for its first 17 minutes, and the doubled wire-load runs from its 40th to its 62nd minute. That is far over the 150 core-minutes aimed at and over the 200 allowed, and it stands on the pending list (ci-cpu-budget). The cuts made in the cycles, spur, power, vco and model benches were outweighed by what the re-biased ring, the calibrated trim and the equal phase loads added: a bias cell of 32 devices instead of 16, a DC start of the bias and filter in every deck, 60 more devices in phase_select, trim preset runs in the settle and loop benches, and a loop run of 250 ns instead of 200 ns at a lower pump current. The CPU time that each bench printed in that run is given below (deck benches print none).
 
-| Bench | CPU time a run (tt, ss, ff) |
+| Bench | CPU time a run (s) |
 |---|---|
-| vco, at -40, 25 and 125 °C | 443, 406, 434 s; 492, 446, 486 s; 417, 370, 406 s |
-| model | 577, 562, 565 s |
-| loop (tt) | 1455 s |
-| settle | 389, 412, 462 s |
-| cycles | 443, 415, 456 s |
-| spur | 250, 232, 271 s |
-| power (tt) | 417 s |
-| quad (tt) | 125 s |
-| logic | 27 s |
+| vco (tt, ss, ff at -40, 25 and 125 °C) | 436, 511, 405; 471, 476, 450; 419, 407, 364 |
+| model (tt, ss, ff) | 890, 853, 986 |
+| loop (tt) | 3447 |
+| settle (tt, ss, ff) | 754, 763, 795 |
+| cycles (tt, ss, ff) | 657, 524, 751 |
+| spur (tt, ss, ff) | 321, 279, 307 |
+| power (tt) | 501 |
+| quad (tt) | 267 |
+| bias (tt, ss, ff at -40 and 125 °C) | 13, 14; 14, 10; 15, 16 |
+| logic | 50 |
 
-The three planted faults took 1155 s of wall time in that run, the model bench's at three corners among them. The last whole `.ci/run`, of revision aef99e2 on a clean clone with an empty HOME and the machine to itself, ended in SIGNOFF OPEN (exit 0) after 2822 s (47.0 minutes) of wall time on 8 cores: 46 of 52 spec items passed in 1730 s, the six open items being jitter and the five flow rows, and all three faults were caught in 1061 s. A second whole `.ci/run`, of 82a2112 (comments and documents changed since aef99e2), alone on the machine, used 203.7 core-minutes of CPU (12177 s user and 43 s system, installs and faults included) in 2790 s of wall time, still over the 200 allowed; it also ended in SIGNOFF OPEN with exit 0 and all three faults caught.
+The three planted faults took 877 s of wall time after the spec benches, the model bench's at two corners among them.
 
 ### 2.2 Crossings and doubled wire loads
 
-The crossing runs (`make crossings`) were made on revision ebb606a and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold and fast-hot crossings; the preset bench now gives preset_ratio 0.4496 at ss, 0.665 V and -40 °C, where the leakage deck (preset_leak, no row) still does not converge. The vco bench's fine_span_high read 4.442% (at least 4.5%) with ss devices and ff passives. signoff refused the passive crossings of the other six benches because their decks do not name res_scale or cap_scale. Both stand on the pending list.
+The crossing runs (`make crossings`) were made on revision 9e5e69d, whose circuits and benches equal those of 54cec44, and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold crossing (ss, 0.665 V, -40 °C) and at fast devices with a low supply and the hot end (ff, 0.665 V, 125 °C). The passive crossings run through corners of their own in `signoff/crossings.toml`, because signoff refuses res_scale and cap_scale as settings for a deck that leaves them to its cells. With ss devices and ff passives the vco bench misses band_tuning (8.18%), both fine spans (4.14 and 3.69%) and supply_pushing (179%/V), and the preset bench reads preset_ratio 0.4596. With ff devices and ss passives preset_ratio reads 0.4292, and the monitor bench stops with "timestep too small". Each stands on the pending list.
 
-The doubled wire-load report (`make wireload`) is recorded in `doc/wireload.rst`: every row bench at wire_scale = 2 at every corner, on revision ebb606a and, for the model and settle benches at ss, on e5d1daa, against the run above. No run failed, and every row stays met except the two stretch rows that miss at wire_scale 1 as well (quadrature 4.84°, ramp_fine_excursion 48.3 ps). The largest losses of margin are band_overlap at ff and 125 °C (1.97 points, to 8.94%), spur (up to 4.7 dB), lock_tt (4.1 ns) and local_gain at ff and -40 °C (1.6 points). The divider's delay at ss grows from 139 to 207 ps, past one 5 GHz period, and it still counts every ratio.
+The doubled wire-load report (`scripts/wireload.py`, which `make wireload` runs) is recorded in `doc/wireload.rst` for the benches that hold the re-biased ring or bias cell and were run again at wire_scale = 2 on revision 73f468d (vco, bias, cycles and spur at every corner), against the whole run of 54cec44. No run failed and every row stays met. The largest losses of margin are supply_pushing at ss and 125 °C (8.4 %/V, to 112.4 %/V), spur (up to 5.6 dB) and band_overlap at ff and 125 °C (2.0 points, to 11.7%). The settle, model, power, loop and quad benches and the deck benches were not run again at wire_scale = 2 on the re-biased ring. Their last doubled-load runs were made on the resistor-fed ring (revisions ebb606a and e5d1daa), and this stands on the pending list (wireload-rebiased-ring).
 
 ## 3 Getting started
 
@@ -159,7 +168,7 @@ The repository is laid out as follows.
 | `rtl/` | `mitrel_ctrl` and its modules, one a file, and `mash2.sv`, the second-order MASH modulator |
 | `model/` | the real-number loop model (`mitrel_analog.sv`, `mitrel_model.sv`, `mitrel_loop.sv`), its own datasheet and the generated typical parameters |
 | `benches/` | block benches; `model.py`, the model bench (measure, fit, run); `loop.py`, the loop bench, which goes on from the same measurements to the whole transistor deck and the comparison; the logic bench and reset test; behavioural stand-ins for debugging the loop |
-| `scripts/` | measurement and fitting code (`loopmeas.py`, `modelmeas.py`, `modelfit.py`, `wrdata.py`), the ngspice and model runners, `kitcell.py`, `plot_lock.py` |
-| `signoff/` | the configuration, the locked limits, the project's own rows and the pending list |
+| `scripts/` | measurement and fitting code (`loopmeas.py`, `modelmeas.py`, `modelfit.py`, `wrdata.py`), the trim code that calibration picks (`trimcode.py`), the DC start of the bias cell and the ring's gate filter (`ringstart.py`), the ngspice and model runners, `kitcell.py`, `plot_lock.py`, the crossing and wire-load reports |
+| `signoff/` | the configuration, the locked limits, the project's own rows, the pending list, and `crossings.toml`, whose passive-crossing corners only `make crossings` uses |
 | `tests/` | pytest tests of the measurements, fits and checkers, Icarus unit benches of the logic, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, the crossing report, figures |
