@@ -42,7 +42,7 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 ## 2 Results
 
-The tables give the figures of a whole `.ci/run` on a clean clone of revision 54cec44 with an empty HOME (`make test`, which ends in `signoff run signoff/mitrel.toml`). Its spec check ended OPEN with 48 of 54 items met, every failure on the pending list, but the run ended in SIGNOFF FAIL with exit 2, because one of the three planted faults was not counted as caught. With pump_bit4_slice applied, the model bench's DC deck lost its start-up operating point at ff and -40 °C, and signoff takes a run with no value as no catch, although bandwidth_low read 3.63 MHz at tt with the same patch (a single `signoff sim` of the model bench at tt on 57da203). Revision 288da13 makes the deck try two other shunts when that point fails (the deck solved at 1e11 and 1e13 ohm and failed at 1e12 and 3e12 ohm in single ngspice runs of the failing deck), and changes no figure of a run in which the first shunt solves. replica_inputs_swapped and lock_window_reset were caught. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, -40 and 125 °C for bias_start, the corner's own temperature otherwise), and a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revisions change only documents, the pending list, the benches that the crossing script runs and the shunt retry of the model bench's DC deck (288da13).
+The tables give the figures of a whole `.ci/run` on a clean clone of revision 54cec44 with an empty HOME (`make test`, which ends in `signoff run signoff/mitrel.toml`). Its spec check ended OPEN with 48 of 54 items met, every failure on the pending list, but the run ended in SIGNOFF FAIL with exit 2, because one of the three planted faults was not counted as caught. With pump_bit4_slice applied, the model bench's DC deck lost its start-up operating point at ff and -40 °C, and signoff takes a run with no value as no catch, although bandwidth_low read 3.63 MHz at tt with the same patch (a single `signoff sim` of the model bench at tt on 57da203). Revision 288da13 makes the deck try two other shunts when that point fails (the deck solved at 1e11 and 1e13 ohm and failed at 1e12 and 3e12 ohm in single ngspice runs of the failing deck), and changes no figure of a run in which the first shunt solves. A `signoff sim` of the model bench at ff on a copy with the patch and that retry then solved the deck at 1e13 ohm and read bandwidth_low 3.53 MHz, so the fault moves the row at tt and ff. No whole run was made of 288da13. replica_inputs_swapped and lock_window_reset were caught. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, -40 and 125 °C for bias_start, the corner's own temperature otherwise), and a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revisions change only documents, the pending list, the benches that the crossing script runs and the shunt retry of the model bench's DC deck (288da13).
 
 The rows of the specification are listed below. jitter and the five flow rows have no bench yet and stand on the pending list.
 
