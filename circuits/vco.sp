@@ -157,7 +157,7 @@ Ntupm   nbias   tupn    vss    vss  nmos_lvt   l=40n  nfin=2    $ 2/5 mirror out
 * fixed share. A 1:6 mirror and a 32-fin slice diode give a 130 nA unit at
 * tt. The DAC sources fine x unit into nbias and a 2-fin sink takes 64 units
 * back out, so code 64 leaves the ring current where it was without the DAC.
-Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=5    $ 5 fins: 25 uA, fine spans 4.5% at ss with margin
+Nfina   fina    bias_gate  vdd  vdd  pmos_lvt   l=40n  nfin=5    $ 5 fins: 25 uA into the 6-fin fdn, a 130 nA unit at tt
 Nfineen fdn     enb     fina   vdd  pmos_lvt   l=20n  nfin=2    $ 2 fins: switch only, the mirror sets the current
 Nfdn    fdn     fdn     vss    vss  nmos_lvt   l=40n  nfin=6    $ 6 fins: near the density of Nbias
 Nfsink  nbias   fdn     vss    vss  nmos_lvt   l=40n  nfin=2    $ 2 fins: takes back code 64
