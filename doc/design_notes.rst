@@ -171,7 +171,7 @@ Runs: the bias bench at tt, ss and ff at -40, 25 and 125 °C on revision cd407f7
 - **Local gain at ss.** The new current balance put the high setting at ss and 125 °C 7.3% off its average gain, and the low setting at ss and -40 °C then 8.0002%. The PMOS and NMOS tuning devices are SLVT and the PMOS path's sink mirror is 2/5, which gives at most 5.3%.
 - **Fine span at ss.** fine_span_high reads 4.67% at ss and 125 °C against 4.5%. A larger fine reference (3:4 to 5:6) moved it by only 0.01 points, and the cause is not found.
 - **Sequencer wait shorter than the filter.** The sequencer waited 64 reference cycles (256 ns) after enabling the bias, while the gate filter needs about 1.4 µs to settle to 1% (1.9 µs with slow passives). It now waits 640 cycles (2.56 µs). The loop model treats the ring as ready after that wait and does not model the filter.
-- **Model decks on the new cell.** The model's fine deck at ss, -40 °C, fine 96 and its filter leakage point at ff, -40 °C lost their operating points. Both rerun with a smaller shunt when the first fails (fine codes moved by 2 µV or less against about 0.1 mV a code).
+- **Model decks on the new cell.** The model's fine deck at ss, -40 °C, fine 96 and its filter leakage point at ff, -40 °C lost their operating points. Both rerun with a smaller shunt when the first fails (fine codes moved by 2 µV or less against about 0.1 mV a code). In the whole run of 54cec44 the planted bit-4 fault then failed the DC deck's start-up point at ff, -40 °C with a 1e12 Ω shunt, so the fault gave no value there and was not counted as caught. The deck solved at 1e11 and 1e13 Ω and failed at 3e12 Ω (single ngspice runs), and it now tries 1e13 and 1e11 Ω in turn (288da13).
 - **Crossing with ss devices and ff passives.** At 125 °C the vco bench reads band_tuning 8.18%, fine_span_low 4.14%, fine_span_high 3.69% and supply pushing 179%/V. The constant-gm fixed share grows about as 1/R² with the passives while the degenerated tuning paths grow as 1/R, so the ring runs at more current on slow devices, where its frequency follows current less. Tuning transconductance scaled from ib_vco would cure it. It is listed (crossing-vco-passives).
 
 1.11 Lock at the calibrated trim and equal phase loads
