@@ -55,10 +55,12 @@ module logic_tb;
     logic        analog_hi, analog_lo, clk_out, gate_open;
     real         temp_c;
 
-    // fault hooks of the bench: a pump that stops, a monitor stuck at one reading
-    logic pump_cut = 1'b0;
-    logic stuck_hi = 1'b0;
-    logic stuck_lo = 1'b0;
+    // fault hooks of the bench: a pump that stops, a monitor stuck at one reading,
+    // a high trim preset that stays at the middle voltage
+    logic pump_cut          = 1'b0;
+    logic stuck_hi          = 1'b0;
+    logic stuck_lo          = 1'b0;
+    logic high_preset_stuck = 1'b0;
 
     mitrel_ctrl ctrl (
         .ref_clk, .div_clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -72,7 +74,9 @@ module logic_tb;
     mitrel_analog analog (
         .ref_clk, .div_clk, .en_bias, .en_vco, .en_div, .en_pfd,
         .en_cp (en_cp && !pump_cut),
-        .en_buf, .coarse, .band, .fine, .trim, .preset, .strobe,
+        .en_buf, .coarse, .band, .fine, .trim,
+        .preset ((high_preset_stuck && preset == 2'b11) ? 2'b10 : preset),
+        .strobe,
         .mon_hi (analog_hi), .mon_lo (analog_lo), .m, .s, .clk_out, .gate_open, .temp_c
     );
 
@@ -480,8 +484,8 @@ module logic_tb;
         end_case();
 
         // ---------------------------------------------------------------------
-        trim_case("trim_low", 8000, 4'd3);
-        trim_case("trim_high", 65000, 4'd4);
+        trim_case("trim_low", 8000, 1'b0, 4'd3);
+        trim_case("trim_high", 65000, 1'b1, 4'd4);
 
         // ---------------------------------------------------------------------
         begin_case("preset_wait_short");
@@ -638,15 +642,24 @@ module logic_tb;
         end_case();
     endtask
 
-    // recalibration with a trim target that puts the code out of 16 to 63
-    task automatic trim_case(input string name, input int target, input logic [3:0] cause);
+    // recalibration that puts the trim code out of 16 to 63
+    //
+    // At tt the code comes out near 27 x TRIM_TARGET / 36811, so no legal target takes
+    // it above 63. The high case therefore also holds the high trim preset at the middle
+    // voltage, which halves the count difference as a ring too weak for the target
+    // would and about doubles the solution.
+    task automatic trim_case(input string name, input int target, input logic preset_stuck,
+                             input logic [3:0] cause);
         begin_case(name);
         write_reg(TRIM_TARGET, target);
+        high_preset_stuck = preset_stuck;
         write_reg(CTRL, RUN | RECAL);
         run_cycles(4);
         wait_failed(CALIBRATION_LIMIT, waited);
+        high_preset_stuck = 1'b0;
         read_reg(STATUS, value);
-        $display("  %s: STATUS %h after %0d cycles", name, value, waited);
+        $display("  %s: STATUS %h after %0d cycles, count difference %0d, solution %0d",
+                 name, value, waited, ctrl.pump_trim.dcount, ctrl.pump_trim.code);
         expect_that(fail && value[3:0] == 4'd15 && value[7:4] == cause,
                     $sformatf("fail state with cause %0d", cause));
         expect_that(!cal_done && !locked && en_bias && !en_vco && !en_pfd && !en_buf,
