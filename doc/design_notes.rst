@@ -182,3 +182,4 @@ Runs: the settle bench at tt, ss and ff and the loop bench at tt on the trim bra
 - **Lock judged on a faster loop.** The settle and loop benches ran at trim code 40, while calibration picks 25 to 32. Each bench now derives the code from its own ring at the two trim presets, as cp_trim does (scripts/trimcode.py), and runs and models the loop at it (27 at tt, 30 at ss, 29 at ff). At the calibrated code the loop overshoots by about 10 ps at tt and recovers on the R1·C1 tail, and a 200 ns run left its final mean 9.4 ps off, so the loop run is 250 ns.
 - **Unequal phase loads.** phase_select loaded the four div2 phases unequally (1.27° nominal quadrature error). Every phase now sees one on and one off switch with the same load behind it in every state, and the nominal error is 0.08°. The worst of 30 seeds rose from 3.35° to 3.46°, because the old offset had partly cancelled that seed's own error, and the phase_select grew from 92 to 152 devices.
 - **Passive crossings refused.** signoff refuses res_scale and cap_scale as settings for a deck that leaves them to its cells, so twelve runs had not been made. signoff/crossings.toml, used only by ``make crossings``, pairs ss devices with ff passives and the reverse as corners of their own. There preset_ratio reads 0.4595 and 0.4292 (row 0.4301 to 0.4567), and the monitor bench stops with "timestep too small" at fast devices with slow passives. Both are listed.
+- **Trim case out of reach on the new ring.** The logic bench's trim_high case set TRIM_TARGET to 65000 and expected calibration to stop with fail cause 4, which held on the resistor-fed ring (code about 71 there). On the bias-fed ring the gain near 4.84 GHz is about 1.5 times higher, the typical code is 27 and the code scales as 27 × TRIM_TARGET / 36811, so no legal target takes it above 63 and calibration locked at code 48 with the parameters of ``make params`` on b0258f4. The case now also holds the high trim preset at the middle voltage through a hook of the bench, which halves the count difference (103 to 53) as a weak ring would, and the code solution of 93 ends in cause 4. The bench passes 13 of 13 cases on the new parameters and on the old ones.
