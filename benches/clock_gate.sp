@@ -8,12 +8,17 @@ clock_gate  glitch-free output gate of the clock buffer at 5 GHz
 * -----------------------------------------------------------------------------
 * Stimulus
 * -----------------------------------------------------------------------------
-* in runs at 5 GHz. In run 1 en toggles every 3 periods plus 0.5 ps, so each
+* in runs at 5 GHz. In run 1 en toggles every 2 periods plus 0.5 ps, so each
 * opening and each closing lands 1 ps later in the period of in than the one
 * before, and 200 of each cover one whole period. Run 2 holds en high.
+* en was held for 3 periods before. 2 periods still leave a gap of about 2.5
+* periods on out after each closing. At tt, ss and ff the counts (200
+* openings, 200 closings, no runts) were unchanged and edge_ps and duty_pct
+* moved by 0.02 or less, while the bench fell from 178 s to 133 s of wall
+* time at tt together with KLU (signoff sim, b0258f4).
 .param period  = 200p
 .param edge    = 20p
-.param hold    = {3*period+0.5p}
+.param hold    = {2*period+0.5p}
 .param cycles  = 200
 .param sweep   = 1
 
@@ -47,19 +52,23 @@ Cw_en    en       0        {1f*wire_scale}
 xdut     vdd_dut 0 en in out  clock_buffer
 Ctree    out      0        20f
 
+* KLU took a 40 ns slice of run 1 from 37.6 s to 26.8 s of CPU at tt. The
+* operating point of run 2 now needs source stepping on the way.
+.options klu
+
 .control
 
 * =============================================================================
 * Run 1: enable phase sweep
 * =============================================================================
 
-tran 2p 245n 0 2p
+tran 2p 165n 0 2p
 meas tran vsupply find v(vdd) at=1n
 let vmid    = vsupply/2
 let vdetect = 0.25*vsupply
 let vfull   = 0.75*vsupply
 let tperiod = 200e-12
-let tend    = 245e-9
+let tend    = 165e-9
 
 * Every excursion of out above vdd/4 is a pulse. A pulse is a runt if it
 * stays under vdd/2 + 25% of vdd or is narrower than 40% of a period at

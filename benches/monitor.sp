@@ -16,11 +16,15 @@ monitor  thresholds, decision time and kickback of the vctrl monitor
 * found in run 1. nz sits on C1 and is fed through 10 ohm. Single decisions
 * from the operating point put the upper threshold between 398 and 400 mV at
 * tt, so the 2 ns strobe rate of run 1 does not move it.
+* Each ramp spans 39 to 61 mV from vdd/2, 1 mV past the row limits. The span
+* was 35 to 65 mV before. At tt the narrower span, together with KLU, gave
+* the same thresholds (49.583 and -50.582 mV) and took the bench from 228 s
+* to 182 s of wall time (signoff sim, b0258f4).
 .param speriod = 2n
 .param shigh   = 1n
 .param edge    = 20p
 .param ramp    = 1
-.param span    = 0.015
+.param span    = 0.011
 .param nz0 = 0  nz1 = 0  nz2 = 0  nz3 = 0  nz4 = 0
 .param en_level = {vdd}
 
@@ -75,20 +79,24 @@ Cw_lo    lo       0        {1f*wire_scale}
 Cw_st    strobe   0        {1f*wire_scale}
 Cw_nz    nz       0        {1f*wire_scale}
 
+* KLU took a 40 ns slice of run 1 from 30.0 s to 22.3 s of CPU at tt. Its
+* operating points now pass through gmin stepping on the way.
+.options klu
+
 .control
 
 * =============================================================================
 * Run 1: thresholds
 * =============================================================================
 
-tran 2p 246n 0 2p
+tran 2p 182n 0 2p
 meas tran vsupply find v(vdd) at=1n
 let vmid    = vsupply/2
 let period  = 2e-9
-let strobes = 60
-let turn    = 122e-9
+let strobes = 44
+let turn    = 90e-9
 
-* Strobe n rises at n periods, and each ramp takes 60 strobes. nz is read at
+* Strobe n rises at n periods, and each ramp takes 44 strobes. nz is read at
 * the rising edge and the outputs 1.5 ns later, just before the next strobe.
 let hi_mv = 1000
 let lo_mv = 1000
@@ -131,12 +139,12 @@ end
 if hi_mv < 999
   echo "hi_mv = $&hi_mv"
 else
-  echo "monitor: no hi decision inside vdd/2 + 35 to 65 mV"
+  echo "monitor: no hi decision inside vdd/2 + 39 to 61 mV"
 end
 if lo_mv < 999
   echo "lo_mv = $&lo_mv"
 else
-  echo "monitor: no lo decision inside vdd/2 - 35 to 65 mV"
+  echo "monitor: no lo decision inside vdd/2 - 39 to 61 mV"
 end
 
 * =============================================================================
