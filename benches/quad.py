@@ -36,9 +36,13 @@ EDGE           = 15e-12
 START          = 0.6e-9         # first phase edge measured, en rises at 0.3 ns
 CYCLES         = 3.0            # fvco/4 periods after START
 
-# Converged at a 2 ps maximum step. Over a 4.9 ns run at 5 GHz the worst
-# seed (14) read 3.4548 degrees, against 3.4563 at 1 ps.
-STEP           = 2e-12
+# Converged at a 3 ps maximum step. At tt the worst seed (14) read 3.4461
+# degrees, against 3.4548 at 2 ps and 3.4563 at 1 ps (the last over a 4.9 ns
+# run), and the mean over the seeds 1.4256 against 1.4295 at 2 ps. The runs
+# took 28% fewer time points, and the bench 231 s of CPU against 249 s on a
+# loaded host (b0258f4). The 9 GHz run keeps 2 ps, 55 steps a cycle.
+STEP           = 3e-12
+STEP_FAST      = 2e-12
 
 KIT_CELLS      = ("INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R")
 SCALE          = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
@@ -146,14 +150,14 @@ def threshold_check(run):
     return shifts
 
 
-def case(run, name, stages, frequency):
+def case(run, name, stages, frequency, step=STEP):
     stage_file = run.folder / f"stages_{name}.sp"
     stage_file.write_text("\n".join(stages) + "\n")
     period = 1 / frequency
     wave = run.folder / f"{name}.txt"
     run.ngspice(BENCHES / "quad_run.sp", name, STAGES=stage_file, WAVE=wave.name,
                 PERIOD=f"{period:.6g}", HALF=f"{period / 2:.6g}", EDGE=f"{EDGE:.4g}",
-                HIGH=f"{period / 2 - EDGE:.6g}", STEP=f"{STEP:.4g}",
+                HIGH=f"{period / 2 - EDGE:.6g}", STEP=f"{step:.4g}",
                 STOP=f"{START + CYCLES * 4 * period:.6g}")
     if not wave.exists():
         raise BenchError(f"{name} wrote no waveform")
@@ -188,7 +192,7 @@ def main():
         nominal = [*seeded_copy(div2, "div2_first", None)[0],
                    *seeded_copy(div2, "div2_second", None)[0]]
         nominal_error = case(run, "nominal", nominal, FVCO)
-        fast_error = case(run, "nominal_9g", nominal, FVCO_FAST)
+        fast_error = case(run, "nominal_9g", nominal, FVCO_FAST, STEP_FAST)
 
         errors = []
         for seed in SEEDS:
