@@ -30,7 +30,6 @@ PERIOD       = 1 / FREF
 RATIO        = 19.37
 TRIM         = 63              # top of the trim range, a bound on every calibrated code
 EDGE         = 40e-12
-REF_START    = 3e-9
 KVCO_SIDE    = 40e-3           # second point, about half a band from vdd/2
 KVCO_SPAN    = 10e-3           # pair around the lock voltage if it lies outside
 WINDOW       = (0.20, 0.20)    # control window, from vss and from vdd
@@ -54,9 +53,17 @@ SEARCH_RUNS     = 8
 # run) checks the step first. With it no seed needed a second ripple run.
 SEED_SEARCH_RUNS = 2
 
-# The detector wakes at 0.2 ns and the reference starts at 3 ns, so the first
-# divided edge comes after the wake for any lead up to 0.7 periods.
-LAG_LIMIT       = 0.7 * PERIOD
+# The detector wakes at 0.2 ns and the reference starts at 1 ns, so the first
+# divided edge comes after the wake for any lead up to 0.2 periods. No lock
+# offset found so far has exceeded 12 ps. The reference started at 3 ns
+# before. The earlier start kept the worst spur at -108.91 dBc at tt and
+# -103.12 dBc at ff. No other seed moved by more than 0.25 dB at tt, and at
+# ff seed 2 moved most, from -110.97 to -110.43 dBc, as its lag error went
+# from -0.12 to -0.24 ps. It saves 9% of the time points, but at tt the
+# bench read 373 s of CPU against 337 s on a loaded host, where equal ripple
+# runs took 16 to 30 s (b0258f4).
+REF_START       = 1e-9
+LAG_LIMIT       = 0.2 * PERIOD
 
 # The ripple run's own net charge, as a lag error, must stay under 1 ps or 2%
 # of the charge that the pump moves each way in a cycle, whichever is larger.

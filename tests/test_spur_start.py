@@ -2,8 +2,11 @@
 # test_spur_start.py  Ring start lines on the spur decks without the ring
 # =============================================================================
 
+import re
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -28,3 +31,11 @@ def test_ring_nodes_are_dropped_and_the_rest_kept_in_order():
 def test_another_ring_path_is_dropped_too():
     lines = spur.bias_only([".ic v(xcore.xvco.bias_gate)=0.29 v(vdd)=0.7"], vco="xcore.xvco")
     assert lines == [".ic v(vdd)=0.7"]
+
+
+@pytest.mark.parametrize("deck", ["spur_search.sp", "spur_run.sp"])
+def test_largest_lead_comes_after_the_wake(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    wake = re.search(r"^Vwake\s+\S+\s+0\s+pwl\(0 0 ([\d.]+)n", text, re.M)
+    assert wake, f"no wake source in {deck}"
+    assert spur.REF_START - spur.LAG_LIMIT >= float(wake[1]) * 1e-9 - 1e-15
