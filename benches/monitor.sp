@@ -17,9 +17,10 @@ monitor  thresholds, decision time and kickback of the vctrl monitor
 * from the operating point put the upper threshold between 398 and 400 mV at
 * tt, so the 2 ns strobe rate of run 1 does not move it.
 * Each ramp spans 39 to 61 mV from vdd/2, 1 mV past the row limits. The span
-* was 35 to 65 mV before. At tt the narrower span, together with KLU, gave
-* the same thresholds (49.583 and -50.582 mV) and took the bench from 228 s
-* to 182 s of wall time (signoff sim, b0258f4).
+* was 35 to 65 mV before. The narrower span, together with KLU, gave the
+* same thresholds at tt (49.583 and -50.582 mV) and ff (52.109 and -52.608
+* mV) and took the bench from 228 s to 182 s of wall time at tt (signoff
+* sim, b0258f4).
 .param speriod = 2n
 .param shigh   = 1n
 .param edge    = 20p
@@ -80,7 +81,8 @@ Cw_st    strobe   0        {1f*wire_scale}
 Cw_nz    nz       0        {1f*wire_scale}
 
 * KLU took a 40 ns slice of run 1 from 30.0 s to 22.3 s of CPU at tt. Its
-* operating points now pass through gmin stepping on the way.
+* operating points now pass through gmin stepping, and off_current_na moved
+* by 0.3% at tt and 1.6% at ff.
 .options klu
 
 .control
