@@ -20,7 +20,8 @@ monitor  thresholds, decision time and kickback of the vctrl monitor
 * was 35 to 65 mV before. The narrower span, together with KLU, gave the
 * same thresholds at tt (49.583 and -50.582 mV) and ff (52.109 and -52.608
 * mV) and took the bench from 228 s to 182 s of wall time at tt (signoff
-* sim, b0258f4).
+* sim, b0258f4). At ss the upper threshold read 46.557 mV against 47.057,
+* one strobe step lower, with or without KLU.
 .param speriod = 2n
 .param shigh   = 1n
 .param edge    = 20p
