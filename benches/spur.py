@@ -57,9 +57,9 @@ SEED_SEARCH_RUNS = 2
 # divided edge comes after the wake for any lead up to 0.2 periods. No lock
 # offset found so far has exceeded 12 ps. The reference started at 3 ns
 # before. The earlier start kept the worst spur at -108.91 dBc at tt and
-# -103.12 dBc at ff. No other seed moved by more than 0.25 dB at tt, and at
-# ff seed 2 moved most, from -110.97 to -110.43 dBc, as its lag error went
-# from -0.12 to -0.24 ps. It saves 9% of the time points, but at tt the
+# -103.12 dBc at ff. No other seed moved by more than 0.25 dB at tt or 0.01
+# dB at ss, and at ff seed 2 moved most, from -110.97 to -110.43 dBc, as its
+# lag error went from -0.12 to -0.24 ps. It saves 9% of the time points, but at tt the
 # bench read 373 s of CPU against 337 s on a loaded host, where equal ripple
 # runs took 16 to 30 s (b0258f4).
 REF_START       = 1e-9
