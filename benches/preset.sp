@@ -77,7 +77,7 @@ Rprobe   probe    vctrl    {probe_r}
 * ohm shunt. That is 3.5 fA at vdd/2, under 0.2% of preset_leak_na (preset_leak.sp). With the
 * pump in place the operating point at -40 C also needs 1000 iterations.
 .options method=trap rshunt=1e14 itl1=1000
-.tran 5p 20n 0 5p
+.tran 5p 30n 0 5p
 
 .control
 op
@@ -151,19 +151,20 @@ reset
 * With the bias and the pump both off, the operating point at -40 C fails,
 * so the start-up run begins from uic. Every node has settled long before en
 * rises at 1 ns.
-* The run ends at 20 ns, not 100 ns. At tt the pump current averaged over 10
-* to 20 ns was within 1 ppm of 80 to 100 ns, bias_start_ns (0.1807) and
-* bias_uw (50.537) did not move, and the bench fell from 37 s to 12 s of wall
+* The run ends at 30 ns, not 100 ns. At ss the bias current still rose by
+* 0.5% between 10 and 20 ns, and over 20 to 30 ns it was within 1 ppm of 80
+* to 100 ns. At tt, ss and ff every figure kept its value (bias_uw 43.8134
+* against 43.8133 at ss), and at tt the bench fell from 37 s to 13 s of wall
 * time (signoff sim, b0258f4).
-tran 5p 20n 0 5p uic
+tran 5p 30n 0 5p uic
 let i_cp = abs(i(Vm_cp))
-meas tran i_final avg i_cp from=10n to=20n
+meas tran i_final avg i_cp from=20n to=30n
 let i_target = 0.9 * i_final
 meas tran t_up when i_cp=$&i_target rise=1
 let bias_start_ns = (t_up - 1.01e-9) * 1e9
 echo "bias_start_ns = $&bias_start_ns"
 let i_bias = abs(i(Vbgnd))
-meas tran i_run avg i_bias from=10n to=20n
+meas tran i_run avg i_bias from=20n to=30n
 let bias_uw = 1e6 * $nominal_vdd * i_run
 echo "bias_uw = $&bias_uw"
 .endc
