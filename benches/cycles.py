@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import cyclemeas  # noqa: E402
 import loop  # noqa: E402
-from loopmeas import MeasureError, rising_edges  # noqa: E402
+from loopmeas import MeasureError  # noqa: E402
 from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
@@ -34,18 +34,6 @@ MEAN_CYCLES  = 4096             # modulator offset averaged as in a long lock
 TAIL         = 0.3e-9           # run past the last divided edge
 COLD_WAKE    = 15e-9            # wake below 0 C, see Run
 PROBE        = "i(v.xcore.vpump)"
-
-# The open-loop run stops after the first divided edge past OPEN_FROM (5.52 ns
-# at tt, about 6.2 ns at ss). On ebb606a at tt the origin from that edge alone
-# was within 0.4 ps of the mean of three, and the ring's frequency over 3 to
-# 7 ns within 9 ppm of 3 to 16 ns, for 7/16 of the run.
-OPEN_STOP    = 7e-9
-
-# Ring-alone tuning runs end at 2.5 ns rather than 4 ns. The ring is settled
-# to 0.05% by its fourth period, and on ebb606a at tt the mean frequency
-# over 1 to 2.5 ns was within 16 ppm of 1 to 4 ns (0.03 mV of vtune).
-TUNE_STOP    = 2.5e-9
-SIDE         = 20e-3            # second tuning point, toward the target
 
 # At 1 ps the closed run at tt gave the same counts and signs, the charge slope
 # within 0.01% and every phase within 10 ps. The open-loop run does not finish at
@@ -88,8 +76,7 @@ class Run(loop.Run):
         super().__init__(*args)
         self.cold = temperature(self.header) < 0
         self.starts = {}
-        self.open_from = loop.OPEN_FROM
-        self.open_stop = OPEN_STOP
+        self.tune_stop = loop.SEARCH_STOP
         if self.cold:
             loop.WAKE = COLD_WAKE
             self.open_from += COLD_WAKE
@@ -104,9 +91,6 @@ class Run(loop.Run):
     def fill(self, template, **more):
         text = super().fill(template, **more)
         name = pathlib.Path(template).name
-        if name == "loop_tune.sp":
-            text = replace_once(text, r"(?im)^(\.tran\s+\S+\s+)\S+",
-                                lambda match: f"{match[1]}{TUNE_STOP:.4g}", name)
 
         # The bias cell and the ring's gate filter (320 ns) start at their DC
         # values from the ring start deck, in every deck that holds them. The
@@ -148,142 +132,6 @@ def add_probe(run):
     path = run.folder / "core_cycles.sp"
     path.write_text(core)
     return path
-
-
-# -----------------------------------------------------------------------------
-# Codes and lock voltage
-# -----------------------------------------------------------------------------
-
-def tune(run, target):
-    """Lowest coarse setting whose band 31 passes the target at vdd/2, and its nearest band.
-
-    Coarse 1 is tried first and the search moves down or up from it. The band
-    is found by taking the period as linear in the band code between the two
-    nearest measured bands, then closing on the adjacent pair around the
-    target. A setting too slow to give five edges in its run (band 0 at ss)
-    is entered as 0 Hz and the next probe is then taken by halving.
-    """
-    cache = {}
-
-    def f(coarse, band):
-        if (coarse, band) not in cache:
-            try:
-                cache[coarse, band] = loop.frequency(run, coarse, band, run.vdd / 2)
-            except BenchError as error:
-                if "edges after" not in str(error):
-                    raise
-                cache[coarse, band] = 0.0
-        return cache[coarse, band]
-
-    if f(1, 31) > target:
-        coarse = 0 if f(0, 31) > target else 1
-    else:
-        for coarse in (2, 3):
-            if f(coarse, 31) > target:
-                break
-        else:
-            raise BenchError(f"no coarse setting passes {target / 1e9:.4f} GHz at vdd/2")
-
-    # f(low) <= target < f(high); low is None while no band below the target is known
-    low, high, probe = None, 31, 15
-    while True:
-        if f(coarse, probe) > target:
-            high = probe
-        else:
-            low = probe
-        if high == 0 or (low is not None and high - low == 1):
-            break
-        measured = sorted(band for (c, band) in cache if c == coarse)
-        if low is None:
-            a, b = high, min(band for band in measured if band > high)
-        else:
-            a, b = low, high
-        floor = 0 if low is None else low + 1
-        if f(coarse, a) > 0 and f(coarse, b) > 0:
-            period_a, period_b = 1 / f(coarse, a), 1 / f(coarse, b)
-            guess = a + round((1 / target - period_a) * (b - a) / (period_b - period_a))
-        else:
-            guess = (floor + high) // 2
-        probe = min(max(guess, floor), high - 1)
-
-    candidates = [high] if low is None else [low, high]
-    band = min(candidates, key=lambda b: abs(f(coarse, b) - target))
-    return coarse, band, cache
-
-
-def ring_lock(run, coarse, band, target, middle):
-    """Lock voltage and local gain of the ring alone from vdd/2 and one point beside it.
-
-    The open-loop run of the whole deck then moves the voltage by the same
-    gain, so a second secant step on the ring alone is not needed.
-    """
-    v0 = run.vdd / 2
-    v1 = v0 + (SIDE if middle < target else -SIDE)
-    f1 = loop.frequency(run, coarse, band, v1)
-    gain = (f1 - middle) / (v1 - v0)
-    if gain <= 0:
-        raise BenchError(f"the ring does not speed up with vtune ({middle:.6g} Hz at "
-                         f"{v0 * 1e3:.1f} mV, {f1:.6g} Hz at {v1 * 1e3:.1f} mV)")
-    return v0 + (target - middle) / gain, gain
-
-
-def open_loop(run, coarse, band, vtune):
-    """loop.open_loop, stopped after the first settled divided edge.
-
-    Returns the ring's mean frequency after open_from, the time at which the
-    first divided edge would lie on the settled grid, and the reference
-    driver's delay.
-    """
-    name = f"open_{vtune * 1e3:.2f}mV"
-    run.ngspice("loop_open.sp", name, CORE=run.folder / "core_open.sp", VTUNE=f"{vtune:.6g}",
-                STOP=f"{run.open_stop:.4g}", REF_HIGH=f"{0.5 / loop.FREF - loop.REF_EDGE:.4g}",
-                REF_PERIOD=f"{1 / loop.FREF:.4g}", **loop.setting_fields(run, coarse, band))
-    wave = run.folder / "open_wave.txt"
-    if not wave.exists():
-        raise BenchError(f"{name} wrote no waveform")
-    kept = run.folder / f"{name}.txt"
-    wave.rename(kept)
-    table = np.loadtxt(kept, skiprows=1, ndmin=2)
-    time, half = table[:, 0], run.vdd / 2
-
-    fvco = loop.mean_frequency(run, kept, run.open_from, name)
-    divided = rising_edges(time, table[:, 2], half)
-    source = rising_edges(time, table[:, 3], half)
-    ref = rising_edges(time, table[:, 4], half)
-    if len(source) < 1 or len(ref) < 1:
-        raise BenchError(f"{name}: no reference edges")
-    loop.check_ratios(run, table, divided, name)
-
-    ratios = loop.modulator_ratios(len(divided), run.n_int, run.frac)
-    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
-    settled = divided > run.open_from
-    if not settled.any():
-        raise BenchError(f"{name}: no divided edge between {run.open_from * 1e9:g} and "
-                         f"{run.open_stop * 1e9:g} ns")
-    return fvco, float(np.mean(divided[settled] - lag[settled])), ref[0] - source[0]
-
-
-def lock_point(run, target):
-    """Codes, lock voltage and the open-loop state there, with the counts printed."""
-    coarse, band, tried = tune(run, target)
-    vlock, gain = ring_lock(run, coarse, band, target, tried[coarse, band])
-    print(f"tune_runs = {len(tried)}")
-    print("ring_runs = 1")
-    print(f"coarse = {coarse}")
-    print(f"band = {band}")
-
-    # The whole-deck ring runs a few tens to hundreds of ppm off the ring alone,
-    # so the one open-loop run at vlock is used to move vlock by the ring's local
-    # gain. A residual of 1 mV drifts the phase by about 1.4 ps a cycle at tt,
-    # and each sign is judged against the cycle's measured phase, so the check
-    # stands.
-    fvco, origin, ref_delay = open_loop(run, coarse, band, vlock)
-    print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
-    vlock += (target - fvco) / gain
-    print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")
-    print(f"lock_mv = {vlock * 1e3:.2f}")
-    print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
-    return coarse, band, vlock, origin, ref_delay
 
 
 # -----------------------------------------------------------------------------
@@ -357,10 +205,10 @@ def bench(run):
     loop.prepare(run)
     core = add_probe(run)
 
-    coarse, band, vlock, origin, ref_delay = lock_point(run, target)
+    state = loop.lock_point(run, target)
 
-    edges, stop = reference_edges(run, origin, ref_delay, target)
-    deck = cycles_deck(run, core, coarse, band, vlock, edges, stop)
+    edges, stop = reference_edges(run, state["origin"], state["ref_delay"], target)
+    deck = cycles_deck(run, core, state["coarse"], state["band"], state["vlock"], edges, stop)
     sys.stdout.flush()
     run.run_deck(deck)
     wave = run.folder / "cycles_wave.txt"

@@ -39,15 +39,16 @@ RESET_RATIO  = 20               # mash2 leaves reset at the calibration ratio
 REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
 # At the calibrated trim the loop overshoots by about 10 ps and recovers slowly,
-# so the final mean needs the run to go on well past the settling. The settle
-# bench's 300 ns run at tt (trim 23, revision 11fe142), cut short, put the final
-# mean 9.4 ps off and settle_ns 12 ns late at 200 ns, and 3.6 ps off and 4 ns
-# late at 250 ns.
-STOP         = 250e-9
-OPEN_STOP    = 14e-9
+# so the final mean needs the run to go on well past the settling. The 250 ns
+# run of 54cec44 at tt (trim 27), cut at 180 ns, read settle_ns 105.4 against
+# 101.4, the final phase 4.8 ps lower and step_error_pct 7.40 against 6.76,
+# for 72% of the run. Cut at 160 ns it no longer settled 16 cycles before its end.
+STOP         = 180e-9
+OPEN_STOP    = 14e-9            # open_loop, three settled divided edges
 OPEN_FROM    = 3e-9
 TUNE_FROM    = 1e-9
-LOCK_TOL     = 0.2e-3
+TUNE_STOP    = 4e-9             # trim preset runs and the settle bench's tuning
+SIDE         = 20e-3            # second ring-only point, toward the target
 PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 
 # Converged at a 2 ps maximum step: the open-loop frequency of the transistor
@@ -63,6 +64,17 @@ PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 STEP         = 3e-12
 
 CPU_PER_DEVICE_STEP = 20e-6
+
+# Ring-alone search runs end at 2.5 ns rather than 4 ns. The ring is settled
+# to 0.05% by its fourth period, and on ebb606a at tt the mean frequency
+# over 1 to 2.5 ns was within 16 ppm of 1 to 4 ns (0.03 mV of vtune).
+SEARCH_STOP  = 2.5e-9
+
+# The lock-point run stops after the first divided edge past OPEN_FROM (5.52 ns
+# at tt, about 6.2 ns at ss). On ebb606a at tt the origin from that edge alone
+# was within 0.4 ps of the mean of three, and the ring's frequency over 3 to
+# 7 ns within 9 ppm of 3 to 16 ns, for 7/16 of the run.
+POINT_STOP   = 7e-9
 
 # block measurements that the loop-only model needs besides the open-loop points
 MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
@@ -118,6 +130,9 @@ class Run(SpiceRun):
         self.trim_clipped = False
         self.phase_step = PHASE_STEP
         self.stop = STOP
+        self.tune_stop = TUNE_STOP
+        self.open_from = OPEN_FROM
+        self.open_stop = POINT_STOP
         self.starts = {}
 
     def start(self, key):
@@ -149,6 +164,7 @@ class Run(SpiceRun):
             "KITCELLS": self.folder / "kitcells.sp",
             "MASH2":    BENCHES / "loop_mash2.sp",
             "STEP":     f"{self.step:.4g}",
+            "TUNE_STOP": f"{self.tune_stop:.4g}",
             "HALF":     f"{self.vdd / 2:.6g}",
             "WAKE":     f"{WAKE:.4g}",
             "WAKE_HIGH": f"{WAKE + 20e-12:.4g}",
@@ -260,8 +276,65 @@ def tune(run, target):
     return coarse, band, cache
 
 
+def band_search(run, target):
+    """Lowest coarse setting whose band 31 passes the target at vdd/2, and its nearest band.
+
+    Coarse 1 is tried first and the search moves down or up from it. The band
+    is found by taking the period as linear in the band code between the two
+    nearest measured bands, then closing on the adjacent pair around the
+    target. A setting too slow to give five edges in its run (band 0 at ss)
+    is entered as 0 Hz and the next probe is then taken by halving.
+    """
+    cache = {}
+
+    def f(coarse, band):
+        if (coarse, band) not in cache:
+            try:
+                cache[coarse, band] = frequency(run, coarse, band, run.vdd / 2)
+            except BenchError as error:
+                if "edges after" not in str(error):
+                    raise
+                cache[coarse, band] = 0.0
+        return cache[coarse, band]
+
+    if f(1, 31) > target:
+        coarse = 0 if f(0, 31) > target else 1
+    else:
+        for coarse in (2, 3):
+            if f(coarse, 31) > target:
+                break
+        else:
+            raise BenchError(f"no coarse setting passes {target / 1e9:.4f} GHz at vdd/2")
+
+    # f(low) <= target < f(high); low is None while no band below the target is known
+    low, high, probe = None, 31, 15
+    while True:
+        if f(coarse, probe) > target:
+            high = probe
+        else:
+            low = probe
+        if high == 0 or (low is not None and high - low == 1):
+            break
+        measured = sorted(band for (c, band) in cache if c == coarse)
+        if low is None:
+            a, b = high, min(band for band in measured if band > high)
+        else:
+            a, b = low, high
+        floor = 0 if low is None else low + 1
+        if f(coarse, a) > 0 and f(coarse, b) > 0:
+            period_a, period_b = 1 / f(coarse, a), 1 / f(coarse, b)
+            guess = a + round((1 / target - period_a) * (b - a) / (period_b - period_a))
+        else:
+            guess = (floor + high) // 2
+        probe = min(max(guess, floor), high - 1)
+
+    candidates = [high] if low is None else [low, high]
+    band = min(candidates, key=lambda b: abs(f(coarse, b) - target))
+    return coarse, band, cache
+
+
 # -----------------------------------------------------------------------------
-# 2 Lock voltage: open-loop runs, secant on the mean period
+# 2 Lock voltage: ring secant, one open-loop run
 # -----------------------------------------------------------------------------
 
 def check_ratios(run, table, divided, name):
@@ -317,52 +390,83 @@ def grid_origin(run, divided, fvco, name):
     return float(np.mean(divided[settled] - lag[settled]))
 
 
-def lock_voltage(run, coarse, band, target):
-    """Secant search; returns the voltage, the open-loop result there and every point."""
-    v = run.vdd / 2
-    result = open_loop(run, coarse, band, v)
-    points = [(v, result[0])]
-    v += 0.02 if result[0] < target else -0.02
-
-    for _ in range(8):
-        result = open_loop(run, coarse, band, v)
-        points.append((v, result[0]))
-        (va, fa), (vb, fb) = points[-2], points[-1]
-        if fb == fa:
-            raise BenchError("open-loop frequency does not move with vtune")
-        step = (target - fb) * (vb - va) / (fb - fa)
-        if abs(step) < LOCK_TOL:
-            return vb, result, points
-        v = min(max(vb + step, 0.05), run.vdd - 0.05)
-    raise BenchError(f"lock voltage search did not close to {LOCK_TOL * 1e3:g} mV: {points}")
+def ring_lock(run, coarse, band, target, middle):
+    """Lock voltage and local gain of the ring alone from vdd/2 and one point beside it."""
+    v0 = run.vdd / 2
+    v1 = v0 + (SIDE if middle < target else -SIDE)
+    f1 = frequency(run, coarse, band, v1)
+    gain = (f1 - middle) / (v1 - v0)
+    if gain <= 0:
+        raise BenchError(f"the ring does not speed up with vtune ({middle:.6g} Hz at "
+                         f"{v0 * 1e3:.1f} mV, {f1:.6g} Hz at {v1 * 1e3:.1f} mV)")
+    return v0 + (target - middle) / gain, gain
 
 
-RING_LOCK_TOL  = 1e-3          # ring-only secant, corrected once on the whole deck
-RING_LOCK_RUNS = 4
+def open_point(run, coarse, band, vtune):
+    """open_loop, stopped at run.open_stop after the first settled divided edge.
+
+    Returns the ring's mean frequency after run.open_from, the time at which
+    the first divided edge would lie on the settled grid, and the reference
+    driver's delay.
+    """
+    name = f"open_{vtune * 1e3:.2f}mV"
+    run.ngspice("loop_open.sp", name, CORE=run.folder / "core_open.sp", VTUNE=f"{vtune:.6g}",
+                STOP=f"{run.open_stop:.4g}", REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}",
+                REF_PERIOD=f"{1 / FREF:.4g}", **setting_fields(run, coarse, band))
+    wave = run.folder / "open_wave.txt"
+    if not wave.exists():
+        raise BenchError(f"{name} wrote no waveform")
+    kept = run.folder / f"{name}.txt"
+    wave.rename(kept)
+    table = np.loadtxt(kept, skiprows=1, ndmin=2)
+    time, half = table[:, 0], run.vdd / 2
+
+    fvco = mean_frequency(run, kept, run.open_from, name)
+    divided = rising_edges(time, table[:, 2], half)
+    source = rising_edges(time, table[:, 3], half)
+    ref = rising_edges(time, table[:, 4], half)
+    if len(source) < 1 or len(ref) < 1:
+        raise BenchError(f"{name}: no reference edges")
+    check_ratios(run, table, divided, name)
+
+    ratios = modulator_ratios(len(divided), run.n_int, run.frac)
+    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
+    settled = divided > run.open_from
+    if not settled.any():
+        raise BenchError(f"{name}: no divided edge between {run.open_from * 1e9:g} and "
+                         f"{run.open_stop * 1e9:g} ns")
+    return fvco, float(np.mean(divided[settled] - lag[settled])), ref[0] - source[0]
 
 
-def ring_lock_voltage(run, coarse, band, target, first):
-    """Secant on the ring-only runs of frequency() from vdd/2, where first was measured."""
-    v = run.vdd / 2
-    points = [(v, first)]
-    v += 0.02 if first < target else -0.02
-    for _ in range(RING_LOCK_RUNS):
-        points.append((v, frequency(run, coarse, band, v)))
-        (va, fa), (vb, fb) = points[-2], points[-1]
-        if fb == fa:
-            raise BenchError("the ring frequency does not move with vtune")
-        step = (target - fb) * (vb - va) / (fb - fa)
-        if abs(step) < RING_LOCK_TOL:
-            return vb + step, points
-        v = min(max(vb + step, 0.05), run.vdd - 0.05)
-    raise BenchError(f"ring lock voltage search did not close to {RING_LOCK_TOL * 1e3:g} mV: "
-                     f"{points}")
+def lock_point(run, target, setting=None):
+    """Codes, lock voltage and the open-loop state there, with the counts printed.
 
+    The whole-deck ring runs a few tens to hundreds of ppm off the ring alone,
+    so the one open-loop run at the ring's lock voltage is used to move that
+    voltage by the ring's local gain. The state's two points lie on that gain
+    line through the open-loop point, for the model's tuning.
+    """
+    if setting:
+        coarse, band = setting
+        tried = {(coarse, band): frequency(run, coarse, band, run.vdd / 2)}
+    else:
+        coarse, band, tried = band_search(run, target)
+    vring, gain = ring_lock(run, coarse, band, target, tried[coarse, band])
+    print(f"tune_runs = {len(tried)}")
+    print("ring_runs = 1")
+    print(f"coarse = {coarse}")
+    print(f"band = {band}")
 
-def local_gain(points, voltage):
-    """Slope through the two points nearest the voltage."""
-    (va, fa), (vb, fb) = sorted(points, key=lambda point: abs(point[0] - voltage))[:2]
-    return (fb - fa) / (vb - va)
+    fvco, origin, ref_delay = open_point(run, coarse, band, vring)
+    vlock = vring + (target - fvco) / gain
+    print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")
+    print(f"lock_mv = {vlock * 1e3:.2f}")
+    print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
+    return {"coarse": coarse, "band": band, "vlock": vlock,
+            "points": [(vring, fvco), (vring + 0.01, fvco + 0.01 * gain)],
+            "origin": origin, "ref_delay": ref_delay, "ratio": run.ratio,
+            "trim": run.trim, "phase_step": run.phase_step}
 
 
 # -----------------------------------------------------------------------------
@@ -589,7 +693,8 @@ def preset_frequency(run, coarse, band, vtune, name):
     fields = setting_fields(run, coarse, band)
     wave = run.folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("loop_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name, **fields)
+    run.ngspice("loop_tune.sp", name, VTUNE=f"{vtune:.6g}", WAVE=wave.name,
+                TUNE_STOP=f"{TUNE_STOP:.4g}", **fields)
     if not wave.exists():
         raise BenchError(f"{name} wrote no waveform")
     table = np.loadtxt(wave, skiprows=1, ndmin=2)
@@ -612,34 +717,6 @@ def preset_trim(run, coarse, band):
 # Command line
 # -----------------------------------------------------------------------------
 
-def lock_setting(run, args, target):
-    """Codes, lock voltage and open-loop points, printed as figures."""
-    if args.setting:
-        coarse, band, millivolts = args.setting.split(",")
-        coarse, band, vlock = int(coarse), int(band), float(millivolts) * 1e-3
-        fvco, origin, ref_delay = open_loop(run, coarse, band, vlock)
-
-        # a second point gives the model its local gain
-        vnear = vlock + 0.01
-        points = [(vlock, fvco), (vnear, open_loop(run, coarse, band, vnear)[0])]
-    else:
-        coarse, band, tried = tune(run, target)
-        print(f"tune_runs = {len(tried)}")
-        vlock, (fvco, origin, ref_delay), points = lock_voltage(run, coarse, band, target)
-        print(f"open_runs = {len(points)}")
-    (va, fa), (vb, fb) = points[0], points[1]
-    print(f"kvco_ghz_per_v = {(fb - fa) / (vb - va) / 1e9:.4g}")
-    print(f"coarse = {coarse}")
-    print(f"band = {band}")
-    print(f"lock_mv = {vlock * 1e3:.2f}")
-    print(f"lock_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
-    print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
-    state = {"coarse": coarse, "band": band, "vlock": vlock, "points": points,
-             "origin": origin, "ratio": run.ratio, "trim": run.trim,
-             "phase_step": run.phase_step}
-    return state, ref_delay
-
-
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop Mitrel bench with mash2 in d_cosim.")
     parser.add_argument("--standin", default="",
@@ -655,8 +732,8 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--setting", metavar="COARSE,BAND,MV",
-                        help="skip the searches and start from this setting and lock voltage")
+    parser.add_argument("--setting", metavar="COARSE,BAND",
+                        help="skip the band search and use this setting")
     parser.add_argument("--tune-only", action="store_true",
                         help="stop after the tuning and lock-voltage runs")
     parser.add_argument("--reuse", action="store_true",
@@ -694,7 +771,9 @@ def main():
             wave = folder / "loop_wave.txt"
         else:
             prepare(run)
-            state, ref_delay = lock_setting(run, args, target)
+            run.tune_stop = SEARCH_STOP
+            setting = tuple(int(word) for word in args.setting.split(",")) if args.setting else None
+            state = lock_point(run, target, setting)
 
             # the code calibration picks, unless one is given
             if args.trim is None:
@@ -721,7 +800,7 @@ def main():
             sys.stdout.flush()
 
             wave = loop_run(run, state["coarse"], state["band"], state["vlock"], state["origin"],
-                            ref_delay)
+                            state["ref_delay"])
         status = measure(run, wave)
         sys.stdout.flush()
         model_compare(run, state, wave)

@@ -53,8 +53,8 @@ Cw_qb1   qb1      0  {1f*wire_scale}
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
-.options abstol=1e-10 itl4=30
-.tran @STEP@ 4n 0 @STEP@
+.options abstol=1e-10 itl4=30 klu
+.tran @STEP@ @TUNE_STOP@ 0 @STEP@
 .save v(out)
 
 .control

@@ -24,7 +24,11 @@ from wrdata import WaveformError, read_wrdata  # noqa: E402
 # Operating point
 # -----------------------------------------------------------------------------
 RATIO        = 20.0             # 5.0 GHz
-CYCLES       = 10               # reference cycles averaged
+
+# Four reference cycles are averaged. The 10-cycle run of 54cec44 at tt read
+# every block and the total (0.7477 mW) to the same four places over its first
+# four cycles, and the output frequency within 6 ppm.
+CYCLES       = 4
 # The window opens at the first reference edge after SETTLE, past the ring's
 # slow first periods. With 1 ns rather than 2 ns it opens at 1.36 ns rather
 # than 5.36 ns at tt, and on that 2 ns run every block read within 0.015%.
@@ -131,12 +135,13 @@ def main():
         # frequency, so a lock error of a few hundred ppm moves the total by a
         # few hundredths of a percent.
         loop.prepare(run)
-        coarse, band, vlock, origin, ref_delay = cycles.lock_point(run, target)
+        state = loop.lock_point(run, target)
         sys.stdout.flush()
 
         (folder / "core_power.sp").write_text(
             split_supplies((folder / "core_loop.sp").read_text()))
-        wave = power_run(run, coarse, band, vlock, origin, ref_delay)
+        wave = power_run(run, state["coarse"], state["band"], state["vlock"], state["origin"],
+                         state["ref_delay"])
         result = powermeas.measure(read_wrdata(wave), run.vdd, CYCLES, SETTLE)
     except (BenchError, powermeas.MeasureError, WaveformError, subprocess.CalledProcessError,
             OSError, ValueError) as failure:

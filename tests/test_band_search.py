@@ -1,5 +1,5 @@
 # =============================================================================
-# test_cycles_tune.py  Coarse and band search of the cycles bench
+# test_band_search.py  Coarse and band search on the ring alone
 # =============================================================================
 
 import sys
@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import cycles  # noqa: E402
+import loop  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
 
@@ -45,8 +45,8 @@ def nearest(frequency, target):
 @pytest.mark.parametrize("target", [3.5e9, 4.1e9, 4.8425e9, 5.3e9, 5.69e9])
 def test_search_finds_the_nearest_setting(monkeypatch, curvature, target):
     frequency, calls = bank(curvature)
-    monkeypatch.setattr(cycles.loop, "frequency", frequency)
-    coarse, band, tried = cycles.tune(Ring, target)
+    monkeypatch.setattr(loop, "frequency", frequency)
+    coarse, band, tried = loop.band_search(Ring, target)
     assert len(calls) == len(set(calls)) == len(tried)
     assert len(tried) <= 7
     assert (coarse, band) == nearest(frequency, target)
@@ -54,31 +54,31 @@ def test_search_finds_the_nearest_setting(monkeypatch, curvature, target):
 
 def test_target_at_19_37_takes_five_runs(monkeypatch):
     frequency, calls = bank()
-    monkeypatch.setattr(cycles.loop, "frequency", frequency)
-    coarse, band, tried = cycles.tune(Ring, 19.37 * 250e6)
+    monkeypatch.setattr(loop, "frequency", frequency)
+    coarse, band, tried = loop.band_search(Ring, 19.37 * 250e6)
     assert (coarse, band) == (2, 27)
     assert len(tried) == 5
 
 
 def test_a_stalled_ring_counts_as_slow(monkeypatch):
     frequency, _ = bank(slow={(2, 15)})
-    monkeypatch.setattr(cycles.loop, "frequency", frequency)
-    coarse, band, tried = cycles.tune(Ring, 4.8425e9)
+    monkeypatch.setattr(loop, "frequency", frequency)
+    coarse, band, tried = loop.band_search(Ring, 4.8425e9)
     assert tried[2, 15] == 0.0
     assert (coarse, band) == (2, 27)
 
 
 def test_no_coarse_setting_reaches(monkeypatch):
     frequency, _ = bank()
-    monkeypatch.setattr(cycles.loop, "frequency", frequency)
+    monkeypatch.setattr(loop, "frequency", frequency)
     with pytest.raises(BenchError, match="no coarse setting"):
-        cycles.tune(Ring, 7e9)
+        loop.band_search(Ring, 7e9)
 
 
 def test_other_failures_are_raised(monkeypatch):
     def broken(run, coarse, band, vtune):
         raise BenchError("tune_c1_b31: timestep too small")
 
-    monkeypatch.setattr(cycles.loop, "frequency", broken)
+    monkeypatch.setattr(loop, "frequency", broken)
     with pytest.raises(BenchError, match="timestep"):
-        cycles.tune(Ring, 4.8e9)
+        loop.band_search(Ring, 4.8e9)
