@@ -64,6 +64,7 @@ PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 STEP         = 3e-12
 
 CPU_PER_DEVICE_STEP = 20e-6
+GMIN_SKIP    = " gminsteps=0"    # on the .options line of every deck below
 
 # Ring-alone search runs end at 2.5 ns rather than 4 ns. The ring is settled
 # to 0.05% by its fourth period, and on ebb606a at tt the mean frequency
@@ -187,6 +188,23 @@ class Run(SpiceRun):
 
     def ngspice(self, template, name, **fields):
         return super().ngspice(BENCHES / template, name, **fields)
+
+    def run_deck(self, deck):
+        """A deck that skips gmin stepping is run again with it if source stepping fails."""
+        try:
+            return super().run_deck(deck)
+        except BenchError:
+            deck = pathlib.Path(deck)
+            text = deck.read_text()
+            log = self.folder / f"{deck.stem}.log"
+            log = log.read_text() if log.exists() else ""
+            if (GMIN_SKIP not in text or "Starting source stepping" not in log
+                    or "Source stepping completed" in log):
+                raise
+        print(f"{deck.stem}: source stepping failed, run again with gmin stepping",
+              file=sys.stderr)
+        deck.write_text(text.replace(GMIN_SKIP, ""))
+        return super().run_deck(deck)
 
 
 def prepare(run):
@@ -587,8 +605,8 @@ def model_compare(run, state, wave):
     ref_edges = rising_edges(waves["time"], loopmeas.pick_column(waves, "v(ref)"), run.vdd / 2)
     _, corrected, ratios = loopmeas.corrected_phase(waves, run.vdd, run.ratio, FREF)
 
-    # The model's tuning line passes through the lock point and its nearest
-    # open-loop neighbour, so the model starts at the transistors' lock frequency.
+    # The model's tuning line runs through the open-loop point at the ring's
+    # local gain, so the model starts at the transistors' lock frequency.
     points = sorted(state["points"], key=lambda point: abs(point[0] - state["vlock"]))[:2]
 
     # block measurements at this corner

@@ -69,7 +69,11 @@ Ctree    clk_out  0  20f
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
-.options abstol=1e-10 itl4=30 klu
+* Gmin stepping fails at tt and spends about 3000 iterations before source
+* stepping finds the operating point, so it is skipped. At ss it converges to
+* the same point apart from the clock buffer's enable synchronizer. The bench
+* runs the deck again with gmin stepping if source stepping fails.
+.options abstol=1e-10 itl4=30 klu gminsteps=0
 .tran @STEP@ @STOP@ 0 @STEP@
 .save v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0)
 

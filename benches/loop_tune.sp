@@ -53,7 +53,10 @@ Cw_qb1   qb1      0  {1f*wire_scale}
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
-.options abstol=1e-10 itl4=30 klu
+* Gmin stepping fails at tt and spends about 2600 iterations before source
+* stepping finds the operating point, so it is skipped. The bench runs the
+* deck again with gmin stepping if source stepping fails.
+.options abstol=1e-10 itl4=30 klu gminsteps=0
 .tran @STEP@ @TUNE_STOP@ 0 @STEP@
 .save v(out)
 

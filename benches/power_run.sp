@@ -92,7 +92,8 @@ Ctree    clk_out  0  20f
 .ic v(xcore.vtune)=@VLOCK@
 
 * Gate-only sources carry picoamps, so abstol is raised as in the loop bench.
-.options abstol=1e-10 itl4=30 klu
+* Gmin stepping is skipped as there too.
+.options abstol=1e-10 itl4=30 klu gminsteps=0
 .tran @STEP@ @STOP@ 0 @STEP@
 .save v(ref) v(div_clk) v(clk_out) i(vsupply_bias) i(vsupply_pfd) i(vsupply_pump)
 +      i(vsupply_filter) i(vsupply_monitor) i(vsupply_vco) i(vsupply_buffer)

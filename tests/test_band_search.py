@@ -1,5 +1,5 @@
 # =============================================================================
-# test_band_search.py  Coarse and band search on the ring alone
+# test_band_search.py  Band search and lock point of the ring
 # =============================================================================
 
 import sys
@@ -82,3 +82,45 @@ def test_other_failures_are_raised(monkeypatch):
     monkeypatch.setattr(loop, "frequency", broken)
     with pytest.raises(BenchError, match="timestep"):
         loop.band_search(Ring, 4.8e9)
+
+
+# -----------------------------------------------------------------------------
+# Lock voltage
+# -----------------------------------------------------------------------------
+
+class Locked:
+    vdd = 0.7
+    ratio = 19.37
+    trim = 27
+    phase_step = 100e-12
+
+
+def line(gain=2.4e9, middle=4.8e9):
+    return lambda run, coarse, band, vtune: middle + gain * (vtune - 0.35)
+
+
+def test_ring_lock_on_a_straight_line(monkeypatch):
+    monkeypatch.setattr(loop, "frequency", line())
+    vlock, gain = loop.ring_lock(Locked, 2, 11, 4.8425e9, 4.8e9)
+    assert gain == pytest.approx(2.4e9)
+    assert vlock == pytest.approx(0.35 + 0.0425 / 2.4)
+
+
+def test_ring_lock_refuses_a_falling_line(monkeypatch):
+    monkeypatch.setattr(loop, "frequency", line(gain=-2.4e9))
+    with pytest.raises(BenchError, match="does not speed up"):
+        loop.ring_lock(Locked, 2, 11, 4.8425e9, 4.8e9)
+
+
+def test_lock_point_moves_by_the_open_loop_error(monkeypatch, capsys):
+    # the whole deck runs 200 ppm fast at the ring's lock voltage
+    target = 19.37 * 250e6
+    monkeypatch.setattr(loop, "frequency", line())
+    monkeypatch.setattr(loop, "open_point",
+                        lambda run, coarse, band, vtune: (target * 1.0002, 1.4e-9, 16e-12))
+    state = loop.lock_point(Locked, target, setting=(2, 11))
+    vring = 0.35 + (target - 4.8e9) / 2.4e9
+    assert state["vlock"] == pytest.approx(vring - target * 2e-4 / 2.4e9)
+    assert state["points"][0] == (pytest.approx(vring), pytest.approx(target * 1.0002))
+    assert state["origin"] == 1.4e-9 and state["ref_delay"] == 16e-12
+    assert "open_error_ppm = 200.0" in capsys.readouterr().out.splitlines()
