@@ -41,6 +41,10 @@ PROBE        = "i(v.xcore.vpump)"
 # At 3 ps (tt, against 2 ps on the same revision) the counts and signs were
 # the same, every phase within 0.2 ps, every charge within 0.01 fC and the
 # charge slope within 0.01%, for 384 s of CPU against 472 s.
+# At 4 and 5 ps (1bdab24, tt) the counts and signs held, but the lock voltage
+# moved by 1.2 and 2.8 mV, phases by up to 0.3 and 1.1 ps and charges by up
+# to 0.02 and 0.06 fC, for 487 and 445 s against 506 s at 3 ps, so the step
+# stays at 3 ps.
 STEP         = 3e-12
 
 

@@ -2,6 +2,7 @@
 # test_loop.py  Trim and frequency helpers of the loop bench
 # =============================================================================
 
+import pathlib
 import sys
 from pathlib import Path
 
@@ -115,3 +116,45 @@ def test_trim_presets_read_from_preset_half():
 def test_trim_presets_missing_or_garbled(log):
     with pytest.raises(BenchError):
         loop.trim_presets(PresetLog(log))
+
+
+# -----------------------------------------------------------------------------
+# Operating point without gmin stepping
+# -----------------------------------------------------------------------------
+
+def stepping_run(tmp_path, monkeypatch, logs):
+    """A loop run whose ngspice is replaced by the given logs, one a call."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    run = loop.Run(tmp_path, header, header, set(), header, 3e-12)
+    decks = []
+
+    def fake(self, deck):
+        decks.append(pathlib.Path(deck).read_text())
+        log = logs[len(decks) - 1]
+        (tmp_path / "deck.log").write_text(log)
+        if "failed" in log or "too small" in log:
+            raise BenchError("deck: simulation(s) aborted")
+        return log
+
+    monkeypatch.setattr(loop.SpiceRun, "run_deck", fake)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".options abstol=1e-10 itl4=30 klu gminsteps=0\n.tran 3p 1n\n")
+    return run, deck, decks
+
+
+def test_failed_source_stepping_runs_again_with_gmin(tmp_path, monkeypatch):
+    logs = ["Note: Starting source stepping\nWarning: source stepping failed\n",
+            "Note: Dynamic gmin stepping completed\n"]
+    run, deck, decks = stepping_run(tmp_path, monkeypatch, logs)
+    assert run.run_deck(deck) == logs[1]
+    assert "gminsteps" in decks[0] and "gminsteps" not in decks[1]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    logs = ["Note: Starting source stepping\nNote: Source stepping completed\n"
+            "Error: timestep too small\n", ""]
+    run, deck, decks = stepping_run(tmp_path, monkeypatch, logs)
+    with pytest.raises(BenchError):
+        run.run_deck(deck)
+    assert len(decks) == 1
