@@ -41,8 +41,10 @@ WAKE         = 50e-12
 # At the calibrated trim the loop overshoots by about 10 ps and recovers slowly,
 # so the final mean needs the run to go on well past the settling. The 250 ns
 # run of 54cec44 at tt (trim 27), cut at 180 ns, read settle_ns 105.4 against
-# 101.4, the final phase 4.8 ps lower and step_error_pct 7.40 against 6.76,
-# for 72% of the run. Cut at 160 ns it no longer settled 16 cycles before its end.
+# 101.4, the final phase 4.8 ps lower and step_error_pct 7.40 against 6.76.
+# Cut at 160 ns it no longer settled 16 cycles before its end. The 180 ns run
+# of 881799c, with the one-run lock search, KLU and no gmin stepping, read
+# settle_ns 105.4 and step_error_pct 7.97 for 1863 s of bench CPU against 3447 s.
 STOP         = 180e-9
 OPEN_STOP    = 14e-9            # open_loop, three settled divided edges
 OPEN_FROM    = 3e-9
