@@ -32,46 +32,86 @@ EDGE            = 20e-12
 
 # Every run takes a maximum step of one fortieth of the fastest period it can
 # reach, from 3 to 5 ps (see the deck for both against 3 ps fixed). A 10 ps
-# step stopped at tt with a time step too small.
+# step stopped at tt with a time step too small. At tt, 25 C the coarse 0
+# sweep of 54cec44 took 18310 time points at 7.1 ps against 11103 at 5 ps,
+# because the error control then cuts the step itself.
 STEP            = 3e-12
 STEP_LONGEST    = 5e-12
 STEPS_PER_CYCLE = 40
 TOP_RATIO       = 1.25          # window top over bottom, above any band's tuning
 FASTEST_MARGIN  = 1.1           # fine 127 and the top stair against the window top
 
+# The sweeps may take 6 ps. At tt, 25 C this cut the coarse 0 sweep from 9789
+# to 8219 time points and moved f_low_ghz from 1.67085 to 1.67079, with the
+# overlap and tuning unchanged. The detail runs keep 5 ps, because 6 ps moved
+# local_gain_dev_low_pct from 3.71 to 4.18.
+SWEEP_LONGEST   = 6e-12
+
 STARTUP         = 1.0e-9        # ring start after the DC start of its bias
+
+# The settling, windows, probe and pushing below were shortened together
+# with the sweep step above. Against 54cec44 at tt, 25 C (one run each) the
+# bench fell from 452.8 s to 332.6 s of CPU and from 56441 to 46949 time
+# points. Run again just before the new one on the same loaded machine, the
+# old bench took 413.2 s. The figures that each group feeds are compared
+# beside it.
 
 # Band settling by bit, at tt passives. A bit that opens its capacitor waits
 # for the plate to discharge through its hold resistor, so it takes longer
-# than one that closes it. Both scale with res_scale x cap_scale.
-SETTLE_OPEN     = (0.1e-9, 0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9)
-SETTLE_CLOSE    = (0.1e-9, 0.1e-9, 0.1e-9, 0.2e-9, 0.3e-9)
-SETTLE_ENDS     = 0.3e-9        # vtune from one window end to the other
+# than one that closes it. Both scale with res_scale x cap_scale. At 0.75
+# (open) and 0.6 (close) of the tables of 54cec44, overlap_min_pct moved from
+# 12.535 to 12.500 and tune_min_pct from 14.499 to 14.473 (tt, 25 C).
+SETTLE_OPEN     = (0.075e-9, 0.15e-9, 0.3e-9, 0.45e-9, 0.6e-9)
+SETTLE_CLOSE    = (0.06e-9, 0.06e-9, 0.06e-9, 0.12e-9, 0.18e-9)
+
+# The 0.3 ns that 54cec44 gave the vtune step between the two passes read
+# band 16 at the window top 0.5% low at coarse 3, and ss at 125 C took its
+# least tuning from that slot. It now scales with the passives as well.
+SETTLE_ENDS     = 0.65e-9
 SETTLE_VTUNE    = 0.8e-9
-SETTLE_FINE     = 1.0e-9
 SETTLE_PROBE    = 0.4e-9
-PUSH_SETTLE     = 1.0e-9
 
-# Probe windows by coarse step. Each must hold 1.5 periods of band 0 at the
-# window bottom at the slowest corner, because nothing is known before it.
-PROBE_WINDOWS   = (1.5e-9, 1.0e-9, 0.8e-9, 0.6e-9)
+# Fine settling by the size of the code change, with 0.6 ns windows. Against
+# 1 ns of settling and 0.8 ns windows for every code (54cec44, tt, 25 C),
+# fine_least_rise_pct moved from 0.0920 to 0.0945 and fine_span_high_pct
+# from 5.853 to 5.855.
+SETTLE_FINE     = 1.0e-9
+SETTLE_FINE_STEP = 0.7e-9       # change of fewer than FINE_JUMP codes
+FINE_JUMP       = 8
+FINE_WINDOW     = 0.6e-9
+FINE_ORDER      = (65, 127, 63, 32, 31, 16, 15, 8, 7, 4, 3, 2, 1, 0)
 
-# The three ring nodes cross in turn about every sixth of a period, so a
-# window of 1.25 periods of the estimate holds two crossings of one node in
-# one direction at any phase. The estimate came out an upper bound at tt, so
-# the margin covers only the probe's own error.
+# Probe windows of band 0 by coarse step. Each must hold 1.5 periods at the
+# window bottom at the slowest corner (ss, 125 C), because nothing is known
+# before it. Band 31 runs at least 1.46 times as fast as band 0 at every
+# corner of 54cec44 (ff, 125 C, coarse 3), so its window is PROBE_SPAN shorter.
+PROBE_WINDOWS   = (1.25e-9, 0.85e-9, 0.55e-9, 0.36e-9)
+PROBE_SPAN      = 1.45
+
+# The three ring nodes cross in turn about every sixth of a period, and with
+# out and outb the largest gap between crossings of the five nodes came to
+# 0.18 periods. A window of 1.25 periods of the estimate therefore holds two
+# crossings of one node in one direction at any phase. The estimate came
+# within 1.5% of the measured period at every corner of 54cec44, so the
+# margin covers that and the probe's own error.
 SIGNALS         = ("v(out)", "v(outb)", "v(xvco.ring1)", "v(xvco.ring2)", "v(xvco.ring3)")
 SWEEP_PERIODS   = 1.25
-SWEEP_MARGIN    = 1.1
+SWEEP_MARGIN    = 1.04
 HOLD_PERIODS    = 2.5
 HOLD_WINDOW     = 0.8e-9
 
-FINE_ORDER      = (65, 127, 63, 32, 31, 16, 15, 8, 7, 4, 3, 2, 1, 0)
+# Windows at the top of the tuning window are sized from the bottom period
+# shortened by the least tuning that band_tuning accepts. A setting that does
+# not tune at all still holds 1.2 periods.
+TOP_SPEEDUP     = 1.085
 
 # Supply pushing runs at the calibration setting, fine 64, vtune held at the
-# nominal vdd/2, each from its own DC start at its supply.
+# nominal vdd/2, each from its own DC start at its supply. Six periods after
+# 0.4 ns of settling, against ten after 1 ns (54cec44, tt, 25 C), moved
+# pushing_pct_per_v from 56.587 to 56.660.
 PUSH_SUPPLIES   = (0.99, 1.01)
-PUSH_PERIODS    = 10
+PUSH_SETTLE     = 0.4e-9
+PUSH_PERIODS    = 6
 
 MARKER          = "@@vco-bench-done@@"
 
@@ -262,8 +302,9 @@ def probe_slots(vdd):
     for coarse in range(COARSE_STEPS):
         bands = (0, BANDS - 1) if coarse % 2 == 0 else (BANDS - 1, 0)
         for band in bands:
+            window = PROBE_WINDOWS[coarse] / (PROBE_SPAN if band else 1.0)
             slots.append(Slot(f"{coarse} {band}", coarse, band, FINE_MIDDLE, bottom,
-                              SETTLE_PROBE, PROBE_WINDOWS[coarse]))
+                              SETTLE_PROBE, window))
     slots[1].settle = 0.0
     return slots
 
@@ -275,13 +316,13 @@ def band_settle(previous, band, scale):
     return table[bit] * scale
 
 
-def run_step(fastest):
+def run_step(fastest, longest=STEP_LONGEST):
     """Maximum step of a run whose highest frequency is fastest."""
-    return min(STEP_LONGEST, max(STEP, 1 / (fastest * STEPS_PER_CYCLE)))
+    return min(longest, max(STEP, 1 / (fastest * STEPS_PER_CYCLE)))
 
 
 def sweep_step(probe, coarse):
-    return run_step(probe[f"{coarse} {BANDS - 1}"] * TOP_RATIO)
+    return run_step(probe[f"{coarse} {BANDS - 1}"] * TOP_RATIO, SWEEP_LONGEST)
 
 
 def sweep_slots(vdd, probe, coarse, scale):
@@ -289,8 +330,7 @@ def sweep_slots(vdd, probe, coarse, scale):
 
     A slot's window scales with the period at the window bottom, taken
     linear in band between the probe's band 0 and band 31 because a binary
-    bank steps its capacitance evenly. The top of the window runs faster, so
-    its windows hold more than they need.
+    bank steps its capacitance evenly.
     """
     level = levels(vdd)
     last = BANDS - 1
@@ -301,10 +341,12 @@ def sweep_slots(vdd, probe, coarse, scale):
         for index in sequence:
             band = gray(index)
             if band == previous:
-                settle = SETTLE_ENDS
+                settle = SETTLE_ENDS * scale
             else:
                 settle = band_settle(previous, band, scale)
             period = first + (final - first) * band / last
+            if name == "top":
+                period /= TOP_SPEEDUP
             slots.append(Slot(f"{coarse} {band} {name}", coarse, band, FINE_MIDDLE,
                               level[name], settle, SWEEP_PERIODS * SWEEP_MARGIN * period))
             previous = band
@@ -325,8 +367,12 @@ def detail_slots(vdd, name, coarse, band, sweep, fine=False):
         slots.append(Slot(f"{name} {offset * 1e3:+.0f}", coarse, band, FINE_MIDDLE,
                           vdd / 2 + offset, SETTLE_VTUNE, window))
     if fine:
+        window = max(FINE_WINDOW, HOLD_PERIODS / sweep[f"{coarse} {band} bottom"])
+        previous = FINE_MIDDLE
         for code in FINE_ORDER:
-            slots.append(Slot(f"fine {code}", coarse, band, code, vdd / 2, SETTLE_FINE, window))
+            settle = SETTLE_FINE if abs(code - previous) >= FINE_JUMP else SETTLE_FINE_STEP
+            slots.append(Slot(f"fine {code}", coarse, band, code, vdd / 2, settle, window))
+            previous = code
     slots[1].settle = 0.0
     return slots
 

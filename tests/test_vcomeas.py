@@ -291,6 +291,53 @@ def test_sweep_switches_one_capacitor_a_slot():
     assert len(labels) == len(set(labels)) == 2 * COARSE_STEPS * BANDS
 
 
+def test_top_windows_are_shorter_by_the_least_accepted_tuning():
+    bench = load_bench()
+    probe = {f"{c} {b}": 3e9 * 1.5 ** c * (1 + 0.01 * b)
+             for c in range(COARSE_STEPS) for b in (0, BANDS - 1)}
+    windows = {slot.label: slot.window for slot in bench.sweep_slots(VDD, probe, 1, 1.0)[1:]}
+    assert windows["1 0 bottom"] == pytest.approx(1.25 * 1.04 / 4.5e9)
+    for band in (0, 13, 31):
+        assert windows[f"1 {band} top"] == pytest.approx(
+            windows[f"1 {band} bottom"] / bench.TOP_SPEEDUP)
+    # a setting that does not tune must still hold a whole period of one node
+    assert bench.SWEEP_PERIODS * bench.SWEEP_MARGIN / bench.TOP_SPEEDUP > 1.18
+
+
+def test_vtune_step_between_passes_settles_longest_and_scales():
+    bench = load_bench()
+    probe = {f"{c} {b}": 3e9 for c in range(COARSE_STEPS) for b in (0, BANDS - 1)}
+    slots = bench.sweep_slots(VDD, probe, 0, 1.38)
+    ends = [after for before, after in zip(slots[1:], slots[2:]) if before.band == after.band]
+    assert len(ends) == 1
+    assert ends[0].settle == pytest.approx(0.65e-9 * 1.38)
+    assert ends[0].settle > max(slot.settle for slot in slots[1:] if slot is not ends[0])
+
+
+def test_fine_settling_follows_the_size_of_the_code_change():
+    bench = load_bench()
+    slots = bench.detail_slots(VDD, "centre", 2, 11, {"2 11 bottom": 4.5e9}, fine=True)
+    fine = {slot.fine: slot for slot in slots if slot.label.startswith("fine")}
+    assert sorted(fine) == sorted(code for code in FINE_CODES if code != 64)
+    for code in (65, 31, 15, 4, 0):
+        assert fine[code].settle == bench.SETTLE_FINE_STEP
+    for code in (127, 63, 32, 16):
+        assert fine[code].settle == bench.SETTLE_FINE
+    assert bench.SETTLE_FINE > bench.SETTLE_FINE_STEP
+    assert fine[0].window == pytest.approx(0.6e-9)
+    # a slow setting keeps 2.5 periods
+    slow = bench.detail_slots(VDD, "centre", 0, 3, {"0 3 bottom": 2e9}, fine=True)
+    assert slow[-1].window == pytest.approx(1.25e-9)
+
+
+def test_probe_window_of_band_31_is_shorter_by_the_span():
+    bench = load_bench()
+    windows = {slot.label: slot.window for slot in bench.probe_slots(VDD)[1:]}
+    assert windows["0 0"] == pytest.approx(1.25e-9)
+    for coarse in range(COARSE_STEPS):
+        assert windows[f"{coarse} 31"] == pytest.approx(windows[f"{coarse} 0"] / 1.45)
+
+
 def test_band_settle_follows_the_bit_and_its_direction():
     bench = load_bench()
     assert bench.band_settle(15, 31, 1.0) == bench.SETTLE_OPEN[4]
@@ -305,8 +352,10 @@ def test_sweep_step_follows_the_fastest_period():
     assert bench.sweep_step(probe, 0) == pytest.approx(
         1 / (5e9 * bench.TOP_RATIO * bench.STEPS_PER_CYCLE))
     assert bench.STEP < bench.sweep_step(probe, 0) < bench.STEP_LONGEST
-    assert bench.sweep_step(probe, 1) == bench.STEP_LONGEST
+    assert bench.sweep_step(probe, 1) == pytest.approx(6e-12)
     assert bench.sweep_step(probe, 3) == bench.STEP
+    # the detail and pushing runs stop at the shorter cap
+    assert bench.run_step(1e9) == pytest.approx(5e-12)
 
 
 def test_control_waveform_changes_only_at_slot_starts():
