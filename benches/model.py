@@ -35,7 +35,9 @@ EDGE         = 20e-12
 # The tuning decks run at 3 ps. Against 2 ps at tt the ring frequencies read
 # 0.03% lower, the gains 0.1% lower and the fine figures within 0.005 points;
 # bw_min_mhz read 5.152 against 5.179 MHz, peaking 1.136 against 1.135 dB and
-# relock 0.904 against 0.900 us, for 547 s of CPU against 596 s.
+# relock 0.904 against 0.900 us, for 547 s of CPU against 596 s. At 5 ps the
+# 25 C tables read up to 0.47% lower (coarse 11) for 10341 time points
+# against 17155 (b0258f4), so the step stays at 3 ps.
 TUNE_STEP    = 3e-12
 
 # -----------------------------------------------------------------------------
@@ -43,20 +45,23 @@ TUNE_STEP    = 3e-12
 # -----------------------------------------------------------------------------
 # Codes below 16 end calibration with a fail, so they are not simulated: at
 # -40 C their operating points fail where the DAC carries almost no current.
-PUMP_CODES     = tuple(range(16, 64))
+PUMP_CODES      = tuple(range(16, 64))
 
-PFD_STEP       = 1e-12          # the pfd bench's converged step
-BIAS_STEP      = 20e-12         # the bias bench's converged start-up step
-DIVIDER_FAST   = 5.0e9
-DIVIDER_SLOW   = 4.0e9
-DIVIDER_RATIO  = 12             # m = 3, s = 0
-DIVIDER_SETTLE = 20e-12
-# The first divided edge came 4 output periods after the release at tt. A run
-# ends 8 periods and 0.5 ns after the release plus one ratio, which leaves
-# room for twice that wake; a whole ratio and 1 ns more gave the same delays
-# at tt (buffer delay within 0.0001 ps) for 83 s of CPU against 52 s.
-DIVIDER_WAKE   = 8
-DIVIDER_TAIL   = 0.5e-9
+PFD_STEP        = 1e-12         # the pfd bench's converged step
+BIAS_STEP       = 20e-12        # the bias bench's converged start-up step
+DIVIDER_FAST    = 5.0e9
+DIVIDER_SLOW    = 4.0e9
+DIVIDER_RATIO   = 12            # m = 3, s = 0
+DIVIDER_SETTLE  = 20e-12
+# en_div is released 2 output periods after the uic start. The first divided
+# edge came 4 periods after the release at tt, and a run ends 6 periods and
+# 0.5 ns after the release plus one ratio, which leaves room for 1.5 times
+# that wake. Against a release after 3 periods and an end 8 periods on, the
+# three delays at tt moved by 0.0002 ps at most, for 10.0 ns of simulated
+# time against 11.35 ns (b0258f4).
+DIVIDER_RELEASE = 2
+DIVIDER_WAKE    = 6
+DIVIDER_TAIL    = 0.5e-9
 
 MONITOR_STEP      = 2e-12       # 5 ps failed within a millivolt of a threshold
 MONITOR_SPAN      = 0.032
@@ -80,8 +85,16 @@ RAMPS         = (4.5e-9, 2.5e-9, 2.5e-9, 2.5e-9)   # by coarse, slowest ring lon
 TURN          = 0.1e-9
 COARSE_SETTLE = 1.3e-9
 RAMP_LEAD     = 0.6e-9
-HOLD          = 2.4e-9          # three edges down to 1.54 GHz (coarse 01, band 0, ss, -40 C)
 HOLD_SETTLE   = 0.45e-9
+# A hold window takes three periods at 1.54 GHz (coarse 01, band 0, ss, -40 C)
+# and is shortened for faster band codes by their period ratio to band 0. The
+# ratio uses a bit weight of 0.015 of the fixed load, under the 0.0164 to
+# 0.0242 fitted at every corner of 54cec44, so no window comes out short.
+# Against 2.4 ns for every code the band frequencies at tt and 25 C moved by
+# 0.014% at most, and the deck runs 47.7 instead of 51.1 ns, 16045 time
+# points against 17155 (b0258f4).
+HOLD_WINDOW   = 1.95e-9
+BANK_LSB      = 0.015
 
 # -----------------------------------------------------------------------------
 # Model scenarios
@@ -172,9 +185,10 @@ class Schedule:
         self.state["vtune"] = target
 
     def hold(self, band):
+        length = HOLD_SETTLE + hold_window(band)
         self.holds.append({"band": band, "start": self.time + HOLD_SETTLE,
-                           "stop": self.time + HOLD})
-        self.time += HOLD
+                           "stop": self.time + length})
+        self.time += length
 
     def vtune_at(self, time):
         table = np.array(self.points["vtune"])
@@ -188,6 +202,11 @@ class Schedule:
             lines.append(f"V{key:<8} {key}_src 0 pwl({pairs})")
             lines.append(f"R{key:<8} {key}_src {key} 1k")
         return "\n".join(lines)
+
+
+def hold_window(band):
+    # a band bit at 0 connects its capacitor
+    return HOLD_WINDOW * (1 + BANK_LSB * (31 - band)) / (1 + BANK_LSB * 31)
 
 
 def tuning_schedule(vdd):
@@ -413,11 +432,11 @@ def measure_pfd(run):
 
 def measure_divider(run):
     name = "model_divider"
-    fields = {"STEP": f"{STEP:.4g}", "RELEASE": "{3*period}"}
+    fields = {"STEP": f"{STEP:.4g}", "RELEASE": f"{{{DIVIDER_RELEASE}*period}}"}
     for label, frequency in (("FAST", DIVIDER_FAST), ("SLOW", DIVIDER_SLOW)):
         period = 1 / frequency
         fields[f"PERIOD_{label}"] = f"{period:.6g}"
-        stop = (3 + DIVIDER_WAKE + DIVIDER_RATIO) * period + DIVIDER_TAIL
+        stop = (DIVIDER_RELEASE + DIVIDER_WAKE + DIVIDER_RATIO) * period + DIVIDER_TAIL
         fields[f"STOP_{label}"] = f"{stop:.6g}"
         fields[f"WAVE_{label}"] = f"{name}_{label.lower()}.txt"
         (run.folder / fields[f"WAVE_{label}"]).unlink(missing_ok=True)
@@ -432,7 +451,7 @@ def measure_divider(run):
         out = rising_edges(time, waves["v(out)"], half)
         buffered = rising_edges(time, waves["v(clk_out)"], half)
         divided = rising_edges(time, waves["v(div_clk)"], half)
-        release = 3 * period
+        release = DIVIDER_RELEASE * period
         divided = divided[divided > release]
         if len(divided) < 2:
             raise BenchError(f"{name}: {len(divided)} divided edges at "

@@ -78,7 +78,9 @@ Cw_dnb   dnb      0        {1f*wire_scale}
 * codes at ff, -40 C with 1e14 and 1e13 ohm, and solved at every code and
 * corner with 1e12 ohm (0.35 pA, under 1e-7 of the current read). So the deck
 * runs twice (@PART@ selects the half). The filter has its own deck, because
-* with it in this one the pump's operating points failed at ff.
+* with it in this one the pump's operating points failed at ff. KLU is left
+* off, because at tt it moved leak_pump by 3% and these operating points
+* are the part of the deck that has failed before.
 .options rshunt=@SHUNT@
 
 .control

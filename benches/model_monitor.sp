@@ -54,6 +54,8 @@ Cw_nz    nz       0        {1f*wire_scale}
 
 * A 1e14 ohm shunt on every node made the transient collapse at the strobe
 * edge whenever nz sat within a millivolt of a threshold, so none is used.
+* KLU is left off, because with it the deck took 26.9 s of CPU at tt
+* against 16.3 s (b0258f4).
 .options abstol=1e-10
 
 .control

@@ -58,6 +58,9 @@ Nl_pre   ib_pre   ib_pre   vdd  vdd  pmos_lvt  l=40n  nfin=4   $ filter terminat
 * bias cell and the ring's gate filter start at their operating point at this
 * temperature, because the filter's 320 ns would outlast the run.
 @START@
+* Sparse 1.3 is kept. The device load takes 90% of the time here, and on
+* 12 ns of this deck at tt (13092 iterations either way) the factor time
+* was 1.04 s with KLU against 0.75 s, and the whole run no shorter.
 .options abstol=1e-10 itl4=30
 .tran @STEP@ @STOP@ 0 @STEP@ uic
 .save v(out)
