@@ -50,8 +50,11 @@ OPEN_STOP    = 18e-9
 
 # Maximum step of the loop run. At tt the same deck at 2 ps gave the same
 # settle_ns (77.48 ns), and the two step responses differ by 0.47% of the step.
-# At 10 ps a run stopped with "timestep too small" at a reference edge.
-STEP         = 5e-12
+# At 10 ps a run stopped with "timestep too small" at a reference edge. Against
+# 5 ps with Sparse, 8 ps with KLU at tt (revision b0258f4) gave settle_ns 97.49
+# against 97.49 ns and step_error_pct 8.29 against 8.55, with step responses
+# within 0.68% of the step, in 186 s of CPU against about 300 s.
+STEP         = 8e-12
 
 # Length of the loop run: the settling and the 16 reference cycles of the final
 # mean after it. At ss the overshoot is about 20 ps, the width of the band, so
@@ -59,6 +62,27 @@ STEP         = 5e-12
 # 101.5 ns at trim 30 (affca82). The last eight cycles of both runs lie
 # within 1 ps of one another, so the final mean holds.
 STOP         = 300e-9
+
+# -----------------------------------------------------------------------------
+# Band search
+# -----------------------------------------------------------------------------
+BANDS        = 32
+COARSES      = 4
+PROBES       = 3                # secant probes of the bank, then bisection
+
+# -----------------------------------------------------------------------------
+# Solver options added to the loop bench's decks
+# -----------------------------------------------------------------------------
+# At tt (revision b0258f4) KLU ran a tuning deck in 13.9 s of CPU against
+# 18.5 s with Sparse, and its frequency moved by 0.1 ppm. The operating point
+# of every tuning deck fails both gmin steppings there and is found by source
+# stepping, so the gmin steps are skipped: 0.6 s against 4.8 s of CPU, and the
+# same frequency to every digit.
+DECK_OPTIONS = {
+    "loop_tune.sp": "klu gminsteps=0",
+    "loop_open.sp": "klu",
+    "loop_run.sp":  "klu",
+}
 
 # -----------------------------------------------------------------------------
 # Fitting runs on transistors
@@ -94,6 +118,14 @@ def uic_deck(text, template):
     text, count = re.subn(r"(?im)^(\.tran\s.*\S)\s*$", r"\g<1> uic", text, count=1)
     if count != 1:
         raise BenchError(f"{template}: no .tran line to start with uic")
+    return text
+
+
+def options_deck(text, template, options):
+    """The deck with one more .options line ahead of its .end line."""
+    text, count = re.subn(r"(?im)^(?=\.end\s*$)", f".options {options}\n", text, count=1)
+    if count != 1:
+        raise BenchError(f"{template}: no .end line to put the options ahead of")
     return text
 
 
@@ -145,6 +177,11 @@ class Run(loop.Run):
             self.uic_runs += 1
         return self.run_deck(deck)
 
+    def fill(self, template, **more):
+        text = super().fill(template, **more)
+        options = DECK_OPTIONS.get(pathlib.Path(template).name)
+        return options_deck(text, template, options) if options else text
+
     def subcircuit(self, block):
         if self.fitted and block in FITTED:
             return FITTED[block]
@@ -179,12 +216,56 @@ def slow_frequency(run, coarse, band, vtune):
         return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def tune(run, target):
-    loop.frequency = slow_frequency
-    try:
-        return loop.tune(run, target)
-    finally:
-        loop.frequency = TUNE_FREQUENCY
+def tune(run, target, measure=None):
+    """Coarse and band nearest the target at vdd/2, the setting loop.tune picks.
+
+    The first coarse setting measures both ends of the bank, which gives the
+    direction it tunes. Later settings measure the fast end first and skip
+    the slow end where the fast end falls short. The bank is then searched
+    by secant steps in period through the two measured bands nearest the
+    target, which close in two runs at tt against five for bisection.
+    Returns coarse, band and every frequency measured.
+    """
+    middle = run.vdd / 2
+    measure = measure or (lambda coarse, band: slow_frequency(run, coarse, band, middle))
+    tried = {}
+
+    def f(coarse, band):
+        if (coarse, band) not in tried:
+            tried[coarse, band] = measure(coarse, band)
+        return tried[coarse, band]
+
+    # coarse setting whose bank spans the target
+    rising = f(0, BANDS - 1) > f(0, 0)
+    fast, slow = (BANDS - 1, 0) if rising else (0, BANDS - 1)
+    for coarse in range(COARSES):
+        if f(coarse, fast) >= target and f(coarse, slow) <= target:
+            break
+    else:
+        raise BenchError(f"no coarse setting reaches {target / 1e9:.4f} GHz at vdd/2")
+
+    # bracket with f(below) under the target and f(above) at or over it
+    below, above = slow, fast
+    probes = 0
+    while abs(above - below) > 1:
+        low, high = sorted((below, above))
+        near = sorted((band for (setting, band) in tried if setting == coarse),
+                      key=lambda band: abs(1 / f(coarse, band) - 1 / target))
+        period_first, period_second = (1 / f(coarse, band) for band in near[:2])
+        if probes < PROBES and period_first != period_second:
+            probe = int(round(near[0] + (near[1] - near[0]) * (period_first - 1 / target)
+                              / (period_first - period_second)))
+        else:
+            probe = (low + high) // 2
+        probe = min(max(probe, low + 1), high - 1)
+        probes += 1
+        if f(coarse, probe) < target:
+            below = probe
+        else:
+            above = probe
+
+    band = min((below, above), key=lambda b: abs(f(coarse, b) - target))
+    return coarse, band, tried
 
 
 def children_cpu():

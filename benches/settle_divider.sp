@@ -72,6 +72,8 @@ Cw_m0        m0        0 {1f*wire_scale}
 Cw_s1        s1        0 {1f*wire_scale}
 Cw_s0        s0        0 {1f*wire_scale}
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

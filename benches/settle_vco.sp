@@ -53,7 +53,7 @@ Cw_qb1   qb1      0  {1f*wire_scale}
 @START@
 
 * abstol and itl4 as in the loop decks, against time step collapse
-.options abstol=1e-10 itl4=30
+.options abstol=1e-10 itl4=30 klu
 .tran @STEP@ @STOP@ 0 @STEP@
 .save v(out) v(vtune)
 
