@@ -257,6 +257,9 @@ def measure_tuning(run, temp):
     if time[-1] < plan.time * 0.999:
         raise BenchError(f"{name} stopped at {time[-1] * 1e9:.3f} ns")
 
+    # With doubled wire loads the start-up glitch on out crosses vdd/2 before
+    # the enable, which would put the ring's start before its wake.
+    edges = edges[edges > WAKE_MIDDLE]
     if len(edges) < 2:
         raise BenchError(f"{name}: the ring did not start")
     result = {"grid": grid.tolist(), "coarse": {}, "band": [],

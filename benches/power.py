@@ -25,12 +25,7 @@ from wrdata import WaveformError, read_wrdata  # noqa: E402
 # -----------------------------------------------------------------------------
 RATIO        = 20.0             # 5.0 GHz
 
-# Four reference cycles are averaged. The 10-cycle run of 54cec44 at tt read
-# every block and the total (0.7477 mW) to the same four places over its first
-# four cycles, and the output frequency within 6 ppm. With KLU and the one-run
-# lock search too, the bench at tt (2433f52) read the same figures for 189 s of
-# CPU against 421 s for b0258f4 run beside it.
-CYCLES       = 4
+CYCLES       = 10               # reference cycles averaged
 # The window opens at the first reference edge after SETTLE, past the ring's
 # slow first periods. With 1 ns rather than 2 ns it opens at 1.36 ns rather
 # than 5.36 ns at tt, and on that 2 ns run every block read within 0.015%.
