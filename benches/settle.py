@@ -50,11 +50,11 @@ OPEN_STOP    = 18e-9
 
 # Maximum step of the loop run. At tt the same deck at 2 ps gave the same
 # settle_ns (77.48 ns), and the two step responses differ by 0.47% of the step.
-# At 10 ps a run stopped with "timestep too small" at a reference edge. Against
-# 5 ps with Sparse, 8 ps with KLU at tt (revision b0258f4) gave settle_ns 97.49
-# against 97.49 ns and step_error_pct 8.29 against 8.55, with step responses
-# within 0.68% of the step, in 186 s of CPU against about 300 s.
-STEP         = 8e-12
+# At 10 ps a run stopped with "timestep too small" at a reference edge. At 8 ps
+# with KLU tt and ss ran (settle_ns 97.49 and 101.53 ns), but ff stopped 90 ps
+# into the run (whole run of 5906220). At 5 ps with KLU ff reads settle_ns
+# 97.26 ns and step_error_pct 8.46% in 511 s of CPU.
+STEP         = 5e-12
 
 # Length of the loop run: the settling and the 16 reference cycles of the final
 # mean after it. At ss the overshoot is about 20 ps, the width of the band, so

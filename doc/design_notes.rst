@@ -183,3 +183,17 @@ Runs: the settle bench at tt, ss and ff and the loop bench at tt on the trim bra
 - **Unequal phase loads.** phase_select loaded the four div2 phases unequally (1.27° nominal quadrature error). Every phase now sees one on and one off switch with the same load behind it in every state, and the nominal error is 0.08°. The worst of 30 seeds rose from 3.35° to 3.46°, because the old offset had partly cancelled that seed's own error, and the phase_select grew from 92 to 152 devices.
 - **Passive crossings refused.** signoff refuses res_scale and cap_scale as settings for a deck that leaves them to its cells, so twelve runs had not been made. signoff/crossings.toml, used only by ``make crossings``, pairs ss devices with ff passives and the reverse as corners of their own. There preset_ratio reads 0.4595 and 0.4292 (row 0.4301 to 0.4567), and the monitor bench stops with "timestep too small" at fast devices with slow passives. Both are listed.
 - **Trim case out of reach on the new ring.** The logic bench's trim_high case set TRIM_TARGET to 65000 and expected calibration to stop with fail cause 4, which held on the resistor-fed ring (code about 71 there). On the bias-fed ring the gain near 4.84 GHz is about 1.5 times higher, the typical code is 27 and the code scales as 27 × TRIM_TARGET / 36811, so no legal target takes it above 63 and calibration locked at code 48 with the parameters of ``make params`` on b0258f4. The case now also holds the high trim preset at the middle voltage through a hook of the bench, which halves the count difference (103 to 53) as a weak ring would, and the code solution of 93 ends in cause 4. The bench passes 13 of 13 cases on the new parameters and on the old ones.
+
+1.12 CPU of a whole run, third attempt
+--------------------------------------
+
+The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulated time that no measurement reads and runs that repeat a search, and each cut is recorded beside its constant with the figures before and after.
+
+- **Loop, cycles and power searches.** The three benches found their lock point each in its own way, the loop bench with three open-loop runs of the whole deck. They now share one search (loop.lock_point): a band search on the ring alone, one open-loop run of the whole deck and one correction by the ring's gain. Their decks use KLU and skip gmin stepping, which failed on every tuning deck before source stepping found the operating point, and they rerun with gmin stepping if source stepping fails.
+- **Loop run longer than its measure.** At the calibrated code the loop settles at 101 to 105 ns and the final mean needs 16 reference cycles after that, so the run is 180 ns instead of 250 ns. At tt the loop bench read settle_ns 105.44 ns and step_error_pct 7.97% against 101.44 ns and 6.76% at 250 ns, in 1863 s of CPU against 3447 s.
+- **Settle bench.** The settle bench searches the bank with secant steps in period (7 tuning runs at tt instead of 11, the same setting as the bisection), and its decks use KLU. At tt it read settle_ns 97.49 ns against 97.49 ns and step_error_pct 7.88% against 8.55%, in 563 s of CPU against 750 s, with the behavioural loop at 8 ps. At ff that step stopped with "timestep too small" 90 ps into the loop run in the whole run of 5906220, so the loop runs at 5 ps again (ff: 97.26 ns and 8.46% in 511 s).
+- **vco sweep windows.** Band settling, the window at each end of the tuning window, the probe, fine and pushing slots were shortened to what their measurements need, and sweeps may take a 6 ps step. The vtune step between the two passes of a sweep was too short at 0.3 ns (the top reading of band 16 at coarse 3 was 0.5% low), so it is 0.65 ns scaled by the passives, which raises tune_min_pct at ss and 125 °C from 10.24 to 10.47%. Time points fell by 15 to 19% at every corner.
+- **Model bench holds.** Each band code's hold is shortened by its period against band 0, and the divider run ends 6 periods after the wake. The tuning decks hold 6.5% fewer time points and the divider 12% fewer. KLU was slower or no faster on the model's decks and is not used there. The 18 Icarus runs take about 360 s of a corner's 720 s, about 400 s of it in the three temperature ramps, whose legs the architecture sets.
+- **Deck benches.** The monitor ramps span 39 to 61 mV instead of 35 to 65 mV, the clock gate holds its enable for two periods instead of three, the preset start-up runs 30 ns instead of 100 ns, the quad bench runs at 3 ps except its 9 GHz run, and the spur reference starts at 1 ns. At ss the monitor's hi_mv reads 46.56 mV against 47.06 mV, one strobe step, because the strobes fall on another grid.
+- **Ring start with doubled wires.** The model bench took the first rising edge of out as the ring's start. With every wire load doubled the start-up glitch on out crosses vdd/2 about 8 ps into the run, before the enable, so the start read about -300 ps, the model's ring never became ready and every calibration failed with cause 1 (make wireload runs of b0258f4). The bench now takes the first edge after the wake, and the model bench at wire_scale = 2 on 5906220 meets every model row at tt, ss and ff except the stretch row ramp_fine_excursion.
+- **Still over.** In the whole run of 5906220 the command benches alone printed 12404 s of CPU (206.7 core-minutes), before the deck benches, the installs and the planted faults. The model bench (871 to 889 s a corner, run again for its fault) and the nine vco runs (338 to 450 s) are the largest shares left, and half of the model bench is its Icarus ramps. It stays on the pending list (ci-cpu-budget) after three attempts.

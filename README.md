@@ -44,6 +44,8 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 The tables give the figures of a whole `.ci/run` on a clean clone of revision 54cec44 with an empty HOME (`make test`, which ends in `signoff run signoff/mitrel.toml`). Its spec check ended OPEN with 48 of 54 items met, every failure on the pending list, but the run ended in SIGNOFF FAIL with exit 2, because one of the three planted faults was not counted as caught. With pump_bit4_slice applied, the model bench's DC deck lost its start-up operating point at ff and -40 °C, and signoff takes a run with no value as no catch, although bandwidth_low read 3.63 MHz at tt with the same patch (a single `signoff sim` of the model bench at tt on 57da203). Revision 288da13 makes the deck try two other shunts when that point fails (the deck solved at 1e11 and 1e13 ohm and failed at 1e12 and 3e12 ohm in single ngspice runs of the failing deck), and changes no figure of a run in which the first shunt solves. A `signoff sim` of the model bench at ff on a copy with the patch and that retry then solved the deck at 1e13 ohm and read bandwidth_low 3.53 MHz, so the fault moves the row at tt and ff. No whole run was made of 288da13. replica_inputs_swapped and lock_window_reset were caught. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, -40 and 125 °C for bias_start, the corner's own temperature otherwise), and a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revisions change only documents, the pending list, the benches that the crossing script runs and the shunt retry of the model bench's DC deck (288da13).
 
+A whole `.ci/run` of 5906220, after the third round of CPU cuts, gave the loop figures in the tables (lock_tt 105.4 ns, model_match_tt 7.97% on a 180 ns run) and met every row it judged at tt and ss, but its spec check ended in ERROR with 46 of 54 items, because the settle bench at ff stopped with "timestep too small" 90 ps into its behavioural loop run at the new 8 ps step with KLU, so lock and model_match had no value at ff. The settle step is back at 5 ps, and a `signoff sim` of the settle bench at ff on that change read lock 97.26 ns and model_match 8.46% in 511 s of CPU. No whole run was made after that change.
+
 The rows of the specification are listed below. jitter and the five flow rows have no bench yet and stand on the pending list.
 
 | Row | Limit | tt | ss | ff |
@@ -61,12 +63,12 @@ The rows of the specification are listed below. jitter and the five flow rows ha
 | jitter | ≤ 25 ps |  |  |  |
 | spur | ≤ -35 dBc | -108.9 | -109.9 | -103.1 |
 | power | ≤ 16 mW | 0.7477 |  |  |
-| lock_tt | ≤ 300 ns | 101.4 |  |  |
+| lock_tt | ≤ 300 ns | 105.4 |  |  |
 | lock_tt_count | ≤ 0 | 0 |  |  |
 | lock | ≤ 300 ns | 97.49 | 101.5 | 97.26 |
 | lock_count | ≤ 0 | 0 | 0 | 0 |
 | lock_sign | ≤ 0 | 0 | 0 | 0 |
-| model_match_tt | ≤ 20 % | 6.76 |  |  |
+| model_match_tt | ≤ 20 % | 7.97 |  |  |
 | model_match | ≤ 20 % | 8.55 | 5.97 | 8.43 |
 | logic_failures | ≤ 0 | 0 |  |  |
 | logic_cases | ≥ 8 | 13 |  |  |
@@ -112,38 +114,38 @@ The project's own rows are listed below. supply_pushing comes from the vco bench
 | ramp_fine_excursion (stretch) | ≤ 37 ps | 53.32 | 49.06 | 51.8 |
 | ramp_cal_failures | ≤ 0 | 0 | 0 | 0 |
 
-The model bench calibrates at trim code 27 (tt), 29 (ss) and 28 (ff) over N = 13.53, 16.8 and 20.0. The settle bench derives codes 27, 30 and 29 from its own ring at the trim presets, and the loop bench 27 at tt. At tt and 25 °C the calibration setting for 4.84 GHz runs at 4.824 GHz with a gain of 2.42 GHz/V at vdd/2, and its supply pushing is +56.6%/V. Over the nine vco points the pushing reads +9.2 to +114.7%/V, against +165%/V for the resistor-fed ring that came before. The power bench gives 0.748 mW at 5.0 GHz, of which the ring takes 0.494 mW, the clock buffer 0.083 mW, the pump 0.081 mW, the dividers 0.034 mW and the bias cell 0.022 mW. The loop bench locks N = 19.37 with 765 devices. Its largest phase error after the 100 ps step is 121.9 ps, and the static phase offset at the end of the 250 ns run reads -24.3 ps.
+The model bench calibrates at trim code 27 (tt), 29 (ss) and 28 (ff) over N = 13.53, 16.8 and 20.0. The settle bench derives codes 27, 30 and 29 from its own ring at the trim presets, and the loop bench 27 at tt. At tt and 25 °C the calibration setting for 4.84 GHz runs at 4.824 GHz with a gain of 2.42 GHz/V at vdd/2, and its supply pushing is +56.6%/V. Over the nine vco points the pushing reads +9.2 to +114.7%/V, against +165%/V for the resistor-fed ring that came before. The power bench gives 0.748 mW at 5.0 GHz, of which the ring takes 0.494 mW, the clock buffer 0.083 mW, the pump 0.081 mW, the dividers 0.034 mW and the bias cell 0.022 mW. The loop bench locks N = 19.37 with 765 devices. In the whole run of 5906220 its largest phase error after the 100 ps step is 126.6 ps, and the static phase offset at the end of the 180 ns run reads -26.6 ps.
 
 ![Lock transient at tt](doc/figures/lock_tt.png)
 
-The loop bench places the reference 100 ps early against a grid fitted to the settled divided edges of an open-loop run at the lock voltage (found to 0.2 mV), runs the whole transistor loop for 250 ns at a 3 ps maximum step with the modulator acting through d_cosim, and then runs the model's loop-only scenario from the same state with the same modulator sequence. step_error_pct is the largest difference between the two 4-cycle-mean phase responses after the step, as a percentage of the step. The settle and loop benches each derive the trim code that calibration would pick at TRIM_TARGET from their own ring at the two trim presets, as cp_trim does, and run and model the loop at that code.
+The loop bench places the reference 100 ps early against a grid fitted to the settled divided edges of an open-loop run at the lock voltage (found to 0.2 mV), runs the whole transistor loop for 180 ns at a 3 ps maximum step with the modulator acting through d_cosim, and then runs the model's loop-only scenario from the same state with the same modulator sequence. step_error_pct is the largest difference between the two 4-cycle-mean phase responses after the step, as a percentage of the step. The settle and loop benches each derive the trim code that calibration would pick at TRIM_TARGET from their own ring at the two trim presets, as cp_trim does, and run and model the loop at that code.
 
 Bandwidth is the -3 dB point of the closed-loop reference-to-output phase transfer. The model runs each cold start twice from reset, once with a 20 ps step on every reference edge from a fixed cycle after lock and once without, and the difference of the two divided-edge phase records is the pure step response, because the modulator's sequence is the same in both. Its derivative is the impulse response, and its discrete Fourier transform gives the transfer.
 
 ### 2.1 CPU and wall time
 
-The whole `.ci/run` of 54cec44 used 327.5 core-minutes of CPU (19588 s user and 60 s system, installs and faults included, measured with `/usr/bin/time`) in 5362 s of wall time on 8 cores. The crossing runs shared the machine for its first 17 minutes, and the doubled wire-load runs from its 40th to its 62nd minute. That is far over the 150 core-minutes aimed at and over the 200 allowed, and it stands on the pending list (ci-cpu-budget). The cuts made in the cycles, spur, power, vco and model benches were outweighed by what the re-biased ring, the calibrated trim and the equal phase loads added: a bias cell of 32 devices instead of 16, a DC start of the bias and filter in every deck, 60 more devices in phase_select, trim preset runs in the settle and loop benches, and a loop run of 250 ns instead of 200 ns at a lower pump current. The CPU time that each bench printed in that run is given below (deck benches print none).
+The whole `.ci/run` of 54cec44 used 327.5 core-minutes of CPU (19588 s user and 60 s system, installs and faults included, measured with `/usr/bin/time`) in 5362 s of wall time on 8 cores, far over the 150 core-minutes aimed at and over the 200 allowed. A third round of cuts followed (doc/design_notes.rst, section 1.12): one shared lock-point search with KLU decks for loop, cycles and power, a 180 ns loop run, a secant band search and an 8 ps behavioural step in settle, shorter vco and model windows, and shorter deck benches. The CPU time that each bench printed in the whole `.ci/run` of 5906220 on a clean clone is given below (deck benches print none). The machine ran eight benches at a time, which makes each bench's CPU time 10 to 25% higher than on a quiet machine.
 
-| Bench | CPU time a run (s) |
-|---|---|
-| vco (tt, ss, ff at -40, 25 and 125 °C) | 436, 511, 405; 471, 476, 450; 419, 407, 364 |
-| model (tt, ss, ff) | 890, 853, 986 |
-| loop (tt) | 3447 |
-| settle (tt, ss, ff) | 754, 763, 795 |
-| cycles (tt, ss, ff) | 657, 524, 751 |
-| spur (tt, ss, ff) | 321, 279, 307 |
-| power (tt) | 501 |
-| quad (tt) | 267 |
-| bias (tt, ss, ff at -40 and 125 °C) | 13, 14; 14, 10; 15, 16 |
-| logic | 50 |
+| Bench | CPU time a run (s), 54cec44 | CPU time a run (s), 5906220 |
+|---|---|---|
+| vco (tt, ss, ff at -40, 25 and 125 °C) | 436, 511, 405; 471, 476, 450; 419, 407, 364 | 450, 414, 389; 402, 381, 382; 444, 393, 338 |
+| model (tt, ss, ff) | 890, 853, 986 | 889, 876, 871 |
+| loop (tt) | 3447 | 1703 |
+| settle (tt, ss, ff) | 754, 763, 795 | 554, 476, 288 |
+| cycles (tt, ss, ff) | 657, 524, 751 | 530, 483, 610 |
+| spur (tt, ss, ff) | 321, 279, 307 | 236, 276, 278 |
+| power (tt) | 501 | 378 |
+| quad (tt) | 267 | 234 |
+| bias (tt, ss, ff at -40 and 125 °C) | 13, 14; 14, 10; 15, 16 | 10, 11; 10, 11; 9, 10 |
+| logic | 50 | 67 |
 
-The three planted faults took 877 s of wall time after the spec benches, the model bench's at two corners among them.
+The command benches of that run printed 12404 s of CPU together (206.7 core-minutes) in a spec stage of 2160 s of wall time, before the deck benches, the installs and the planted faults, of which the model bench's alone runs it again at three corners (about 2600 s). So `make test` still uses well over 200 core-minutes, and ci-cpu-budget stays on the pending list with its three recorded attempts. The run's own total was not read before this was written.
 
 ### 2.2 Crossings and doubled wire loads
 
 The crossing runs (`make crossings`) were made on revision 9e5e69d, whose circuits and benches equal those of 54cec44, and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold crossing (ss, 0.665 V, -40 °C) and at fast devices with a low supply and the hot end (ff, 0.665 V, 125 °C). The passive crossings run through corners of their own in `signoff/crossings.toml`, because signoff refuses res_scale and cap_scale as settings for a deck that leaves them to its cells. With ss devices and ff passives the vco bench misses band_tuning (8.18%), both fine spans (4.14 and 3.69%) and supply_pushing (179%/V), and the preset bench reads preset_ratio 0.4596. With ff devices and ss passives preset_ratio reads 0.4292, and the monitor bench stops with "timestep too small". Each stands on the pending list.
 
-The doubled wire-load report (`scripts/wireload.py`, which `make wireload` runs) is recorded in `doc/wireload.rst` for the benches that hold the re-biased ring or bias cell and were run again at wire_scale = 2 on revision 73f468d (vco, bias, cycles and spur at every corner), against the whole run of 54cec44. No run failed and every row stays met. The largest losses of margin are supply_pushing at ss and 125 °C (8.4 %/V, to 112.4 %/V), spur (up to 5.6 dB) and band_overlap at ff and 125 °C (2.0 points, to 11.7%). The settle, model, power, loop and quad benches and the deck benches were not run again at wire_scale = 2 on the re-biased ring. Their last doubled-load runs were made on the resistor-fed ring (revisions ebb606a and e5d1daa), and this stands on the pending list (wireload-rebiased-ring).
+The doubled wire-load report (`scripts/wireload.py`, which `make wireload` runs) is recorded in `doc/wireload.rst` for every bench that feeds a row, run again at wire_scale = 2 on the re-biased ring (revisions b0258f4 and 73f468d) against the whole run of 54cec44. Every row that was met stays met except the stretch row quadrature, which reads 4.88 deg at tt against 3.455 deg. The largest losses of margin are model_match (9.95% against 6.76% in the loop bench at tt), band_overlap at ff and 125 °C (13.71 to 11.69%), fine_span_high at ss and 25 °C (to 4.83%), supply_pushing at ss and 125 °C (104 to 112.4 %/V) and spur (up to 5.6 dB). In that report the model bench failed at every corner, because it read the ring's start from a start-up glitch on out before the enable. With that mended, `signoff sim` of the model bench at wire_scale = 2 on 5906220 meets every model row at tt, ss and ff except the stretch row ramp_fine_excursion (52.8, 48.3 and 50.2 ps). The report itself was not made again with those runs, and this stands on the pending list (wireload-model-report).
 
 ## 3 Getting started
 
