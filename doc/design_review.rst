@@ -45,7 +45,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - CPU budget: the whole transistor loop takes 40 to 60 minutes and repeated sweeps pushed CI past its limit.
      - medium
      - Loop starts first and is budgeted honestly; sweeps run once per bench in one ngspice session; faults on short benches; CPU times recorded.
-     - Every command bench prints cpu_s, and the README records them with the wall time. The whole ``.ci/run`` of 54cec44 used 327.5 core-minutes against 200, which stands on the pending list (ci-cpu-budget).
+     - Every command bench prints cpu_s, and the README records them with the wall time. The whole ``.ci/run`` of 54cec44 used 327.5 core-minutes against 200, which stands on the pending list (ci-cpu-budget). In the whole ``.ci/run`` of 5906220, after a third round of cuts, the command benches alone printed 206.7 core-minutes, so it stays there.
    * - 7
      - Preset accuracy of the lock run: 1.5 mV of vctrl start error leaves an 18 ps/mV phase tail decaying with R1·C1.
      - high
