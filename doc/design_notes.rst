@@ -196,4 +196,4 @@ The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulate
 - **Model bench holds.** Each band code's hold is shortened by its period against band 0, and the divider run ends 6 periods after the wake. The tuning decks hold 6.5% fewer time points and the divider 12% fewer. KLU was slower or no faster on the model's decks and is not used there. The 18 Icarus runs take about 360 s of a corner's 720 s, about 400 s of it in the three temperature ramps, whose legs the architecture sets.
 - **Deck benches.** The monitor ramps span 39 to 61 mV instead of 35 to 65 mV, the clock gate holds its enable for two periods instead of three, the preset start-up runs 30 ns instead of 100 ns, the quad bench runs at 3 ps except its 9 GHz run, and the spur reference starts at 1 ns. At ss the monitor's hi_mv reads 46.56 mV against 47.06 mV, one strobe step, because the strobes fall on another grid.
 - **Ring start with doubled wires.** The model bench took the first rising edge of out as the ring's start. With every wire load doubled the start-up glitch on out crosses vdd/2 about 8 ps into the run, before the enable, so the start read about -300 ps, the model's ring never became ready and every calibration failed with cause 1 (make wireload runs of b0258f4). The bench now takes the first edge after the wake, and the model bench at wire_scale = 2 on 5906220 meets every model row at tt, ss and ff except the stretch row ramp_fine_excursion.
-- **Still over.** In the whole run of 5906220 the command benches alone printed 12404 s of CPU (206.7 core-minutes), before the deck benches, the installs and the planted faults. The model bench (871 to 889 s a corner, run again for its fault) and the nine vco runs (338 to 450 s) are the largest shares left, and half of the model bench is its Icarus ramps. It stays on the pending list (ci-cpu-budget) after three attempts.
+- **Still over.** In the whole run of 5906220 the command benches alone printed 12404 s of CPU (206.7 core-minutes), and the whole run used 260.2 core-minutes with installs and faults (3603 s of wall time on 8 cores). The model bench (871 to 889 s a corner, run again for its fault) and the nine vco runs (338 to 450 s) are the largest shares left, and half of the model bench is its Icarus ramps. It stays on the pending list (ci-cpu-budget) after three attempts.

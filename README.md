@@ -139,7 +139,7 @@ The whole `.ci/run` of 54cec44 used 327.5 core-minutes of CPU (19588 s user and 
 | bias (tt, ss, ff at -40 and 125 °C) | 13, 14; 14, 10; 15, 16 | 10, 11; 10, 11; 9, 10 |
 | logic | 50 | 67 |
 
-The command benches of that run printed 12404 s of CPU together (206.7 core-minutes) in a spec stage of 2160 s of wall time, before the deck benches, the installs and the planted faults, of which the model bench's alone runs it again at three corners (about 2600 s). So `make test` still uses well over 200 core-minutes, and ci-cpu-budget stays on the pending list with its three recorded attempts. The run's own total was not read before this was written.
+The command benches of that run printed 12404 s of CPU together (206.7 core-minutes) in a spec stage of 2160 s of wall time, before the deck benches, the installs and the planted faults, of which the model bench's alone runs it again at three corners (about 2600 s). So `make test` still uses well over 200 core-minutes, and ci-cpu-budget stays on the pending list with its three recorded attempts. The whole run used 260.2 core-minutes (15566 s user and 47 s system, installs and faults included, measured with `/usr/bin/time`) in 3603 s of wall time on 8 cores, with the machine to itself. Its three planted faults were all caught (1400 s of wall time), and it ended in SIGNOFF FAIL only because of the settle stop at ff.
 
 ### 2.2 Crossings and doubled wire loads
 
