@@ -266,36 +266,6 @@ def mean_frequency(run, wave, start, name):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def tune(run, target):
-    middle = run.vdd / 2
-    cache = {}
-
-    def f(coarse, band):
-        if (coarse, band) not in cache:
-            cache[coarse, band] = frequency(run, coarse, band, middle)
-        return cache[coarse, band]
-
-    for coarse in range(4):
-        low, high = sorted((f(coarse, 0), f(coarse, 31)))
-        if low <= target <= high:
-            break
-    else:
-        raise BenchError(f"no coarse setting reaches {target / 1e9:.4f} GHz at vdd/2")
-
-    # binary search over the bank, whichever way it tunes
-    rising = f(coarse, 31) > f(coarse, 0)
-    first, last = 0, 31
-    while last - first > 1:
-        half = (first + last) // 2
-        if (f(coarse, half) < target) == rising:
-            first = half
-        else:
-            last = half
-
-    band = min((first, last), key=lambda b: abs(f(coarse, b) - target))
-    return coarse, band, cache
-
-
 def band_search(run, target):
     """Lowest coarse setting whose band 31 passes the target at vdd/2, and its nearest band.
 

@@ -64,27 +64,6 @@ STEP         = 5e-12
 STOP         = 300e-9
 
 # -----------------------------------------------------------------------------
-# Band search
-# -----------------------------------------------------------------------------
-BANDS        = 32
-COARSES      = 4
-PROBES       = 3                # secant probes of the bank, then bisection
-
-# -----------------------------------------------------------------------------
-# Solver options added to the loop bench's decks
-# -----------------------------------------------------------------------------
-# At tt (revision b0258f4) KLU ran a tuning deck in 13.9 s of CPU against
-# 18.5 s with Sparse, and its frequency moved by 0.1 ppm. The operating point
-# of every tuning deck fails both gmin steppings there and is found by source
-# stepping, so the gmin steps are skipped: 0.6 s against 4.8 s of CPU, and the
-# same frequency to every digit.
-DECK_OPTIONS = {
-    "loop_tune.sp": "klu gminsteps=0",
-    "loop_open.sp": "klu",
-    "loop_run.sp":  "klu",
-}
-
-# -----------------------------------------------------------------------------
 # Fitting runs on transistors
 # -----------------------------------------------------------------------------
 FIT_STEP     = 2e-12
@@ -110,7 +89,6 @@ CHAIN_NETS   = ("out", "i1", "p0", "p90", "p180", "p270", "prescaled", "swallow"
 # Run folder
 # =============================================================================
 
-TUNE_FREQUENCY = loop.frequency
 
 
 def uic_deck(text, template):
@@ -118,14 +96,6 @@ def uic_deck(text, template):
     text, count = re.subn(r"(?im)^(\.tran\s.*\S)\s*$", r"\g<1> uic", text, count=1)
     if count != 1:
         raise BenchError(f"{template}: no .tran line to start with uic")
-    return text
-
-
-def options_deck(text, template, options):
-    """The deck with one more .options line ahead of its .end line."""
-    text, count = re.subn(r"(?im)^(?=\.end\s*$)", f".options {options}\n", text, count=1)
-    if count != 1:
-        raise BenchError(f"{template}: no .end line to put the options ahead of")
     return text
 
 
@@ -177,11 +147,6 @@ class Run(loop.Run):
             self.uic_runs += 1
         return self.run_deck(deck)
 
-    def fill(self, template, **more):
-        text = super().fill(template, **more)
-        options = DECK_OPTIONS.get(pathlib.Path(template).name)
-        return options_deck(text, template, options) if options else text
-
     def subcircuit(self, block):
         if self.fitted and block in FITTED:
             return FITTED[block]
@@ -192,80 +157,6 @@ class Run(loop.Run):
         if self.fitted:
             values["STANDINS"] = self.folder / "settle_standins.sp"
         return values
-
-
-def slow_frequency(run, coarse, band, vtune):
-    """loop.frequency, with a slow ring read from the edges it gave.
-
-    loop.frequency refuses a ring with fewer than five edges in its 4 ns run.
-    At ss the slowest settings give three (1.2 GHz at coarse 0, band 0), and
-    loop.tune stops there. Two or more edges still measure a ring far below
-    the window, so they are used; fewer still fail.
-    """
-    try:
-        return TUNE_FREQUENCY(run, coarse, band, vtune)
-    except BenchError:
-        wave = run.folder / f"tune_c{coarse}_b{band}.txt"
-        if not wave.exists():
-            raise
-        table = np.loadtxt(wave, skiprows=1, ndmin=2)
-        edges = rising_edges(table[:, 0], table[:, 1], run.vdd / 2)
-        edges = edges[edges > loop.TUNE_FROM]
-        if len(edges) < 2:
-            raise
-        return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def tune(run, target, measure=None):
-    """Coarse and band nearest the target at vdd/2, the setting loop.tune picks.
-
-    The first coarse setting measures both ends of the bank, which gives the
-    direction it tunes. Later settings measure the fast end first and skip
-    the slow end where the fast end falls short. The bank is then searched
-    by secant steps in period through the two measured bands nearest the
-    target, which close in two runs at tt against five for bisection.
-    Returns coarse, band and every frequency measured.
-    """
-    middle = run.vdd / 2
-    measure = measure or (lambda coarse, band: slow_frequency(run, coarse, band, middle))
-    tried = {}
-
-    def f(coarse, band):
-        if (coarse, band) not in tried:
-            tried[coarse, band] = measure(coarse, band)
-        return tried[coarse, band]
-
-    # coarse setting whose bank spans the target
-    rising = f(0, BANDS - 1) > f(0, 0)
-    fast, slow = (BANDS - 1, 0) if rising else (0, BANDS - 1)
-    for coarse in range(COARSES):
-        if f(coarse, fast) >= target and f(coarse, slow) <= target:
-            break
-    else:
-        raise BenchError(f"no coarse setting reaches {target / 1e9:.4f} GHz at vdd/2")
-
-    # bracket with f(below) under the target and f(above) at or over it
-    below, above = slow, fast
-    probes = 0
-    while abs(above - below) > 1:
-        low, high = sorted((below, above))
-        near = sorted((band for (setting, band) in tried if setting == coarse),
-                      key=lambda band: abs(1 / f(coarse, band) - 1 / target))
-        period_first, period_second = (1 / f(coarse, band) for band in near[:2])
-        if probes < PROBES and period_first != period_second:
-            probe = int(round(near[0] + (near[1] - near[0]) * (period_first - 1 / target)
-                              / (period_first - period_second)))
-        else:
-            probe = (low + high) // 2
-        probe = min(max(probe, low + 1), high - 1)
-        probes += 1
-        if f(coarse, probe) < target:
-            below = probe
-        else:
-            above = probe
-
-    band = min((below, above), key=lambda b: abs(f(coarse, b) - target))
-    return coarse, band, tried
 
 
 def children_cpu():
@@ -583,7 +474,7 @@ def main():
             coarse, band = (int(word) for word in args.setting.split(","))
             middle = loop.frequency(run, coarse, band, run.vdd / 2)
         else:
-            coarse, band, tried = tune(run, target)
+            coarse, band, tried = loop.band_search(run, target)
             middle = tried[coarse, band]
             print(f"tune_runs = {len(tried)}")
         print(f"coarse = {coarse}")

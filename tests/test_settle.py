@@ -226,72 +226,6 @@ def test_event_core():
 # Slow rings in the band search
 # -----------------------------------------------------------------------------
 
-class FakeRun:
-    def __init__(self, folder):
-        self.folder = folder
-        self.vdd = VDD
-
-
-def refuse(run, coarse, band, vtune):
-    raise BenchError("the oscillator gave 3 edges after 1 ns")
-
-
-def write_ring(folder, period, stop=4e-9):
-    time = np.arange(0, stop, SAMPLE)
-    rises = np.arange(0.9e-9, stop - period / 2, period)
-    wave = square(time, rises, rises + period / 2)
-    np.savetxt(folder / "tune_c0_b0.txt", np.column_stack((time, wave)), header="v(out)")
-
-
-def test_slow_ring_read_from_its_edges(tmp_path, monkeypatch):
-    monkeypatch.setattr(settle, "TUNE_FREQUENCY", refuse)
-    write_ring(tmp_path, 826e-12)
-    found = settle.slow_frequency(FakeRun(tmp_path), 0, 0, 0.35)
-    assert found == pytest.approx(1 / 826e-12, rel=1e-4)
-
-
-def test_slow_ring_with_one_edge_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(settle, "TUNE_FREQUENCY", refuse)
-    write_ring(tmp_path, 2.5e-9)
-    with pytest.raises(BenchError):
-        settle.slow_frequency(FakeRun(tmp_path), 0, 0, 0.35)
-
-
-def test_slow_ring_without_waveform_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(settle, "TUNE_FREQUENCY", refuse)
-    with pytest.raises(BenchError):
-        settle.slow_frequency(FakeRun(tmp_path), 0, 0, 0.35)
-
-
-def bank(coarse, band):
-    """Rising banks, linear in period, four coarse settings 1.3 GHz apart."""
-    low, high = 1.8e9 + 1.3e9 * coarse, 3.0e9 + 1.8e9 * coarse
-    return 1 / (1 / low + (1 / high - 1 / low) * band / 31)
-
-
-@pytest.mark.parametrize("target", [2.0e9, 4.8425e9, 5.0e9, 7.9e9])
-def test_band_search_matches_loop(target, monkeypatch):
-    monkeypatch.setattr(settle.loop, "frequency", lambda run, coarse, band, vtune:
-                        bank(coarse, band))
-    expected = settle.loop.tune(FakeRun(None), target)[:2]
-    coarse, band, tried = settle.tune(FakeRun(None), target, bank)
-    assert (coarse, band) == expected
-    assert len(tried) <= 8
-
-
-def test_band_search_falling_bank():
-    def falling(coarse, band):
-        return bank(coarse, 31 - band)
-    coarse, band, _ = settle.tune(FakeRun(None), 4.8425e9, falling)
-    assert abs(falling(coarse, band) - 4.8425e9) <= abs(falling(coarse, band + 1) - 4.8425e9)
-    assert abs(falling(coarse, band) - 4.8425e9) <= abs(falling(coarse, band - 1) - 4.8425e9)
-
-
-def test_band_search_out_of_reach():
-    with pytest.raises(BenchError):
-        settle.tune(FakeRun(None), 12e9, bank)
-
-
 def test_line_fit_refuses_bent_points():
     points = [(0.246, 4.553e9), (0.266, 4.862e9), (0.286, 4.890e9), (0.306, 4.916e9)]
     with pytest.raises(BenchError):
@@ -332,17 +266,6 @@ def test_shunt_deck_ahead_of_tran():
 def test_shunt_deck_refuses_missing_tran():
     with pytest.raises(BenchError):
         settle.shunt_deck(LOOP_DECK.replace(".tran", "* tran"), "loop_run.sp")
-
-
-def test_options_deck_ahead_of_end():
-    text = settle.options_deck(LOOP_DECK + ".end\n", "loop_tune.sp", "klu gminsteps=0")
-    assert text.endswith(".options klu gminsteps=0\n.end\n")
-    assert text.startswith(LOOP_DECK)
-
-
-def test_options_deck_refuses_missing_end():
-    with pytest.raises(BenchError):
-        settle.options_deck(LOOP_DECK + ".endc\n", "loop_run.sp", "klu")
 
 
 class DeckRun(settle.Run):
