@@ -190,10 +190,10 @@ Runs: the settle bench at tt, ss and ff and the loop bench at tt on the trim bra
 The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulated time that no measurement reads and runs that repeat a search, and each cut is recorded beside its constant with the figures before and after.
 
 - **Loop, cycles and power searches.** The three benches found their lock point each in its own way, the loop bench with three open-loop runs of the whole deck. They now share one search (loop.lock_point): a band search on the ring alone, one open-loop run of the whole deck and one correction by the ring's gain. Their decks use KLU and skip gmin stepping, which failed on every tuning deck before source stepping found the operating point, and they rerun with gmin stepping if source stepping fails.
-- **Loop run longer than its measure.** At the calibrated code the loop settles at 101 to 105 ns and the final mean needs 16 reference cycles after that, so the run is 180 ns instead of 250 ns. At tt the loop bench read settle_ns 105.44 ns and step_error_pct 7.97% against 101.44 ns and 6.76% at 250 ns, in 1863 s of CPU against 3447 s.
-- **Settle bench.** The settle bench searches the bank with secant steps in period (7 tuning runs at tt instead of 11, the same setting as the bisection), and its decks use KLU. At tt it read settle_ns 97.49 ns against 97.49 ns and step_error_pct 7.88% against 8.55%, in 563 s of CPU against 750 s, with the behavioural loop at 8 ps. At ff that step stopped with "timestep too small" 90 ps into the loop run in the whole run of 5906220, so the loop runs at 5 ps again (ff: 97.26 ns and 8.46% in 511 s).
-- **vco sweep windows.** Band settling, the window at each end of the tuning window, the probe, fine and pushing slots were shortened to what their measurements need, and sweeps may take a 6 ps step. The vtune step between the two passes of a sweep was too short at 0.3 ns (the top reading of band 16 at coarse 3 was 0.5% low), so it is 0.65 ns scaled by the passives, which raises tune_min_pct at ss and 125 °C from 10.24 to 10.47%. Time points fell by 15 to 19% at every corner.
-- **Model bench holds.** Each band code's hold is shortened by its period against band 0, and the divider run ends 6 periods after the wake. The tuning decks hold 6.5% fewer time points and the divider 12% fewer. KLU was slower or no faster on the model's decks and is not used there. The 18 Icarus runs take about 360 s of a corner's 720 s, about 400 s of it in the three temperature ramps, whose legs the architecture sets.
-- **Deck benches.** The monitor ramps span 39 to 61 mV instead of 35 to 65 mV, the clock gate holds its enable for two periods instead of three, the preset start-up runs 30 ns instead of 100 ns, the quad bench runs at 3 ps except its 9 GHz run, and the spur reference starts at 1 ns. At ss the monitor's hi_mv reads 46.56 mV against 47.06 mV, one strobe step, because the strobes fall on another grid.
+- **Loop run longer than its measure.** At the calibrated code the loop settles at 101 to 105 ns and the final mean needs 16 reference cycles after that, so the run is 180 ns instead of 250 ns. At tt the loop bench (schematic, ``signoff sim`` on 881799c) read settle_ns 105.44 ns and step_error_pct 7.97% against 101.44 ns and 6.76% at 250 ns in the whole run of 54cec44, in 1863 s of CPU against 3447 s.
+- **Settle bench.** The settle bench now takes the band search of the loop bench (loop.band_search), 5 tuning runs at tt instead of 11 for the bisection it used, with the same setting at every corner, and its own fitting decks use KLU. An 8 ps step of the behavioural loop ran at tt and ss but stopped with "timestep too small" 90 ps into the loop run at ff in the whole run of 5906220, so the loop stays at 5 ps. ``signoff sim`` of the settle bench on 74cbc88 (schematic) read settle_ns 97.49, 101.53 and 97.26 ns and step_error_pct 8.55, 5.96 and 8.46% at tt, ss and ff, with trim codes 27, 30 and 29, in 662, 626 and 809 s of CPU with the three runs side by side.
+- **vco sweep windows.** Band settling, the window at each end of the tuning window, the probe, fine and pushing slots were shortened to what their measurements need, and sweeps may take a 6 ps step. The vtune step between the two passes of a sweep was too short at 0.3 ns (the top reading of band 16 at coarse 3 was 0.5% low), so it is 0.65 ns scaled by the passives, which raises tune_min_pct at ss and 125 °C from 10.24 to 10.47%. Time points fell by 15 to 19% at every corner (``signoff sim`` of the vco bench on 89969e0 at tt 25 °C, ss -40 and 125 °C and ff -40 and 125 °C, schematic), and every vco row stayed met.
+- **Model bench holds.** Each band code's hold is shortened by its period against band 0, and the divider run ends 6 periods after the wake. The tuning decks hold 6.5% fewer time points and the divider 12% fewer, and every model row kept its state (``signoff sim`` of the model bench on c0c9edb at tt and ff, model with parameters from the schematic). KLU was slower or no faster on the model's decks and is not used there. The 18 Icarus runs take about 360 s of a corner's 720 s, about 400 s of it in the three temperature ramps, whose legs the architecture sets.
+- **Deck benches.** The monitor ramps span 39 to 61 mV instead of 35 to 65 mV, the clock gate holds its enable for two periods instead of three, the preset start-up runs 30 ns instead of 100 ns, the quad bench runs at 3 ps except its 9 GHz run, and the spur reference starts at 1 ns. At ss the monitor's hi_mv reads 46.56 mV against 47.06 mV in the whole run of 54cec44, one strobe step, because the strobes fall on another grid (``signoff sim`` of the monitor bench on ab92002, schematic).
 - **Ring start with doubled wires.** The model bench took the first rising edge of out as the ring's start. With every wire load doubled the start-up glitch on out crosses vdd/2 about 8 ps into the run, before the enable, so the start read about -300 ps, the model's ring never became ready and every calibration failed with cause 1 (make wireload runs of b0258f4). The bench now takes the first edge after the wake, and the model bench at wire_scale = 2 on 5906220 meets every model row at tt, ss and ff except the stretch row ramp_fine_excursion.
 - **Still over.** In the whole run of 5906220 the command benches alone printed 12404 s of CPU (206.7 core-minutes), and the whole run used 260.2 core-minutes with installs and faults (3603 s of wall time on 8 cores). The model bench (871 to 889 s a corner, run again for its fault) and the nine vco runs (338 to 450 s) are the largest shares left, and half of the model bench is its Icarus ramps. It stays on the pending list (ci-cpu-budget) after three attempts.

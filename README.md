@@ -44,7 +44,7 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 The tables give the figures of a whole `.ci/run` on a clean clone of revision 54cec44 with an empty HOME (`make test`, which ends in `signoff run signoff/mitrel.toml`). Its spec check ended OPEN with 48 of 54 items met, every failure on the pending list, but the run ended in SIGNOFF FAIL with exit 2, because one of the three planted faults was not counted as caught. With pump_bit4_slice applied, the model bench's DC deck lost its start-up operating point at ff and -40 °C, and signoff takes a run with no value as no catch, although bandwidth_low read 3.63 MHz at tt with the same patch (a single `signoff sim` of the model bench at tt on 57da203). Revision 288da13 makes the deck try two other shunts when that point fails (the deck solved at 1e11 and 1e13 ohm and failed at 1e12 and 3e12 ohm in single ngspice runs of the failing deck), and changes no figure of a run in which the first shunt solves. A `signoff sim` of the model bench at ff on a copy with the patch and that retry then solved the deck at 1e13 ohm and read bandwidth_low 3.53 MHz, so the fault moves the row at tt and ff. No whole run was made of 288da13. replica_inputs_swapped and lock_window_reset were caught. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, -40 and 125 °C for bias_start, the corner's own temperature otherwise), and a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revisions change only documents, the pending list, the benches that the crossing script runs and the shunt retry of the model bench's DC deck (288da13).
 
-A whole `.ci/run` of 5906220, after the third round of CPU cuts, gave the loop figures in the tables (lock_tt 105.4 ns, model_match_tt 7.97% on a 180 ns run) and met every row it judged at tt and ss, but its spec check ended in ERROR with 46 of 54 items, because the settle bench at ff stopped with "timestep too small" 90 ps into its behavioural loop run at the new 8 ps step with KLU, so lock and model_match had no value at ff. The settle step is back at 5 ps, and a `signoff sim` of the settle bench at ff on that change read lock 97.26 ns and model_match 8.46% in 511 s of CPU. No whole run was made after that change.
+A whole `.ci/run` of 5906220, after the third round of CPU cuts, gave the loop figures in the tables (lock_tt 105.4 ns, model_match_tt 7.97% on a 180 ns run) and met every row it judged at tt and ss, but its spec check ended in ERROR with 46 of 54 items, because the settle bench at ff stopped with "timestep too small" 90 ps into its behavioural loop run at the new 8 ps step with KLU, so lock and model_match had no value at ff. The settle step is back at 5 ps, and `signoff sim` of the settle bench on 74cbc88 (schematic) read lock 97.49, 101.5 and 97.26 ns and model_match 8.55, 5.96 and 8.46% at tt, ss and ff. No whole run was made after that change.
 
 The rows of the specification are listed below. jitter and the five flow rows have no bench yet and stand on the pending list.
 
@@ -145,7 +145,7 @@ The command benches of that run printed 12404 s of CPU together (206.7 core-minu
 
 The crossing runs (`make crossings`) were made on revision 9e5e69d, whose circuits and benches equal those of 54cec44, and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold crossing (ss, 0.665 V, -40 °C) and at fast devices with a low supply and the hot end (ff, 0.665 V, 125 °C). The passive crossings run through corners of their own in `signoff/crossings.toml`, because signoff refuses res_scale and cap_scale as settings for a deck that leaves them to its cells. With ss devices and ff passives the vco bench misses band_tuning (8.18%), both fine spans (4.14 and 3.69%) and supply_pushing (179%/V), and the preset bench reads preset_ratio 0.4596. With ff devices and ss passives preset_ratio reads 0.4292, and the monitor bench stops with "timestep too small". Each stands on the pending list.
 
-The doubled wire-load report (`scripts/wireload.py`, which `make wireload` runs) is recorded in `doc/wireload.rst` for every bench that feeds a row, run again at wire_scale = 2 on the re-biased ring (revisions b0258f4 and 73f468d) against the whole run of 54cec44. Every row that was met stays met except the stretch row quadrature, which reads 4.88 deg at tt against 3.455 deg. The largest losses of margin are model_match (9.95% against 6.76% in the loop bench at tt), band_overlap at ff and 125 °C (13.71 to 11.69%), fine_span_high at ss and 25 °C (to 4.83%), supply_pushing at ss and 125 °C (104 to 112.4 %/V) and spur (up to 5.6 dB). In that report the model bench failed at every corner, because it read the ring's start from a start-up glitch on out before the enable. With that mended, `signoff sim` of the model bench at wire_scale = 2 on 5906220 meets every model row at tt, ss and ff except the stretch row ramp_fine_excursion (52.8, 48.3 and 50.2 ps). The report itself was not made again with those runs, and this stands on the pending list (wireload-model-report).
+The doubled wire-load report (`scripts/wireload.py`, which `make wireload` runs) is recorded in `doc/wireload.rst` for every bench that feeds a row, run again on schematic netlists at wire_scale = 2 on the re-biased ring (revisions b0258f4 and 73f468d) against the whole run of 54cec44. Every row that was met stays met except the stretch row quadrature, which reads 4.88 deg at tt against 3.455 deg. The largest losses of margin are model_match (9.95% against 6.76% in the loop bench at tt), band_overlap at ff and 125 °C (13.71 to 11.69%), fine_span_high at ss and 25 °C (to 4.83%), supply_pushing at ss and 125 °C (104 to 112.4 %/V) and spur (up to 5.6 dB). In that report the model bench failed at every corner, because it read the ring's start from a start-up glitch on out before the enable. With that mended, `signoff sim` of the model bench at wire_scale = 2 on 5906220 (loop model with its parameters measured on the schematic) meets every model row at tt, ss and ff except the stretch row ramp_fine_excursion (52.8, 48.3 and 50.2 ps). The report itself was not made again with those runs, and this stands on the pending list (wireload-model-report).
 
 ## 3 Getting started
 
