@@ -197,3 +197,8 @@ The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulate
 - **Deck benches.** The monitor ramps span 39 to 61 mV instead of 35 to 65 mV, the clock gate holds its enable for two periods instead of three, the preset start-up runs 30 ns instead of 100 ns, the quad bench runs at 3 ps except its 9 GHz run, and the spur reference starts at 1 ns. At ss the monitor's hi_mv reads 46.56 mV against 47.06 mV in the whole run of 54cec44, one strobe step, because the strobes fall on another grid (``signoff sim`` of the monitor bench on ab92002, schematic).
 - **Ring start with doubled wires.** The model bench took the first rising edge of out as the ring's start. With every wire load doubled the start-up glitch on out crosses vdd/2 about 8 ps into the run, before the enable, so the start read about -300 ps, the model's ring never became ready and every calibration failed with cause 1 (make wireload runs of b0258f4). The bench now takes the first edge after the wake, and the model bench at wire_scale = 2 on 5906220 meets every model row at tt, ss and ff except the stretch row ramp_fine_excursion.
 - **Still over.** In the whole run of 5906220 the command benches alone printed 12404 s of CPU (206.7 core-minutes), and the whole run used 260.2 core-minutes with installs and faults (3603 s of wall time on 8 cores). The model bench (871 to 889 s a corner, run again for its fault) and the nine vco runs (338 to 450 s) are the largest shares left, and half of the model bench is its Icarus ramps. It stays on the pending list (ci-cpu-budget) after three attempts.
+
+1.13 Clock gate width with doubled wires
+----------------------------------------
+
+The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate bench at ff with doubled wires: "measure w1 found nothing", so gate_runts, gate_edge and gate_duty had no figure there. The deck measured each pulse's crossing of vdd/2 from its crossing of vdd/4 onward, and at the opening edge near 79.3 ns both crossings fell between the same two time points, about 1 ps apart on an edge of under 2 ps. ngspice starts such a measure at the first time point after its start, which was already above vdd/2, so it found no rise inside the window. This was a fault of the measurement, not of the gate: the edge itself was full-swing. The width is now measured from the search start, where out is below vdd/4. On b2a948a the bench meets its three rows at tt, ss and ff at wire_scale 1 and 2 (``signoff sim`` of clock_gate, schematic), with gate_edge 8.712 ps at ff and 8.853 ps at ff with doubled wires. At ff with doubled wires it counts 199 openings and 199 closings for 400 pulses, against 200 each at wire_scale 1: one gap between a closing and the next opening was shorter than the 1.5 periods that the deck takes as an opening. No row reads these counts, and no runt was counted.

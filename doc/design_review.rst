@@ -20,12 +20,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Ring range with the bias spread: at ff, 0.735 V, 125 °C, R -20% the lowest band sits near 4 GHz, and at ss, 0.665 V, -40 °C, R +20% the top band falls to about 4.8 GHz.
      - high
      - Coarse ring current (coarse[1:0], steps of about 1.5) chosen before a bank of about 2.2 to 1.
-     - The vco bench (rows out_low, out_high at -40 and 125 °C, and the project rows range_low_mid, range_high_mid, out_low_25, out_high_25) over every coarse setting and band at tt, ss and ff, in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN) on the ring fed from the bias cell: out_low at most 2.30 GHz and out_high at least 7.60 GHz. The crossing runs of 9e5e69d (``make crossings``, doc/crossings.rst) ran it at ss, -40 °C and at ff, 0.665 V, 125 °C, where its rows were met, and with the passives of the other corner, where band_tuning, both fine spans and supply pushing miss with ss devices and ff passives (pending row crossing-vco-passives). The doubled wire-load runs of 73f468d (doc/wireload.rst) met every range row.
+     - The vco bench (rows out_low, out_high at -40 and 125 °C, and the project rows range_low_mid, range_high_mid, out_low_25, out_high_25) over every coarse setting and band at tt, ss and ff, in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN) on the ring fed from the bias cell: out_low at most 2.30 GHz and out_high at least 7.60 GHz. The crossing runs of 9e5e69d (``make crossings``, doc/crossings.rst) ran it at ss, -40 °C and at ff, 0.665 V, 125 °C, where its rows were met, and with the passives of the other corner, where band_tuning, both fine spans and supply pushing miss with ss devices and ff passives (pending row crossing-vco-passives). The doubled wire-load runs of f735703 (doc/wireload.rst) met every range row.
    * - 2
      - Overlap of the top bands: a binary bank's top step is the largest, and at 0.665 V the overlap fell to about 2%.
      - high
      - Smaller bank span, at least 8% tuning per band at 0.665 V, 4% design overlap at both temperature ends.
-     - The vco bench (rows band_overlap and band_overlap_25 over every adjacent pair of every coarse step at -40, 25 and 125 °C, and band_tuning) in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN): least overlap 8.37% at ss and 125 °C, least tuning 10.24%. With every wire load doubled the least overlap stays above 8% at ss and 125 °C (doc/wireload.rst, runs of 73f468d).
+     - The vco bench (rows band_overlap and band_overlap_25 over every adjacent pair of every coarse step at -40, 25 and 125 °C, and band_tuning) in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN): least overlap 8.33% at ss and 125 °C, least tuning 10.47%. With every wire load doubled the least overlap falls to 7.90% at ss and 125 °C (doc/wireload.rst, runs of f735703).
    * - 3
      - Presets drift out of the window: an ib_pre × R middle preset reached 0.47 V at ss and 125 °C.
      - high
@@ -40,12 +40,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Replica amplifier headroom: an RVT complementary input pair is dead between about 0.27 and 0.40 V at 0.665 V.
      - medium
      - LVT or SLVT inputs, or a topology that spans the window.
-     - The pump bench (project rows pump_match and pump_match_0v665 at -40 and 125 °C at every corner, so ss at 0.665 V and -40 °C is slow and cold) in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN), at most 1.18%, and the planted fault replica_inputs_swapped.
+     - The pump bench (project rows pump_match and pump_match_0v665 at -40 and 125 °C at every corner, so ss at 0.665 V and -40 °C is slow and cold) in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN), at most 1.18%, and the planted fault replica_inputs_swapped, caught in that run.
    * - 6
      - CPU budget: the whole transistor loop takes 40 to 60 minutes and repeated sweeps pushed CI past its limit.
      - medium
      - Loop starts first and is budgeted honestly; sweeps run once per bench in one ngspice session; faults on short benches; CPU times recorded.
-     - Every command bench prints cpu_s, and the README records them with the wall time. The whole ``.ci/run`` of 54cec44 used 327.5 core-minutes against 200, which stands on the pending list (ci-cpu-budget). In the whole ``.ci/run`` of 5906220, after a third round of cuts, the command benches alone printed 206.7 core-minutes, so it stays there.
+     - Every command bench prints cpu_s, and the README records them with the wall time. The whole ``.ci/run`` of 54cec44 used 327.5 core-minutes and that of 5906220, after a third round of cuts, 260.2. The whole ``.ci/run`` of b2a948a used 182.3 core-minutes (2718 s of wall time on 8 cores), within the 200 allowed but over the 150 aimed at, mostly because its machine ran the same benches in 0.6 to 0.75 of the time; ci-cpu-budget stays on the pending list with its three recorded attempts.
    * - 7
      - Preset accuracy of the lock run: 1.5 mV of vctrl start error leaves an 18 ps/mV phase tail decaying with R1·C1.
      - high
@@ -100,7 +100,7 @@ After the first loop locked, the plan changed in its blocks, presets, oscillator
      - Top pair of bands at ss: a 2.2:1 bank in 31 binary steps has a 3.9% top step, and with 6.4% tuning a band the top pair overlaps by about 2.4%.
      - high
      - The bank spans about 1.7:1 within a coarse step, each band tunes at least 8.5% at 0.665 V, and band search ends with a binary fine search.
-     - The vco bench (rows band_overlap, band_overlap_25 and band_tuning, every pair, every corner, -40, 25 and 125 °C) in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN). The fine search is in rtl/band_search.sv and is exercised by the logic bench.
+     - The vco bench (rows band_overlap, band_overlap_25 and band_tuning, every pair, every corner, -40, 25 and 125 °C) in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN): least overlap 8.33% and least tuning 10.47%, both at ss and 125 °C. The fine search is in rtl/band_search.sv and is exercised by the logic bench.
    * - 15
      - Fine range smaller than the drift: at ff the ring falls 3.7% from 25 to 125 °C, more than a 6-bit fine at 0.1% a step spans.
      - medium
@@ -110,7 +110,7 @@ After the first loop locked, the plan changed in its blocks, presets, oscillator
      - Temperature treated as monotonic: tt and ff run fastest near 25 °C, so a lowest setting can pass at both ends and miss 3.4 GHz at 25 °C.
      - medium
      - Tuning tables at -40, 25 and 125 °C with piecewise interpolation; project range rows repeated at 25 °C; ramps start from 25 °C too.
-     - The model bench measures the tuning at -40, 25 and 125 °C and interpolates piecewise, and its ramps start from 25 °C as well. The vco bench's rows out_low_25, out_high_25 and band_overlap_25 repeat the range rows at 25 °C, met at every corner in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN) (out_low_25 at most 2.28 GHz).
+     - The model bench measures the tuning at -40, 25 and 125 °C and interpolates piecewise, and its ramps start from 25 °C as well. The vco bench's rows out_low_25, out_high_25 and band_overlap_25 repeat the range rows at 25 °C, met at every corner in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN) (out_low_25 at most 2.28 GHz, out_high_25 at least 7.78 GHz).
    * - 17
      - Output gate enable not synchronised: the timer runs on ref_clk, so its enable reaches the gate latch at a random phase of the 5 GHz output and can cut a short first pulse.
      - medium
@@ -140,7 +140,7 @@ A second review of the plan worked four cases by reading, with no simulation. Ea
      - The range rows can pass at ss and -40 °C while calibration refuses 5.0 GHz, because the rows take the highest setting at the top of the window and the coarse search works at the middle preset.
      - high
      - Project rows at -40, 25 and 125 °C at every corner: the highest setting above 5.0 GHz and the lowest below 3.4 GHz at vtune = vdd/2 with fine at its middle code.
-     - The vco bench (project rows range_low_mid and range_high_mid at every corner at -40, 25 and 125 °C, lowest and highest settings at vtune = vdd/2 with fine at 64) in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN): range_high_mid at least 7.24 GHz and range_low_mid at most 2.53 GHz.
+     - The vco bench (project rows range_low_mid and range_high_mid at every corner at -40, 25 and 125 °C, lowest and highest settings at vtune = vdd/2 with fine at 64) in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN): range_high_mid at least 7.24 GHz and range_low_mid at most 2.53 GHz.
    * - C
      - On wake the pfd can miss the first divided edge when it lands before the reference edge, and the loop then sees a whole reference cycle of error instead of the first-edge error.
      - high
@@ -170,7 +170,7 @@ The review after the corner runs read the ring, the bias cell, the settle, spur 
      - Ring fed from resistors to vdd: at tt, 25 °C, coarse 01, band 16, fine 64 and vtune 0.35 V the ring runs at 3.422, 3.480 and 3.537 GHz at 0.69, 0.70 and 0.71 V, +165%/V of supply pushing against a tuning gain of 1.64 GHz/V.
      - high
      - Fixed share and fine unit mirrored from ib_vco of the bias cell, temperature compensation inside the bias cell, and a supply-pushing row at or under 165%/V.
-     - The vco bench (project row supply_pushing at every corner at -40, 25 and 125 °C, with every range, overlap, tuning, gain and fine row) in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN): supply pushing +9.2 to +114.7%/V over the nine points, against +165%/V before, with every range, overlap, tuning, gain and fine row met. With every wire load doubled it reads at most 115.8%/V (doc/wireload.rst). With ss devices and ff passives it reads 179%/V and three other rows miss (doc/crossings.rst, pending row crossing-vco-passives).
+     - The vco bench (project row supply_pushing at every corner at -40, 25 and 125 °C, with every range, overlap, tuning, gain and fine row) in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN): supply pushing +9.1 to +114.8%/V over the nine points, against +165%/V before, with every range, overlap, tuning, gain and fine row met. With every wire load doubled it reads at most 115.9%/V (doc/wireload.rst, runs of f735703). With ss devices and ff passives it reads 179%/V and three other rows miss (doc/crossings.rst, pending row crossing-vco-passives).
    * - 19
      - Bias noise outside the loop bandwidth: a mirrored core current with about 3e-7/√Hz of relative noise gives about 14 ps rms into a ring that follows its current.
      - high
@@ -180,19 +180,19 @@ The review after the corner runs read the ring, the bias cell, the settle, spur 
      - Bias filter clamped in standby: a discharged 500 kHz filter settles to 1% only about 1.4 µs after a restart, past the 1 µs relock.
      - medium
      - The bias cell and the filtered node stay on through standby, and clamps on the starving gates behind the filter stop the ring.
-     - A short deck of the ring alone at tt, 25 °C and ss, -40 °C on 85e01fa: after 6 ns stopped, the first edge came 0.43 and 0.48 ns after en, within 1% of the running frequency from 0.87 ns at ss, and the filter node moved by 0.04 mV or less. The model bench's relock row in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN) (0.916, 0.864 and 0.872 µs at tt, ss and ff) uses the wake delay that it measures on the divider chain.
+     - A short deck of the ring alone at tt, 25 °C and ss, -40 °C on 85e01fa: after 6 ns stopped, the first edge came 0.43 and 0.48 ns after en, within 1% of the running frequency from 0.87 ns at ss, and the filter node moved by 0.04 mV or less. The model bench's relock row in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN) (0.900, 0.864 and 0.888 µs at tt, ss and ff) uses the wake delay that it measures on the divider chain.
    * - 21
      - Tuning paths are not bias: the NMOS path alone bends its gain by -17% and +10% of the preset average 70 mV either side of vdd/2.
      - high
      - Both resistor-degenerated tuning paths stay, with SLVT tuning devices and a 2/5 sink mirror.
-     - The vco bench (rows local_gain and supply_pushing at every corner at -40, 25 and 125 °C) in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN): local gain at most 5.28% off its average (ss).
+     - The vco bench (rows local_gain and supply_pushing at every corner at -40, 25 and 125 °C) in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN): local gain at most 5.14% off its average (ss).
    * - 22
      - Start-up of the CTAT loop: a Vgs-over-R loop can rest at zero current while the core runs, leaving the ring on about half its current.
      - high
      - One Vgs forced across a resistor by an amplifier biased from the core, with its own start-up sense, and a start-up row at the two crossings.
-     - The bias bench (project row bias_start at every corner at -40 and 125 °C, so ss at -40 °C and 0.665 V and ff at 125 °C and 0.735 V among them) in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN): start within 4.1 to 11.9 ns at every point. The crossing runs of 9e5e69d (doc/crossings.rst) ran it at ss, -40 °C and at ff, 0.665 V, 125 °C as well.
+     - The bias bench (project row bias_start at every corner at -40 and 125 °C, so ss at -40 °C and 0.665 V and ff at 125 °C and 0.735 V among them) in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN): start within 2.65 to 11.95 ns at every point. The crossing runs of 9e5e69d (doc/crossings.rst) ran it at ss, -40 °C and at ff, 0.665 V, 125 °C as well.
    * - 23
      - Lock judged away from the calibrated pump current: settle and loop ran at trim code 40 while calibration picks 29 at tt, 27 at ss and 34 to 35 at ff.
      - medium
      - Each bench derives the code that the trim would pick from its own ring at the two trim presets and prints it.
-     - The settle bench at every corner and the loop bench at tt (rows lock, model_match, lock_tt and model_match_tt, figure trim_code) in the whole ``.ci/run`` of 54cec44 on a clean clone (SIGNOFF OPEN): codes 27, 30 and 29 at tt, ss and ff with lock 97.5, 101.5 and 97.3 ns and model_match 8.55, 5.97 and 8.43%, and code 27 in the loop bench with lock_tt 101.4 ns and model_match_tt 6.76%.
+     - The settle bench at every corner and the loop bench at tt (rows lock, model_match, lock_tt and model_match_tt, figure trim_code) in the whole ``.ci/run`` of b2a948a on a clean clone (SIGNOFF OPEN): codes 27, 30 and 29 at tt, ss and ff with lock 97.5, 101.5 and 97.3 ns and model_match 8.55, 5.96 and 8.46%, and code 27 in the loop bench with lock_tt 105.4 ns and model_match_tt 7.97% on its 180 ns run.

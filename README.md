@@ -42,25 +42,23 @@ Spread is refused below N = 13.0653, where the down-spread would ask the divider
 
 ## 2 Results
 
-The tables give the figures of a whole `.ci/run` on a clean clone of revision 54cec44 with an empty HOME (`make test`, which ends in `signoff run signoff/mitrel.toml`). Its spec check ended OPEN with 48 of 54 items met, every failure on the pending list, but the run ended in SIGNOFF FAIL with exit 2, because one of the three planted faults was not counted as caught. With pump_bit4_slice applied, the model bench's DC deck lost its start-up operating point at ff and -40 °C, and signoff takes a run with no value as no catch, although bandwidth_low read 3.63 MHz at tt with the same patch (a single `signoff sim` of the model bench at tt on 57da203). Revision 288da13 makes the deck try two other shunts when that point fails (the deck solved at 1e11 and 1e13 ohm and failed at 1e12 and 3e12 ohm in single ngspice runs of the failing deck), and changes no figure of a run in which the first shunt solves. A `signoff sim` of the model bench at ff on a copy with the patch and that retry then solved the deck at 1e13 ohm and read bandwidth_low 3.53 MHz, so the fault moves the row at tt and ff. No whole run was made of 288da13. replica_inputs_swapped and lock_window_reset were caught. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, -40 and 125 °C for bias_start, the corner's own temperature otherwise), and a row with two limits gives its range. Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revisions change only documents, the pending list, the benches that the crossing script runs and the shunt retry of the model bench's DC deck (288da13).
+The tables give the figures of a whole `.ci/run` on a clean clone of revision b2a948a with an empty HOME (`make test`, which ends in `signoff run signoff/mitrel.toml`). Its spec check ended OPEN with 48 of 54 items met, and the six that failed (jitter and the five flow rows, which have no bench yet) are on the pending list. The three planted faults that it runs (replica_inputs_swapped, pump_bit4_slice and lock_window_reset) were caught; the fourth, source_steer_from_dn, runs only with --release and stands on the pending list as not caught. The run ended in SIGNOFF OPEN with exit 0. Each cell is the worst figure over the temperatures that the row names at that corner (-40 and 125 °C for the range rows, -40, 25 and 125 °C for the project's vco rows, -40 and 125 °C for bias_start, the corner's own temperature otherwise). Every transistor figure comes from schematic netlists with estimated wire loads, and every model figure from the loop model with its parameters measured on those netlists by the model bench at the same corner. Nothing is drawn or extracted. The later revisions change only documents and the pending list.
 
-A whole `.ci/run` of 5906220, after the third round of CPU cuts, gave the loop figures in the tables (lock_tt 105.4 ns, model_match_tt 7.97% on a 180 ns run) and met every row it judged at tt and ss, but its spec check ended in ERROR with 46 of 54 items, because the settle bench at ff stopped with "timestep too small" 90 ps into its behavioural loop run at the new 8 ps step with KLU, so lock and model_match had no value at ff. The settle step is back at 5 ps, and `signoff sim` of the settle bench on 74cbc88 (schematic) read lock 97.49, 101.5 and 97.26 ns and model_match 8.55, 5.96 and 8.46% at tt, ss and ff. No whole run was made after that change.
-
-The rows of the specification are listed below. jitter and the five flow rows have no bench yet and stand on the pending list.
+The rows of the specification are listed below.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | out_low | ≤ 3.4 GHz | 1.684 | 1.239 | 2.296 |
-| out_high | ≥ 5 GHz | 10.18 | 7.595 | 13.44 |
-| band_overlap | ≥ 3 % | 11.15 | 8.373 | 13.71 |
-| relock | ≤ 1 us | 0.916 | 0.864 | 0.872 |
-| bandwidth_low | ≥ 4 MHz | 5.171 | 5.128 | 4.977 |
-| bandwidth_high | ≤ 6 MHz | 5.194 | 5.146 | 5.105 |
-| peaking | ≤ 2 dB | 1.135 | 1.437 | 1.375 |
-| spread_jitter | ≤ 30 ps | 5.253 | 6.995 | 3.951 |
-| spread_low | ≥ 0.45 % | 0.5001 | 0.4998 | 0.5003 |
+| out_high | ≥ 5 GHz | 10.18 | 7.595 | 13.45 |
+| band_overlap | ≥ 3 % | 11.16 | 8.332 | 13.72 |
+| relock | ≤ 1 us | 0.9 | 0.864 | 0.888 |
+| bandwidth_low | ≥ 4 MHz | 5.17 | 5.138 | 5.017 |
+| bandwidth_high | ≤ 6 MHz | 5.194 | 5.153 | 5.162 |
+| peaking | ≤ 2 dB | 1.136 | 1.441 | 1.368 |
+| spread_jitter | ≤ 30 ps | 5.252 | 6.996 | 3.951 |
+| spread_low | ≥ 0.45 % | 0.4997 | 0.4998 | 0.5002 |
 | spread_high | ≤ 0.55 % | 0.502 | 0.502 | 0.5023 |
-| jitter | ≤ 25 ps |  |  |  |
+| jitter | ≤ 25 ps | not built | not built | not built |
 | spur | ≤ -35 dBc | -108.9 | -109.9 | -103.1 |
 | power | ≤ 16 mW | 0.7477 |  |  |
 | lock_tt | ≤ 300 ns | 105.4 |  |  |
@@ -69,16 +67,16 @@ The rows of the specification are listed below. jitter and the five flow rows ha
 | lock_count | ≤ 0 | 0 | 0 | 0 |
 | lock_sign | ≤ 0 | 0 | 0 | 0 |
 | model_match_tt | ≤ 20 % | 7.97 |  |  |
-| model_match | ≤ 20 % | 8.55 | 5.97 | 8.43 |
+| model_match | ≤ 20 % | 8.55 | 5.96 | 8.46 |
 | logic_failures | ≤ 0 | 0 |  |  |
 | logic_cases | ≥ 8 | 13 |  |  |
 | reset_unknown | ≤ 0 | 0 |  |  |
-| flow_route | ≤ 0 |  |  |  |
-| flow_setup_slow | ≥ 0 ns |  |  |  |
-| flow_hold_slow | ≥ 0 ns |  |  |  |
-| flow_setup_fast | ≥ 0 ns |  |  |  |
-| flow_hold_fast | ≥ 0 ns |  |  |  |
-| quadrature (stretch) | ≤ 3 deg | 3.455 |  |  |
+| flow_route | ≤ 0 | not built |  |  |
+| flow_setup_slow | ≥ 0 ns | not built |  |  |
+| flow_hold_slow | ≥ 0 ns | not built |  |  |
+| flow_setup_fast | ≥ 0 ns | not built |  |  |
+| flow_hold_fast | ≥ 0 ns | not built |  |  |
+| quadrature (stretch) | ≤ 3 deg | 3.446 (missed) |  |  |
 
 The bench for each row: out_low, out_high, band_overlap from vco; relock, bandwidth, peaking and spread from model; spur from spur; power from power; lock_tt, lock_tt_count, model_match_tt from loop; lock and model_match from settle; lock_count and lock_sign from cycles; logic and reset from the RTL benches; quadrature from quad.
 
@@ -86,35 +84,35 @@ The project's own rows are listed below. supply_pushing comes from the vco bench
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low_mid | ≤ 3.4 GHz | 1.832 | 1.329 | 2.532 |
+| range_low_mid | ≤ 3.4 GHz | 1.831 | 1.329 | 2.532 |
 | range_high_mid | ≥ 5 GHz | 9.601 | 7.236 | 12.57 |
-| out_low_25 | ≤ 3.4 GHz | 1.671 | 1.223 | 2.281 |
-| out_high_25 | ≥ 5 GHz | 10.44 | 7.779 | 13.82 |
-| band_overlap_25 | ≥ 3 % | 12.53 | 9.544 | 15.47 |
-| band_tuning | ≥ 8.5 % | 12.94 | 10.24 | 15.26 |
-| local_gain | ≤ 8 % | 4.834 | 5.281 | 4.336 |
-| fine_span_low | ≥ 4.5 % | 6.284 | 5.225 | 6.843 |
-| fine_span_high | ≥ 4.5 % | 5.698 | 4.672 | 6.213 |
+| out_low_25 | ≤ 3.4 GHz | 1.671 | 1.222 | 2.282 |
+| out_high_25 | ≥ 5 GHz | 10.44 | 7.778 | 13.83 |
+| band_overlap_25 | ≥ 3 % | 12.5 | 9.513 | 15.45 |
+| band_tuning | ≥ 8.5 % | 12.94 | 10.47 | 15.24 |
+| local_gain | ≤ 8 % | 4.834 | 5.138 | 4.336 |
+| fine_span_low | ≥ 4.5 % | 6.285 | 5.225 | 6.836 |
+| fine_span_high | ≥ 4.5 % | 5.696 | 4.658 | 6.207 |
 | fine_monotonic | ≥ 1 | 1 | 1 | 1 |
-| supply_pushing | ≤ 165 %/V | 56.59 | 114.7 | 19.55 |
+| supply_pushing | ≤ 165 %/V | 56.66 | 114.8 | 19.5 |
 | gate_runts | ≤ 0 |  | 0 |  |
-| gate_edge | ≤ 20 ps | 11.81 | 16.97 | 8.732 |
-| gate_duty | ≥ 45 and ≤ 55 % | 49.94 | 49.67 | 50.04 |
+| gate_edge | ≤ 20 ps | 11.8 | 16.97 | 8.712 |
+| gate_duty | ≥ 45 and ≤ 55 % | 49.95 | 49.66 | 50.04 |
 | bias_start | ≤ 100 ns | 7.048 | 11.95 | 4.056 |
 | pump_match | ≤ 5 % | 1.102 | 1.043 | 1.181 |
 | pump_match_0v665 | ≤ 5 % | 0.9883 | 1.043 | 0.964 |
 | preset_ratio | ≥ 0.4301 and ≤ 0.4567 | 0.4434 | 0.4436 | 0.4379 |
-| monitor_hi | ≥ 40 and ≤ 60 mV | 49.58 | 47.06 | 52.11 |
+| monitor_hi | ≥ 40 and ≤ 60 mV | 49.58 | 46.56 | 52.11 |
 | monitor_lo | ≥ -60 and ≤ -40 mV | -50.58 | -48.06 | -52.61 |
-| monitor_kickback | ≤ 100 uV | 2.355 | 1.784 | 3.308 |
+| monitor_kickback | ≤ 100 uV | 2.355 | 1.782 | 3.308 |
 | monitor_decision | ≤ 1 ns | 0.07508 | 0.09964 | 0.0565 |
 | ramp_lock_losses | ≤ 0 | 0 | 0 | 0 |
-| ramp_fine_low | ≥ 1 | 57 | 59 | 43 |
+| ramp_fine_low | ≥ 1 | 56 | 59 | 43 |
 | ramp_fine_high | ≤ 126 | 70 | 95 | 78 |
-| ramp_fine_excursion (stretch) | ≤ 37 ps | 53.32 | 49.06 | 51.8 |
+| ramp_fine_excursion (stretch) | ≤ 37 ps | 53.32 (missed) | 49.04 (missed) | 50.52 (missed) |
 | ramp_cal_failures | ≤ 0 | 0 | 0 | 0 |
 
-The model bench calibrates at trim code 27 (tt), 29 (ss) and 28 (ff) over N = 13.53, 16.8 and 20.0. The settle bench derives codes 27, 30 and 29 from its own ring at the trim presets, and the loop bench 27 at tt. At tt and 25 °C the calibration setting for 4.84 GHz runs at 4.824 GHz with a gain of 2.42 GHz/V at vdd/2, and its supply pushing is +56.6%/V. Over the nine vco points the pushing reads +9.2 to +114.7%/V, against +165%/V for the resistor-fed ring that came before. The power bench gives 0.748 mW at 5.0 GHz, of which the ring takes 0.494 mW, the clock buffer 0.083 mW, the pump 0.081 mW, the dividers 0.034 mW and the bias cell 0.022 mW. The loop bench locks N = 19.37 with 765 devices. In the whole run of 5906220 its largest phase error after the 100 ps step is 126.6 ps, and the static phase offset at the end of the 180 ns run reads -26.6 ps.
+The model bench calibrates at trim code 27 (tt), 29 (ss) and 28 to 29 (ff) over N = 13.53, 16.8 and 20.0. The settle bench derives codes 27, 30 and 29 from its own ring at the trim presets, and the loop bench 27 at tt. At tt and 25 °C the calibration setting for 4.84 GHz runs at 4.824 GHz with a gain of 2.42 GHz/V at vdd/2, and its supply pushing is +56.7%/V. Over the nine vco points the pushing reads +9.1 to +114.8%/V, against +165%/V for the resistor-fed ring that came before. The power bench gives 0.748 mW at 5.0 GHz, of which the ring takes 0.494 mW, the clock buffer 0.083 mW, the pump 0.081 mW, the dividers 0.034 mW and the bias cell 0.022 mW. The loop bench locks N = 19.37 with 765 devices. Its largest phase error after the 100 ps step is 126.6 ps, and the static phase offset at the end of the 180 ns run reads -26.6 ps. The lock transient below is drawn from the loop bench's run in the same whole run of b2a948a (`scripts/plot_lock.py` on its loop_wave.txt).
 
 ![Lock transient at tt](doc/figures/lock_tt.png)
 
@@ -124,28 +122,30 @@ Bandwidth is the -3 dB point of the closed-loop reference-to-output phase transf
 
 ### 2.1 CPU and wall time
 
-The whole `.ci/run` of 54cec44 used 327.5 core-minutes of CPU (19588 s user and 60 s system, installs and faults included, measured with `/usr/bin/time`) in 5362 s of wall time on 8 cores, far over the 150 core-minutes aimed at and over the 200 allowed. A third round of cuts followed (doc/design_notes.rst, section 1.12): one shared lock-point search with KLU decks for loop, cycles and power, a 180 ns loop run, a secant band search and an 8 ps behavioural step in settle, shorter vco and model windows, and shorter deck benches. The CPU time that each bench printed in the whole `.ci/run` of 5906220 on a clean clone is given below (deck benches print none). The machine ran eight benches at a time, which makes each bench's CPU time 10 to 25% higher than on a quiet machine.
+The whole `.ci/run` of b2a948a used 182.3 core-minutes of CPU (10894 s user and 45 s system, installs and faults included, measured with `/usr/bin/time`) in 2718 s of wall time on 8 cores, with the machine to itself. That is within the 200 core-minutes allowed, but over the 150 aimed at, so ci-cpu-budget stays on the pending list with its three recorded attempts (doc/design_notes.rst, sections 1.9, 1.11 and 1.12). The spec stage took 1574 s of wall time and the three planted faults 1116 s. The CPU time that each bench printed is given below beside the whole run of 5906220 (deck benches print none).
 
-| Bench | CPU time a run (s), 54cec44 | CPU time a run (s), 5906220 |
+Most of the fall from 260.2 core-minutes in the run of 5906220 comes from the machine, not from the project. Between the two revisions only the settle bench (its band search and its 5 ps step), the clock gate deck's width measure and the removal of an unused search from the loop bench changed, and the benches whose code is the same printed 0.57 to 0.91 times their CPU time, most of them 0.6 to 0.75. A `signoff sim` of the model bench at tt on f735703 on this machine, with one other bench beside it, printed 464 s against 563 s in the whole run, so eight benches side by side add about a fifth. On a machine as slow as that of 5906220, `make test` would again take about 260 to 280 core-minutes.
+
+| Bench | CPU time a run (s), 5906220 | CPU time a run (s), b2a948a |
 |---|---|---|
-| vco (tt, ss, ff at -40, 25 and 125 °C) | 436, 511, 405; 471, 476, 450; 419, 407, 364 | 450, 414, 389; 402, 381, 382; 444, 393, 338 |
-| model (tt, ss, ff) | 890, 853, 986 | 889, 876, 871 |
-| loop (tt) | 3447 | 1703 |
-| settle (tt, ss, ff) | 754, 763, 795 | 554, 476, 288 |
-| cycles (tt, ss, ff) | 657, 524, 751 | 530, 483, 610 |
-| spur (tt, ss, ff) | 321, 279, 307 | 236, 276, 278 |
-| power (tt) | 501 | 378 |
-| quad (tt) | 267 | 234 |
-| bias (tt, ss, ff at -40 and 125 °C) | 13, 14; 14, 10; 15, 16 | 10, 11; 10, 11; 9, 10 |
-| logic | 50 | 67 |
+| vco (tt, ss, ff at -40, 25 and 125 °C) | 450, 414, 389; 402, 381, 382; 444, 393, 338 | 296, 250, 250; 284, 257, 270; 261, 250, 238 |
+| model (tt, ss, ff) | 889, 876, 871 | 563, 534, 567 |
+| loop (tt) | 1703 | 1235 |
+| settle (tt, ss, ff) | 554, 476, 288 (stopped) | 353, 323, 432 |
+| cycles (tt, ss, ff) | 530, 483, 610 | 309, 277, 422 |
+| spur (tt, ss, ff) | 236, 276, 278 | 216, 208, 204 |
+| power (tt) | 378 | 282 |
+| quad (tt) | 234 | 133 |
+| bias (tt, ss, ff at -40 and 125 °C) | 10, 11; 10, 11; 9, 10 | 9, 8; 8, 9; 8, 7 |
+| logic | 67 | 26 |
 
-The command benches of that run printed 12404 s of CPU together (206.7 core-minutes) in a spec stage of 2160 s of wall time, before the deck benches, the installs and the planted faults, of which the model bench's alone runs it again at three corners (about 2600 s). So `make test` still uses well over 200 core-minutes, and ci-cpu-budget stays on the pending list with its three recorded attempts. The whole run used 260.2 core-minutes (15566 s user and 47 s system, installs and faults included, measured with `/usr/bin/time`) in 3603 s of wall time on 8 cores, with the machine to itself. Its three planted faults were all caught (1400 s of wall time), and it ended in SIGNOFF FAIL only because of the settle stop at ff.
+The command benches of the run of b2a948a printed 8488 s of CPU together (141.5 core-minutes). The rest is the deck benches, the installs, the tests and the planted faults, of which the model bench's runs the whole bench again at three corners (about 1650 s if each run takes what it took in the spec stage; the fault stage does not print its benches' CPU time).
 
 ### 2.2 Crossings and doubled wire loads
 
-The crossing runs (`make crossings`) were made on revision 9e5e69d, whose circuits and benches equal those of 54cec44, and are recorded in `doc/crossings.rst`. Every block met its rows at the slow-cold crossing (ss, 0.665 V, -40 °C) and at fast devices with a low supply and the hot end (ff, 0.665 V, 125 °C). The passive crossings run through corners of their own in `signoff/crossings.toml`, because signoff refuses res_scale and cap_scale as settings for a deck that leaves them to its cells. With ss devices and ff passives the vco bench misses band_tuning (8.18%), both fine spans (4.14 and 3.69%) and supply_pushing (179%/V), and the preset bench reads preset_ratio 0.4596. With ff devices and ss passives preset_ratio reads 0.4292, and the monitor bench stops with "timestep too small". Each stands on the pending list.
+The crossing runs (`make crossings`) were made on revision 9e5e69d, whose circuits and benches equal those of 54cec44, and are recorded in `doc/crossings.rst`. The monitor, clock gate, preset and vco benches that they run were shortened after that (doc/design_notes.rst, section 1.12), and the crossings were not run again. Every block met its rows at the slow-cold crossing (ss, 0.665 V, -40 °C) and at fast devices with a low supply and the hot end (ff, 0.665 V, 125 °C). The passive crossings run through corners of their own in `signoff/crossings.toml`, because signoff refuses res_scale and cap_scale as settings for a deck that leaves them to its cells. With ss devices and ff passives the vco bench misses band_tuning (8.18%), both fine spans (4.14 and 3.69%) and supply_pushing (179%/V), and the preset bench reads preset_ratio 0.4596. With ff devices and ss passives preset_ratio reads 0.4292, and the monitor bench stops with "timestep too small". Each stands on the pending list.
 
-The doubled wire-load report (`scripts/wireload.py`, which `make wireload` runs) is recorded in `doc/wireload.rst` for every bench that feeds a row, run again on schematic netlists at wire_scale = 2 on the re-biased ring (revisions b0258f4 and 73f468d) against the whole run of 54cec44. Every row that was met stays met except the stretch row quadrature, which reads 4.88 deg at tt against 3.455 deg. The largest losses of margin are model_match (9.95% against 6.76% in the loop bench at tt), band_overlap at ff and 125 °C (13.71 to 11.69%), fine_span_high at ss and 25 °C (to 4.83%), supply_pushing at ss and 125 °C (104 to 112.4 %/V) and spur (up to 5.6 dB). In that report the model bench failed at every corner, because it read the ring's start from a start-up glitch on out before the enable. With that mended, `signoff sim` of the model bench at wire_scale = 2 on 5906220 (loop model with its parameters measured on the schematic) meets every model row at tt, ss and ff except the stretch row ramp_fine_excursion (52.8, 48.3 and 50.2 ps). The report itself was not made again with those runs, and this stands on the pending list (wireload-model-report).
+The doubled wire-load report (`scripts/wireload.py`, which `make wireload` runs) is recorded in `doc/wireload.rst` for every bench that feeds a row, run again on schematic netlists at wire_scale = 2 on revision f735703 (30 runs) and b2a948a (the three clock_gate runs), against the whole run of b2a948a. The two revisions differ only in the clock gate deck's width measure, which failed at ff with doubled wires on f735703 and was mended (doc/design_notes.rst, section 1.13). No run failed, and every row that was met at wire_scale 1 stays met at wire_scale 2. The stretch row quadrature reads 4.88 deg against 3.446 deg, and the stretch row ramp_fine_excursion, missed at wire_scale 1, reads 48.3 to 52.8 ps. The largest losses of margin are ramp_fine_high at ss (95 to 114 against at most 126), model_match_tt (7.97 to 11.55%), relock at tt (0.90 to 0.92 µs), band_overlap at ff and 125 °C (13.72 to 11.69%), model_match at ff (8.46 to 10.4%) and supply_pushing at ss and 125 °C (104 to 112.3%/V).
 
 ## 3 Getting started
 
