@@ -95,8 +95,8 @@ while searching > 0
     if peak > vmid
       * From t, where out is below vdd/4, and not from tr: with doubled wires at
       * ff both crossings of an opening edge fell between the same two time
-      * points, so no rise through vdd/2 lay inside tr to tf and the measure
-      * failed (make wireload, f735703).
+      * points, so the first point after tr was already above vdd/2 and the
+      * measure found no rise (make wireload, f735703).
       meas tran w1 when v(out)=$&vmid rise=1 from=$&t to=$&tf
       meas tran w2 when v(out)=$&vmid fall=1 from=$&w1 to=$&tf
       let width = w2 - w1

@@ -89,8 +89,6 @@ CHAIN_NETS   = ("out", "i1", "p0", "p90", "p180", "p270", "prescaled", "swallow"
 # Run folder
 # =============================================================================
 
-
-
 def uic_deck(text, template):
     """The deck started from zero."""
     text, count = re.subn(r"(?im)^(\.tran\s.*\S)\s*$", r"\g<1> uic", text, count=1)

@@ -201,4 +201,4 @@ The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulate
 1.13 Clock gate width with doubled wires
 ----------------------------------------
 
-The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate bench at ff with doubled wires: "measure w1 found nothing", so gate_runts, gate_edge and gate_duty had no figure there. The deck measured each pulse's crossing of vdd/2 from its crossing of vdd/4 onward, and at the opening edge near 79.3 ns both crossings fell between the same two time points, about 1 ps apart on an edge of under 2 ps. ngspice starts such a measure at the first time point after its start, which was already above vdd/2, so it found no rise inside the window. This was a fault of the measurement, not of the gate: the edge itself was full-swing. The width is now measured from the search start, where out is below vdd/4. On b2a948a the bench meets its three rows at tt, ss and ff at wire_scale 1 and 2 (``signoff sim`` of clock_gate, schematic), with gate_edge 8.712 ps at ff and 8.853 ps at ff with doubled wires. At ff with doubled wires it counts 199 openings and 199 closings for 400 pulses, against 200 each at wire_scale 1: one gap between a closing and the next opening was shorter than the 1.5 periods that the deck takes as an opening. No row reads these counts, and no runt was counted.
+The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate bench at ff with doubled wires: "measure w1 found nothing", so gate_runts, gate_edge and gate_duty had no figure there. The deck measured each pulse's crossing of vdd/2 from its crossing of vdd/4 onward. At the opening edge near 79.3 ns out crossed vdd/4 at 79.3451 ns and vdd/2 about 1.9 ps later, both between the time points at 79.345 ns (0.177 V) and 79.347 ns (0.368 V) of the 2 ps step (the old measure run again on the netlist of that run, with out written out). ngspice starts such a measure at the first time point after its start, which was already above vdd/2, so it found no rise inside the window. This was a fault of the measurement, not of the gate: the edge went on to the full swing. The width is now measured from the search start, where out is below vdd/4. On b2a948a the bench meets its three rows at tt, ss and ff at wire_scale 1 and 2 (``signoff sim`` of clock_gate, schematic), with gate_edge 8.712 ps at ff and 8.853 ps at ff with doubled wires. At ff with doubled wires it counts 199 openings and 199 closings for 400 pulses, against 200 each at wire_scale 1: one gap between a closing and the next opening was shorter than the 1.5 periods that the deck takes as an opening. No row reads these counts, and no runt was counted.

@@ -5,7 +5,7 @@ Mitrel design review of the loop plan
 1 Findings
 ==========
 
-The plan was reviewed before design by reviewers who saw only the specification and the plan. Each finding below was worked through a concrete case, and the plan was fixed before any circuit was drawn. No limit was eased. The last column names the test or run that covers the finding, and says plainly where that run does not exist yet. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations.
+The plan was reviewed before design by reviewers who saw only the specification and the plan. Each finding below was worked through a concrete case, and the plan was fixed before any circuit was drawn. No limit was eased. The last column names the test or run that covers the finding, and says plainly where that run does not exist yet. Every run named in the tables of this review simulates schematic netlists with estimated wire loads, and the model bench's figures come from the loop model with its parameters measured on those netlists; nothing is drawn or extracted. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
