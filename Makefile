@@ -11,9 +11,13 @@ BUILD    := build
 RTL      := $(wildcard rtl/*.sv)
 BENCHES  := vco clock_gate divider pfd pump pump_leak pump_lock preset preset_leak monitor bias
 
-.PHONY: all build rtl test pytest signoff lock benches params pending clean
+.PHONY: all setup build rtl test pytest signoff lock benches params pending clean
 
 all: build
+
+# packages that the benches, scripts and tests use
+setup:
+	PYTHON=$(PYTHON) bash scripts/setup.sh
 
 # build from source
 build: rtl
@@ -35,7 +39,7 @@ $(BUILD)/rtl/mitrel_ctrl_synth.v: $(RTL)
 	yosys -q -l $(BUILD)/rtl/mitrel_ctrl_synth.log -p 'read_slang $(RTL); hierarchy -check -top mitrel_ctrl; synth -top mitrel_ctrl; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*; stat; write_verilog -noattr $@'
 
 # tests, then the whole sign-off
-test: build pytest pending signoff
+test: setup build pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -48,7 +52,7 @@ signoff:
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)
 
 # closed loop at the typical corner, with the lock transient drawn
-lock: build
+lock: setup build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/mitrel.sim.loop/spec/loop/tt/loop_wave.txt doc/figures/lock_tt.png \
 	    --revision $$(git rev-parse --short HEAD)
