@@ -21,11 +21,20 @@ LIMITS        = "signoff/mitrel.limits.toml"
 PENDING       = "signoff/pending"
 REPORT        = "build/signoff/mitrel/report.json"
 OUTPUT        = "doc/datasheet_results.rst"
+CROSSINGS     = "doc/crossings.rst"
+WIRELOAD      = "doc/wireload.rst"
+MARGINS       = "doc/datasheet_margins.rst"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUSES      = ("pass", "fail")
 SETTING       = re.compile(r"([A-Za-z_]\w*)=(\S+)$")
 NOT_MEASURED  = re.compile(r"stretch row (\w+), not measured: (.*)$")
 CPU_LINE      = re.compile(r"cpu_s = ([-+0-9.eE]+)\s*$")
+CROSSING_RUN  = re.compile(r"The runs were made on revision (\w+)\.")
+WIRELOAD_RUN  = re.compile(r"The runs at wire_scale 2 were made on (revision .+?), and the figures "
+                           r"at wire_scale 1 are those of the whole run in \S+, made on revision "
+                           r"(\w+)\.")
+WIRELOAD_HEADER = ["Row", "Corner", "Temperature (°C)", "Limit", "Figure, 1x", "Margin, 1x",
+                   "Figure, 2x", "Margin, 2x", "Change of margin", "Note"]
 
 # Where a figure comes from, by bench or by figure. The model bench runs the
 # loop model with parameters it measures on the schematic at the same corner.
@@ -477,6 +486,134 @@ def write_rst(config, run, lines, revision, report, wall):
     return "\n".join(parts)
 
 
+# -----------------------------------------------------------------------------
+# Crossings and doubled wire loads
+# -----------------------------------------------------------------------------
+
+def read_list_tables(path):
+    """Every list-table of a generated document, by title, as lists of entries."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such document") from None
+    tables, rows = {}, None
+    for number_, line in enumerate(text.splitlines(), start=1):
+        if line.startswith(".. list-table::"):
+            rows = tables.setdefault(line.split("::", 1)[1].strip(), [])
+        elif line.startswith("   * -"):
+            if rows is None:
+                raise DatasheetError(f"{path}:{number_}: table line outside a table")
+            rows.append([line[6:].strip()])
+        elif line.startswith("     -"):
+            if not rows:
+                raise DatasheetError(f"{path}:{number_}: table entry outside a table row")
+            rows[-1].append(line[6:].strip())
+        elif line.startswith("      "):
+            raise DatasheetError(f"{path}:{number_}: unparsed continued entry")
+        elif line and not line.startswith("   :"):
+            rows = None
+    return tables, " ".join(text.split())
+
+
+def crossing_lines(path):
+    tables, text = read_list_tables(path)
+    match = CROSSING_RUN.search(text)
+    if not match:
+        raise DatasheetError(f"{path}: the revision of the runs is not given")
+    if "Crossings" not in tables:
+        raise DatasheetError(f"{path}: no table of crossings")
+    crossings = [row[0] for row in tables["Crossings"][1:]]
+    lines, quiet = [], []
+    for title, rows in tables.items():
+        if not title.endswith(" at the crossings"):
+            continue
+        bench = title.rsplit(" at the crossings", 1)[0]
+        header = rows[0]
+        if header != ["Figure", "Row", "Limit"] + crossings:
+            raise DatasheetError(f"{path}: table {title} has columns {header}")
+        judged = [row for row in rows[1:] if row[1]]
+        if not judged:
+            quiet.append(bench)
+        for row in judged:
+            if len(row) != len(header):
+                raise DatasheetError(f"{path}: row {row[1]} of {title} has {len(row)} entries")
+            lines.append([row[1], bench, row[2]] + row[3:])
+    if not lines:
+        raise DatasheetError(f"{path}: no row figure at any crossing")
+    return match.group(1), crossings, lines, quiet
+
+
+def wireload_lines(path):
+    tables, text = read_list_tables(path)
+    match = WIRELOAD_RUN.search(text)
+    if not match:
+        raise DatasheetError(f"{path}: the revisions of the runs are not given")
+    table = tables.get("Row margins at wire_scale 1 and 2")
+    if not table or table[0] != WIRELOAD_HEADER:
+        raise DatasheetError(f"{path}: no table of row margins")
+
+    rows = {}
+    for entries in table[1:]:
+        if len(entries) != len(WIRELOAD_HEADER):
+            raise DatasheetError(f"{path}: row {entries[0]} has {len(entries)} entries")
+        rows.setdefault(entries[0], []).append(dict(zip(WIRELOAD_HEADER, entries)))
+
+    lines = []
+    for name, places in rows.items():
+        try:
+            single = [float(place["Margin, 1x"]) for place in places if place["Margin, 1x"]]
+            judged = [(float(place["Margin, 2x"]), float(place["Change of margin"]), place)
+                      for place in places if place["Margin, 2x"]]
+        except ValueError:
+            raise DatasheetError(f"{path}: row {name} has an unparsed margin") from None
+        if not judged:
+            note = places[0]["Note"] or places[0]["Figure, 2x"]
+            lines.append([name, places[0]["Limit"], "", "", "", f"not run at 2x ({note})"])
+            continue
+        loss = min(judged, key=lambda entry: entry[1])
+        where = f"{loss[2]['Corner']}, {loss[2]['Temperature (°C)']} °C"
+        left = len(places) - len(judged)
+        note = f"{left} of {len(places)} lines without a margin at 2x" if left else ""
+        lines.append([name, places[0]["Limit"], signed(min(single)) if single else "",
+                      signed(min(entry[0] for entry in judged)),
+                      f"{signed(loss[1])} at {where}" if loss[1] < 0 else "none", note])
+    return match.group(1), match.group(2), lines
+
+
+def write_margins(root, crossings_path, wireload_path):
+    revision, crossings, crossing_rows, quiet = crossing_lines(root / crossings_path)
+    doubled, baseline, wire_rows = wireload_lines(root / wireload_path)
+    method = (f"The crossing runs were made on revision {revision} and are recorded in "
+              f"{crossings_path}. Each is a run of a block's shortest bench on schematic "
+              "netlists at wire_scale 1. A figure marked failed comes from a run that stopped, "
+              "whose reason is given there.")
+    if quiet:
+        method += f" The {' and '.join(quiet)} benches print no figure that a row reads."
+    text = [
+        f".. Generated by scripts/datasheet.py from {crossings_path} and {wireload_path}. "
+        "Do not edit.",
+        "",
+        method,
+        "",
+        "The row figures at each crossing are listed below.",
+        "",
+        list_table("Rows at the corner crossings", ["Row", "Bench", "Limit"] + crossings,
+                   crossing_rows),
+        f"The doubled wire-load runs (wire_scale 2) were made on {doubled}, and are compared "
+        f"with the whole run of revision {baseline} at wire_scale 1 in {wireload_path}. The "
+        "margin is the distance to the nearer limit, positive when the row is met, and the "
+        "least over every corner and temperature that the row names is given. The largest "
+        "loss is the most negative change of margin at one corner and temperature.",
+        "",
+        "The margins with single and doubled wire loads are listed below.",
+        "",
+        list_table("Row margins with doubled wire loads",
+                   ["Row", "Limit", "Least margin, 1x", "Least margin, 2x", "Largest loss",
+                    "Note"], wire_rows),
+    ]
+    return "\n".join(text)
+
+
 def read_time(path):
     """Wall, user and system seconds from the output of /usr/bin/time -v."""
     try:
@@ -504,21 +641,32 @@ def read_time(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the datasheet's results tables.")
-    parser.add_argument("--report", default=REPORT)
-    parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--pending", default=PENDING)
-    parser.add_argument("--revision", required=True,
-                        help="revision of the whole run (git rev-parse --short)")
-    parser.add_argument("--time", help="output of /usr/bin/time -v around the whole CI run")
-    parser.add_argument("--out", default=OUTPUT)
-    parser.add_argument("--markdown", action="store_true",
-                        help="print the two row tables as Markdown as well")
+    parser = argparse.ArgumentParser(description="Write the datasheet's generated tables.")
     parser.add_argument("--root", default=str(ROOT))
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    results = commands.add_parser("results", help="rows and CPU time of a whole run")
+    results.add_argument("--report", default=REPORT)
+    results.add_argument("--config", default=CONFIG)
+    results.add_argument("--pending", default=PENDING)
+    results.add_argument("--revision", required=True,
+                         help="revision of the whole run (git rev-parse --short)")
+    results.add_argument("--time", help="output of /usr/bin/time -v around the whole CI run")
+    results.add_argument("--out", default=OUTPUT)
+    results.add_argument("--markdown", action="store_true",
+                         help="print the two row tables as Markdown as well")
+
+    margins = commands.add_parser("margins", help="crossings and doubled wire loads")
+    margins.add_argument("--crossings", default=CROSSINGS)
+    margins.add_argument("--wireload", default=WIRELOAD)
+    margins.add_argument("--out", default=MARGINS)
     args = parser.parse_args(argv)
 
     root = pathlib.Path(args.root)
     try:
+        if args.command == "margins":
+            (root / args.out).write_text(write_margins(root, args.crossings, args.wireload))
+            return 0
         config = read_config(root, args.config)
         pending = read_pending(root / args.pending)
         run = read_report(root / args.report)

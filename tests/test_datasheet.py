@@ -34,7 +34,8 @@ def lines_of(root, report="runs/known/report.json"):
 
 
 def run_main(root, *extra, report="runs/known/report.json"):
-    return datasheet.main(["--root", str(root), "--report", report, "--revision", "abc1234",
+    return datasheet.main(["--root", str(root), "results", "--report", report,
+                           "--revision", "abc1234",
                            "--out", "results.rst", *extra])
 
 
@@ -216,3 +217,53 @@ def test_time_log(tmp_path):
     path.write_text("\tUser time (seconds): 10894.00\n")
     with pytest.raises(datasheet.DatasheetError, match="no wall time"):
         datasheet.read_time(path)
+
+
+# -----------------------------------------------------------------------------
+# Crossings and doubled wire loads
+# -----------------------------------------------------------------------------
+
+def test_crossing_rows():
+    revision, crossings, lines, quiet = datasheet.crossing_lines(CASE / "crossings.rst")
+    assert revision == "1234abc"
+    assert crossings == ["slow_cold", "fast_hot_low"]
+    assert lines == [["preset_ratio", "preset", "at least 0.4301, at most 0.4567",
+                      "0.4496, met", "0.4596, missed"],
+                     ["monitor_hi", "monitor", "at least 40 mV, at most 60 mV",
+                      "47.06, met", "failed"]]
+    assert quiet == ["pfd"]
+
+
+def test_wireload_rows():
+    doubled, baseline, lines = datasheet.wireload_lines(CASE / "wireload.rst")
+    assert doubled == "revision 5678def (3 runs)"
+    assert baseline == "1234abc"
+    rows = {line[0]: line for line in lines}
+    assert rows["band_overlap"] == ["band_overlap", "at least 3 %", "+5.332", "+7.5",
+                                    "-2.03 at ff, 125 °C",
+                                    "1 of 3 lines without a margin at 2x"]
+    assert rows["pump_match"][4] == "none"
+    assert rows["logic_cases"][5] == "not run at 2x (event-driven RTL)"
+
+
+def test_margins_written(case):
+    assert datasheet.main(["--root", str(case), "margins", "--crossings", "crossings.rst",
+                           "--wireload", "wireload.rst", "--out", "margins.rst"]) == 0
+    text = (case / "margins.rst").read_text()
+    assert "made on revision 1234abc" in text
+    assert "The pfd benches print no figure that a row reads." in text
+
+
+def test_garbled_wireload(case, capsys):
+    path = case / "wireload.rst"
+    path.write_text(path.read_text().replace("+7.5", "7..5"))
+    assert datasheet.main(["--root", str(case), "margins", "--crossings", "crossings.rst",
+                           "--wireload", "wireload.rst", "--out", "margins.rst"]) == 1
+    assert "row band_overlap has an unparsed margin" in capsys.readouterr().err
+
+
+def test_crossings_without_revision(case):
+    path = case / "crossings.rst"
+    path.write_text(path.read_text().replace("The runs were made on revision 1234abc.", ""))
+    with pytest.raises(datasheet.DatasheetError, match="revision of the runs"):
+        datasheet.crossing_lines(path)
