@@ -28,9 +28,8 @@ def case(tmp_path, monkeypatch):
 
 def lines_of(root, report="runs/known/report.json"):
     config = datasheet.read_config(root)
-    pending = datasheet.read_pending(root / "signoff/pending")
     run = datasheet.read_report(root / report)
-    return {line.row.name: line for line in datasheet.build_lines(config, run, pending)}
+    return {line.row.name: line for line in datasheet.build_lines(config, run)}
 
 
 def run_main(root, *extra, report="runs/known/report.json"):
@@ -117,8 +116,12 @@ def test_pending_row_without_figure(case):
     assert line.cells == {}
 
 
-def test_failed_row_leaves_pending(case):
-    (case / "signoff/pending").write_text("jitter-budget  not built\n")
+def test_failed_row_without_pending_mark(case):
+    path = case / "runs/known/report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        item.pop("pending", None)
+    path.write_text(json.dumps(report))
     assert lines_of(case)["jitter"].status.startswith("failed, no figure")
 
 
