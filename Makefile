@@ -79,8 +79,11 @@ params:
 REPORT_JOBS    ?= 4
 WIRELOAD_ARGS  ?=
 CROSSINGS_ARGS ?=
+RUN_REVISION   ?=
+CI_TIME        ?=
+TUNING_RUN     ?= $(BUILD)/signoff/mitrel/spec/vco/tt_temp_25
 
-.PHONY: wireload crossings
+.PHONY: wireload crossings datasheet figures
 
 # row benches at wire_scale 2 against the last whole run
 wireload:
@@ -89,3 +92,15 @@ wireload:
 # shortest block benches at the corner crossings, passives crossed through their own corners
 crossings:
 	$(PYTHON) scripts/crossings.py --config $(CONFIG) --passives signoff/crossings.toml --signoff $(SIGNOFF) -j $(REPORT_JOBS) $(CROSSINGS_ARGS)
+
+# datasheet tables from the last whole run, named by RUN_REVISION; CI_TIME is its /usr/bin/time -v log
+datasheet:
+	@test -n "$(RUN_REVISION)" || { echo "make datasheet: give RUN_REVISION, the revision of the whole run"; exit 1; }
+	$(PYTHON) scripts/datasheet.py results --revision $(RUN_REVISION) $(if $(CI_TIME),--time $(CI_TIME)) --markdown
+	$(PYTHON) scripts/datasheet.py margins
+
+# tuning curves from the vco bench of the same run
+figures:
+	@test -n "$(RUN_REVISION)" || { echo "make figures: give RUN_REVISION, the revision of the whole run"; exit 1; }
+	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUN)/vco_bank.txt doc/figures/tuning_tt.png \
+	    --revision $(RUN_REVISION) --command "signoff run signoff/mitrel.toml"

@@ -68,9 +68,11 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=25)
     parser.add_argument("--revision", required=True,
                         help="revision of the run that wrote the bank (git rev-parse --short)")
+    parser.add_argument("--command", required=True,
+                        help="the signoff command of that run, for the title")
     args = parser.parse_args(argv)
-    if not args.revision.strip():
-        parser.error("the revision must not be empty")
+    if not args.revision.strip() or not args.command.strip():
+        parser.error("the revision and the command must not be empty")
 
     try:
         bank = read_bank(args.bank)
@@ -98,7 +100,7 @@ def main(argv=None):
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper left", fontsize=8, title="bands 0 to 31", title_fontsize=8)
     axis.set_title(f"Tuning curves, {args.corner}, {args.temp:g} °C, vco bench on the "
-                   f"schematic, revision {args.revision}", fontsize=9)
+                   f"schematic, revision {args.revision}\n{args.command}", fontsize=8)
     figure.tight_layout()
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png)

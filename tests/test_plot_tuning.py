@@ -47,7 +47,8 @@ def test_plot_is_written(tmp_path):
     path = tmp_path / "vco_bank.txt"
     path.write_text(bank_text())
     png = tmp_path / "tuning.png"
-    assert plot_tuning.main([str(path), str(png), "--revision", "abc1234"]) == 0
+    assert plot_tuning.main([str(path), str(png), "--revision", "abc1234",
+                             "--command", "signoff run signoff/mitrel.toml"]) == 0
     assert png.stat().st_size > 0
 
 
@@ -71,5 +72,5 @@ def test_garbled_bank(tmp_path, text, message):
 
 def test_missing_bank(tmp_path, capsys):
     assert plot_tuning.main([str(tmp_path / "none.txt"), str(tmp_path / "x.png"),
-                             "--revision", "abc1234"]) == 1
+                             "--revision", "abc1234", "--command", "signoff run"]) == 1
     assert "no bank file" in capsys.readouterr().err
