@@ -218,20 +218,21 @@ def read_values(path):
         header = next(reader, None)
         if header != VALUES_HEADER:
             raise DatasheetError(f"{path}: header {header} is not {VALUES_HEADER}")
-        for number_, line in enumerate(reader, start=2):
+        for line_number, line in enumerate(reader, start=2):
             if len(line) != len(VALUES_HEADER):
-                raise DatasheetError(f"{path}:{number_}: unparsed line {line}")
+                raise DatasheetError(f"{path}:{line_number}: unparsed line {line}")
             row, where, value, _, netlist = line
             words = where.split()
             if not words or not all(SETTING.match(word) for word in words[1:]):
-                raise DatasheetError(f"{path}:{number_}: row {row} has an unparsed place {where!r}")
+                raise DatasheetError(f"{path}:{line_number}: row {row} has an unparsed place "
+                                     f"{where!r}")
             try:
                 value = float(value)
             except ValueError:
-                raise DatasheetError(f"{path}:{number_}: row {row} has an unparsed figure "
+                raise DatasheetError(f"{path}:{line_number}: row {row} has an unparsed figure "
                                      f"{value!r}") from None
             if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{number_}: row {row} has figure {value}")
+                raise DatasheetError(f"{path}:{line_number}: row {row} has figure {value}")
             values.setdefault(row, []).append(Figure(words[0], where, value, netlist))
     return values
 
@@ -406,7 +407,8 @@ def markdown_table(header, body):
 def cpu_rows(run):
     rows = []
     for bench, place, seconds in run.cpu:
-        place = re.sub(r"_temp_(-?[0-9.]+)$", lambda match: f", {float(match.group(1)):g} °C", place)
+        place = re.sub(r"_temp_(-?[0-9.]+)$",
+                       lambda match: f", {float(match.group(1)):g} °C", place)
         rows.append([bench, place, f"{seconds:.0f}"])
     return rows
 
@@ -487,19 +489,19 @@ def read_list_tables(path):
     except FileNotFoundError:
         raise DatasheetError(f"{path}: no such document") from None
     tables, rows = {}, None
-    for number_, line in enumerate(text.splitlines(), start=1):
+    for line_number, line in enumerate(text.splitlines(), start=1):
         if line.startswith(".. list-table::"):
             rows = tables.setdefault(line.split("::", 1)[1].strip(), [])
         elif line.startswith("   * -"):
             if rows is None:
-                raise DatasheetError(f"{path}:{number_}: table line outside a table")
+                raise DatasheetError(f"{path}:{line_number}: table line outside a table")
             rows.append([line[6:].strip()])
         elif line.startswith("     -"):
             if not rows:
-                raise DatasheetError(f"{path}:{number_}: table entry outside a table row")
+                raise DatasheetError(f"{path}:{line_number}: table entry outside a table row")
             rows[-1].append(line[6:].strip())
         elif line.startswith("      "):
-            raise DatasheetError(f"{path}:{number_}: unparsed continued entry")
+            raise DatasheetError(f"{path}:{line_number}: unparsed continued entry")
         elif line and not line.startswith("   :"):
             rows = None
     return tables, " ".join(text.split())
