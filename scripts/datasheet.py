@@ -464,6 +464,9 @@ def write_rst(config, run, lines, revision, report, wall):
         "",
         list_table("CPU time of each bench run", ["Bench", "Run", "CPU time (s)"],
                    cpu_rows(run)),
+        f"The command benches printed {sum(seconds for _, _, seconds in run.cpu):.0f} s of "
+        f"CPU together ({sum(seconds for _, _, seconds in run.cpu) / 60:.1f} core-minutes).",
+        "",
         "The wall time of each check of the run, as signoff reports it, is given below.",
         "",
         list_table("Wall time of each check", ["Check", "Wall time (s)"], checks),
