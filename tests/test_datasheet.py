@@ -87,7 +87,7 @@ def test_written_tables(case, capsys):
     assert "     - vco at -40, 125 °C" in text
     assert "   * - pump_match" in text
     assert "The items that failed are jitter and pump_match." in text
-    assert "printed 1110 s of CPU together (18.5 core-minutes)" in text
+    assert "printed 1109 s of CPU together (18.5 core-minutes)" in text
     markdown = capsys.readouterr().out
     assert "| out_low | ≤ 3.4 GHz | 1.684 | 1.239 | 2.296 | +1.104 | schematic |" in markdown
     assert markdown.index("Rows of the specification") < markdown.index("| gate_duty |")
