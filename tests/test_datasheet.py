@@ -271,3 +271,33 @@ def test_crossings_without_revision(case):
     path.write_text(path.read_text().replace("The runs were made on revision 1234abc.", ""))
     with pytest.raises(datasheet.DatasheetError, match="revision of the runs"):
         datasheet.crossing_lines(path)
+
+
+# -----------------------------------------------------------------------------
+# Report of a real partial run (bias, logic and reset benches alone)
+# -----------------------------------------------------------------------------
+
+PROBE = "tests/cases/datasheet/runs/probe/report.json"
+
+
+def test_partial_run_in_the_real_format(monkeypatch):
+    monkeypatch.setattr(datasheet, "check_revision", lambda *args: 1)
+    config = datasheet.read_config(ROOT, "tests/cases/datasheet/probe.toml")
+    run = datasheet.read_report(ROOT / PROBE)
+    lines = {line.row.name: line for line in datasheet.build_lines(config, run)}
+    assert lines["bias_start"].cells == {"tt": "7.048", "ss": "11.95", "ff": "4.056"}
+    assert lines["bias_start"].margin == "+88.05"
+    assert lines["bias_start"].run == "bias at -40, 125 °C"
+    assert lines["logic_cases"].source == "RTL"
+    assert lines["jitter"].status.startswith("pending, no figure")
+    assert lines["out_low"].status.startswith("failed, no figure")
+    assert lines["quadrature"].status.startswith("stretch, not measured")
+    assert ("reset", "tt", 0.1) in run.cpu
+
+
+def test_partial_run_against_the_whole_configuration(monkeypatch):
+    monkeypatch.setattr(datasheet, "check_revision", lambda *args: 1)
+    config = datasheet.read_config(ROOT)
+    run = datasheet.read_report(ROOT / PROBE)
+    with pytest.raises(datasheet.DatasheetError, match="is not in the report"):
+        datasheet.build_lines(config, run)
