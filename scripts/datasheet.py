@@ -392,8 +392,8 @@ def list_table(title, header, body):
     text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for entries in [header] + body:
         for index, entry in enumerate(entries):
-            lead = "   * - " if index == 0 else "     - "
-            text.append((lead + escape_rst(entry)).rstrip())
+            prefix = "   * - " if index == 0 else "     - "
+            text.append((prefix + escape_rst(entry)).rstrip())
     return "\n".join(text) + "\n"
 
 
