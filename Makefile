@@ -11,7 +11,7 @@ BUILD    := build
 RTL      := $(wildcard rtl/*.sv)
 BENCHES  := vco clock_gate divider pfd pump pump_leak pump_lock preset preset_leak monitor bias
 
-.PHONY: all setup build rtl test pytest signoff lock benches params pending clean
+.PHONY: all setup build rtl test pytest signoff lock phase-noise benches params pending clean
 
 all: build
 
@@ -56,6 +56,12 @@ lock: setup build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/mitrel.sim.loop/spec/loop/tt/loop_wave.txt doc/figures/lock_tt.png \
 	    --revision $$(git rev-parse --short HEAD)
+
+# jitter budget at the typical corner, with its phase noise drawn by source
+phase-noise: setup
+	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
+	$(PYTHON) scripts/plot_phase_noise.py $(BUILD)/signoff/mitrel.sim.jitter/spec/jitter/tt/phase_noise.json \
+	    doc/figures/phase_noise_tt.png --revision $$(git rev-parse --short HEAD)
 
 # block benches at the typical corner
 benches:
