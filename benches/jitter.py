@@ -4,7 +4,6 @@
 # =============================================================================
 
 import argparse
-import importlib.util
 import json
 import os
 import pathlib
@@ -18,8 +17,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(BENCHES))
 import jittermeas  # noqa: E402
+import loop as loopbench  # noqa: E402
 from jittermeas import JitterError  # noqa: E402
+from settle import uic_deck  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from vcomeas import MeasureError, crossings  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
@@ -64,6 +66,7 @@ SENSE_STOP   = 2.5e-9
 
 QUANT_CYCLES = 2**16
 AC_LOW       = 1e3
+FILTER_SHUNTS = ("1e13", "1e11")
 AC_HIGH      = 1e9
 
 SOURCES      = ("ring", "bias", "ring_bias", "pump", "filter", "quantization")
@@ -72,14 +75,34 @@ LABELS       = {"ring": "ring stages", "bias": "bias line (ib_vco, gate filter)"
                 "filter": "filter resistors", "quantization": "modulator quantization"}
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+# At ff and -40 C the operating point of the ring decks fails, as in the settle
+# bench, and they start from zero with the bias cell and gate filter set by
+# their .ic lines. Only edges after the ring's first nanoseconds are read.
+UIC_DECKS    = ("loop_tune.sp", "jitter_ring.sp")
 
 
-loopbench = load("loopbench", BENCHES / "loop.py")
+class Run(loopbench.Run):
+    """The loop bench's run, with its ring decks started from zero where the DC point fails."""
+
+    def __init__(self, *args):
+        super().__init__(*args)
+        self.uic_runs = 0
+
+    def ngspice(self, template, name, **fields):
+        # once one ring deck has failed its DC point the rest start from zero at once
+        deck = self.folder / f"{name}.sp"
+        if template in UIC_DECKS and self.uic_runs:
+            deck.write_text(uic_deck(self.fill(BENCHES / template, **fields), template))
+            self.uic_runs += 1
+            return self.run_deck(deck)
+        try:
+            return super().ngspice(template, name, **fields)
+        except BenchError as error:
+            if template not in UIC_DECKS or "op failed" not in str(error):
+                raise
+        deck.write_text(uic_deck(deck.read_text(), template))
+        self.uic_runs += 1
+        return self.run_deck(deck)
 
 
 # -----------------------------------------------------------------------------
@@ -325,9 +348,17 @@ def filter_response(run, lock):
     name = "filter_noise"
     wave = run.folder / f"{name}_ac.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("jitter_filter.sp", name, VLOCK=f"{lock['vlock']:.6g}", RAW=f"{name}.raw",
-                AC_WAVE=wave.name, AC_LOW=f"{AC_LOW:g}", AC_HIGH=f"{AC_HIGH:g}",
-                POINTS=POINTS, LOW=f"{LOW:g}", HIGH=f"{HIGH:g}")
+    failures = []
+    for shunt in FILTER_SHUNTS:
+        try:
+            run.ngspice("jitter_filter.sp", name, VLOCK=f"{lock['vlock']:.6g}", RAW=f"{name}.raw",
+                        AC_WAVE=wave.name, AC_LOW=f"{AC_LOW:g}", AC_HIGH=f"{AC_HIGH:g}",
+                        POINTS=POINTS, LOW=f"{LOW:g}", HIGH=f"{HIGH:g}", SHUNT=shunt)
+            break
+        except BenchError as error:
+            failures.append(f"shunt {shunt} ohm: {error}")
+    else:
+        raise BenchError(f"{name}: no operating point; " + "; ".join(failures))
     try:
         table = read_wrdata(wave)
     except WaveformError as error:
@@ -425,7 +456,7 @@ def main():
         parser.error("give SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR or --header --netlist --dir")
 
     folder = pathlib.Path(args.dir).resolve()
-    run = loopbench.Run(folder, pathlib.Path(args.header).resolve(),
+    run = Run(folder, pathlib.Path(args.header).resolve(),
                         pathlib.Path(args.netlist).resolve(), set(),
                         ROOT / "circuits" / "mitrel_core.sp", loopbench.STEP)
     run.set_ratio(args.ratio)
@@ -464,6 +495,7 @@ def main():
     result.update({"corner": os.environ.get("SIGNOFF_CORNER", ""), "lock": lock,
                    "labels": LABELS})
     (folder / "phase_noise.json").write_text(json.dumps(result, indent=1) + "\n")
+    print(f"uic_runs = {run.uic_runs}")
     print(f"cpu_s = {run.cpu:.1f}")
     return 1 if lock["clipped"] else 0
 

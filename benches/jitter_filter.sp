@@ -27,7 +27,10 @@ Iin      0        vctrl    dc 0 ac 1
 Vhold    hold     0        @VLOCK@
 Rhold    hold     vctrl    1e12  noisy=0
 
-.options rshunt=1e13
+* Every node gets a shunt. At ff the operating point failed at the bias
+* cell's enable with 1e13 and 1e12 ohm and solved with 1e11 ohm, whose noise
+* voltage on vtune is under 1% of the filter resistors' at every offset.
+.options rshunt=@SHUNT@
 
 .control
 set filetype=ascii
