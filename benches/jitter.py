@@ -50,13 +50,16 @@ KICK_FROM    = 3.3e-9
 EDGES_FROM   = 2.5e-9
 SETTLE       = 1.5              # periods left out after each kick
 PATTERN      = 4
-ISF_STEP     = 1e-12            # 200 steps a period at 4.84 GHz
+
+# 200 steps a period at 4.84 GHz. At tt a 0.5 ps step moved the rms
+# sensitivity by 0.5% (1.574 to 1.582 ps/fC) and the ring by 78 ppm.
+ISF_STEP     = 1e-12
 
 # Stage noise is read at operating points spread evenly over one period.
 CYCLE_POINTS = 16
 
-# Bias sensitivities: small steady offsets on the filtered gate and the
-# starving gates, each against a run without them.
+# Bias gains come from small steady offsets on the filtered gate and the
+# starving gate nets, each against a run without them.
 GATE_OFFSET  = 2e-3
 GATE_NODE    = "xvco.bias_gate"
 INJECTION    = 0.5e-6
@@ -66,8 +69,8 @@ SENSE_STOP   = 2.5e-9
 
 QUANT_CYCLES = 2**16
 AC_LOW       = 1e3
-FILTER_SHUNTS = ("1e13", "1e11")
 AC_HIGH      = 1e9
+SHUNTS       = ("1e13", "1e11")  # filter deck, the second for ff
 
 SOURCES      = ("ring", "bias", "ring_bias", "pump", "filter", "quantization")
 LABELS       = {"ring": "ring stages", "bias": "bias line (ib_vco, gate filter)",
@@ -76,7 +79,7 @@ LABELS       = {"ring": "ring stages", "bias": "bias line (ib_vco, gate filter)"
 
 
 # At ff and -40 C the operating point of the ring decks fails, as in the settle
-# bench, and they start from zero with the bias cell and gate filter set by
+# bench, so they start from zero with the bias cell and gate filter set by
 # their .ic lines. Only edges after the ring's first nanoseconds are read.
 UIC_DECKS    = ("loop_tune.sp", "jitter_ring.sp")
 
@@ -349,7 +352,7 @@ def filter_response(run, lock):
     wave = run.folder / f"{name}_ac.txt"
     wave.unlink(missing_ok=True)
     failures = []
-    for shunt in FILTER_SHUNTS:
+    for shunt in SHUNTS:
         try:
             run.ngspice("jitter_filter.sp", name, VLOCK=f"{lock['vlock']:.6g}", RAW=f"{name}.raw",
                         AC_WAVE=wave.name, AC_LOW=f"{AC_LOW:g}", AC_HIGH=f"{AC_HIGH:g}",

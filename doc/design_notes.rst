@@ -202,3 +202,73 @@ The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulate
 ----------------------------------------
 
 The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate bench at ff with doubled wires: "measure w1 found nothing", so gate_runts, gate_edge and gate_duty had no figure there. The deck measured each pulse's crossing of vdd/2 from its crossing of vdd/4 onward. At the opening edge near 79.3 ns out crossed vdd/4 at 79.3451 ns and vdd/2 about 1.9 ps later, both between the time points at 79.345 ns (0.177 V) and 79.347 ns (0.368 V) of the 2 ps step (the old measure run again on the netlist of that run, with out written out). ngspice starts such a measure at the first time point after its start, which was already above vdd/2, so it found no rise inside the window. This was a fault of the measurement, not of the gate: the edge went on to the full swing. The width is now measured from the search start, where out is below vdd/4. On b2a948a the bench meets its three rows at tt, ss and ff at wire_scale 1 and 2 (``signoff sim`` of clock_gate, schematic), with gate_edge 8.712 ps at ff and 8.853 ps at ff with doubled wires. At ff with doubled wires it counts 199 openings and 199 closings for 400 pulses, against 200 each at wire_scale 1: one gap between a closing and the next opening was shorter than the 1.5 periods that the deck takes as an opening. No row reads these counts, and no runt was counted.
+
+1.16 Jitter budget
+------------------
+
+The jitter bench (``benches/jitter.py``, row jitter) estimates the rms jitter from 10 kHz to 100 MHz with spread off from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so no figure below is the jitter of a run, and the reference is an ideal source that the budget leaves out. The bench takes the lock setting for N = 19.37, the ring's local gain (Kvco) and the trim code that calibration picks from the loop bench's own functions (``loop.band_search``, ``loop.ring_lock``, ``loop.preset_trim``), reads the reset pulse with the model bench's pfd deck, and then builds each line of the budget as follows.
+
+- **Ring stages.** One transient at the lock setting at a 1 ps step places 20 Gaussian charge kicks of 0.4 fC on ring1, 4.55 periods apart, so that they fall at 20 phases of one period. The delay that each kick leaves on the later edges, per coulomb, is the ring's impulse sensitivity. The stage's noise current into ring1 comes from ``.noise`` at 16 points of one period, with the three ring nodes held at their voltages of that instant and nbias and pbias held at their mean. The cyclostationary noise is approximated by those operating points: white noise is weighted by the mean square of sensitivity times density over the cycle, flicker by the square of the mean of sensitivity times its amplitude, and the three stages count as equal and independent.
+- **Bias line.** ``.noise`` of the ring's filtered gate (bias_gate) with the 40 kΩ and 8 pF filter in place, from the bias cell's devices, the ib_vco diode and the filter resistor, times the ring's gain on that node. The gain comes from two short ring runs whose gate .ic differs by 2 mV.
+- **Ring mirrors and tuning.** ``.noise`` of nbias from the fixed share, the tuning paths, the fine DAC and the nbias diode, of pbias from the replica pair, and of the gate nets of the active coarse slices from their pass gates, each times the ring's gain on that net, found by a 0.5 µA current into it.
+- **Charge pump.** ``.noise`` of the pump's output current with up and dn both on at the lock voltage and the trim code. It flows for one reset pulse a reference cycle, so white noise counts by that duty and flicker by its square.
+- **Filter resistors.** ``.noise`` of vtune with the pump output open, and the filter's transimpedance from an ``.ac`` run of the same deck.
+- **Modulator quantization.** The ratio sequence that mash2 gives for N = 19.37 (``loop.modulator_ratios``, 65536 reference cycles), summed into the divided edge's phase and taken as a Hann-windowed periodogram.
+
+Each line is shaped by the linear loop built from the pump current at the trim code, Kvco, N and the filter's transimpedance, and the lines add as independent powers. The loop's own bandwidth from the same transfer reads 5.07 MHz at tt and 5.06 MHz at ss, against 5.17 and 5.14 MHz for bandwidth_low in the model. The ring sensitivity converged at 1 ps: at tt a 0.5 ps step moved its rms value from 1.574 to 1.582 ps/fC (0.5%) and the ring's frequency by 78 ppm.
+
+
+The lines at each corner are listed below. They come from ``signoff sim signoff/mitrel.toml jitter --corner C`` on revision effe399, on schematic netlists with estimated wire loads, and each is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Line (ps rms, 10 kHz to 100 MHz)
+     - tt
+     - ss
+     - ff
+   * - Ring stages
+     - 2.68
+     - 3.64
+     - 2.59
+   * - Bias line (ib_vco and gate filter)
+     - 11.02
+     - 7.33
+     - 13.55
+   * - Ring mirrors and tuning
+     - 10.53
+     - 11.76
+     - 8.64
+   * - Charge pump
+     - 0.32
+     - 0.38
+     - 0.25
+   * - Filter resistors
+     - 1.26
+     - 1.33
+     - 1.07
+   * - Modulator quantization
+     - 1.42
+     - 1.26
+     - 1.70
+   * - Total (row jitter, at most 25 ps)
+     - 15.59
+     - 14.45
+     - 16.40
+   * - Trim code, Kvco (GHz/V), loop bandwidth (MHz)
+     - 27, 2.42, 5.07
+     - 30, 2.00, 5.06
+     - 29, 2.65, 4.98
+   * - CPU time of the bench (s)
+     - 331
+     - 289
+     - 381
+
+The tt and ff runs were made side by side and the ss run alone, which raises the first two by up to a fifth. At ff every ring deck starts from zero, and the first one spends two failed operating points before it does. Three corners add about 17 core-minutes to a whole run. The phase noise by line at tt is drawn in doc/figures/phase_noise_tt.png (``make phase-noise``, drawn from the tt run above). Not counted are the reference, which is ideal, the device noise of the detector and the divider, supply noise, and the ring's gate load on vtune. The jitter figure of merit is not printed, because the power bench's figure is not available to this bench.
+
+- **PWL kicks stopped the run.** Current kicks of 4 ps and 8 ps as PWL sources into ring1 stopped the kick run at tt with a time step too small at the twelfth kick (12.157 ns, at a gate-only source's branch). The kicks are Gaussian pulses (sigma 2 ps) of a behavioural source, which give the solver no breakpoints.
+- **Divider pattern in the ring's period.** The first divider loads out and outb differently in its states, and the ring's period repeats every four periods (205.4 to 206.3 ps at tt). With kicks 4 + 1/32 periods apart, the fit could not tell this pattern from the offsets between kicks, and fitting the pattern or not moved every kick's sensitivity by about 0.22 ps/fC alike (a first run of 13 ns with 11 kicks, against an rms of about 2 ps/fC). The kicks are now 4.5 + 1/20 periods apart and the pattern gets its own fitted offsets. A settling allowance of 1 or 2 periods instead of 1.5 then moves the rms sensitivity by 0.1% and the mean by 0.007 ps/fC.
+- **Pass gates read as stage noise.** The first budget read the pass gates of the active coarse slice's gate nets as stage noise, and at tt they carried most of the noise current into ring1 (1.34e-11 of 1.63e-11 A/√Hz at 5 MHz). Their noise reaches all three stages at once through a shared gate net, so it is frequency modulation, not independent stage noise. It is now counted with the ring mirrors through the measured gain of each slice gate net, and the stage line reads the stage devices alone (at tt the ring line fell from 5.85 to 2.68 ps and the mirrors rose from 9.09 to 10.53 ps).
+- **Ring decks at ff.** As in the settle bench, the operating point of every ring deck fails at ff and -40 °C (at xbias.enb), so once one fails the rest start from zero with the bias cell and gate filter set by their .ic lines. The filter deck's operating point failed there with a 1e13 Ω shunt and solves with 1e11 Ω.
+- **Bias line and mirrors far above the estimate.** The bias line reads 7.3 to 13.6 ps against about 1 ps expected, and the mirrors 8.6 to 11.8 ps. The largest devices at tt, each alone through the loop, are the bias cell's npres (6.3 ps), nvgs (4.8 ps) and npvgs (4.5 ps), the gate filter resistor Rgate (4.7 ps, against about 1.6 ps expected for its thermal noise), and in the ring the nbias diode (4.5 ps), the fine DAC's top pass gate Nfp6 (4.5 ps), Nfix (3.7 ps) and the slice pass gates (3.4 and 3.0 ps). Their phase noise peaks between the gate filter's pole (500 kHz) and the loop bandwidth, where the loop, with its zero near 420 kHz, suppresses only about 20 dB. The row is met with 8.6 ps of margin at the worst corner, so the circuit is not changed. A lower filter pole, larger bias devices and filtered fine and slice gate nets are the cures if margin is needed.
