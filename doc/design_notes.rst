@@ -213,10 +213,9 @@ The jitter bench (``benches/jitter.py``, row jitter) estimates the rms jitter fr
 - **Ring mirrors and tuning.** ``.noise`` of nbias from the fixed share, the tuning paths, the fine DAC and the nbias diode, of pbias from the replica pair, and of the gate nets of the active coarse slices from their pass gates, each times the ring's gain on that net, found by a 0.5 µA current into it.
 - **Charge pump.** ``.noise`` of the pump's output current with up and dn both on at the lock voltage and the trim code. It flows for one reset pulse a reference cycle, so white noise counts by that duty and flicker by its square.
 - **Filter resistors.** ``.noise`` of vtune with the pump output open, and the filter's transimpedance from an ``.ac`` run of the same deck.
-- **Modulator quantization.** The ratio sequence that mash2 gives for N = 19.37 (``loop.modulator_ratios``, 65536 reference cycles), summed into the divided edge's phase and taken as a Hann-windowed periodogram.
+- **Modulator quantization.** The ratio sequence that mash2 gives for N = 19.37 over 65536 reference cycles, from the loop bench's model of it (``loop.modulator_ratios``, which that bench checks against the transistor divider at every divided edge), summed into the divided edge's phase and taken as a Hann-windowed periodogram. The loop model's own run is not used.
 
-Each line is shaped by the linear loop built from the pump current at the trim code, Kvco, N and the filter's transimpedance, and the lines add as independent powers. The loop's own bandwidth from the same transfer reads 5.07 MHz at tt and 5.06 MHz at ss, against 5.17 and 5.14 MHz for bandwidth_low in the model. The ring sensitivity converged at 1 ps: at tt a 0.5 ps step moved its rms value from 1.574 to 1.582 ps/fC (0.5%) and the ring's frequency by 78 ppm.
-
+Each line is shaped by the linear loop built from the pump current at the trim code, Kvco, N and the filter's transimpedance, and the lines add as independent powers. The loop's bandwidth from the same transfer reads 5.07, 5.06 and 4.98 MHz at tt, ss and ff, against 5.17, 5.14 and 5.02 MHz for bandwidth_low in the model. The ring sensitivity converged at 1 ps: at tt a 0.5 ps step moved its rms value from 1.574 to 1.582 ps/fC (0.5%) and the ring's frequency by 78 ppm.
 
 The lines at each corner are listed below. They come from ``signoff sim signoff/mitrel.toml jitter --corner C`` on revision effe399, on schematic netlists with estimated wire loads, and each is an estimate.
 
