@@ -57,6 +57,10 @@ module regs (
     localparam logic [15:0] PRESET_WAIT_RESET = 16'd2048;  // five of the preset's slowest time constants at ss
     localparam logic [15:0] GATE_RESET        = 16'd2048;
 
+    // TRIM_TARGET range
+    localparam logic [15:0] TRIM_TARGET_LOWEST  = 16'd1;
+    localparam logic [15:0] TRIM_TARGET_HIGHEST = 16'd65535;
+
     // The spread takes the word down by 0.49993 %, so below this word its low end
     // would leave an integer part of 12 and an instantaneous ratio of 11.
     localparam logic [28:0] SPREAD_FLOOR = 29'd219199662;
@@ -101,7 +105,8 @@ module regs (
     assign legal_ctrl        = data[31:4] == '0 && recal_legal && ratio_legal;
     assign legal_n_int       = data[31:5] == '0 && ratio_legal;
     assign legal_frac        = data[31:24] == '0 && ratio_legal;
-    assign legal_trim_target = data[31:16] == '0 && data[15:0] != '0;
+    assign legal_trim_target = data[31:16] == '0 && data[15:0] >= TRIM_TARGET_LOWEST
+                            && data[15:0] <= TRIM_TARGET_HIGHEST;
     assign legal_refresh     = data[31:20] == '0 && data[19:0] >= 20'd2048;
     assign legal_wake_open   = data[31:10] == '0 && data[9:0] >= 10'd16 && data[9:0] <= 10'd250;
     assign legal_preset_wait = data[31:16] == '0 && data[15:0] >= 16'd256;
