@@ -76,11 +76,13 @@ params:
 # Reports outside CI
 # =============================================================================
 
-REPORT_JOBS    ?= 4
-WIRELOAD_ARGS  ?=
-CROSSINGS_ARGS ?=
+REPORT_JOBS     ?= 4
+WIRELOAD_ARGS   ?=
+CROSSINGS_ARGS  ?=
+TRIM_RANGE_DIR  ?= $(BUILD)/trim_range
+TRIM_RANGE_ARGS ?=
 
-.PHONY: wireload crossings
+.PHONY: wireload crossings trim-range
 
 # row benches at wire_scale 2 against the last whole run
 wireload:
@@ -89,3 +91,8 @@ wireload:
 # shortest block benches at the corner crossings, passives crossed through their own corners
 crossings:
 	$(PYTHON) scripts/crossings.py --config $(CONFIG) --passives signoff/crossings.toml --signoff $(SIGNOFF) -j $(REPORT_JOBS) $(CROSSINGS_ARGS)
+
+# model bandwidth against TRIM_TARGET at every corner, and the range that calibrates
+trim-range: setup build
+	$(PYTHON) scripts/trim_range.py --config $(CONFIG) --signoff $(SIGNOFF) --out $(TRIM_RANGE_DIR) \
+	    -j $(REPORT_JOBS) --ends $(TRIM_RANGE_ARGS)
