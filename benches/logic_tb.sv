@@ -29,6 +29,10 @@ module logic_tb;
 
     localparam int CALIBRATION_LIMIT = 80000;
 
+    // TRIM_TARGET that calibrates at every corner
+    localparam int TRIM_TARGET_LOWEST  = 29952;
+    localparam int TRIM_TARGET_HIGHEST = 42752;
+
     // =========================================================================
     // Reference, controller and model
     // =========================================================================
@@ -56,11 +60,12 @@ module logic_tb;
     real         temp_c;
 
     // fault hooks of the bench: a pump that stops, a monitor stuck at one reading,
-    // a high trim preset that stays at the middle voltage
+    // a high trim preset that stays at the low voltage
     logic pump_cut          = 1'b0;
     logic stuck_hi          = 1'b0;
     logic stuck_lo          = 1'b0;
     logic high_preset_stuck = 1'b0;
+    logic [15:0] forced_target;
 
     mitrel_ctrl ctrl (
         .ref_clk, .div_clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -75,7 +80,7 @@ module logic_tb;
         .ref_clk, .div_clk, .en_bias, .en_vco, .en_div, .en_pfd,
         .en_cp (en_cp && !pump_cut),
         .en_buf, .coarse, .band, .fine, .trim,
-        .preset ((high_preset_stuck && preset == 2'b11) ? 2'b10 : preset),
+        .preset ((high_preset_stuck && preset == 2'b11) ? 2'b01 : preset),
         .strobe,
         .mon_hi (analog_hi), .mon_lo (analog_lo), .m, .s, .clk_out, .gate_open, .temp_c
     );
@@ -333,8 +338,10 @@ module logic_tb;
             int          addresses[$];
             logic [31:0] data[$];
             addresses = '{N_INT, N_INT, FRAC, N_INT, WAKE_OPEN, WAKE_OPEN, GATE, GATE, REFRESH,
-                          PRESET_WAIT, TRIM_TARGET, STATUS, CODES, 12, CTRL, CTRL};
-            data      = '{21, 12, 32'h0100_0000, 20, 300, 8, 100, 20000, 1000, 100, 0, 0, 0, 5,
+                          PRESET_WAIT, TRIM_TARGET, TRIM_TARGET, TRIM_TARGET, STATUS, CODES, 12,
+                          CTRL, CTRL};
+            data      = '{21, 12, 32'h0100_0000, 20, 300, 8, 100, 20000, 1000, 100, 0,
+                          TRIM_TARGET_LOWEST - 1, TRIM_TARGET_HIGHEST + 1, 0, 0, 5,
                           RECAL, 32'h10 | RUN};
             losses_before = losses;
             // STATUS is compared through its own flag only, because reading it clears that
@@ -485,7 +492,7 @@ module logic_tb;
 
         // ---------------------------------------------------------------------
         trim_case("trim_low", 8000, 1'b0, 4'd3);
-        trim_case("trim_high", 65000, 1'b1, 4'd4);
+        trim_case("trim_high", TRIM_TARGET_HIGHEST, 1'b1, 4'd4);
 
         // ---------------------------------------------------------------------
         begin_case("preset_wait_short");
@@ -644,19 +651,39 @@ module logic_tb;
 
     // recalibration that puts the trim code out of 16 to 63
     //
-    // At tt the code comes out near 27 x TRIM_TARGET / 36811, so no legal target takes
-    // it above 63. The high case therefore also holds the high trim preset at the middle
-    // voltage, which halves the count difference as a ring too weak for the target
-    // would and about doubles the solution.
+    // At tt the code comes out near 27 x TRIM_TARGET / 36811, so no target that the port
+    // takes gives such a code. The low case therefore forces its refused target onto the
+    // trim's own input, after a refused and an accepted write. The high case writes the
+    // highest legal target and holds the high trim preset at the low voltage, which
+    // leaves a flat count as a ring that does not tune would.
     task automatic trim_case(input string name, input int target, input logic preset_stuck,
                              input logic [3:0] cause);
+        logic [31:0] kept;
+        logic        legal;
         begin_case(name);
+        legal = target >= TRIM_TARGET_LOWEST && target <= TRIM_TARGET_HIGHEST;
+        read_reg(TRIM_TARGET, kept);
         write_reg(TRIM_TARGET, target);
+        read_reg(STATUS, value);
+        expect_that(value[11] == !legal, $sformatf("TRIM_TARGET %0d %s", target,
+                                                   legal ? "taken" : "refused"));
+        read_reg(TRIM_TARGET, value);
+        expect_that(value == (legal ? target : kept), "TRIM_TARGET reads back as expected");
+        if (!legal) begin
+            write_reg(TRIM_TARGET, TRIM_TARGET_LOWEST);
+            read_reg(STATUS, value);
+            expect_that(!value[11], "lowest legal TRIM_TARGET taken");
+            read_reg(TRIM_TARGET, value);
+            expect_that(value == TRIM_TARGET_LOWEST, "lowest legal TRIM_TARGET reads back");
+            forced_target = 16'(target);
+            force ctrl.pump_trim.trim_target = forced_target;
+        end
         high_preset_stuck = preset_stuck;
         write_reg(CTRL, RUN | RECAL);
         run_cycles(4);
         wait_failed(CALIBRATION_LIMIT, waited);
         high_preset_stuck = 1'b0;
+        release ctrl.pump_trim.trim_target;
         read_reg(STATUS, value);
         $display("  %s: STATUS %h after %0d cycles, count difference %0d, solution %0d",
                  name, value, waited, ctrl.pump_trim.dcount, ctrl.pump_trim.code);

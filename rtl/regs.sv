@@ -57,9 +57,9 @@ module regs (
     localparam logic [15:0] PRESET_WAIT_RESET = 16'd2048;  // five of the preset's slowest time constants at ss
     localparam logic [15:0] GATE_RESET        = 16'd2048;
 
-    // TRIM_TARGET range
-    localparam logic [15:0] TRIM_TARGET_LOWEST  = 16'd1;
-    localparam logic [15:0] TRIM_TARGET_HIGHEST = 16'd65535;
+    // TRIM_TARGET that calibrates at tt, ss and ff in the model (doc/trim_range.rst)
+    localparam logic [15:0] TRIM_TARGET_LOWEST  = 16'd29952;
+    localparam logic [15:0] TRIM_TARGET_HIGHEST = 16'd42752;
 
     // The spread takes the word down by 0.49993 %, so below this word its low end
     // would leave an integer part of 12 and an instantaneous ratio of 11.

@@ -332,9 +332,9 @@ def cell(point, limits):
 def rst_table(header, rows):
     widths = [max(len(str(line[k])) for line in [header] + rows) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(f"{str(word):<{width}}" for word, width in zip(header, widths)), rule]
-    text += ["  ".join(f"{str(word):<{width}}" for word, width in zip(line, widths)) for line in rows]
-    return "\n".join(text + [rule])
+    def join(words):
+        return "  ".join(f"{str(word):<{width}}" for word, width in zip(words, widths)).rstrip()
+    return "\n".join([rule, join(header), rule] + [join(line) for line in rows] + [rule])
 
 
 def report(results, limits, bounds, targets):

@@ -6,6 +6,10 @@
 
 module regs_tb;
 
+    // TRIM_TARGET that calibrates at every corner
+    localparam int TRIM_TARGET_LOWEST  = 29952;
+    localparam int TRIM_TARGET_HIGHEST = 42752;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        reg_we = 1'b0;
@@ -132,9 +136,13 @@ module regs_tb;
         attempt("N_INT upper bits",  1, 32'h8000_0013, 0);
 
         // limits of the timing registers
-        attempt("TRIM_TARGET 0",     3, 0, 0);
-        attempt("TRIM_TARGET 1",     3, 1, 1);
-        attempt("TRIM_TARGET wide",  3, 32'h1_0000, 0);
+        attempt("TRIM_TARGET 0",       3, 0, 0);
+        attempt("TRIM_TARGET under",   3, TRIM_TARGET_LOWEST - 1, 0);
+        attempt("TRIM_TARGET lowest",  3, TRIM_TARGET_LOWEST, 1);
+        attempt("TRIM_TARGET highest", 3, TRIM_TARGET_HIGHEST, 1);
+        attempt("TRIM_TARGET over",    3, TRIM_TARGET_HIGHEST + 1, 0);
+        attempt("TRIM_TARGET top",     3, 32'hffff, 0);
+        attempt("TRIM_TARGET wide",    3, 32'h1_0000, 0);
         attempt("TRIM_TARGET back",  3, 36811, 1);
         attempt("REFRESH 2047",      4, 2047, 0);
         attempt("REFRESH 2048",      4, 2048, 1);
