@@ -202,3 +202,12 @@ The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulate
 ----------------------------------------
 
 The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate bench at ff with doubled wires: "measure w1 found nothing", so gate_runts, gate_edge and gate_duty had no figure there. The deck measured each pulse's crossing of vdd/2 from its crossing of vdd/4 onward. At the opening edge near 79.3 ns out crossed vdd/4 at 79.3451 ns and vdd/2 about 1.9 ps later, both between the time points at 79.345 ns (0.177 V) and 79.347 ns (0.368 V) of the 2 ps step (the old measure run again on the netlist of that run, with out written out). ngspice starts such a measure at the first time point after its start, which was already above vdd/2, so it found no rise inside the window. This was a fault of the measurement, not of the gate: the edge went on to the full swing. The width is now measured from the search start, where out is below vdd/4. On b2a948a the bench meets its three rows at tt, ss and ff at wire_scale 1 and 2 (``signoff sim`` of clock_gate, schematic), with gate_edge 8.712 ps at ff and 8.853 ps at ff with doubled wires. At ff with doubled wires it counts 199 openings and 199 closings for 400 pulses, against 200 each at wire_scale 1: one gap between a closing and the next opening was shorter than the 1.5 periods that the deck takes as an opening. No row reads these counts, and no runt was counted.
+
+1.17 Trim target range and the pump fault's corner
+--------------------------------------------------
+
+Runs: the model bench at tt, ss and ff (``signoff sim`` on 59f6815, schematic), the trim sweep and its ends (doc/trim_range.rst), the logic bench and the planted faults on f1b9196, and the pump fault through ``signoff run --only faults`` on a5c1dc2.
+
+- **Legal targets that do not calibrate.** The register port took every TRIM_TARGET but 0, while the model calibrates only over part of the 16-bit range. At 16384 every corner ends in fail cause 3, and depending on the corner the bandwidth falls under 4 MHz below 27712 to 29824 and exceeds 6 MHz above 42816 to 44864. The port now refuses TRIM_TARGET outside 29952 to 42752, the range that calibrates at tt, ss and ff rounded inward to a multiple of 256.
+- **Trim fail cases out of reach.** The logic bench reached fail cause 3 with TRIM_TARGET 8000 and fail cause 4 with 65000, and the port now refuses both. The trim_low case checks that 8000 is refused and 29952 taken, and then forces 8000 onto cp_trim's own target input, because no target that the port takes gives a code under 16. The trim_high case writes 42752 and holds the high trim preset at the low voltage instead of the middle one. At the middle voltage the solution would be about 62 and calibration would pass, while at the low voltage the count difference is 0 and the solution of 127 ends in cause 4. The bench passes 13 of 13 cases, and lock_window_reset is still caught by slow_slip.
+- **Pump fault at three corners.** pump_bit4_slice named bandwidth_low, a row at every corner, so the fault stage ran the model bench at tt, ss and ff again (979, 983 and 1185 s of CPU for the clean bench on 59f6815). It now names bandwidth_low_tt, a project row with the same figure and limit held at tt, and signoff runs that row alone at tt. It read 3.634 MHz against at least 4 MHz (caught), for 943 s of CPU. ``signoff run --only faults`` then began a clean run of the rows (clean-spec, from the vco bench on), which was stopped, so the other two faults were not run there.
