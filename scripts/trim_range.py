@@ -37,8 +37,8 @@ RESOLUTION = 64
 ROUNDING   = 256
 
 BANDWIDTH_ROWS = ("bandwidth_low", "bandwidth_high")
-BOUNDS = re.compile(r"(localparam\s+logic\s+\[15:0\]\s+TRIM_TARGET_(LOWEST|HIGHEST)\s*=\s*)16'd\d+")
-FIGURE = re.compile(r"^(\w+) = (-?[\d.eE+-]+)\s*$")
+BOUNDS         = re.compile(r"(localparam\s+logic\s+\[15:0\]\s+TRIM_TARGET_(LOWEST|HIGHEST)\s*=\s*)16'd\d+")
+FIGURE         = re.compile(r"^(\w+) = (-?[\d.eE+-]+)\s*$")
 
 # figures of the whole model run printed for each end of the range
 END_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "relock_us", "ssc_jitter_ps",
