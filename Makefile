@@ -82,14 +82,16 @@ params:
 # Reports outside CI
 # =============================================================================
 
-REPORT_JOBS    ?= 4
-WIRELOAD_ARGS  ?=
-CROSSINGS_ARGS ?=
-RUN_REVISION   ?=
-CI_TIME        ?=
-TUNING_RUN     ?= $(BUILD)/signoff/mitrel/spec/vco/tt_temp_25
+REPORT_JOBS     ?= 4
+WIRELOAD_ARGS   ?=
+CROSSINGS_ARGS  ?=
+RUN_REVISION    ?=
+CI_TIME         ?=
+TUNING_RUN      ?= $(BUILD)/signoff/mitrel/spec/vco/tt_temp_25
+TRIM_RANGE_DIR  ?= $(BUILD)/trim_range
+TRIM_RANGE_ARGS ?=
 
-.PHONY: wireload crossings datasheet figures
+.PHONY: wireload crossings datasheet figures trim-range
 
 # row benches at wire_scale 2 against the last whole run
 wireload:
@@ -110,3 +112,8 @@ figures:
 	@test -n "$(RUN_REVISION)" || { echo "make figures: give RUN_REVISION, the revision of the whole run"; exit 1; }
 	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUN)/vco_bank.txt doc/figures/tuning_tt.png \
 	    --revision $(RUN_REVISION) --command "signoff run signoff/mitrel.toml"
+
+# model bandwidth against TRIM_TARGET at every corner, and the range that calibrates
+trim-range: setup build
+	$(PYTHON) scripts/trim_range.py --config $(CONFIG) --signoff $(SIGNOFF) --out $(TRIM_RANGE_DIR) \
+	    -j $(REPORT_JOBS) --ends $(TRIM_RANGE_ARGS)

@@ -271,3 +271,12 @@ The tt and ff runs were made side by side and the ss run alone, which raises the
 - **Pass gates read as stage noise.** The first budget read the pass gates of the active coarse slice's gate nets as stage noise, and at tt they carried most of the noise current into ring1 (1.34e-11 of 1.63e-11 A/√Hz at 5 MHz). Their noise reaches all three stages at once through a shared gate net, so it is frequency modulation, not independent stage noise. It is now counted with the ring mirrors through the measured gain of each slice gate net, and the stage line reads the stage devices alone (at tt the ring line fell from 5.85 to 2.68 ps and the mirrors rose from 9.09 to 10.53 ps).
 - **Ring decks at ff.** As in the settle bench, the operating point of every ring deck fails at ff and -40 °C (at xbias.enb), so once one fails the rest start from zero with the bias cell and gate filter set by their .ic lines. The filter deck's operating point failed there with a 1e13 Ω shunt and solves with 1e11 Ω.
 - **Bias line and mirrors far above the estimate.** The bias line reads 7.3 to 13.6 ps against about 1 ps expected, and the mirrors 8.6 to 11.8 ps. The largest devices at tt, each alone through the loop, are the bias cell's npres (6.3 ps), nvgs (4.8 ps) and npvgs (4.5 ps), the gate filter resistor Rgate (4.7 ps, against about 1.6 ps expected for its thermal noise), and in the ring the nbias diode (4.5 ps), the fine DAC's top pass gate Nfp6 (4.5 ps), Nfix (3.7 ps) and the slice pass gates (3.4 and 3.0 ps). Their phase noise peaks between the gate filter's pole (500 kHz) and the loop bandwidth, where the loop, with its zero near 420 kHz, suppresses only about 20 dB. The row is met with 8.6 ps of margin at the worst corner, so the circuit is not changed. A lower filter pole, larger bias devices and filtered fine and slice gate nets are the cures if margin is needed.
+
+1.17 Trim target range and the pump fault's corner
+--------------------------------------------------
+
+Runs: the model bench at tt, ss and ff (``signoff sim`` on 59f6815, schematic), the trim sweep and its ends (doc/trim_range.rst), the logic bench and the planted faults on f1b9196, and the pump fault through ``signoff run --only faults`` on a5c1dc2.
+
+- **Legal targets that do not calibrate.** The register port took every TRIM_TARGET but 0, while the model calibrates only over part of the 16-bit range. At 16384 every corner ends in fail cause 3, and depending on the corner the bandwidth falls under 4 MHz below 27712 to 29824 and exceeds 6 MHz above 42816 to 44864. The port now refuses TRIM_TARGET outside 29952 to 42752, the range that calibrates at tt, ss and ff rounded inward to a multiple of 256.
+- **Trim fail cases out of reach.** The logic bench reached fail cause 3 with TRIM_TARGET 8000 and fail cause 4 with 65000, and the port now refuses both. The trim_low case checks that 8000 is refused and 29952 taken, and then forces 8000 onto cp_trim's own target input, because no target that the port takes gives a code under 16. The trim_high case writes 42752 and holds the high trim preset at the low voltage instead of the middle one. At the middle voltage the solution would be about 62 and calibration would pass, while at the low voltage the count difference is 0 and the solution of 127 ends in cause 4. The bench passes 13 of 13 cases, and lock_window_reset is still caught by slow_slip.
+- **Pump fault at three corners.** pump_bit4_slice named bandwidth_low, a row at every corner, so the fault stage ran the model bench at tt, ss and ff again (979, 983 and 1185 s of CPU for the clean bench on 59f6815). It now names bandwidth_low_tt, a project row with the same figure and limit held at tt, and signoff runs that row alone at tt. It read 3.634 MHz against at least 4 MHz (caught), for 943 s of CPU. ``signoff run --only faults`` then began a clean run of the rows (clean-spec, from the vco bench on), which was stopped, so the other two faults were not run there.
