@@ -130,6 +130,13 @@ module mitrel_model;
         @(negedge ref_clk);
         reg_we = 1'b0;
         reg_addr = 4'd8;
+
+        // a refused write would leave the scenario on the old value unnoticed
+        #1;
+        if (reg_rdata[11]) begin
+            $display("model: register %0d refused the value %0d", addr, data);
+            $fatal(1);
+        end
     endtask
 
     task cycles(input int n);
