@@ -141,7 +141,7 @@ Address  Register     Bits                                                      
 9        CODES        [1:0] coarse, [6:2] band, [13:7] fine, [19:14] trim                read only
 =======  ===========  ==========================================================  =====  ========================================
 
-.. |trim_target_legal| replace:: not 0
+.. |trim_target_legal| replace:: 29952 to 42752
 
 Spread is refused below N = 13.0653, where the down-spread would ask the divider for ratio
 11. The output frequency is 250 MHz × (N_INT + FRAC / 2^24) with the spread off, so the
