@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
+import cyclemeas  # noqa: E402
 import loopmeas  # noqa: E402
 import trimcode  # noqa: E402
 from loopmeas import rising_edges  # noqa: E402
@@ -38,19 +39,21 @@ PHASE_STEP   = 100e-12          # reference early, so the divider starts late
 RESET_RATIO  = 20               # mash2 leaves reset at the calibration ratio
 REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
-# At the calibrated trim the loop overshoots by about 10 ps and recovers slowly,
-# so the final mean needs the run to go on well past the settling. The 250 ns
-# run of 54cec44 at tt (trim 27), cut at 180 ns, read settle_ns 105.4 against
-# 101.4, the final phase 4.8 ps lower and step_error_pct 7.40 against 6.76.
-# Cut at 160 ns it no longer settled 16 cycles before its end. The 180 ns run
-# of 881799c, with the one-run lock search, KLU and no gmin stepping, read
-# settle_ns 105.4 and step_error_pct 7.97 for 1863 s of bench CPU against 3447 s.
-STOP         = 180e-9
-OPEN_STOP    = 14e-9            # open_loop, three settled divided edges
+# The default run lasts the model's settling time from the same state, plus
+# the 16 cycles that the final mean takes and SPARE cycles, because the
+# transistor loop settled up to 4 ns after the model on 5474d94 (tt).
+STOP         = None
+SPARE        = 8
+CPU_LIMIT    = 1800             # whole bench, s
+MODEL_CYCLES = 150              # model run that sizes the transistor run
+MEAN_CYCLES  = 4096             # modulator offset averaged as in a long lock
+OPEN_STOP    = 14e-9            # open_loop of the settle bench, three settled divided edges
 OPEN_FROM    = 3e-9
 TUNE_FROM    = 1e-9
 TUNE_STOP    = 4e-9             # trim preset runs and the settle bench's tuning
 SIDE         = 20e-3            # second ring-only point, toward the target
+DRIFT_PPM    = 60               # ring drift allowed over the open-loop window
+PROBE        = "i(v.xcore.vpump)"
 PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 
 # Converged at a 2 ps maximum step: the open-loop frequency of the transistor
@@ -68,16 +71,21 @@ STEP         = 3e-12
 CPU_PER_DEVICE_STEP = 20e-6
 GMIN_SKIP    = " gminsteps=0"    # on the .options line of every deck below
 
-# Ring-alone search runs end at 2.5 ns rather than 4 ns. The ring is settled
-# to 0.05% by its fourth period, and on ebb606a at tt the mean frequency
-# over 1 to 2.5 ns was within 16 ppm of 1 to 4 ns (0.03 mV of vtune).
-SEARCH_STOP  = 2.5e-9
+# Ring-alone search runs measure from 1 ns over SEARCH_PERIODS periods of the
+# target (2.45 ns at 4.84 GHz). The ring is settled to 0.05% by its fourth
+# period, and on ebb606a at tt the mean frequency over 1 to 2.5 ns was within
+# 16 ppm of 1 to 4 ns (0.03 mV of vtune).
+SEARCH_PERIODS = 7
 
-# The lock-point run stops after the first divided edge past OPEN_FROM (5.52 ns
-# at tt, about 6.2 ns at ss). On ebb606a at tt the origin from that edge alone
-# was within 0.4 ps of the mean of three, and the ring's frequency over 3 to
-# 7 ns within 9 ppm of 3 to 16 ns, for 7/16 of the run.
-POINT_STOP   = 7e-9
+# The open-loop run covers two divided cycles after the first one, so that the
+# grid origin averages at least two settled edges and the drift is taken over
+# about 10 ns.
+OPEN_CYCLES  = 2
+
+# The held state runs with the ring and dividers in reset. From zero the pump's
+# source side stays off for about 10 ns at ff, so 40 ns are given.
+STATE_STOP   = 40e-9
+STATE_STEP   = 20e-12
 
 # block measurements that the loop-only model needs besides the open-loop points
 MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
@@ -122,6 +130,56 @@ def keep_started(items, bias, vco, parent, bias_real, vco_real):
             for index in range(0, len(kept), START_ITEMS)]
 
 
+# filter nodes, and the probe beside vctrl, that a held state moves to the control voltage
+FILTER_NODES = ("xcore.vctrl", "xcore.nz", "xcore.vtune", "xcore.pump_out")
+
+
+def read_state(path, vdd):
+    """Node voltages at the last point of a wrdata file of every vector.
+
+    Time columns, branch currents and device-internal nodes (with '#') are
+    left out.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path.name} holds no data row")
+    names, last = lines[0], lines[-1]
+    if len(last) != len(names):
+        raise BenchError(f"{path.name}: {len(last)} values under {len(names)} names")
+    values = {}
+    for name, word in zip(names, last):
+        if name == "time" or "#" in name or name.startswith("i("):
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{path.name}: {name} reads {word!r}") from None
+        if not np.isfinite(value) or abs(value) > 2 * vdd:
+            raise BenchError(f"{path.name}: {name} at {value:g} V")
+        values[name.lower()] = value
+    missing = [node for node in FILTER_NODES if node not in values]
+    if missing:
+        raise BenchError(f"{path.name} lacks {', '.join(missing)}")
+    return values
+
+
+def state_lines(values, level):
+    """.ic lines for every node of a held state, the filter moved to level.
+
+    The filter nodes keep their differences (gate leakage drops about 0.3 mV
+    across R3) and come first, on one line of their own.
+    """
+    shift = level - values["xcore.vctrl"]
+    moved = [f"v({node})={values[node] + shift:.9g}" for node in FILTER_NODES]
+    others = [f"v({node})={value:.9g}" for node, value in sorted(values.items())
+              if node not in FILTER_NODES]
+    return [".ic " + " ".join(moved)] + [".ic " + " ".join(others[index:index + START_ITEMS])
+                                         for index in range(0, len(others), START_ITEMS)]
+
+
 class Run(SpiceRun):
     def __init__(self, folder, header, netlist, standins, core, step):
         super().__init__(folder, header, netlist)
@@ -135,8 +193,9 @@ class Run(SpiceRun):
         self.stop = STOP
         self.tune_stop = TUNE_STOP
         self.open_from = OPEN_FROM
-        self.open_stop = POINT_STOP
         self.starts = {}
+        self.state = None
+        self.figures = {}
 
     def start(self, key):
         """.ic lines that start the bias cell and the ring's gate filter at DC.
@@ -154,11 +213,15 @@ class Run(SpiceRun):
         return "\n".join(lines) if lines else "* no transistor bias cell or ring to start"
 
     def set_ratio(self, ratio):
+        """Ratio and the windows that follow the target frequency."""
         self.n_int = int(np.floor(ratio))
         self.frac = int(round((ratio - self.n_int) * 2**24))
         if self.frac == 2**24:
             self.n_int, self.frac = self.n_int + 1, 0
         self.ratio = self.n_int + self.frac / 2**24
+        target = self.ratio * FREF
+        self.search_stop = TUNE_FROM + SEARCH_PERIODS / target
+        self.open_stop = WAKE + (RESET_RATIO + OPEN_CYCLES * self.ratio) / target + 1e-9
 
     def fields(self):
         values = super().fields()
@@ -183,6 +246,11 @@ class Run(SpiceRun):
         for key in START_PATHS:
             if f"@{key}@" in text and key not in more:
                 more[key] = self.start(key)
+        if "@STATE@" in text and "STATE" not in more:
+            if self.state is None:
+                raise BenchError(f"{pathlib.Path(template).name} needs the held state first")
+            level = float(more.get("VLOCK", more.get("VTUNE")))
+            more["STATE"] = "\n".join(state_lines(self.state, level))
         return super().fill(template, **more)
 
     def subcircuit(self, block):
@@ -232,6 +300,14 @@ def prepare(run):
     held = re.sub(r"(?im)^xcp\s.*$", "", core)
     held = re.sub(r"(?im)^(xfilter\s.*\s)\S+\s*$", r"\g<1>loop_filter_hold", held)
     (folder / "core_open.sp").write_text(held)
+
+    # whole loop with a 0 V ammeter between the pump and vctrl
+    probed, found = re.subn(r"(?im)^(xcp\s.*\s)vctrl(\s+\S+)\s*$", r"\g<1>pump_out\g<2>", core)
+    if found != 1:
+        raise BenchError("no single pump instance driving vctrl in the core")
+    probed = re.sub(r"(?im)^(\.ends\b.*)$", lambda match: "Vpump    pump_out  vctrl  0\n"
+                    + match[1], probed, count=1)
+    (folder / "core_probe.sp").write_text(probed)
 
 
 def code_fields(prefix, value, bits, vdd):
@@ -392,18 +468,48 @@ def ring_lock(run, coarse, band, target, middle):
     return v0 + (target - middle) / gain, gain
 
 
+def held_state(run, coarse, band, vctrl):
+    """Every node of the whole deck after STATE_STOP with the ring and dividers in reset."""
+    wave = run.folder / "state_wave.txt"
+    wave.unlink(missing_ok=True)
+    run.ngspice("loop_state.sp", "state", CORE=run.folder / "core_probe.sp", VCTRL=f"{vctrl:.6g}",
+                STATE_STEP=f"{STATE_STEP:.4g}", STATE_STOP=f"{STATE_STOP:.4g}",
+                STATE_KEEP=f"{STATE_STOP - 3 * STATE_STEP:.4g}", **setting_fields(run, coarse, band))
+    run.state = read_state(wave, run.vdd)
+    print(f"state_nodes = {len(run.state)}")
+    return run.state
+
+
+def ring_drift(edges, start):
+    """Relative change of the mean frequency from the first to the second half after start.
+
+    Both halves hold the same even number of periods, because the first
+    divider makes the ring's periods alternate.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > start]
+    half = (len(edges) - 1) // 2
+    half -= half % 2
+    if half < 4:
+        raise BenchError(f"the oscillator gave {len(edges)} edges after {start * 1e9:g} ns")
+    first = half / (edges[half] - edges[0])
+    second = half / (edges[2 * half] - edges[half])
+    return second / first - 1
+
+
 def open_point(run, coarse, band, vtune):
-    """open_loop, stopped at run.open_stop after the first settled divided edge.
+    """Open-loop run from the held state, detector off, to run.open_stop.
 
     Returns the ring's mean frequency after run.open_from, the time at which
     the first divided edge would lie on the settled grid, and the reference
-    driver's delay.
+    driver's delay. The run fails on more than DRIFT_PPM of ring drift.
     """
     name = f"open_{vtune * 1e3:.2f}mV"
-    run.ngspice("loop_open.sp", name, CORE=run.folder / "core_open.sp", VTUNE=f"{vtune:.6g}",
+    wave = run.folder / "idle_wave.txt"
+    wave.unlink(missing_ok=True)
+    run.ngspice("loop_idle.sp", name, CORE=run.folder / "core_probe.sp", VTUNE=f"{vtune:.6g}",
                 STOP=f"{run.open_stop:.4g}", REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}",
                 REF_PERIOD=f"{1 / FREF:.4g}", **setting_fields(run, coarse, band))
-    wave = run.folder / "open_wave.txt"
     if not wave.exists():
         raise BenchError(f"{name} wrote no waveform")
     kept = run.folder / f"{name}.txt"
@@ -412,6 +518,11 @@ def open_point(run, coarse, band, vtune):
     time, half = table[:, 0], run.vdd / 2
 
     fvco = mean_frequency(run, kept, run.open_from, name)
+    drift = ring_drift(rising_edges(time, table[:, 1], half), run.open_from)
+    print(f"open_drift_ppm = {drift * 1e6:.1f}")
+    if abs(drift) > DRIFT_PPM * 1e-6:
+        raise BenchError(f"{name}: the ring drifts by {drift * 1e6:.1f} ppm from "
+                         f"{run.open_from * 1e9:g} to {run.open_stop * 1e9:.4g} ns")
     divided = rising_edges(time, table[:, 2], half)
     source = rising_edges(time, table[:, 3], half)
     ref = rising_edges(time, table[:, 4], half)
@@ -422,19 +533,21 @@ def open_point(run, coarse, band, vtune):
     ratios = modulator_ratios(len(divided), run.n_int, run.frac)
     lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
     settled = divided > run.open_from
-    if not settled.any():
-        raise BenchError(f"{name}: no divided edge between {run.open_from * 1e9:g} and "
-                         f"{run.open_stop * 1e9:g} ns")
+    if np.count_nonzero(settled) < OPEN_CYCLES:
+        raise BenchError(f"{name}: fewer than {OPEN_CYCLES} divided edges between "
+                         f"{run.open_from * 1e9:g} and {run.open_stop * 1e9:.4g} ns")
     return fvco, float(np.mean(divided[settled] - lag[settled])), ref[0] - source[0]
 
 
-def lock_point(run, target, setting=None):
+def lock_point(run, target, setting=None, calibrate=None):
     """Codes, lock voltage and the open-loop state there, with the counts printed.
 
     The whole-deck ring runs a few tens to hundreds of ppm off the ring alone,
     so the one open-loop run at the ring's lock voltage is used to move that
     voltage by the ring's local gain. The state's two points lie on that gain
-    line through the open-loop point, for the model's tuning.
+    line through the open-loop point, for the model's tuning. calibrate, if
+    given, sets the trim code from the chosen setting before the held state
+    is taken.
     """
     if setting:
         coarse, band = setting
@@ -447,6 +560,9 @@ def lock_point(run, target, setting=None):
     print(f"coarse = {coarse}")
     print(f"band = {band}")
 
+    if calibrate:
+        calibrate(run, coarse, band)
+    held_state(run, coarse, band, vring)
     fvco, origin, ref_delay = open_point(run, coarse, band, vring)
     vlock = vring + (target - fvco) / gain
     print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
@@ -532,6 +648,33 @@ def loop_run(run, coarse, band, vlock, origin, ref_delay):
     return wave
 
 
+def reference_start(run, origin, ref_delay):
+    """Start of the reference pulse and its first mid-rail edge at ref.
+
+    Every settled divided edge of the open-loop run at vlock falls on
+    origin + k/fref plus the modulator's own offset. In lock the reference
+    sits on the mean of that offset, so it is laid there, less the step.
+    """
+    edge = origin + locked_offset(MEAN_CYCLES, run.n_int, run.frac) - run.phase_step
+    delay = edge - ref_delay - REF_EDGE / 2
+    if delay < 20e-12:
+        raise BenchError(f"the first divided edge at {origin * 1e12:.0f} ps leaves no room "
+                         "for the reference ahead of it")
+    return delay, edge
+
+
+def closed_run(run, coarse, band, vlock, origin, ref_delay):
+    delay, _ = reference_start(run, origin, ref_delay)
+    run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
+                VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
+                REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
+                PROBE=PROBE, **setting_fields(run, coarse, band))
+    wave = run.folder / "loop_wave.txt"
+    if not wave.exists() or wave.stat().st_size == 0:
+        raise BenchError("the loop run wrote no waveform")
+    return wave
+
+
 def measure(run, wave):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "loopmeas.py"), str(wave),
                            "--vdd", f"{run.vdd:g}", "--ratio", f"{run.ratio:.10g}",
@@ -543,10 +686,21 @@ def measure(run, wave):
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
         figures[name.strip()] = float(value)
+    run.figures = figures
     if "static_phase_ps" in figures:
         print(f"static phase: {figures['static_phase_ps']:.1f} ps in the loop, "
               f"{PUMP_OFFSET * 1e12:.1f} ps from the pump_lock bench at tt")
     return done.returncode
+
+
+def signs(run, wave):
+    """Locked cycles and their sign errors, from the settling time that loopmeas prints."""
+    if "settle_ns" not in run.figures:
+        raise BenchError("no settling time, so no locked cycles to judge")
+    figures = cyclemeas.lock_signs(loopmeas.read_wrdata(wave), run.vdd, FREF, PROBE,
+                                   run.figures["settle_ns"] * 1e-9)
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 # -----------------------------------------------------------------------------
@@ -562,8 +716,8 @@ def load_fit():
     return modelbench, modelfit, model_run
 
 
-def model_compare(run, state, wave):
-    """Runs the loop-only model from the transistor run's start and prints step_error_pct.
+def model_response(run, state, ref_t0, cycles):
+    """Corrected phase and ratios of the loop-only model from the transistor run's start.
 
     The model's ring runs settled from the start, so its first divided edge is
     placed at the grid origin of the open-loop run rather than where the
@@ -571,11 +725,6 @@ def model_compare(run, state, wave):
     state's trim code.
     """
     modelbench, modelfit, model_run = load_fit()
-
-    # transistor response and its reference
-    waves = loopmeas.read_wrdata(wave)
-    ref_edges = rising_edges(waves["time"], loopmeas.pick_column(waves, "v(ref)"), run.vdd / 2)
-    _, corrected, ratios = loopmeas.corrected_phase(waves, run.vdd, run.ratio, FREF)
 
     # The model's tuning line runs through the open-loop point at the ring's
     # local gain, so the model starts at the transistors' lock frequency.
@@ -596,8 +745,8 @@ def model_compare(run, state, wave):
         "n_int": run.n_int, "frac": run.frac,
         "vctrl": f"{state['vlock']:.6f}", "nz": f"{state['vlock']:.6f}",
         "vtune": f"{state['vlock']:.6f}",
-        "t_div0_ns": f"{state['origin'] * 1e9:.6f}", "ref_t0_ns": f"{ref_edges[0] * 1e9:.6f}",
-        "cycles": len(corrected),
+        "t_div0_ns": f"{state['origin'] * 1e9:.6f}", "ref_t0_ns": f"{ref_t0 * 1e9:.6f}",
+        "cycles": cycles,
     }
     try:
         result = model_run.run(run.folder / "model", "loop", params, plusargs=plusargs,
@@ -605,14 +754,40 @@ def model_compare(run, state, wave):
     except model_run.ModelError as error:
         raise BenchError(f"model: {error}")
     run.cpu += result["cpu_s"]
+    return loopmeas.model_corrected(result["files"]["div.txt"], run.ratio, FREF)
 
-    model, model_ratios = loopmeas.model_corrected(result["files"]["div.txt"], run.ratio, FREF)
+
+def run_length(model, ref_t0):
+    """Model settling time from the same state, and the run that covers it.
+
+    The run ends TAIL + SPARE reference cycles after the model settles.
+    """
+    times = ref_t0 + np.arange(len(model)) / FREF
+    settle, _ = loopmeas.settle_time(times, model, 20e-12)
+    if settle is None:
+        raise BenchError(f"the model did not settle within {len(model)} cycles")
+    return settle, settle + (loopmeas.TAIL + SPARE) / FREF
+
+
+def compare(run, wave, model, model_ratios):
+    """step_error_pct of the transistor run against the model's response."""
+    waves = loopmeas.read_wrdata(wave)
+    _, corrected, ratios = loopmeas.corrected_phase(waves, run.vdd, run.ratio, FREF)
     common = min(len(ratios), len(model_ratios)) - 1
     if not np.array_equal(ratios[:common], model_ratios[:common]):
         raise BenchError("the model's modulator sequence differs from the transistor run's")
     error = loopmeas.step_error(corrected, model, run.phase_step)
     print(f"model_edges = {len(corrected)}")
     print(f"step_error_pct = {100 * error:.2f}")
+
+
+def model_compare(run, state, wave):
+    """Runs the loop-only model from the transistor run's start and prints step_error_pct."""
+    waves = loopmeas.read_wrdata(wave)
+    ref_edges = rising_edges(waves["time"], loopmeas.pick_column(waves, "v(ref)"), run.vdd / 2)
+    _, corrected, _ = loopmeas.corrected_phase(waves, run.vdd, run.ratio, FREF)
+    model, model_ratios = model_response(run, state, ref_edges[0], len(corrected))
+    compare(run, wave, model, model_ratios)
 
 
 # -----------------------------------------------------------------------------
@@ -630,8 +805,7 @@ def trim_presets(run):
     """The low and high trim presets of the filter at the corner.
 
     Only the preset half of the model bench's preset deck runs here. Its
-    leakage half runs with the model's block measurements after the loop
-    run, so that a failure there leaves the loop's own figures standing.
+    leakage half runs with the model's block measurements.
     """
     modelbench, _, _ = load_fit()
     log = run.ngspice("model_preset.sp", "trim_preset", PART=2, SHUNT="1e13")
@@ -713,7 +887,8 @@ def main():
                         help="comma-separated blocks replaced by their benches/standins.sp models")
     parser.add_argument("--core", default=str(ROOT / "circuits" / "mitrel_core.sp"))
     parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
-    parser.add_argument("--stop", type=float, default=STOP * 1e9, help="loop run length in ns")
+    parser.add_argument("--stop", type=float,
+                        help="loop run length in ns (default: from the model's settling)")
     parser.add_argument("--ratio", type=float, default=RATIO, help="mean division ratio N")
     parser.add_argument("--trim", type=int,
                         help="pump trim code (default: the code calibration picks)")
@@ -746,11 +921,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     run = Run(folder, pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(),
               standins, pathlib.Path(args.core).resolve(), args.step * 1e-12)
-    run.stop = args.stop * 1e-9
     run.set_ratio(args.ratio)
     run.phase_step = args.phase_step * 1e-12
     target = run.ratio * FREF
     state_file = folder / "loop_state.json"
+    status = 1
 
     try:
         if args.reuse:
@@ -759,18 +934,21 @@ def main():
             run.trim = state["trim"]
             run.phase_step = state["phase_step"]
             wave = folder / "loop_wave.txt"
+            status = measure(run, wave)
+            model_compare(run, state, wave)
         else:
             prepare(run)
-            run.tune_stop = SEARCH_STOP
+            run.tune_stop = run.search_stop
             setting = tuple(int(word) for word in args.setting.split(",")) if args.setting else None
-            state = lock_point(run, target, setting)
 
             # the code calibration picks, unless one is given
             if args.trim is None:
-                preset_trim(run, state["coarse"], state["band"])
+                calibrate = preset_trim
             else:
+                calibrate = None
                 run.trim = args.trim
                 print(f"trim_code = {run.trim}")
+            state = lock_point(run, target, setting, calibrate)
             state["trim"] = run.trim
             state_file.write_text(json.dumps(state, indent=1) + "\n")
             sys.stdout.flush()
@@ -778,6 +956,15 @@ def main():
                 print(f"cpu_s = {run.cpu:.1f}")
                 print(f"step_ps = {args.step:g}")
                 return 0
+
+            # model from the same state, which sizes the run
+            _, ref_t0 = reference_start(run, state["origin"], state["ref_delay"])
+            model, model_ratios = model_response(run, state, ref_t0, MODEL_CYCLES)
+            model_settle, run.stop = run_length(model, ref_t0)
+            if args.stop:
+                run.stop = args.stop * 1e-9
+            print(f"model_settle_ns = {model_settle * 1e9:.2f}")
+            print(f"run_ns = {run.stop * 1e9:.2f}")
 
             # the reference driver and the five bridge buffers sit outside the core
             files = [run.netlist, BENCHES / "standins.sp", run.folder / "kitcells.sp",
@@ -788,17 +975,20 @@ def main():
             print(f"loop_devices = {devices}")
             print(f"loop_cpu_estimate_s = {estimate:.0f}")
             sys.stdout.flush()
+            if run.cpu + estimate > CPU_LIMIT:
+                raise BenchError(f"the run would take about {run.cpu + estimate:.0f} s of CPU, "
+                                 f"over {CPU_LIMIT} s")
 
-            wave = loop_run(run, state["coarse"], state["band"], state["vlock"], state["origin"],
-                            state["ref_delay"])
-        status = measure(run, wave)
-        sys.stdout.flush()
-        model_compare(run, state, wave)
+            wave = closed_run(run, state["coarse"], state["band"], state["vlock"],
+                              state["origin"], state["ref_delay"])
+            status = measure(run, wave)
+            sys.stdout.flush()
+            compare(run, wave, model, model_ratios)
+        signs(run, wave)
     except (BenchError, loopmeas.MeasureError, loopmeas.WaveformError,
             subprocess.CalledProcessError, OSError, ValueError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)
-        print(f"cpu_s = {run.cpu:.1f}")
-        return 1
+        status = 1
 
     print(f"cpu_s = {run.cpu:.1f}")
     print(f"step_ps = {args.step:g}")

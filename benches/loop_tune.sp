@@ -50,14 +50,14 @@ Cw_qb1   qb1      0  {1f*wire_scale}
 * -----------------------------------------------------------------------------
 @START@
 
-* Gate-only sources carry picoamps, near the default abstol. Two loop runs
-* collapsed the time step with trouble at such a source's branch (vref at
-* 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
-* Gmin stepping fails at tt and spends about 2600 iterations before source
-* stepping finds the operating point, so it is skipped. The bench runs the
-* deck again with gmin stepping if source stepping fails.
-.options abstol=1e-10 itl4=30 klu gminsteps=0
-.tran @STEP@ @TUNE_STOP@ 0 @STEP@
+* Gate-only sources carry picoamps, near the default abstol, so abstol is
+* raised and more iterations are allowed.
+* The run starts with uic and the ring disabled, because the operating point
+* fails at ff and -40 C at coarse 01 with gmin and source stepping. The bias
+* cell and the gate filter start from their own operating point above, and
+* every other node from 0 V.
+.options abstol=1e-10 itl4=30 klu
+.tran @STEP@ @TUNE_STOP@ 0 @STEP@ uic
 .save v(out)
 
 .control

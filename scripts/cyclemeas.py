@@ -33,6 +33,11 @@ CYCLES     = 10
 BAND       = 30e-12
 MIN_JUDGED = 5
 
+# Locked cycles of a whole loop run are judged about the run's mean offset,
+# where the charges balance, so the dead band is narrower.
+LOCK_BAND   = 10e-12
+LOCK_JUDGED = 8
+
 
 # -----------------------------------------------------------------------------
 # Charge and sign
@@ -71,6 +76,48 @@ def charge_line(phases, charges):
         raise MeasureError("every cycle has the same phase, so no slope can be fitted")
     slope, intercept = np.polyfit(phases, np.asarray(charges, dtype=float), 1)
     return float(slope), float(-intercept / slope) if slope != 0 else float("nan")
+
+
+def locked_signs(phases, charges, band=LOCK_BAND, least=LOCK_JUDGED):
+    """Judged and wrong cycles of a locked run, each phase taken less the run's mean.
+
+    In lock the divided edge sits a few picoseconds from the reference edge,
+    where up and dn balance, so a cycle's correction is judged against its
+    edge difference less that mean offset. Returns the offset, the judged
+    cycles and the wrong ones.
+    """
+    phases = np.asarray(phases, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if phases.ndim != 1 or phases.shape != charges.shape or len(phases) == 0:
+        raise MeasureError(f"{phases.size} phases against {charges.size} charges")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a phase or charge is not finite")
+    offset = float(np.mean(phases))
+    judged, wrong = judge_signs(phases - offset, charges, band)
+    if np.count_nonzero(judged) < least:
+        raise MeasureError(f"only {np.count_nonzero(judged)} locked cycles lie {band * 1e12:g} ps "
+                           f"or more from the mean offset, at least {least} are needed")
+    return offset, judged, wrong
+
+
+def lock_signs(waves, vdd, fref, probe, settle, band=LOCK_BAND, least=LOCK_JUDGED,
+               ref="v(ref)", div="v(div_clk)"):
+    """Sign figures of the cycles from settle on, whose charge window lies inside the run."""
+    time = next(iter(waves.values()))
+    period = 1.0 / fref
+    ref_edges = rising_edges(time, pick_column(waves, ref), vdd / 2)
+    div_edges = rising_edges(time, pick_column(waves, div), vdd / 2)
+    phases, ref_times = phase_errors(div_edges, ref_edges, period)
+    locked = ref_times >= settle
+    inside = locked & (ref_times + 3 * period / 4 <= time[-1])
+    charges = net_charges(time, pick_column(waves, probe), ref_times[inside], period)
+    offset, judged, wrong = locked_signs(phases[inside], charges, band, least)
+    return {
+        "locked_cycles":    int(np.count_nonzero(locked)),
+        "sign_errors":      int(np.count_nonzero(wrong)),
+        "sign_judged":      int(np.count_nonzero(judged)),
+        "locked_offset_ps": offset * 1e12,
+    }
 
 
 # -----------------------------------------------------------------------------
