@@ -83,9 +83,11 @@ SEARCH_PERIODS = 7
 OPEN_CYCLES  = 2
 
 # The held state runs with the ring and dividers in reset. From zero the pump's
-# source side stays off for about 10 ns at ff, so 40 ns are given.
-STATE_STOP   = 40e-9
-STATE_STEP   = 20e-12
+# source side stays off for about 10 ns at ff, so 24 ns are given. At a 20 ps
+# maximum step the start from zero stopped with "timestep too small" at 165 ps
+# (tt and ff), at 6 ps it ran through (tt, 47 s for 20 ns).
+STATE_STOP   = 24e-9
+STATE_STEP   = 5e-12
 
 # block measurements that the loop-only model needs besides the open-loop points
 MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
@@ -133,6 +135,11 @@ def keep_started(items, bias, vco, parent, bias_real, vco_real):
 # filter nodes, and the probe beside vctrl, that a held state moves to the control voltage
 FILTER_NODES = ("xcore.vctrl", "xcore.nz", "xcore.vtune", "xcore.pump_out")
 
+# Nodes set by a source of the deck get no .ic. rst_n feeds only a bridge, so
+# under KLU it has no diagonal element to hold an .ic, and the run stopped
+# with "out of memory".
+SOURCE_NODES = re.compile(r"^(on|off|wake|rst_n|coarse\d|band\d|fine\d|trim\d)$")
+
 
 def read_state(path, vdd):
     """Node voltages at the last point of a wrdata file of every vector.
@@ -151,7 +158,7 @@ def read_state(path, vdd):
         raise BenchError(f"{path.name}: {len(last)} values under {len(names)} names")
     values = {}
     for name, word in zip(names, last):
-        if name == "time" or "#" in name or name.startswith("i("):
+        if name == "time" or "#" in name or name.startswith("i(") or SOURCE_NODES.match(name):
             continue
         try:
             value = float(word)

@@ -26,12 +26,15 @@ def main(argv=None):
     parser.add_argument("--band",  type=float, default=20e-12)
     parser.add_argument("--model", help="the loop-only model's div.txt "
                                         "(default: model/div.txt beside the wave, if there)")
+    parser.add_argument("--corner", required=True, help="corner of the run (tt, ss, ff)")
     parser.add_argument("--revision", required=True,
                         help="revision of the run that wrote the wave (git rev-parse --short)")
     parser.add_argument("--title")
     args = parser.parse_args(argv)
     if not args.revision.strip():
         parser.error("the revision must not be empty")
+    if not args.corner.strip():
+        parser.error("the corner must not be empty")
 
     waves = loopmeas.read_wrdata(args.wave)
     time = next(iter(waves.values()))
@@ -77,8 +80,9 @@ def main(argv=None):
                      label=f"settled at {settle * 1e9:.0f} ns")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("phase error (ps)")
-    title = args.title or ("Loop bench at tt, schematic" if model is None else
-                           "Loop bench at tt, schematic and loop-only model")
+    corner = args.corner.strip()
+    title = args.title or (f"Loop bench at {corner}, schematic" if model is None else
+                           f"Loop bench at {corner}, schematic and loop-only model")
     title = f"{title}, revision {args.revision.strip()}"
     axis.set_title(title, fontsize=10)
     axis.grid(alpha=0.3)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import cyclemeas  # noqa: E402
 from loopmeas import MeasureError  # noqa: E402
+from wrdata import WaveformError, read_wrdata  # noqa: E402
 
 VDD     = 0.7
 FREF    = 250e6
@@ -264,3 +265,84 @@ def test_cli_missing_probe(tmp_path):
     done = run_cli(path)
     assert done.returncode == 1
     assert "no column" in done.stderr
+
+
+# -----------------------------------------------------------------------------
+# Locked cycles about their mean offset
+# -----------------------------------------------------------------------------
+
+OFFSET  = -32e-12
+SWING   = np.array([20, -20, 35, -25, 15, -40, 25, -15, 30, -20, -5]) * 1e-12
+
+
+def locked(flip=()):
+    """Locked run: phases about OFFSET, zero charge at OFFSET."""
+    return build(phases=OFFSET + SWING, shift=OFFSET, flip=flip)
+
+
+def lock_signs(waves, settle=0.0, **options):
+    return cyclemeas.lock_signs(waves, VDD, FREF, PROBE, settle, **options)
+
+
+def test_locked_run_judged_about_its_offset():
+    figures = lock_signs(locked())
+    assert figures["sign_errors"] == 0
+    assert figures["locked_offset_ps"] == pytest.approx(OFFSET * 1e12, abs=0.05)
+    assert figures["locked_cycles"] == 11
+    assert figures["sign_judged"] == 10
+
+
+def test_locked_run_about_zero_would_be_wrong():
+    # every phase is negative, so judged about zero the lagging cycles look wrong
+    phases = OFFSET + SWING
+    judged, wrong = cyclemeas.judge_signs(phases[:10], np.sign(SWING[:10]), band=10e-12)
+    assert np.count_nonzero(wrong) == 2
+
+
+@pytest.mark.parametrize("cycle, order", [(0, "lag"), (1, "lead"), (5, "lead"), (8, "lag")])
+def test_locked_flip_in_either_order(cycle, order):
+    assert (SWING[cycle] > 0) == (order == "lag")
+    figures = lock_signs(locked(flip=[cycle]))
+    assert figures["sign_errors"] == 1
+
+
+def test_locked_known_answer_both_orders():
+    offset, judged, wrong = cyclemeas.locked_signs(
+        np.array([-10, -50, -30, -25, -45]) * 1e-12, np.array([1, -1, 1, -1, 1]) * 1e-15,
+        band=10e-12, least=3)
+    assert offset == pytest.approx(-32e-12)
+    assert judged.tolist() == [True, True, False, False, True]
+    assert wrong.tolist() == [False, False, False, False, True]
+
+
+def test_locked_cycles_start_at_settle():
+    figures = lock_signs(locked(), settle=START + 4.5 * T_REF, least=4)
+    assert figures["locked_cycles"] == 6
+
+
+def test_locked_too_few_judged_fails():
+    with pytest.raises(MeasureError, match="locked cycles lie"):
+        lock_signs(locked(), settle=START + 7.5 * T_REF)
+
+
+@pytest.mark.parametrize("phases, charges", [
+    ([10e-12, -10e-12], [1e-15]),
+    ([], []),
+    ([10e-12, float("nan"), -30e-12], [1e-15, 1e-15, -1e-15]),
+    ([10e-12, 20e-12, -30e-12], [1e-15, float("inf"), -1e-15]),
+])
+def test_locked_garbled_input(phases, charges):
+    with pytest.raises(MeasureError):
+        cyclemeas.locked_signs(phases, charges, least=1)
+
+
+def test_locked_garbled_file():
+    with pytest.raises(WaveformError):
+        lock_signs(read_wrdata(CASES / "cycles_garbled.txt"))
+
+
+def test_locked_missing_probe():
+    waves = locked()
+    del waves[PROBE]
+    with pytest.raises(MeasureError, match="no column"):
+        lock_signs(waves)

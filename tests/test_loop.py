@@ -158,3 +158,61 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(BenchError):
         run.run_deck(deck)
     assert len(decks) == 1
+
+
+# -----------------------------------------------------------------------------
+# Held state and ring drift
+# -----------------------------------------------------------------------------
+
+STATE_HEADER = (" time xcore.vctrl xcore.nz xcore.vtune xcore.pump_out xcore.xbias.vbn rst_n "
+                "n.xcore.xbias.nina#di time vdd#branch vdd\n")
+
+
+def test_state_read_at_last_point(tmp_path):
+    path = tmp_path / "state_wave.txt"
+    path.write_text(STATE_HEADER
+                    + " 1e-9 0.1 0.1 0.1 0.1 0.2 0.7 0.3 1e-9 -1e-4 0.7\n"
+                    + " 2e-9 0.35 0.3502 0.3497 0.35 0.31 0.7 0.3 2e-9 -1e-4 0.7\n")
+    values = loop.read_state(path, 0.7)
+    assert values == {"xcore.vctrl": 0.35, "xcore.nz": 0.3502, "xcore.vtune": 0.3497,
+                      "xcore.pump_out": 0.35, "xcore.xbias.vbn": 0.31, "vdd": 0.7}
+
+
+@pytest.mark.parametrize("row", [" 2e-9 0.35 0.35 0.35 0.35 oops 0.7 0.3 2e-9 -1e-4 0.7\n",
+                                 " 2e-9 0.35 0.35 0.35 0.35 nan 0.7 0.3 2e-9 -1e-4 0.7\n",
+                                 " 2e-9 0.35 0.35 0.35 0.35 0.31 0.7 0.3 2e-9 -1e-4\n",
+                                 ""])
+def test_state_garbled(tmp_path, row):
+    path = tmp_path / "state_wave.txt"
+    path.write_text(STATE_HEADER + row)
+    with pytest.raises(BenchError):
+        loop.read_state(path, 0.7)
+
+
+def test_state_needs_filter_nodes(tmp_path):
+    path = tmp_path / "state_wave.txt"
+    path.write_text(" time xcore.vctrl vdd\n 1e-9 0.35 0.7\n")
+    with pytest.raises(BenchError, match="lacks"):
+        loop.read_state(path, 0.7)
+
+
+def test_state_lines_move_filter():
+    values = {"xcore.vctrl": 0.35, "xcore.nz": 0.3502, "xcore.vtune": 0.3497,
+              "xcore.pump_out": 0.35, "vdd": 0.7, "xcore.xbias.vbn": 0.31}
+    lines = loop.state_lines(values, 0.36)
+    assert lines[0] == (".ic v(xcore.vctrl)=0.36 v(xcore.nz)=0.3602 v(xcore.vtune)=0.3597 "
+                        "v(xcore.pump_out)=0.36")
+    assert lines[1] == ".ic v(vdd)=0.7 v(xcore.xbias.vbn)=0.31"
+
+
+def test_ring_drift_of_steady_and_slowing_ring():
+    periods = np.tile([190e-12, 210e-12], 30)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    assert loop.ring_drift(edges, -1e-12) == pytest.approx(0.0, abs=1e-12)
+    slowing = np.concatenate(([0.0], np.cumsum(periods * (1 + 1e-6 * np.arange(60)))))
+    assert loop.ring_drift(slowing, -1e-12) == pytest.approx(-30e-6, rel=0.05)
+
+
+def test_ring_drift_needs_edges():
+    with pytest.raises(BenchError):
+        loop.ring_drift(200e-12 * np.arange(8), 0.0)

@@ -34,15 +34,17 @@ def titles(monkeypatch):
     return seen
 
 
-def test_title_names_schematic_and_revision(wave, tmp_path, titles):
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_title_names_corner_and_revision(wave, tmp_path, titles, corner):
     png = tmp_path / "lock.png"
-    assert plot_lock.main([str(wave), str(png), "--revision", "abc1234"]) == 0
+    assert plot_lock.main([str(wave), str(png), "--corner", corner, "--revision", "abc1234"]) == 0
     assert png.stat().st_size > 0
-    assert titles == ["Loop bench at tt, schematic, revision abc1234"]
+    assert titles == [f"Loop bench at {corner}, schematic, revision abc1234"]
 
 
-@pytest.mark.parametrize("extra", [[], ["--revision", " "]])
-def test_revision_required(wave, tmp_path, extra):
+@pytest.mark.parametrize("extra", [[], ["--revision", " "], ["--corner", " ", "--revision", "abc1234"],
+                                   ["--revision", "abc1234"]])
+def test_corner_and_revision_required(wave, tmp_path, extra):
     with pytest.raises(SystemExit):
         plot_lock.main([str(wave), str(tmp_path / "lock.png"), *extra])
 
@@ -51,4 +53,5 @@ def test_garbled_wave_fails(tmp_path):
     garbled = tmp_path / "loop_wave.txt"
     garbled.write_text("time v(ref)\n1e-9 oops\n")
     with pytest.raises(plot_lock.loopmeas.WaveformError):
-        plot_lock.main([str(garbled), str(tmp_path / "lock.png"), "--revision", "abc1234"])
+        plot_lock.main([str(garbled), str(tmp_path / "lock.png"), "--corner", "tt",
+                        "--revision", "abc1234"])
