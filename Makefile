@@ -53,9 +53,9 @@ signoff:
 
 # closed loop at the typical corner, with the lock transient drawn
 lock: setup build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/mitrel.sim.loop/spec/loop/tt/loop_wave.txt doc/figures/lock_tt.png \
-	    --revision $$(git rev-parse --short HEAD)
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/lock/tt
+	$(PYTHON) scripts/plot_lock.py $(BUILD)/lock/tt/spec/loop/tt/loop_wave.txt doc/figures/lock_tt.png \
+	    --vdd 0.70 --corner tt --revision $$(git rev-parse --short HEAD)
 
 # block benches at the typical corner
 benches:
@@ -80,7 +80,41 @@ REPORT_JOBS    ?= 4
 WIRELOAD_ARGS  ?=
 CROSSINGS_ARGS ?=
 
-.PHONY: wireload crossings
+LOCK_CORNERS   := tt ss ff
+VDD_tt         := 0.70
+VDD_ss         := 0.665
+VDD_ff         := 0.735
+RANGE_RUNS     := $(foreach corner,$(LOCK_CORNERS),loop_low/$(corner) loop_high/$(corner))
+
+.PHONY: wireload crossings lock-corners loop-range settle cycles
+
+# closed loop at every corner, each lock transient drawn
+lock-corners: setup build
+	$(MAKE) -j $(REPORT_JOBS) $(addprefix $(BUILD)/lock/,$(addsuffix /figure,$(LOCK_CORNERS)))
+
+$(BUILD)/lock/%/figure:
+	$(SIGNOFF) sim $(CONFIG) loop --corner $* --out $(BUILD)/lock/$*
+	$(PYTHON) scripts/plot_lock.py $(BUILD)/lock/$*/spec/loop/$*/loop_wave.txt doc/figures/lock_$*.png \
+	    --vdd $(VDD_$*) --corner $* --revision $$(git rev-parse --short HEAD)
+
+# loop bench at N = 13.53 and 20.0 at every corner, figures in build/loop_range/*.log
+loop-range: setup build
+	$(MAKE) -k -j $(REPORT_JOBS) $(addprefix $(BUILD)/loop_range/,$(addsuffix .log,$(subst /,_,$(RANGE_RUNS))))
+
+$(BUILD)/loop_range/%.log:
+	mkdir -p $(BUILD)/loop_range
+	bench=$$(echo $* | sed 's/_[a-z]*$$//'); corner=$$(echo $* | sed 's/.*_//'); \
+	$(SIGNOFF) sim signoff/loop_range.toml $$bench --corner $$corner --out $(BUILD)/loop_range/$* > $@.part 2>&1; \
+	status=$$?; mv $@.part $@; exit $$status
+
+# two-run benches of the first loop, by corner (CORNER=ff)
+CORNER ?= tt
+
+settle: setup build
+	$(SIGNOFF) sim signoff/settle.toml settle --corner $(CORNER) --out $(BUILD)/settle/$(CORNER)
+
+cycles: setup build
+	$(SIGNOFF) sim signoff/cycles.toml cycles --corner $(CORNER) --out $(BUILD)/cycles/$(CORNER)
 
 # row benches at wire_scale 2 against the last whole run
 wireload:

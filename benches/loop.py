@@ -83,11 +83,12 @@ SEARCH_PERIODS = 7
 OPEN_CYCLES  = 2
 
 # The held state runs with the ring and dividers in reset. From zero the pump's
-# source side stays off for about 10 ns at ff, so 24 ns are given. At a 20 ps
-# maximum step the start from zero stopped with "timestep too small" at 165 ps
-# (tt and ff), at 6 ps it ran through (tt, 47 s for 20 ns).
-STATE_STOP   = 24e-9
-STATE_STEP   = 5e-12
+# source side stays off for about 10 ns at ff, so 16 ns are given. The start
+# from zero stopped with "timestep too small" where mash2 leaves reset, at a
+# 20 ps maximum step at tt (165 ps) and at 5 ps at ff (20 ps). At 2 ps it ran
+# through at ff.
+STATE_STOP   = 16e-9
+STATE_STEP   = 2e-12
 
 # block measurements that the loop-only model needs besides the open-loop points
 MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
