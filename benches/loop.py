@@ -317,6 +317,13 @@ def prepare(run):
                     + match[1], probed, count=1)
     (folder / "core_probe.sp").write_text(probed)
 
+    # The open loop holds vtune by a source. Left free, R3 and C3 (13 ns)
+    # relax the kick that the ring's start gives vtune, which moved the ring
+    # by -128 ppm over 3 to 13 ns at tt.
+    idle = re.sub(r"(?im)^(\.ends\b.*)$", lambda match: "Vhold    vtune  vss  {vhold}\n"
+                  + match[1], probed, count=1)
+    (folder / "core_idle.sp").write_text(idle)
+
 
 def code_fields(prefix, value, bits, vdd):
     return {f"{prefix}{k}": (vdd if value >> k & 1 else 0) for k in range(bits)}
@@ -515,7 +522,7 @@ def open_point(run, coarse, band, vtune):
     name = f"open_{vtune * 1e3:.2f}mV"
     wave = run.folder / "idle_wave.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("loop_idle.sp", name, CORE=run.folder / "core_probe.sp", VTUNE=f"{vtune:.6g}",
+    run.ngspice("loop_idle.sp", name, CORE=run.folder / "core_idle.sp", VTUNE=f"{vtune:.6g}",
                 STOP=f"{run.open_stop:.4g}", REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}",
                 REF_PERIOD=f"{1 / FREF:.4g}", **setting_fields(run, coarse, band))
     if not wave.exists():
@@ -777,9 +784,17 @@ def run_length(model, ref_t0):
     return settle, settle + (loopmeas.TAIL + SPARE) / FREF
 
 
-def compare(run, wave, model, model_ratios):
-    """step_error_pct of the transistor run against the model's response."""
+def compare(run, wave, model, model_ratios, ref_t0=None):
+    """step_error_pct of the transistor run against the model's response.
+
+    ref_t0, if given, is where the model placed the first reference edge,
+    which is printed against the transistor run's own.
+    """
     waves = loopmeas.read_wrdata(wave)
+    if ref_t0 is not None:
+        ref_edges = rising_edges(waves["time"], loopmeas.pick_column(waves, "v(ref)"),
+                                 run.vdd / 2)
+        print(f"model_ref_offset_ps = {(ref_t0 - ref_edges[0]) * 1e12:.2f}")
     _, corrected, ratios = loopmeas.corrected_phase(waves, run.vdd, run.ratio, FREF)
     common = min(len(ratios), len(model_ratios)) - 1
     if not np.array_equal(ratios[:common], model_ratios[:common]):
@@ -991,7 +1006,7 @@ def main():
                               state["origin"], state["ref_delay"])
             status = measure(run, wave)
             sys.stdout.flush()
-            compare(run, wave, model, model_ratios)
+            compare(run, wave, model, model_ratios, ref_t0)
         signs(run, wave)
     except (BenchError, loopmeas.MeasureError, loopmeas.WaveformError,
             subprocess.CalledProcessError, OSError, ValueError, KeyError) as error:

@@ -2,8 +2,8 @@ Mitrel loop bench: ring and dividers running with the detector off
 * =============================================================================
 * loop_idle.sp  Open loop from the held state at a fixed control voltage
 * =============================================================================
-* Fields between @ signs are filled in by benches/loop.py. The filter holds
-* the control voltage on its own capacitors, since the pump stays idle.
+* Fields between @ signs are filled in by benches/loop.py. The core copy
+* holds vtune at vhold by a source.
 
 .include @HEADER@
 .include @NETLIST@
@@ -11,6 +11,7 @@ Mitrel loop bench: ring and dividers running with the detector off
 .include @KITCELLS@
 .include @CORE@
 .include @MASH2@
+.param vhold=@VTUNE@
 
 * -----------------------------------------------------------------------------
 * Supplies and settings
