@@ -202,3 +202,13 @@ The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulate
 ----------------------------------------
 
 The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate bench at ff with doubled wires: "measure w1 found nothing", so gate_runts, gate_edge and gate_duty had no figure there. The deck measured each pulse's crossing of vdd/2 from its crossing of vdd/4 onward. At the opening edge near 79.3 ns out crossed vdd/4 at 79.3451 ns and vdd/2 about 1.9 ps later, both between the time points at 79.345 ns (0.177 V) and 79.347 ns (0.368 V) of the 2 ps step (the old measure run again on the netlist of that run, with out written out). ngspice starts such a measure at the first time point after its start, which was already above vdd/2, so it found no rise inside the window. This was a fault of the measurement, not of the gate: the edge went on to the full swing. The width is now measured from the search start, where out is below vdd/4. On b2a948a the bench meets its three rows at tt, ss and ff at wire_scale 1 and 2 (``signoff sim`` of clock_gate, schematic), with gate_edge 8.712 ps at ff and 8.853 ps at ff with doubled wires. At ff with doubled wires it counts 199 openings and 199 closings for 400 pulses, against 200 each at wire_scale 1: one gap between a closing and the next opening was shorter than the 1.5 periods that the deck takes as an opening. No row reads these counts, and no runt was counted.
+
+1.14 Whole loop at every corner
+-------------------------------
+
+Runs: the loop bench through ``signoff sim`` on schematic netlists at tt, ss and ff, on the revisions named in each item, and single decks of those runs edited by hand where an item says so.
+
+- **Operating point of the open-loop deck at ff.** With the tuning decks under uic (59f6815 with that change) every tuning run at ff went through, and the open-loop deck then failed its operating point with source stepping, gmin stepping and the transient operating point. By hand the same deck with the pump on, the filter in place and vctrl held by a source failed with a 10 GΩ shunt on every node as well (240 s of CPU). The old open-loop deck with that shunt and without gmin stepping failed source stepping and was stopped in its transient operating point. No loop deck now solves an operating point. A held-state deck (benches/loop_state.sp) runs the whole deck from uic with the ring, dividers and detector in reset, the pump on and the filter at the control voltage, and the bias cell and gate filter from their own DC state. The open-loop and closed-loop decks start with uic from every node of its last point, the filter nodes moved to their own control voltage.
+- **Held state stopped where mash2 leaves reset.** From zero the held-state run stopped with "timestep too small" at 165 ps at tt with a 20 ps maximum step (3352a20) and at 20 ps at ff with 5 ps (0d102e0), where mash2's reset ends and its outputs follow 150 ps later. At 2 ps it runs through at every corner.
+- **.ic on a bridge-only node.** At ss the first open-loop deck from the held state stopped with "out of memory" after KLU refused an .ic on a node that has no diagonal element (3352a20). rst_n feeds only a bridge. Nodes that a source of the deck sets now get no .ic.
+- **Open-loop drift.** With the filter free the ring drifted by -128.2, -72.4 and -235.1 ppm over 3 to 13.2 ns at tt, ss and ff (0d102e0, c37ad25), over the 60 ppm allowed. The ring's start kicks vtune up by about 0.8 mV, and R3 with C3 (13 ns) relaxes it. The open-loop deck now holds vtune by a source, as the old one did, and the drift reads 10.5, 2.4 and 31.9 ppm (13d577b). The closed loop keeps the free filter and corrects the kick itself.

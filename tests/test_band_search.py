@@ -118,8 +118,13 @@ def test_lock_point_moves_by_the_open_loop_error(monkeypatch, capsys):
     monkeypatch.setattr(loop, "frequency", line())
     monkeypatch.setattr(loop, "open_point",
                         lambda run, coarse, band, vtune: (target * 1.0002, 1.4e-9, 16e-12))
-    state = loop.lock_point(Locked, target, setting=(2, 11))
+    steps = []
+    monkeypatch.setattr(loop, "held_state",
+                        lambda run, coarse, band, vctrl: steps.append(("state", coarse, band, vctrl)))
+    state = loop.lock_point(Locked, target, setting=(2, 11),
+                            calibrate=lambda run, coarse, band: steps.append(("trim", coarse, band)))
     vring = 0.35 + (target - 4.8e9) / 2.4e9
+    assert steps == [("trim", 2, 11), ("state", 2, 11, pytest.approx(vring))]
     assert state["vlock"] == pytest.approx(vring - target * 2e-4 / 2.4e9)
     assert state["points"][0] == (pytest.approx(vring), pytest.approx(target * 1.0002))
     assert state["origin"] == 1.4e-9 and state["ref_delay"] == 16e-12
