@@ -79,12 +79,15 @@ def charge_line(phases, charges):
 
 
 def locked_signs(phases, charges, band=LOCK_BAND, least=LOCK_JUDGED):
-    """Judged and wrong cycles of a locked run, each phase taken less the run's mean.
+    """Judged and wrong cycles of a locked run, taken about the run's means.
 
     In lock the divided edge sits a few picoseconds from the reference edge,
     where up and dn balance, so a cycle's correction is judged against its
-    edge difference less that mean offset. Returns the offset, the judged
-    cycles and the wrong ones.
+    edge difference less the mean offset. The charge is taken less its own
+    mean, because a loop still closing on its R1 C1 tail delivers a steady
+    charge every cycle (-0.67 fC at tt), which moves the phase of zero charge
+    about 25 ps from the mean offset. Returns the offset, the mean charge,
+    the judged cycles and the wrong ones.
     """
     phases = np.asarray(phases, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -93,11 +96,12 @@ def locked_signs(phases, charges, band=LOCK_BAND, least=LOCK_JUDGED):
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
         raise MeasureError("a phase or charge is not finite")
     offset = float(np.mean(phases))
-    judged, wrong = judge_signs(phases - offset, charges, band)
+    charge = float(np.mean(charges))
+    judged, wrong = judge_signs(phases - offset, charges - charge, band)
     if np.count_nonzero(judged) < least:
         raise MeasureError(f"only {np.count_nonzero(judged)} locked cycles lie {band * 1e12:g} ps "
                            f"or more from the mean offset, at least {least} are needed")
-    return offset, judged, wrong
+    return offset, charge, judged, wrong
 
 
 def lock_signs(waves, vdd, fref, probe, settle, band=LOCK_BAND, least=LOCK_JUDGED,
@@ -111,12 +115,13 @@ def lock_signs(waves, vdd, fref, probe, settle, band=LOCK_BAND, least=LOCK_JUDGE
     locked = ref_times >= settle
     inside = locked & (ref_times + 3 * period / 4 <= time[-1])
     charges = net_charges(time, pick_column(waves, probe), ref_times[inside], period)
-    offset, judged, wrong = locked_signs(phases[inside], charges, band, least)
+    offset, charge, judged, wrong = locked_signs(phases[inside], charges, band, least)
     return {
         "locked_cycles":    int(np.count_nonzero(locked)),
         "sign_errors":      int(np.count_nonzero(wrong)),
         "sign_judged":      int(np.count_nonzero(judged)),
         "locked_offset_ps": offset * 1e12,
+        "locked_charge_fc": charge * 1e15,
     }
 
 

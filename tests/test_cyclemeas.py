@@ -307,12 +307,22 @@ def test_locked_flip_in_either_order(cycle, order):
 
 
 def test_locked_known_answer_both_orders():
-    offset, judged, wrong = cyclemeas.locked_signs(
+    offset, charge, judged, wrong = cyclemeas.locked_signs(
         np.array([-10, -50, -30, -25, -45]) * 1e-12, np.array([1, -1, 1, -1, 1]) * 1e-15,
         band=10e-12, least=3)
-    assert offset == pytest.approx(-32e-12)
+    assert offset == pytest.approx(-32e-12) and charge == pytest.approx(0.2e-15)
     assert judged.tolist() == [True, True, False, False, True]
     assert wrong.tolist() == [False, False, False, False, True]
+
+
+def test_locked_steady_charge_taken_out():
+    # a loop closing on its R1 C1 tail: 0.03 fC/ps about the offset, less 0.7 fC every cycle
+    swing = SWING[:10]
+    charges = 0.03e-3 * swing - 0.7e-15
+    assert np.count_nonzero(np.sign(charges) != np.sign(swing)) == 2
+    offset, charge, judged, wrong = cyclemeas.locked_signs(OFFSET + swing, charges)
+    assert charge == pytest.approx(-0.7e-15 + 0.03e-3 * np.mean(swing))
+    assert judged.tolist() == [True] * 10 and not wrong.any()
 
 
 def test_locked_cycles_start_at_settle():
