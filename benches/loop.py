@@ -775,13 +775,17 @@ def model_response(run, state, ref_t0, cycles):
 def run_length(model, ref_t0):
     """Model settling time from the same state, and the run that covers it.
 
-    The run ends TAIL + SPARE reference cycles after the model settles.
+    The run ends TAIL + SPARE reference cycles after the model settles,
+    moved on to the middle of a reference cycle. A run that ended just after
+    a leading divided edge but before its reference edge read as a slip
+    (13d577b, N = 13.53 at ff).
     """
     times = ref_t0 + np.arange(len(model)) / FREF
     settle, _ = loopmeas.settle_time(times, model, 20e-12)
     if settle is None:
         raise BenchError(f"the model did not settle within {len(model)} cycles")
-    return settle, settle + (loopmeas.TAIL + SPARE) / FREF
+    cycles = np.ceil((settle - ref_t0) * FREF) + loopmeas.TAIL + SPARE + 0.5
+    return settle, ref_t0 + cycles / FREF
 
 
 def compare(run, wave, model, model_ratios, ref_t0=None):

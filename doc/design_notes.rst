@@ -212,3 +212,6 @@ Runs: the loop bench through ``signoff sim`` on schematic netlists at tt, ss and
 - **Held state stopped where mash2 leaves reset.** From zero the held-state run stopped with "timestep too small" at 165 ps at tt with a 20 ps maximum step (3352a20) and at 20 ps at ff with 5 ps (0d102e0), where mash2's reset ends and its outputs follow 150 ps later. At 2 ps it runs through at every corner.
 - **.ic on a bridge-only node.** At ss the first open-loop deck from the held state stopped with "out of memory" after KLU refused an .ic on a node that has no diagonal element (3352a20). rst_n feeds only a bridge. Nodes that a source of the deck sets now get no .ic.
 - **Open-loop drift.** With the filter free the ring drifted by -128.2, -72.4 and -235.1 ppm over 3 to 13.2 ns at tt, ss and ff (0d102e0, c37ad25), over the 60 ppm allowed. The ring's start kicks vtune up by about 0.8 mV, and R3 with C3 (13 ns) relaxes it. The open-loop deck now holds vtune by a source, as the old one did, and the drift reads 10.5, 2.4 and 31.9 ppm (13d577b). The closed loop keeps the free filter and corrects the kick itself.
+- **Sign errors of a correct loop.** Judged against the edge difference less the run's mean offset, the locked cycles read 3 wrong signs of 19 at tt and at ss (13d577b). Each was a cycle 17 to 22 ps behind the mean offset that drew a small negative charge. The loop was still closing on its R1·C1 tail, with a steady -0.67 fC a cycle at tt, which puts the phase of zero charge about 25 ps above the mean offset. The charge is now also taken less its own mean, and the same waveforms read 0 of 19 at tt and ss and 0 of 15 at ff (cb4d5b4 on the runs of 13d577b).
+- **Model difference at ff.** On 13d577b the transistor loop at ff settled at 109.3 ns against 85.3 ns for the model from the same state, and step_error_pct reads 20.99% (at most 20). The transistor's static phase reads -46.7 ps and is still falling at the end of the 181 ns run, with a steady -0.98 fC a cycle, while the model's mean over the same edges reads -19.4 ps. Both responses are taken from their own final values, so the transistor's larger and still moving offset shows as a gap of about 20 ps from the start. In the closed loop nz rose by about 0.45 mV from its start at every corner, so the ring ran slower in the loop than the open-loop run at the same vtune predicted, and at ff the open-loop ring had also drifted by 31.9 ppm over its window. The share of the ring's slow drift after its start (the gate filter was settled with the ring stopped) and of the held start is not separated yet, and the ff row stays open. No run was made with the ring's bias settled while running.
+- **CPU over the aim.** The loop bench took 2402, 2251 and 2511 s of CPU at tt, ss and ff on 13d577b (runs of 189.5, 193.6 and 181.3 ns), against about 1000 s for 180 ns before, on a machine with a load of 7 to 8 on its 8 cores, where each ngspice process got about 85% of a core. The bench's own estimate (20 µs per device and step) gave 966, 988 and 925 s for the closed-loop runs. The held state at 2 ps adds 16 ns of simulated time, and the open loop runs 13.2 ns instead of 7.

@@ -216,3 +216,16 @@ def test_ring_drift_of_steady_and_slowing_ring():
 def test_ring_drift_needs_edges():
     with pytest.raises(BenchError):
         loop.ring_drift(200e-12 * np.arange(8), 0.0)
+
+
+def test_run_ends_mid_cycle_after_the_model_settles():
+    # the 4-cycle mean of 100 ps for ten edges, then 0, is inside 20 ps from edge 13 on
+    model = np.concatenate((np.full(10, 100e-12), np.zeros(40)))
+    settle, stop = loop.run_length(model, 1.3e-9)
+    assert settle == pytest.approx(1.3e-9 + 13 * 4e-9)
+    assert stop == pytest.approx(1.3e-9 + (13 + 16 + loop.SPARE + 0.5) * 4e-9)
+
+
+def test_run_length_needs_a_settled_model():
+    with pytest.raises(BenchError):
+        loop.run_length(np.linspace(100e-12, 0, 30), 1.3e-9)
