@@ -215,5 +215,6 @@ Runs: the loop bench through ``signoff sim`` on schematic netlists at tt, ss and
 - **Sign errors of a correct loop.** Judged against the edge difference less the run's mean offset, the locked cycles read 3 wrong signs of 19 at tt and at ss (13d577b). Each was a cycle 17 to 22 ps behind the mean offset that drew a small negative charge. The loop was still closing on its R1·C1 tail, with a steady -0.67 fC a cycle at tt, which puts the phase of zero charge about 25 ps above the mean offset. The charge is now also taken less its own mean, and the same waveforms read 0 of 19 at tt and ss and 0 of 15 at ff (cb4d5b4 on the runs of 13d577b).
 - **Model difference at ff.** On 13d577b the transistor loop at ff settled at 109.3 ns against 85.3 ns for the model from the same state, and step_error_pct reads 20.99% (at most 20). The transistor's static phase reads -46.7 ps and is still falling at the end of the 181 ns run, with a steady -0.98 fC a cycle, while the model's mean over the same edges reads -19.4 ps. Both responses are taken from their own final values, so the transistor's larger and still moving offset shows as a gap of about 20 ps from the start. In the closed loop nz rose by about 0.45 mV from its start at every corner, so the ring ran slower in the loop than the open-loop run at the same vtune predicted, and at ff the open-loop ring had also drifted by 31.9 ppm over its window. The share of the ring's slow drift after its start (the gate filter was settled with the ring stopped) and of the held start is not separated yet, and the ff row stays open. No run was made with the ring's bias settled while running.
 - **CPU over the aim.** The loop bench took 2402, 2251 and 2511 s of CPU at tt, ss and ff on 13d577b (runs of 189.5, 193.6 and 181.3 ns), against about 1000 s for 180 ns before, on a machine with a load of 7 to 8 on its 8 cores, where each ngspice process got about 85% of a core. The bench's own estimate (20 µs per device and step) gave 966, 988 and 925 s for the closed-loop runs. The held state at 2 ps adds 16 ns of simulated time, and the open loop runs 13.2 ns instead of 7.
-- **Slip at the end of a run.** At N = 13.53 at ff (13d577b) the run ended at 219.40 ns, 75 ps after a divided edge that led its reference edge, so that edge had no reference edge in the run and loopmeas stopped with a slip, after 54 cycles with 0 count errors. The run now ends in the middle of a reference cycle. That run was not repeated.
+- **Slip at the end of a run.** At N = 13.53 at ff (13d577b) the run ended at 219.40 ns, 75 ps after a divided edge that led its reference edge, so that edge had no reference edge in the run and loopmeas stopped with a slip, after 54 cycles with 0 count errors. N = 20.0 at tt (cb4d5b4) failed the same way 27 ps after its last divided edge. The run now ends in the middle of a reference cycle (dc36da3). Neither run was repeated.
 - **Slow loop at N = 13.53 at ss.** There the ring locks at coarse 2, band 9 with a local gain of 1.464 GHz/V, close to the 1.452 GHz/V between the trim presets, and trim code 29. The model from the same state settles at 231.8 ns against 97.6 ns at N = 19.37 (127.6 against 93.5 ns at tt), so the run would last 327.8 ns, and the bench refuses it by its own estimate of 2055 s of CPU (cb4d5b4). The cause of the slower settling is not analysed yet, and the run is not mended.
+- **No signs to judge at N = 20.0.** With no fraction the modulator holds every locked edge within a few picoseconds of the mean offset, and at ss only 1 locked cycle lay 10 ps or more from it, so the sign check failed the bench by its least of 8 judged cycles (cb4d5b4). The same run reads step_error_pct 21.03% (at most 20). Neither is mended, and no lock row runs at that ratio in CI.
