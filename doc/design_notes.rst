@@ -217,4 +217,4 @@ Runs: the loop bench through ``signoff sim`` on schematic netlists at tt, ss and
 - **CPU over the aim.** The loop bench took 2402, 2251 and 2511 s of CPU at tt, ss and ff on 13d577b (runs of 189.5, 193.6 and 181.3 ns), against about 1000 s for 180 ns before, on a machine with a load of 7 to 8 on its 8 cores, where each ngspice process got about 85% of a core. The bench's own estimate (20 µs per device and step) gave 966, 988 and 925 s for the closed-loop runs. The held state at 2 ps adds 16 ns of simulated time, and the open loop runs 13.2 ns instead of 7.
 - **Slip at the end of a run.** At N = 13.53 at ff (13d577b) the run ended at 219.40 ns, 75 ps after a divided edge that led its reference edge, so that edge had no reference edge in the run and loopmeas stopped with a slip, after 54 cycles with 0 count errors. N = 20.0 at tt (cb4d5b4) failed the same way 27 ps after its last divided edge. The run now ends in the middle of a reference cycle (dc36da3). Neither run was repeated.
 - **Slow loop at N = 13.53 at ss.** There the ring locks at coarse 2, band 9 with a local gain of 1.464 GHz/V, close to the 1.452 GHz/V between the trim presets, and trim code 29. The model from the same state settles at 231.8 ns against 97.6 ns at N = 19.37 (127.6 against 93.5 ns at tt), so the run would last 327.8 ns, and the bench refuses it by its own estimate of 2055 s of CPU (cb4d5b4). The cause of the slower settling is not analysed yet, and the run is not mended.
-- **No signs to judge at N = 20.0.** With no fraction the modulator holds every locked edge within a few picoseconds of the mean offset, and at ss only 1 locked cycle lay 10 ps or more from it, so the sign check failed the bench by its least of 8 judged cycles (cb4d5b4). The same run reads step_error_pct 21.03% (at most 20). Neither is mended, and no lock row runs at that ratio in CI.
+- **No signs to judge at N = 20.0.** With no fraction the modulator holds every locked edge within a few picoseconds of the mean offset, and at ss and ff only 1 locked cycle lay 10 ps or more from it, so the sign check failed the bench by its least of 8 judged cycles (cb4d5b4 at ss, dc36da3 at ff). The same runs read step_error_pct 21.03 and 21.00% (at most 20). Neither is mended, and no lock row runs at that ratio in CI.

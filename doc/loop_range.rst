@@ -98,7 +98,7 @@ The table below gives the setting, the trim code, the model's settling time from
      - 0
      - 1 judged
      - 21.03
-     -
+     - 24
      - 1958.1
      - fail, signs and model
    * - ff
@@ -108,13 +108,13 @@ The table below gives the setting, the trim code, the model's settling time from
      - 29
      - 77.13
      - 175.13
-     - HIGH_FF_SETTLE
-     - HIGH_FF_COUNT
-     - HIGH_FF_SIGN
-     - HIGH_FF_STEP
-     - HIGH_FF_LOCKED
-     - HIGH_FF_CPU
-     - HIGH_FF_RESULT
+     - 101.13
+     - 0
+     - 1 judged
+     - 21.00
+     - 18
+     - 2249.9
+     - fail, signs and model
 
 3 Failures
 ==========
@@ -123,5 +123,4 @@ Only the run at N = 13.53 at tt meets every lock row (lock, lock_count, lock_sig
 
 - At N = 13.53 at ss the model from the same state settles at 231.8 ns (97.6 ns at N = 19.37), so the run would last 327.8 ns, and the bench refuses it by its own estimate of 2055 s of CPU against the 1800 s allowed.
 - At N = 13.53 at ff and at N = 20.0 at tt the run ended 75 ps and 27 ps after a divided edge that led its reference edge, so loopmeas read the last edge as a slip. Both counted every cycle right before it. The run now ends in the middle of a reference cycle (dc36da3), and these two runs were not repeated.
-- At N = 20.0 the modulator leaves every locked cycle within a few picoseconds of the mean offset, so at ss only 1 locked cycle lay 10 ps or more from it, against the 8 that the sign check needs, and the bench failed. The same run reads step_error_pct 21.03% against at most 20%, with a static phase of -28.6 ps.
-HIGH_FF_NOTE
+- At N = 20.0 the modulator leaves every locked cycle within a few picoseconds of the mean offset, so at ss and at ff only 1 locked cycle lay 10 ps or more from it, against the 8 that the sign check needs, and the bench failed. The same runs read step_error_pct 21.03 and 21.00% against at most 20%, with static phases of -28.6 and -41.2 ps. Their locked_cycles (24 and 18) were taken from the run's waveform by the same measure after the bench, because the bench stops at the sign check before printing them.
