@@ -208,6 +208,8 @@ The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate
 
 Runs: the loop bench through ``signoff sim`` on schematic netlists at tt, ss and ff, on the revisions named in each item, and single decks of those runs edited by hand where an item says so.
 
+With the fixes below the loop bench starts at every corner. At N = 19.37 on 13d577b it settles at 109.47, 109.64 and 109.29 ns at tt, ss and ff with 0 count errors, 20, 20 and 19 locked cycles in runs of 189.5, 193.6 and 181.3 ns, and step_error_pct 10.56, 10.13 and 20.99%. Its sign check as committed (cb4d5b4) reads 0 wrong of 19, 19 and 15 judged on those waveforms. The lock transients are doc/figures/lock_tt.png, lock_ss.png and lock_ff.png.
+
 - **Operating point of the open-loop deck at ff.** With the tuning decks under uic (59f6815 with that change) every tuning run at ff went through, and the open-loop deck then failed its operating point with source stepping, gmin stepping and the transient operating point. By hand the same deck with the pump on, the filter in place and vctrl held by a source failed with a 10 GΩ shunt on every node as well (240 s of CPU). The old open-loop deck with that shunt and without gmin stepping failed source stepping and was stopped in its transient operating point. No loop deck now solves an operating point. A held-state deck (benches/loop_state.sp) runs the whole deck from uic with the ring, dividers and detector in reset, the pump on and the filter at the control voltage, and the bias cell and gate filter from their own DC state. The open-loop and closed-loop decks start with uic from every node of its last point, the filter nodes moved to their own control voltage.
 - **Held state stopped where mash2 leaves reset.** From zero the held-state run stopped with "timestep too small" at 165 ps at tt with a 20 ps maximum step (3352a20) and at 20 ps at ff with 5 ps (0d102e0), where mash2's reset ends and its outputs follow 150 ps later. At 2 ps it runs through at every corner.
 - **.ic on a bridge-only node.** At ss the first open-loop deck from the held state stopped with "out of memory" after KLU refused an .ic on a node that has no diagonal element (3352a20). rst_n feeds only a bridge. Nodes that a source of the deck sets now get no .ic.
