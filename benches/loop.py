@@ -41,7 +41,8 @@ REF_EDGE     = 40e-12           # edges of the reference pulse source
 WAKE         = 50e-12
 # The default run lasts the model's settling time from the same state, plus
 # the 16 cycles that the final mean takes and SPARE cycles, because the
-# transistor loop settled up to 4 ns after the model on 5474d94 (tt).
+# transistor loop settled 16, 12 and 24 ns after the model at tt, ss and ff
+# (13d577b).
 STOP         = None
 SPARE        = 8
 CPU_LIMIT    = 1800             # whole bench, s
