@@ -203,6 +203,24 @@ The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulate
 
 The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate bench at ff with doubled wires: "measure w1 found nothing", so gate_runts, gate_edge and gate_duty had no figure there. The deck measured each pulse's crossing of vdd/2 from its crossing of vdd/4 onward. At the opening edge near 79.3 ns out crossed vdd/4 at 79.3451 ns and vdd/2 about 1.9 ps later, both between the time points at 79.345 ns (0.177 V) and 79.347 ns (0.368 V) of the 2 ps step (the old measure run again on the netlist of that run, with out written out). ngspice starts such a measure at the first time point after its start, which was already above vdd/2, so it found no rise inside the window. This was a fault of the measurement, not of the gate: the edge went on to the full swing. The width is now measured from the search start, where out is below vdd/4. On b2a948a the bench meets its three rows at tt, ss and ff at wire_scale 1 and 2 (``signoff sim`` of clock_gate, schematic), with gate_edge 8.712 ps at ff and 8.853 ps at ff with doubled wires. At ff with doubled wires it counts 199 openings and 199 closings for 400 pulses, against 200 each at wire_scale 1: one gap between a closing and the next opening was shorter than the 1.5 periods that the deck takes as an opening. No row reads these counts, and no runt was counted.
 
+1.14 Whole loop at every corner
+-------------------------------
+
+Runs: the loop bench through ``signoff sim`` on schematic netlists at tt, ss and ff, on the revisions named in each item, and single decks of those runs edited by hand where an item says so.
+
+With the fixes below the loop bench starts at every corner. At N = 19.37 on 13d577b it settles at 109.47, 109.64 and 109.29 ns at tt, ss and ff with 0 count errors, 20, 20 and 19 locked cycles in runs of 189.5, 193.6 and 181.3 ns, and step_error_pct 10.56, 10.13 and 20.99%. Its sign check as committed (cb4d5b4) reads 0 wrong of 19, 19 and 15 judged on those waveforms. The lock transients are doc/figures/lock_tt.png, lock_ss.png and lock_ff.png.
+
+- **Operating point of the open-loop deck at ff.** With the tuning decks under uic (59f6815 with that change) every tuning run at ff went through, and the open-loop deck then failed its operating point with source stepping, gmin stepping and the transient operating point. By hand the same deck with the pump on, the filter in place and vctrl held by a source failed with a 10 GΩ shunt on every node as well (240 s of CPU). The old open-loop deck with that shunt and without gmin stepping failed source stepping and was stopped in its transient operating point. No loop deck now solves an operating point. A held-state deck (benches/loop_state.sp) runs the whole deck from uic with the ring, dividers and detector in reset, the pump on and the filter at the control voltage, and the bias cell and gate filter from their own DC state. The open-loop and closed-loop decks start with uic from every node of its last point, the filter nodes moved to their own control voltage.
+- **Held state stopped where mash2 leaves reset.** From zero the held-state run stopped with "timestep too small" at 165 ps at tt with a 20 ps maximum step (3352a20) and at 20 ps at ff with 5 ps (0d102e0), where mash2's reset ends and its outputs follow 150 ps later. At 2 ps it runs through at every corner.
+- **.ic on a bridge-only node.** At ss the first open-loop deck from the held state stopped with "out of memory" after KLU refused an .ic on a node that has no diagonal element (3352a20). rst_n feeds only a bridge. Nodes that a source of the deck sets now get no .ic.
+- **Open-loop drift.** With the filter free the ring drifted by -128.2, -72.4 and -235.1 ppm over 3 to 13.2 ns at tt, ss and ff (0d102e0, c37ad25), over the 60 ppm allowed. The ring's start kicks vtune up by about 0.8 mV, and R3 with C3 (13 ns) relaxes it. The open-loop deck now holds vtune by a source, as the old one did, and the drift reads 10.5, 2.4 and 31.9 ppm (13d577b). The closed loop keeps the free filter and corrects the kick itself.
+- **Sign errors of a correct loop.** Judged against the edge difference less the run's mean offset, the locked cycles read 3 wrong signs of 19 at tt and at ss (13d577b). Each was a cycle 17 to 22 ps behind the mean offset that drew a small negative charge. The loop was still closing on its R1·C1 tail, with a steady -0.67 fC a cycle at tt, which puts the phase of zero charge about 25 ps above the mean offset. The charge is now also taken less its own mean, and the same waveforms read 0 of 19 at tt and ss and 0 of 15 at ff (cb4d5b4 on the runs of 13d577b).
+- **Model difference at ff.** On 13d577b the transistor loop at ff settled at 109.3 ns against 85.3 ns for the model from the same state, and step_error_pct reads 20.99% (at most 20). The transistor's static phase reads -46.7 ps and is still falling at the end of the 181 ns run, with a steady -0.98 fC a cycle, while the model's mean over the same edges reads -19.4 ps. Both responses are taken from their own final values, so the transistor's larger and still moving offset shows as a gap of about 20 ps from the start. In the closed loop nz rose by about 0.45 mV from its start at every corner, so the ring ran slower in the loop than the open-loop run at the same vtune predicted, and at ff the open-loop ring had also drifted by 31.9 ppm over its window. The share of the ring's slow drift after its start (the gate filter was settled with the ring stopped) and of the held start is not separated yet, and the ff row stays open. No run was made with the ring's bias settled while running.
+- **CPU over the aim.** The loop bench took 2402, 2251 and 2511 s of CPU at tt, ss and ff on 13d577b (runs of 189.5, 193.6 and 181.3 ns), against about 1000 s for 180 ns before, on a machine with a load of 7 to 8 on its 8 cores, where each ngspice process got about 85% of a core. The bench's own estimate (20 µs per device and step) gave 966, 988 and 925 s for the closed-loop runs. The held state at 2 ps adds 16 ns of simulated time, and the open loop runs 13.2 ns instead of 7.
+- **Slip at the end of a run.** At N = 13.53 at ff (13d577b) the run ended at 219.40 ns, 75 ps after a divided edge that led its reference edge, so that edge had no reference edge in the run and loopmeas stopped with a slip, after 54 cycles with 0 count errors. N = 20.0 at tt (cb4d5b4) failed the same way 27 ps after its last divided edge. The run now ends in the middle of a reference cycle (dc36da3). Neither run was repeated.
+- **Slow loop at N = 13.53 at ss.** There the ring locks at coarse 2, band 9 with a local gain of 1.464 GHz/V, close to the 1.452 GHz/V between the trim presets, and trim code 29. The model from the same state settles at 231.8 ns against 97.6 ns at N = 19.37 (127.6 against 93.5 ns at tt), so the run would last 327.8 ns, and the bench refuses it by its own estimate of 2055 s of CPU (cb4d5b4). The cause of the slower settling is not analysed yet, and the run is not mended.
+- **No signs to judge at N = 20.0.** With no fraction the modulator holds every locked edge within a few picoseconds of the mean offset, and at ss and ff only 1 locked cycle lay 10 ps or more from it, so the sign check failed the bench by its least of 8 judged cycles (cb4d5b4 at ss, dc36da3 at ff). The same runs read step_error_pct 21.03 and 21.00% (at most 20). Neither is mended, and no lock row runs at that ratio in CI.
+
 1.16 Jitter budget
 ------------------
 
