@@ -11,7 +11,7 @@ BUILD    := build
 RTL      := $(wildcard rtl/*.sv)
 BENCHES  := vco clock_gate divider pfd pump pump_leak pump_lock preset preset_leak monitor bias
 
-.PHONY: all setup build rtl test pytest signoff lock benches params pending clean
+.PHONY: all setup build rtl test pytest signoff lock benches params pending clean flow
 
 all: build
 
@@ -56,6 +56,10 @@ lock: setup build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/mitrel.sim.loop/spec/loop/tt/loop_wave.txt doc/figures/lock_tt.png \
 	    --revision $$(git rev-parse --short HEAD)
+
+# logic through the stock ORFS flow, timed at the slow and fast Liberty corners
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow --out $(BUILD)/flow
 
 # block benches at the typical corner
 benches:
