@@ -23,6 +23,22 @@ export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 1
 export PLACE_DENSITY       = 0.60
 
+# Synthesis and placement
+export ABC_AREA            = 1
+export GPL_TIMING_DRIVEN   = 0
+
 # Repair
 export HOLD_SLACK_MARGIN   = 20
 export SETUP_SLACK_MARGIN  = 20
+
+# Routing
+# The detailed router takes the access points that global routing found, because
+# computing them again doubles the CPU of routing. No instance may be added after
+# them, so the repair after global routing is skipped.
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS     = -no_pin_access -drc_report_iter_step 5 -verbose 1
+
+# Reports
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
