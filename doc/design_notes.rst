@@ -202,3 +202,12 @@ The whole run of 54cec44 used 327.5 core-minutes. The third attempt cut simulate
 ----------------------------------------
 
 The doubled wire-load runs of f735703 (``make wireload``) stopped the clock_gate bench at ff with doubled wires: "measure w1 found nothing", so gate_runts, gate_edge and gate_duty had no figure there. The deck measured each pulse's crossing of vdd/2 from its crossing of vdd/4 onward. At the opening edge near 79.3 ns out crossed vdd/4 at 79.3451 ns and vdd/2 about 1.9 ps later, both between the time points at 79.345 ns (0.177 V) and 79.347 ns (0.368 V) of the 2 ps step (the old measure run again on the netlist of that run, with out written out). ngspice starts such a measure at the first time point after its start, which was already above vdd/2, so it found no rise inside the window. This was a fault of the measurement, not of the gate: the edge went on to the full swing. The width is now measured from the search start, where out is below vdd/4. On b2a948a the bench meets its three rows at tt, ss and ff at wire_scale 1 and 2 (``signoff sim`` of clock_gate, schematic), with gate_edge 8.712 ps at ff and 8.853 ps at ff with doubled wires. At ff with doubled wires it counts 199 openings and 199 closings for 400 pulses, against 200 each at wire_scale 1: one gap between a closing and the next opening was shorter than the 1.5 periods that the deck takes as an opening. No row reads these counts, and no runt was counted.
+
+1.15 Logic flow
+---------------
+
+The runs of this section are the flow bench (``python3 benches/flow.py``, the stock ORFS asap7 flow of mitrel_ctrl) and OpenSTA on the flow's synthesised netlist with the SS Liberty, ideal clocks and no wires.
+
+- **Crossings timed as synchronous.** With ref_clk at 4000 ps and div_clk at 2222 ps OpenSTA finds no common period, ends nine div_clk cycles 2 ps before five ref_clk cycles, and gives every crossing a 2 ps setup requirement. The acknowledge synchroniser read -152 ps and the Gray snapshot -151 ps of setup slack on the synthesised netlist. The SDC now declares the clocks asynchronous and bounds the handshake into div_clk and the snapshot into ref_clk with a max delay of one destination period, which leaves 2006 ps and 3840 ps of slack on the same netlist.
+- **Asynchronous groups drop the max delays.** With plain ``set_clock_groups -asynchronous`` OpenSTA reported no path between the clocks, so the max delays bound nothing and a crossing of any length would pass. The groups carry ``-allow_paths``, which keeps the crossings timed against their max delays, and hold between the clocks is a false path.
+- **Pin access twice.** In the first whole flow (NUM_CORES = 2) the router's pin access took 404 s of CPU in global routing and 441 s again in detailed routing, and the first pass of the detailed router alone ran over 8 minutes. The detailed router now takes the access points of global routing (``-no_pin_access``), and the repair after global routing, which would add instances without access points, is skipped. Placement is not timing-driven and the flow runs on one thread, which cut global placement from 126 s to 27 s of CPU.
