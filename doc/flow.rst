@@ -1,0 +1,132 @@
+=======================
+Mitrel logic flow
+=======================
+
+1 Design
+========
+
+The logic of Mitrel, mitrel_ctrl with every module of ``rtl/``, is synthesised, placed,
+given a clock tree and routed by the stock asap7 flow of OpenROAD-flow-scripts (ORFS) on
+its RVT cells. The bench ``benches/flow.py`` runs the flow with ``flow/config.mk`` and the
+constraints ``flow/mitrel_ctrl.sdc``, then times the routed design once at each Liberty
+corner with ``scripts/flowreport.tcl`` and reads the reports with ``scripts/flowmeas.py``.
+Synthesis reads the SystemVerilog with read_slang. The flow repairs setup and hold at the
+slow and fast corners together, with a margin of 20 ps each.
+
+2 Constraints
+=============
+
+The clocks of the SDC are listed below. div_clk is constrained at 450 MHz, the divided rate
+of the 9 GHz probe over ratio 20 that every divider block must follow, which is above the
+416.7 MHz of a 5.0 GHz output over ratio 12.
+
+.. list-table:: Clocks
+   :header-rows: 1
+
+   * - Clock
+     - Period (ps)
+     - Registers
+   * - ref_clk
+     - 4000
+     - regs, sequencer, band_search, cp_trim, lock_detect, track, standby, synchronisers into ref_clk
+   * - div_clk
+     - 2222
+     - mash2, spread_profile, settings receiver, divided count, synchronisers into div_clk
+
+The two clocks are declared asynchronous with ``-allow_paths``, and hold between them is a
+false path. The paths that cross are bounded by a max delay of one destination period,
+without clock latency, as the following table gives.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - From
+     - To
+     - Max delay (ps)
+   * - settings_crossing.shadow (ref_clk)
+     - settings_crossing.data_out (div_clk)
+     - 2222
+   * - ref_clk registers (request, modulator_run)
+     - settings_crossing.request_flops.meta, modulator_reset.meta
+     - 2222
+   * - div_clk registers (acknowledge, Gray count)
+     - settings_crossing.acknowledge_flops.meta, divided_count.gray_sync_flops.meta
+     - 4000
+
+Every input and every ref_clk output has 20% of the ref_clk period outside the block, and
+the outputs m and s have 20% of the div_clk period. rst_n reaches the div_clk registers
+only through their reset synchronisers and is a false path there.
+
+3 Timing and power
+==================
+
+Each corner is timed with its own Liberty alone loaded, on the parasitics that OpenRCX
+extracts from the routed design, with propagated clocks and a derate of 0.95 on early and
+1.05 on late delays of cells and wires. The kit's Liberty corners are not those of the
+transistor benches, as the next table shows.
+
+.. list-table:: Liberty corners
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Supply (V)
+     - Temperature (°C)
+   * - slow
+     - SS
+     - 0.63
+     - 100
+   * - fast
+     - FF
+     - 0.77
+     - 25
+
+Power is OpenSTA's estimate with its default activity (every input toggles at 0.1 of its
+clock's rate) and comes from no simulation.
+
+4 Results
+=========
+
+No run of the flow bench has finished yet, so the rows flow_route, flow_setup_slow,
+flow_hold_slow, flow_setup_fast and flow_hold_fast have no figure and stand on the pending
+list. The run of revision 2e22c74 (``signoff sim signoff/mitrel.toml flow``, one thread)
+reached the detailed router, whose first pass took 1010 s of CPU and left 2377
+violations, and whose second pass ran over 13 minutes. The figures of that run up to
+routing are given below.
+
+.. list-table:: Flow figures before detailed routing (revision 2e22c74)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells after synthesis
+     - 13120
+   * - Cell area after synthesis
+     - 1483 µm²
+   * - Core area (40% utilization)
+     - 3697 µm²
+   * - Global route overflow
+     - 0
+   * - CPU, synthesis to global routing
+     - 727 s
+   * - CPU of pin access in global routing
+     - 384 s
+   * - CPU of the first detailed-route pass
+     - 1010 s
+
+OpenSTA on the flow's synthesised netlist of revision 4f36781, with the SS Liberty, the
+SDC, ideal clocks and no wires, gave 492 ps of worst setup slack and 63 ps of worst hold
+slack with the derate, the worst setup path lying in mash2 at the div_clk period. These
+are not the rows' figures, which need the routed design at both corners.
+
+5 Layout fault
+==============
+
+The fault snapshot_bound_on_second_stage (``tests/faults/snapshot_bound_on_second_stage.patch``)
+moves the max delay into ref_clk from the first stage of each synchroniser to the second.
+No div_clk path ends there, so the acknowledge and Gray snapshot paths fall back to the 2 ps
+setup requirement of unrelated clocks, and flow_setup_slow must fail.
+
+The fault was run on a patched copy of revision 2e22c74 with the command that signoff
+gives a fault (``signoff run signoff/mitrel.toml --only =spec --items=flow_setup_slow``),
+and that run also stopped in the detailed router, so the catch is not shown yet.
