@@ -91,8 +91,8 @@ No run of the flow bench has finished yet, so the rows flow_route, flow_setup_sl
 flow_hold_slow, flow_setup_fast and flow_hold_fast have no figure and stand on the pending
 list. The run of revision 2e22c74 (``signoff sim signoff/mitrel.toml flow``, one thread)
 reached the detailed router, whose first pass took 1010 s of CPU and left 2377
-violations, and whose second pass ran over 13 minutes. The figures of that run up to
-routing are given below.
+violations, and whose second took 965 s and left 334. The run had not finished at this
+revision. The figures of that run up to routing are given below.
 
 .. list-table:: Flow figures before detailed routing (revision 2e22c74)
    :header-rows: 1
@@ -113,6 +113,8 @@ routing are given below.
      - 384 s
    * - CPU of the first detailed-route pass
      - 1010 s
+   * - CPU of the second detailed-route pass
+     - 965 s
 
 OpenSTA on the flow's synthesised netlist of revision 4f36781, with the SS Liberty, the
 SDC, ideal clocks and no wires, gave 492 ps of worst setup slack and 63 ps of worst hold
@@ -129,4 +131,4 @@ setup requirement of unrelated clocks, and flow_setup_slow must fail.
 
 The fault was run on a patched copy of revision 2e22c74 with the command that signoff
 gives a fault (``signoff run signoff/mitrel.toml --only =spec --items=flow_setup_slow``),
-and that run also stopped in the detailed router, so the catch is not shown yet.
+and that run left 2478 violations after the router's first pass and 320 after its second. It had not finished at this revision, so the catch is not shown yet.
