@@ -212,4 +212,4 @@ The runs of this section are the flow bench (``python3 benches/flow.py``, the st
 - **Asynchronous groups drop the max delays.** With plain ``set_clock_groups -asynchronous`` OpenSTA reported no path between the clocks, so the max delays bound nothing and a crossing of any length would pass. The groups carry ``-allow_paths``, which keeps the crossings timed against their max delays, and hold between the clocks is a false path.
 - **Pin access twice.** In the first whole flow (NUM_CORES = 2) the router's pin access took 404 s of CPU in global routing and 441 s again in detailed routing. The detailed router now takes the access points of global routing (``-no_pin_access``), and the repair after global routing, which would add instances without access points, is skipped. Placement is not timing-driven and the flow runs on one thread, which cut global placement from 126 s to 20 s of CPU, and pin access ran once, in 384 s (revision 2e22c74).
 - **Bench time-out.** The first ``signoff sim`` of the flow bench (revision 17f0deb) was stopped by signoff's 30-minute limit during the detailed router's second pass. The bench now sets minutes = 100.
-- **Detailed router still open.** On 2e22c74 the router's first pass took 1010 s of CPU on 13,120 cells and left 2377 violations, although global routing used 11% of the tracks with no overflow. The second pass took 965 s and left 334, and no run had finished at this revision. The RTL holds four general multipliers in the ref_clk domain (15 × 29 bits for search_target in mitrel_ctrl, and 8 × 16, 16 × 17 and 33 × 16 bits in cp_trim), about 1360 partial products in all, whose share of the cells was not measured.
+- **Detailed router CPU.** On 2e22c74 the router's first pass took 1010 s of CPU on 13,120 cells and left 2377 violations, although global routing used 11% of the tracks with no overflow. The second pass took 965 s and left 334, and the route ended with none. The bench printed 3568 s of CPU, far above the 20 core-minutes aimed at for the flow and its fault together, and this is not mended. The RTL holds four general multipliers in the ref_clk domain (15 × 29 bits for search_target in mitrel_ctrl, and 8 × 16, 16 × 17 and 33 × 16 bits in cp_trim), about 1360 partial products in all, whose share of the cells was not measured.

@@ -87,39 +87,45 @@ clock's rate) and comes from no simulation.
 4 Results
 =========
 
-No run of the flow bench has finished yet, so the rows flow_route, flow_setup_slow,
-flow_hold_slow, flow_setup_fast and flow_hold_fast have no figure and stand on the pending
-list. The run of revision 2e22c74 (``signoff sim signoff/mitrel.toml flow``, one thread)
-reached the detailed router, whose first pass took 1010 s of CPU and left 2377
-violations, and whose second took 965 s and left 334. The run had not finished at this
-revision. The figures of that run up to routing are given below.
+The figures below come from ``signoff sim signoff/mitrel.toml flow`` on revision 2e22c74,
+which met all five rows. Slack is the worst over every path of the routed design at the
+corner, with the derate. The bench printed 3568 s of CPU on one thread.
 
-.. list-table:: Flow figures before detailed routing (revision 2e22c74)
+.. list-table:: Flow figures (revision 2e22c74)
    :header-rows: 1
 
    * - Figure
+     - Limit
      - Value
-   * - Cells after synthesis
-     - 13120
-   * - Cell area after synthesis
-     - 1483 µm²
-   * - Core area (40% utilization)
-     - 3697 µm²
-   * - Global route overflow
+   * - route_violations
      - 0
-   * - CPU, synthesis to global routing
-     - 727 s
-   * - CPU of pin access in global routing
-     - 384 s
-   * - CPU of the first detailed-route pass
-     - 1010 s
-   * - CPU of the second detailed-route pass
-     - 965 s
+     - 0
+   * - setup_slack_slow_ns
+     - at least 0
+     - 0.363 ns
+   * - hold_slack_slow_ns
+     - at least 0
+     - 0.048 ns
+   * - setup_slack_fast_ns
+     - at least 0
+     - 1.009 ns
+   * - hold_slack_fast_ns
+     - at least 0
+     - 0.019 ns
+   * - area_um2 (cells placed, taps and buffers included)
+     -
+     - 1591 µm²
+   * - power_slow_mw
+     -
+     - 0.559 mW
+   * - power_fast_mw
+     -
+     - 0.901 mW
 
-OpenSTA on the flow's synthesised netlist of revision 4f36781, with the SS Liberty, the
-SDC, ideal clocks and no wires, gave 492 ps of worst setup slack and 63 ps of worst hold
-slack with the derate, the worst setup path lying in mash2 at the div_clk period. These
-are not the rows' figures, which need the routed design at both corners.
+The run had 13120 cells after synthesis on a core of 3697 µm² (40% utilization). Global
+routing used 11% of the tracks with no overflow. The detailed router left 2377, 334, 214
+and 8 violations after its first four passes (1010, 965, 381 and 170 s of CPU) and none
+after its stubborn-tile passes. Pin access took 384 s once, in global routing.
 
 5 Layout fault
 ==============
@@ -130,5 +136,5 @@ No div_clk path ends there, so the acknowledge and Gray snapshot paths fall back
 setup requirement of unrelated clocks, and flow_setup_slow must fail.
 
 The fault was run on a patched copy of revision 2e22c74 with the command that signoff
-gives a fault (``signoff run signoff/mitrel.toml --only =spec --items=flow_setup_slow``),
-and that run left 2478 violations after the router's first pass and 320 after its second. It had not finished at this revision, so the catch is not shown yet.
+gives a fault (``signoff run signoff/mitrel.toml --only =spec --items=flow_setup_slow``).
+flow_setup_slow read -0.140 ns there, so the fault is caught. That run took 3533 s of CPU.
