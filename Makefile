@@ -11,7 +11,7 @@ BUILD    := build
 RTL      := $(wildcard rtl/*.sv)
 BENCHES  := vco clock_gate divider pfd pump pump_leak pump_lock preset preset_leak monitor bias
 
-.PHONY: all setup build rtl test pytest signoff lock phase-noise benches params pending clean
+.PHONY: all setup build rtl test pytest signoff lock phase-noise benches params pending clean flow
 
 all: build
 
@@ -62,6 +62,10 @@ phase-noise: setup
 	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
 	$(PYTHON) scripts/plot_phase_noise.py $(BUILD)/signoff/mitrel.sim.jitter/spec/jitter/tt/phase_noise.json \
 	    doc/figures/phase_noise_tt.png --revision $$(git rev-parse --short HEAD)
+
+# logic through the stock ORFS flow, timed at the slow and fast Liberty corners
+flow: setup
+	$(SIGNOFF) sim signoff/flow.toml flow --out $(BUILD)/flow
 
 # block benches at the typical corner
 benches:

@@ -221,6 +221,17 @@ With the fixes below the loop bench starts at every corner. At N = 19.37 on 13d5
 - **Slow loop at N = 13.53 at ss.** There the ring locks at coarse 2, band 9 with a local gain of 1.464 GHz/V, close to the 1.452 GHz/V between the trim presets, and trim code 29. The model from the same state settles at 231.8 ns against 97.6 ns at N = 19.37 (127.6 against 93.5 ns at tt), so the run would last 327.8 ns, and the bench refuses it by its own estimate of 2055 s of CPU (cb4d5b4). The cause of the slower settling is not analysed yet, and the run is not mended.
 - **No signs to judge at N = 20.0.** With no fraction the modulator holds every locked edge within a few picoseconds of the mean offset, and at ss and ff only 1 locked cycle lay 10 ps or more from it, so the sign check failed the bench by its least of 8 judged cycles (cb4d5b4 at ss, dc36da3 at ff). The same runs read step_error_pct 21.03 and 21.00% (at most 20). Neither is mended, and no lock row runs at that ratio in CI.
 
+1.15 Logic flow
+---------------
+
+The runs of this section are the flow bench (``python3 benches/flow.py``, the stock ORFS asap7 flow of mitrel_ctrl) and OpenSTA on the flow's synthesised netlist with the SS Liberty, ideal clocks and no wires.
+
+- **Crossings timed as synchronous.** With ref_clk at 4000 ps and div_clk at 2222 ps OpenSTA finds no common period, ends nine div_clk cycles 2 ps before five ref_clk cycles, and gives every crossing a 2 ps setup requirement. The acknowledge synchroniser read -152 ps and the Gray snapshot -151 ps of setup slack on the synthesised netlist. The SDC now declares the clocks asynchronous and bounds the handshake into div_clk and the snapshot into ref_clk with a max delay of one destination period, which leaves 2006 ps and 3840 ps of slack on the same netlist.
+- **Asynchronous groups drop the max delays.** With plain ``set_clock_groups -asynchronous`` OpenSTA reported no path between the clocks, so the max delays bound nothing and a crossing of any length would pass. The groups carry ``-allow_paths``, which keeps the crossings timed against their max delays, and hold between the clocks is a false path.
+- **Pin access twice.** In the first whole flow (NUM_CORES = 2) the router's pin access took 404 s of CPU in global routing and 441 s again in detailed routing. The detailed router now takes the access points of global routing (``-no_pin_access``), and the repair after global routing, which would add instances without access points, is skipped. Placement is not timing-driven and the flow runs on one thread, which cut global placement from 126 s to 20 s of CPU, and pin access ran once, in 384 s (revision 2e22c74).
+- **Bench time-out.** The first ``signoff sim`` of the flow bench (revision 17f0deb) was stopped by signoff's 30-minute limit during the detailed router's second pass. The bench now sets minutes = 100.
+- **Detailed router CPU.** On 2e22c74 the router's first pass took 1010 s of CPU on 13,120 cells and left 2377 violations, although global routing used 11% of the tracks with no overflow. The second pass took 965 s and left 334, and the route ended with none. The bench printed 3568 s of CPU, far above the 20 core-minutes aimed at for the flow and its fault together, and this is not mended. The RTL holds four general multipliers in the ref_clk domain (15 × 29 bits for search_target in mitrel_ctrl, and 8 × 16, 16 × 17 and 33 × 16 bits in cp_trim), about 1360 partial products in all, whose share of the cells was not measured.
+
 1.16 Jitter budget
 ------------------
 

@@ -1,0 +1,44 @@
+# =============================================================================
+# config.mk  ORFS design settings of mitrel_ctrl
+# =============================================================================
+
+export PLATFORM            = asap7
+export DESIGN_NAME         = mitrel_ctrl
+export DESIGN_NICKNAME     = mitrel_ctrl
+
+export MITREL_ROOT        ?= $(abspath $(dir $(DESIGN_CONFIG))/..)
+export VERILOG_FILES       = $(sort $(wildcard $(MITREL_ROOT)/rtl/*.sv))
+export SDC_FILE            = $(MITREL_ROOT)/flow/mitrel_ctrl.sdc
+export SYNTH_HDL_FRONTEND  = slang
+
+# Corners
+export CORNER              = WC
+export CORNERS             = slow fast
+export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION    = 40
+export CORE_ASPECT_RATIO   = 1
+export CORE_MARGIN         = 1
+export PLACE_DENSITY       = 0.60
+
+# Synthesis and placement
+export ABC_AREA            = 1
+export GPL_TIMING_DRIVEN   = 0
+
+# Repair
+export HOLD_SLACK_MARGIN   = 20
+export SETUP_SLACK_MARGIN  = 20
+
+# Routing
+# The detailed router takes the access points that global routing found, because
+# computing them again doubles the CPU of routing. No instance may be added after
+# them, so the repair after global routing is skipped.
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS     = -no_pin_access -drc_report_iter_step 5 -verbose 1
+
+# Reports
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
