@@ -250,20 +250,123 @@ The reference is ideal in every bench and is left out.
 7 Loop at the ends of the ratio range
 =====================================
 
-The bandwidth, peaking and lock of the loop at the lowest and highest mean ratio (13.53 and
-20.0) at every corner are given in ``doc/loop_range.rst``, with their runs and figures.
+The whole transistor loop was run once at the lowest and highest mean ratio at every corner
+with ``make loop-range`` (``signoff sim signoff/loop_range.toml``, schematic netlists, one
+ngspice thread on a loaded machine). The six results are summarised below, and
+``doc/loop_range.rst`` gives every figure of each run. Only N = 13.53 at tt met every lock row.
+
+.. list-table:: Loop bench at N = 13.53 and 20.0
+   :header-rows: 1
+
+   * - N
+     - Corner
+     - Revision
+     - Result
+     - CPU (s)
+   * - 13.53
+     - tt
+     - cb4d5b4
+     - met: settle 139.57 ns, 0 count errors, 0 of 18 wrong signs, model 11.01%
+     - 2312.6
+   * - 13.53
+     - ss
+     - cb4d5b4
+     - refused by the bench's CPU guard, because the model settles at 231.8 ns
+     - 383.3
+   * - 13.53
+     - ff
+     - 13d577b
+     - failed: the run ended 75 ps after a leading divided edge and read a slip
+     - 2702.3
+   * - 20.0
+     - tt
+     - cb4d5b4
+     - failed: the same slip at the end of the run
+     - 2128.2
+   * - 20.0
+     - ss
+     - cb4d5b4
+     - failed: 1 locked cycle judged for signs (8 needed), model 21.03%, settle 89.55 ns
+     - 1958.1
+   * - 20.0
+     - ff
+     - dc36da3
+     - failed: 1 locked cycle judged for signs, model 21.00%, settle 101.13 ns
+     - 2249.9
+
+Revision dc36da3 ends every run in the middle of a reference cycle, which removes the slip
+at the end. The two runs that read it were not repeated. These runs stand on the pending list
+as loop-range.
 
 8 TRIM_TARGET range
 ===================
 
-The bandwidth against TRIM_TARGET, and the range of TRIM_TARGET over which calibration
-succeeds at every corner, are given in ``doc/trim_range.rst``. The legal values of
-TRIM_TARGET in section 3 follow that range.
+The bandwidth against TRIM_TARGET and the range that calibrates were found with the model
+(``make trim-range``, revisions a5c1dc2 and f1b9196, parameters measured on schematic
+netlists by the model bench at each corner's own temperature). A target calibrates when the
+trim code lies within 16 to 63, the loop locks and the bandwidth lies within 4 to 6 MHz at
+N = 13.53, 16.8 and 20.0. The range at each corner is given below, and ``doc/trim_range.rst``
+gives the whole sweep.
+
+.. list-table:: TRIM_TARGET that calibrates
+   :header-rows: 1
+
+   * - Corner
+     - Lowest
+     - Highest
+     - Bandwidth at lowest (MHz)
+     - Bandwidth at highest (MHz)
+   * - tt
+     - 28352
+     - 43200
+     - 4.04 to 4.05
+     - 5.88 to 5.89
+   * - ss
+     - 27712
+     - 44864
+     - 4.09 to 4.10
+     - 5.89 to 5.91
+   * - ff
+     - 29824
+     - 42816
+     - 4.06 to 4.16
+     - 5.87 to 5.95
+
+The register port accepts 29952 to 42752, the common range rounded inward to a multiple of
+256, and refuses any other value. Every model row is met at both ends of that range at every
+corner, with relock 0.956 µs at 29952 and tt and peaking 1.85 dB at 42752 and ss as the least
+margins. The range has no allowance for mismatch.
 
 9 Logic flow
 ============
 
-The results of the kit's stock OpenROAD flow for ``mitrel_ctrl`` (routing violations and
-setup and hold slack at the slow and fast corners with a 5% derate) are given in
-``doc/flow.rst``. Their rows are flow_route, flow_setup_slow, flow_hold_slow,
-flow_setup_fast and flow_hold_fast in section 4.
+The logic was taken through the kit's stock OpenROAD flow once (``make flow``,
+``signoff sim signoff/flow.toml flow`` on revision 2e22c74). Timing is taken on the routed
+design with parasitics from OpenRCX, propagated clocks and a 5% derate, at the kit's SS
+(0.63 V, 100 °C) and FF (0.77 V, 25 °C) Liberty corners. The figures are given below, and
+``doc/flow.rst`` describes the constraints.
+
+.. list-table:: Logic flow of mitrel_ctrl
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Route violations
+     - 0
+   * - Setup slack, slow (ns)
+     - 0.363
+   * - Hold slack, slow (ns)
+     - 0.048
+   * - Setup slack, fast (ns)
+     - 1.009
+   * - Hold slack, fast (ns)
+     - 0.019
+   * - Area (µm²)
+     - 1591
+   * - Power, slow and fast (mW, default activity)
+     - 0.559 and 0.901
+   * - CPU of the run (s)
+     - 3568
+
+The flow is not part of CI. It takes 59.5 minutes on one thread, and its layout fault as much
+again, so the five flow rows stand on the pending list with these figures.

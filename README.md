@@ -156,7 +156,22 @@ make lock     # closed loop at tt on transistors, then doc/figures/lock_tt.png
 make test     # builds, runs the tests, then signoff run on all cores
 ```
 
-`make test` is the command that `.ci/run` calls after installing what it uses. `make benches` runs the block benches at tt, and `make params` regenerates the model's typical parameters (`model/params_tt.svh`, used by the logic bench) from the model bench at tt.
+`make test` is the command that `.ci/run` calls. Both commands first run `make setup` (`scripts/setup.sh`), which installs the pinned Python packages of `requirements.txt` and any missing apt package, and stops if a design tool is missing. @NEWUSER@
+
+The longer runs are make targets outside CI, and their results are recorded in `doc/`.
+
+| Target | Runs | Record |
+|---|---|---|
+| `make lock-corners` | the loop bench at tt, ss and ff, each lock transient drawn | `doc/figures/lock_*.png` |
+| `make loop-range` | the loop bench at N = 13.53 and 20.0 at every corner | `doc/loop_range.rst` |
+| `make trim-range` | the model's bandwidth against TRIM_TARGET and the range that calibrates | `doc/trim_range.rst` |
+| `make flow` | the stock ORFS asap7 flow of mitrel_ctrl, timed at the slow and fast Liberty corners | `doc/flow.rst` |
+| `make phase-noise` | the jitter bench at tt, its phase noise drawn by source | `doc/figures/phase_noise_tt.png` |
+| `make settle CORNER=ff`, `make cycles CORNER=ff` | the two-run benches of the first loop | not run since they left CI |
+| `make wireload`, `make crossings` | row benches at doubled wire loads and at the corner crossings | `doc/wireload.rst`, `doc/crossings.rst` |
+| `make datasheet RUN_REVISION=rev CI_TIME=log`, `make figures RUN_REVISION=rev` | the datasheet's tables and tuning curves from a whole run | `doc/datasheet_results.rst`, `doc/figures/tuning_tt.png` |
+
+`make benches` runs the block benches at tt, and `make params` regenerates the model's typical parameters (`model/params_tt.svh`, used by the logic bench) from the model bench at tt.
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the corners of `signoff/mitrel.limits.toml` and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The other tools are ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, Yosys with read_slang, and Python 3 with numpy, matplotlib and pytest.
 
@@ -169,8 +184,9 @@ The repository is laid out as follows.
 | `circuits/` | one transistor subcircuit a block, and `mitrel_core.sp`, the wiring that decks include |
 | `rtl/` | `mitrel_ctrl` and its modules, one a file, and `mash2.sv`, the second-order MASH modulator |
 | `model/` | the real-number loop model (`mitrel_analog.sv`, `mitrel_model.sv`, `mitrel_loop.sv`), its own datasheet and the generated typical parameters |
-| `benches/` | block benches; `model.py`, the model bench (measure, fit, run); `loop.py`, the loop bench, which goes on from the same measurements to the whole transistor deck and the comparison; the logic bench and reset test; behavioural stand-ins for debugging the loop |
+| `benches/` | block benches; `model.py`, the model bench (measure, fit, run); `loop.py`, the loop bench, which goes on from the same measurements to the whole transistor deck and the comparison; `jitter.py`, the jitter budget; `flow.py`, the logic through the ORFS flow; the logic bench and reset test; behavioural stand-ins for debugging the loop |
 | `scripts/` | measurement and fitting code (`loopmeas.py`, `modelmeas.py`, `modelfit.py`, `wrdata.py`), the trim code that calibration picks (`trimcode.py`), the DC start of the bias cell and the ring's gate filter (`ringstart.py`), the ngspice and model runners, `kitcell.py`, `plot_lock.py`, the crossing and wire-load reports |
-| `signoff/` | the configuration, the locked limits, the project's own rows, the pending list, and `crossings.toml`, whose passive-crossing corners only `make crossings` uses |
+| `signoff/` | the configuration, the locked limits, the project's own rows, the pending list, and the configurations that only make targets use (`crossings.toml`, `flow.toml`, `loop_range.toml`, `settle.toml`, `cycles.toml`) |
+| `flow/` | the ORFS design settings and the SDC of mitrel_ctrl |
 | `tests/` | pytest tests of the measurements, fits and checkers, Icarus unit benches of the logic, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, the crossing report, figures |
+| `doc/` | the datasheet (`datasheet.rst`), the design review table, design notes, the crossing, wire-load, loop-range, trim-range and flow reports, figures |
