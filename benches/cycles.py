@@ -80,7 +80,7 @@ class Run(loop.Run):
         super().__init__(*args)
         self.cold = temperature(self.header) < 0
         self.starts = {}
-        self.tune_stop = loop.SEARCH_STOP
+        self.tune_stop = self.search_stop
         if self.cold:
             loop.WAKE = COLD_WAKE
             self.open_from += COLD_WAKE

@@ -115,7 +115,7 @@ class Run(loopbench.Run):
 def lock_setting(run):
     """Coarse, band and lock voltage of the ring alone, its local gain and the trim code."""
     target = run.ratio * FREF
-    run.tune_stop = loopbench.SEARCH_STOP
+    run.tune_stop = run.search_stop
     coarse, band, tried = loopbench.band_search(run, target)
     vlock, kvco = loopbench.ring_lock(run, coarse, band, target, tried[coarse, band])
     trim = loopbench.preset_trim(run, coarse, band)
