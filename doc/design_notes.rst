@@ -309,3 +309,8 @@ Runs: the model bench at tt, ss and ff (``signoff sim`` on 59f6815, schematic), 
 - **Legal targets that do not calibrate.** The register port took every TRIM_TARGET but 0, while the model calibrates only over part of the 16-bit range. At 16384 every corner ends in fail cause 3, and depending on the corner the bandwidth falls under 4 MHz below 27712 to 29824 and exceeds 6 MHz above 42816 to 44864. The port now refuses TRIM_TARGET outside 29952 to 42752, the range that calibrates at tt, ss and ff rounded inward to a multiple of 256.
 - **Trim fail cases out of reach.** The logic bench reached fail cause 3 with TRIM_TARGET 8000 and fail cause 4 with 65000, and the port now refuses both. The trim_low case checks that 8000 is refused and 29952 taken, and then forces 8000 onto cp_trim's own target input, because no target that the port takes gives a code under 16. The trim_high case writes 42752 and holds the high trim preset at the low voltage instead of the middle one. At the middle voltage the solution would be about 62 and calibration would pass, while at the low voltage the count difference is 0 and the solution of 127 ends in cause 4. The bench passes 13 of 13 cases, and lock_window_reset is still caught by slow_slip.
 - **Pump fault at three corners.** pump_bit4_slice named bandwidth_low, a row at every corner, so the fault stage ran the model bench at tt, ss and ff again (979, 983 and 1185 s of CPU for the clean bench on 59f6815). It now names bandwidth_low_tt, a project row with the same figure and limit held at tt, and signoff runs that row alone at tt. It read 3.634 MHz against at least 4 MHz (caught), for 943 s of CPU. ``signoff run --only faults`` then began a clean run of the rows (clean-spec, from the vco bench on), which was stopped, so the other two faults were not run there.
+
+1.18 Search window after the ratio range
+----------------------------------------
+
+The first whole ``.ci/run`` after the loop bench learned every ratio (revision 66abd78) stopped the jitter bench at every corner and the power bench at tt with "module 'loop' has no attribute 'SEARCH_STOP'". The loop bench's ring-alone search window had become a value of each run, set from its target frequency, while the jitter bench and the cycles bench (whose run the power bench uses) still read the old constant of the module. The tests import the measures, not the benches' entry points, so they passed. Both benches now take the window from the run (revision 78ba7a9), and the whole run was made again.
