@@ -215,27 +215,27 @@ The review after the re-biased ring read the bias cell, the ring, the pending li
      - Two-run form no longer allowed: the whole transistor loop took 1118 s of CPU at tt and 1001 s at ss, under the 30 minutes a corner that the settling run and ten transistor cycles need as a reason.
      - high
      - lock, lock_count, lock_sign and model_match read the loop bench at every corner, and settle and cycles leave CI (``make settle``, ``make cycles``).
-     - The loop bench at tt, ss and ff on 13d577b (``signoff sim signoff/mitrel.toml loop``): settle 109.47, 109.64 and 109.29 ns, 0 count errors at each corner. @WHOLE24@
+     - The loop bench at tt, ss and ff on 13d577b (``signoff sim signoff/mitrel.toml loop``): settle 109.47, 109.64 and 109.29 ns, 0 count errors at each corner. In the whole ``.ci/run`` of 78ba7a9 on a clean clone (SIGNOFF OPEN): settle 109.47, 109.64 and 109.29 ns and 0 count errors at tt, ss and ff.
    * - 25
      - Loop bench cannot start at ff: the tuning deck's operating point fails at coarse 01, and the closed-loop deck's even with a 10 GΩ shunt on every node or with optran.
      - high
      - Tuning decks start with uic from the bias cell's and gate filter's own operating point. A held-state deck runs the whole deck from uic for 16 ns at a 2 ps step with the ring, dividers and detector in reset, and the open-loop and closed-loop decks start from every node of its last point. The open-loop run fails the bench on more than 60 ppm of drift. The modulator's co-simulation state cannot be carried into a new deck, so the closed-loop deck starts from the held state, not from a reference edge of the open-loop run (doc/design_notes.rst, section 1.14).
-     - The loop bench at ff on 13d577b: it starts, locks in 109.29 ns with 0 count errors and 0 wrong signs, and its open loop drifts 31.9 ppm (10.5 and 2.4 ppm at tt and ss). model_match reads 20.99% at ff against at most 20% and stands on the pending list. @WHOLE25@
+     - The loop bench at ff on 13d577b: it starts, locks in 109.29 ns with 0 count errors and 0 wrong signs, and its open loop drifts 31.9 ppm (10.5 and 2.4 ppm at tt and ss). model_match reads 20.99% at ff against at most 20% and stands on the pending list. In the whole ``.ci/run`` of 78ba7a9 on a clean clone (SIGNOFF OPEN): the loop bench started and locked at ff with 0 count errors and 0 wrong signs, and model_match read 20.99% there (pending).
    * - 26
      - Run shorter than the lock it must show: 180 ns left 16 locked cycles after 113.6 ns at ss.
      - medium
      - The model runs first from the same state, and the run lasts its settling time plus 24 reference cycles and ends in the middle of a reference cycle. The bench prints run_ns and locked_cycles.
-     - The loop bench on 13d577b: run_ns 189.47, 193.64 and 181.29 with 20, 20 and 19 locked cycles at tt, ss and ff. Each run took 2251 to 2511 s of CPU on a loaded machine, over the 30 minutes allowed (pending row loop-cpu). @WHOLE26@
+     - The loop bench on 13d577b: run_ns 189.47, 193.64 and 181.29 with 20, 20 and 19 locked cycles at tt, ss and ff. Each run took 2251 to 2511 s of CPU on a loaded machine, over the 30 minutes allowed (pending row loop-cpu). In the whole ``.ci/run`` of 78ba7a9 on a clean clone (SIGNOFF OPEN): 20, 21 and 19 locked cycles, and 2184, 2096 and 2359 s of CPU at tt, ss and ff.
    * - 27
      - Sign check fails a correct loop: a locked loop sits a few ps off the reference edge, where a cycle can get a correction opposite to its edge order.
      - medium
      - Each locked cycle's charge less the run's mean charge is judged against its edge difference less the run's mean offset, cycles within 10 ps are skipped, and fewer than 8 judged cycles fail the bench (scripts/cyclemeas.py, with tests of lead, lag, a steady charge and a garbled input). The charge is taken less its mean as well, because the loop still closes on its R1·C1 tail (about -0.67 fC a cycle at tt).
-     - tests/test_cyclemeas.py, and the loop bench on 13d577b, measured again with the committed measure: 0 of 19, 0 of 19 and 0 of 15 wrong signs at tt, ss and ff. At N = 20.0 (``make loop-range``) only one cycle is judged and the bench fails, as it must (doc/loop_range.rst). @WHOLE27@
+     - tests/test_cyclemeas.py, and the loop bench on 13d577b, measured again with the committed measure: 0 of 19, 0 of 19 and 0 of 15 wrong signs at tt, ss and ff. At N = 20.0 (``make loop-range``) only one cycle is judged and the bench fails, as it must (doc/loop_range.rst). In the whole ``.ci/run`` of 78ba7a9 on a clean clone (SIGNOFF OPEN): 0 wrong signs at tt, ss and ff.
    * - 28
      - Clock crossings timed as synchronous: OpenSTA gives every snapshot path a 2 ps setup requirement between ref_clk at 4000 ps and div_clk at 2222 ps.
      - medium
      - The SDC (flow/mitrel_ctrl.sdc) declares the clocks asynchronous with -allow_paths and bounds the handshake and snapshot paths with a max delay of one destination period. Hold between the clocks is a false path.
-     - OpenSTA on the flow's synthesised netlist with the SS Liberty and ideal clocks: the acknowledge synchroniser and the Gray snapshot go from -152 and -151 ps to 2006 and 3840 ps of slack (doc/design_notes.rst, section 1.15). @WHOLE28@
+     - OpenSTA on the flow's synthesised netlist with the SS Liberty and ideal clocks: the acknowledge synchroniser and the Gray snapshot go from -152 and -151 ps to 2006 and 3840 ps of slack (doc/design_notes.rst, section 1.15). The routed flow on 2e22c74 (``make flow``, doc/flow.rst) read setup slack 0.363 and 1.009 ns and hold slack 0.048 and 0.019 ns at the slow and fast corners, and the planted fault snapshot_bound_on_second_stage read -0.140 ns. The flow is kept out of CI for its CPU, so its rows stand on the pending list.
    * - 29
      - CPU with the loop at three corners: what is left of 200 core-minutes is less than the jitter and flow benches need.
      - medium
@@ -245,7 +245,7 @@ The review after the re-biased ring read the bias cell, the ring, the pending li
      - README's first command fails on a fresh machine, because matplotlib is installed only by .ci/run.
      - medium
      - One set-up step (scripts/setup.sh, ``make setup``, pinned packages in requirements.txt) that both README commands run and .ci/run calls.
-     - @WHOLE30@
+     - ``make lock`` and ``.ci/run`` (which runs ``make test``) each on a clean clone with an empty HOME and a fresh Python environment, on 66abd78 and 78ba7a9 (README, section 3).
    * - 31
      - Trim target range not given: TRIM_TARGET was legal whenever not 0, but calibration ends in fail cause 3 at half the reset value.
      - low
@@ -255,4 +255,4 @@ The review after the re-biased ring read the bias cell, the ring, the pending li
      - Bias filter resistor noise left out of the bias line.
      - low
      - The jitter budget takes the bias line from .noise of the ring's gate node with the 40 kΩ and 8 pF filter in place.
-     - The jitter bench on effe399 at tt, ss and ff: bias line 11.02, 7.33 and 13.55 ps, of which the filter resistor alone gives 4.7 ps at tt, and 15.59, 14.45 and 16.40 ps in total against at most 25 ps (doc/design_notes.rst, section 1.16). @WHOLE32@
+     - The jitter bench on effe399 at tt, ss and ff: bias line 11.02, 7.33 and 13.55 ps, of which the filter resistor alone gives 4.7 ps at tt, and 15.59, 14.45 and 16.40 ps in total against at most 25 ps (doc/design_notes.rst, section 1.16). In the whole ``.ci/run`` of 78ba7a9 on a clean clone (SIGNOFF OPEN): 15.55, 14.47 and 16.4 ps.
