@@ -240,7 +240,7 @@ The review after the re-biased ring read the bias cell, the ring, the pending li
      - CPU with the loop at three corners: what is left of 200 core-minutes is less than the jitter and flow benches need.
      - medium
      - The pump fault acts on bandwidth_low_tt, a project row of the model bench held at tt, so its fault run reruns one model bench (943 s on a5c1dc2) instead of three.
-     - @WHOLE29@
+     - The whole ``.ci/run`` of 78ba7a9 on a clean clone: 329.9 core-minutes in 69.5 minutes of wall time, over the 200 allowed, with the fault stage at 840 s of wall time. The budget stays open (pending rows ci-cpu-budget, loop-cpu and flow-cpu), and the flow is kept out of CI.
    * - 30
      - README's first command fails on a fresh machine, because matplotlib is installed only by .ci/run.
      - medium
