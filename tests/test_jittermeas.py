@@ -10,7 +10,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import jittermeas  # noqa: E402
@@ -52,8 +51,54 @@ def test_probe_refuses_missing_cell_or_node():
         jittermeas.probe_subcircuit(CELL, "ring", "ring_probe", ("out",))
 
 
-def test_raw_reads_vectors():
-    (name, vectors), = jittermeas.read_raw(CASES / "jitter_noise.raw")
+# A two-point noise plot in ngspice's ASCII raw format, written here so that
+# no simulator output is committed
+NOISE_RAW = """Title: jitter test plot
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 8
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xa.m1\tvoltage-density
+\t3\tonoise_n.xa.m1_1overf\tvoltage-density
+\t4\tonoise_n.xa.m1_id\tvoltage-density
+\t5\tonoise_r.xb.r1\tvoltage-density
+\t6\tonoise_r.xb.r1_1overf\tvoltage-density
+\t7\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.000000e+04
+\t1.000000e+00
+\t5.000000e-12
+\t4.000000e-12
+\t3.000000e-12
+\t1.000000e-12
+\t0.000000e+00
+\t5.099020e-12
+ 1\t1.000000e+06
+\t1.000000e+00
+\t3.000000e-12
+\t0.000000e+00
+\t3.000000e-12
+\t1.000000e-12
+\t0.000000e+00
+\t3.162278e-12
+"""
+
+
+def write_raw(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def noise_raw(folder):
+    return write_raw(folder, "jitter_noise.raw", NOISE_RAW)
+
+
+def test_raw_reads_vectors(tmp_path):
+    (name, vectors), = jittermeas.read_raw(noise_raw(tmp_path))
     assert name == "Noise Spectral Density Curves"
     assert vectors["frequency"].tolist() == [1e4, 1e6]
     assert vectors["onoise_n.xa.m1_1overf"].tolist() == [4e-12, 0.0]
@@ -61,15 +106,17 @@ def test_raw_reads_vectors():
 
 def test_raw_refuses_garbled_or_short_files(tmp_path):
     with pytest.raises(JitterError, match="cannot parse"):
-        jittermeas.read_raw(CASES / "jitter_noise_garbled.raw")
+        jittermeas.read_raw(write_raw(tmp_path, "garbled.raw",
+                                      NOISE_RAW.replace("4.000000e-12", "4.0000x0e-12")))
     with pytest.raises(JitterError):
-        jittermeas.read_raw(CASES / "jitter_noise_short.raw")
+        jittermeas.read_raw(write_raw(tmp_path, "short.raw",
+                                      NOISE_RAW[:NOISE_RAW.index("3.000000e-12") + 10]))
     with pytest.raises(JitterError, match="cannot read"):
         jittermeas.read_raw(tmp_path / "missing.raw")
 
 
-def test_device_noise_groups_and_splits_flicker():
-    (_, vectors), = jittermeas.read_raw(CASES / "jitter_noise.raw")
+def test_device_noise_groups_and_splits_flicker(tmp_path):
+    (_, vectors), = jittermeas.read_raw(noise_raw(tmp_path))
     frequency, groups = jittermeas.device_noise(vectors, {"a": lambda d: d.startswith("n.xa.")})
     assert frequency.tolist() == [1e4, 1e6]
     total, flicker = groups["a"]
@@ -78,8 +125,8 @@ def test_device_noise_groups_and_splits_flicker():
     assert groups["other"][0] == pytest.approx([1e-24, 1e-24])
 
 
-def test_device_noise_refuses_incomplete_plots():
-    (_, vectors), = jittermeas.read_raw(CASES / "jitter_noise.raw")
+def test_device_noise_refuses_incomplete_plots(tmp_path):
+    (_, vectors), = jittermeas.read_raw(noise_raw(tmp_path))
     short = dict(vectors)
     del short["onoise_r.xb.r1"], short["onoise_r.xb.r1_1overf"]
     with pytest.raises(JitterError, match="do not add up"):
