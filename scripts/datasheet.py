@@ -15,6 +15,8 @@ import subprocess
 import sys
 import tomllib
 
+from wireload import limit_margin
+
 ROOT          = pathlib.Path(__file__).resolve().parents[1]
 CONFIG        = "signoff/mitrel.toml"
 LIMITS        = "signoff/mitrel.limits.toml"
@@ -82,13 +84,7 @@ class Row:
         return f"≤ {number(self.maximum)}{unit}"
 
     def margin(self, value):
-        """Distance to the nearer limit, positive inside it."""
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins)
+        return limit_margin(self.minimum, self.maximum, value)
 
 
 @dataclasses.dataclass

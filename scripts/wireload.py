@@ -42,6 +42,16 @@ class Corner:
     params: dict
 
 
+def limit_margin(minimum, maximum, value):
+    """Distance to the nearer limit, positive inside it."""
+    margins = []
+    if minimum is not None:
+        margins.append(value - minimum)
+    if maximum is not None:
+        margins.append(maximum - value)
+    return min(margins)
+
+
 @dataclasses.dataclass
 class Row:
     name: str
@@ -64,13 +74,7 @@ class Row:
         return ", ".join(parts)
 
     def margin(self, value):
-        """Distance to the nearer limit, positive inside it."""
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins)
+        return limit_margin(self.minimum, self.maximum, value)
 
 
 @dataclasses.dataclass
