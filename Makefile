@@ -4,7 +4,11 @@
 
 SIGNOFF  ?= signoff
 CONFIG   := signoff/mitrel.toml
-CORES    ?= $(shell nproc)
+# Four benches at a time at most: eight at once took about 1.6 times the CPU
+# time of the same job alone on this machine and four about 1.07 times, so
+# the core-minutes fall by about a third and the wall time grows by about as
+# much (design notes, 1.23).
+JOBS     ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 PYTHON   ?= python3
 BUILD    := build
 
@@ -49,7 +53,7 @@ pending:
 	@cat signoff/pending
 
 signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(CORES)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # closed loop at the typical corner, with the lock transient drawn
 lock: setup build

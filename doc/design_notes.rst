@@ -314,3 +314,10 @@ Runs: the model bench at tt, ss and ff (``signoff sim`` on 59f6815, schematic), 
 ----------------------------------------
 
 The first whole ``.ci/run`` after the loop bench learned every ratio (revision 66abd78) stopped the jitter bench at every corner and the power bench at tt with "module 'loop' has no attribute 'SEARCH_STOP'". The loop bench's ring-alone search window had become a value of each run, set from its target frequency, while the jitter bench and the cycles bench (whose run the power bench uses) still read the old constant of the module. The tests import the measures, not the benches' entry points, so they passed. Both benches now take the window from the run (revision 78ba7a9), and the whole run was made again.
+
+1.23 Parallel benches and CPU time
+----------------------------------
+
+Runs: a fixed single-thread Python loop (40 passes over 200,000 floats), timed by its own process clock, alone and as 4 and 8 copies at once on an idle machine before a working day's runs.
+
+- **CPU time grows with load.** Alone the loop took 1.58 to 1.73 s of CPU. Four copies took 1.66 to 1.95 s each (about 1.07 times), eight took 1.87 to 2.84 s each (about 1.6 times). The eight virtual cores do not deliver eight cores' work, so a sign-off run of eight benches at once counts about half as many core-minutes again as the same benches need. This matches the 1.6 to 1.9 times that the benches printed in the whole run of 78ba7a9 against that of b2a948a. ``make signoff`` runs at most four benches at once (``JOBS``, fewer where nproc is smaller), which costs about a third more wall time on this machine. The share for ngspice itself was not measured apart.
