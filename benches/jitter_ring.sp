@@ -78,6 +78,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(ring1) v(ring2) v(ring3) v(xvco.bias_gate) @GATES@
+rusage all
 .endc
 
 .end

@@ -105,6 +105,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata power_wave.txt v(ref) v(div_clk) v(clk_out) i(vsupply_bias) i(vsupply_pfd) i(vsupply_pump) i(vsupply_filter) i(vsupply_monitor) i(vsupply_vco) i(vsupply_buffer) i(vsupply_dividers) i(vsupply_select) i(vsupply_counter) i(vsupply_retime)
+rusage all
 .endc
 
 .end

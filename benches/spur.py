@@ -18,6 +18,7 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import spurmeas  # noqa: E402
+from runcounts import print_counts  # noqa: E402
 from ringstart import ring_start  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
@@ -39,9 +40,12 @@ SIGMA_VT     = 15e-3
 SEEDS        = range(1, 9)
 MISMATCH     = ("pfd", "charge_pump", "loop_filter")
 
-# Lock offset search against a held vctrl. The second cycle's charge is
-# within 1% of the fourth's at tt.
-SEARCH_CYCLES   = 2
+# Lock offset search against a held vctrl. The charge of the first cycle
+# after the reference starts is read, and the run stops 1.5 periods after it
+# (7 ns rather than 11 ns). In the CI run of 78ba7a9 the first cycle's charge
+# matched the second's within 0.002 fC (0.03 ps of lag) in all 58 search runs
+# at tt, ss and ff, and the second's was within 1% of the fourth's at tt.
+SEARCH_CYCLES   = 1
 SEARCH_MEASURED = 1
 SEARCH_FIRST    = 20e-12
 SEARCH_TOL      = 0.25e-12
@@ -71,15 +75,17 @@ LAG_LIMIT       = 0.2 * PERIOD
 RESIDUAL_LIMIT  = 1e-12
 RESIDUAL_SHARE  = 0.02
 
-# Ripple run: the tone is taken from the last 4 of 9 cycles, after the
-# filter's slowest ripple pole (R3 C3, 13 ns at tt) has decayed by e^-1.7.
-# The 14-cycle runs at tt, cut at 9 cycles with a 4-cycle window, gave every
-# spur within 0.29 dB (seed 1) and the worst seed's within 0.10 dB, for 67%
-# of the run. That is small beside the tone's pull by the lag left inside
-# RESIDUAL_LIMIT: seed 5 read -113.97 dBc at 0.51 ps and -110.61 dBc at
-# -0.83 ps from its lock offset.
-RUN_CYCLES   = 9
-TONE_PERIODS = 4
+# Ripple run: the tone is taken from the last 2 of 5 cycles, and the
+# settling check from the 2 cycles before them. The ripple is periodic from
+# the second cycle, because the filter starts at the lock voltage and the
+# tone fit takes out a straight drift. The 9-cycle runs of 78ba7a9 (last 4
+# cycles), cut at 5 cycles with a 2-cycle window, gave the worst spur
+# -108.84 against -108.91 dBc at tt, -109.79 against -109.86 dBc at ss and
+# -103.37 against -103.12 dBc at ff. No seed moved by more than 0.27 dB
+# (seed 5 at tt), against 68 dB of margin, and every lag error was the same
+# to 0.001 ps. The run is 5.5 rather than 9.5 periods long.
+RUN_CYCLES   = 5
+TONE_PERIODS = 2
 HARMONICS    = 3
 
 # Converged at a 5 ps maximum step: 2.5 ps moved the nominal spur at tt by
@@ -499,6 +505,7 @@ def main():
         print(f"cpu_s = {sum(run.cpu for run in spent):.1f}")
         return 1
 
+    print_counts(folder)
     print(f"cpu_s = {sum(run.cpu for run in spent):.1f}")
     print(f"step_ps = {args.step:g}")
     return 0

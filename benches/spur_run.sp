@@ -78,6 +78,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(vtune) v(vctrl) i(vsense)
+rusage all
 .endc
 
 .end

@@ -66,6 +66,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ i(vhold)
+rusage all
 .endc
 
 .end

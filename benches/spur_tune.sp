@@ -65,6 +65,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(out)
+rusage all
 .endc
 
 .end
