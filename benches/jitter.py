@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(BENCHES))
 import jittermeas  # noqa: E402
 import loop as loopbench  # noqa: E402
+from runcounts import print_counts  # noqa: E402
 from jittermeas import JitterError  # noqa: E402
 from settle import uic_deck  # noqa: E402
 from spicerun import BenchError  # noqa: E402
@@ -36,19 +37,20 @@ HIGH         = 100e6
 POINTS       = 10               # noise points a decade
 STAGES       = 3
 
-# Kicks land 4.5 + 1/20 periods apart, so 20 of them cover one period. The
+# Kicks land 2.5 + 1/20 periods apart, so 20 of them cover one period. The
 # first divider makes the ring's period repeat every four periods (205.4 to
 # 206.3 ps at tt), which the fit takes out. The half period in the spacing
 # moves each stretch against that pattern, because with whole periods the
-# pattern and the stretch offsets could not be told apart. The ring runs slow
-# for about ten periods after its wake, so the fit reads edges from 2.5 ns.
+# pattern and the stretch offsets could not be told apart. The ring's period
+# is steady to 0.1% from 1.5 ns at every corner, so the fit reads edges from
+# there and the kicks start 0.8 ns later.
 KICKS        = 20
-KICK_SPACING = 4.5
+KICK_SPACING = 2.5
 KICK_CHARGE  = 0.4e-15          # about 2% of the ring node's swing charge
 KICK_SIGMA   = 2e-12
-KICK_FROM    = 3.3e-9
-EDGES_FROM   = 2.5e-9
-SETTLE       = 1.5              # periods left out after each kick
+KICK_FROM    = 2.3e-9
+EDGES_FROM   = 1.5e-9
+SETTLE       = 0.5              # periods left out after each kick
 PATTERN      = 4
 
 # 200 steps a period at 4.84 GHz. At tt a 0.5 ps step moved the rms
@@ -499,6 +501,7 @@ def main():
                    "labels": LABELS})
     (folder / "phase_noise.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"uic_runs = {run.uic_runs}")
+    print_counts(folder)
     print(f"cpu_s = {run.cpu:.1f}")
     return 1 if lock["clipped"] else 0
 

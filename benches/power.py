@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import cycles  # noqa: E402
 import loop  # noqa: E402
 import powermeas  # noqa: E402
+from runcounts import print_counts  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -25,7 +26,12 @@ from wrdata import WaveformError, read_wrdata  # noqa: E402
 # -----------------------------------------------------------------------------
 RATIO        = 20.0             # 5.0 GHz
 
-CYCLES       = 10               # reference cycles averaged
+# Every reference cycle in lock at ratio 20 draws the same charge. The
+# 10-cycle window of 78ba7a9 at tt, cut to its first 4 cycles, gave a total
+# of 0.7479 against 0.7478 mW and moved no block by more than 0.16%
+# (counter), and the run is 17.7 rather than 41.7 ns long.
+CYCLES       = 4                # reference cycles averaged
+
 # The window opens at the first reference edge after SETTLE, past the ring's
 # slow first periods. With 1 ns rather than 2 ns it opens at 1.36 ns rather
 # than 5.36 ns at tt, and on that 2 ns run every block read within 0.015%.
@@ -152,6 +158,7 @@ def main():
     print(f"window_start_ns = {result['start'] * 1e9:.3f}")
     print(f"window_end_ns = {result['stop'] * 1e9:.3f}")
     powermeas.print_figures(result)
+    print_counts(folder)
     print(f"cpu_s = {run.cpu:.1f}")
     print(f"step_ps = {STEP * 1e12:g}")
     return 0
