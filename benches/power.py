@@ -9,6 +9,8 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
@@ -17,6 +19,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import cycles  # noqa: E402
 import loop  # noqa: E402
 import powermeas  # noqa: E402
+from loopmeas import rising_edges  # noqa: E402
 from runcounts import print_counts  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
@@ -99,6 +102,67 @@ def split_supplies(core_text):
 # Run
 # -----------------------------------------------------------------------------
 
+def open_point(run, coarse, band, vtune):
+    """Ring frequency, settled grid origin of the divided edges and reference driver delay.
+
+    The open loop starts from the operating point, as the power run does,
+    and not from a held state, because this bench runs only at tt, where
+    the whole deck's operating point converges.
+    """
+    name = f"open_{vtune * 1e3:.2f}mV"
+    wave = run.folder / f"{name}.txt"
+    wave.unlink(missing_ok=True)
+    run.ngspice("power_open.sp", name, CORE=run.folder / "core_idle.sp", VTUNE=f"{vtune:.6g}",
+                STOP=f"{run.open_stop:.4g}", REF_HIGH=f"{0.5 / loop.FREF - loop.REF_EDGE:.4g}",
+                REF_PERIOD=f"{1 / loop.FREF:.4g}", WAVE=wave.name,
+                **loop.setting_fields(run, coarse, band))
+    if not wave.exists() or wave.stat().st_size == 0:
+        raise BenchError(f"{name} wrote no waveform")
+    table = np.loadtxt(wave, skiprows=1, ndmin=2)
+    time, half = table[:, 0], run.vdd / 2
+
+    fvco = loop.mean_frequency(run, wave, run.open_from, name)
+    drift = loop.ring_drift(rising_edges(time, table[:, 1], half), run.open_from)
+    print(f"open_drift_ppm = {drift * 1e6:.1f}")
+    if abs(drift) > loop.DRIFT_PPM * 1e-6:
+        raise BenchError(f"{name}: the ring drifts by {drift * 1e6:.1f} ppm from "
+                         f"{run.open_from * 1e9:g} to {run.open_stop * 1e9:.4g} ns")
+    divided = rising_edges(time, table[:, 2], half)
+    source = rising_edges(time, table[:, 3], half)
+    ref = rising_edges(time, table[:, 4], half)
+    if len(source) < 1 or len(ref) < 1:
+        raise BenchError(f"{name}: no reference edges")
+    loop.check_ratios(run, table, divided, name)
+
+    ratios = loop.modulator_ratios(len(divided), run.n_int, run.frac)
+    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
+    settled = divided > run.open_from
+    if np.count_nonzero(settled) < loop.OPEN_CYCLES:
+        raise BenchError(f"{name}: fewer than {loop.OPEN_CYCLES} divided edges between "
+                         f"{run.open_from * 1e9:g} and {run.open_stop * 1e9:.4g} ns")
+    return fvco, float(np.mean(divided[settled] - lag[settled])), ref[0] - source[0]
+
+
+def lock_point(run, target):
+    """Codes and lock voltage from the ring alone, moved once by one open-loop run."""
+    coarse, band, tried = loop.band_search(run, target)
+    vring, gain = loop.ring_lock(run, coarse, band, target, tried[coarse, band])
+    print(f"tune_runs = {len(tried)}")
+    print("ring_runs = 1")
+    print(f"coarse = {coarse}")
+    print(f"band = {band}")
+
+    fvco, origin, ref_delay = open_point(run, coarse, band, vring)
+    vlock = vring + (target - fvco) / gain
+    print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")
+    print(f"lock_mv = {vlock * 1e3:.2f}")
+    print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
+    print(f"origin_ps = {origin * 1e12:.2f}")
+    return {"coarse": coarse, "band": band, "vlock": vlock, "origin": origin,
+            "ref_delay": ref_delay}
+
+
 def power_run(run, coarse, band, vlock, origin, ref_delay):
     # ratio 20 has no quantization offset, so the reference sits on the divided edges
     delay = origin - ref_delay - loop.REF_EDGE / 2
@@ -132,13 +196,12 @@ def main():
     target = run.ratio * loop.FREF
 
     try:
-        # Lock setting and voltage as the cycles bench finds them: the lock
-        # voltage from the ring alone, moved once by the ring's gain after one
-        # short open-loop run of the whole deck. The ring's power follows its
-        # frequency, so a lock error of a few hundred ppm moves the total by a
-        # few hundredths of a percent.
+        # The lock voltage from the ring alone is moved once by the ring's gain
+        # after one short open-loop run of the whole deck. The ring's power
+        # follows its frequency, so a lock error of a few hundred ppm moves
+        # the total by a few hundredths of a percent.
         loop.prepare(run)
-        state = loop.lock_point(run, target)
+        state = lock_point(run, target)
         sys.stdout.flush()
 
         (folder / "core_power.sp").write_text(
