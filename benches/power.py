@@ -106,8 +106,13 @@ def open_point(run, coarse, band, vtune):
     """Ring frequency, settled grid origin of the divided edges and reference driver delay.
 
     The open loop starts from the operating point, as the power run does,
-    and not from a held state, because this bench runs only at tt, where
-    the whole deck's operating point converges.
+    and not from the loop bench's held state, whose 16 ns run cost about
+    90 s. The bench runs only at tt, where the whole deck's operating point
+    converges. At tt (3a99d26 against 27b8ac0) the held state's open run
+    read -374.7 ppm and put the lock at 362.62 mV, this one +428.5 ppm and
+    361.01 mV. The power run then ran at 5.00057 rather than 5.00344 GHz
+    and read 0.7477 against 0.7479 mW, and no block moved by more than
+    0.04% (vco).
     """
     name = f"open_{vtune * 1e3:.2f}mV"
     wave = run.folder / f"{name}.txt"
