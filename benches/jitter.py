@@ -43,12 +43,14 @@ STAGES       = 3
 # moves each stretch against that pattern, because with whole periods the
 # pattern and the stretch offsets could not be told apart. The ring's period
 # is steady to 0.1% from 1.5 ns at every corner, so the fit reads edges from
-# there and the kicks start 0.8 ns later.
+# there. The first kick comes five target periods (1.0325 ns) before the 3.3 ns
+# of the earlier runs, so every kick lands at the phase of the ring that it
+# had there, within 0.01 period.
 KICKS        = 20
 KICK_SPACING = 2.5
 KICK_CHARGE  = 0.4e-15          # about 2% of the ring node's swing charge
 KICK_SIGMA   = 2e-12
-KICK_FROM    = 2.3e-9
+KICK_FROM    = 2.2675e-9
 EDGES_FROM   = 1.5e-9
 SETTLE       = 0.5              # periods left out after each kick
 PATTERN      = 4
