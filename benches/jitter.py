@@ -44,8 +44,8 @@ STAGES       = 3
 # pattern and the stretch offsets could not be told apart. The ring's period
 # is steady to 0.1% from 1.5 ns at every corner, so the fit reads edges from
 # there. The first kick comes five target periods (1.0325 ns) before the 3.3 ns
-# of the earlier runs, so every kick lands at the phase of the ring that it
-# had there, within 0.01 period.
+# of the earlier runs, so each kick lands within 0.06 period of the ring
+# phase that it had there (the ring runs 0.1% off the target at tt and ff).
 KICKS        = 20
 KICK_SPACING = 2.5
 KICK_CHARGE  = 0.4e-15          # about 2% of the ring node's swing charge
