@@ -40,13 +40,18 @@ SIGMA_VT     = 15e-3
 SEEDS        = range(1, 9)
 MISMATCH     = ("pfd", "charge_pump", "loop_filter")
 
-# Lock offset search against a held vctrl. The charge of the first cycle
-# after the reference starts is read, and the run stops 1.5 periods after it
-# (7 ns rather than 11 ns). In the CI run of 78ba7a9 the first cycle's charge
-# matched the second's within 0.002 fC (0.03 ps of lag) in all 58 search runs
-# at tt, ss and ff, and the second's was within 1% of the fourth's at tt.
+# Lock offset search against a held vctrl. The run ends SEARCH_TAIL after the
+# later of the second reference and divided edges, and the cycle read runs
+# back one period from there, so it holds the second pump pulse and none of
+# the first (5.5 ns a run at small lags, 11 ns before). In the CI run of
+# 78ba7a9 the cycle after the first pulse matched the next one within 0.002 fC
+# (0.03 ps of lag) in all 58 search runs at tt, ss and ff, and the second
+# cycle's charge was within 1% of the fourth's at tt. On the 21 search runs at
+# tt of f47f537, ending 0.5 ns after the second edge rather than 2 ns changed
+# no charge by more than 0.0001 fC.
 SEARCH_CYCLES   = 1
 SEARCH_MEASURED = 1
+SEARCH_TAIL     = 0.5e-9
 SEARCH_FIRST    = 20e-12
 SEARCH_TOL      = 0.25e-12
 SEARCH_RUNS     = 8
@@ -323,9 +328,7 @@ class SpurRun(SpiceRun):
         })
         return values
 
-    def clocked(self, template, name, lag, cycles):
-        # the run ends half a period after an edge, between two pump pulses
-        stop = REF_START + (cycles + 0.5) * PERIOD
+    def clocked(self, template, name, lag, stop):
         wave = self.folder / f"{name}.txt"
         self.ngspice(BENCHES / template, name, DIV_START=f"{REF_START + lag:.6g}",
                      STOP=f"{stop:.6g}", WAVE=wave.name)
@@ -335,8 +338,8 @@ class SpurRun(SpiceRun):
 
 
 def net_charge(run, tag, lag):
-    waves = run.clocked("spur_search.sp", f"search_{tag}_{lag * 1e12:+.2f}ps", lag,
-                        SEARCH_CYCLES)
+    stop = REF_START + max(lag, 0.0) + SEARCH_TAIL + SEARCH_CYCLES * PERIOD
+    waves = run.clocked("spur_search.sp", f"search_{tag}_{lag * 1e12:+.2f}ps", lag, stop)
     return spurmeas.charge_per_cycle(waves["time"], spurmeas.pick_column(waves, "i(vhold)"),
                                      FREF, SEARCH_MEASURED)
 
@@ -394,7 +397,9 @@ def lock_offset(run, tag, guess, slope=None):
 
 
 def ripple(run, tag, lag, slope):
-    waves = run.clocked("spur_run.sp", f"ripple_{tag}", lag, RUN_CYCLES)
+    # the run ends half a period after an edge, between two pump pulses
+    waves = run.clocked("spur_run.sp", f"ripple_{tag}", lag,
+                        REF_START + (RUN_CYCLES + 0.5) * PERIOD)
     time = waves["time"]
     vtune = spurmeas.pick_column(waves, "v(vtune)")
     current = spurmeas.pick_column(waves, "i(vsense)")
