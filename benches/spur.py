@@ -88,7 +88,11 @@ RESIDUAL_SHARE  = 0.02
 # -108.84 against -108.91 dBc at tt, -109.79 against -109.86 dBc at ss and
 # -103.37 against -103.12 dBc at ff. No seed moved by more than 0.27 dB
 # (seed 5 at tt), against 68 dB of margin, and every lag error was the same
-# to 0.001 ps. The run is 5.5 rather than 9.5 periods long.
+# to 0.001 ps. The run is 5.5 rather than 9.5 periods long. Run in full on
+# 4678d90 the bench read -108.84 dBc at tt and -103.58 dBc at ff. The nominal
+# run at ff moved most (-110.13 to -109.40 dBc), because its search closed
+# 0.02 ps apart and its lag error in the ripple run went from -0.18 to -0.28
+# ps, both inside RESIDUAL_LIMIT.
 RUN_CYCLES   = 5
 TONE_PERIODS = 2
 HARMONICS    = 3
