@@ -46,6 +46,16 @@ STAGES       = 3
 # there. The first kick comes five target periods (1.0325 ns) before the 3.3 ns
 # of the earlier runs, so each kick lands within 0.06 period of the ring
 # phase that it had there (the ring runs 0.1% off the target at tt and ff).
+#
+# The kicks were 4.5 + 1/20 periods apart from 3.3 ns with 1.5 periods left
+# out after each, a run of 22509 time points against 13216 now. At tt
+# (4678d90 against d0aed41) the rms sensitivity read 1.569 against 1.614
+# ps/fC, the ring line 2.704 against 2.622 ps and the total 15.57 against
+# 15.55 ps. At ff (907b75d against 78ba7a9) they read 1.803 against 1.793
+# ps/fC, 2.687 against 2.585 ps and 16.42 against 16.40 ps. Twenty kicks
+# sample a steep sensitivity, so the ring line moves by a few percent with
+# their exact phases, and the total moves by at most 0.13% against 8.6 ps of
+# margin.
 KICKS        = 20
 KICK_SPACING = 2.5
 KICK_CHARGE  = 0.4e-15          # about 2% of the ring node's swing charge
