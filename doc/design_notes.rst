@@ -314,3 +314,59 @@ Runs: the model bench at tt, ss and ff (``signoff sim`` on 59f6815, schematic), 
 ----------------------------------------
 
 The first whole ``.ci/run`` after the loop bench learned every ratio (revision 66abd78) stopped the jitter bench at every corner and the power bench at tt with "module 'loop' has no attribute 'SEARCH_STOP'". The loop bench's ring-alone search window had become a value of each run, set from its target frequency, while the jitter bench and the cycles bench (whose run the power bench uses) still read the old constant of the module. The tests import the measures, not the benches' entry points, so they passed. Both benches now take the window from the run (revision 78ba7a9), and the whole run was made again.
+
+1.22 Spur, power and jitter bench CPU
+-------------------------------------
+
+Runs: ``signoff sim signoff/mitrel.toml BENCH --corner C --out DIR`` on schematic netlists, one run at a time on a machine loaded to about 4 of its 8 cores. The benches of d0aed41 ran at tt with ``rusage all`` added to their decks for the counts, and those of 4678d90 at tt, with spur also at ff. The spur run at ff and the comparison at ff use the whole ``.ci/run`` of 78ba7a9. The spur, power and jitter benches of that run took 2840 s of CPU with eight benches at once. Each cut below removes simulated time that no measure reads or a run that the measure can do without, and the figures at the old and new setting stand beside each constant.
+
+- **Spur search runs.** The search read the second pump cycle of an 11 ns run. The first cycle after the reference starts gave the same charge within 0.002 fC (0.03 ps of lag) in all 58 search runs of 78ba7a9, and ending the run 0.5 ns after the second pump pulse changed no charge by more than 0.0001 fC, so a search run is 5.5 ns at small lags.
+- **Spur ripple run.** The ripple is periodic from the second cycle, because the filter starts at the lock voltage and the tone fit takes out a straight drift. The run is 5.5 periods instead of 9.5, with the tone from the last 2 and the settling check from the 2 before. The nominal run at ff moved most (-110.13 to -109.40 dBc), because its lag error in the ripple run went from -0.18 to -0.28 ps, inside the 1.39 ps that the bench allows there.
+- **Power window.** Every reference cycle in lock at ratio 20 draws the same charge, so the power run averages 4 cycles instead of 10 and ends at 17.7 ns instead of 41.7 ns. Cut to 4 cycles, the run of 78ba7a9 read 0.7479 against 0.7478 mW and no block moved by more than 0.16%.
+- **Power held state.** The power bench took its lock point from the loop bench's search, whose open-loop run starts from a 16 ns held state of the whole deck (94 s of the bench's 549 s). The power bench runs only at tt, where the whole deck's operating point converges, so its own open-loop deck (benches/power_open.sp) starts from the operating point, as the power run does. The open-loop error moved from -374.7 to +428.5 ppm, the lock voltage from 362.62 to 361.01 mV, and the power run now runs at 5.00057 GHz instead of 5.00344 GHz over the same window.
+- **Jitter kicks.** The 20 kicks, the fewest that the method takes, are 2.5 + 1/20 periods apart instead of 4.5 + 1/20, the fit leaves out 0.5 period after each kick instead of 1.5, and edges are read from 1.5 ns instead of 2.5 ns, where the ring's period is steady to 0.1% at every corner. The first kick comes five target periods before the earlier 3.3 ns, so the kicks sample the same phases of the ring within 0.06 period. The kick run holds 13216 time points instead of 22509. The ring line moved by +3.1% at tt and +3.9% at ff, because 20 kicks sample a steep sensitivity, and the total by +0.13% and +0.12%.
+- **Solver counts.** The CPU time of a run here varied by a fifth with the load (the same nine ripple runs took 94 s in one bench run and 113 s in another). Each of the three benches now prints the time points and Newton iterations of its own decks (scripts/runcounts.py), which do not depend on the load. The loop bench's decks that these benches borrow print none, and their logs are counted as uncounted_logs.
+
+The figures and counts before and after are listed below. Time points and iterations count the decks named in the last column. The spur count at ff before the cut comes from the waveform rows of 78ba7a9, which logged no iterations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 16 16 16
+
+   * - Bench, corner
+     - Figure before
+     - Figure after
+     - CPU (s) before, after
+     - Time points before, after
+     - Iterations before, after
+     - Decks counted
+   * - spur, tt
+     - -108.91 dBc
+     - -108.84 dBc
+     - 267.7, 221.9
+     - 125739, 72254
+     - 278631, 164646
+     - search, ripple, oscillator
+   * - spur, ff
+     - -103.12 dBc
+     - -103.58 dBc
+     - 380.3 (8 at once), 185.2
+     - 121103, 69938
+     - not logged, 159599
+     - search, ripple, oscillator
+   * - power, tt
+     - 0.7478 mW
+     - 0.7477 mW
+     - 548.6, 263.4
+     - 26865, 10360
+     - 88808, 39843
+     - held state, open loop, power
+   * - jitter, tt
+     - 15.55 ps
+     - 15.57 ps
+     - 259.8, 194.4
+     - 27597, 18304
+     - 86672, 58486
+     - kick run, six gain runs
+
+The cuts take 43% of the spur bench's time points, 61% of the power bench's whole-deck time points and 34% of the jitter bench's ring time points, for 17%, 52% and 25% of their CPU time at tt under the load above. The spur bench's six oscillator runs (44 s at tt), the jitter bench's lock setting and trim from the loop bench's shared functions (about 60 s) and its six gain runs (about 40 s) were not cut. Shortening the gain runs' window from 1.5 ns to 1 ns moved the nbias gain at ff by 6.5% on the runs of 78ba7a9, and 5 noise points a decade instead of 10 moved every jitter line by about -1%, for a few seconds. The quadrature bench was not changed: its runs need three edges of each phase, which leaves at most 5% of their length to cut.
