@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(BENCHES))
 import jittermeas  # noqa: E402
 import loop as loopbench  # noqa: E402
-from runcounts import print_counts  # noqa: E402
 from jittermeas import JitterError  # noqa: E402
+from runcounts import print_counts  # noqa: E402
 from settle import uic_deck  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from vcomeas import MeasureError, crossings  # noqa: E402

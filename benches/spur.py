@@ -18,8 +18,8 @@ BENCHES = ROOT / "benches"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import spurmeas  # noqa: E402
-from runcounts import print_counts  # noqa: E402
 from ringstart import ring_start  # noqa: E402
+from runcounts import print_counts  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -58,7 +58,7 @@ SEARCH_RUNS     = 8
 
 # A seed starts from the nominal lock offset with the nominal slope. One step
 # left the ripple run more than 1 ps off for two of eight seeds at tt, which
-# cost three more ripple runs, so a second search run (a sixth of a ripple
+# cost three more ripple runs, so a second search run (a quarter of a ripple
 # run) checks the step first. With it no seed needed a second ripple run.
 SEED_SEARCH_RUNS = 2
 
