@@ -369,4 +369,4 @@ The figures and counts before and after are listed below. Time points and iterat
      - 86672, 58486
      - kick run, six gain runs
 
-The cuts take 43% of the spur bench's time points, 61% of the power bench's whole-deck time points and 34% of the jitter bench's ring time points, for 17%, 52% and 25% of their CPU time at tt under the load above. The spur bench's six oscillator runs (44 s at tt), the jitter bench's lock setting and trim from the loop bench's shared functions (about 60 s) and its six gain runs (about 40 s) were not cut. Shortening the gain runs' window from 1.5 ns to 1 ns moved the nbias gain at ff by 6.5% on the runs of 78ba7a9, and 5 noise points a decade instead of 10 moved every jitter line by about -1%, for a few seconds. The quadrature bench was not changed: its runs need three edges of each phase, which leaves at most 5% of their length to cut.
+The same four runs on e3be739, which changes only comments and the order of imports after 4678d90, gave the same figures and counts in 231.9, 219.9, 275.6 and 207.9 s of CPU. The cuts take 43% of the spur bench's time points, 61% of the power bench's whole-deck time points and 34% of the jitter bench's ring time points, for 17%, 52% and 25% of their CPU time at tt under the load above. The spur bench's six oscillator runs (44 s at tt), the jitter bench's lock setting and trim from the loop bench's shared functions (about 60 s) and its six gain runs (about 40 s) were not cut. Shortening the gain runs' window from 1.5 ns to 1 ns moved the nbias gain at ff by 6.5% on the runs of 78ba7a9, and 5 noise points a decade instead of 10 moved every jitter line by about -1%, for a few seconds. The quadrature bench was not changed: its runs need three edges of each phase, which leaves at most 5% of their length to cut.
