@@ -318,7 +318,7 @@ The first whole ``.ci/run`` after the loop bench learned every ratio (revision 6
 1.22 Spur, power and jitter bench CPU
 -------------------------------------
 
-Runs: ``signoff sim signoff/mitrel.toml BENCH --corner C --out DIR`` on schematic netlists, one run at a time on a machine loaded to about 4 of its 8 cores. The benches of d0aed41 ran at tt with ``rusage all`` added to their decks for the counts, and those of 4678d90 at tt, with spur also at ff. The spur run at ff and the comparison at ff use the whole ``.ci/run`` of 78ba7a9. The spur, power and jitter benches of that run took 2840 s of CPU with eight benches at once. Each cut below removes simulated time that no measure reads or a run that the measure can do without, and the figures at the old and new setting stand beside each constant.
+Runs: ``signoff sim signoff/mitrel.toml BENCH --corner C --out DIR`` on schematic netlists, one run at a time on a machine loaded to about 4 of its 8 cores. The benches of d0aed41 ran at tt with ``rusage all`` added to their decks for the counts, and those of 4678d90 at tt, with spur also at ff. The jitter bench ran at ff on 907b75d, which places the kicks as 4678d90 does. At ff the figures before the cut come from the whole ``.ci/run`` of 78ba7a9, whose spur, power and jitter benches took 2840 s of CPU with eight benches at once. Each cut below removes simulated time that no measure reads or a run that the measure can do without, and the figures at the old and new setting stand beside each constant.
 
 - **Spur search runs.** The search read the second pump cycle of an 11 ns run. The first cycle after the reference starts gave the same charge within 0.002 fC (0.03 ps of lag) in all 58 search runs of 78ba7a9, and ending the run 0.5 ns after the second pump pulse changed no charge by more than 0.0001 fC, so a search run is 5.5 ns at small lags.
 - **Spur ripple run.** The ripple is periodic from the second cycle, because the filter starts at the lock voltage and the tone fit takes out a straight drift. The run is 5.5 periods instead of 9.5, with the tone from the last 2 and the settling check from the 2 before. The nominal run at ff moved most (-110.13 to -109.40 dBc), because its lag error in the ripple run went from -0.18 to -0.28 ps, inside the 1.39 ps that the bench allows there.
