@@ -21,6 +21,7 @@ sys.path.insert(0, str(BENCHES))
 import jittermeas  # noqa: E402
 import loop as loopbench  # noqa: E402
 from jittermeas import JitterError  # noqa: E402
+from runcounts import print_counts  # noqa: E402
 from settle import uic_deck  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from vcomeas import MeasureError, crossings  # noqa: E402
@@ -36,19 +37,32 @@ HIGH         = 100e6
 POINTS       = 10               # noise points a decade
 STAGES       = 3
 
-# Kicks land 4.5 + 1/20 periods apart, so 20 of them cover one period. The
+# Kicks land 2.5 + 1/20 periods apart, so 20 of them cover one period. The
 # first divider makes the ring's period repeat every four periods (205.4 to
 # 206.3 ps at tt), which the fit takes out. The half period in the spacing
 # moves each stretch against that pattern, because with whole periods the
-# pattern and the stretch offsets could not be told apart. The ring runs slow
-# for about ten periods after its wake, so the fit reads edges from 2.5 ns.
+# pattern and the stretch offsets could not be told apart. The ring's period
+# is steady to 0.1% from 1.5 ns at every corner, so the fit reads edges from
+# there. The first kick comes five target periods (1.0325 ns) before the 3.3 ns
+# of the earlier runs, so each kick lands within 0.06 period of the ring
+# phase that it had there (the ring runs 0.1% off the target at tt and ff).
+#
+# The kicks were 4.5 + 1/20 periods apart from 3.3 ns with 1.5 periods left
+# out after each, a run of 22509 time points against 13216 now. At tt
+# (4678d90 against d0aed41) the rms sensitivity read 1.569 against 1.614
+# ps/fC, the ring line 2.704 against 2.622 ps and the total 15.57 against
+# 15.55 ps. At ff (907b75d against 78ba7a9) they read 1.803 against 1.793
+# ps/fC, 2.687 against 2.585 ps and 16.42 against 16.40 ps. Twenty kicks
+# sample a steep sensitivity, so the ring line moves by a few percent with
+# their exact phases, and the total moves by at most 0.13% against 8.6 ps of
+# margin.
 KICKS        = 20
-KICK_SPACING = 4.5
+KICK_SPACING = 2.5
 KICK_CHARGE  = 0.4e-15          # about 2% of the ring node's swing charge
 KICK_SIGMA   = 2e-12
-KICK_FROM    = 3.3e-9
-EDGES_FROM   = 2.5e-9
-SETTLE       = 1.5              # periods left out after each kick
+KICK_FROM    = 2.2675e-9
+EDGES_FROM   = 1.5e-9
+SETTLE       = 0.5              # periods left out after each kick
 PATTERN      = 4
 
 # 200 steps a period at 4.84 GHz. At tt a 0.5 ps step moved the rms
@@ -499,6 +513,7 @@ def main():
                    "labels": LABELS})
     (folder / "phase_noise.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"uic_runs = {run.uic_runs}")
+    print_counts(folder)
     print(f"cpu_s = {run.cpu:.1f}")
     return 1 if lock["clipped"] else 0
 

@@ -19,6 +19,7 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT / "scripts"))
 import spurmeas  # noqa: E402
 from ringstart import ring_start  # noqa: E402
+from runcounts import print_counts  # noqa: E402
 from spicerun import BenchError, SpiceRun  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -39,17 +40,25 @@ SIGMA_VT     = 15e-3
 SEEDS        = range(1, 9)
 MISMATCH     = ("pfd", "charge_pump", "loop_filter")
 
-# Lock offset search against a held vctrl. The second cycle's charge is
-# within 1% of the fourth's at tt.
-SEARCH_CYCLES   = 2
+# Lock offset search against a held vctrl. The run ends SEARCH_TAIL after the
+# later of the second reference and divided edges, and the cycle read runs
+# back one period from there, so it holds the second pump pulse and none of
+# the first (5.5 ns a run at small lags, 11 ns before). In the CI run of
+# 78ba7a9 the cycle after the first pulse matched the next one within 0.002 fC
+# (0.03 ps of lag) in all 58 search runs at tt, ss and ff, and the second
+# cycle's charge was within 1% of the fourth's at tt. On the 21 search runs at
+# tt of f47f537, ending 0.5 ns after the second edge rather than 2 ns changed
+# no charge by more than 0.0001 fC.
+SEARCH_CYCLES   = 1
 SEARCH_MEASURED = 1
+SEARCH_TAIL     = 0.5e-9
 SEARCH_FIRST    = 20e-12
 SEARCH_TOL      = 0.25e-12
 SEARCH_RUNS     = 8
 
 # A seed starts from the nominal lock offset with the nominal slope. One step
 # left the ripple run more than 1 ps off for two of eight seeds at tt, which
-# cost three more ripple runs, so a second search run (a sixth of a ripple
+# cost three more ripple runs, so a second search run (a quarter of a ripple
 # run) checks the step first. With it no seed needed a second ripple run.
 SEED_SEARCH_RUNS = 2
 
@@ -71,15 +80,21 @@ LAG_LIMIT       = 0.2 * PERIOD
 RESIDUAL_LIMIT  = 1e-12
 RESIDUAL_SHARE  = 0.02
 
-# Ripple run: the tone is taken from the last 4 of 9 cycles, after the
-# filter's slowest ripple pole (R3 C3, 13 ns at tt) has decayed by e^-1.7.
-# The 14-cycle runs at tt, cut at 9 cycles with a 4-cycle window, gave every
-# spur within 0.29 dB (seed 1) and the worst seed's within 0.10 dB, for 67%
-# of the run. That is small beside the tone's pull by the lag left inside
-# RESIDUAL_LIMIT: seed 5 read -113.97 dBc at 0.51 ps and -110.61 dBc at
-# -0.83 ps from its lock offset.
-RUN_CYCLES   = 9
-TONE_PERIODS = 4
+# Ripple run: the tone is taken from the last 2 of 5 cycles, and the
+# settling check from the 2 cycles before them. The ripple is periodic from
+# the second cycle, because the filter starts at the lock voltage and the
+# tone fit takes out a straight drift. The 9-cycle runs of 78ba7a9 (last 4
+# cycles), cut at 5 cycles with a 2-cycle window, gave the worst spur
+# -108.84 against -108.91 dBc at tt, -109.79 against -109.86 dBc at ss and
+# -103.37 against -103.12 dBc at ff. No seed moved by more than 0.27 dB
+# (seed 5 at tt), against 68 dB of margin, and every lag error was the same
+# to 0.001 ps. The run is 5.5 rather than 9.5 periods long. Run in full on
+# 4678d90 the bench read -108.84 dBc at tt and -103.58 dBc at ff. The nominal
+# run at ff moved most (-110.13 to -109.40 dBc), because its search closed
+# 0.02 ps apart and its lag error in the ripple run went from -0.18 to -0.28
+# ps, both inside RESIDUAL_LIMIT.
+RUN_CYCLES   = 5
+TONE_PERIODS = 2
 HARMONICS    = 3
 
 # Converged at a 5 ps maximum step: 2.5 ps moved the nominal spur at tt by
@@ -317,9 +332,7 @@ class SpurRun(SpiceRun):
         })
         return values
 
-    def clocked(self, template, name, lag, cycles):
-        # the run ends half a period after an edge, between two pump pulses
-        stop = REF_START + (cycles + 0.5) * PERIOD
+    def clocked(self, template, name, lag, stop):
         wave = self.folder / f"{name}.txt"
         self.ngspice(BENCHES / template, name, DIV_START=f"{REF_START + lag:.6g}",
                      STOP=f"{stop:.6g}", WAVE=wave.name)
@@ -329,8 +342,8 @@ class SpurRun(SpiceRun):
 
 
 def net_charge(run, tag, lag):
-    waves = run.clocked("spur_search.sp", f"search_{tag}_{lag * 1e12:+.2f}ps", lag,
-                        SEARCH_CYCLES)
+    stop = REF_START + max(lag, 0.0) + SEARCH_TAIL + SEARCH_CYCLES * PERIOD
+    waves = run.clocked("spur_search.sp", f"search_{tag}_{lag * 1e12:+.2f}ps", lag, stop)
     return spurmeas.charge_per_cycle(waves["time"], spurmeas.pick_column(waves, "i(vhold)"),
                                      FREF, SEARCH_MEASURED)
 
@@ -388,7 +401,9 @@ def lock_offset(run, tag, guess, slope=None):
 
 
 def ripple(run, tag, lag, slope):
-    waves = run.clocked("spur_run.sp", f"ripple_{tag}", lag, RUN_CYCLES)
+    # the run ends half a period after an edge, between two pump pulses
+    waves = run.clocked("spur_run.sp", f"ripple_{tag}", lag,
+                        REF_START + (RUN_CYCLES + 0.5) * PERIOD)
     time = waves["time"]
     vtune = spurmeas.pick_column(waves, "v(vtune)")
     current = spurmeas.pick_column(waves, "i(vsense)")
@@ -499,6 +514,7 @@ def main():
         print(f"cpu_s = {sum(run.cpu for run in spent):.1f}")
         return 1
 
+    print_counts(folder)
     print(f"cpu_s = {sum(run.cpu for run in spent):.1f}")
     print(f"step_ps = {args.step:g}")
     return 0
