@@ -111,8 +111,21 @@ TRIM_TARGET_RESET = 36811       # reset value of the TRIM_TARGET register
 # -----------------------------------------------------------------------------
 
 class Run(SpiceRun):
+    """Runs of the model decks, with the time points, iterations and CPU of each."""
+
+    decks = []
+
     def ngspice(self, template, name, **fields):
-        return super().ngspice(BENCHES / template, name, **fields)
+        before = self.cpu
+        log = super().ngspice(BENCHES / template, name, **fields)
+        counts = {"Transient timepoints": 0, "Transient iterations": 0}
+        for line in log.splitlines():
+            key, _, value = line.partition("=")
+            if key.strip() in counts:
+                counts[key.strip()] += int(float(value))
+        Run.decks.append((name, counts["Transient timepoints"], counts["Transient iterations"],
+                          self.cpu - before))
+        return log
 
 
 def start_conditions(run, temp=None, ring=True):
@@ -838,6 +851,10 @@ def main():
         else:
             measurements = measure(run, parts)
         print(f"measure_cpu_s = {run.cpu:.1f}")
+        for name, points, iterations, seconds in Run.decks:
+            print(f"deck {name}: {points} time points, {iterations} iterations, {seconds:.1f} s")
+        print(f"measure_time_points = {sum(deck[1] for deck in Run.decks)}")
+        print(f"measure_iterations = {sum(deck[2] for deck in Run.decks)}")
         for part, seconds in measurements.get("cpu", {}).items():
             print(f"measure_{part}_cpu_s = {seconds:.1f}")
 

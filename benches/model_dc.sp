@@ -128,6 +128,7 @@ end
 alterparam en_start = 0
 reset
 tran @STEP@ 45n 0 @STEP@ uic
+rusage traniter tranpoints
 let i_cp = i(Vm_cp)
 meas tran i_final avg i_cp from=40n to=45n
 let i_target = 0.9 * i_final

@@ -79,11 +79,13 @@ set wr_vecnames
 * uic skips the operating point, which fails at -40 C where stacked nodes
 * float. en_div is low until the release, which sets every state first.
 tran @STEP@ @STOP_FAST@ 0 @STEP@ uic
+rusage traniter tranpoints
 wrdata @WAVE_FAST@ v(out) v(clk_out) v(div_clk)
 
 alterparam period = @PERIOD_SLOW@
 reset
 tran @STEP@ @STOP_SLOW@ 0 @STEP@ uic
+rusage traniter tranpoints
 wrdata @WAVE_SLOW@ v(out) v(clk_out) v(div_clk)
 .endc
 

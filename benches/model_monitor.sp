@@ -76,6 +76,7 @@ repeat @DECISIONS@
   alterparam level = $&middle
   reset
   tran @STEP@ 2.1n 0 @STEP@
+  rusage traniter tranpoints
   meas tran decision find v(hi) at=2.0n
   let set_high = decision gt half
   if set_high
@@ -99,6 +100,7 @@ repeat @DECISIONS@
   alterparam level = $&middle
   reset
   tran @STEP@ 2.1n 0 @STEP@
+  rusage traniter tranpoints
   meas tran decision find v(lo) at=2.0n
   let set_high = decision lt half
   if set_high

@@ -63,6 +63,7 @@ Cw_ib    ib_cp    0        {1f*wire_scale}
 
 .control
 run
+rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(up) v(dn) v(ref) v(div)

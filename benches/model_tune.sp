@@ -68,6 +68,7 @@ Nl_pre   ib_pre   ib_pre   vdd  vdd  pmos_lvt  l=40n  nfin=4   $ filter terminat
 .control
 set norefvalue
 run
+rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(out)

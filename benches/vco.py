@@ -194,6 +194,7 @@ class Session(SpiceRun):
         self.process = None
         self.starts = {}
         self.repeated = []
+        self.decks = []
 
     def open(self):
         environment = {key: value for key, value in os.environ.items()
@@ -273,6 +274,7 @@ class Session(SpiceRun):
             self.repeated.append(name)
             self.command(f"destroy all\nsource {deck.name}")
             self.command(f"tran {STEP:.4g} {stop:.9g} 0 {self.step:.4g} uic")
+        self.decks.append((name, stop, *run_counts(self.command("rusage traniter tranpoints trantime"))))
         self.command(f"wrdata {wave.name} {' '.join(SIGNALS)}\ndestroy all")
 
         waves = read_wrdata(wave)
@@ -280,6 +282,22 @@ class Session(SpiceRun):
         if time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f}")
         return vcomeas.edge_sets(time, [waves[signal] for signal in SIGNALS], supply / 2)
+
+
+COUNTS = {"Transient timepoints": "points", "Transient iterations": "iterations",
+          "Transient analysis time": "seconds"}
+
+
+def run_counts(text):
+    """Time points, Newton iterations and CPU seconds of the last transient."""
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in COUNTS:
+            found[COUNTS[name.strip()]] = float(value)
+    if len(found) != len(COUNTS):
+        raise BenchError(f"rusage gave {sorted(found)} of {sorted(COUNTS.values())}")
+    return int(found["points"]), int(found["iterations"]), found["seconds"]
 
 
 def measure(edges, slots):
@@ -521,6 +539,11 @@ def main():
         if session.repeated:
             lines.append(f"repeated at {args.step:g} ps: {', '.join(session.repeated)}")
         report(figures, lines)
+    for name, stop, points, iterations, seconds in session.decks:
+        print(f"deck {name}: {stop * 1e9:.2f} ns, {points} time points, "
+              f"{iterations} iterations, {seconds:.1f} s")
+    print(f"time_points = {sum(deck[2] for deck in session.decks)}")
+    print(f"newton_iterations = {sum(deck[3] for deck in session.decks)}")
     print(f"cpu_s = {session.cpu:.1f}")
     print(f"step_ps = {args.step:g}")
     return status
