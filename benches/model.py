@@ -39,6 +39,12 @@ EDGE         = 20e-12
 # 25 C tables read up to 0.47% lower (coarse 11) for 10341 time points
 # against 17155 (b0258f4), so the step stays at 3 ps.
 TUNE_STEP    = 3e-12
+# The two slower coarse steps and the bank codes run as a deck of their own at
+# 5 ps, below 4.8 GHz at tt. The error of the 5 ps step above grows with the
+# square of the frequency, so at coarse 01 it comes to about (4.8 / 8.4)^2 of
+# the 0.47% at coarse 11, 0.15%.
+TUNE_STEP_SLOW = 5e-12
+TUNE_DECKS   = (("slow", (0, 1), True, TUNE_STEP_SLOW), ("fast", (2, 3), False, TUNE_STEP))
 
 # -----------------------------------------------------------------------------
 # Pump, detector, divider and monitor
@@ -222,20 +228,23 @@ def hold_window(band):
     return HOLD_WINDOW * (1 + BANK_LSB * (31 - band)) / (1 + BANK_LSB * 31)
 
 
-def tuning_schedule(vdd):
+def tuning_schedule(vdd, coarse_steps=range(len(RAMPS)), bank=True):
     grid = modelfit.tuning_grid(vdd, WINDOW_MARGIN, PITCH)
     low, high = grid[0] - 2 * PITCH, grid[-1] + 2 * PITCH
     plan = Schedule(vdd)
 
     # up and down ramp for each coarse setting
-    plan.settings(0, SWEEP_BAND, 64, low)
+    plan.settings(coarse_steps[0], SWEEP_BAND, 64, low)
     plan.wait(START)
-    for coarse, length in enumerate(RAMPS):
+    for coarse in coarse_steps:
+        length = RAMPS[coarse]
         plan.settings(coarse, SWEEP_BAND, 64, low)
         plan.wait(COARSE_SETTLE)
         plan.ramp(high, length, coarse)
         plan.wait(TURN)
         plan.ramp(low, length, coarse)
+    if not bank:
+        return plan, grid
 
     # bank codes at vdd/2
     plan.settings(BANK_COARSE, SWEEP_BAND, 64, vdd / 2)
@@ -254,13 +263,12 @@ def tuning_schedule(vdd):
 # Ring tuning
 # -----------------------------------------------------------------------------
 
-def measure_tuning(run, temp):
-    plan, grid = tuning_schedule(run.vdd)
-    name = f"model_tune_{temp}"
+def tuning_edges(run, name, temp, plan, step, start):
+    """Rising edges of out after the wake in one tuning deck."""
     wave = run.folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("model_tune.sp", name, TEMP=temp, CONTROLS=plan.sources(), STEP=f"{TUNE_STEP:.4g}",
-                STOP=f"{plan.time:.6g}", WAVE=wave.name, START=start_conditions(run, temp))
+    run.ngspice("model_tune.sp", name, TEMP=temp, CONTROLS=plan.sources(), STEP=f"{step:.4g}",
+                STOP=f"{plan.time:.6g}", WAVE=wave.name, START=start)
     try:
         waves = read_wrdata(wave)
     except WaveformError as error:
@@ -275,25 +283,39 @@ def measure_tuning(run, temp):
     edges = edges[edges > WAKE_MIDDLE]
     if len(edges) < 2:
         raise BenchError(f"{name}: the ring did not start")
-    result = {"grid": grid.tolist(), "coarse": {}, "band": [],
-              "band_ref": SWEEP_BAND, "start": float(edges[0] - WAKE_MIDDLE)}
-    for coarse in range(4):
-        pieces = [ramp for ramp in plan.ramps if ramp["coarse"] == coarse]
-        start, stop = pieces[0]["start"] - RAMP_LEAD, pieces[-1]["stop"]
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if len(inside) < 12:
-            raise BenchError(f"{name}: coarse {coarse} gave {len(inside)} edges over its ramps")
-        # Two periods a sample, because the first div2 loads out and outb in
-        # turn and so alternates the ring's period.
-        middle = (inside[2:] + inside[:-2]) / 2
-        frequency = 2 / (inside[2:] - inside[:-2])
-        table = modelfit.ramp_table(middle, frequency, plan.vtune_at, grid)
-        result["coarse"][str(coarse)] = {"f": table["f"].tolist(), "lag": table["lag"],
-                                         "residual": table["residual"]}
+    return edges
 
-    for hold in plan.holds:
-        result["band"].append([hold["band"], modelfit.mean_frequency(edges, hold["start"],
-                                                                      hold["stop"])])
+
+def ramp_figures(name, plan, grid, edges, coarse):
+    pieces = [ramp for ramp in plan.ramps if ramp["coarse"] == coarse]
+    start, stop = pieces[0]["start"] - RAMP_LEAD, pieces[-1]["stop"]
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 12:
+        raise BenchError(f"{name}: coarse {coarse} gave {len(inside)} edges over its ramps")
+
+    # Two periods a sample, because the first div2 loads out and outb in
+    # turn and so alternates the ring's period.
+    middle = (inside[2:] + inside[:-2]) / 2
+    frequency = 2 / (inside[2:] - inside[:-2])
+    table = modelfit.ramp_table(middle, frequency, plan.vtune_at, grid)
+    return {"f": table["f"].tolist(), "lag": table["lag"], "residual": table["residual"]}
+
+
+def measure_tuning(run, temp):
+    start = start_conditions(run, temp)
+    grid = modelfit.tuning_grid(run.vdd, WINDOW_MARGIN, PITCH)
+    result = {"grid": grid.tolist(), "coarse": {}, "band": [], "band_ref": SWEEP_BAND}
+    for label, coarse_steps, bank, step in TUNE_DECKS:
+        name = f"model_tune_{temp}_{label}"
+        plan, _ = tuning_schedule(run.vdd, coarse_steps, bank)
+        edges = tuning_edges(run, name, temp, plan, step, start)
+        if 0 in coarse_steps:
+            result["start"] = float(edges[0] - WAKE_MIDDLE)
+        for coarse in coarse_steps:
+            result["coarse"][str(coarse)] = ramp_figures(name, plan, grid, edges, coarse)
+        for hold in plan.holds:
+            result["band"].append([hold["band"], modelfit.mean_frequency(edges, hold["start"],
+                                                                          hold["stop"])])
 
     # fine codes through the ring bias, at the bank's coarse setting
     bias = measure_fine_bias(run, temp, grid)

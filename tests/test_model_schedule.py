@@ -45,3 +45,22 @@ def test_schedule_measures_every_band_code_once_inside_the_run():
         assert hold["stop"] - hold["start"] == pytest.approx(model.hold_window(hold["band"]))
     assert plan.holds[-1]["stop"] <= plan.time
     assert len(plan.ramps) == 8
+
+
+def test_tuning_decks_ramp_every_coarse_step_once_and_hold_the_bank_once():
+    ramps, holds = [], []
+    for label, coarse_steps, bank, step in model.TUNE_DECKS:
+        plan, grid = model.tuning_schedule(0.7, coarse_steps, bank)
+        ramps += [ramp["coarse"] for ramp in plan.ramps]
+        holds += [hold["band"] for hold in plan.holds]
+        assert plan.ramps[0]["start"] == pytest.approx(model.START + model.COARSE_SETTLE)
+        if plan.holds:
+            assert model.BANK_COARSE in coarse_steps
+        assert model.TUNE_STEP <= step <= model.TUNE_STEP_SLOW
+    assert sorted(ramps) == sorted(2 * list(range(len(model.RAMPS))))
+    assert sorted(holds) == sorted((model.SWEEP_BAND,) + model.BANK_CODES)
+
+
+def test_ring_start_is_read_in_the_deck_that_starts_at_coarse_zero():
+    first = [coarse_steps for _, coarse_steps, _, _ in model.TUNE_DECKS if 0 in coarse_steps]
+    assert len(first) == 1 and first[0][0] == 0
