@@ -28,9 +28,6 @@ from wrdata import WaveformError, read_wrdata  # noqa: E402
 TEMPERATURES = (-40, 25, 125)
 PARTS        = ("dc", "pfd", "divider", "tune", "monitor")
 
-# Every transient here runs at a 2 ps maximum step, the step that the
-# vco_bands, divider and loop benches converged at.
-STEP         = 2e-12
 EDGE         = 20e-12
 # The tuning decks run at 3 ps. Against 2 ps at tt the ring frequencies read
 # 0.03% lower, the gains 0.1% lower and the fine figures within 0.005 points;
@@ -40,10 +37,9 @@ EDGE         = 20e-12
 # against 17155 (b0258f4), so the step stays at 3 ps.
 TUNE_STEP    = 3e-12
 # The two slower coarse steps and the bank codes run as a deck of their own at
-# 5 ps, below 4.8 GHz at tt. The error of the 5 ps step above grows with the
-# square of the frequency, so at coarse 01 it comes to about (4.8 / 8.4)^2 of
-# the 0.47% at coarse 11, 0.15%.
-TUNE_STEP_SLOW = 5e-12
+# 4 ps. At ff and -40 C that deck stopped with a time step too small at 5 ps
+# (node wake, 3.75 ns), also with 1 fF on wake, and ran at 4 ps.
+TUNE_STEP_SLOW = 4e-12
 TUNE_DECKS   = (("slow", (0, 1), True, TUNE_STEP_SLOW), ("fast", (2, 3), False, TUNE_STEP))
 
 # -----------------------------------------------------------------------------
@@ -55,6 +51,11 @@ PUMP_CODES      = tuple(range(16, 64))
 
 PFD_STEP        = 1e-12         # the pfd bench's converged step
 BIAS_STEP       = 20e-12        # the bias bench's converged start-up step
+# The divider runs at 3 ps, as the loop bench does. Against the 2 ps of the
+# divider bench (3ea76cc, tt) divider_delay_ps read 113.18 against 112.94,
+# wake_delay_ps 136.18 against 135.93 and buffer_delay_ps 29.30 against 29.15,
+# for 3892 time points and 13504 iterations against 5495 and 17876.
+DIVIDER_STEP    = 3e-12
 DIVIDER_FAST    = 5.0e9
 DIVIDER_SLOW    = 4.0e9
 DIVIDER_RATIO   = 12            # m = 3, s = 0
@@ -120,6 +121,7 @@ class Run(SpiceRun):
     """Runs of the model decks, with the time points, iterations and CPU of each."""
 
     decks = []
+    repeated = []
 
     def ngspice(self, template, name, **fields):
         before = self.cpu
@@ -267,8 +269,18 @@ def tuning_edges(run, name, temp, plan, step, start):
     """Rising edges of out after the wake in one tuning deck."""
     wave = run.folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("model_tune.sp", name, TEMP=temp, CONTROLS=plan.sources(), STEP=f"{step:.4g}",
-                STOP=f"{plan.time:.6g}", WAVE=wave.name, START=start)
+    fields = {"TEMP": temp, "CONTROLS": plan.sources(), "STOP": f"{plan.time:.6g}",
+              "WAVE": wave.name, "START": start}
+
+    # A longer step can stop with a time step too small, so such a deck is
+    # repeated at TUNE_STEP, which ran at every corner and temperature.
+    try:
+        run.ngspice("model_tune.sp", name, STEP=f"{step:.4g}", **fields)
+    except BenchError as error:
+        if step <= TUNE_STEP or "timestep too small" not in str(error).lower():
+            raise
+        Run.repeated.append(name)
+        run.ngspice("model_tune.sp", name, STEP=f"{TUNE_STEP:.4g}", **fields)
     try:
         waves = read_wrdata(wave)
     except WaveformError as error:
@@ -470,7 +482,7 @@ def measure_pfd(run):
 
 def measure_divider(run):
     name = "model_divider"
-    fields = {"STEP": f"{STEP:.4g}", "RELEASE": f"{{{DIVIDER_RELEASE}*period}}"}
+    fields = {"STEP": f"{DIVIDER_STEP:.4g}", "RELEASE": f"{{{DIVIDER_RELEASE}*period}}"}
     for label, frequency in (("FAST", DIVIDER_FAST), ("SLOW", DIVIDER_SLOW)):
         period = 1 / frequency
         fields[f"PERIOD_{label}"] = f"{period:.6g}"
@@ -875,6 +887,8 @@ def main():
         print(f"measure_cpu_s = {run.cpu:.1f}")
         for name, points, iterations, seconds in Run.decks:
             print(f"deck {name}: {points} time points, {iterations} iterations, {seconds:.1f} s")
+        if Run.repeated:
+            print(f"repeated at {TUNE_STEP * 1e12:g} ps: {', '.join(Run.repeated)}")
         print(f"measure_time_points = {sum(deck[1] for deck in Run.decks)}")
         print(f"measure_iterations = {sum(deck[2] for deck in Run.decks)}")
         for part, seconds in measurements.get("cpu", {}).items():

@@ -2,8 +2,8 @@ Mitrel model bench: divider delay and wake delay
 * =============================================================================
 * model_divider.sp  Divider delay and first edge after release
 * =============================================================================
-* Fields between @ signs are filled in by benches/model.py. Runs at a 2 ps
-* maximum step, the step at which the divider bench converged.
+* Fields between @ signs are filled in by benches/model.py, which also sets
+* the maximum step (3 ps, see DIVIDER_STEP there).
 
 .include @HEADER@
 .include @NETLIST@

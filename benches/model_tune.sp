@@ -3,8 +3,8 @@ Mitrel model bench: ring tuning on its real loads at one temperature
 * model_tune.sp  Ring tuning tables at one temperature
 * =============================================================================
 * Fields between @ signs are filled in by benches/model.py, which also writes
-* the control waveforms. Runs at a 2 ps maximum step, the step at which the
-* vco_bands and loop benches converged.
+* the control waveforms and sets the maximum step of each deck (TUNE_STEP and
+* TUNE_STEP_SLOW there).
 
 .include @HEADER@
 .include @NETLIST@

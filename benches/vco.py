@@ -47,6 +47,16 @@ FASTEST_MARGIN  = 1.1           # fine 127 and the top stair against the window 
 # local_gain_dev_low_pct from 3.71 to 4.18.
 SWEEP_LONGEST   = 6e-12
 
+# The sweeps take 30 steps of the fastest period, not 40. Only overlap and
+# tuning read the middle coarse steps, and both are ratios of neighbouring
+# slots read at the same step. Rerun at 4.31 ps against 3.23 ps (coarse 2 of
+# 3ea76cc, tt, 25 C), the 64 slots read 0.105% lower on average and 0.196% at
+# most, the least tuning of the step moved from 14.607 to 14.578% and its
+# least overlap from 12.687 to 12.659%, for 6389 time points against 8330.
+# With an error that grows as the square of the step, halving 4.31 ps would
+# move a slot by about 0.34%.
+SWEEP_STEPS     = 30
+
 STARTUP         = 1.0e-9        # ring start after the DC start of its bias
 
 # The settling, windows, probe and pushing below were shortened together
@@ -334,13 +344,13 @@ def band_settle(previous, band, scale):
     return table[bit] * scale
 
 
-def run_step(fastest, longest=STEP_LONGEST):
+def run_step(fastest, longest=STEP_LONGEST, steps=STEPS_PER_CYCLE):
     """Maximum step of a run whose highest frequency is fastest."""
-    return min(longest, max(STEP, 1 / (fastest * STEPS_PER_CYCLE)))
+    return min(longest, max(STEP, 1 / (fastest * steps)))
 
 
 def sweep_step(probe, coarse):
-    return run_step(probe[f"{coarse} {BANDS - 1}"] * TOP_RATIO, SWEEP_LONGEST)
+    return run_step(probe[f"{coarse} {BANDS - 1}"] * TOP_RATIO, SWEEP_LONGEST, SWEEP_STEPS)
 
 
 def sweep_slots(vdd, probe, coarse, scale):

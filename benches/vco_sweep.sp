@@ -3,12 +3,12 @@ Mitrel vco bench: one sweep of the oscillator on its real loads
 * vco_sweep.sp  Oscillator sweep deck filled in by benches/vco.py
 * =============================================================================
 * Each run takes a maximum step of a fortieth of the fastest period it
-* reaches, from 3 to 5 ps (6 ps in the sweeps, see vco.py). Against the same
-* bench at 3 ps throughout (tt, 25 C, one run each) the 3 to 5 ps steps moved
-* every figure by under 0.5% except the local gain deviations of the low and
-* centre settings, by 0.13 and 0.09 points (local_gain_dev_pct itself by under
-* 0.001 points), and CPU fell from 476 s to 389 s. A run that stops at the
-* longer step is repeated at 3 ps.
+* reaches, from 3 to 5 ps (a thirtieth and up to 6 ps in the sweeps, see
+* vco.py). Against the same bench at 3 ps throughout (tt, 25 C, one run each)
+* the 3 to 5 ps steps moved every figure by under 0.5% except the local gain
+* deviations of the low and centre settings, by 0.13 and 0.09 points
+* (local_gain_dev_pct itself by under 0.001 points), and CPU fell from 476 s
+* to 389 s. A run that stops at the longer step is repeated at 3 ps.
 * On the earlier resistor-fed ring, 3 ps against 2 ps at tt (-40, 25 and 125 C)
 * read the frequencies up to 0.28% lower (10.6 GHz, coarse 3 band 31),
 * tune_min_pct up to 0.11 points lower, overlap_min_pct within 0.023 points,

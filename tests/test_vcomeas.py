@@ -350,8 +350,9 @@ def test_sweep_step_follows_the_fastest_period():
     bench = load_bench()
     probe = {"0 31": 5e9, "1 31": 1e9, "3 31": 10e9}
     assert bench.sweep_step(probe, 0) == pytest.approx(
-        1 / (5e9 * bench.TOP_RATIO * bench.STEPS_PER_CYCLE))
-    assert bench.STEP < bench.sweep_step(probe, 0) < bench.STEP_LONGEST
+        1 / (5e9 * bench.TOP_RATIO * bench.SWEEP_STEPS))
+    assert bench.STEP < bench.sweep_step(probe, 0) < bench.SWEEP_LONGEST
+    assert bench.SWEEP_STEPS < bench.STEPS_PER_CYCLE
     assert bench.sweep_step(probe, 1) == pytest.approx(6e-12)
     assert bench.sweep_step(probe, 3) == bench.STEP
     # the detail and pushing runs stop at the shorter cap
