@@ -57,6 +57,13 @@ SWEEP_LONGEST   = 6e-12
 # move a slot by about 0.34%.
 SWEEP_STEPS     = 30
 
+# At ff and -40 C coarse 0 stopped at 6 ps (0.27 ns in, node xbias.enb), also
+# with abstol = 1e-10 and with a 1e12 ohm shunt on every node, and at 4.5 ps,
+# and ran at 4 ps. Against 3 ps there (3ea76cc) its slots read 0.06% lower on
+# average and 0.47% at most, its least tuning 18.67 against 18.76% and its
+# least overlap 16.66 against 16.71%, for 9027 time points against 11917.
+RETRY_STEP      = 4e-12
+
 STARTUP         = 1.0e-9        # ring start after the DC start of its bias
 
 # The settling, windows, probe and pushing below were shortened together
@@ -275,15 +282,19 @@ class Session(SpiceRun):
         stop = float(f"{stop:.9g}")
 
         # A longer step can stop with a time step too small (ff, -40 C at 5 ps),
-        # so such a run is repeated at STEP, which ran at every corner.
-        try:
-            self.command(f"tran {STEP:.4g} {stop:.9g} 0 {step:.4g} uic")
-        except BenchError as error:
-            if step <= self.step or "timestep too small" not in str(error).lower():
-                raise
-            self.repeated.append(name)
-            self.command(f"destroy all\nsource {deck.name}")
-            self.command(f"tran {STEP:.4g} {stop:.9g} 0 {self.step:.4g} uic")
+        # so such a run is repeated at RETRY_STEP and then at STEP, which ran at
+        # every corner.
+        tries = [step] + [retry for retry in (RETRY_STEP, self.step) if retry < step]
+        for index, attempt in enumerate(tries):
+            if index:
+                self.command(f"destroy all\nsource {deck.name}")
+            try:
+                self.command(f"tran {STEP:.4g} {stop:.9g} 0 {attempt:.4g} uic")
+                break
+            except BenchError as error:
+                if attempt == tries[-1] or "timestep too small" not in str(error).lower():
+                    raise
+                self.repeated.append(f"{name} at {tries[index + 1] * 1e12:g} ps")
         self.decks.append((name, stop, *run_counts(self.command("rusage traniter tranpoints trantime"))))
         self.command(f"wrdata {wave.name} {' '.join(SIGNALS)}\ndestroy all")
 
@@ -547,7 +558,7 @@ def main():
             status = 1
     if status == 0:
         if session.repeated:
-            lines.append(f"repeated at {args.step:g} ps: {', '.join(session.repeated)}")
+            lines.append(f"repeated: {', '.join(session.repeated)}")
         report(figures, lines)
     for name, stop, points, iterations, seconds in session.decks:
         print(f"deck {name}: {stop * 1e9:.2f} ns, {points} time points, "
