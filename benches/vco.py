@@ -212,6 +212,7 @@ class Session(SpiceRun):
         self.starts = {}
         self.repeated = []
         self.decks = []
+        self.last_step = None
 
     def open(self):
         environment = {key: value for key, value in os.environ.items()
@@ -290,6 +291,7 @@ class Session(SpiceRun):
                 self.command(f"destroy all\nsource {deck.name}")
             try:
                 self.command(f"tran {STEP:.4g} {stop:.9g} 0 {attempt:.4g} uic")
+                self.last_step = attempt
                 break
             except BenchError as error:
                 if attempt == tries[-1] or "timestep too small" not in str(error).lower():
@@ -514,13 +516,26 @@ def run_bench(session, target):
         figures[name] = fine[name]
     lines.append(f"least fine rise: codes {fine['fine_least_rise']}")
 
-    # supply pushing at the calibration setting
-    pushed = []
-    for scale in PUSH_SUPPLIES:
-        push_set = push_slots(vdd, coarse, band, detail["centre +0"])
-        edges = session.sweep(f"vco_push_{scale:g}", push_set, supply=scale * vdd,
-                              step=run_step(detail["centre +0"] * FASTEST_MARGIN))
-        pushed.append(measure(edges, push_set)["push"])
+    # Supply pushing at the calibration setting. Both supplies must run at one
+    # step, because the figure is the small difference of their frequencies.
+    # At ff and -40 C only vdd +1% was repeated at a shorter step, and the
+    # figure read 19.50%/V with the pair at 4.66 and 3 ps and 13.04%/V at
+    # 4.66 and 4 ps (3ea76cc and 772e697), so the other supply follows it.
+    step = run_step(detail["centre +0"] * FASTEST_MARGIN)
+    pushed, steps = {}, {}
+    while True:
+        for scale in PUSH_SUPPLIES:
+            if scale in steps and steps[scale] <= step:
+                continue
+            push_set = push_slots(vdd, coarse, band, detail["centre +0"])
+            edges = session.sweep(f"vco_push_{scale:g}", push_set, supply=scale * vdd, step=step)
+            pushed[scale] = measure(edges, push_set)["push"]
+            steps[scale] = session.last_step
+        if len(set(steps.values())) == 1:
+            break
+        step = min(steps.values())
+        lines.append(f"pushing pair rerun at {step * 1e12:g} ps")
+    pushed = [pushed[scale] for scale in PUSH_SUPPLIES]
     low, high = (scale * vdd for scale in PUSH_SUPPLIES)
     figures["pushing_pct_per_v"] = vcomeas.pushing(pushed[0], pushed[1], low, high)
     figures["pushing_abs_pct_per_v"] = abs(figures["pushing_pct_per_v"])
