@@ -314,3 +314,54 @@ Runs: the model bench at tt, ss and ff (``signoff sim`` on 59f6815, schematic), 
 ----------------------------------------
 
 The first whole ``.ci/run`` after the loop bench learned every ratio (revision 66abd78) stopped the jitter bench at every corner and the power bench at tt with "module 'loop' has no attribute 'SEARCH_STOP'". The loop bench's ring-alone search window had become a value of each run, set from its target frequency, while the jitter bench and the cycles bench (whose run the power bench uses) still read the old constant of the module. The tests import the measures, not the benches' entry points, so they passed. Both benches now take the window from the run (revision 78ba7a9), and the whole run was made again.
+
+1.21 Oscillator and model bench CPU
+-----------------------------------
+
+Runs: ``signoff sim signoff/mitrel.toml vco --corner C --at temp=T`` at tt and 25 °C, ss and 125 °C and ff and -40 °C, and ``signoff sim signoff/mitrel.toml model --corner tt``, one at a time on one core on schematic netlists, while other work kept the machine's load near 4 of its 8 cores. The runs before the changes are of 3ea76cc, which differs from 78ba7a9 only in printing each deck's counts (the vco run at tt, 25 °C is of d0aed41 and its time points were counted from its waveforms). The runs after are of dc9bfb8 for the vco bench and of 772e697 for the model bench, whose files are the same in dc9bfb8. Single decks were also rerun by hand in ngspice from the same run folders, and finished vco runs were read again with shorter windows or settling, which gives the figure that the shorter slot would read on the same waveform.
+
+- **Where the time goes.** Every vco deck is bound by its maximum step. In the coarse 0 and 2 sweeps at tt and 25 °C, 92% of the time points sit at it, and a time point takes 3.2 to 4.4 Newton iterations in every deck. At tt and 25 °C the four sweeps held 31,191 of the 46,949 time points, the three gain and fine runs 11,570, the probe 3026 and the pushing pair 1162. The model bench at tt took 805.9 s, of which 429.2 s went to its ngspice decks (314.8 s to the three tuning decks and 61.9 s to the divider) and 376.6 s to the 18 loop-model runs in Icarus, about 300 s of them in the three temperature ramps that the architecture sets.
+- **No deck is idle at any temperature.** The sweeps feed out_low, out_high and band_overlap at -40 and 125 °C, their project copies at 25 °C and band_tuning at all three. The gain runs feed range_low_mid, range_high_mid and local_gain, the fine codes the three fine rows and the pushing pair supply_pushing, each at all three temperatures. No run can be left out at any temperature.
+- **Windows and settling at their floor.** Read again on finished runs, every sweep settling at 0.75 of its value moved overlap_min_pct at tt and 25 °C from 12.50 to 12.12%, a ring start of 0.6 ns instead of 1.0 ns moved f_low_ghz at ss and 125 °C by +0.9%, fine windows of 0.51 instead of 0.6 ns moved fine_span_high_pct at ss and 125 °C from 4.658 to 4.632% (row at least 4.5%), and halved gain windows moved local_gain_dev_high_pct at tt from 3.64 to 3.08%. None of them was shortened.
+- **Solver options.** On 12 ns of the model's tuning deck at tt and 25 °C, reltol = 2e-3 and vntol = 1e-5 cut the Newton iterations by 1.6% and 0.9%. On the vco bench's low gain run, abstol = 1e-10 with vntol = 1e-5 cut them by 6.4% and moved no slot by more than 0.001%. None is used, because the gain is small.
+- **Sweep step.** The sweeps now take a thirtieth of their fastest period instead of a fortieth, still from 3 to 6 ps. Only overlap and tuning read the middle coarse steps, and both are ratios of slots of one run. Rerun at 4.31 ps against 3.23 ps (coarse 2 at tt, 25 °C), the slots read 0.105% lower on average and 0.196% at most, and the step's least tuning and overlap moved by 0.03 points. The coarse 1 and 2 sweeps at tt hold 6073 and 6389 time points against 7530 and 8329.
+- **Repeats at ff and -40 °C.** The coarse 0 sweep and the vdd +1% pushing run stopped with a time step too small at 6 and 4.66 ps (node xbias.enb, 0.27 and 0.85 ns in) and were repeated at 3 ps, which gave the coarse 0 sweep 11,917 time points. abstol = 1e-10 with itl4 = 30, a 1e12 Ω shunt on every node and a 4.5 ps step all stopped the same way, and the cause was not found. A run that stops is now repeated at 4 ps before 3 ps, and at ff and -40 °C the coarse 1 sweep, which now takes 6 ps, is repeated too (2.52 ns in). At 4 ps the coarse 0 slots read 0.06% lower than at 3 ps on average and 0.47% at most, and the sweep holds 9027 time points.
+- **Pushing pair at two steps.** The supply pushing figure is the difference of two runs about 0.3% apart in frequency, and at ff and -40 °C only one of them was repeated at a shorter step. With the pair at 4.66 and 3 ps the figure read 19.50%/V (3ea76cc), and with the pair at 4.66 and 4 ps it read 13.04%/V (772e697), so that figure measured the step as much as the supply. The other supply now reruns at the shorter step, and the pair read PUSH_FF%/V at PUSH_STEP ps (dc9bfb8). Where neither run repeats, as at tt and ss, nothing changes.
+- **Model tuning in two decks.** The coarse 0 and 1 ramps and the bank codes (up to 6.0 GHz at ff and -40 °C) run as one deck at 4 ps, and the coarse 2 and 3 ramps as another at 3 ps. At 5 ps the first deck stopped with a time step too small at ff and -40 °C (node wake, 3.75 ns in), also with 1 fF on wake. Against the single deck at 3 ps, at ff and -40 °C the coarse 0 and 1 tables moved by 0.10% at most, coarse 2 and 3 by 0.015%, the bank codes by 0.17% and the fine codes by 0.09%. At tt the three temperatures hold 40,373 time points and 146,804 iterations against 48,139 and 167,606.
+- **Model divider at 3 ps.** As in the loop bench. Against 2 ps at tt, divider_delay_ps read 113.18 against 112.94, wake_delay_ps 136.18 against 135.93 and buffer_delay_ps 29.30 against 29.15, for 13,504 iterations against 17,876.
+
+The counts and CPU before and after are listed below. The CPU seconds depend on the machine's load, which differed between the runs, so the time points and Newton iterations are the fairer measure. The model bench's CPU includes its Icarus runs, for which there is no count, and those identical runs took 376.6 s before and 439.7 s after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - Time points before
+     - Time points after
+     - Iterations before
+     - Iterations after
+   * - vco, tt, 25 °C
+     - 46,949
+     - 43,571
+     - TT_IT_BEFORE
+     - 172,535
+   * - vco, ss, 125 °C
+     - 53,467
+     - 49,126
+     - 194,767
+     - 182,240
+   * - vco, ff, -40 °C
+     - 47,102
+     - FF_PTS
+     - 186,493
+     - FF_IT
+   * - model decks, tt
+     - 75,260
+     - 65,891
+     - 231,400
+     - 206,226
+
+CPU_SENTENCE
+
+Every row of both benches kept its state, and no figure that a row reads moved by 1% or more except supply pushing at ff and -40 °C. At tt the model's bw_min_mhz read 5.180 against 5.170 MHz, peaking_db 1.135 against 1.136 dB and relock_us 0.908 against 0.900 µs. The vco bench's least overlap at tt and 25 °C read 12.54 against 12.50%, and its least tuning at ss and 125 °C 10.44 against 10.47%. The cuts fall far short of half. The sweep windows hold 1.3 periods, the least that gives each slot a whole period of one node, the settling and gain windows are at their floor, and the model's Icarus ramps are fixed by the architecture, so a larger cut needs a change of method, such as fewer measured settings, which the rows do not allow.
