@@ -36,9 +36,13 @@ EDGE         = 20e-12
 # 25 C tables read up to 0.47% lower (coarse 11) for 10341 time points
 # against 17155 (b0258f4), so the step stays at 3 ps.
 TUNE_STEP    = 3e-12
-# The two slower coarse steps and the bank codes run as a deck of their own at
-# 4 ps. At ff and -40 C that deck stopped with a time step too small at 5 ps
-# (node wake, 3.75 ns), also with 1 fF on wake, and ran at 4 ps.
+# The two slower coarse steps and the bank codes (up to 6.0 GHz at ff, -40 C)
+# run as a deck of their own at 4 ps. At ff and -40 C that deck stopped with a
+# time step too small at 5 ps (node wake, 3.75 ns), also with 1 fF on wake.
+# Against the single deck at 3 ps there (3ea76cc) the coarse 0 and 1 tables
+# moved by 0.10% at most, the bank codes by 0.17% and the fine codes by 0.09%,
+# so halving 4 ps would move them by about 0.3%. At tt bw_min_mhz read 5.180
+# against 5.170 MHz and relock_us 0.908 against 0.900 us (772e697).
 TUNE_STEP_SLOW = 4e-12
 TUNE_DECKS   = (("slow", (0, 1), True, TUNE_STEP_SLOW), ("fast", (2, 3), False, TUNE_STEP))
 
