@@ -521,6 +521,9 @@ def run_bench(session, target):
     # At ff and -40 C only vdd +1% was repeated at a shorter step, and the
     # figure read 19.50%/V with the pair at 4.66 and 3 ps and 13.04%/V at
     # 4.66 and 4 ps (3ea76cc and 772e697), so the other supply follows it.
+    # With both at 4 ps it read 7.83%/V (dc9bfb8), and 7.93%/V with both rerun
+    # at 3 ps. At tt, 25 C and ss, 125 C, where both run at one step, 3 ps
+    # moved it from 56.58 to 56.88 and from 104.03 to 104.26%/V.
     step = run_step(detail["centre +0"] * FASTEST_MARGIN)
     pushed, steps = {}, {}
     while True:

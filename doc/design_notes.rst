@@ -326,7 +326,7 @@ Runs: ``signoff sim signoff/mitrel.toml vco --corner C --at temp=T`` at tt and 2
 - **Solver options.** On 12 ns of the model's tuning deck at tt and 25 °C, reltol = 2e-3 and vntol = 1e-5 cut the Newton iterations by 1.6% and 0.9%. On the vco bench's low gain run, abstol = 1e-10 with vntol = 1e-5 cut them by 6.4% and moved no slot by more than 0.001%. None is used, because the gain is small.
 - **Sweep step.** The sweeps now take a thirtieth of their fastest period instead of a fortieth, still from 3 to 6 ps. Only overlap and tuning read the middle coarse steps, and both are ratios of slots of one run. Rerun at 4.31 ps against 3.23 ps (coarse 2 at tt, 25 °C), the slots read 0.105% lower on average and 0.196% at most, and the step's least tuning and overlap moved by 0.03 points. The coarse 1 and 2 sweeps at tt hold 6073 and 6389 time points against 7530 and 8329.
 - **Repeats at ff and -40 °C.** The coarse 0 sweep and the vdd +1% pushing run stopped with a time step too small at 6 and 4.66 ps (node xbias.enb, 0.27 and 0.85 ns in) and were repeated at 3 ps, which gave the coarse 0 sweep 11,917 time points. abstol = 1e-10 with itl4 = 30, a 1e12 Ω shunt on every node and a 4.5 ps step all stopped the same way, and the cause was not found. A run that stops is now repeated at 4 ps before 3 ps, and at ff and -40 °C the coarse 1 sweep, which now takes 6 ps, is repeated too (2.52 ns in). At 4 ps the coarse 0 slots read 0.06% lower than at 3 ps on average and 0.47% at most, and the sweep holds 9027 time points.
-- **Pushing pair at two steps.** The supply pushing figure is the difference of two runs about 0.3% apart in frequency, and at ff and -40 °C only one of them was repeated at a shorter step. With the pair at 4.66 and 3 ps the figure read 19.50%/V (3ea76cc), and with the pair at 4.66 and 4 ps it read 13.04%/V (772e697), so that figure measured the step as much as the supply. The other supply now reruns at the shorter step, and the pair read PUSH_FF%/V at PUSH_STEP ps (dc9bfb8). Where neither run repeats, as at tt and ss, nothing changes.
+- **Pushing pair at two steps.** The supply pushing figure is the difference of two runs about 0.3% apart in frequency, and at ff and -40 °C only one of them was repeated at a shorter step. With the pair at 4.66 and 3 ps the figure read 19.50%/V (3ea76cc), and with the pair at 4.66 and 4 ps it read 13.04%/V (772e697), so that figure measured the step as much as the supply. The other supply now reruns at the shorter step, and the pair read 7.83%/V at 4 ps (dc9bfb8) and 7.93%/V with both rerun at 3 ps by hand. At tt and 25 °C and at ss and 125 °C, where both runs take one step, 3 ps moved the figure from 56.58 to 56.88%/V and from 104.03 to 104.26%/V. Where neither run repeats, as at tt and ss, nothing changes.
 - **Model tuning in two decks.** The coarse 0 and 1 ramps and the bank codes (up to 6.0 GHz at ff and -40 °C) run as one deck at 4 ps, and the coarse 2 and 3 ramps as another at 3 ps. At 5 ps the first deck stopped with a time step too small at ff and -40 °C (node wake, 3.75 ns in), also with 1 fF on wake. Against the single deck at 3 ps, at ff and -40 °C the coarse 0 and 1 tables moved by 0.10% at most, coarse 2 and 3 by 0.015%, the bank codes by 0.17% and the fine codes by 0.09%. At tt the three temperatures hold 40,373 time points and 146,804 iterations against 48,139 and 167,606.
 - **Model divider at 3 ps.** As in the loop bench. Against 2 ps at tt, divider_delay_ps read 113.18 against 112.94, wake_delay_ps 136.18 against 135.93 and buffer_delay_ps 29.30 against 29.15, for 13,504 iterations against 17,876.
 
