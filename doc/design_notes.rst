@@ -318,7 +318,7 @@ The first whole ``.ci/run`` after the loop bench learned every ratio (revision 6
 1.21 Oscillator and model bench CPU
 -----------------------------------
 
-Runs: ``signoff sim signoff/mitrel.toml vco --corner C --at temp=T`` at tt and 25 °C, ss and 125 °C and ff and -40 °C, and ``signoff sim signoff/mitrel.toml model --corner tt``, one at a time on one core on schematic netlists, while other work kept the machine's load near 4 of its 8 cores. The runs before the changes are of 3ea76cc, which differs from 78ba7a9 only in printing each deck's counts (the vco run at tt, 25 °C is of d0aed41 and its time points were counted from its waveforms). The runs after are of dc9bfb8 for the vco bench and of 772e697 for the model bench, whose files are the same in dc9bfb8. Single decks were also rerun by hand in ngspice from the same run folders, and finished vco runs were read again with shorter windows or settling, which gives the figure that the shorter slot would read on the same waveform.
+Runs: ``signoff sim signoff/mitrel.toml vco --corner C --at temp=T`` at tt and 25 °C, ss and 125 °C and ff and -40 °C, and ``signoff sim signoff/mitrel.toml model --corner tt``, one at a time on one core on schematic netlists, while other work kept the machine's load near 4 of its 8 cores. The runs before the changes are of 3ea76cc, which differs from 78ba7a9 only in printing each deck's counts, and of d0aed41 for a first vco run at tt and 25 °C, whose time points were counted from its waveforms. The runs after are of dc9bfb8 for the vco bench and of b1ffe57 for the model bench, and later revisions change only comments and this note. Single decks were also rerun by hand in ngspice from the same run folders, and finished vco runs were read again with shorter windows or settling, which gives the figure that the shorter slot would read on the same waveform.
 
 - **Where the time goes.** Every vco deck is bound by its maximum step. In the coarse 0 and 2 sweeps at tt and 25 °C, 92% of the time points sit at it, and a time point takes 3.2 to 4.4 Newton iterations in every deck. At tt and 25 °C the four sweeps held 31,191 of the 46,949 time points, the three gain and fine runs 11,570, the probe 3026 and the pushing pair 1162. The model bench at tt took 805.9 s, of which 429.2 s went to its ngspice decks (314.8 s to the three tuning decks and 61.9 s to the divider) and 376.6 s to the 18 loop-model runs in Icarus, about 300 s of them in the three temperature ramps that the architecture sets.
 - **No deck is idle at any temperature.** The sweeps feed out_low, out_high and band_overlap at -40 and 125 °C, their project copies at 25 °C and band_tuning at all three. The gain runs feed range_low_mid, range_high_mid and local_gain, the fine codes the three fine rows and the pushing pair supply_pushing, each at all three temperatures. No run can be left out at any temperature.
@@ -328,9 +328,9 @@ Runs: ``signoff sim signoff/mitrel.toml vco --corner C --at temp=T`` at tt and 2
 - **Repeats at ff and -40 °C.** The coarse 0 sweep and the vdd +1% pushing run stopped with a time step too small at 6 and 4.66 ps (node xbias.enb, 0.27 and 0.85 ns in) and were repeated at 3 ps, which gave the coarse 0 sweep 11,917 time points. abstol = 1e-10 with itl4 = 30, a 1e12 Ω shunt on every node and a 4.5 ps step all stopped the same way, and the cause was not found. A run that stops is now repeated at 4 ps before 3 ps, and at ff and -40 °C the coarse 1 sweep, which now takes 6 ps, is repeated too (2.52 ns in). At 4 ps the coarse 0 slots read 0.06% lower than at 3 ps on average and 0.47% at most, and the sweep holds 9027 time points.
 - **Pushing pair at two steps.** The supply pushing figure is the difference of two runs about 0.3% apart in frequency, and at ff and -40 °C only one of them was repeated at a shorter step. With the pair at 4.66 and 3 ps the figure read 19.50%/V (3ea76cc), and with the pair at 4.66 and 4 ps it read 13.04%/V (772e697), so that figure measured the step as much as the supply. The other supply now reruns at the shorter step, and the pair read 7.83%/V at 4 ps (dc9bfb8) and 7.93%/V with both rerun at 3 ps by hand. At tt and 25 °C and at ss and 125 °C, where both runs take one step, 3 ps moved the figure from 56.58 to 56.88%/V and from 104.03 to 104.26%/V. Where neither run repeats, as at tt and ss, nothing changes.
 - **Model tuning in two decks.** The coarse 0 and 1 ramps and the bank codes (up to 6.0 GHz at ff and -40 °C) run as one deck at 4 ps, and the coarse 2 and 3 ramps as another at 3 ps. At 5 ps the first deck stopped with a time step too small at ff and -40 °C (node wake, 3.75 ns in), also with 1 fF on wake. Against the single deck at 3 ps, at ff and -40 °C the coarse 0 and 1 tables moved by 0.10% at most, coarse 2 and 3 by 0.015%, the bank codes by 0.17% and the fine codes by 0.09%. At tt the three temperatures hold 40,373 time points and 146,804 iterations against 48,139 and 167,606.
-- **Model divider at 3 ps.** As in the loop bench. Against 2 ps at tt, divider_delay_ps read 113.18 against 112.94, wake_delay_ps 136.18 against 135.93 and buffer_delay_ps 29.30 against 29.15, for 13,504 iterations against 17,876.
+- **Model divider at 3 ps.** The divider deck now runs at the loop bench's 3 ps. Against 2 ps at tt, divider_delay_ps read 113.18 against 112.94, wake_delay_ps 136.18 against 135.93 and buffer_delay_ps 29.30 against 29.15, for 13,504 iterations against 17,876.
 
-The counts and CPU before and after are listed below. The CPU seconds depend on the machine's load, which differed between the runs, so the time points and Newton iterations are the fairer measure. The model bench's CPU includes its Icarus runs, for which there is no count, and those identical runs took 376.6 s before and 439.7 s after.
+The counts before and after are listed below. The CPU seconds depend on the machine's load, which differed between the runs, so the time points and Newton iterations are the fairer measure. The model bench's CPU includes its Icarus runs, for which there is no count, and those identical runs took 376.6 s before and 439.7 and 524.5 s after.
 
 .. list-table::
    :header-rows: 1
@@ -342,9 +342,9 @@ The counts and CPU before and after are listed below. The CPU seconds depend on 
      - Iterations before
      - Iterations after
    * - vco, tt, 25 °C
-     - 46,949
+     - 46,972
      - 43,571
-     - TT_IT_BEFORE
+     - 182,673
      - 172,535
    * - vco, ss, 125 °C
      - 53,467
@@ -353,15 +353,35 @@ The counts and CPU before and after are listed below. The CPU seconds depend on 
      - 182,240
    * - vco, ff, -40 °C
      - 47,102
-     - FF_PTS
+     - 43,495
      - 186,493
-     - FF_IT
+     - 177,031
    * - model decks, tt
      - 75,260
      - 65,891
      - 231,400
      - 206,226
 
-CPU_SENTENCE
+The CPU that each run printed is listed below. Runs of the same bench code printed up to 66% more CPU late in the session than early, as the two runs before the changes at tt show, so these seconds compare the changes poorly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Run
+     - cpu_s before
+     - cpu_s after
+   * - vco, tt, 25 °C
+     - 314.9 (d0aed41), 523.8 (3ea76cc)
+     - 313.2 (772e697), 352.8 and FINAL4 (dc9bfb8)
+   * - vco, ss, 125 °C
+     - 388.1
+     - 355.5 (772e697), 403.2 (dc9bfb8)
+   * - vco, ff, -40 °C
+     - 361.8
+     - 432.0 (dc9bfb8)
+   * - model, tt
+     - 805.9
+     - 827.1 (772e697), 1149.9 (b1ffe57)
 
 Every row of both benches kept its state, and no figure that a row reads moved by 1% or more except supply pushing at ff and -40 °C. At tt the model's bw_min_mhz read 5.180 against 5.170 MHz, peaking_db 1.135 against 1.136 dB and relock_us 0.908 against 0.900 µs. The vco bench's least overlap at tt and 25 °C read 12.54 against 12.50%, and its least tuning at ss and 125 °C 10.44 against 10.47%. The cuts fall far short of half. The sweep windows hold 1.3 periods, the least that gives each slot a whole period of one node, the settling and gain windows are at their floor, and the model's Icarus ramps are fixed by the architecture, so a larger cut needs a change of method, such as fewer measured settings, which the rows do not allow.
