@@ -362,7 +362,7 @@ The counts before and after are listed below. The CPU seconds depend on the mach
      - 231,400
      - 206,226
 
-The CPU that each run printed is listed below. Runs of the same bench code printed up to 66% more CPU late in the session than early, as the two runs before the changes at tt show, so these seconds compare the changes poorly.
+The CPU that each run printed is listed below. Runs of the same bench code printed up to 66% more CPU late in the session than early, as the two runs before the changes at tt show. Run back to back at tt and 25 °C, the bench before printed 523.8 s and the bench after 581.3 s for 5.6% fewer iterations, so these seconds do not show the changes, and no CPU saving has been shown in seconds.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,7 @@ The CPU that each run printed is listed below. Runs of the same bench code print
      - cpu_s after
    * - vco, tt, 25 °C
      - 314.9 (d0aed41), 523.8 (3ea76cc)
-     - 313.2 (772e697), 352.8 and FINAL4 (dc9bfb8)
+     - 313.2 (772e697), 352.8 and 581.3 (dc9bfb8)
    * - vco, ss, 125 °C
      - 388.1
      - 355.5 (772e697), 403.2 (dc9bfb8)
