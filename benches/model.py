@@ -28,9 +28,6 @@ from wrdata import WaveformError, read_wrdata  # noqa: E402
 TEMPERATURES = (-40, 25, 125)
 PARTS        = ("dc", "pfd", "divider", "tune", "monitor")
 
-# Every transient here runs at a 2 ps maximum step, the step that the
-# vco_bands, divider and loop benches converged at.
-STEP         = 2e-12
 EDGE         = 20e-12
 # The tuning decks run at 3 ps. Against 2 ps at tt the ring frequencies read
 # 0.03% lower, the gains 0.1% lower and the fine figures within 0.005 points;
@@ -39,6 +36,15 @@ EDGE         = 20e-12
 # 25 C tables read up to 0.47% lower (coarse 11) for 10341 time points
 # against 17155 (b0258f4), so the step stays at 3 ps.
 TUNE_STEP    = 3e-12
+# The two slower coarse steps and the bank codes (up to 6.0 GHz at ff, -40 C)
+# run as a deck of their own at 4 ps. At ff and -40 C that deck stopped with a
+# time step too small at 5 ps (node wake, 3.75 ns), also with 1 fF on wake.
+# Against the single deck at 3 ps there (3ea76cc) the coarse 0 and 1 tables
+# moved by 0.10% at most, the bank codes by 0.17% and the fine codes by 0.09%,
+# so halving 4 ps would move them by about 0.3%. At tt bw_min_mhz read 5.180
+# against 5.170 MHz and relock_us 0.908 against 0.900 us (772e697).
+TUNE_STEP_SLOW = 4e-12
+TUNE_DECKS   = (("slow", (0, 1), True, TUNE_STEP_SLOW), ("fast", (2, 3), False, TUNE_STEP))
 
 # -----------------------------------------------------------------------------
 # Pump, detector, divider and monitor
@@ -49,6 +55,11 @@ PUMP_CODES      = tuple(range(16, 64))
 
 PFD_STEP        = 1e-12         # the pfd bench's converged step
 BIAS_STEP       = 20e-12        # the bias bench's converged start-up step
+# The divider runs at 3 ps, as the loop bench does. Against the 2 ps of the
+# divider bench (3ea76cc, tt) divider_delay_ps read 113.18 against 112.94,
+# wake_delay_ps 136.18 against 135.93 and buffer_delay_ps 29.30 against 29.15,
+# for 3892 time points and 13504 iterations against 5495 and 17876.
+DIVIDER_STEP    = 3e-12
 DIVIDER_FAST    = 5.0e9
 DIVIDER_SLOW    = 4.0e9
 DIVIDER_RATIO   = 12            # m = 3, s = 0
@@ -111,8 +122,22 @@ TRIM_TARGET_RESET = 36811       # reset value of the TRIM_TARGET register
 # -----------------------------------------------------------------------------
 
 class Run(SpiceRun):
+    """Runs of the model decks, with the time points, iterations and CPU of each."""
+
+    decks = []
+    repeated = []
+
     def ngspice(self, template, name, **fields):
-        return super().ngspice(BENCHES / template, name, **fields)
+        before = self.cpu
+        log = super().ngspice(BENCHES / template, name, **fields)
+        counts = {"Transient timepoints": 0, "Transient iterations": 0}
+        for line in log.splitlines():
+            key, _, value = line.partition("=")
+            if key.strip() in counts:
+                counts[key.strip()] += int(float(value))
+        Run.decks.append((name, counts["Transient timepoints"], counts["Transient iterations"],
+                          self.cpu - before))
+        return log
 
 
 def start_conditions(run, temp=None, ring=True):
@@ -209,20 +234,23 @@ def hold_window(band):
     return HOLD_WINDOW * (1 + BANK_LSB * (31 - band)) / (1 + BANK_LSB * 31)
 
 
-def tuning_schedule(vdd):
+def tuning_schedule(vdd, coarse_steps=range(len(RAMPS)), bank=True):
     grid = modelfit.tuning_grid(vdd, WINDOW_MARGIN, PITCH)
     low, high = grid[0] - 2 * PITCH, grid[-1] + 2 * PITCH
     plan = Schedule(vdd)
 
     # up and down ramp for each coarse setting
-    plan.settings(0, SWEEP_BAND, 64, low)
+    plan.settings(coarse_steps[0], SWEEP_BAND, 64, low)
     plan.wait(START)
-    for coarse, length in enumerate(RAMPS):
+    for coarse in coarse_steps:
+        length = RAMPS[coarse]
         plan.settings(coarse, SWEEP_BAND, 64, low)
         plan.wait(COARSE_SETTLE)
         plan.ramp(high, length, coarse)
         plan.wait(TURN)
         plan.ramp(low, length, coarse)
+    if not bank:
+        return plan, grid
 
     # bank codes at vdd/2
     plan.settings(BANK_COARSE, SWEEP_BAND, 64, vdd / 2)
@@ -241,13 +269,22 @@ def tuning_schedule(vdd):
 # Ring tuning
 # -----------------------------------------------------------------------------
 
-def measure_tuning(run, temp):
-    plan, grid = tuning_schedule(run.vdd)
-    name = f"model_tune_{temp}"
+def tuning_edges(run, name, temp, plan, step, start):
+    """Rising edges of out after the wake in one tuning deck."""
     wave = run.folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("model_tune.sp", name, TEMP=temp, CONTROLS=plan.sources(), STEP=f"{TUNE_STEP:.4g}",
-                STOP=f"{plan.time:.6g}", WAVE=wave.name, START=start_conditions(run, temp))
+    fields = {"TEMP": temp, "CONTROLS": plan.sources(), "STOP": f"{plan.time:.6g}",
+              "WAVE": wave.name, "START": start}
+
+    # A longer step can stop with a time step too small, so such a deck is
+    # repeated at TUNE_STEP, which ran at every corner and temperature.
+    try:
+        run.ngspice("model_tune.sp", name, STEP=f"{step:.4g}", **fields)
+    except BenchError as error:
+        if step <= TUNE_STEP or "timestep too small" not in str(error).lower():
+            raise
+        Run.repeated.append(name)
+        run.ngspice("model_tune.sp", name, STEP=f"{TUNE_STEP:.4g}", **fields)
     try:
         waves = read_wrdata(wave)
     except WaveformError as error:
@@ -262,25 +299,39 @@ def measure_tuning(run, temp):
     edges = edges[edges > WAKE_MIDDLE]
     if len(edges) < 2:
         raise BenchError(f"{name}: the ring did not start")
-    result = {"grid": grid.tolist(), "coarse": {}, "band": [],
-              "band_ref": SWEEP_BAND, "start": float(edges[0] - WAKE_MIDDLE)}
-    for coarse in range(4):
-        pieces = [ramp for ramp in plan.ramps if ramp["coarse"] == coarse]
-        start, stop = pieces[0]["start"] - RAMP_LEAD, pieces[-1]["stop"]
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if len(inside) < 12:
-            raise BenchError(f"{name}: coarse {coarse} gave {len(inside)} edges over its ramps")
-        # Two periods a sample, because the first div2 loads out and outb in
-        # turn and so alternates the ring's period.
-        middle = (inside[2:] + inside[:-2]) / 2
-        frequency = 2 / (inside[2:] - inside[:-2])
-        table = modelfit.ramp_table(middle, frequency, plan.vtune_at, grid)
-        result["coarse"][str(coarse)] = {"f": table["f"].tolist(), "lag": table["lag"],
-                                         "residual": table["residual"]}
+    return edges
 
-    for hold in plan.holds:
-        result["band"].append([hold["band"], modelfit.mean_frequency(edges, hold["start"],
-                                                                      hold["stop"])])
+
+def ramp_figures(name, plan, grid, edges, coarse):
+    pieces = [ramp for ramp in plan.ramps if ramp["coarse"] == coarse]
+    start, stop = pieces[0]["start"] - RAMP_LEAD, pieces[-1]["stop"]
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 12:
+        raise BenchError(f"{name}: coarse {coarse} gave {len(inside)} edges over its ramps")
+
+    # Two periods a sample, because the first div2 loads out and outb in
+    # turn and so alternates the ring's period.
+    middle = (inside[2:] + inside[:-2]) / 2
+    frequency = 2 / (inside[2:] - inside[:-2])
+    table = modelfit.ramp_table(middle, frequency, plan.vtune_at, grid)
+    return {"f": table["f"].tolist(), "lag": table["lag"], "residual": table["residual"]}
+
+
+def measure_tuning(run, temp):
+    start = start_conditions(run, temp)
+    grid = modelfit.tuning_grid(run.vdd, WINDOW_MARGIN, PITCH)
+    result = {"grid": grid.tolist(), "coarse": {}, "band": [], "band_ref": SWEEP_BAND}
+    for label, coarse_steps, bank, step in TUNE_DECKS:
+        name = f"model_tune_{temp}_{label}"
+        plan, _ = tuning_schedule(run.vdd, coarse_steps, bank)
+        edges = tuning_edges(run, name, temp, plan, step, start)
+        if 0 in coarse_steps:
+            result["start"] = float(edges[0] - WAKE_MIDDLE)
+        for coarse in coarse_steps:
+            result["coarse"][str(coarse)] = ramp_figures(name, plan, grid, edges, coarse)
+        for hold in plan.holds:
+            result["band"].append([hold["band"], modelfit.mean_frequency(edges, hold["start"],
+                                                                          hold["stop"])])
 
     # fine codes through the ring bias, at the bank's coarse setting
     bias = measure_fine_bias(run, temp, grid)
@@ -435,7 +486,7 @@ def measure_pfd(run):
 
 def measure_divider(run):
     name = "model_divider"
-    fields = {"STEP": f"{STEP:.4g}", "RELEASE": f"{{{DIVIDER_RELEASE}*period}}"}
+    fields = {"STEP": f"{DIVIDER_STEP:.4g}", "RELEASE": f"{{{DIVIDER_RELEASE}*period}}"}
     for label, frequency in (("FAST", DIVIDER_FAST), ("SLOW", DIVIDER_SLOW)):
         period = 1 / frequency
         fields[f"PERIOD_{label}"] = f"{period:.6g}"
@@ -838,6 +889,12 @@ def main():
         else:
             measurements = measure(run, parts)
         print(f"measure_cpu_s = {run.cpu:.1f}")
+        for name, points, iterations, seconds in Run.decks:
+            print(f"deck {name}: {points} time points, {iterations} iterations, {seconds:.1f} s")
+        if Run.repeated:
+            print(f"repeated at {TUNE_STEP * 1e12:g} ps: {', '.join(Run.repeated)}")
+        print(f"measure_time_points = {sum(deck[1] for deck in Run.decks)}")
+        print(f"measure_iterations = {sum(deck[2] for deck in Run.decks)}")
         for part, seconds in measurements.get("cpu", {}).items():
             print(f"measure_{part}_cpu_s = {seconds:.1f}")
 

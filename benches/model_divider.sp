@@ -2,8 +2,8 @@ Mitrel model bench: divider delay and wake delay
 * =============================================================================
 * model_divider.sp  Divider delay and first edge after release
 * =============================================================================
-* Fields between @ signs are filled in by benches/model.py. Runs at a 2 ps
-* maximum step, the step at which the divider bench converged.
+* Fields between @ signs are filled in by benches/model.py, which also sets
+* the maximum step (3 ps, see DIVIDER_STEP there).
 
 .include @HEADER@
 .include @NETLIST@
@@ -79,11 +79,13 @@ set wr_vecnames
 * uic skips the operating point, which fails at -40 C where stacked nodes
 * float. en_div is low until the release, which sets every state first.
 tran @STEP@ @STOP_FAST@ 0 @STEP@ uic
+rusage traniter tranpoints
 wrdata @WAVE_FAST@ v(out) v(clk_out) v(div_clk)
 
 alterparam period = @PERIOD_SLOW@
 reset
 tran @STEP@ @STOP_SLOW@ 0 @STEP@ uic
+rusage traniter tranpoints
 wrdata @WAVE_SLOW@ v(out) v(clk_out) v(div_clk)
 .endc
 

@@ -47,6 +47,23 @@ FASTEST_MARGIN  = 1.1           # fine 127 and the top stair against the window 
 # local_gain_dev_low_pct from 3.71 to 4.18.
 SWEEP_LONGEST   = 6e-12
 
+# The sweeps take 30 steps of the fastest period, not 40. Only overlap and
+# tuning read the middle coarse steps, and both are ratios of neighbouring
+# slots read at the same step. Rerun at 4.31 ps against 3.23 ps (coarse 2 of
+# 3ea76cc, tt, 25 C), the 64 slots read 0.105% lower on average and 0.196% at
+# most, the least tuning of the step moved from 14.607 to 14.578% and its
+# least overlap from 12.687 to 12.659%, for 6389 time points against 8330.
+# With an error that grows as the square of the step, halving 4.31 ps would
+# move a slot by about 0.34%.
+SWEEP_STEPS     = 30
+
+# At ff and -40 C coarse 0 stopped at 6 ps (0.27 ns in, node xbias.enb), also
+# with abstol = 1e-10 and with a 1e12 ohm shunt on every node, and at 4.5 ps,
+# and ran at 4 ps. Against 3 ps there (3ea76cc) its slots read 0.06% lower on
+# average and 0.47% at most, its least tuning 18.67 against 18.76% and its
+# least overlap 16.66 against 16.71%, for 9027 time points against 11917.
+RETRY_STEP      = 4e-12
+
 STARTUP         = 1.0e-9        # ring start after the DC start of its bias
 
 # The settling, windows, probe and pushing below were shortened together
@@ -194,6 +211,8 @@ class Session(SpiceRun):
         self.process = None
         self.starts = {}
         self.repeated = []
+        self.decks = []
+        self.last_step = None
 
     def open(self):
         environment = {key: value for key, value in os.environ.items()
@@ -264,15 +283,21 @@ class Session(SpiceRun):
         stop = float(f"{stop:.9g}")
 
         # A longer step can stop with a time step too small (ff, -40 C at 5 ps),
-        # so such a run is repeated at STEP, which ran at every corner.
-        try:
-            self.command(f"tran {STEP:.4g} {stop:.9g} 0 {step:.4g} uic")
-        except BenchError as error:
-            if step <= self.step or "timestep too small" not in str(error).lower():
-                raise
-            self.repeated.append(name)
-            self.command(f"destroy all\nsource {deck.name}")
-            self.command(f"tran {STEP:.4g} {stop:.9g} 0 {self.step:.4g} uic")
+        # so such a run is repeated at RETRY_STEP and then at STEP, which ran at
+        # every corner.
+        tries = [step] + [retry for retry in (RETRY_STEP, self.step) if retry < step]
+        for index, attempt in enumerate(tries):
+            if index:
+                self.command(f"destroy all\nsource {deck.name}")
+            try:
+                self.command(f"tran {STEP:.4g} {stop:.9g} 0 {attempt:.4g} uic")
+                self.last_step = attempt
+                break
+            except BenchError as error:
+                if attempt == tries[-1] or "timestep too small" not in str(error).lower():
+                    raise
+                self.repeated.append(f"{name} at {tries[index + 1] * 1e12:g} ps")
+        self.decks.append((name, stop, *run_counts(self.command("rusage traniter tranpoints trantime"))))
         self.command(f"wrdata {wave.name} {' '.join(SIGNALS)}\ndestroy all")
 
         waves = read_wrdata(wave)
@@ -280,6 +305,22 @@ class Session(SpiceRun):
         if time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f}")
         return vcomeas.edge_sets(time, [waves[signal] for signal in SIGNALS], supply / 2)
+
+
+COUNTS = {"Transient timepoints": "points", "Transient iterations": "iterations",
+          "Transient analysis time": "seconds"}
+
+
+def run_counts(text):
+    """Time points, Newton iterations and CPU seconds of the last transient."""
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in COUNTS:
+            found[COUNTS[name.strip()]] = float(value)
+    if len(found) != len(COUNTS):
+        raise BenchError(f"rusage gave {sorted(found)} of {sorted(COUNTS.values())}")
+    return int(found["points"]), int(found["iterations"]), found["seconds"]
 
 
 def measure(edges, slots):
@@ -316,13 +357,13 @@ def band_settle(previous, band, scale):
     return table[bit] * scale
 
 
-def run_step(fastest, longest=STEP_LONGEST):
+def run_step(fastest, longest=STEP_LONGEST, steps=STEPS_PER_CYCLE):
     """Maximum step of a run whose highest frequency is fastest."""
-    return min(longest, max(STEP, 1 / (fastest * STEPS_PER_CYCLE)))
+    return min(longest, max(STEP, 1 / (fastest * steps)))
 
 
 def sweep_step(probe, coarse):
-    return run_step(probe[f"{coarse} {BANDS - 1}"] * TOP_RATIO, SWEEP_LONGEST)
+    return run_step(probe[f"{coarse} {BANDS - 1}"] * TOP_RATIO, SWEEP_LONGEST, SWEEP_STEPS)
 
 
 def sweep_slots(vdd, probe, coarse, scale):
@@ -475,13 +516,29 @@ def run_bench(session, target):
         figures[name] = fine[name]
     lines.append(f"least fine rise: codes {fine['fine_least_rise']}")
 
-    # supply pushing at the calibration setting
-    pushed = []
-    for scale in PUSH_SUPPLIES:
-        push_set = push_slots(vdd, coarse, band, detail["centre +0"])
-        edges = session.sweep(f"vco_push_{scale:g}", push_set, supply=scale * vdd,
-                              step=run_step(detail["centre +0"] * FASTEST_MARGIN))
-        pushed.append(measure(edges, push_set)["push"])
+    # Supply pushing at the calibration setting. Both supplies must run at one
+    # step, because the figure is the small difference of their frequencies.
+    # At ff and -40 C only vdd +1% was repeated at a shorter step, and the
+    # figure read 19.50%/V with the pair at 4.66 and 3 ps and 13.04%/V at
+    # 4.66 and 4 ps (3ea76cc and 772e697), so the other supply follows it.
+    # With both at 4 ps it read 7.83%/V (dc9bfb8), and 7.93%/V with both rerun
+    # at 3 ps. At tt, 25 C and ss, 125 C, where both run at one step, 3 ps
+    # moved it from 56.58 to 56.88 and from 104.03 to 104.26%/V.
+    step = run_step(detail["centre +0"] * FASTEST_MARGIN)
+    pushed, steps = {}, {}
+    while True:
+        for scale in PUSH_SUPPLIES:
+            if scale in steps and steps[scale] <= step:
+                continue
+            push_set = push_slots(vdd, coarse, band, detail["centre +0"])
+            edges = session.sweep(f"vco_push_{scale:g}", push_set, supply=scale * vdd, step=step)
+            pushed[scale] = measure(edges, push_set)["push"]
+            steps[scale] = session.last_step
+        if len(set(steps.values())) == 1:
+            break
+        step = min(steps.values())
+        lines.append(f"pushing pair rerun at {step * 1e12:g} ps")
+    pushed = [pushed[scale] for scale in PUSH_SUPPLIES]
     low, high = (scale * vdd for scale in PUSH_SUPPLIES)
     figures["pushing_pct_per_v"] = vcomeas.pushing(pushed[0], pushed[1], low, high)
     figures["pushing_abs_pct_per_v"] = abs(figures["pushing_pct_per_v"])
@@ -519,8 +576,13 @@ def main():
             status = 1
     if status == 0:
         if session.repeated:
-            lines.append(f"repeated at {args.step:g} ps: {', '.join(session.repeated)}")
+            lines.append(f"repeated: {', '.join(session.repeated)}")
         report(figures, lines)
+    for name, stop, points, iterations, seconds in session.decks:
+        print(f"deck {name}: {stop * 1e9:.2f} ns, {points} time points, "
+              f"{iterations} iterations, {seconds:.1f} s")
+    print(f"time_points = {sum(deck[2] for deck in session.decks)}")
+    print(f"newton_iterations = {sum(deck[3] for deck in session.decks)}")
     print(f"cpu_s = {session.cpu:.1f}")
     print(f"step_ps = {args.step:g}")
     return status
