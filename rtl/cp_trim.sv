@@ -13,7 +13,9 @@
 // product code x dcount / N of a 2048-cycle gate, and a change of GATE leaves the
 // code unchanged. N enters with 12 fraction bits. A 7-bit SAR sets code to the
 // largest value with (2 code - 1) x dcount x 2^30 <= TRIM_TARGET x N x 2^12 x GATE,
-// which is round half up; its top bit only tells a code above 63.
+// which is round half up; its top bit only tells a code above 63. The right side
+// comes from the shared serial multiplier in two passes, and the left side is kept
+// as running sums, because code and the trial bit never overlap.
 
 module cp_trim (
     input  logic        clk,
@@ -25,6 +27,11 @@ module cp_trim (
     input  logic [15:0] trim_target,
     input  logic [28:0] n_word,
     input  logic [15:0] count_in,
+    output logic        product_start,
+    output logic [32:0] multiplicand,
+    output logic [15:0] multiplier,
+    input  logic        product_done,
+    input  logic [48:0] product,
     output logic [1:0]  preset_request,
     output logic [5:0]  trim,
     output logic        busy,
@@ -46,7 +53,7 @@ module cp_trim (
     localparam logic [1:0] PRESET_MIDDLE = 2'b10;
     localparam logic [1:0] PRESET_HIGH   = 2'b11;
 
-    typedef enum logic [2:0] {IDLE, COUNT_LOW, COUNT_HIGH, PRODUCT, SAR} step_t;
+    typedef enum logic [2:0] {IDLE, COUNT_LOW, COUNT_HIGH, PARTIAL, PRODUCT, SAR} step_t;
 
     step_t step;
 
@@ -70,23 +77,28 @@ module cp_trim (
         .result        (probe_count)
     );
 
-    // target side, two registered products
-    logic [32:0] partial;
+    // target side, TRIM_TARGET x N[28:12] in PARTIAL, then that x GATE in PRODUCT
     logic [47:0] target;
+
+    assign multiplicand = (step == PRODUCT) ? product[32:0] : {16'b0, n_word[28:12]};
+    assign multiplier   = (step == PRODUCT) ? gate_cycles : trim_target;
+    assign target       = product[47:0];
 
     // count side for the trial code
     logic signed [16:0] difference;
     logic        [15:0] dcount;
     logic        [6:0]  code, code_next, bit_mask, trial;
-    logic        [7:0]  trial_odd;
+    logic        [22:0] code_scaled, code_scaled_next;
+    logic        [21:0] mask_scaled;
     logic        [23:0] trial_scaled;
     logic               accept;
 
-    assign trial        = code | bit_mask;
-    assign trial_odd    = {trial, 1'b0} - 8'd1;
-    assign trial_scaled = trial_odd * dcount;
-    assign accept       = {trial_scaled, 30'b0} <= {6'b0, target};
-    assign code_next    = accept ? trial : code;
+    // (2 (code + bit_mask) - 1) x dcount
+    assign trial            = code | bit_mask;
+    assign trial_scaled     = {code_scaled + {1'b0, mask_scaled}, 1'b0} - {8'b0, dcount};
+    assign accept           = {trial_scaled, 30'b0} <= {6'b0, target};
+    assign code_next        = accept ? trial : code;
+    assign code_scaled_next = accept ? code_scaled + {1'b0, mask_scaled} : code_scaled;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -94,20 +106,22 @@ module cp_trim (
             preset_request <= PRESET_MIDDLE;
             trim           <= TRIM_RESET;
             probe_start    <= 1'b0;
+            product_start  <= 1'b0;
             count_low      <= '0;
             difference     <= '0;
             dcount         <= '0;
-            partial        <= '0;
-            target         <= '0;
             code           <= '0;
+            code_scaled    <= '0;
+            mask_scaled    <= '0;
             bit_mask       <= '0;
             done           <= 1'b0;
             fail           <= 1'b0;
             fail_cause     <= '0;
         end else begin
-            probe_start <= 1'b0;
-            done        <= 1'b0;
-            fail        <= 1'b0;
+            probe_start   <= 1'b0;
+            product_start <= 1'b0;
+            done          <= 1'b0;
+            fail          <= 1'b0;
 
             if (abort) begin
                 step           <= IDLE;
@@ -131,23 +145,34 @@ module cp_trim (
 
                 COUNT_HIGH:
                     if (probe_done) begin
-                        difference <= $signed({1'b0, probe_count}) - $signed({1'b0, count_low});
-                        partial    <= trim_target * n_word[28:12];
-                        step       <= PRODUCT;
+                        difference    <= $signed({1'b0, probe_count}) - $signed({1'b0, count_low});
+                        product_start <= 1'b1;
+                        step          <= PARTIAL;
                     end
 
                 // a falling or flat count gives dcount 0, which ends above 63
-                PRODUCT: begin
-                    dcount   <= difference[16] ? 16'd0 : difference[15:0];
-                    target   <= partial * gate_cycles;
-                    code     <= '0;
-                    bit_mask <= 7'd64;
-                    step     <= SAR;
+                PARTIAL: begin
+                    dcount <= difference[16] ? 16'd0 : difference[15:0];
+                    if (product_done) begin
+                        product_start <= 1'b1;
+                        step          <= PRODUCT;
+                    end
                 end
 
+                PRODUCT:
+                    if (product_done) begin
+                        code        <= '0;
+                        code_scaled <= '0;
+                        mask_scaled <= {dcount, 6'b0};
+                        bit_mask    <= 7'd64;
+                        step        <= SAR;
+                    end
+
                 SAR: begin
-                    code     <= code_next;
-                    bit_mask <= bit_mask >> 1;
+                    code        <= code_next;
+                    code_scaled <= code_scaled_next;
+                    mask_scaled <= mask_scaled >> 1;
+                    bit_mask    <= bit_mask >> 1;
                     if (bit_mask == 7'd1) begin
                         step           <= IDLE;
                         preset_request <= PRESET_MIDDLE;

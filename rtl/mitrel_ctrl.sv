@@ -91,14 +91,8 @@ module mitrel_ctrl (
     );
 
     logic [28:0] word;
-    logic [43:0] search_target;
 
     assign word = {n_int, frac};
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) search_target <= '0;
-        else        search_target <= gate[14:0] * word;
-    end
 
     // =========================================================================
     // Divided clock count
@@ -155,13 +149,38 @@ module mitrel_ctrl (
         .fail_cause    (fail_cause)
     );
 
+    // One serial multiplier serves the band search and the trim, which never run
+    // together. In BAND it repeats GATE x N every 17 cycles, so the target follows
+    // a register write well before the next gate ends.
+    logic        product_start, product_busy, product_done;
+    logic        trim_product_start, search_product_start;
+    logic [32:0] multiplicand, trim_multiplicand;
+    logic [15:0] multiplier, trim_multiplier;
+    logic [48:0] product;
+
+    assign search_product_start = sequencer_state == STATE_BAND && !product_busy;
+    assign product_start        = search_product_start || trim_product_start;
+    assign multiplicand         = trim_product_start ? trim_multiplicand : {4'b0, word};
+    assign multiplier           = trim_product_start ? trim_multiplier : {1'b0, gate[14:0]};
+
+    serial_multiply shared_multiply (
+        .clk          (ref_clk),
+        .rst_n        (rst_n),
+        .start        (product_start),
+        .multiplicand (multiplicand),
+        .multiplier   (multiplier),
+        .busy         (product_busy),
+        .done         (product_done),
+        .product      (product)
+    );
+
     band_search search (
         .clk         (ref_clk),
         .rst_n       (rst_n),
         .start       (search_start),
         .abort       (sequencer_state != STATE_BAND),
         .gate_cycles (gate),
-        .target      (search_target),
+        .target      (product[43:0]),
         .count_in    (div_edges),
         .step_up     (step_up),
         .step_down   (step_down),
@@ -184,6 +203,11 @@ module mitrel_ctrl (
         .trim_target    (trim_target),
         .n_word         (word),
         .count_in       (div_edges),
+        .product_start  (trim_product_start),
+        .multiplicand   (trim_multiplicand),
+        .multiplier     (trim_multiplier),
+        .product_done   (product_done),
+        .product        (product),
         .preset_request (trim_preset),
         .trim           (trim),
         .busy           (),

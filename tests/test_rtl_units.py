@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
-BENCHES = ["regs", "band_search", "cp_trim", "lock_detect", "track", "spread_profile", "standby"]
+BENCHES = ["regs", "serial_multiply", "band_search", "cp_trim", "lock_detect", "track", "spread_profile", "standby"]
 
 
 def simulate(bench):

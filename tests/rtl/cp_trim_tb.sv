@@ -22,9 +22,21 @@ module cp_trim_tb;
     logic        busy, done, fail;
     logic [3:0]  fail_cause;
 
+    // shared multiplier, as the top wires it in TRIM
+    logic        product_start, product_busy, product_done;
+    logic [32:0] multiplicand;
+    logic [15:0] multiplier;
+    logic [48:0] product;
+
     cp_trim dut (
         .clk, .rst_n, .start, .abort, .preset_wait, .gate_cycles, .trim_target, .n_word,
-        .count_in, .preset_request, .trim, .busy, .done, .fail, .fail_cause
+        .count_in, .product_start, .multiplicand, .multiplier, .product_done, .product,
+        .preset_request, .trim, .busy, .done, .fail, .fail_cause
+    );
+
+    serial_multiply shared (
+        .clk, .rst_n, .start (product_start), .multiplicand, .multiplier,
+        .busy (product_busy), .done (product_done), .product
     );
 
     always #2000 clk = ~clk;
@@ -91,6 +103,36 @@ module cp_trim_tb;
         return $rtoi($floor(x + 0.5));
     endfunction
 
+    // the search with one-cycle products, as the trim computed it before the shared multiplier
+    function automatic logic [6:0] reference_code(input logic [15:0] dcount, input logic [15:0] target,
+                                                  input logic [28:0] word, input logic [15:0] gate);
+        logic [32:0] partial;
+        logic [47:0] bound;
+        logic [6:0]  code, trial;
+        logic [7:0]  trial_odd;
+        logic [23:0] trial_scaled;
+        partial = target * word[28:12];
+        bound   = partial * gate;
+        code    = '0;
+        for (int bit_index = 6; bit_index >= 0; bit_index--) begin
+            trial        = code | 7'(1 << bit_index);
+            trial_odd    = {trial, 1'b0} - 8'd1;
+            trial_scaled = trial_odd * dcount;
+            if ({trial_scaled, 30'b0} <= {6'b0, bound}) code = trial;
+        end
+        return code;
+    endfunction
+
+    // every search ends on the reference code
+    int exact_checks = 0;
+    always @(posedge clk)
+        if (dut.step == dut.SAR && dut.bit_mask == 7'd1) begin
+            exact_checks++;
+            check($sformatf("bit-exact code at dcount %0d, target %0d, word %0d, gate %0d",
+                            dut.dcount, trim_target, n_word, gate_cycles),
+                  dut.code_next == reference_code(dut.dcount, trim_target, n_word, gate_cycles));
+        end
+
     int         dcount_seen;
     logic [5:0] trim_kept;
     always @(posedge clk) if (dut.step == dut.PRODUCT) dcount_seen = dut.difference;
@@ -155,6 +197,22 @@ module cp_trim_tb;
         trim_run(16.0);
         check("15.499 fails low", failed && fail_cause == 4'd3);
         release dut.dcount;
+
+        // random counts, targets, ratios and gates against the reference search
+        begin
+            int seed = 7;
+            for (int run = 0; run < 24; run++) begin
+                trim_target = 16'($unsigned($random(seed)) % 65536);
+                gate_cycles = 16'(512 + $unsigned($random(seed)) % 15873);
+                force dut.dcount = 16'($unsigned($random(seed)) % (run < 20 ? 1024 : 65536));
+                trim_run(13.0 + 7.0 * ($unsigned($random(seed)) % 1000) / 1000.0);
+                release dut.dcount;
+            end
+            gate_cycles = 16'd2048;
+            trim_target = 16'd36811;
+        end
+        $display("bit-exact checks: %0d", exact_checks);
+        check("every search checked", exact_checks == 34);
 
         if (failures != 0) $fatal(1, "FAIL %0d", failures);
         $display("PASS");
