@@ -42,9 +42,6 @@ module mitrel_ctrl (
     localparam logic [3:0]  STATE_LOCKED = 4'd7;
     localparam logic [3:0]  STATE_FAIL   = 4'd15;
 
-    // offset step of the spread, 2^-8 LSB a divided cycle: 4000 steps make 0.49993 % of N
-    localparam logic [10:0] SPREAD_SLOPE = 11'd1342;
-
     localparam logic [46:0] SETTINGS_RESET = {1'b0, 17'd101992, 29'd318767104};
 
     // =========================================================================
@@ -294,7 +291,10 @@ module mitrel_ctrl (
     logic [4:0]  spread_n_int;
     logic [23:0] spread_frac;
 
-    assign slope_product = word * SPREAD_SLOPE;
+    // Offset step of the spread is word x 1342 x 2^-22, in 2^-8 LSB a divided cycle, so
+    // 4000 steps make 0.49993 % of N. The constant is written as 2^10 + 2^8 + 2^6 - 2,
+    // which synthesises to half the cells of a general product.
+    assign slope_product = {word, 10'b0} + {word, 8'b0} + {word, 6'b0} - {word, 1'b0};
     assign spread_step   = slope_product[38:22];
 
     settings_cdc #(.WIDTH(47), .RESET_VALUE(SETTINGS_RESET)) settings_crossing (
