@@ -50,14 +50,13 @@ module band_search (
     );
 
     // error against the target, scaled by 20 x 2^24 (the calibration ratio)
-    logic signed [46:0] error, error_low;
+    logic signed [46:0] error;
     logic        [46:0] magnitude, magnitude_low;
     logic        [20:0] count_x20;
 
-    assign count_x20     = {probe_count, 4'b0} + {2'b0, probe_count, 2'b0};
-    assign error         = $signed({2'b0, count_x20, 24'b0}) - $signed({3'b0, target});
-    assign magnitude     = error[46]     ? 47'(-error)     : 47'(error);
-    assign magnitude_low = error_low[46] ? 47'(-error_low) : 47'(error_low);
+    assign count_x20 = {probe_count, 4'b0} + {2'b0, probe_count, 2'b0};
+    assign error     = $signed({2'b0, count_x20, 24'b0}) - $signed({3'b0, target});
+    assign magnitude = error[46] ? 47'(-error) : 47'(error);
 
     // search
     logic [6:0] mask, result;
@@ -73,17 +72,17 @@ module band_search (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step        <= IDLE;
-            coarse      <= 2'd0;
-            band        <= 5'd31;
-            fine        <= 7'd64;
-            mask        <= '0;
-            result      <= '0;
-            error_low   <= '0;
-            probe_start <= 1'b0;
-            done        <= 1'b0;
-            fail        <= 1'b0;
-            fail_cause  <= '0;
+            step          <= IDLE;
+            coarse        <= 2'd0;
+            band          <= 5'd31;
+            fine          <= 7'd64;
+            mask          <= '0;
+            result        <= '0;
+            magnitude_low <= '0;
+            probe_start   <= 1'b0;
+            done          <= 1'b0;
+            fail          <= 1'b0;
+            fail_cause    <= '0;
         end else begin
             probe_start <= 1'b0;
             done        <= 1'b0;
@@ -140,7 +139,7 @@ module band_search (
                 // the band found and the one above: keep the nearer
                 BAND_LOW:
                     if (probe_done) begin
-                        error_low <= error;
+                        magnitude_low <= magnitude;
                         if (band == 5'd0 && coarse == 2'd0 && error > 0) begin
                             fail       <= 1'b1;
                             fail_cause <= CAUSE_BELOW;
@@ -180,7 +179,7 @@ module band_search (
 
                 FINE_LOW:
                     if (probe_done) begin
-                        error_low <= error;
+                        magnitude_low <= magnitude;
                         if (fine == 7'd127) begin
                             done <= 1'b1;
                             step <= IDLE;
