@@ -21,7 +21,7 @@ export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION    = 40
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 1
-export PLACE_DENSITY       = 0.60
+export PLACE_DENSITY       = 0.50
 
 # Synthesis and placement
 export ABC_AREA            = 1
