@@ -314,3 +314,12 @@ Runs: the model bench at tt, ss and ff (``signoff sim`` on 59f6815, schematic), 
 ----------------------------------------
 
 The first whole ``.ci/run`` after the loop bench learned every ratio (revision 66abd78) stopped the jitter bench at every corner and the power bench at tt with "module 'loop' has no attribute 'SEARCH_STOP'". The loop bench's ring-alone search window had become a value of each run, set from its target frequency, while the jitter bench and the cycles bench (whose run the power bench uses) still read the old constant of the module. The tests import the measures, not the benches' entry points, so they passed. Both benches now take the window from the run (revision 78ba7a9), and the whole run was made again.
+
+1.20 Logic area and flow time
+-----------------------------
+
+Runs: the unit benches under tests/rtl/, the logic bench, the reset test, the model bench at tt and the flow bench (``signoff sim signoff/flow.toml flow``, one thread), on the revisions named. Cell counts named generic come from Yosys's own ``synth`` of mitrel_ctrl, and the others from the flow's synthesis on the asap7 RVT cells.
+
+- **General multipliers in the ref_clk domain.** The logic of 2e22c74 held four general products: GATE × N for the band search's target in every cycle (15 × 29 bits), TRIM_TARGET × N[28:12] (16 × 17) and that times GATE (33 × 16) in cp_trim, and the trial code times dcount (8 × 16) in each step of the trim's SAR. They made 13,844 generic cells of the whole logic, and the flow synthesised 13,120 cells. One shift-and-add multiplier (``serial_multiply``, 33 × 16 bits, 17 cycles a product) now serves the band search and the trim, which never run together. In BAND it repeats GATE × N every 17 cycles, so the target is ready long before the first count ends (at least 528 cycles) and follows a register write within 34 cycles. The trim waits for its two products. The SAR keeps code × dcount and its trial bit × dcount as running sums, because the trial bit never overlaps the code. The cp_trim unit bench compares 34 searches (24 of them with random target, gate, ratio and forced dcount) against the arithmetic of one-cycle products, and the serial_multiply bench checks 206 products against the one-cycle product.
+- **Spread slope.** word × 1342 took 945 generic cells as a general product and takes 407 written as 2^10 + 2^8 + 2^6 - 2, with the same bits.
+- **Lower error kept whole.** band_search kept the lower error of each pair (47 bits) and took its magnitude again at every comparison. It now keeps the magnitude, which removed 394 flow cells (7691 on 01f0099, 7297 on 9848121).
