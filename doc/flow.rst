@@ -87,11 +87,12 @@ clock's rate) and comes from no simulation.
 4 Results
 =========
 
-The figures below come from ``signoff sim signoff/mitrel.toml flow`` on revision 2e22c74,
-which met all five rows. Slack is the worst over every path of the routed design at the
-corner, with the derate. The bench printed 3568 s of CPU on one thread.
+The figures below come from ``signoff sim signoff/flow.toml flow`` on revision 8415f74, on
+one thread, which met all five rows. Slack is the worst over every path of the routed
+design at the corner, with the derate. They come from the routed layout with OpenRCX
+parasitics, not from a schematic or a model.
 
-.. list-table:: Flow figures (revision 2e22c74)
+.. list-table:: Flow figures (revision 8415f74)
    :header-rows: 1
 
    * - Figure
@@ -99,33 +100,78 @@ corner, with the derate. The bench printed 3568 s of CPU on one thread.
      - Value
    * - route_violations
      - 0
-     - 0
+     - @ROUTE@
    * - setup_slack_slow_ns
      - at least 0
-     - 0.363 ns
+     - @SETUP_SLOW@ ns
    * - hold_slack_slow_ns
      - at least 0
-     - 0.048 ns
+     - @HOLD_SLOW@ ns
    * - setup_slack_fast_ns
      - at least 0
-     - 1.009 ns
+     - @SETUP_FAST@ ns
    * - hold_slack_fast_ns
      - at least 0
-     - 0.019 ns
+     - @HOLD_FAST@ ns
    * - area_um2 (cells placed, taps and buffers included)
      -
-     - 1591 µm²
+     - @AREA@ µm²
    * - power_slow_mw
      -
-     - 0.559 mW
+     - @POWER_SLOW@ mW
    * - power_fast_mw
      -
-     - 0.901 mW
+     - @POWER_FAST@ mW
 
-The run had 13120 cells after synthesis on a core of 3697 µm² (40% utilization). Global
-routing used 11% of the tracks with no overflow. The detailed router left 2377, 334, 214
-and 8 violations after its first four passes (1010, 965, 381 and 170 s of CPU) and none
-after its stubborn-tile passes. Pin access took 384 s once, in global routing.
+The run had @CELLS@ cells after synthesis (@SYNTH_AREA@ µm²) on a core of @CORE@ µm² (40%
+utilization), and the bench printed @CPU@ s of CPU in @WALL@ minutes. The worst setup path
+at the slow corner runs in div_clk, from spread_profile into mash2, and no ref_clk path is
+within 0.8 ns of its limit.
+
+The next table gives the CPU of the flow's steps for the run before the logic was cut, for
+the first run after it and for the run above. Each is one ``signoff sim`` on one thread.
+
+.. list-table:: Flow CPU by step (s)
+   :header-rows: 1
+
+   * - Step
+     - 2e22c74
+     - 01f0099
+     - 8415f74
+   * - Cells after synthesis
+     - 13120
+     - 7691
+     - @CELLS@
+   * - Synthesis to clock tree
+     -
+     - 131
+     - @PRE@
+   * - Global routing with pin access
+     -
+     - 259
+     - @GRT@
+   * - Pin access alone
+     - 384
+     - 236
+     - @PA@
+   * - Detailed router, passes 0 to 3
+     - 1010, 965, 381, 170
+     - 687, 710, 323, 145
+     - @DRT_PASSES@
+   * - Detailed routing in all
+     -
+     - 1858
+     - @DRT@
+   * - Bench in all (cpu_s)
+     - 3568
+     - 2380
+     - @CPU@
+
+The first two passes of the detailed router route every tile again, so they scale with
+the size of the design and hardly with its violations. A trial at a placement density of
+0.50 (revision c52c087, 7297 cells, stopped in the router's second pass) took 224 s for
+pin access and 786 s for the first pass, which left 1481 violations, so the density stays
+at 0.60.
 
 5 Layout fault
 ==============
@@ -138,3 +184,5 @@ setup requirement of unrelated clocks, and flow_setup_slow must fail.
 The fault was run on a patched copy of revision 2e22c74 with the command that signoff
 gives a fault (``signoff run signoff/mitrel.toml --only =spec --items=flow_setup_slow``).
 flow_setup_slow read -0.140 ns there, so the fault is caught. That run took 3533 s of CPU.
+It was not run again on the logic of 8415f74. The SDC did not change, and the patch still
+applies to it.
