@@ -21,8 +21,9 @@ export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION    = 40
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 1
-# Placement density stays at the platform's 0.60. At 0.50 the router's first pass
-# took 786 s of CPU against 687 s at 0.60 (9848121 against 01f0099, one thread).
+# Placement density stays at the platform's 0.60. On the same logic a density of 0.50
+# left 1481 violations after the router's first pass against 1437 at 0.60 (c52c087
+# against 8415f74), so it does not ease routing.
 export PLACE_DENSITY       = 0.60
 
 # Synthesis and placement
