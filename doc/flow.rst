@@ -168,9 +168,9 @@ the first run after it and for the run above. Each is one ``signoff sim`` on one
      - @CPU@
 
 The first two passes of the detailed router route every tile again, so they scale with
-the size of the design and hardly with its violations. The CPU of one step moved by up to
-40% with the load of the machine (the first pass took 968 s on 8415f74 against 687 s on
-01f0099, which has 5% more cells), so the violations that each pass leaves are the figure
+the size of the design and hardly with its violations. The CPU of one step depends on the
+load of the machine (the first pass took 968 s on 8415f74 against 687 s on 01f0099, which
+has 5% more cells), so the violations that each pass leaves are the figure
 to compare. They were 2377, 1593 and 1437 after the first pass on the three runs. A trial at
 a placement density of 0.50 on the logic of 8415f74 (revision c52c087, stopped in the
 router's second pass) left 1481, so the density stays at 0.60.
