@@ -320,7 +320,7 @@ The first whole ``.ci/run`` after the loop bench learned every ratio (revision 6
 
 Runs: the unit benches under tests/rtl/, the logic bench, the reset test, the model bench at tt and the flow bench (``signoff sim signoff/flow.toml flow``, one thread), on the revisions named. Cell counts named generic come from Yosys's own ``synth`` of mitrel_ctrl, and the others from the flow's synthesis on the asap7 RVT cells.
 
-- **General multipliers in the ref_clk domain.** The logic held four general products: GATE × N for the band search's target in every cycle (15 × 29 bits), TRIM_TARGET × N[28:12] (16 × 17) and that times GATE (33 × 16) in cp_trim, and the trial code times dcount (8 × 16) in each step of the trim's SAR. The whole logic made 13,844 generic cells on d0aed41 (the flow synthesised 13,120 cells on 2e22c74), and it makes @GENERIC@ on 9848121. One shift-and-add multiplier (``serial_multiply``, 33 × 16 bits, 17 cycles a product) now serves the band search and the trim, which never run together. In BAND it repeats GATE × N every 17 cycles, so the target is ready long before the first count ends (at least 528 cycles) and follows a register write within 34 cycles. The trim waits for its two products. The SAR keeps code × dcount and its trial bit × dcount as running sums, because the trial bit never overlaps the code. The cp_trim unit bench compares 34 searches (24 of them with random target, gate, ratio and forced dcount) against the arithmetic of one-cycle products, and the serial_multiply bench checks 206 products against the one-cycle product.
+- **General multipliers in the ref_clk domain.** The logic held four general products: GATE × N for the band search's target in every cycle (15 × 29 bits), TRIM_TARGET × N[28:12] (16 × 17) and that times GATE (33 × 16) in cp_trim, and the trial code times dcount (8 × 16) in each step of the trim's SAR. The whole logic made 13,844 generic cells on d0aed41 (the flow synthesised 13,120 cells on 2e22c74), and it makes 6,193 on 9848121. One shift-and-add multiplier (``serial_multiply``, 33 × 16 bits, 17 cycles a product) now serves the band search and the trim, which never run together. In BAND it repeats GATE × N every 17 cycles, so the target is ready long before the first count ends (at least 528 cycles) and follows a register write within 34 cycles. The trim waits for its two products. The SAR keeps code × dcount and its trial bit × dcount as running sums, because the trial bit never overlaps the code. The cp_trim unit bench compares 34 searches (24 of them with random target, gate, ratio and forced dcount) against the arithmetic of one-cycle products, and the serial_multiply bench checks 206 products against the one-cycle product.
 - **Spread slope.** word × 1342 took 945 generic cells as a general product and takes 407 written as 2^10 + 2^8 + 2^6 - 2, with the same bits.
 - **Magnitude of the lower error.** band_search kept the lower error of each pair (47 bits) and took its magnitude again at every comparison. It now keeps the magnitude, which removed 394 flow cells (7691 on 01f0099, 7297 on 9848121).
 - **Calibration time.** The trim now waits 35 reference cycles (140 ns) for its two products, and the band search waits for none. The logic bench's calibration took 53,235 cycles on d0aed41 and 53,270 on 9848121 with the same codes, and every case passed on both. The spread runs of the model at tt, with the parameters of the model bench on 9848121, reached cal_done 120, 140 and 140 ns later than with the logic of d0aed41 at N = 13.53, 16.8 and 20 (204.868 against 204.748 µs at 13.53), because lock detection follows its own windows. At N = 13.53 the later start moves the profile against the model's fixed windows, so spread_jitter reads 5.273 ps against 5.252 ps and spread_high 0.5009% against 0.5020%. The other two ratios read the same. In the model bench at tt, relock, bandwidth_low, bandwidth_high, peaking, spread_low and ramp_fine_excursion read as in the whole run of 78ba7a9 to the printed digits.
