@@ -324,4 +324,4 @@ Runs: the unit benches under tests/rtl/, the logic bench, the reset test, the mo
 - **Spread slope.** word × 1342 took 945 generic cells as a general product and takes 407 written as 2^10 + 2^8 + 2^6 - 2, with the same bits.
 - **Magnitude of the lower error.** band_search kept the lower error of each pair (47 bits) and took its magnitude again at every comparison. It now keeps the magnitude, which removed 394 flow cells (7691 on 01f0099, 7297 on 9848121).
 - **Calibration time.** The trim now waits 35 reference cycles (140 ns) for its two products, and the band search waits for none. The logic bench's calibration took 53,235 cycles on d0aed41 and 53,270 on 9848121 with the same codes, and every case passed on both. The spread runs of the model at tt, with the parameters of the model bench on 9848121, reached cal_done 120, 140 and 140 ns later than with the logic of d0aed41 at N = 13.53, 16.8 and 20 (204.868 against 204.748 µs at 13.53), because lock detection follows its own windows. At N = 13.53 the later start moves the profile against the model's fixed windows, so spread_jitter reads 5.273 ps against 5.252 ps and spread_high 0.5009% against 0.5020%. The other two ratios read the same. In the model bench at tt, relock, bandwidth_low, bandwidth_high, peaking, spread_low and ramp_fine_excursion read as in the whole run of 78ba7a9 to the printed digits.
-- **Flow time after the cut.** On 01f0099 the flow synthesised 7691 cells and printed 2380 s of CPU (39.7 minutes) against 3568 s for 13,120 cells on 2e22c74, and on 8415f74 @CELLS@ cells took @CPU@ s. Pin access and the first two passes of the detailed router, which route every tile again, took @BIG3@ s of it and scale with the design. Every flop of the logic has an asynchronous reset, and the kit's only such flop (DFFASRHQNx1) has only a QN output, so @FLOPS@ flops come with @INVERTERS@ inverters. The CPU of a step depends on the machine's load (the router's first pass took 968 s on 8415f74 against 687 s on 01f0099 with 5% more cells), so the density trial is judged by violations: at 0.50 the router's first pass left 1481 against 1437 at 0.60 on the same logic, and the density stays at 0.60. The flow and its layout fault together would take about @BOTH@ core-minutes against the 20 aimed at, so the flow bench stays out of CI, and this is not mended.
+- **Flow time after the cut.** On 01f0099 the flow synthesised 7691 cells and printed 2380 s of CPU (39.7 minutes) against 3568 s for 13,120 cells on 2e22c74, and on 8415f74 7297 cells took 2940 s (49.0 minutes) under more load. Pin access and the first two passes of the detailed router, which route every tile again, took 2117 s of it and scale with the design. Every flop of the logic has an asynchronous reset, and the kit's only such flop (DFFASRHQNx1) has only a QN output, so 991 flops come with 1762 inverters. The CPU of a step depends on the machine's load (the router's first pass took 968 s on 8415f74 against 687 s on 01f0099 with 5% more cells), so the density trial is judged by violations: at 0.50 the router's first pass left 1481 against 1437 at 0.60 on the same logic, and the density stays at 0.60. The flow and its layout fault together would take 80 to 98 core-minutes on these figures against the 20 aimed at, so the flow bench stays out of CI, and this is not mended.

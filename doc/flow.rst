@@ -100,33 +100,33 @@ parasitics, not from a schematic or a model.
      - Value
    * - route_violations
      - 0
-     - @ROUTE@
+     - 0
    * - setup_slack_slow_ns
      - at least 0
-     - @SETUP_SLOW@ ns
+     - 0.206 ns
    * - hold_slack_slow_ns
      - at least 0
-     - @HOLD_SLOW@ ns
+     - 0.053 ns
    * - setup_slack_fast_ns
      - at least 0
-     - @SETUP_FAST@ ns
+     - 1.014 ns
    * - hold_slack_fast_ns
      - at least 0
-     - @HOLD_FAST@ ns
+     - 0.023 ns
    * - area_um2 (cells placed, taps and buffers included)
      -
-     - @AREA@ µm²
+     - 1052 µm²
    * - power_slow_mw
      -
-     - @POWER_SLOW@ mW
+     - 0.994 mW
    * - power_fast_mw
      -
-     - @POWER_FAST@ mW
+     - 1.660 mW
 
-The run had @CELLS@ cells after synthesis (@SYNTH_AREA@ µm²) on a core of @CORE@ µm² (40%
-utilization), and the bench printed @CPU@ s of CPU in @WALL@ minutes. The worst setup path
-at the slow corner runs in div_clk, from spread_profile into mash2, and no ref_clk path is
-within 0.8 ns of its limit.
+The run had 7297 cells after synthesis (947 µm²) on a core of 2349 µm² (40%
+utilization), and the bench printed 2940 s of CPU in 49.0 minutes. The worst setup path
+at the slow corner runs in div_clk inside mash2, and no ref_clk path is within 0.8 ns of
+its limit.
 
 The next table gives the CPU of the flow's steps for the run before the logic was cut, for
 the first run after it and for the run above. Each is one ``signoff sim`` on one thread.
@@ -141,31 +141,31 @@ the first run after it and for the run above. Each is one ``signoff sim`` on one
    * - Cells after synthesis
      - 13120
      - 7691
-     - @CELLS@
+     - 7297
    * - Synthesis to clock tree
      -
      - 131
-     - @PRE@
+     - 139
    * - Global routing with pin access
      -
      - 259
-     - @GRT@
+     - 288
    * - Pin access alone
      - 384
      - 236
-     - @PA@
+     - 267
    * - Detailed router, passes 0 to 3
      - 1010, 965, 381, 170
      - 687, 710, 323, 145
-     - @DRT_PASSES@
+     - 968, 882, 329, 161
    * - Detailed routing in all
      -
      - 1858
-     - @DRT@
+     - 2327
    * - Bench in all (cpu_s)
      - 3568
      - 2380
-     - @CPU@
+     - 2940
 
 The first two passes of the detailed router route every tile again, so they scale with
 the size of the design and hardly with its violations. The CPU of one step depends on the
