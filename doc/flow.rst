@@ -87,11 +87,12 @@ clock's rate) and comes from no simulation.
 4 Results
 =========
 
-The figures below come from ``signoff sim signoff/mitrel.toml flow`` on revision 2e22c74,
-which met all five rows. Slack is the worst over every path of the routed design at the
-corner, with the derate. The bench printed 3568 s of CPU on one thread.
+The figures below come from ``signoff sim signoff/flow.toml flow`` on revision 8415f74, on
+one thread, which met all five rows. Slack is the worst over every path of the routed
+design at the corner, with the derate. They come from the routed layout with OpenRCX
+parasitics, not from a schematic or a model.
 
-.. list-table:: Flow figures (revision 2e22c74)
+.. list-table:: Flow figures (revision 8415f74)
    :header-rows: 1
 
    * - Figure
@@ -102,30 +103,77 @@ corner, with the derate. The bench printed 3568 s of CPU on one thread.
      - 0
    * - setup_slack_slow_ns
      - at least 0
-     - 0.363 ns
+     - 0.206 ns
    * - hold_slack_slow_ns
      - at least 0
-     - 0.048 ns
+     - 0.053 ns
    * - setup_slack_fast_ns
      - at least 0
-     - 1.009 ns
+     - 1.014 ns
    * - hold_slack_fast_ns
      - at least 0
-     - 0.019 ns
+     - 0.023 ns
    * - area_um2 (cells placed, taps and buffers included)
      -
-     - 1591 µm²
+     - 1052 µm²
    * - power_slow_mw
      -
-     - 0.559 mW
+     - 0.994 mW
    * - power_fast_mw
      -
-     - 0.901 mW
+     - 1.660 mW
 
-The run had 13120 cells after synthesis on a core of 3697 µm² (40% utilization). Global
-routing used 11% of the tracks with no overflow. The detailed router left 2377, 334, 214
-and 8 violations after its first four passes (1010, 965, 381 and 170 s of CPU) and none
-after its stubborn-tile passes. Pin access took 384 s once, in global routing.
+The run had 7297 cells after synthesis (947 µm²) on a core of 2349 µm² (40%
+utilization), and the bench printed 2940 s of CPU in 49.0 minutes. The worst setup path
+at the slow corner runs in div_clk inside mash2, and no ref_clk path is within 0.8 ns of
+its limit.
+
+The next table gives the CPU of the flow's steps for the run before the logic was cut, for
+the first run after it and for the run above. Each is one ``signoff sim`` on one thread.
+
+.. list-table:: Flow CPU by step (s)
+   :header-rows: 1
+
+   * - Step
+     - 2e22c74
+     - 01f0099
+     - 8415f74
+   * - Cells after synthesis
+     - 13120
+     - 7691
+     - 7297
+   * - Synthesis to clock tree
+     -
+     - 131
+     - 139
+   * - Global routing with pin access
+     -
+     - 259
+     - 288
+   * - Pin access alone
+     - 384
+     - 236
+     - 267
+   * - Detailed router, passes 0 to 3
+     - 1010, 965, 381, 170
+     - 687, 710, 323, 145
+     - 968, 882, 329, 161
+   * - Detailed routing in all
+     -
+     - 1858
+     - 2327
+   * - Bench in all (cpu_s)
+     - 3568
+     - 2380
+     - 2940
+
+The first two passes of the detailed router route every tile again, so they scale with
+the size of the design and hardly with its violations. The CPU of one step depends on the
+load of the machine (the first pass took 968 s on 8415f74 against 687 s on 01f0099, which
+has 5% more cells), so the violations that each pass leaves are the figure
+to compare. They were 2377, 1593 and 1437 after the first pass on the three runs. A trial at
+a placement density of 0.50 on the logic of 8415f74 (revision c52c087, stopped in the
+router's second pass) left 1481, so the density stays at 0.60.
 
 5 Layout fault
 ==============
@@ -138,3 +186,5 @@ setup requirement of unrelated clocks, and flow_setup_slow must fail.
 The fault was run on a patched copy of revision 2e22c74 with the command that signoff
 gives a fault (``signoff run signoff/mitrel.toml --only =spec --items=flow_setup_slow``).
 flow_setup_slow read -0.140 ns there, so the fault is caught. That run took 3533 s of CPU.
+It was not run again on the logic of 8415f74. The SDC did not change, and the patch still
+applies to it.
