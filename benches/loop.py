@@ -23,7 +23,7 @@ import loopmeas  # noqa: E402
 import trimcode  # noqa: E402
 from loopmeas import rising_edges  # noqa: E402
 from ringstart import ring_start  # noqa: E402
-from spicerun import BenchError, SpiceRun  # noqa: E402
+from spicerun import BenchError, SpiceRun, corner_param  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor", "vco", "clock_buffer",
           "div2", "phase_select", "modulus_counter", "retime"]
@@ -93,6 +93,16 @@ STATE_STEP   = 2e-12
 
 # block measurements that the loop-only model needs besides the open-loop points
 MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
+
+# The ring's gate filter (Rgate and Cgate of circuits/vco.sp) settles in the
+# held state with the ring stopped, and a running ring moves its level. The
+# loop bench reads the gate's slope in a first open-loop run, starts the gate
+# at the level that slope heads for, and runs the open loop again from there.
+GATE_NODE    = "xcore.xvco.bias_gate"
+GATE_VECTORS = "v(xcore.xvco.bias_gate) v(xcore.ib_vco)"
+GATE_TAU     = 40e3 * 8e-12     # at res_scale = cap_scale = 1
+GATE_PERIODS = 2                # ring periods a gate mean, for the alternating periods
+GATE_STOP    = 8e-9             # gate run, slope fitted from OPEN_FROM
 
 
 # -----------------------------------------------------------------------------
@@ -205,6 +215,7 @@ class Run(SpiceRun):
         self.starts = {}
         self.state = None
         self.figures = {}
+        self.gate = None
 
     def start(self, key):
         """.ic lines that start the bias cell and the ring's gate filter at DC.
@@ -484,15 +495,26 @@ def ring_lock(run, coarse, band, target, middle):
     return v0 + (target - middle) / gain, gain
 
 
+def report_counts(name, log):
+    """Time points and Newton iterations of one deck, which do not depend on the load."""
+    counts = loopmeas.solver_counts(log)
+    print(f"{name}_timepoints = {counts['timepoints']:.0f}")
+    print(f"{name}_iterations = {counts['iterations']:.0f}")
+    print(f"{name}_analysis_s = {counts['seconds']:.1f}")
+    return counts
+
+
 def held_state(run, coarse, band, vctrl):
     """Every node of the whole deck after STATE_STOP with the ring and dividers in reset."""
     wave = run.folder / "state_wave.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("loop_state.sp", "state", CORE=run.folder / "core_probe.sp", VCTRL=f"{vctrl:.6g}",
-                STATE_STEP=f"{STATE_STEP:.4g}", STATE_STOP=f"{STATE_STOP:.4g}",
-                STATE_KEEP=f"{STATE_STOP - 3 * STATE_STEP:.4g}", **setting_fields(run, coarse, band))
+    log = run.ngspice("loop_state.sp", "state", CORE=run.folder / "core_probe.sp",
+                      VCTRL=f"{vctrl:.6g}", STATE_STEP=f"{STATE_STEP:.4g}",
+                      STATE_STOP=f"{STATE_STOP:.4g}", STATE_KEEP=f"{STATE_STOP - 3 * STATE_STEP:.4g}",
+                      **setting_fields(run, coarse, band))
     run.state = read_state(wave, run.vdd)
     print(f"state_nodes = {len(run.state)}")
+    report_counts("state", log)
     return run.state
 
 
@@ -518,24 +540,31 @@ def open_point(run, coarse, band, vtune):
 
     Returns the ring's mean frequency after run.open_from, the time at which
     the first divided edge would lie on the settled grid, and the reference
-    driver's delay. The run fails on more than DRIFT_PPM of ring drift.
+    driver's delay. The run fails on more than DRIFT_PPM of ring drift. With
+    a transistor ring, run.gate is set to the gate filter's level and slope.
     """
     name = f"open_{vtune * 1e3:.2f}mV"
     wave = run.folder / "idle_wave.txt"
     wave.unlink(missing_ok=True)
-    run.ngspice("loop_idle.sp", name, CORE=run.folder / "core_idle.sp", VTUNE=f"{vtune:.6g}",
-                STOP=f"{run.open_stop:.4g}", REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}",
-                REF_PERIOD=f"{1 / FREF:.4g}", **setting_fields(run, coarse, band))
+    real_ring = run.subcircuit("vco") == "vco"
+    log = run.ngspice("loop_idle.sp", name, CORE=run.folder / "core_idle.sp", VTUNE=f"{vtune:.6g}",
+                      STOP=f"{run.open_stop:.4g}", REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}",
+                      REF_PERIOD=f"{1 / FREF:.4g}", GATE=GATE_VECTORS if real_ring else "",
+                      **setting_fields(run, coarse, band))
     if not wave.exists():
         raise BenchError(f"{name} wrote no waveform")
     kept = run.folder / f"{name}.txt"
     wave.rename(kept)
     table = np.loadtxt(kept, skiprows=1, ndmin=2)
     time, half = table[:, 0], run.vdd / 2
+    report_counts("open", log)
 
     fvco = mean_frequency(run, kept, run.open_from, name)
-    drift = ring_drift(rising_edges(time, table[:, 1], half), run.open_from)
+    ring_edges = rising_edges(time, table[:, 1], half)
+    drift = ring_drift(ring_edges, run.open_from)
     print(f"open_drift_ppm = {drift * 1e6:.1f}")
+    if real_ring:
+        run.gate = gate_trend(time, table[:, 10], ring_edges, run.open_from)
     if abs(drift) > DRIFT_PPM * 1e-6:
         raise BenchError(f"{name}: the ring drifts by {drift * 1e6:.1f} ppm from "
                          f"{run.open_from * 1e9:g} to {run.open_stop * 1e9:.4g} ns")
@@ -555,7 +584,59 @@ def open_point(run, coarse, band, vtune):
     return fvco, float(np.mean(divided[settled] - lag[settled])), ref[0] - source[0]
 
 
-def lock_point(run, target, setting=None, calibrate=None):
+def gate_trend(time, gate, edges, start):
+    """Level and slope of the gate filter node after start, from its mean over ring periods.
+
+    The mean is taken over GATE_PERIODS ring periods at a time, which removes
+    the ripple that the running ring couples onto the node, and a straight
+    line through those means gives the slope. The level is the line's value
+    at the last mean.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > start][::GATE_PERIODS]
+    if len(edges) < 5:
+        raise BenchError(f"too few ring periods after {start * 1e9:g} ns for the gate's slope")
+    middles, means = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time > first) & (time < last)
+        times = np.concatenate(([first], time[inside], [last]))
+        values = np.interp(times, time, gate)
+        middles.append((first + last) / 2)
+        means.append(np.trapezoid(values, times) / (last - first))
+    slope, intercept = np.polyfit(middles, means, 1)
+    return {"level": float(intercept + slope * middles[-1]), "slope": float(slope),
+            "time": float(middles[-1])}
+
+
+def gate_run(run, coarse, band, vtune):
+    """Short open-loop run from the held state that sets run.gate, the gate filter's trend."""
+    name = f"gate_{vtune * 1e3:.2f}mV"
+    wave = run.folder / "idle_wave.txt"
+    wave.unlink(missing_ok=True)
+    log = run.ngspice("loop_idle.sp", name, CORE=run.folder / "core_idle.sp", VTUNE=f"{vtune:.6g}",
+                      STOP=f"{GATE_STOP:.4g}", REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}",
+                      REF_PERIOD=f"{1 / FREF:.4g}", GATE=GATE_VECTORS,
+                      **setting_fields(run, coarse, band))
+    if not wave.exists():
+        raise BenchError(f"{name} wrote no waveform")
+    kept = run.folder / f"{name}.txt"
+    wave.rename(kept)
+    table = np.loadtxt(kept, skiprows=1, ndmin=2)
+    report_counts("gate", log)
+    edges = rising_edges(table[:, 0], table[:, 1], run.vdd / 2)
+    print(f"gate_drift_ppm = {ring_drift(edges, run.open_from) * 1e6:.1f}")
+    run.gate = gate_trend(table[:, 0], table[:, 10], edges, run.open_from)
+    return run.gate
+
+
+def settled_gate(run, tau):
+    """Gate level that the running ring heads for, from run.gate of an open-loop run."""
+    if run.gate is None:
+        raise BenchError("no gate trend from the open-loop run")
+    return run.gate["level"] + tau * run.gate["slope"]
+
+
+def lock_point(run, target, setting=None, calibrate=None, settle_gate=False):
     """Codes, lock voltage and the open-loop state there, with the counts printed.
 
     The whole-deck ring runs a few tens to hundreds of ppm off the ring alone,
@@ -563,7 +644,8 @@ def lock_point(run, target, setting=None, calibrate=None):
     voltage by the ring's local gain. The state's two points lie on that gain
     line through the open-loop point, for the model's tuning. calibrate, if
     given, sets the trim code from the chosen setting before the held state
-    is taken.
+    is taken. settle_gate starts the ring's gate filter where the running
+    ring takes it, from a first open-loop run.
     """
     if setting:
         coarse, band = setting
@@ -579,7 +661,19 @@ def lock_point(run, target, setting=None, calibrate=None):
     if calibrate:
         calibrate(run, coarse, band)
     held_state(run, coarse, band, vring)
+    if settle_gate and run.subcircuit("vco") == "vco":
+        if GATE_NODE not in run.state:
+            raise BenchError(f"the held state lacks {GATE_NODE}")
+        gate_run(run, coarse, band, vring)
+        tau = (GATE_TAU * corner_param(run.header, "res_scale", 1.0)
+               * corner_param(run.header, "cap_scale", 1.0))
+        level = settled_gate(run, tau)
+        print(f"gate_slope_uv_per_ns = {run.gate['slope'] * 1e-3:.4f}")
+        print(f"gate_shift_uv = {(level - run.state[GATE_NODE]) * 1e6:.2f}")
+        run.state[GATE_NODE] = level
     fvco, origin, ref_delay = open_point(run, coarse, band, vring)
+    if settle_gate and run.gate is not None:
+        print(f"open_gate_slope_uv_per_ns = {run.gate['slope'] * 1e-3:.4f}")
     vlock = vring + (target - fvco) / gain
     print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")
@@ -681,13 +775,14 @@ def reference_start(run, origin, ref_delay):
 
 def closed_run(run, coarse, band, vlock, origin, ref_delay):
     delay, _ = reference_start(run, origin, ref_delay)
-    run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
-                VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
-                REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
-                PROBE=PROBE, **setting_fields(run, coarse, band))
+    log = run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
+                      VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
+                      REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
+                      PROBE=PROBE, **setting_fields(run, coarse, band))
     wave = run.folder / "loop_wave.txt"
     if not wave.exists() or wave.stat().st_size == 0:
         raise BenchError("the loop run wrote no waveform")
+    report_counts("loop", log)
     return wave
 
 
@@ -976,7 +1071,7 @@ def main():
                 calibrate = None
                 run.trim = args.trim
                 print(f"trim_code = {run.trim}")
-            state = lock_point(run, target, setting, calibrate)
+            state = lock_point(run, target, setting, calibrate, settle_gate=True)
             state["trim"] = run.trim
             state_file.write_text(json.dumps(state, indent=1) + "\n")
             sys.stdout.flush()

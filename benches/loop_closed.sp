@@ -81,6 +81,7 @@ Ctree    clk_out  0  20f
 .control
 set norefvalue
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata loop_wave.txt v(ref) v(div_clk) v(xcore.out) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl) v(xcore.nz) v(xcore.vtune) @PROBE@

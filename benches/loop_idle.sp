@@ -76,14 +76,15 @@ Ctree    clk_out  0  20f
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
 .options abstol=1e-10 itl4=30 klu
 .tran @STEP@ @STOP@ 0 @STEP@ uic
-.save v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0)
+.save v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0) @GATE@
 
 .control
 set norefvalue
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata idle_wave.txt v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0)
+wrdata idle_wave.txt v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0) @GATE@
 .endc
 
 .end

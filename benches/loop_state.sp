@@ -72,6 +72,7 @@ Ctree    clk_out  0  20f
 .control
 set norefvalue
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata state_wave.txt all

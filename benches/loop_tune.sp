@@ -63,6 +63,7 @@ Cw_qb1   qb1      0  {1f*wire_scale}
 .control
 set norefvalue
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(out)

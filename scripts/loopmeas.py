@@ -10,6 +10,7 @@ wraps and the phase error would be read with the wrong sign.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -225,6 +226,34 @@ def step_error(transistor, model, step, window=WINDOW, tail=TAIL):
     model = model[:len(transistor)]
     gap = step_response(transistor, window, tail) - step_response(model, window, tail)
     return float(np.max(np.abs(gap)) / abs(step))
+
+
+# -----------------------------------------------------------------------------
+# Solver counts
+# -----------------------------------------------------------------------------
+
+# lines of ngspice's "rusage all" that a bench reports, and the names it gives them
+SOLVER_LINES = {"timepoints": "Transient timepoints",
+                "rejected":   "Rejected timepoints",
+                "iterations": "Transient iterations",
+                "seconds":    "Total analysis time (seconds)"}
+
+
+def solver_counts(log):
+    """Time points, rejected points, Newton iterations and analysis time of one transient."""
+    counts = {}
+    for name, label in SOLVER_LINES.items():
+        match = re.search(rf"^{re.escape(label)}\s*=\s*(\S+)\s*$", log, re.M)
+        if not match:
+            raise MeasureError(f"no '{label}' line in the log; is rusage all missing?")
+        try:
+            counts[name] = float(match[1])
+        except ValueError:
+            raise MeasureError(f"'{label}' reads {match[1]!r}") from None
+    if counts["timepoints"] <= 0:
+        raise MeasureError("the transient took no time point")
+    counts["per_point"] = counts["iterations"] / counts["timepoints"]
+    return counts
 
 
 # -----------------------------------------------------------------------------

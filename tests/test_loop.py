@@ -229,3 +229,34 @@ def test_run_ends_mid_cycle_after_the_model_settles():
 def test_run_length_needs_a_settled_model():
     with pytest.raises(BenchError):
         loop.run_length(np.linspace(100e-12, 0, 30), 1.3e-9)
+
+
+# -----------------------------------------------------------------------------
+# Gate filter trend
+# -----------------------------------------------------------------------------
+
+def test_gate_trend_through_ring_ripple():
+    periods = np.tile([200e-12, 210e-12], 60)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.linspace(0, edges[-1], 40000)
+    phase = np.interp(time, edges, np.arange(len(edges)))
+    gate = 0.32 + 0.4e3 * time + 1e-3 * np.sin(2 * np.pi * phase) ** 3
+    trend = loop.gate_trend(time, gate, edges, 3e-9)
+    assert trend["slope"] == pytest.approx(0.4e3, rel=0.02)
+    assert trend["level"] == pytest.approx(0.32 + 0.4e3 * trend["time"], abs=2e-7)
+
+
+def test_gate_trend_needs_periods():
+    edges = 200e-12 * np.arange(12)
+    time = np.linspace(0, edges[-1], 1000)
+    with pytest.raises(BenchError, match="gate"):
+        loop.gate_trend(time, np.full(len(time), 0.32), edges, 1.5e-9)
+
+
+def test_settled_gate_adds_one_time_constant_of_slope(tmp_path):
+    run = loop.Run.__new__(loop.Run)
+    run.gate = {"level": 0.3207, "slope": -200.0, "time": 8e-9}
+    assert loop.settled_gate(run, 320e-9) == pytest.approx(0.3207 - 64e-6)
+    run.gate = None
+    with pytest.raises(BenchError):
+        loop.settled_gate(run, 320e-9)

@@ -598,3 +598,38 @@ def test_corrected_phase_matches_measure(capsys, nominal):
     assert len(ratios) == 151
     assert corrected[0] == pytest.approx(100e-12, abs=0.5e-12)
     assert abs(np.mean(corrected[-16:])) < 0.5e-12
+
+
+# -----------------------------------------------------------------------------
+# Solver counts
+# -----------------------------------------------------------------------------
+
+RUSAGE = """Total elapsed time (seconds) = 99.080
+Total iterations = 16354
+Transient iterations = 16354
+Transient timepoints = 8028
+Accepted timepoints = 8027
+Rejected timepoints = 1
+Total analysis time (seconds) = 99.0484
+Transient iterations for the last time point = 0
+"""
+
+
+def test_solver_counts_read():
+    counts = loopmeas.solver_counts("Warning: model issue\n" + RUSAGE)
+    assert counts["timepoints"] == 8028
+    assert counts["rejected"] == 1
+    assert counts["iterations"] == 16354
+    assert counts["seconds"] == pytest.approx(99.0484)
+    assert counts["per_point"] == pytest.approx(16354 / 8028)
+
+
+@pytest.mark.parametrize("text, message", [
+    (RUSAGE.replace("Transient timepoints = 8028\n", ""), "Transient timepoints"),
+    (RUSAGE.replace("= 16354\nTransient timepoints", "= many\nTransient timepoints"), "many"),
+    (RUSAGE.replace("= 8028", "= 0"), "no time point"),
+    ("", "rusage"),
+])
+def test_solver_counts_refused(text, message):
+    with pytest.raises(loopmeas.MeasureError, match=message):
+        loopmeas.solver_counts(text)
