@@ -61,13 +61,24 @@ PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 # oscillator at the lock voltage moved by 0.03% at 1 ps. The 1 ps open-loop
 # run stopped with "timestep too small" at a reference edge near 11 ns, so
 # that comparison covers 3 to 11 ns against 3 to 14 ns.
-# The loop runs at 3 ps: on this deck the cycles bench at 3 ps against 2 ps
+# The loop ran at 3 ps until LOOP_STEP: on this deck the cycles bench at 3 ps against 2 ps
 # (tt) gave every divided-edge phase within 0.2 ps and every pump charge
 # within 0.01 fC over ten locked cycles, for 81% of the CPU. At 3 ps and
 # 200 ns the loop read lock_tt 85.4 ns and model_match_tt 6.01% (ebb606a),
 # against 77.4 ns and 5.50% at 2 ps and 300 ns (a single run before it); the two changes
 # were made together and their shares are not separated.
 STEP         = 3e-12
+
+# The open-loop and closed-loop decks of this bench run at 4 ps, 51 steps a
+# period at the 4.84 GHz target, with reltol 2e-3. The first 12 ns of the
+# closed-loop deck at tt (d0aed41) took 16792 Newton iterations at 3 ps and
+# 13033 at 4 ps with reltol 2e-3 (21217 at 2 ps). The ring ran 1035 ppm
+# slower at 4 ps than at 2 ps, 1192 ppm with reltol 2e-3, and 462 ppm at
+# 3 ps. The open-loop run sets the lock voltage at the same step and
+# tolerance, so the loop starts on its lock frequency either way. The
+# tuning and trim decks stay at STEP, as do the other benches that import it.
+LOOP_STEP    = 4e-12
+LOOP_OPTIONS = "reltol=2e-3"
 
 CPU_PER_DEVICE_STEP = 20e-6
 GMIN_SKIP    = " gminsteps=0"    # on the .options line of every deck below
@@ -205,6 +216,8 @@ class Run(SpiceRun):
         self.standins = standins
         self.core = core
         self.step = step
+        self.loop_step = step
+        self.loop_options = ""
         self.set_ratio(RATIO)
         self.trim = TRIM
         self.trim_clipped = False
@@ -250,6 +263,8 @@ class Run(SpiceRun):
             "KITCELLS": self.folder / "kitcells.sp",
             "MASH2":    BENCHES / "loop_mash2.sp",
             "STEP":     f"{self.step:.4g}",
+            "LOOP_STEP": f"{self.loop_step:.4g}",
+            "LOOP_OPTIONS": self.loop_options,
             "TUNE_STOP": f"{self.tune_stop:.4g}",
             "HALF":     f"{self.vdd / 2:.6g}",
             "WAKE":     f"{WAKE:.4g}",
@@ -590,7 +605,7 @@ def gate_trend(time, gate, edges, start):
     The mean is taken over GATE_PERIODS ring periods at a time, which removes
     the ripple that the running ring couples onto the node, and a straight
     line through those means gives the slope. The level is the line's value
-    at the last mean.
+    at the middle of the means.
     """
     edges = np.asarray(edges, dtype=float)
     edges = edges[edges > start][::GATE_PERIODS]
@@ -604,8 +619,8 @@ def gate_trend(time, gate, edges, start):
         middles.append((first + last) / 2)
         means.append(np.trapezoid(values, times) / (last - first))
     slope, intercept = np.polyfit(middles, means, 1)
-    return {"level": float(intercept + slope * middles[-1]), "slope": float(slope),
-            "time": float(middles[-1])}
+    middle = float(np.mean(middles))
+    return {"level": float(intercept + slope * middle), "slope": float(slope), "time": middle}
 
 
 def gate_run(run, coarse, band, vtune):
@@ -629,11 +644,16 @@ def gate_run(run, coarse, band, vtune):
     return run.gate
 
 
-def settled_gate(run, tau):
-    """Gate level that the running ring heads for, from run.gate of an open-loop run."""
-    if run.gate is None:
+def gate_shift(trend, tau):
+    """Move of the held gate level that starts the running ring on its settled gate.
+
+    The ring's start kicks the gate and the filter then relaxes from there
+    with time constant tau, so the whole distance left at the start is
+    tau times the slope, carried back from the middle of the fit.
+    """
+    if trend is None:
         raise BenchError("no gate trend from the open-loop run")
-    return run.gate["level"] + tau * run.gate["slope"]
+    return tau * trend["slope"] * np.exp(trend["time"] / tau)
 
 
 def lock_point(run, target, setting=None, calibrate=None, settle_gate=False):
@@ -667,10 +687,10 @@ def lock_point(run, target, setting=None, calibrate=None, settle_gate=False):
         gate_run(run, coarse, band, vring)
         tau = (GATE_TAU * corner_param(run.header, "res_scale", 1.0)
                * corner_param(run.header, "cap_scale", 1.0))
-        level = settled_gate(run, tau)
+        shift = gate_shift(run.gate, tau)
         print(f"gate_slope_uv_per_ns = {run.gate['slope'] * 1e-3:.4f}")
-        print(f"gate_shift_uv = {(level - run.state[GATE_NODE]) * 1e6:.2f}")
-        run.state[GATE_NODE] = level
+        print(f"gate_shift_uv = {shift * 1e6:.2f}")
+        run.state[GATE_NODE] += shift
     fvco, origin, ref_delay = open_point(run, coarse, band, vring)
     if settle_gate and run.gate is not None:
         print(f"open_gate_slope_uv_per_ns = {run.gate['slope'] * 1e-3:.4f}")
@@ -1009,7 +1029,10 @@ def main():
     parser.add_argument("--standin", default="",
                         help="comma-separated blocks replaced by their benches/standins.sp models")
     parser.add_argument("--core", default=str(ROOT / "circuits" / "mitrel_core.sp"))
-    parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step in ps")
+    parser.add_argument("--step", type=float, default=STEP * 1e12,
+                        help="maximum step of the tuning and trim decks in ps")
+    parser.add_argument("--loop-step", type=float, default=LOOP_STEP * 1e12,
+                        help="maximum step of the open-loop and closed-loop decks in ps")
     parser.add_argument("--stop", type=float,
                         help="loop run length in ns (default: from the model's settling)")
     parser.add_argument("--ratio", type=float, default=RATIO, help="mean division ratio N")
@@ -1044,6 +1067,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     run = Run(folder, pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(),
               standins, pathlib.Path(args.core).resolve(), args.step * 1e-12)
+    run.loop_step = args.loop_step * 1e-12
+    run.loop_options = LOOP_OPTIONS
     run.set_ratio(args.ratio)
     run.phase_step = args.phase_step * 1e-12
     target = run.ratio * FREF
@@ -1094,7 +1119,7 @@ def main():
                      run.folder / "core_loop.sp"]
             devices = (count_devices(files, "mitrel_core") + 4
                        + 5 * count_devices(files, "BUFx2_ASAP7_75t_R"))
-            estimate = devices * run.stop / run.step * CPU_PER_DEVICE_STEP
+            estimate = devices * run.stop / run.loop_step * CPU_PER_DEVICE_STEP
             print(f"loop_devices = {devices}")
             print(f"loop_cpu_estimate_s = {estimate:.0f}")
             sys.stdout.flush()
@@ -1115,6 +1140,7 @@ def main():
 
     print(f"cpu_s = {run.cpu:.1f}")
     print(f"step_ps = {args.step:g}")
+    print(f"loop_step_ps = {args.loop_step:g}")
     return 1 if run.trim_clipped else status
 
 

@@ -73,8 +73,8 @@ Ctree    clk_out  0  20f
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
-.options abstol=1e-10 itl4=30 klu
-.tran @STEP@ @STOP@ 0 @STEP@ uic
+.options abstol=1e-10 itl4=30 klu @LOOP_OPTIONS@
+.tran @LOOP_STEP@ @STOP@ 0 @LOOP_STEP@ uic
 .save v(xcore.out) v(div_clk) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl) v(xcore.nz)
 +      v(xcore.vtune) @PROBE@
 

@@ -244,6 +244,7 @@ def test_gate_trend_through_ring_ripple():
     trend = loop.gate_trend(time, gate, edges, 3e-9)
     assert trend["slope"] == pytest.approx(0.4e3, rel=0.02)
     assert trend["level"] == pytest.approx(0.32 + 0.4e3 * trend["time"], abs=2e-7)
+    assert 3e-9 < trend["time"] < edges[-1]
 
 
 def test_gate_trend_needs_periods():
@@ -253,10 +254,11 @@ def test_gate_trend_needs_periods():
         loop.gate_trend(time, np.full(len(time), 0.32), edges, 1.5e-9)
 
 
-def test_settled_gate_adds_one_time_constant_of_slope(tmp_path):
-    run = loop.Run.__new__(loop.Run)
-    run.gate = {"level": 0.3207, "slope": -200.0, "time": 8e-9}
-    assert loop.settled_gate(run, 320e-9) == pytest.approx(0.3207 - 64e-6)
-    run.gate = None
+def test_gate_shift_covers_the_whole_relaxation():
+    # a gate relaxing from 100 uV above its level with 200 ns, read at 10 ns
+    tau, middle = 200e-9, 10e-9
+    slope = -100e-6 / tau * np.exp(-middle / tau)
+    trend = {"level": 0.32, "slope": slope, "time": middle}
+    assert loop.gate_shift(trend, tau) == pytest.approx(-100e-6)
     with pytest.raises(BenchError):
-        loop.settled_gate(run, 320e-9)
+        loop.gate_shift(None, tau)
