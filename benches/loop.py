@@ -107,8 +107,13 @@ MODEL_PARTS  = ("dc", "pfd", "divider", "monitor")
 
 # The ring's gate filter (Rgate and Cgate of circuits/vco.sp) settles in the
 # held state with the ring stopped, and a running ring moves its level. The
-# loop bench reads the gate's slope in a first open-loop run, starts the gate
-# at the level that slope heads for, and runs the open loop again from there.
+# loop bench reads the gate's slope in a short open-loop run, moves the held
+# gate by the distance that slope heads for, and runs the open loop again
+# from there. On the open-loop deck at ff (78ba7a9) the gate fell 0.69 uV/ns
+# over 3 to 13.2 ns and the ring drifted 31.9 ppm. With the gate moved by
+# -154 uV it fell 0.068 uV/ns, the drift read -5.0 ppm and the ring ran
+# 1224 ppm faster at the same vtune. The fits over 3 to 8 ns and 3 to 13.2 ns
+# gave levels within 2 uV of each other.
 GATE_NODE    = "xcore.xvco.bias_gate"
 GATE_VECTORS = "v(xcore.xvco.bias_gate) v(xcore.ib_vco)"
 GATE_TAU     = 40e3 * 8e-12     # at res_scale = cap_scale = 1
