@@ -319,7 +319,7 @@ The first whole ``.ci/run`` after the loop bench learned every ratio (revision 6
 1.19 Loop bench CPU and the fast corner
 ---------------------------------------
 
-Runs: ``signoff sim`` of the loop bench at tt on schematic netlists on d0aed41 with ``rusage all`` added to its decks (run tt0), single ngspice runs of the first 12 ns of that run's closed-loop deck at 2, 3 and 4 ps, two single runs of the open-loop deck at ff from the whole ``.ci/run`` of 78ba7a9, and ``signoff sim`` of the loop bench at tt, ss and ff on schematic netlists on e0793e6, one run at a time.
+Runs: ``signoff sim`` of the loop bench at tt on schematic netlists on d0aed41 with ``rusage all`` added to its decks (run tt0), single ngspice runs of the first 12 ns of that run's closed-loop deck at 2, 3 and 4 ps, two single runs of the open-loop deck at ff from the whole ``.ci/run`` of 78ba7a9, and ``signoff sim`` of the loop bench at tt, ss and ff on schematic netlists on e0793e6, one run at a time (ss and ff on later commits that change only comments and this document).
 
 The loop bench at tt (tt0) printed 1941.7 s of CPU, with the same figures as the whole run of 78ba7a9. The table below gives each of its decks with the counts of ngspice's ``rusage all``. The model's block measurements, the ring starts and the model run took the remaining 110 s or so.
 
@@ -376,7 +376,7 @@ The loop bench at tt (tt0) printed 1941.7 s of CPU, with the same figures as the
 - **Ring gate filter settled with the ring stopped (model_match at ff, second attempt).** In the closed loops of the whole run of 78ba7a9 the ring ran ever faster than the open-loop tuning line gives for its vtune (means over 40 ring periods). Between 33 and 165 ns the excess rose from 158 to 660 ppm at ff, 54 to 277 ppm at tt and 19 to 98 ppm at ss, so the loop kept moving vtune down and the static phase kept falling. The open-loop deck at ff with the gate filter written out showed the cause. The held state settles the ring's gate (bias_gate, 40 kΩ and 8 pF, 218 ns at ff) with the ring stopped, the ring's start kicks it 76 µV up, and from there it falls 0.69 µV/ns toward the running ring's level, while the ring drifted 31.9 ppm over 3 to 13.2 ns. The bench now runs a short open-loop deck (8 ns) from the held state, fits the gate's slope over 3 to 8 ns on means over two ring periods, and moves the held gate by the slope times the filter's time constant, carried back to the start. On the ff deck the gate shift was -154 µV, after which the gate fell 0.068 µV/ns, the drift read -5.0 ppm instead of 31.9, and the ring ran 1224 ppm faster at the same vtune. The open-loop run that sets the lock voltage and the model's tuning line then starts from the moved gate, as does the closed loop. The gate run costs 47 s at tt. In the loop bench the shift read -121.4, -55.6 and XX µV at tt, ss and ff, and the gate's slope in the open-loop run that follows read -0.039, -0.081 and XX µV/ns against -0.373, -0.124 and XX before it. At ss the slope fell by only a third, so the filter there does not follow one time constant from the kick, and the cause was not looked into. At tt the ring's excess over its tuning line in the closed loop now stays within 15 ppm between 33 and 165 ns, the static phase reads -29.9 ps against the model's -23.6 ps (-39.7 ps before), and the gap to the model's response settles at about -6.5 ps from 145 ns on instead of still growing past -17 ps. XX ff
 - **CPU after the changes.** At tt the bench printed 1702.0 s of CPU against 1941.7 s for tt0, with a machine load of 3 to 4 against about 2 for tt0, so an iteration cost 6.3 ms against 5.9 ms. In counts that do not depend on the load, the closed loop fell from 70690 time points and 269464 iterations to 52565 and 207974 (23% fewer iterations), and all decks with counts together from 329,600 to 272,600 iterations (17% fewer), the gate run included. The aim of 900 s a corner is not met. The closed loop alone took 1301 s at tt, and only a shorter run, fewer devices or fewer iterations a point can cut it further. The held state (16 ns at 2 ps, 105 s) and the model's block measurements (about 113 s) are the next shares, and neither was changed.
 
-The final runs at each corner are listed below (``signoff sim`` of the loop bench on schematic netlists, e0793e6 at tt and 0aaa750 at ss and ff, which differ only in comments).
+The final runs at each corner are listed below (``signoff sim`` of the loop bench on schematic netlists, one run at a time, on e0793e6 at tt and on later commits at ss and ff that change only comments and this document).
 
 .. list-table::
    :header-rows: 1
