@@ -70,15 +70,20 @@ PUMP_OFFSET  = -5.1e-12         # static offset of the pump_lock bench at tt
 STEP         = 3e-12
 
 # The open-loop and closed-loop decks of this bench run at 4 ps, 51 steps a
-# period at the 4.84 GHz target, with reltol 2e-3. The first 12 ns of the
+# period at the 4.84 GHz target. The first 12 ns of the
 # closed-loop deck at tt (d0aed41) took 16792 Newton iterations at 3 ps and
 # 13033 at 4 ps with reltol 2e-3 (21217 at 2 ps). The ring ran 1035 ppm
 # slower at 4 ps than at 2 ps, 1192 ppm with reltol 2e-3, and 462 ppm at
 # 3 ps. The open-loop run sets the lock voltage at the same step and
 # tolerance, so the loop starts on its lock frequency either way. The
 # tuning and trim decks stay at STEP, as do the other benches that import it.
+# reltol 2e-3 is not used: with it and 4 ps the closed loop at ff stopped
+# with "timestep too small" at 13.45 ns (e0793e6), while the same deck ran
+# to 16 ns at 4 ps with the default reltol (22034 iterations) and at 3 ps
+# with reltol 2e-3 (22083). The loop bench has not run at any corner with
+# 4 ps and the default reltol.
 LOOP_STEP    = 4e-12
-LOOP_OPTIONS = "reltol=2e-3"
+LOOP_OPTIONS = ""
 
 CPU_PER_DEVICE_STEP = 20e-6
 GMIN_SKIP    = " gminsteps=0"    # on the .options line of every deck below

@@ -74,10 +74,10 @@ Ctree    clk_out  0  20f
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
-* The bench sets the step and adds reltol 2e-3 (LOOP_STEP and LOOP_OPTIONS in
-* benches/loop.py). Over the first 12 ns of loop_closed.sp at tt (d0aed41),
-* 4 ps with reltol 2e-3 took 13033 Newton iterations against 16792 at 3 ps, and
-* the ring ran 1192 ppm slower than at 2 ps, against 462 ppm at 3 ps.
+* The bench sets the step (LOOP_STEP in benches/loop.py, with its evidence),
+* 4 ps, which ran the ring 1035 ppm slower than 2 ps over the first 12 ns of
+* loop_closed.sp at tt (d0aed41). LOOP_OPTIONS is empty, because reltol 2e-3
+* with 4 ps stopped the closed loop at ff with "timestep too small".
 * Other benches fill the step with their own and no options.
 .options abstol=1e-10 itl4=30 klu @LOOP_OPTIONS@
 .tran @LOOP_STEP@ @STOP@ 0 @LOOP_STEP@ uic

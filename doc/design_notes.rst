@@ -371,7 +371,7 @@ The loop bench at tt (tt0) printed 1941.7 s of CPU, with the same figures as the
      - 1588.9
 
 - **Where the closed loop spends.** The closed loop is 82% of the bench. It runs 3.81 Newton iterations a time point, and device evaluation is 91% of its analysis time, about 5.9 ms an iteration for 765 devices. The ring's edges, not the co-simulation, set the iterations: the tuning decks (ring, buffer and first divider alone) run 3.6 to 3.8 a point and the held state, where nothing switches, 2.04. One accepted point in six is shortened below the 3 ps maximum by the truncation error, spread evenly over the reference cycle, and 6% of the points are rejected. Short steps gather at the reference's two edges as well, about 1000 of the 66447 accepted points, and nowhere else in the cycle.
-- **Step and tolerance of the loop decks.** The open-loop and closed-loop decks now run at 4 ps, 51 steps a period at 4.84 GHz, with reltol 2e-3. Over the first 12 ns of the closed-loop deck at tt the iterations fell from 16792 at 3 ps to 14191 at 4 ps and 13033 at 4 ps with reltol 2e-3 (21217 at 2 ps). The ring ran 462 ppm slower at 3 ps than at 2 ps, 1035 ppm at 4 ps and 1192 ppm at 4 ps with reltol 2e-3, all under 0.12%. The lock voltage comes from the open-loop deck at the same step and tolerance, so the closed loop starts on its own lock frequency. The tuning and trim decks stay at 3 ps, because they choose the band and the trim code, and the other benches that import the step keep theirs.
+- **Step and tolerance of the loop decks.** The final runs below ran the open-loop and closed-loop decks at 4 ps, 51 steps a period at 4.84 GHz, with reltol 2e-3. The committed bench keeps 4 ps and drops reltol 2e-3 (next item). Over the first 12 ns of the closed-loop deck at tt the iterations fell from 16792 at 3 ps to 14191 at 4 ps and 13033 at 4 ps with reltol 2e-3 (21217 at 2 ps). The ring ran 462 ppm slower at 3 ps than at 2 ps, 1035 ppm at 4 ps and 1192 ppm at 4 ps with reltol 2e-3, all under 0.12%. The lock voltage comes from the open-loop deck at the same step and tolerance, so the closed loop starts on its own lock frequency. The tuning and trim decks stay at 3 ps, because they choose the band and the trim code, and the other benches that import the step keep theirs.
 - **Run length.** The run still lasts the model's settling time plus 16 + 8 reference cycles (SPARE). With the gate moved, the transistor loop settled 8.0 and 12.0 ns after the model at tt and ss, against 16 and 12 ns on 13d577b (24 ns at ff there). SPARE was kept, because one run at each of two corners does not support a shorter run.
 - **Ring gate filter settled with the ring stopped (model_match at ff, second attempt).** In the closed loops of the whole run of 78ba7a9 the ring ran ever faster than the open-loop tuning line gives for its vtune (means over 40 ring periods). Between 33 and 165 ns the excess rose from 158 to 660 ppm at ff, 54 to 277 ppm at tt and 19 to 98 ppm at ss, so the loop kept moving vtune down and the static phase kept falling. The open-loop deck at ff with the gate filter written out showed the cause. The held state settles the ring's gate (bias_gate, 40 kΩ and 8 pF, 218 ns at ff) with the ring stopped, the ring's start kicks it 76 µV up, and from there it falls 0.69 µV/ns toward the running ring's level, while the ring drifted 31.9 ppm over 3 to 13.2 ns. The bench now runs a short open-loop deck (8 ns) from the held state, fits the gate's slope over 3 to 8 ns on means over two ring periods, and moves the held gate by the slope times the filter's time constant, carried back to the start. On the ff deck the gate shift was -154 µV, after which the gate fell 0.068 µV/ns, the drift read -5.0 ppm instead of 31.9, and the ring ran 1224 ppm faster at the same vtune. The open-loop run that sets the lock voltage and the model's tuning line then starts from the moved gate, as does the closed loop. The gate run costs 47 s at tt. In the loop bench the shift read -121.4, -55.6 and -156.0 µV at tt, ss and ff, and the gate's slope in the open-loop run that follows read -0.039, -0.081 and -0.060 µV/ns against -0.373, -0.124 and -0.699 before it. The open-loop drift read -3.1, 4.7 and 34.8 ppm, against 10.5, 2.4 and 31.9 ppm on 13d577b. At ff the gate no longer moves but the ring still drifts at the 4 ps step with reltol 2e-3, where the single run at 3 ps (above) read -5.0 ppm, so that drift has a source other than the gate and was not separated. At ss the slope fell by only a third, so the filter there does not follow one time constant from the kick, and the cause was not looked into. There the ring's excess over its tuning line still rose from -7.5 to 54.6 ppm between 33 and 165 ns, against 19 to 98 ppm before. At tt the ring's excess over its tuning line in the closed loop now stays within 15 ppm between 33 and 165 ns, the static phase reads -29.9 ps against the model's -23.6 ps (-39.7 ps before), and the gap to the model's response settles at about -6.5 ps from 145 ns on instead of still growing past -17 ps. Whether this brings model_match at ff under 20% is not known, because the ff loop run stopped (below).
 - **CPU after the changes.** At tt the bench printed 1702.0 s of CPU against 1941.7 s for tt0. Both closed loops ran with a machine load of 3 to 4, and an iteration cost 6.3 ms against 5.9 ms. In counts that do not depend on the load, the closed loop fell from 70690 time points and 269464 iterations to 52565 and 207974 (23% fewer iterations), and all decks with counts together from 329,600 to 272,600 iterations (17% fewer), the gate run included. The aim of 900 s a corner is not met. The closed loop alone took 1301 s at tt, and only a shorter run, fewer devices or fewer iterations a point can cut it further. The held state (16 ns at 2 ps, 105 s) and the model's block measurements (about 113 s) are the next shares, and neither was changed.
@@ -432,3 +432,4 @@ The final runs at each corner are listed below (``signoff sim`` of the loop benc
      - none
 
 At ss step_error_pct rose from 10.35% in the whole run of 78ba7a9 to 12.46%. With the drift gone, the gap between the two responses peaks at -17.8 ps near 50 ns and ends near -5 ps, and both responses are taken from their own final values, so the early peak now counts in full. Before, the still-falling final value of the transistor loop hid part of it. The transistor loop falls faster than the model over its first 50 ns at tt and ss, which points at a loop gain above the model's, and this is not analysed yet.
+- **Time step collapse at ff.** The closed loop at ff with 4 ps and reltol 2e-3 stopped with "timestep too small" at 13.45 ns (e0793e6). Its deck from that run, cut to 16 ns, ran through at 4 ps with the default reltol (22034 iterations) and at 3 ps with reltol 2e-3 (22083), single ngspice runs under a load of about 4. The bench now leaves reltol at its default. That costs about 9% more iterations than the runs above (14191 against 13033 over the first 12 ns at tt), and the bench has not run at any corner in this form, so the figures above are those of e0793e6.
