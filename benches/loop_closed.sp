@@ -73,14 +73,19 @@ Ctree    clk_out  0  20f
 * Gate-only sources carry picoamps, near the default abstol. Two loop runs
 * collapsed the time step with trouble at such a source's branch (vref at
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
-.options abstol=1e-10 itl4=30 klu
-.tran @STEP@ @STOP@ 0 @STEP@ uic
+* The bench sets the step (LOOP_STEP in benches/loop.py, with its evidence),
+* 4 ps, which ran the ring 1035 ppm slower than 2 ps over the first 12 ns of
+* loop_closed.sp at tt (d0aed41). LOOP_OPTIONS is empty, because reltol 2e-3
+* with 4 ps stopped the closed loop at ff with "timestep too small".
+.options abstol=1e-10 itl4=30 klu @LOOP_OPTIONS@
+.tran @LOOP_STEP@ @STOP@ 0 @LOOP_STEP@ uic
 .save v(xcore.out) v(div_clk) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl) v(xcore.nz)
 +      v(xcore.vtune) @PROBE@
 
 .control
 set norefvalue
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata loop_wave.txt v(ref) v(div_clk) v(xcore.out) v(m2) v(m1) v(m0) v(s1) v(s0) v(xcore.vctrl) v(xcore.nz) v(xcore.vtune) @PROBE@

@@ -229,3 +229,36 @@ def test_run_ends_mid_cycle_after_the_model_settles():
 def test_run_length_needs_a_settled_model():
     with pytest.raises(BenchError):
         loop.run_length(np.linspace(100e-12, 0, 30), 1.3e-9)
+
+
+# -----------------------------------------------------------------------------
+# Gate filter trend
+# -----------------------------------------------------------------------------
+
+def test_gate_trend_through_ring_ripple():
+    periods = np.tile([200e-12, 210e-12], 60)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.linspace(0, edges[-1], 40000)
+    phase = np.interp(time, edges, np.arange(len(edges)))
+    gate = 0.32 + 0.4e3 * time + 1e-3 * np.sin(2 * np.pi * phase) ** 3
+    trend = loop.gate_trend(time, gate, edges, 3e-9)
+    assert trend["slope"] == pytest.approx(0.4e3, rel=0.02)
+    assert trend["level"] == pytest.approx(0.32 + 0.4e3 * trend["time"], abs=2e-7)
+    assert 3e-9 < trend["time"] < edges[-1]
+
+
+def test_gate_trend_needs_periods():
+    edges = 200e-12 * np.arange(12)
+    time = np.linspace(0, edges[-1], 1000)
+    with pytest.raises(BenchError, match="gate"):
+        loop.gate_trend(time, np.full(len(time), 0.32), edges, 1.5e-9)
+
+
+def test_gate_shift_covers_the_whole_relaxation():
+    # a gate relaxing from 100 uV above its level with 200 ns, read at 10 ns
+    tau, middle = 200e-9, 10e-9
+    slope = -100e-6 / tau * np.exp(-middle / tau)
+    trend = {"level": 0.32, "slope": slope, "time": middle}
+    assert loop.gate_shift(trend, tau) == pytest.approx(-100e-6)
+    with pytest.raises(BenchError):
+        loop.gate_shift(None, tau)
