@@ -80,8 +80,9 @@ STEP         = 3e-12
 # reltol 2e-3 is not used: with it and 4 ps the closed loop at ff stopped
 # with "timestep too small" at 13.45 ns (e0793e6), while the same deck ran
 # to 16 ns at 4 ps with the default reltol (22034 iterations) and at 3 ps
-# with reltol 2e-3 (22083). The loop bench has not run at any corner with
-# 4 ps and the default reltol.
+# with reltol 2e-3 (22083). The whole bench at ff with the default reltol
+# stopped at 13.45 ns all the same (7b4c43e), so closed_run repeats a stop
+# at STEP.
 LOOP_STEP    = 4e-12
 LOOP_OPTIONS = ""
 
@@ -805,10 +806,26 @@ def reference_start(run, origin, ref_delay):
 
 def closed_run(run, coarse, band, vlock, origin, ref_delay):
     delay, _ = reference_start(run, origin, ref_delay)
-    log = run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
-                      VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
-                      REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
-                      PROBE=PROBE, **setting_fields(run, coarse, band))
+
+    def attempt():
+        return run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
+                           VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
+                           REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
+                           PROBE=PROBE, **setting_fields(run, coarse, band))
+
+    # At ff the closed loop stopped with "timestep too small" at 13.45 ns at
+    # 4 ps, with and without reltol 2e-3 (e0793e6, 7b4c43e), so a stop at the
+    # loop step is run again at the tuning decks' 3 ps, where ff ran through
+    # in the whole run of 78ba7a9.
+    try:
+        log = attempt()
+    except BenchError as error:
+        if "imestep too small" not in str(error) or run.loop_step <= run.step:
+            raise
+        print(f"loop: stopped at {run.loop_step * 1e12:g} ps, run again at "
+              f"{run.step * 1e12:g} ps", file=sys.stderr)
+        run.loop_step = run.step
+        log = attempt()
     wave = run.folder / "loop_wave.txt"
     if not wave.exists() or wave.stat().st_size == 0:
         raise BenchError("the loop run wrote no waveform")
@@ -1150,7 +1167,7 @@ def main():
 
     print(f"cpu_s = {run.cpu:.1f}")
     print(f"step_ps = {args.step:g}")
-    print(f"loop_step_ps = {args.loop_step:g}")
+    print(f"loop_step_ps = {run.loop_step * 1e12:g}")
     return 1 if run.trim_clipped else status
 
 
