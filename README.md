@@ -150,7 +150,7 @@ make lock     # closed loop at tt on transistors, then doc/figures/lock_tt.png
 make test     # builds, runs the tests, then signoff run, four benches at a time
 ```
 
-`make test` is the command that `.ci/run` calls. Both commands first run `make setup` (`scripts/setup.sh`), which installs the pinned Python packages of `requirements.txt` and any missing apt package, and stops if a design tool is missing. The two commands were run as a new user would on revision 66abd78, each on a clean clone with an empty HOME and a fresh Python virtual environment first on the PATH. `make lock` installed the packages, built the logic, locked the loop at tt (settle 109.47 ns, 0 count errors, 0 of 19 wrong signs, model difference 10.56%, 2088 s of bench CPU) and drew `doc/figures/lock_tt.png`, in 38 minutes of wall time beside a whole run, and exited 0. `make test` ran as `.ci/run` on revision 78ba7a9 in the same way and exited 0 in 69.5 minutes, with the result given in section 2.
+`make test` is the command that `.ci/run` calls. Both commands first run `make setup` (`scripts/setup.sh`), which installs the pinned Python packages of `requirements.txt` and any missing apt package, and stops if a design tool is missing. The two commands were run as a new user would on revision 66abd78, each on a clean clone with an empty HOME and a fresh Python virtual environment first on the PATH. `make lock` installed the packages, built the logic, locked the loop at tt (settle 109.47 ns, 0 count errors, 0 of 19 wrong signs, model difference 10.56%, 2088 s of bench CPU) and drew `doc/figures/lock_tt.png`, in 38 minutes of wall time beside a whole run, and exited 0. `make test` ran as `.ci/run` on revision 55915f3 in the same way and exited 0 in 109.8 minutes, with the result given in section 2. `make lock` was not run again after the loop bench moved to 4 ps.
 
 The longer runs are make targets outside CI, and their results are recorded in `doc/`.
 
