@@ -76,7 +76,8 @@ Ctree    clk_out  0  20f
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
 * The bench sets the step (LOOP_STEP in benches/loop.py, with its evidence),
 * 4 ps, which ran the ring 1035 ppm slower than 2 ps over the first 12 ns of
-* loop_closed.sp at tt (d0aed41). LOOP_OPTIONS is empty, because reltol 2e-3
+* loop_closed.sp at tt (d0aed41). A closed loop that stops at 4 ps is run
+* again at 3 ps. LOOP_OPTIONS is empty, because reltol 2e-3
 * with 4 ps stopped the closed loop at ff with "timestep too small".
 * Other benches fill the step with their own and no options.
 .options abstol=1e-10 itl4=30 klu @LOOP_OPTIONS@

@@ -433,6 +433,7 @@ The final runs at each corner are listed below (``signoff sim`` of the loop benc
 At ss step_error_pct rose from 10.35% in the whole run of 78ba7a9 to 12.46%. With the drift gone, the gap between the two responses peaks at -17.8 ps near 50 ns and ends near -5 ps, and both responses are taken from their own final values, so the early peak now counts in full. Before, the still-falling final value of the transistor loop hid part of it. The transistor loop falls faster than the model over its first 50 ns at tt and ss, which points at a loop gain above the model's, and this is not analysed yet.
 - **Time step collapse at ff.** The closed loop at ff with 4 ps and reltol 2e-3 stopped with "timestep too small" at 13.45 ns (e0793e6). Its deck from that run, cut to 16 ns, ran through at 4 ps with the default reltol (22034 iterations) and at 3 ps with reltol 2e-3 (22083), single ngspice runs under a load of about 4. The bench now leaves reltol at its default. That costs about 9% more iterations than the runs above (14191 against 13033 over the first 12 ns at tt), and the bench has not run at any corner in this form, so the figures above are those of e0793e6.
 - **Fallback to 3 ps at ff.** The whole loop bench at ff on 7b4c43e (4 ps, default reltol) stopped with "timestep too small" at 13.45 ns all the same, after 522 s of CPU, so the cut deck's run through was not a sign of the whole deck. The bench now repeats a closed loop that stops at its 4 ps step at the 3 ps of the tuning decks (55915f3), at which ff ran through in the whole run of 78ba7a9. The cause of the stop at 4 ps is not known.
+- **Fallback at the wrong depth (open).** The fallback repeats only the closed loop. Its lock voltage still comes from the open-loop run at 4 ps, and at tt the ring ran about 570 ppm faster at 3 ps than at 4 ps over the first 12 ns (462 against 1035 ppm below 2 ps). The closed loop at ff in the whole run of 55915f3 therefore started some hundreds of ppm off its lock frequency as well as 100 ps off in phase, and its model_match (20.03%) carries that start. The offset at ff was not measured. Repeating the open-loop run at the same step as the closed loop is the fix, and it is not made, because no whole run of it could be made.
 
 1.20 Logic area and flow time
 -----------------------------
