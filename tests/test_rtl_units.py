@@ -18,7 +18,7 @@ def simulate(bench):
     with tempfile.TemporaryDirectory() as folder:
         image = pathlib.Path(folder) / f"{bench}.vvp"
         build = subprocess.run(
-            ["iverilog", "-g2012", "-Wall", "-s", f"{bench}_tb", "-o", str(image),
+            ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tests" / "rtl"), "-s", f"{bench}_tb", "-o", str(image),
              *map(str, RTL), str(ROOT / "tests" / "rtl" / f"{bench}_tb.sv")],
             capture_output=True, text=True)
         assert build.returncode == 0, build.stderr

@@ -48,14 +48,7 @@ module band_search_tb;
         count_in <= 16'($rtoi(edges) % 65536);
     end
 
-    int failures = 0;
-
-    task automatic check(input string what, input logic condition);
-        if (!condition) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
+    `include "check.svh"
 
     task automatic search(input real ratio, input int gate);
         logic [28:0] word;
@@ -157,9 +150,7 @@ module band_search_tb;
         @(negedge clk);
         check("abort", !busy);
 
-        if (failures != 0) $fatal(1, "FAIL %0d", failures);
-        $display("PASS");
-        $finish;
+        finish();
     end
 
 endmodule

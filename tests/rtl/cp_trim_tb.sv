@@ -67,19 +67,12 @@ module cp_trim_tb;
         preset_last  <= preset_request;
     end
 
-    int failures = 0;
+    `include "check.svh"
     int short_waits = 0;
     always @(posedge clk)
         if (dut.probe.phase == dut.probe.SETTLE && dut.probe.timer >= preset_wait
             && since_change < preset_wait)
             short_waits++;
-
-    task automatic check(input string what, input logic condition);
-        if (!condition) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
 
     logic failed;
 
@@ -214,9 +207,7 @@ module cp_trim_tb;
         $display("bit-exact checks: %0d", exact_checks);
         check("every search checked", exact_checks == 34);
 
-        if (failures != 0) $fatal(1, "FAIL %0d", failures);
-        $display("PASS");
-        $finish;
+        finish();
     end
 
 endmodule

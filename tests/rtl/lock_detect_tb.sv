@@ -28,14 +28,7 @@ module lock_detect_tb;
         cycle    <= cycle + 1;
     end
 
-    int failures = 0;
-
-    task automatic check(input string what, input logic condition);
-        if (!condition) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
+    `include "check.svh"
 
     // cycles to the first lock, the longest locked stretch and the losses over a run
     int first_lock, longest, losses;
@@ -113,9 +106,7 @@ module lock_detect_tb;
         observe(10);
         check("step of two counts: loss", losses == 1);
 
-        if (failures != 0) $fatal(1, "FAIL %0d", failures);
-        $display("PASS");
-        $finish;
+        finish();
     end
 
 endmodule

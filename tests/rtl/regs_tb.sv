@@ -35,17 +35,10 @@ module regs_tb;
 
     always #2000 clk = ~clk;
 
-    int failures = 0;
+    `include "check.svh"
     int recal_pulses = 0;
 
     always @(posedge clk) if (recal_request) recal_pulses++;
-
-    task automatic check(input string what, input logic condition);
-        if (!condition) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
 
     task automatic write(input int address, input logic [31:0] value);
         @(negedge clk);
@@ -204,9 +197,7 @@ module regs_tb;
         peek(8);
         check("flag cleared after read", !value[11]);
 
-        if (failures != 0) $fatal(1, "FAIL %0d", failures);
-        $display("PASS");
-        $finish;
+        finish();
     end
 
 endmodule

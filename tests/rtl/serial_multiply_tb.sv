@@ -18,14 +18,7 @@ module serial_multiply_tb;
 
     always #2000 clk = ~clk;
 
-    int failures = 0;
-
-    task automatic check(input string what, input logic condition);
-        if (!condition) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
+    `include "check.svh"
 
     // one product, with the operands changed while it runs
     task automatic multiply(input logic [32:0] a, input logic [15:0] b);
@@ -70,9 +63,7 @@ module serial_multiply_tb;
         for (int run = 0; run < 200; run++)
             multiply({$random(seed), $random(seed)}, 16'($random(seed)));
 
-        if (failures != 0) $fatal(1, "FAIL %0d", failures);
-        $display("PASS");
-        $finish;
+        finish();
     end
 
 endmodule

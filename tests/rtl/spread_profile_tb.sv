@@ -19,14 +19,7 @@ module spread_profile_tb;
 
     always #2000 clk = ~clk;
 
-    int failures = 0;
-
-    task automatic check(input string what, input logic condition);
-        if (!condition) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
+    `include "check.svh"
 
     // the step that mitrel_ctrl derives from the word
     task automatic set_ratio(input real ratio);
@@ -120,9 +113,7 @@ module spread_profile_tb;
         observe(8200);
         check("floor: integer part 13", low >= 13.0);
 
-        if (failures != 0) $fatal(1, "FAIL %0d", failures);
-        $display("PASS");
-        $finish;
+        finish();
     end
 
 endmodule

@@ -46,7 +46,7 @@ module standby_tb;
     always @(posedge en_buf)  begin buf_on = half(); buf_rises++; end
     always @(negedge en_buf)  buf_off = half();
 
-    int failures = 0;
+    `include "check.svh"
 
     // every enable keeps the ones it rests on, checked once same-time changes settle
     int order_errors = 0;
@@ -59,13 +59,6 @@ module standby_tb;
             order_errors++;
         end
     end
-
-    task automatic check(input string what, input logic condition);
-        if (!condition) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
 
     task automatic cycles(input int count);
         repeat (count) @(negedge clk);
@@ -192,9 +185,7 @@ module standby_tb;
 
         check("enable order held throughout", order_errors == 0);
 
-        if (failures != 0) $fatal(1, "FAIL %0d", failures);
-        $display("PASS");
-        $finish;
+        finish();
     end
 
 endmodule

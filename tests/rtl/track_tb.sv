@@ -38,7 +38,7 @@ module track_tb;
         if (step_down && fine != 7'd0)  fine <= fine - 7'd1;
     end
 
-    int failures = 0;
+    `include "check.svh"
     int strobes = 0, wide = 0;
     longint last_strobe = -1, interval = 0;
     longint cycle = 0;
@@ -59,13 +59,6 @@ module track_tb;
         if (strobe && strobe_last) wide++;
         strobe_last <= strobe;
     end
-
-    task automatic check(input string what, input logic condition);
-        if (!condition) begin
-            $display("FAIL %s", what);
-            failures++;
-        end
-    endtask
 
     task automatic hold_levels(input logic hi, input logic lo, input int cycles);
         hi_level = hi;
@@ -149,9 +142,7 @@ module track_tb;
         hold_levels(1'b0, 1'b1, 3 * 4100);
         check("bottom: flag", at_end && fine == 7'd0);
 
-        if (failures != 0) $fatal(1, "FAIL %0d", failures);
-        $display("PASS");
-        $finish;
+        finish();
     end
 
 endmodule
