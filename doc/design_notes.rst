@@ -579,3 +579,68 @@ The same four runs on e3be739, which changes only comments and the order of impo
 Runs: a fixed single-thread Python loop (40 passes over 200,000 floats), timed by its own process clock, alone and as 4 and 8 copies at once on an idle machine before a working day's runs.
 
 - **CPU time grows with load.** Alone the loop took 1.58 to 1.73 s of CPU. Four copies took 1.66 to 1.95 s each (about 1.07 times), eight took 1.87 to 2.84 s each (about 1.6 times). The eight virtual cores do not deliver eight cores' work, so a sign-off run of eight benches at once counts about half as many core-minutes again as the same benches need. This matches the 1.6 to 1.9 times that the benches printed in the whole run of 78ba7a9 against that of b2a948a. ``make signoff`` runs at most four benches at once (``JOBS``, fewer where nproc is smaller), which costs about a third more wall time on this machine. The share for ngspice itself was not measured apart.
+
+1.24 Model bench CPU
+--------------------
+
+Runs: ``signoff sim signoff/mitrel.toml model --corner tt --out /work/runs/modelcpu/tt0`` on 5781552, schematic netlists, one core, with three other benches running on the machine. The bench printed 927.4 s of CPU, 470.0 s for its ngspice decks and 457.4 s for the 18 Icarus runs, and every figure that a row reads came out exactly as in the whole run of 55915f3 (bw_min_mhz 5.18038, bw_max_mhz 5.20048, peaking_db 1.135, ssc_jitter_ps 5.25148, relock_us 0.908, ramp_fine_min 56, ramp_fine_max 70, ramp_fine_excursion_ps 53.3159). The bench was not changed, so its CPU is still that of 55915f3.
+
+- **Where the time goes.** The six tuning decks took 353 s (8813 and 4644 time points a temperature, at 4 and 3 ps) and the three temperature ramps 369 s. The other 15 model runs and the remaining decks took about 205 s together.
+- **Verilator in place of Icarus.** The model was built with Verilator 5.046 (``--binary --timing -O3``, about 32 s of build) and four faults of that build were found. A named block cannot be disabled from another process, so the timer needs an event of its own. ``$realtime`` is truncated to whole picoseconds where it is multiplied by a real, which left the timer waking at the same instant without end. Unsized integers above 2^31 in the parameter include (the coarse 2 and 3 tables) are cut to 32 bits, so modelfit.py would have to write every real with a decimal point. Variables start at 0 instead of x, so the modulator's reset, which comes from a flop that is already low, never fires and m stays 0. Started at all ones instead, the cold run at N = 20 locked on the same codes 819 reference cycles later than in Icarus, for a cause that was not found.
+- **No speed gained.** That cold run took 3.85 s in Verilator against 3.80 s in Icarus (266 and 262 µs of loop time), and the ramp from -40 °C, which takes 93 s in Icarus, had not finished after 14 minutes and was stopped. The event path wakes the timer at every divided and reference edge, which costs a coroutine and a fork each time in Verilator. The model therefore stays on Icarus.
+- **Ramps and tuning decks kept.** The ramps last 2 ms a leg because the plan sets that sweep, so they were not shortened. No tuning deck was changed, because no run with a longer step or fewer settings could be made and compared in the time available.
+
+The CPU of each deck and run at tt is listed below. Deck times are the CPU that the bench printed, and model run times are the wall time between the files that each run wrote, which on one busy core is close to its CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - Time points
+     - Iterations
+     - CPU (s)
+   * - model_dc, model_dc_leak, model_preset_leak, model_preset
+     - 2268
+     - 4726
+     - 27.1
+   * - model_pfd
+     - 4462
+     - 10310
+     - 8.5
+   * - model_divider
+     - 3892
+     - 13504
+     - 45.0
+   * - model_tune slow, -40, 25 and 125 °C
+     - 8813, 8813, 8814
+     - 32460, 31763, 30634
+     - 69.7, 77.5, 77.8
+   * - model_tune fast, -40, 25 and 125 °C
+     - 4644, 4644, 4645
+     - 17721, 17353, 16873
+     - 40.7, 42.9, 44.3
+   * - model_fine, three temperatures
+     - 0
+     - 0
+     - 10.3
+   * - model_monitor
+     - 14896
+     - 30882
+     - 21.7
+   * - cold, six runs (254 to 262 µs each)
+     - not counted
+     - not counted
+     - 5 to 7 each, 34 in all
+   * - spread, three runs (289 to 297 µs each)
+     - not counted
+     - not counted
+     - 22
+   * - standby, six runs (338 to 346 µs each)
+     - not counted
+     - not counted
+     - 32
+   * - ramp from -40, 25 and 125 °C (4.23, 8.23 and 4.23 ms)
+     - not counted
+     - not counted
+     - 93, 183, 93
