@@ -644,3 +644,77 @@ The CPU of each deck and run at tt is listed below. Deck times are the CPU that 
      - not counted
      - not counted
      - 93, 183, 93
+
+1.26 VCO bench CPU, a trial not kept
+------------------------------------
+
+Runs: ``signoff sim signoff/mitrel.toml vco --corner C --at temp=T --out DIR`` on schematic netlists, one at a time on one core while other work kept the machine's load between 1.5 and 4 of its 8 cores. The runs before the trial are of 5781552 at ff and -40 °C and at tt and 25 °C, which read every figure of the whole run of 55915f3 to the printed digits, and that whole run stands for the old revision at tt and ss at -40 °C. The runs after are of d8ab9a3, a trial revision whose sweeps took a twentieth of their fastest period. It was not kept, and the bench still steps its sweeps at a thirtieth. Single decks were rerun by hand in ngspice from the run folders, or through the bench's own session with the other decks' waveforms read back, and finished runs were read again with shorter windows or settling.
+
+- **No deck is idle at any corner.** Every row of the bench is read at all three temperatures of all three corners (out_low, out_high and band_overlap at -40 and 125 °C, their project copies at 25 °C, the rest at all three), and each of them takes a minimum or a difference over every slot of its decks. The datasheet's tuning plot reads the bank at tt and 25 °C, which the rows need anyway. No point or deck can be left out anywhere.
+- **The 6 ps cap is a convergence limit.** Every deck spends more than 88% of its time points at its maximum step. Without the cap, coarse 0 at tt and 25 °C took 9.47 ps and stopped with a time step too small at 0.13 ns (node vtune), and coarse 1 took 6.4 ps and stopped at 24.9 ns (node xbias.enb). At ff and -40 °C coarse 0 stopped at 6, 5.4 and 5 ps (0.27, 3.67 and 5.29 ns in) and coarse 1 at 4.4 ps (0.06 ns), each at xbias.enb. The stop at 0.27 ns came back with gmin = 1e-10, reltol = 2e-3, trtol = 1, abstol = 1e-10 with vntol = 1e-5, xbias.enb started at 0 V, and the bias cell's enable from a source of its own. It went away without the .ic on vdd, but that start throws the gate filter (scripts/ringstart.py). xmu = 0.45 did not prevent them and read the slots 0.37 to 0.59% higher at 4 ps. The cause is not known.
+- **Why -40 °C costs more.** One Newton iteration costs about a fifth more at -40 °C. The pushing deck of tt, 0.99 vdd, held 589 time points at -40, 25 and 125 °C and took 2.79, 2.28 and 2.08 ms an iteration. On top of that, the decks that stop are repeated whole at 4 ps. At tt and -40 °C the coarse 0 and 1 sweeps then hold 12,024 and 8875 time points against 8224 and 6073 at 25 °C, and the failed attempts themselves cost about 15 s of the 437 s at ff and -40 °C.
+- **Windows and settling stay.** Read again on the runs before the trial, sweep windows cut to 0.9 of their length held no whole period in one slot at tt, and 0.95 moved overlap_min_pct at ss and 125 °C from 8.33 to 8.28%. Stair settling of 0.6 ns instead of 0.8 ns moved local_gain_dev_centre_pct at ss and 125 °C from 4.63 to 4.18%, and fine settling of 0.8 and 0.5 ns instead of 1.0 and 0.7 ns moved fine_span_high_pct there from 4.657 to 4.547% (row at least 4.5%).
+- **Detail runs keep 40 steps.** At 30 steps a cycle the centre run at tt and 25 °C took 5 ps instead of 4.40 ps and 8.6% fewer iterations, and local_gain_dev_pct read 4.434 against 4.199%, fine_least_rise_pct 0.0895 against 0.0949%. The gain deviation is a small difference of frequencies and moves by a few tenths of a point with any change of step, so the detail runs were not changed.
+- **Sweeps at 20 steps a cycle, not kept.** On d8ab9a3 the sweeps took a twentieth of their fastest period instead of a thirtieth, which moves only coarse 2 and 3, because coarse 0 and 1 sit at the 6 ps cap. At tt and 25 °C coarse 2 and 3 took 6 and 4.41 ps instead of 4.31 and 3 ps and their slots read 0.23 and 0.27% lower on average and 0.46% at most. At ff and -40 °C coarse 2 stopped at 4.93 ps and ran at 4 ps, and coarse 3 took 3.38 ps. The trial saved 3.4 to 8.8% of the time points for a shift of up to 0.5% in f_high_ghz, and the kit asks for 50 steps a cycle for a frequency, so the sweeps stay at a thirtieth.
+- **Detail step follows the sweep.** The detail runs take their step from the swept frequency of their setting, so the centre run at tt and 25 °C took 4.41 ps instead of 4.40 ps, and local_gain_dev_pct read 3.825 against 4.199%. At ss and -40 °C it read 4.550 against 4.283% in the same way. This is the step sensitivity above, not a change of the ring, and the row (at most 8%) keeps a margin of 3.45 points there.
+
+The figures that the rows read are listed below, on 5781552 and on the trial revision. Figures not listed read the same to the printed digits (f_low_ghz, overlap_min_pct, mid_low_ghz and mid_high_ghz at every run, and every figure of the detail and pushing runs at ff and -40 °C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Run
+     - f_high_ghz before, after
+     - tune_min_pct before, after
+     - Other figures that moved
+   * - tt, 25 °C
+     - 10.4377, 10.3894
+     - 14.4732, 14.3791
+     - local_gain_dev_pct 4.1992, 3.8254; fine_span_low_pct 6.3524, 6.3502; fine_span_high_pct 5.8547, 5.8572; pushing 56.5838, 56.5837 %/V
+   * - ff, -40 °C
+     - 14.0439, 14.0020
+     - 18.3190, 18.1596
+     - none
+   * - tt, -40 °C
+     - 10.6137, 10.5578
+     - 15.5639, 15.4428
+     - fine_span_low_pct 6.5079, 6.5065; fine_span_high_pct 6.0728, 6.0718
+   * - ss, -40 °C
+     - 7.9491, 7.9130
+     - 12.7758, 12.7695
+     - local_gain_dev_pct 4.2830, 4.5501; fine_span_low_pct 5.6191, 5.6176; fine_span_high_pct 5.1878, 5.1862
+
+The counts of each run are listed below. The CPU seconds depend on the machine's load, which fell during the session (about 4 for the runs before and 1.5 to 2 for those after), so the time points and Newton iterations are the fair measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Run
+     - Time points before, after
+     - Iterations before, after
+     - cpu_s before
+     - cpu_s after
+   * - tt, 25 °C
+     - 43,571, 39,754
+     - 172,535, 160,552
+     - 358.1
+     - 267.5
+   * - ff, -40 °C
+     - 43,495, 41,938
+     - 177,031, 172,461
+     - 437.2
+     - 279.5
+   * - tt, -40 °C
+     - 50,193, 48,476
+     - 194,460, 189,236
+     - 656.2 (55915f3, whole run)
+     - 368.8
+   * - ss, -40 °C
+     - 48,909, 46,323
+     - 187,767, 180,126
+     - 575.2 (55915f3, whole run)
+     - 454.2
+
+The trial took 8.8% of the time points at tt and 25 °C, 5.3% at ss and -40 °C and 3.4 and 3.6% at tt and ff at -40 °C, where coarse 2 now stops once and repeats at 4 ps. The runs at 25 and 125 °C of ss and ff, where no deck stops, were not run on d8ab9a3. That falls far short of half, and it is not kept. The sweeps are bound by the 6 ps cap that convergence sets, their windows and settling are at their floor, and the detail runs' gain deviation moves with any change of their step. A cut near half needs the stops at xbias.enb and vtune mended, so that the slow coarse steps and the -40 °C runs can take longer steps. The 1 ns ring start of each of the ten decks holds about 5% of the simulated time, and a start from a settled running state would take most of it.
