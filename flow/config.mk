@@ -25,6 +25,8 @@ export CORE_MARGIN         = 1
 # left 1481 violations after the router's first pass against 1437 at 0.60 (c52c087
 # against 8415f74), so it does not ease routing.
 export PLACE_DENSITY       = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Synthesis and placement
 export ABC_AREA            = 1
