@@ -13,6 +13,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import flowcpu  # noqa: E402
 from flowmeas import ReportError, figures  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
@@ -83,7 +84,23 @@ def run_flow(flow_home, folder, cores):
                    FLOW_ODB=str(odb), FLOW_SPEF=str(spef), FLOW_SDC=str(SDC))
         reports[corner] = run_tool(["openroad", "-no_init", "-no_splash", "-exit", str(REPORT)],
                                    folder / f"timing_{corner}.log", env=env)
-    return figures(route_log, reports)
+    return figures(route_log, reports) | step_figures(logs, folder)
+
+
+# =============================================================================
+# Step CPU
+# =============================================================================
+
+def step_figures(logs, folder):
+    """CPU of the flow's step groups, pin access and router passes."""
+    (folder / "flow_cpu.txt").write_text("\n".join(flowcpu.table(logs)) + "\n")
+    result = {f"cpu_s_{group}": cpu for group, cpu in flowcpu.stage_cpu(logs).items()}
+    result["cpu_s_pin_access"] = flowcpu.pin_access_cpu(need(logs / "5_1_grt.log").read_text())
+    passes = flowcpu.router_passes(need(logs / "5_2_route.log").read_text())
+    result["router_passes"] = len(passes)
+    result["first_pass_violations"] = passes[0][3]
+    result["cpu_s_first_two_passes"] = sum(cpu for _, _, cpu, _ in passes[:2])
+    return result
 
 
 def main():
@@ -104,7 +121,7 @@ def main():
         if not (flow_home / "Makefile").is_file():
             raise BenchError(f"FLOW_HOME ({flow_home}) holds no ORFS Makefile")
         result = run_flow(flow_home, folder, args.cores)
-    except (BenchError, ReportError, OSError) as error:
+    except (BenchError, ReportError, flowcpu.ReportError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_children() - start:.1f}")
         return 1
