@@ -13,6 +13,10 @@ corner with ``scripts/flowreport.tcl`` and reads the reports with ``scripts/flow
 Synthesis reads the SystemVerilog with read_slang. The flow repairs setup and hold at the
 slow and fast corners together, with a margin of 20 ps each.
 
+Placement keeps one site of padding on each side of every cell, and signals are routed on
+M2 to M5 (clocks on M4 and M5). Both settings are there for the router's CPU, as section 4
+gives. The detailed router takes the pin access points that global routing computed.
+
 2 Constraints
 =============
 
