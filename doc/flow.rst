@@ -190,5 +190,6 @@ setup requirement of unrelated clocks, and flow_setup_slow must fail.
 The fault was run on a patched copy of revision 2e22c74 with the command that signoff
 gives a fault (``signoff run signoff/mitrel.toml --only =spec --items=flow_setup_slow``).
 flow_setup_slow read -0.140 ns there, so the fault is caught. That run took 3533 s of CPU.
-It was not run again on the logic of 8415f74. The SDC did not change, and the patch still
-applies to it.
+It was not run again on the logic of 8415f74 or with the settings of d8ea0eb. The SDC did
+not change, and the patch still applies. The fault reruns the whole flow, so it costs about
+as much CPU as the bench.
