@@ -91,93 +91,115 @@ clock's rate) and comes from no simulation.
 4 Results
 =========
 
-The figures below come from ``signoff sim signoff/flow.toml flow`` on revision 8415f74, on
+The figures below come from ``signoff sim signoff/flow.toml flow`` on revision d8ea0eb, on
 one thread, which met all five rows. Slack is the worst over every path of the routed
 design at the corner, with the derate. They come from the routed layout with OpenRCX
-parasitics, not from a schematic or a model.
+parasitics, not from a schematic or a model. The previous settings' figures (8415f74) are
+given beside them.
 
-.. list-table:: Flow figures (revision 8415f74)
+.. list-table:: Flow figures
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Value
+     - d8ea0eb
+     - 8415f74
    * - route_violations
+     - 0
      - 0
      - 0
    * - setup_slack_slow_ns
      - at least 0
+     - 0.162 ns
      - 0.206 ns
    * - hold_slack_slow_ns
      - at least 0
      - 0.053 ns
+     - 0.053 ns
    * - setup_slack_fast_ns
      - at least 0
      - 1.014 ns
+     - 1.014 ns
    * - hold_slack_fast_ns
      - at least 0
+     - 0.024 ns
      - 0.023 ns
    * - area_um2 (cells placed, taps and buffers included)
      -
+     - 1051 µm²
      - 1052 µm²
    * - power_slow_mw
      -
+     - 0.989 mW
      - 0.994 mW
    * - power_fast_mw
      -
+     - 1.649 mW
      - 1.660 mW
 
-The run had 7297 cells after synthesis (947 µm²) on a core of 2349 µm² (40%
-utilization), and the bench printed 2940 s of CPU in 49.0 minutes. The worst setup path
-at the slow corner runs in div_clk inside mash2, and no ref_clk path is within 0.8 ns of
-its limit.
+The run of d8ea0eb had 7297 cells after synthesis and 8974 instances when routed (tie
+cells, buffers and taps included), on the core of 8415f74. The bench printed
+2159 s of CPU in 36.0 minutes, against 2940 s on 8415f74.
 
-The next table gives the CPU of the flow's steps for the run before the logic was cut, for
-the first run after it and for the run above. Each is one ``signoff sim`` on one thread.
+The next table gives the CPU of the flow's steps, as ``scripts/flowcpu.py`` reads them from
+the ORFS logs. The run of b3f03ae (padding only) was stopped in the router's second pass,
+and the M5 trial routed the placement of b3f03ae with signals up to M5 and stopped after two
+passes. Each is one run on one thread, and the CPU of a step depends on the machine's load.
 
 .. list-table:: Flow CPU by step (s)
    :header-rows: 1
 
    * - Step
-     - 2e22c74
-     - 01f0099
      - 8415f74
-   * - Cells after synthesis
-     - 13120
-     - 7691
-     - 7297
+     - b3f03ae
+     - M5 trial
+     - d8ea0eb
    * - Synthesis to clock tree
+     - 143
+     - 165
      -
-     - 131
-     - 139
+     - 116
    * - Global routing with pin access
-     -
-     - 259
      - 288
+     - 64
+     - 44
+     - 44
    * - Pin access alone
-     - 384
-     - 236
      - 267
-   * - Detailed router, passes 0 to 3
-     - 1010, 965, 381, 170
-     - 687, 710, 323, 145
+     - 38
+     - 25
+     - 25
+   * - Detailed router passes
      - 968, 882, 329, 161
+     - 787
+     - 533, 624
+     - 618, 798, 173, 36, 6, 253
+   * - Violations after each pass
+     - 1437, 174, 93, 0
+     - 1481
+     - 1505, 100
+     - 1505, 100, 46, 5, 5, 0
    * - Detailed routing in all
-     -
-     - 1858
-     - 2327
-   * - Bench in all (cpu_s)
-     - 3568
      - 2380
+     -
+     -
+     - 1919
+   * - Fill and report
+     - 52
+     -
+     -
+     - 35
+   * - Bench in all (cpu_s)
      - 2940
+     -
+     -
+     - 2159
 
-The first two passes of the detailed router route every tile again, so they scale with
-the size of the design and hardly with its violations. The CPU of one step depends on the
-load of the machine (the first pass took 968 s on 8415f74 against 687 s on 01f0099, which
-has 5% more cells), so the violations that each pass leaves are the figure
-to compare. They were 2377, 1593 and 1437 after the first pass on the three runs. A trial at
-a placement density of 0.50 on the logic of 8415f74 (revision c52c087, stopped in the
-router's second pass) left 1481, so the density stays at 0.60.
+Padding cut pin access by a factor of seven and did not change the violations that the
+router's first pass leaves. Routing signals up to M5 shrinks every router tile's grid and cut
+the first pass by a third on the same placement. The first two passes still take most of the
+flow, because the first pass leaves violations at the pins of nearly every tile and the
+second rips up each such tile again.
 
 5 Layout fault
 ==============
