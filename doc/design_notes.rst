@@ -588,5 +588,5 @@ Runs: the flow bench (``signoff sim signoff/flow.toml flow``, one thread) on 841
 - **Where the router's time goes.** On 8415f74 pin access took 267 s and the router's first two passes 968 and 882 s of the bench's 2940 s. The 1437 violations after the first pass were almost all at pin access on M2 and M3 (471 end-of-line keep-out, 264 recheck and 135 shorts on M2, 175 recheck and 56 spacing on M3, 128 spacing and shorts on M1). Global routing had no overflow and used 27% of M2 and 21% of M3, and a density of 0.50 did not lower the count, so the violations come from the cells' pins and not from congestion. The 100 left after the second pass of the M5 trial lie over AO221x1 (30 markers on 66 instances), DFFASRHQNx1 (20 on 991), FAx1 (17 on 156) and AO21x1 (13 on 672). The first three passes rip up every wire of a tile that holds a violation, and the first pass leaves violations in nearly every tile, so the second pass costs about as much as the first.
 - **Pin access.** The access patterns of a row are computed over neighbouring cells, and abutted cells made that step slow. One site of padding on each side of every cell cut pin access from 267 s to 38 s (b3f03ae against 8415f74) and left the first pass with 1481 violations against 1437, so padding does not help the router itself.
 - **Router grid.** The router's tile grid holds the tracks of every routing layer, and M6 and M7 carried 0.2% of the global route's demand. With signals up to M5 on the padded placement of b3f03ae, the first pass took 533 s against 787 s up to M7 and left 1505 violations against 1481. The second pass took 624 s and left 100.
-- **Result.** The bench on d8ea0eb met all five rows and printed 2159 s of CPU against 2940 s on 8415f74. Pin access took 25 s and the router's passes 618, 798, 282, 136, 3 and 79 s. The 900 s aimed at is not met, because the first two passes alone took 1416 s.
+- **Result.** The bench on d8ea0eb met all five rows and printed 2159 s of CPU against 2940 s on 8415f74. Pin access took 25 s and the router's six passes 618, 798, 173, 36, 6 and 253 s. The 900 s aimed at is not met, because the first two passes alone took 1416 s.
 - **Asynchronous reset of the flops.** Every flop of the logic has an asynchronous reset, and the kit's only flop with one (DFFASRHQNx1, 0.379 µm²) also has a set pin and only a QN output. The floorplan ties each set pin to its own TIEHIx1 (992 on 8415f74), and synthesis adds an inverter after most QN outputs (1762 INVx1). Flops without a reset where none is needed, or with a synchronous reset, would map to DFFHQNx1 (0.292 µm², three pins) and remove the tie cells with their nets. This changes the RTL, so it is proposed and not made here.
