@@ -77,14 +77,18 @@ STEP         = 3e-12
 # 3 ps. The open-loop run sets the lock voltage at the same step and
 # tolerance, so the loop starts on its lock frequency either way. The
 # tuning and trim decks stay at STEP, as do the other benches that import it.
-# reltol 2e-3 is not used: with it and 4 ps the closed loop at ff stopped
-# with "timestep too small" at 13.45 ns (e0793e6), while the same deck ran
-# to 16 ns at 4 ps with the default reltol (22034 iterations) and at 3 ps
-# with reltol 2e-3 (22083). The whole bench at ff with the default reltol
-# stopped at 13.45 ns all the same (7b4c43e), so closed_run repeats a stop
-# at STEP.
+# reltol 2e-3 is not used, because with it and 4 ps the closed loop at ff
+# stopped with "timestep too small" at 13.45 ns (e0793e6).
+#
+# Both decks use the Sparse 1.3 solver, not KLU. Under KLU the closed loop
+# at ff stopped at 13.45 ns at 4 ps whatever reltol or itl4 (20025
+# iterations to the stop with itl4 30 or 100, "cause unrecorded"), 16 ps
+# after a divided edge. From the same held state of the whole run of
+# 55915f3, Sparse ran through to 14 ns, and its ring over 3 to 13.4 ns was
+# within 0.8 ppm and its divided edges within 0.01 ps of the KLU run's.
+# The other benches that share the decks keep KLU.
 LOOP_STEP    = 4e-12
-LOOP_OPTIONS = ""
+LOOP_OPTIONS = "sparse"
 
 CPU_PER_DEVICE_STEP = 20e-6
 GMIN_SKIP    = " gminsteps=0"    # on the .options line of every deck below
@@ -228,7 +232,7 @@ class Run(SpiceRun):
         self.core = core
         self.step = step
         self.loop_step = step
-        self.loop_options = ""
+        self.loop_options = "klu"
         self.set_ratio(RATIO)
         self.trim = TRIM
         self.trim_clipped = False
@@ -500,13 +504,16 @@ def grid_origin(run, divided, fvco, name):
     The ring runs slow for its first ten or so periods after the wake, which
     puts the later divided edges about 14 ps behind the first one at tt.
     """
+    return open_origin(run, divided, fvco, OPEN_FROM, 3, name)
+
+
+def open_origin(run, divided, fvco, start, least, name):
+    """Grid origin from the divided edges after start, refused with fewer than least."""
     ratios = modulator_ratios(len(divided), run.n_int, run.frac)
-    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
-    settled = divided > OPEN_FROM
-    if np.count_nonzero(settled) < 3:
-        raise BenchError(f"{name}: fewer than three divided edges after "
-                         f"{OPEN_FROM * 1e9:g} ns")
-    return float(np.mean(divided[settled] - lag[settled]))
+    try:
+        return loopmeas.grid_origin(divided, ratios, fvco, start, least)
+    except loopmeas.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 def ring_lock(run, coarse, band, target, middle):
@@ -601,13 +608,8 @@ def open_point(run, coarse, band, vtune):
         raise BenchError(f"{name}: no reference edges")
     check_ratios(run, table, divided, name)
 
-    ratios = modulator_ratios(len(divided), run.n_int, run.frac)
-    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
-    settled = divided > run.open_from
-    if np.count_nonzero(settled) < OPEN_CYCLES:
-        raise BenchError(f"{name}: fewer than {OPEN_CYCLES} divided edges between "
-                         f"{run.open_from * 1e9:g} and {run.open_stop * 1e9:.4g} ns")
-    return fvco, float(np.mean(divided[settled] - lag[settled])), ref[0] - source[0]
+    origin = open_origin(run, divided, fvco, run.open_from, OPEN_CYCLES, name)
+    return fvco, origin, ref[0] - source[0]
 
 
 def gate_trend(time, gate, edges, start):
@@ -806,26 +808,10 @@ def reference_start(run, origin, ref_delay):
 
 def closed_run(run, coarse, band, vlock, origin, ref_delay):
     delay, _ = reference_start(run, origin, ref_delay)
-
-    def attempt():
-        return run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
-                           VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
-                           REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
-                           PROBE=PROBE, **setting_fields(run, coarse, band))
-
-    # At ff the closed loop stopped with "timestep too small" at 13.45 ns at
-    # 4 ps, with and without reltol 2e-3 (e0793e6, 7b4c43e), so a stop at the
-    # loop step is run again at the tuning decks' 3 ps, where ff ran through
-    # in the whole run of 78ba7a9.
-    try:
-        log = attempt()
-    except BenchError as error:
-        if "imestep too small" not in str(error) or run.loop_step <= run.step:
-            raise
-        print(f"loop: stopped at {run.loop_step * 1e12:g} ps, run again at "
-              f"{run.step * 1e12:g} ps", file=sys.stderr)
-        run.loop_step = run.step
-        log = attempt()
+    log = run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
+                      VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
+                      REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
+                      PROBE=PROBE, **setting_fields(run, coarse, band))
     wave = run.folder / "loop_wave.txt"
     if not wave.exists() or wave.stat().st_size == 0:
         raise BenchError("the loop run wrote no waveform")

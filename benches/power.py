@@ -139,13 +139,8 @@ def open_point(run, coarse, band, vtune):
         raise BenchError(f"{name}: no reference edges")
     loop.check_ratios(run, table, divided, name)
 
-    ratios = loop.modulator_ratios(len(divided), run.n_int, run.frac)
-    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
-    settled = divided > run.open_from
-    if np.count_nonzero(settled) < loop.OPEN_CYCLES:
-        raise BenchError(f"{name}: fewer than {loop.OPEN_CYCLES} divided edges between "
-                         f"{run.open_from * 1e9:g} and {run.open_stop * 1e9:.4g} ns")
-    return fvco, float(np.mean(divided[settled] - lag[settled])), ref[0] - source[0]
+    origin = loop.open_origin(run, divided, fvco, run.open_from, loop.OPEN_CYCLES, name)
+    return fvco, origin, ref[0] - source[0]
 
 
 def lock_point(run, target):

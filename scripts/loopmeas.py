@@ -117,6 +117,25 @@ def quantization_offset(ratios, ratio_mean, fref):
     return period_out * np.concatenate(([0.0], np.cumsum(excess)[:-1]))
 
 
+def grid_origin(divided, ratios, fvco, start, least):
+    """Mean time at which the divided edges after start place the first one.
+
+    Each edge is carried back by the output periods of the ratios before
+    it, so a ring that runs slow over its first periods does not move the
+    origin. Fewer than least edges after start is an error.
+    """
+    divided = np.asarray(divided, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if len(ratios) != len(divided):
+        raise MeasureError(f"{len(ratios)} ratios for {len(divided)} divided edges")
+    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
+    settled = divided > start
+    if np.count_nonzero(settled) < least:
+        raise MeasureError(f"{np.count_nonzero(settled)} divided edges after "
+                           f"{start * 1e9:g} ns, fewer than {least}")
+    return float(np.mean(divided[settled] - lag[settled]))
+
+
 def static_phase(corrected, offset, tail=TAIL):
     """Mean divided-edge lag in lock, with the modulator's own mean lag put back.
 

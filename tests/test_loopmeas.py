@@ -633,3 +633,40 @@ def test_solver_counts_read():
 def test_solver_counts_refused(text, message):
     with pytest.raises(loopmeas.MeasureError, match=message):
         loopmeas.solver_counts(text)
+
+
+# -----------------------------------------------------------------------------
+# Grid origin of an open-loop run
+# -----------------------------------------------------------------------------
+
+def test_grid_origin_of_a_settled_ring():
+    ratios = np.array(mash_ratios(8))
+    fvco = RATIO * FREF
+    divided = 1.2e-9 + np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
+    assert loopmeas.grid_origin(divided, ratios, fvco, 3e-9, 2) == pytest.approx(1.2e-9, abs=1e-16)
+
+
+def test_grid_origin_ignores_slow_start():
+    ratios = np.array(mash_ratios(8))
+    fvco = RATIO * FREF
+    divided = 1.2e-9 + np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
+    divided[0] -= 14e-12
+    assert loopmeas.grid_origin(divided, ratios, fvco, 3e-9, 2) == pytest.approx(1.2e-9, abs=1e-16)
+
+
+def test_grid_origin_averages_settled_edges():
+    ratios = np.array([20, 19, 20, 19, 19])
+    fvco = 5e9
+    lag = np.concatenate(([0.0], np.cumsum(ratios[:-1]))) / fvco
+    divided = 1e-9 + lag + np.array([0, 0, 0, 3e-12, -1e-12])
+    assert loopmeas.grid_origin(divided, ratios, fvco, 3e-9, 2) == pytest.approx(1e-9 + 1e-12)
+
+
+@pytest.mark.parametrize("least, ratios, message", [
+    (5, [20, 19, 20, 19, 19], "fewer than 5"),
+    (2, [20, 19, 20], "3 ratios for 5"),
+])
+def test_grid_origin_refused(least, ratios, message):
+    divided = 1e-9 + np.arange(5) * 3.9e-9
+    with pytest.raises(loopmeas.MeasureError, match=message):
+        loopmeas.grid_origin(divided, ratios, 5e9, 3e-9, least)
