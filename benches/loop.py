@@ -80,15 +80,15 @@ STEP         = 3e-12
 # reltol 2e-3 is not used, because with it and 4 ps the closed loop at ff
 # stopped with "timestep too small" at 13.45 ns (e0793e6).
 #
-# Both decks use the Sparse 1.3 solver, not KLU. Under KLU the closed loop
-# at ff stopped at 13.45 ns at 4 ps whatever reltol or itl4 (20025
-# iterations to the stop with itl4 30 or 100, "cause unrecorded"), 16 ps
-# after a divided edge. From the same held state of the whole run of
-# 55915f3, Sparse ran through to 14 ns, and its ring over 3 to 13.4 ns was
-# within 0.8 ppm and its divided edges within 0.01 ps of the KLU run's.
-# The other benches that share the decks keep KLU.
+# At ff the closed loop stops at 4 ps 17 ps after a divided edge crosses
+# mid-rail: under KLU at 13.45 ns whatever reltol or itl4 (20025 iterations
+# to the stop with itl4 30 or 100), under Sparse 1.3 at 25.41 ns with
+# trouble at div_clk (83d6fb5). A stop at LOOP_STEP runs the open loop that
+# sets the lock voltage, the model and the closed loop again at STEP, where
+# ff ran through in the whole runs of 78ba7a9 and 55915f3. KLU stops first,
+# so it is kept.
 LOOP_STEP    = 4e-12
-LOOP_OPTIONS = "sparse"
+LOOP_OPTIONS = ""
 
 CPU_PER_DEVICE_STEP = 20e-6
 GMIN_SKIP    = " gminsteps=0"    # on the .options line of every deck below
@@ -232,7 +232,9 @@ class Run(SpiceRun):
         self.core = core
         self.step = step
         self.loop_step = step
-        self.loop_options = "klu"
+        self.loop_options = ""
+        self.prefix = ""
+        self.measurements = None
         self.set_ratio(RATIO)
         self.trim = TRIM
         self.trim_clipped = False
@@ -590,12 +592,12 @@ def open_point(run, coarse, band, vtune):
     wave.rename(kept)
     table = np.loadtxt(kept, skiprows=1, ndmin=2)
     time, half = table[:, 0], run.vdd / 2
-    report_counts("open", log)
+    report_counts(getattr(run, "prefix", "") + "open", log)
 
     fvco = mean_frequency(run, kept, run.open_from, name)
     ring_edges = rising_edges(time, table[:, 1], half)
     drift = ring_drift(ring_edges, run.open_from)
-    print(f"open_drift_ppm = {drift * 1e6:.1f}")
+    print(f"{getattr(run, 'prefix', '')}open_drift_ppm = {drift * 1e6:.1f}")
     if real_ring:
         run.gate = gate_trend(time, table[:, 10], ring_edges, run.open_from)
     if abs(drift) > DRIFT_PPM * 1e-6:
@@ -704,15 +706,21 @@ def lock_point(run, target, setting=None, calibrate=None, settle_gate=False):
         print(f"gate_slope_uv_per_ns = {run.gate['slope'] * 1e-3:.4f}")
         print(f"gate_shift_uv = {shift * 1e6:.2f}")
         run.state[GATE_NODE] += shift
+    return open_lock(run, coarse, band, vring, gain, target, settle_gate)
+
+
+def open_lock(run, coarse, band, vring, gain, target, settle_gate=False):
+    """Lock voltage from one open-loop run at the ring's lock voltage, moved by its gain."""
     fvco, origin, ref_delay = open_point(run, coarse, band, vring)
+    tag = getattr(run, "prefix", "")
     if settle_gate and run.gate is not None:
-        print(f"open_gate_slope_uv_per_ns = {run.gate['slope'] * 1e-3:.4f}")
+        print(f"{tag}open_gate_slope_uv_per_ns = {run.gate['slope'] * 1e-3:.4f}")
     vlock = vring + (target - fvco) / gain
-    print(f"open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
-    print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")
-    print(f"lock_mv = {vlock * 1e3:.2f}")
-    print(f"ref_driver_ps = {ref_delay * 1e12:.2f}")
-    return {"coarse": coarse, "band": band, "vlock": vlock,
+    print(f"{tag}open_error_ppm = {(fvco / target - 1) * 1e6:.1f}")
+    print(f"{tag}kvco_ghz_per_v = {gain / 1e9:.4g}")
+    print(f"{tag}lock_mv = {vlock * 1e3:.2f}")
+    print(f"{tag}ref_driver_ps = {ref_delay * 1e12:.2f}")
+    return {"coarse": coarse, "band": band, "vlock": vlock, "vring": vring, "gain": gain,
             "points": [(vring, fvco), (vring + 0.01, fvco + 0.01 * gain)],
             "origin": origin, "ref_delay": ref_delay, "ratio": run.ratio,
             "trim": run.trim, "phase_step": run.phase_step}
@@ -806,17 +814,55 @@ def reference_start(run, origin, ref_delay):
     return delay, edge
 
 
+class StepStop(BenchError):
+    """The closed loop stopped with "timestep too small" above the tuning decks' step."""
+
+
 def closed_run(run, coarse, band, vlock, origin, ref_delay):
     delay, _ = reference_start(run, origin, ref_delay)
-    log = run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
-                      VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
-                      REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
-                      PROBE=PROBE, **setting_fields(run, coarse, band))
+    try:
+        log = run.ngspice("loop_closed.sp", "loop", CORE=run.folder / "core_probe.sp",
+                          VLOCK=f"{vlock:.6g}", STOP=f"{run.stop:.4g}", REF_DELAY=f"{delay:.6g}",
+                          REF_HIGH=f"{0.5 / FREF - REF_EDGE:.4g}", REF_PERIOD=f"{1 / FREF:.4g}",
+                          PROBE=PROBE, **setting_fields(run, coarse, band))
+    except BenchError as error:
+        if "imestep too small" in str(error) and run.loop_step > run.step:
+            raise StepStop(str(error)) from None
+        raise
     wave = run.folder / "loop_wave.txt"
     if not wave.exists() or wave.stat().st_size == 0:
         raise BenchError("the loop run wrote no waveform")
     report_counts("loop", log)
     return wave
+
+
+def close_loop(run, state, stop=None):
+    """Model from the held state, which sizes the run, then the closed loop."""
+    tag = getattr(run, "prefix", "")
+    _, ref_t0 = reference_start(run, state["origin"], state["ref_delay"])
+    model, model_ratios = model_response(run, state, ref_t0, MODEL_CYCLES)
+    model_settle, run.stop = run_length(model, ref_t0)
+    if stop:
+        run.stop = stop * 1e-9
+    print(f"{tag}model_settle_ns = {model_settle * 1e9:.2f}")
+    print(f"{tag}run_ns = {run.stop * 1e9:.2f}")
+
+    # the reference driver and the five bridge buffers sit outside the core
+    files = [run.netlist, BENCHES / "standins.sp", run.folder / "kitcells.sp",
+             run.folder / "core_loop.sp"]
+    devices = (count_devices(files, "mitrel_core") + 4
+               + 5 * count_devices(files, "BUFx2_ASAP7_75t_R"))
+    estimate = devices * run.stop / run.loop_step * CPU_PER_DEVICE_STEP
+    print(f"{tag}loop_devices = {devices}")
+    print(f"{tag}loop_cpu_estimate_s = {estimate:.0f}")
+    sys.stdout.flush()
+    if run.cpu + estimate > CPU_LIMIT:
+        raise BenchError(f"the run would take about {run.cpu + estimate:.0f} s of CPU, "
+                         f"over {CPU_LIMIT} s")
+
+    wave = closed_run(run, state["coarse"], state["band"], state["vlock"],
+                      state["origin"], state["ref_delay"])
+    return wave, model, model_ratios, ref_t0
 
 
 def measure(run, wave):
@@ -875,7 +921,9 @@ def model_response(run, state, ref_t0, cycles):
     points = sorted(state["points"], key=lambda point: abs(point[0] - state["vlock"]))[:2]
 
     # block measurements at this corner
-    measurements = modelbench.measure(run, parts=MODEL_PARTS)
+    if run.measurements is None:
+        run.measurements = modelbench.measure(run, parts=MODEL_PARTS)
+    measurements = run.measurements
     try:
         parameters = modelfit.fit(measurements, local_tuning=points)
     except modelfit.FitError as error:
@@ -1118,30 +1166,19 @@ def main():
                 print(f"step_ps = {args.step:g}")
                 return 0
 
-            # model from the same state, which sizes the run
-            _, ref_t0 = reference_start(run, state["origin"], state["ref_delay"])
-            model, model_ratios = model_response(run, state, ref_t0, MODEL_CYCLES)
-            model_settle, run.stop = run_length(model, ref_t0)
-            if args.stop:
-                run.stop = args.stop * 1e-9
-            print(f"model_settle_ns = {model_settle * 1e9:.2f}")
-            print(f"run_ns = {run.stop * 1e9:.2f}")
-
-            # the reference driver and the five bridge buffers sit outside the core
-            files = [run.netlist, BENCHES / "standins.sp", run.folder / "kitcells.sp",
-                     run.folder / "core_loop.sp"]
-            devices = (count_devices(files, "mitrel_core") + 4
-                       + 5 * count_devices(files, "BUFx2_ASAP7_75t_R"))
-            estimate = devices * run.stop / run.loop_step * CPU_PER_DEVICE_STEP
-            print(f"loop_devices = {devices}")
-            print(f"loop_cpu_estimate_s = {estimate:.0f}")
-            sys.stdout.flush()
-            if run.cpu + estimate > CPU_LIMIT:
-                raise BenchError(f"the run would take about {run.cpu + estimate:.0f} s of CPU, "
-                                 f"over {CPU_LIMIT} s")
-
-            wave = closed_run(run, state["coarse"], state["band"], state["vlock"],
-                              state["origin"], state["ref_delay"])
+            try:
+                wave, model, model_ratios, ref_t0 = close_loop(run, state, args.stop)
+            except StepStop as stop:
+                print(f"loop: {stop}", file=sys.stderr)
+                print(f"loop: open and closed loops run again at {run.step * 1e12:g} ps",
+                      file=sys.stderr)
+                print(f"stopped_step_ps = {run.loop_step * 1e12:g}")
+                run.loop_step = run.step
+                run.prefix = "repeat_"
+                state.update(open_lock(run, state["coarse"], state["band"], state["vring"],
+                                       state["gain"], target, settle_gate=True))
+                state_file.write_text(json.dumps(state, indent=1) + "\n")
+                wave, model, model_ratios, ref_t0 = close_loop(run, state, args.stop)
             status = measure(run, wave)
             sys.stdout.flush()
             compare(run, wave, model, model_ratios, ref_t0)

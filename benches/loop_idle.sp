@@ -76,11 +76,12 @@ Ctree    clk_out  0  20f
 * 273 ns, vtrim0 at 129 ns), so abstol is raised and more iterations allowed.
 * The bench sets the step (LOOP_STEP in benches/loop.py, with its evidence),
 * 4 ps, which ran the ring 1035 ppm slower than 2 ps over the first 12 ns of
-* loop_closed.sp at tt (d0aed41). LOOP_OPTIONS picks the solver, Sparse 1.3
-* for the loop bench, because under KLU the closed loop at ff stopped with
-* "timestep too small" at 13.45 ns.
-* Other benches fill the step with their own and KLU.
-.options abstol=1e-10 itl4=30 @LOOP_OPTIONS@
+* loop_closed.sp at tt (d0aed41). A closed loop that stops at 4 ps is run
+* again at 3 ps, together with the open loop that sets its lock voltage.
+* LOOP_OPTIONS is empty, because reltol 2e-3 with 4 ps stopped the closed
+* loop at ff with "timestep too small".
+* Other benches fill the step with their own and no options.
+.options abstol=1e-10 itl4=30 klu @LOOP_OPTIONS@
 .tran @LOOP_STEP@ @STOP@ 0 @LOOP_STEP@ uic
 .save v(xcore.out) v(div_clk) v(ref_source) v(ref) v(m2) v(m1) v(m0) v(s1) v(s0) @GATE@
 
