@@ -579,3 +579,12 @@ The same four runs on e3be739, which changes only comments and the order of impo
 Runs: a fixed single-thread Python loop (40 passes over 200,000 floats), timed by its own process clock, alone and as 4 and 8 copies at once on an idle machine before a working day's runs.
 
 - **CPU time grows with load.** Alone the loop took 1.58 to 1.73 s of CPU. Four copies took 1.66 to 1.95 s each (about 1.07 times), eight took 1.87 to 2.84 s each (about 1.6 times). The eight virtual cores do not deliver eight cores' work, so a sign-off run of eight benches at once counts about half as many core-minutes again as the same benches need. This matches the 1.6 to 1.9 times that the benches printed in the whole run of 78ba7a9 against that of b2a948a. ``make signoff`` runs at most four benches at once (``JOBS``, fewer where nproc is smaller), which costs about a third more wall time on this machine. The share for ngspice itself was not measured apart.
+
+1.25 Loop bench at ff, one step
+-------------------------------
+
+Runs: single ngspice runs of the closed-loop deck of the whole run of 55915f3 at ff (its held state, lock voltage and reference), set to 4 ps and cut to 14 or 15 ns, and ``signoff sim`` of the loop bench at ff on schematic netlists on 83d6fb5 and 32ef542. The CPU figures were taken with the machine shared by four single-core runs.
+
+- **Stop 17 ps after a divided edge.** At 4 ps under KLU the closed loop at ff stops with "timestep too small" at 13.4478 ns (step 5e-24 s, cause unrecorded). The fourth divided edge crossed mid-rail at 13.431 ns, and at the stop the detector's reset, the counter's swallow node and the output buffer were switching together, with no node moving faster than about 77 mV/ps. With itl4 = 100 instead of 30 the deck stopped at the same point after the same 20025 Newton iterations, so no iteration limit sets the stop. The same deck ran through to 14 ns with the Sparse 1.3 solver (19417 iterations, 125.5 s), and its ring over 3 to 13.4 ns ran within 0.8 ppm and its divided edges within 0.01 ps of the KLU run. It also ran through under KLU with xtrtol = 2 (17397 iterations), but that tolerance moves every figure and was not used. The whole bench on Sparse 1.3 (83d6fb5) then stopped at 25.412 ns, again 17 ps after a divided edge (25.395 ns), with trouble at div_clk, after 728 s of CPU. A solver change therefore only moves the stop, and its cause is not found. The bridge into the modulator (adc_bridge on div_clk with one threshold at vdd/2) and the detector's reset after the divided edge are the likely places, and neither was changed.
+- **Open and closed loop at one step.** The decks are back on KLU, which stops earlier and so wastes less. A closed loop that stops at 4 ps now runs the open loop that sets its lock voltage again at 3 ps from the same held state and gate shift, then the model and the closed loop at 3 ps. The repeat's open-loop figures carry the prefix ``repeat_``, and the bench prints ``stopped_step_ps``. The block measurements of the model are taken once. A stop at 3 ps fails the bench.
+- **Open-loop origin shared.** The loop and power benches took the grid origin of their open-loop runs with the same lines. Both now call ``loopmeas.grid_origin``. On the open-loop waveform of the power bench at tt from the whole run of 55915f3 the old and new code give the same origin (1384.224915353 ps) and drift (-2.3 ppm).
