@@ -1169,9 +1169,8 @@ def main():
             try:
                 wave, model, model_ratios, ref_t0 = close_loop(run, state, args.stop)
             except StepStop as stop:
-                print(f"loop: {stop}", file=sys.stderr)
-                print(f"loop: open and closed loops run again at {run.step * 1e12:g} ps",
-                      file=sys.stderr)
+                print(f"loop: closed loop stopped at {run.loop_step * 1e12:g} ps, open and "
+                      f"closed loops run again at {run.step * 1e12:g} ps", file=sys.stderr)
                 print(f"stopped_step_ps = {run.loop_step * 1e12:g}")
                 run.loop_step = run.step
                 run.prefix = "repeat_"
