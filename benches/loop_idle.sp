@@ -77,8 +77,9 @@ Ctree    clk_out  0  20f
 * The bench sets the step (LOOP_STEP in benches/loop.py, with its evidence),
 * 4 ps, which ran the ring 1035 ppm slower than 2 ps over the first 12 ns of
 * loop_closed.sp at tt (d0aed41). A closed loop that stops at 4 ps is run
-* again at 3 ps. LOOP_OPTIONS is empty, because reltol 2e-3
-* with 4 ps stopped the closed loop at ff with "timestep too small".
+* again at 3 ps, together with the open loop that sets its lock voltage.
+* LOOP_OPTIONS is empty, because reltol 2e-3 with 4 ps stopped the closed
+* loop at ff with "timestep too small".
 * Other benches fill the step with their own and no options.
 .options abstol=1e-10 itl4=30 klu @LOOP_OPTIONS@
 .tran @LOOP_STEP@ @STOP@ 0 @LOOP_STEP@ uic
