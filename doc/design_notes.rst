@@ -657,7 +657,6 @@ Runs: single ngspice runs of the closed-loop deck of the whole run of 55915f3 at
 - **Result at ff.** The bench at ff on 32ef542 finished after the repeat at 3 ps: settle_ns 101.29, count_errors 0, sign_errors 0 of 17 judged, 20 locked cycles in a run of 183.29 ns, static phase -26.4 ps and step_error_pct 4.49% (20.03% in the whole run of 55915f3). The closed loop at 3 ps took 71989 time points and 278208 iterations, and the bench printed 2414.9 s of CPU. ``signoff sim`` still gave the rows no value, because it refuses the run on the first stop's "Timestep too small" line, which the bench prints before the repeat. tt and ss were not run on this revision.
 - **Stop message refused.** On 32ef542 the bench printed ngspice's own stop line before the repeat at 3 ps, and signoff refused the run's output for it, so the ff rows got no figure although the bench finished. The bench now names the stop in its own words. This was not run again.
 
-
 1.26 VCO bench CPU, a trial not kept
 ------------------------------------
 
