@@ -180,7 +180,10 @@ xwindowm  clock_am clock_bm window_m vdd vss nand2
 xwindow  clock_a clock_b window_n vdd vss nand2
 xarm     out disarmed armed vdd vss nand2
 xdisarm  window_n armed disarmed vdd vss nand2
-xmove    armed swallow moven vdd vss nand2
+* swallow, the late input, takes the device next to the output. With armed
+* there, the series node floated near armed less a threshold and a fast
+* swallow edge threw it below ground in the first Newton step (ff, 4 ps).
+xmove    swallow armed moven vdd vss nand2
 xmovei   moven move vdd vss inverter
 
 * -----------------------------------------------------------------------------
