@@ -72,17 +72,13 @@ module band_search (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step          <= IDLE;
-            coarse        <= 2'd0;
-            band          <= 5'd31;
-            fine          <= 7'd64;
-            mask          <= '0;
-            result        <= '0;
-            magnitude_low <= '0;
-            probe_start   <= 1'b0;
-            done          <= 1'b0;
-            fail          <= 1'b0;
-            fail_cause    <= '0;
+            step        <= IDLE;
+            coarse      <= 2'd0;
+            band        <= 5'd31;
+            fine        <= 7'd64;
+            probe_start <= 1'b0;
+            done        <= 1'b0;
+            fail        <= 1'b0;
         end else begin
             probe_start <= 1'b0;
             done        <= 1'b0;
@@ -102,7 +98,6 @@ module band_search (
                         coarse      <= 2'd0;
                         band        <= 5'd31;
                         fine        <= 7'd64;
-                        fail_cause  <= '0;
                         probe_start <= 1'b1;
                         step        <= COARSE;
                     end
@@ -111,15 +106,12 @@ module band_search (
                 COARSE:
                     if (probe_done) begin
                         if (error > 0) begin
-                            mask        <= 7'd16;
-                            result      <= '0;
                             band        <= 5'd16;
                             probe_start <= 1'b1;
                             step        <= BAND_SAR;
                         end else if (coarse == 2'd3) begin
-                            fail       <= 1'b1;
-                            fail_cause <= CAUSE_ABOVE;
-                            step       <= IDLE;
+                            fail <= 1'b1;
+                            step <= IDLE;
                         end else begin
                             coarse      <= coarse + 2'd1;
                             probe_start <= 1'b1;
@@ -129,8 +121,6 @@ module band_search (
                 // highest band at or below the target
                 BAND_SAR:
                     if (probe_done) begin
-                        result      <= result_next;
-                        mask        <= mask_next;
                         band        <= result_next[4:0] | mask_next[4:0];
                         probe_start <= 1'b1;
                         if (mask_next == '0) step <= BAND_LOW;
@@ -139,14 +129,10 @@ module band_search (
                 // the band found and the one above: keep the nearer
                 BAND_LOW:
                     if (probe_done) begin
-                        magnitude_low <= magnitude;
                         if (band == 5'd0 && coarse == 2'd0 && error > 0) begin
-                            fail       <= 1'b1;
-                            fail_cause <= CAUSE_BELOW;
-                            step       <= IDLE;
+                            fail <= 1'b1;
+                            step <= IDLE;
                         end else if (band == 5'd31) begin
-                            mask        <= 7'd64;
-                            result      <= '0;
                             fine        <= 7'd64;
                             probe_start <= 1'b1;
                             step        <= FINE_SAR;
@@ -160,8 +146,6 @@ module band_search (
                 BAND_HIGH:
                     if (probe_done) begin
                         if (magnitude >= magnitude_low) band <= band - 5'd1;
-                        mask        <= 7'd64;
-                        result      <= '0;
                         fine        <= 7'd64;
                         probe_start <= 1'b1;
                         step        <= FINE_SAR;
@@ -170,8 +154,6 @@ module band_search (
                 // highest fine code at or below the target
                 FINE_SAR:
                     if (probe_done) begin
-                        result      <= result_next;
-                        mask        <= mask_next;
                         fine        <= result_next | mask_next;
                         probe_start <= 1'b1;
                         if (mask_next == '0) step <= FINE_LOW;
@@ -179,7 +161,6 @@ module band_search (
 
                 FINE_LOW:
                     if (probe_done) begin
-                        magnitude_low <= magnitude;
                         if (fine == 7'd127) begin
                             done <= 1'b1;
                             step <= IDLE;
@@ -200,6 +181,54 @@ module band_search (
                 default: step <= IDLE;
             endcase
         end
+    end
+
+    // Search registers and the fail cause have no reset, because each is loaded
+    // before it is read: mask and result on entry to a binary search, the lower
+    // magnitude before the upper probe, and the cause with fail.
+    always_ff @(posedge clk) begin
+        if (!abort) case (step)
+            IDLE:
+                if (start) fail_cause <= '0;
+
+            COARSE:
+                if (probe_done) begin
+                    if (error > 0) begin
+                        mask   <= 7'd16;
+                        result <= '0;
+                    end else if (coarse == 2'd3) begin
+                        fail_cause <= CAUSE_ABOVE;
+                    end
+                end
+
+            BAND_SAR, FINE_SAR:
+                if (probe_done) begin
+                    result <= result_next;
+                    mask   <= mask_next;
+                end
+
+            BAND_LOW:
+                if (probe_done) begin
+                    magnitude_low <= magnitude;
+                    if (band == 5'd0 && coarse == 2'd0 && error > 0) begin
+                        fail_cause <= CAUSE_BELOW;
+                    end else if (band == 5'd31) begin
+                        mask   <= 7'd64;
+                        result <= '0;
+                    end
+                end
+
+            BAND_HIGH:
+                if (probe_done) begin
+                    mask   <= 7'd64;
+                    result <= '0;
+                end
+
+            FINE_LOW:
+                if (probe_done) magnitude_low <= magnitude;
+
+            default: ;
+        endcase
     end
 
     assign busy = (step != IDLE);

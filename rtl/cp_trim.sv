@@ -107,16 +107,8 @@ module cp_trim (
             trim           <= TRIM_RESET;
             probe_start    <= 1'b0;
             product_start  <= 1'b0;
-            count_low      <= '0;
-            difference     <= '0;
-            dcount         <= '0;
-            code           <= '0;
-            code_scaled    <= '0;
-            mask_scaled    <= '0;
-            bit_mask       <= '0;
             done           <= 1'b0;
             fail           <= 1'b0;
-            fail_cause     <= '0;
         end else begin
             probe_start   <= 1'b0;
             product_start <= 1'b0;
@@ -130,14 +122,12 @@ module cp_trim (
                 IDLE:
                     if (start) begin
                         preset_request <= PRESET_LOW;
-                        fail_cause     <= '0;
                         probe_start    <= 1'b1;
                         step           <= COUNT_LOW;
                     end
 
                 COUNT_LOW:
                     if (probe_done) begin
-                        count_low      <= probe_count;
                         preset_request <= PRESET_HIGH;
                         probe_start    <= 1'b1;
                         step           <= COUNT_HIGH;
@@ -145,53 +135,75 @@ module cp_trim (
 
                 COUNT_HIGH:
                     if (probe_done) begin
-                        difference    <= $signed({1'b0, probe_count}) - $signed({1'b0, count_low});
                         product_start <= 1'b1;
                         step          <= PARTIAL;
                     end
 
-                // a falling or flat count gives dcount 0, which ends above 63
-                PARTIAL: begin
-                    dcount <= difference[16] ? 16'd0 : difference[15:0];
+                PARTIAL:
                     if (product_done) begin
                         product_start <= 1'b1;
                         step          <= PRODUCT;
                     end
-                end
 
                 PRODUCT:
-                    if (product_done) begin
-                        code        <= '0;
-                        code_scaled <= '0;
-                        mask_scaled <= {dcount, 6'b0};
-                        bit_mask    <= 7'd64;
-                        step        <= SAR;
-                    end
+                    if (product_done) step <= SAR;
 
-                SAR: begin
-                    code        <= code_next;
-                    code_scaled <= code_scaled_next;
-                    mask_scaled <= mask_scaled >> 1;
-                    bit_mask    <= bit_mask >> 1;
+                SAR:
                     if (bit_mask == 7'd1) begin
                         step           <= IDLE;
                         preset_request <= PRESET_MIDDLE;
-                        if (code_next < CODE_LOWEST) begin
-                            fail       <= 1'b1;
-                            fail_cause <= CAUSE_LOW;
-                        end else if (code_next > CODE_HIGHEST) begin
-                            fail       <= 1'b1;
-                            fail_cause <= CAUSE_HIGH;
+                        if (code_next < CODE_LOWEST || code_next > CODE_HIGHEST) begin
+                            fail <= 1'b1;
                         end else begin
                             trim <= code_next[5:0];
                             done <= 1'b1;
                         end
                     end
-                end
 
                 default: step <= IDLE;
             endcase
         end
+    end
+
+    // Counts, SAR registers and the fail cause have no reset, because each step
+    // loads the registers that the next one reads, and the cause is read only
+    // with fail.
+    always_ff @(posedge clk) begin
+        if (!abort) case (step)
+            IDLE:
+                if (start) fail_cause <= '0;
+
+            COUNT_LOW:
+                if (probe_done) count_low <= probe_count;
+
+            COUNT_HIGH:
+                if (probe_done) difference <= $signed({1'b0, probe_count}) - $signed({1'b0, count_low});
+
+            // a falling or flat count gives dcount 0, which ends above 63
+            PARTIAL:
+                dcount <= difference[16] ? 16'd0 : difference[15:0];
+
+            PRODUCT:
+                if (product_done) begin
+                    code        <= '0;
+                    code_scaled <= '0;
+                    mask_scaled <= {dcount, 6'b0};
+                    bit_mask    <= 7'd64;
+                end
+
+            SAR: begin
+                code        <= code_next;
+                code_scaled <= code_scaled_next;
+                mask_scaled <= mask_scaled >> 1;
+                bit_mask    <= bit_mask >> 1;
+                if (bit_mask == 7'd1) begin
+                    if (code_next < CODE_LOWEST)       fail_cause <= CAUSE_LOW;
+                    else if (code_next > CODE_HIGHEST) fail_cause <= CAUSE_HIGH;
+                end
+            end
+
+            default: ;
+        endcase
     end
 
     assign busy = (step != IDLE);

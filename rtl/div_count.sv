@@ -17,23 +17,23 @@ module div_count (
 
     assign binary_next = binary + 16'd1;
 
+    // The binary counter keeps its reset, because an unknown count would stay
+    // unknown in simulation. The Gray copy and the snapshot have none, because every reader
+    // takes differences of counts made after div_clk has run for a while.
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) binary <= '0;
+        else            binary <= binary_next;
+    end
+
     // div_clk may run at up to 1.8 times ref_clk, so the sampled value can move by
     // two between reads. That is safe because each Gray step flips one bit and steps
     // are over 2 ns apart, far more than the skew across the bus.
-    always_ff @(posedge div_clk or negedge div_rst_n) begin
-        if (!div_rst_n) begin
-            binary <= '0;
-            gray   <= '0;
-        end else begin
-            binary <= binary_next;
-            gray   <= binary_next ^ (binary_next >> 1);
-        end
-    end
+    always_ff @(posedge div_clk) gray <= binary_next ^ (binary_next >> 1);
 
     // snapshot into ref_clk
     logic [15:0] gray_sync, decoded;
 
-    sync2 #(.WIDTH(16)) gray_sync_flops (
+    sync2 #(.WIDTH(16), .RESET(1'b0)) gray_sync_flops (
         .clk   (ref_clk),
         .rst_n (rst_n),
         .d     (gray),
@@ -44,9 +44,6 @@ module div_count (
         assign decoded[i] = ^(gray_sync >> i);
     end
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) count <= '0;
-        else        count <= decoded;
-    end
+    always_ff @(posedge ref_clk) count <= decoded;
 
 endmodule

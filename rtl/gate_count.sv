@@ -24,42 +24,45 @@ module gate_count (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase       <= IDLE;
-            timer       <= '0;
-            count_start <= '0;
-            done        <= 1'b0;
-            result      <= '0;
+            phase <= IDLE;
+            done  <= 1'b0;
         end else begin
             done <= 1'b0;
             if (abort) phase <= IDLE;
             else case (phase)
-                IDLE:
-                    if (start) begin
-                        phase <= SETTLE;
-                        timer <= 17'd1;
-                    end
-
-                SETTLE:
-                    if (timer >= settle_cycles) begin
-                        phase       <= GATE;
-                        timer       <= 17'd1;
-                        count_start <= count_in;
-                    end else begin
-                        timer <= timer + 17'd1;
-                    end
-
+                IDLE:    if (start) phase <= SETTLE;
+                SETTLE:  if (timer >= settle_cycles) phase <= GATE;
                 GATE:
                     if (timer >= {1'b0, gate_cycles}) begin
-                        phase  <= IDLE;
-                        done   <= 1'b1;
-                        result <= count_in - count_start;
-                    end else begin
-                        timer <= timer + 17'd1;
+                        phase <= IDLE;
+                        done  <= 1'b1;
                     end
-
                 default: phase <= IDLE;
             endcase
         end
+    end
+
+    // Timer, start count and result have no reset, because start loads the timer,
+    // the end of SETTLE loads the start count, and result is read only at done.
+    always_ff @(posedge clk) begin
+        if (!abort) case (phase)
+            IDLE:
+                if (start) timer <= 17'd1;
+
+            SETTLE:
+                if (timer >= settle_cycles) begin
+                    timer       <= 17'd1;
+                    count_start <= count_in;
+                end else begin
+                    timer <= timer + 17'd1;
+                end
+
+            GATE:
+                if (timer >= {1'b0, gate_cycles}) result <= count_in - count_start;
+                else                               timer  <= timer + 17'd1;
+
+            default: ;
+        endcase
     end
 
 endmodule

@@ -29,17 +29,18 @@ module lock_detect (
     assign difference_next = difference + 8'sd1 - $signed({6'b0, delta});
     assign slipped         = (difference_next >= SLIP_LIMIT) || (difference_next <= -SLIP_LIMIT);
 
+    // The last count has no reset, because it is loaded in every cycle and read only
+    // with the enable high, which comes thousands of cycles after reset.
+    always_ff @(posedge clk) count_last <= count_in;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             armed      <= 1'b0;
-            count_last <= '0;
             difference <= '0;
             window     <= '0;
             clean      <= '0;
             locked     <= 1'b0;
         end else begin
-            count_last <= count_in;
-
             // start from the first divided edge seen after the enable
             if (!enable) begin
                 armed      <= 1'b0;

@@ -227,7 +227,9 @@ module mitrel_ctrl (
 
     logic mon_hi_sync, mon_lo_sync;
 
-    sync2 #(.WIDTH(2)) monitor_sync (
+    // The monitor's bits are read only in the strobe sequence of track, long after
+    // reset, so their synchroniser has no reset.
+    sync2 #(.WIDTH(2), .RESET(1'b0)) monitor_sync (
         .clk   (ref_clk),
         .rst_n (rst_n),
         .d     ({mon_hi, mon_lo}),

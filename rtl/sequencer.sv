@@ -116,10 +116,13 @@ module sequencer (
 
     assign timer_clear = (state_next != state);
 
+    // The timer has no reset, because every state change clears it and OFF, the
+    // reset state, never reads it.
+    always_ff @(posedge clk) timer <= timer_clear ? '0 : timer + 17'd1;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= OFF;
-            timer         <= '0;
             fail_cause    <= '0;
             preset_target <= PRESET_CLOSED;
             search_start  <= 1'b0;
@@ -129,7 +132,6 @@ module sequencer (
         end else begin
             state        <= state_next;
             fail_cause   <= cause_next;
-            timer        <= timer_clear ? '0 : timer + 17'd1;
             search_start <= timer_clear && state_next == BAND;
             trim_start   <= timer_clear && state_next == TRIM;
 

@@ -26,28 +26,32 @@ module serial_multiply (
     assign sum  = {1'b0, accumulator[48:16]} + (accumulator[0] ? {1'b0, held} : 34'd0);
     assign busy = remaining != '0;
 
-    // product changes only at done, so a reader may take it at any time
+    // control
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held        <= '0;
-            accumulator <= '0;
-            remaining   <= '0;
-            done        <= 1'b0;
-            product     <= '0;
+            remaining <= '0;
+            done      <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                held        <= multiplicand;
-                accumulator <= {33'b0, multiplier};
-                remaining   <= STEPS;
+                remaining <= STEPS;
             end else if (busy) begin
-                accumulator <= {sum, accumulator[15:1]};
-                remaining   <= remaining - 5'd1;
-                if (remaining == 5'd1) begin
-                    product <= {sum, accumulator[15:1]};
-                    done    <= 1'b1;
-                end
+                remaining <= remaining - 5'd1;
+                if (remaining == 5'd1) done <= 1'b1;
             end
+        end
+    end
+
+    // Operands and product have no reset, because start loads the operands and no
+    // reader takes the product before the first done. The product changes only at
+    // done, so a reader may take it at any time after that.
+    always_ff @(posedge clk) begin
+        if (start) begin
+            held        <= multiplicand;
+            accumulator <= {33'b0, multiplier};
+        end else if (busy) begin
+            accumulator <= {sum, accumulator[15:1]};
+            if (remaining == 5'd1) product <= {sum, accumulator[15:1]};
         end
     end
 

@@ -29,13 +29,14 @@ module spread_profile (
     assign word_out    = word - (offset >> 8);
 
     // A profile starts only from zero offset, and one that is switched off climbs
-    // back to zero at its own slope, so neither edge steps the frequency.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            active <= 1'b0;
-            phase  <= '0;
-            offset <= '0;
-        end else if (!run) begin
+    // back to zero at its own slope, so neither edge steps the frequency. Nothing
+    // here has a reset. run stays low from reset until the sequencer's LOCK_WAIT,
+    // and div_clk runs from START, so the profile is cleared over hundreds of
+    // divided cycles before mash2 leaves its own reset and first reads n_int and
+    // frac. div_clk stops while rst_n is low, so a reset could not clear these
+    // flops synchronously in any case.
+    always_ff @(posedge clk) begin
+        if (!run) begin
             active <= 1'b0;
             phase  <= '0;
             offset <= '0;
@@ -55,13 +56,6 @@ module spread_profile (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            n_int <= 5'd19;
-            frac  <= '0;
-        end else begin
-            {n_int, frac} <= word_out;
-        end
-    end
+    always_ff @(posedge clk) {n_int, frac} <= word_out;
 
 endmodule

@@ -164,11 +164,16 @@ module standby (
     assign vco_next    = want_vco || div_next || buf_next || en_buf;
     assign bias_next   = want_bias || vco_next || pump_release;
 
+    // Timer and hold count have no reset, because both are held at zero until the
+    // sequencer reaches LOCKED.
+    always_ff @(posedge clk) begin
+        timer <= timer_next;
+        hold  <= hold_next;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= RUN;
-            timer        <= '0;
-            hold         <= '0;
             en_bias      <= 1'b0;
             en_vco       <= 1'b0;
             en_div       <= 1'b0;
@@ -177,8 +182,6 @@ module standby (
             preset       <= PRESET_CLOSED;
         end else begin
             phase        <= phase_next;
-            timer        <= timer_next;
-            hold         <= hold_next;
             en_bias      <= bias_next;
             en_vco       <= vco_next;
             en_div       <= div_next;

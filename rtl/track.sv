@@ -29,11 +29,16 @@ module track (
 
     // The timer only runs while enabled and keeps its count in between, so the short
     // relocks of a standby refresh add up to a strobe every few refreshes. It wraps
-    // at the strobe, which makes the period exactly 4096 enabled cycles.
+    // at the strobe, which makes the period exactly 4096 enabled cycles. It has no
+    // reset, because clear holds it at zero outside lock.
+    always_ff @(posedge clk) begin
+        if (clear)       timer <= '0;
+        else if (enable) timer <= timer + 12'd1;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step      <= WAIT;
-            timer     <= '0;
             strobe    <= 1'b0;
             step_up   <= 1'b0;
             step_down <= 1'b0;
@@ -45,13 +50,10 @@ module track (
 
             if (clear) begin
                 step   <= WAIT;
-                timer  <= '0;
                 at_end <= 1'b0;
             end else if (!enable) begin
                 step <= WAIT;
             end else begin
-                timer <= timer + 12'd1;
-
                 case (step)
                     WAIT:
                         if (timer == INTERVAL_LAST && !at_end) begin
