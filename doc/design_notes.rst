@@ -741,3 +741,28 @@ Runs: the flow bench (``signoff sim signoff/flow.toml flow``, one thread) on 841
 - **Router grid.** The router's tile grid holds the tracks of every routing layer, and M6 and M7 carried 0.2% of the global route's demand. With signals up to M5 on the padded placement of b3f03ae, the first pass took 533 s against 787 s up to M7 and left 1505 violations against 1481. The second pass took 624 s and left 100.
 - **Result.** The bench on d8ea0eb met all five rows and printed 2159 s of CPU against 2940 s on 8415f74. Pin access took 25 s and the router's six passes 618, 798, 173, 36, 6 and 253 s. The 900 s aimed at is not met, because the first two passes alone took 1416 s.
 - **Asynchronous reset of the flops.** Every flop of the logic has an asynchronous reset, and the kit's only flop with one (DFFASRHQNx1, 0.379 µm²) also has a set pin and only a QN output. The floorplan ties each set pin to its own TIEHIx1 (992 on 8415f74), and synthesis adds an inverter after most QN outputs (1762 INVx1). Flops without a reset where none is needed, or with a synchronous reset, would map to DFFHQNx1 (0.292 µm², three pins) and remove the tie cells with their nets. This changes the RTL, so it is proposed and not made here.
+
+1.28 Flop reset style
+---------------------
+
+Runs: the unit benches under tests/rtl/, the reset test and the logic bench (``signoff sim signoff/mitrel.toml reset`` and ``logic``), ``make rtl`` and the flow bench (``signoff sim signoff/flow.toml flow``, one thread), all on ea43383. Cell counts come from the flow's synthesis on the asap7 RVT cells.
+
+- **Asynchronous reset on every flop.** Every flop of mitrel_ctrl had an asynchronous reset, so all 991 mapped to DFFASRHQNx1, each with a tie cell on its set pin and most with an inverter after QN, and the router's first passes struggled over these cells (1.27). A flop now keeps the asynchronous reset only where its value must be known before any clock edge, or where it stands for a state that the logic reads straight after reset. Registers that are always loaded before they are read have no reset, and so do counters that the logic itself holds at zero while an asynchronously reset state lasts. The table below gives the three kinds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Reset
+     - Registers
+   * - Asynchronous (393 flops)
+     - every output of mitrel_ctrl and every register that reg_rdata can read, the two reset synchronisers (div_reset, modulator_reset), the settings handshake (shadow, request, data_out, acknowledge and their synchronisers), the state of every state machine with its start, done and fail pulses, the binary divided count, lock_detect apart from its last count, and mash2 unchanged
+   * - Cleared by the logic (no reset)
+     - sequencer timer (cleared on leaving OFF), standby timer and hold count (zero outside LOCKED), track timer (zero while clear), spread_profile phase, offset and active flag (zero while run is low)
+   * - None (loaded before read)
+     - serial_multiply operands and product, band_search mask, result, lower magnitude and fail cause, cp_trim counts, SAR registers and fail cause, gate_count timer, start count and result, lock_detect last count, the Gray copy of the divided count with its synchroniser and snapshot, the monitor synchroniser, spread_profile n_int and frac
+
+- **No synchronous reset from rst_n.** The counters of the second kind are cleared after release, not during reset, because each asynchronously reset state holds for many cycles after it (OFF until a CTRL write, pump_request and the modulator's run until LOCK_WAIT). The behaviour does not therefore rest on ref_clk running while rst_n is low. div_clk stops while rst_n is low, because en_div falls with it, so no div_clk register could take a synchronous reset from rst_n anyway. spread_profile is cleared by run over the hundreds of divided cycles between START and LOCK_WAIT, before mash2 leaves its own reset.
+- **Registers kept on the asynchronous reset.** The settings shadow and data_out are read before any handshake when no ratio register is written, so they keep their reset values. An unknown binary count would never clear in simulation. lock_detect's difference, window and clean count could be cleared by the enable alone, but they keep their reset, because the planted fault lock_window_reset patches the lines of that block.
+- **Same behaviour.** The reset test read no unknown output, every unit bench under tests/rtl/ passed, the logic bench passed its 13 cases with output identical to f7294f6 line for line, and ``make rtl`` found no latch. The logic bench was also run once outside the project with the RTL of f7294f6 beside the new RTL on the same inputs, and every output of mitrel_ctrl agreed at all 1,834,009 comparisons (1 ps after every clock edge, reset change and address change).
+- **Flop cells.** Synthesis maps the 599 flops without reset to DFFHQx4 (0.3645 µm², Q output) rather than DFFHQNx1 with an inverter, because the Liberty mapper takes the cell that needs no inverter. The tie cells fell from 992 to 402 (394 TIEHIx1, 8 TIELOx1) and the inverters from 1762 to 1531. The synthesised cells fell from 7297 to 7214 and the routed instances from 8974 to 8287, and the placed area from 1051 to 1018 µm². The x4 flops raise OpenSTA's power estimate from 0.989 to 1.151 mW at the slow corner and from 1.649 to 1.913 mW at the fast one.
