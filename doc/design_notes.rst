@@ -764,5 +764,5 @@ Runs: the unit benches under tests/rtl/, the reset test and the logic bench (``s
 
 - **No synchronous reset from rst_n.** The counters of the second kind are cleared after release, not during reset, because each asynchronously reset state holds for many cycles after it (OFF until a CTRL write, pump_request and the modulator's run until LOCK_WAIT). The behaviour does not therefore rest on ref_clk running while rst_n is low. div_clk stops while rst_n is low, because en_div falls with it, so no div_clk register could take a synchronous reset from rst_n anyway. spread_profile is cleared by run over the hundreds of divided cycles between START and LOCK_WAIT, before mash2 leaves its own reset.
 - **Registers kept on the asynchronous reset.** The settings shadow and data_out are read before any handshake when no ratio register is written, so they keep their reset values. An unknown binary count would never clear in simulation. lock_detect's difference, window and clean count could be cleared by the enable alone, but they keep their reset, because the planted fault lock_window_reset patches the lines of that block.
-- **Same behaviour.** The reset test read no unknown output, every unit bench under tests/rtl/ passed, the logic bench passed its 13 cases with output identical to f7294f6 line for line, and ``make rtl`` found no latch. The logic bench was also run once outside the project with the RTL of f7294f6 beside the new RTL on the same inputs, and every output of mitrel_ctrl agreed at all 1,834,009 comparisons (1 ps after every clock edge, reset change and address change).
+- **Same behaviour.** The reset test read no unknown output, every unit bench under tests/rtl/ passed, the logic bench passed its 13 cases with output identical to that of f7294f6 apart from the CPU time, and ``make rtl`` found no latch. The logic bench was also run once outside the project with the RTL of f7294f6 beside the new RTL on the same inputs, and every output of mitrel_ctrl agreed at all 1,834,009 comparisons (1 ps after every clock edge, reset change and address change).
 - **Flop cells.** Synthesis maps the 599 flops without reset to DFFHQx4 (0.3645 µm², Q output) rather than DFFHQNx1 with an inverter, because the Liberty mapper takes the cell that needs no inverter. The tie cells fell from 992 to 402 (394 TIEHIx1, 8 TIELOx1) and the inverters from 1762 to 1531. The synthesised cells fell from 7297 to 7214 and the routed instances from 8974 to 8287, and the placed area from 1051 to 1018 µm². The x4 flops raise OpenSTA's power estimate from 0.989 to 1.151 mW at the slow corner and from 1.649 to 1.913 mW at the fast one.

@@ -91,55 +91,84 @@ clock's rate) and comes from no simulation.
 4 Results
 =========
 
-The figures below come from ``signoff sim signoff/flow.toml flow`` on revision d8ea0eb, on
-one thread, which met all five rows. Slack is the worst over every path of the routed
+The figures below come from ``signoff sim signoff/flow.toml flow`` on revision ea43383, on
+one thread, which met all five rows. That revision gives an asynchronous reset only to the
+flops that need one (design notes, 1.28). Slack is the worst over every path of the routed
 design at the corner, with the derate. They come from the routed layout with OpenRCX
-parasitics, not from a schematic or a model. The previous settings' figures (8415f74) are
-given beside them.
+parasitics, not from a schematic or a model. The figures of the previous logic, with every
+flop on an asynchronous reset (d8ea0eb), are given beside them.
 
 .. list-table:: Flow figures
    :header-rows: 1
 
    * - Figure
      - Limit
+     - ea43383
      - d8ea0eb
-     - 8415f74
    * - route_violations
      - 0
      - 0
      - 0
    * - setup_slack_slow_ns
      - at least 0
-     - 0.162 ns
      - 0.206 ns
+     - 0.162 ns
    * - hold_slack_slow_ns
      - at least 0
-     - 0.053 ns
+     - 0.058 ns
      - 0.053 ns
    * - setup_slack_fast_ns
      - at least 0
-     - 1.014 ns
+     - 1.007 ns
      - 1.014 ns
    * - hold_slack_fast_ns
      - at least 0
+     - 0.028 ns
      - 0.024 ns
-     - 0.023 ns
    * - area_um2 (cells placed, taps and buffers included)
      -
+     - 1018 µm²
      - 1051 µm²
-     - 1052 µm²
    * - power_slow_mw
      -
+     - 1.151 mW
      - 0.989 mW
-     - 0.994 mW
    * - power_fast_mw
      -
+     - 1.913 mW
      - 1.649 mW
-     - 1.660 mW
 
-The run of d8ea0eb had 7297 cells after synthesis and 8974 instances when routed (tie
-cells, buffers and taps included), on the core of 8415f74. The bench printed
-2159 s of CPU in 36.0 minutes, against 2940 s on 8415f74.
+The cells of the two runs are counted in the next table, from the synthesised netlist
+except for the tie cells, which the floorplan inserts.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cells
+     - ea43383
+     - d8ea0eb
+   * - After synthesis
+     - 7214
+     - 7297
+   * - DFFASRHQNx1 (asynchronous reset)
+     - 393
+     - 991
+   * - DFFHQx4 (no reset)
+     - 599
+     - 0
+   * - INVx1
+     - 1531
+     - 1762
+   * - Tie cells
+     - 402 (394 TIEHIx1, 8 TIELOx1)
+     - 992
+   * - Instances when routed (tie cells, buffers and taps included)
+     - 8287
+     - 8974
+
+The flops without reset map to DFFHQx4, whose Q output needs no inverter, and its larger
+internal power raises the power estimate by about 16%. The bench printed 1844 s of CPU in
+30.7 minutes, against 2159 s on d8ea0eb.
 
 The next table gives the CPU of the flow's steps, as ``scripts/flowcpu.py`` reads them from
 the ORFS logs. The run of b3f03ae (padding only) was stopped in the router's second pass,
@@ -154,52 +183,62 @@ passes. Each is one run on one thread, and the CPU of a step depends on the mach
      - b3f03ae
      - M5 trial
      - d8ea0eb
+     - ea43383
    * - Synthesis to clock tree
      - 143
      - 165
      -
      - 116
+     - 151
    * - Global routing with pin access
      - 288
      - 64
      - 44
      - 44
+     - 51
    * - Pin access alone
      - 267
      - 38
      - 25
      - 25
+     - 31
    * - Detailed router passes
      - 968, 882, 329, 161
      - 787
      - 533, 624
      - 618, 798, 173, 36, 6, 253
+     - 619, 692, 183, 26
    * - Violations after each pass
      - 1437, 174, 93, 0
      - 1481
      - 1505, 100
      - 1505, 100, 46, 5, 5, 0
+     - 1191, 78, 18, 0
    * - Detailed routing in all
      - 2380
      -
      -
      - 1919
+     - 1553
    * - Fill and report
      - 52
      -
      -
+     - 35
      - 35
    * - Bench in all (cpu_s)
      - 2940
      -
      -
      - 2159
+     - 1844
 
 Padding cut pin access by a factor of seven and did not change the violations that the
 router's first pass leaves. Routing signals up to M5 shrinks every router tile's grid and cut
-the first pass by a third on the same placement. The first two passes still take most of the
-flow, because the first pass leaves violations at the pins of nearly every tile and the
-second rips up each such tile again.
+the first pass by a third on the same placement. The logic of ea43383 left 21% fewer
+violations after the first pass and needed four passes instead of six, but the first two
+passes still take 1311 s, because the first pass routes every tile and the second routes
+again every tile that the first left with a violation.
 
 5 Layout fault
 ==============
