@@ -251,6 +251,10 @@ setup requirement of unrelated clocks, and flow_setup_slow must fail.
 The fault was run on a patched copy of revision 2e22c74 with the command that signoff
 gives a fault (``signoff run signoff/mitrel.toml --only =spec --items=flow_setup_slow``).
 flow_setup_slow read -0.140 ns there, so the fault is caught. That run took 3533 s of CPU.
-It was not run again on the logic of 8415f74 or with the settings of d8ea0eb. The SDC did
-not change, and the patch still applies. The fault reruns the whole flow, so it costs about
-as much CPU as the bench.
+It was not run again on the logic of 8415f74, with the settings of d8ea0eb or on the logic
+of ea43383. The SDC did not change, and the patch still applies. On the routed design of the
+ea43383 run, OpenSTA with the patched SDC and the slow Liberty alone read -0.157 ns of setup
+slack at the acknowledge synchroniser and -0.134 ns at the Gray snapshot, against 0.206 ns
+with the SDC as committed. That timing reuses the layout routed under the committed SDC, so
+it is not the fault's own figure. The fault reruns the whole flow, so it costs about as much
+CPU as the bench.

@@ -29,12 +29,12 @@ module spread_profile (
     assign word_out    = word - (offset >> 8);
 
     // A profile starts only from zero offset, and one that is switched off climbs
-    // back to zero at its own slope, so neither edge steps the frequency. Nothing
-    // here has a reset. run stays low from reset until the sequencer's LOCK_WAIT,
-    // and div_clk runs from START, so the profile is cleared over hundreds of
-    // divided cycles before mash2 leaves its own reset and first reads n_int and
-    // frac. div_clk stops while rst_n is low, so a reset could not clear these
-    // flops synchronously in any case.
+    // back to zero at its own slope, so neither edge steps the frequency.
+    //
+    // No flop here has a reset. run is low from reset to LOCK_WAIT and div_clk runs
+    // from START, so the profile is cleared and n_int and frac are loaded long
+    // before mash2 leaves its own reset. div_clk stops while rst_n is low, so these
+    // flops could not take a synchronous reset from it.
     always_ff @(posedge clk) begin
         if (!run) begin
             active <= 1'b0;
