@@ -80,13 +80,16 @@ STEP         = 3e-12
 # reltol 2e-3 is not used, because with it and 4 ps the closed loop at ff
 # stopped with "timestep too small" at 13.45 ns (e0793e6).
 #
-# At ff the closed loop stops at 4 ps 17 ps after a divided edge crosses
-# mid-rail: under KLU at 13.45 ns whatever reltol or itl4 (20025 iterations
-# to the stop with itl4 30 or 100), under Sparse 1.3 at 25.41 ns with
-# trouble at div_clk (83d6fb5). A stop at LOOP_STEP runs the open loop that
-# sets the lock voltage, the model and the closed loop again at STEP, where
-# ff ran through in the whole runs of 78ba7a9 and 55915f3. KLU stops first,
-# so it is kept.
+# At ff the closed loop stops at 4 ps 17 ps after a divided edge, where
+# swallow rises into xselect.xmove while its series node is charged. The
+# first Newton step throws that node below ground and, as the kit's OSDI
+# models limit no voltage, the iteration diverges. Every shorter retry
+# starts from the diverged point, so the step collapses whatever reltol or
+# itl4. KLU stops at 13.45 ns. Sparse 1.3 passed that edge and stopped at
+# 25.41 ns, also 17 ps after a divided edge (83d6fb5). A stop at LOOP_STEP
+# runs the open loop that sets the lock voltage, the model and the closed
+# loop again at STEP, where ff ran through in the whole runs of 78ba7a9 and
+# 55915f3. KLU stops first, so it is kept.
 LOOP_STEP    = 4e-12
 LOOP_OPTIONS = ""
 
