@@ -741,3 +741,87 @@ Runs: the flow bench (``signoff sim signoff/flow.toml flow``, one thread) on 841
 - **Router grid.** The router's tile grid holds the tracks of every routing layer, and M6 and M7 carried 0.2% of the global route's demand. With signals up to M5 on the padded placement of b3f03ae, the first pass took 533 s against 787 s up to M7 and left 1505 violations against 1481. The second pass took 624 s and left 100.
 - **Result.** The bench on d8ea0eb met all five rows and printed 2159 s of CPU against 2940 s on 8415f74. Pin access took 25 s and the router's six passes 618, 798, 173, 36, 6 and 253 s. The 900 s aimed at is not met, because the first two passes alone took 1416 s.
 - **Asynchronous reset of the flops.** Every flop of the logic has an asynchronous reset, and the kit's only flop with one (DFFASRHQNx1, 0.379 µm²) also has a set pin and only a QN output. The floorplan ties each set pin to its own TIEHIx1 (992 on 8415f74), and synthesis adds an inverter after most QN outputs (1762 INVx1). Flops without a reset where none is needed, or with a synchronous reset, would map to DFFHQNx1 (0.292 µm², three pins) and remove the tie cells with their nets. This changes the RTL, so it is proposed and not made here.
+
+1.29 Loop at ff, the 4 ps stop
+------------------------------
+
+Runs: single ngspice runs (KLU, one thread) of the closed-loop deck of the whole run of f7294f6 at each corner, with its held state, lock voltage and reference, set to 4 ps and cut to 14 ns. At ff that deck is the one of the repeat at 3 ps (lock 377.47 mV). The same decks were run with the inputs of xselect.xmove exchanged in a copy of the netlist, and the ff deck so changed was also run over its whole 183.3 ns at 4 ps. Every figure is from schematic netlists. The machine was shared with a whole CI run of four benches.
+
+- **Where it stops.** The ff deck stops at 13.4554 ns with "timestep too small" (step 5e-24 s, cause unrecorded), 16.6 ps after the fourth divided edge crosses mid-rail. With ngspice's debug output the failing step shows a singular KLU matrix and then NaN in the solution. ngspice prints "cause unrecorded" when the solution holds NaN, so no node is named. The first node it reports is div_clk, which is only the first node in the matrix order.
+- **What diverges.** A floating-point trap on invalid operations stopped the run inside the BSIM-CMG evaluation of xselect.Nkn0, and by then the Newton iterate held values up to 1e23 V. A log of the node voltages of every kit device at each Newton iteration of the first attempt of the step shows where it starts. The first iteration takes swallow from 0.335 V to 0.757 V and the series node of xmove (moven = not(armed and swallow)) from 0.552 V to -0.411 V. With that node below ground the swallow NMOS conducts in reverse with 1.17 V of gate drive, and the node then swings to 1.03, -1.14 and -14.1 V. After 51 iterations the iterate reached 1e22 V.
+- **Why no retry succeeds.** The retry at an eighth of the step started from the diverged iterate (the series node at -2.5e22 V), not from the last accepted point, because the OSDI models take their bias from the previous iterate. The kit's BSIM-CMG source contains no $limit, so no junction or gate voltage is limited either. Every later cut fails in the same way down to 5e-24 s. This is why itl4, reltol and the solver only moved the stop. A Newton attempt that diverges anywhere in the run ends it.
+- **The trigger.** swallow rises about 17 ps after a divided edge whose load gives S above zero, at about 75 mV/ps at ff. In xmove armed drives the NMOS at the output and swallow the NMOS at ground. With armed high and swallow low, the series node is held only through the subthreshold upper device and sits near armed less a threshold (0.55 to 0.63 V at ff). The swallow edge at 5.40 ns met the same state and converged, with time points at 0.05 and 0.37 V of swallow. At 13.45 ns the accepted point fell at 0.335 V, and the next 4 ps step failed. The stop therefore depends on where the time grid falls on the edge, which is why a change of solver or tolerance moved it to another divided edge.
+- **Search for other causes.** Every internal node of the cells carries a wire load. The only nodes without a capacitor are the internal nodes of the kit buffers and pump_out, which the 0 V source ties to vctrl. The bridge into the modulator and the detector reset take no part in the divergence.
+- **Mend, proposed.** With the inputs of xmove exchanged (swallow on the NMOS at the output, armed on the NMOS at ground), the series node sits at ground whenever armed is high. The late request then arrives at the device next to the output, which is the usual order for a stacked gate. The ff deck then ran through 14 ns at 4 ps, and so did the whole 183.3 ns closed-loop deck at ff. The change belongs in phase_select.sp and is proposed, not made here, so the bench still repeats the ff loop at 3 ps. Every transistor bench that places phase_select reads it (cycles, divider, loop, loop_low, loop_high, model, quad, power and settle). None of them was run with it, apart from the cut loop decks below.
+
+The runs are listed below. The iterations and time points are the fair measure, because the load of the machine varied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20 16 24
+
+   * - Deck
+     - Reached
+     - Time points, accepted and rejected
+     - Iterations
+     - Analysis time
+   * - ff, 14 ns
+     - 13.4554 ns
+     - 3962, 639
+     - 18,858
+     - 138.1 s
+   * - ff, 14 ns, xmove exchanged
+     - 14 ns
+     - 4119, 641
+     - 19,232
+     - 120.5 s
+   * - ff, 183.3 ns, xmove exchanged
+     - 183.3 ns
+     - 53,871, 8938
+     - 254,198
+     - 1579.4 s
+   * - tt, 14 ns
+     - 14 ns
+     - 3848, 369
+     - 16,576
+     - 120.4 s
+   * - tt, 14 ns, xmove exchanged
+     - 14 ns
+     - 3848, 369
+     - 16,574
+     - 90.6 s
+   * - ss, 14 ns
+     - 14 ns
+     - 3653, 170
+     - 14,523
+     - 83.5 s
+   * - ss, 14 ns, xmove exchanged
+     - 14 ns
+     - 3654, 168
+     - 14,527
+     - 99.1 s
+
+The exchange moves the divided edges (mid-rail crossings) and the ring frequency (3 ns to the end of the shorter run) as listed below. At ff the comparison ends at 13.45 ns, where the unchanged deck stops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Corner
+     - Divided edges, change
+     - Ring frequency
+     - Ring change
+   * - tt
+     - within 0.0006 ps (four edges)
+     - 4.845959 GHz
+     - 0.001 ppm
+   * - ss
+     - within 0.002 ps for three, 0.098 ps at 13.786 ns
+     - 4.845226 GHz
+     - -0.65 ppm
+   * - ff
+     - 0.007 ps, -0.182 ps at 9.310 ns, 0.034 ps
+     - 4.843348 GHz
+     - -2.9 ppm
+
+At tt the exchange moves nothing that the figures read. At ss and ff it moves single divided edges by up to 0.18 ps, because the move pulse no longer carries the charge of the series node. The loop answers with up to 3.8 µV on vtune, which is the ring change at ff. The whole loop bench was not run with the exchange, so its rows at any corner are not known for it.
