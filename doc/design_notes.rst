@@ -820,7 +820,7 @@ The exchange moves the divided edges (mid-rail crossings) and the ring frequency
      - 4.845226 GHz
      - -0.65 ppm
    * - ff
-     - 0.007 ps, -0.182 ps at 9.310 ns, 0.034 ps
+     - -0.0001, 0.007, -0.182 (9.310 ns) and 0.034 ps
      - 4.843348 GHz
      - -2.9 ppm
 
