@@ -35,10 +35,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Synthesis and placement
 export ABC_AREA            = 1
-# The flops without reset would map to DFFHQx4, whose Q output saves the inverter after
-# DFFHQNx1 but whose drive raises the power estimate by about 16%. The platform sets
-# DONT_USE_CELLS after this file is read, so its list is repeated here under override.
-override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4*
 export GPL_TIMING_DRIVEN   = 0
 
 # Repair
