@@ -91,7 +91,7 @@ Runs: the loop bench with stand-ins and with transistors at tt, the open-loop ru
 1.5 Logic
 ---------
 
-Runs: the unit benches under tests/rtl/, the reset test and the logic bench around the model with the committed typical parameters.
+Runs: the unit benches under tests/rtl/, the reset test and the logic bench (``signoff sim signoff/mitrel.toml reset`` and ``logic``), ``make rtl`` and the flow bench (``signoff sim signoff/flow.toml flow``, one thread), all on ea43383, and the same flow bench on 11ad903, which differs only in its flop cells. The router markers come from the detailed router run again on the global route of the ea43383 flow and stopped after its first or its second pass. Cell counts come from the flow's synthesis on the asap7 RVT cells.
 
 - **Track strobe period.** The first track restarted its 4096-cycle timer after the read, three cycles after the strobe, so strobes came every 4099 cycles (track unit bench). The timer now runs through the strobe and read steps and wraps at the strobe.
 - **Reset test that could not fail.** With rst_n initialised to 0 in its declaration Icarus raises no negedge, so the flops were set only by the first clock edge under reset. The reset test starts rst_n at x, lowers it at 0.5 ns and checks at 1 ns, before any clock edge.
@@ -765,4 +765,6 @@ Runs: the unit benches under tests/rtl/, the reset test and the logic bench (``s
 - **No synchronous reset from rst_n.** The counters of the second kind are cleared after release, not during reset, because each asynchronously reset state holds for many cycles after it (OFF until a CTRL write, pump_request and the modulator's run until LOCK_WAIT). The behaviour does not therefore rest on ref_clk running while rst_n is low. div_clk stops while rst_n is low, because en_div falls with it, so no div_clk register could take a synchronous reset from rst_n anyway. spread_profile is cleared by run over the hundreds of divided cycles between START and LOCK_WAIT, before mash2 leaves its own reset.
 - **Registers kept on the asynchronous reset.** The settings shadow and data_out are read before any handshake when no ratio register is written, so they keep their reset values. An unknown binary count would never clear in simulation. lock_detect's difference, window and clean count could be cleared by the enable alone, but they keep their reset, because the planted fault lock_window_reset patches the lines of that block.
 - **Same behaviour.** The reset test read no unknown output, every unit bench under tests/rtl/ passed, the logic bench passed its 13 cases with output identical to that of f7294f6 apart from the CPU time, and ``make rtl`` found no latch. The logic bench was also run once outside the project with the RTL of f7294f6 beside the new RTL on the same inputs, and every output of mitrel_ctrl agreed at all 1,834,009 comparisons (1 ps after every clock edge, reset change and address change).
-- **Flop cells.** Synthesis maps the 599 flops without reset to DFFHQx4 (0.3645 µm², Q output) rather than DFFHQNx1 with an inverter, because the Liberty mapper takes the cell that needs no inverter. The tie cells fell from 992 to 402 (394 TIEHIx1, 8 TIELOx1) and the inverters from 1762 to 1531. The synthesised cells fell from 7297 to 7214 and the routed instances from 8974 to 8287, and the placed area from 1051 to 1018 µm². The x4 flops raise OpenSTA's power estimate from 0.989 to 1.151 mW at the slow corner and from 1.649 to 1.913 mW at the fast one.
+- **Flop cells.** Synthesis maps the 599 flops without reset to DFFHQx4 (0.3645 µm², Q output) rather than DFFHQNx1 with an inverter, because the Liberty mapper takes the cell that needs no inverter. The tie cells fell from 992 to 402 (394 TIEHIx1, 8 TIELOx1) and the inverters from 1762 to 1531. The synthesised cells fell from 7297 to 7214, the routed instances from 8974 to 8287 and the placed area from 1051 to 1018 µm². OpenSTA's power estimate rose from 0.989 to 1.151 mW at the slow corner and from 1.649 to 1.913 mW at the fast one, and the cause is not analysed.
+- **Router CPU (open).** The bench on ea43383 met all five rows and printed 1844 s of CPU against 2159 s on d8ea0eb. The router's first pass left 1191 violations against 1505, and its four passes took 619, 692, 183 and 26 s, so the first two still take 1311 s and the 900 s aimed at is not met. The first pass routes every tile, and its 1191 markers lie over many cell types: AO21x1 (185 markers on 62 of 752 instances), DFFHQx4 (129 on 53 of 599), DFFASRHQNx1 (114 on 59 of 393), AO221x1 (105 on 24 of 45), FAx1 (79 on 23 of 162) and AO32x1 (50 on 14 of 83), with 184 between cells. The 78 left after the second pass lie over AO221x1 (14 markers on 7 instances), DFFASRHQNx1 (13 on 4), AO32x1 (12 on 3), AO21x1 (9 on 3) and FAx1 (5 on 2), and none over DFFHQx4. The reset style therefore cut the violations by a fifth and the passes from six to four, but not the cost of the first two passes.
+- **DFFHQNx1 instead of DFFHQx4 (not kept).** With DFFHQx4 barred (``override export DONT_USE_CELLS`` in config.mk, because the platform sets the list after the design's file is read), the flops without reset took DFFHQNx1 and 599 more inverters (7364 cells, 1750 INVx1). The bench on 11ad903 met all five rows (setup 0.204 and 1.000 ns, hold 0.049 and 0.020 ns at slow and fast) with 979 µm², 1.194 and 1.990 mW, and printed 1775 s of CPU, with router passes of 574, 617, 203 and 44 s and 1130 violations after the first. The power rose and the CPU moved by less than the machine's load moves it, so the setting was reverted.

@@ -166,9 +166,9 @@ except for the tie cells, which the floorplan inserts.
      - 8287
      - 8974
 
-The flops without reset map to DFFHQx4, whose Q output needs no inverter, and its larger
-internal power raises the power estimate by about 16%. The bench printed 1844 s of CPU in
-30.7 minutes, against 2159 s on d8ea0eb.
+The flops without reset map to DFFHQx4, whose Q output needs no inverter. The power
+estimate rose by about 16%, and its cause is not analysed. The bench printed 1844 s of CPU
+in 30.7 minutes, against 2159 s on d8ea0eb.
 
 The next table gives the CPU of the flow's steps, as ``scripts/flowcpu.py`` reads them from
 the ORFS logs. The run of b3f03ae (padding only) was stopped in the router's second pass,
