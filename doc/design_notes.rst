@@ -825,3 +825,5 @@ The exchange moves the divided edges (mid-rail crossings) and the ring frequency
      - -2.9 ppm
 
 At tt the exchange moves nothing that the figures read. At ss and ff it moves single divided edges by up to 0.18 ps, because the move pulse no longer carries the charge of the series node. The loop answers with up to 3.8 µV on vtune, which is the ring change at ff. The whole loop bench was not run with the exchange, so its rows at any corner are not known for it.
+
+The loop bench at ff on c017696, which does not carry the exchange (``signoff sim signoff/mitrel.toml loop --corner ff``), stopped at 4 ps and finished on the repeat at 3 ps: stopped_step_ps 4, settle_ns 101.287, count_errors 0, sign_errors 0, step_error_pct 4.49, static_phase_ps -26.35 and cpu_s 2842.1. These are the figures of 32ef542 in section 1.25, and every row of the bench was met at ff.
