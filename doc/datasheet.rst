@@ -215,7 +215,7 @@ The tuning curves at tt and 25 °C are drawn below from the vco bench's sweep by
 ``make figures``. Each setting of coarse and band is measured at the two ends of the control window
 (0.20 V and vdd - 0.20 V) with fine at 64, and the two points are joined by a straight line.
 The local gain about vdd/2 is judged by the row local_gain. The curves come from the vco
-bench on schematic netlists in the whole run of f7294f6, which the title names.
+bench on schematic netlists in the whole run of 2c1933c, which the title names.
 
 .. image:: figures/tuning_tt.png
    :alt: Output frequency against vtune for every coarse and band setting at tt
@@ -226,7 +226,7 @@ bench on schematic netlists in the whole run of f7294f6, which the title names.
 The lock transients of the whole transistor loop at tt, ss and ff are drawn below from the
 loop bench (``scripts/plot_lock.py`` on each corner's ``loop_wave.txt``). Each run starts from
 the preset codes with a 100 ps phase error. The plots are drawn from the schematic runs of
-the whole run of f7294f6, with the loop-only model beside them, and each title names its run.
+the whole run of 2c1933c, with the loop-only model beside them, and each title names its run.
 
 .. image:: figures/lock_tt.png
    :alt: Phase error against time of the transistor loop at tt
@@ -244,7 +244,7 @@ The phase noise at tt, split by source, is drawn below from the jitter budget. I
 estimate from the ring's impulse sensitivity function and from .noise of the pump, the bias
 and the filter, shaped by the loop, with the modulator's quantization noise from the model.
 The reference is ideal in every bench and is left out. The plot comes from the jitter bench
-on schematic netlists in the whole run of f7294f6.
+on schematic netlists in the whole run of 2c1933c.
 
 .. image:: figures/phase_noise_tt.png
    :alt: Phase noise at tt by source
