@@ -342,8 +342,9 @@ margins. The range has no allowance for mismatch.
 9 Logic flow
 ============
 
-The logic was taken through the kit's stock OpenROAD flow once (``make flow``,
-``signoff sim signoff/flow.toml flow`` on revision 2e22c74). Timing is taken on the routed
+The logic was taken through the kit's stock OpenROAD flow (``make flow``,
+``signoff sim signoff/flow.toml flow`` on revision ea43383, whose logic and flow settings
+are those of 2c1933c). Timing is taken on the routed
 and extracted layout of the logic, with parasitics from OpenRCX, propagated clocks and a 5% derate, at the kit's SS
 (0.63 V, 100 °C) and FF (0.77 V, 25 °C) Liberty corners. The figures are given below, and
 ``doc/flow.rst`` describes the constraints.
@@ -356,19 +357,19 @@ and extracted layout of the logic, with parasitics from OpenRCX, propagated cloc
    * - Route violations
      - 0
    * - Setup slack, slow (ns)
-     - 0.363
+     - 0.206
    * - Hold slack, slow (ns)
-     - 0.048
+     - 0.058
    * - Setup slack, fast (ns)
-     - 1.009
+     - 1.007
    * - Hold slack, fast (ns)
-     - 0.019
+     - 0.028
    * - Area (µm²)
-     - 1591
+     - 1018
    * - Power, slow and fast (mW, default activity)
-     - 0.559 and 0.901
+     - 1.151 and 1.913
    * - CPU of the run (s)
-     - 3568
+     - 1844
 
-The flow is not part of CI. It takes 59.5 minutes on one thread, and its layout fault as much
+The flow is not part of CI. It takes 30.7 minutes on one thread, and its layout fault as much
 again, so the five flow rows stand on the pending list with these figures.
