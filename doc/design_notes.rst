@@ -856,3 +856,4 @@ At tt the exchange moves nothing that the figures read. At ss and ff it moves si
 The loop bench at ff on c017696, which does not carry the exchange (``signoff sim signoff/mitrel.toml loop --corner ff``), stopped at 4 ps and finished on the repeat at 3 ps: stopped_step_ps 4, settle_ns 101.287, count_errors 0, sign_errors 0, step_error_pct 4.49, static_phase_ps -26.35 and cpu_s 2842.1. These are the figures of 32ef542 in section 1.25, and every row of the bench was met at ff.
 
 The whole .ci/run of 2c1933c, which carries the exchange, ran the loop at 4 ps at every corner with no stop: at ff settle_ns 97.29, count_errors 0, sign_errors 0, step_error_pct 4.84 and cpu_s 2225.3, and at tt and ss settle_ns 101.47 and 109.64 and step_error_pct 8.78 and 12.41 (8.80 and 12.45 on f7294f6). Every other row of that run reads as in the run of f7294f6 to the printed digits, apart from power (0.7478 against 0.7477 mW). The divider bench, which no row reads, was run once at tt with the exchange and counted every cycle at 5 and 9 GHz (swallow margin 130.29 ps).
+The project's CI failed on f7294f6 with exit 2 in its spec check, and the part of its output that is kept does not name the failing item, so its cause is not known. A whole .ci/run of f7294f6 on a clean clone here met every row that is not pending, with the loop at ff finishing on its repeat at 3 ps. A stop at 3 ps as well, which fails the bench, is one possible cause, and it was not shown. In the run of 2c1933c no corner needed the repeat.
