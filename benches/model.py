@@ -26,7 +26,7 @@ from spicerun import BenchError, SpiceRun, corner_param  # noqa: E402
 from wrdata import WaveformError, read_wrdata  # noqa: E402
 
 TEMPERATURES = (-40, 25, 125)
-PARTS        = ("dc", "pfd", "divider", "tune", "monitor")
+PARTS        = ("dc", "temperature", "pfd", "divider", "tune", "monitor")
 
 EDGE         = 20e-12
 # The tuning decks run at 3 ps. Against 2 ps at tt the ring frequencies read
@@ -114,6 +114,10 @@ RATIOS            = (13.53, 16.8, 20.0)
 STEP_PS           = 20          # reference step of the bandwidth pair
 RAMP_RATIO        = 20.0
 RAMP_RUNS         = ((-40, (125,)), (25, (-40, 125)), (125, (-40,)))
+# Calibration at one end of the temperature range and a ramp to the other, after
+# which track centres fine and the step pair is taken with band and trim held.
+DRIFT_RUNS        = ((-40, 125), (125, -40))
+DRIFT_RAMP_MS     = 0.5
 TRIM_TARGET_RESET = 36811       # reset value of the TRIM_TARGET register
 
 
@@ -140,6 +144,15 @@ class Run(SpiceRun):
         return log
 
 
+def at_temperature(run, temp):
+    """A run in the same folder whose header sets temp after the corner's own."""
+    header = run.folder / f"corner_{temp_label(temp)}.inc"
+    header.write_text(f".include {run.header}\n.temp {temp}\n")
+    other = Run(run.folder, run.header, run.netlist)
+    other.header = header
+    return other
+
+
 def start_conditions(run, temp=None, ring=True):
     """.ic lines that start the bias cell, and with ring the ring's gate filter, at DC.
 
@@ -149,10 +162,7 @@ def start_conditions(run, temp=None, ring=True):
     start = run
     label = "corner" if temp is None else temp_label(temp)
     if temp is not None:
-        header = run.folder / f"ring_start_{label}.inc"
-        header.write_text(f".include {run.header}\n.temp {temp}\n")
-        start = Run(run.folder, run.header, run.netlist)
-        start.header = header
+        start = at_temperature(run, temp)
     lines = ring_start(start, vdd=run.vdd, name=f"ring_start_{label}")
     if start is not run:
         run.cpu += start.cpu
@@ -394,21 +404,39 @@ def log_figures(log, names, name):
     return figures
 
 
-def measure_dc(run):
-    name = "model_dc"
+def pump_deck(run, name, part, shunts=("1e12", "1e13", "1e11")):
     # With the trim slices changed, the start-up point at ff, -40 C failed at 1e12
     # and 3e12 ohm and solved at 1e11 and 1e13 ohm, with the same currents to
     # four digits, so the other two are tried in turn.
     failures = []
-    for shunt in ("1e12", "1e13", "1e11"):
+    for shunt in shunts:
         try:
-            log = run.ngspice("model_dc.sp", name, STEP=f"{BIAS_STEP:.4g}", PART=1, SHUNT=shunt,
-                              CODES=" ".join(str(code) for code in PUMP_CODES))
-            break
+            return run.ngspice("model_dc.sp", name, STEP=f"{BIAS_STEP:.4g}", PART=part,
+                               SHUNT=shunt, CODES=" ".join(str(code) for code in PUMP_CODES))
         except BenchError as error:
             failures.append(f"shunt {shunt} ohm: {error}")
-    else:
-        raise BenchError(f"{name}: no operating point; " + "; ".join(failures))
+    raise BenchError(f"{name}: no operating point; " + "; ".join(failures))
+
+
+def pump_codes(log, name):
+    table = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "icp":
+            try:
+                table[int(words[1])] = (float(words[2]), float(words[3]))
+            except ValueError:
+                raise BenchError(f"{name}: pump current at code {words[1]} not solved")
+    if sorted(table) != list(PUMP_CODES):
+        raise BenchError(f"{name}: pump currents for {len(table)} of {len(PUMP_CODES)} codes")
+    return {"icp_codes": list(PUMP_CODES),
+            "icp_up": [table[code][0] for code in PUMP_CODES],
+            "icp_down": [table[code][1] for code in PUMP_CODES]}
+
+
+def measure_dc(run):
+    name = "model_dc"
+    log = pump_deck(run, name, 1)
     result = log_figures(log, ("bias_start", "bias_current"), name)
     pump_leak = run.ngspice("model_dc.sp", "model_dc_leak", STEP=f"{BIAS_STEP:.4g}", PART=2,
                             SHUNT="1e14", CODES=PUMP_CODES[0])
@@ -428,20 +456,39 @@ def measure_dc(run):
     presets = run.ngspice("model_preset.sp", "model_preset", PART=2, SHUNT="1e13")
     result.update(log_figures(presets, ("preset_low", "preset_mid", "preset_high", "preset_r"),
                               "model_preset"))
-    table = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "icp":
-            try:
-                table[int(words[1])] = (float(words[2]), float(words[3]))
-            except ValueError:
-                raise BenchError(f"{name}: pump current at code {words[1]} not solved")
-    if sorted(table) != list(PUMP_CODES):
-        raise BenchError(f"{name}: pump currents for {len(table)} of {len(PUMP_CODES)} codes")
-    result["icp_codes"] = list(PUMP_CODES)
-    result["icp_up"] = [table[code][0] for code in PUMP_CODES]
-    result["icp_down"] = [table[code][1] for code in PUMP_CODES]
+    result.update(pump_codes(log, name))
     return result
+
+
+PRESETS = ("preset_low", "preset_mid", "preset_high")
+
+
+def measure_temperature(run, dc=None):
+    """Pump current against code and the preset voltages at each table temperature,
+    the corner's own taken from the dc measurement where it has one."""
+    corner = corner_temperature(run.header)
+    tables = {}
+    for temp in TEMPERATURES:
+        if dc is not None and temp == corner:
+            tables[str(temp)] = {key: dc[key] for key in ("icp_codes", "icp_up", "icp_down")
+                                 + PRESETS}
+            continue
+
+        # At tt, -40 C the point at code 26 failed with 1e12, 1e13 and 1e11 ohm
+        # and solved with 1e10 ohm (35 pA at vdd/2), whose currents differ from
+        # those with 3e12 ohm by 0.02% at most, so the tables start there.
+        label = temp_label(temp)
+        other = at_temperature(run, temp)
+        try:
+            name = f"model_pump_{label}"
+            table = pump_codes(pump_deck(other, name, 3, ("1e10", "1e12", "1e13")), name)
+            name = f"model_preset_{label}"
+            presets = other.ngspice("model_preset.sp", name, PART=2, SHUNT="1e13")
+            table.update(log_figures(presets, PRESETS, name))
+        finally:
+            run.cpu += other.cpu
+        tables[str(temp)] = table
+    return tables
 
 
 # -----------------------------------------------------------------------------
@@ -615,6 +662,8 @@ def measure(run, parts=PARTS, temperatures=TEMPERATURES):
         before = run.cpu
         if part == "tune":
             measurements["tune"] = {str(temp): measure_tuning(run, temp) for temp in temperatures}
+        elif part == "temperature":
+            measurements["temperature"] = measure_temperature(run, measurements.get("dc"))
         else:
             measurements[part] = MEASURE[part](run)
         measurements["cpu"][part] = run.cpu - before
@@ -696,6 +745,21 @@ class ModelRuns:
         self.figures[f"bw_{label}_mhz"] = response["bandwidth_hz"] / 1e6
         return response
 
+    # calibration at start, a ramp to end, then the same step pair
+    def drift(self, ratio, start, end):
+        label = f"{ratio_label(ratio)}_{temp_label(start)}_to_{temp_label(end)}"
+        plusargs = {"ratio": ratio, "temp": start, "ramp_a": end, "ramp_ms": DRIFT_RAMP_MS}
+        still, summary = self.scenario(f"drift_{label}_still", "drift", {**plusargs, "step_ps": 0})
+        step, _ = self.scenario(f"drift_{label}_step", "drift", {**plusargs, "step_ps": STEP_PS})
+        if abs(summary.get("temp_end", float("nan")) - end) > 0.01:
+            raise BenchError(f"drift {label}: the run ended at {summary.get('temp_end')} C")
+        response = modelmeas.bandwidth(still, step)
+        for name in ("trim", "band", "fine"):
+            self.figures[f"drift_{name}_{label}"] = summary[name]
+        self.figures[f"drift_bw_{label}_mhz"] = response["bandwidth_hz"] / 1e6
+        self.figures[f"drift_peaking_{label}_db"] = response["peaking_db"]
+        return response
+
     def spread(self, ratio):
         folder, _ = self.scenario(f"spread_{ratio_label(ratio)}", "spread", {"ratio": ratio})
         return modelmeas.spread(folder)
@@ -741,6 +805,9 @@ def run_model(folder, params_path, trim_target=None):
         relocks.append(runs.group(f"standby {label}", lambda: runs.relock(ratio)))
     for start, ends in RAMP_RUNS:
         ramps.append(runs.group(f"ramp from {start} C", lambda: runs.ramp(start, ends)))
+    drifts = [runs.group(f"drift {ratio_label(ratio)} from {start} C",
+                         lambda: runs.drift(ratio, start, end))
+              for ratio in RATIOS for start, end in DRIFT_RUNS]
 
     # worst over the ratios, printed only where every ratio gave its figure
     figures = runs.figures
@@ -757,6 +824,10 @@ def run_model(folder, params_path, trim_target=None):
     figures["ramp_cal_failures"] = len(runs.calibration_failures)
     for failure in runs.calibration_failures:
         print(f"model: ramp not run, {failure}")
+    if None not in drifts:
+        figures["drift_bw_min_mhz"] = min(r["bandwidth_hz"] for r in drifts) / 1e6
+        figures["drift_bw_max_mhz"] = max(r["bandwidth_hz"] for r in drifts) / 1e6
+        figures["drift_peaking_db"] = max(r["peaking_db"] for r in drifts)
     if None not in ramps:
         figures["ramp_lock_losses"] = sum(r["lock_losses"] for r in ramps)
         figures["ramp_fine_excursion_ps"] = max(r["excursion_s"] for r in ramps) * 1e12
@@ -787,7 +858,7 @@ def find_trim_target(folder, params_path, params, start, bandwidth):
     current of the code, so each ratio's run gives the code whose current
     scales the bandwidth to the wanted value, and the target scales with it.
     The result is checked by a second set of runs."""
-    current = np.asarray(params["P_ICP"])
+    current = modelfit.pump_at(params)
     results, cpu = bandwidth_runs(folder, params_path, start, "start")
     factors = []
     for ratio, code, measured in results:
@@ -808,10 +879,11 @@ def block_figures(measurements, params):
     """The measured parameters that a reader checks first, in their usual units."""
     dc = measurements["dc"]
     tune = measurements["tune"]
+    pump = modelfit.pump_at(params)
     figures = {
-        "icp16_ua": params["P_ICP"][16] * 1e6,
-        "icp40_ua": params["P_ICP"][40] * 1e6,
-        "icp63_ua": params["P_ICP"][63] * 1e6,
+        "icp16_ua": pump[16] * 1e6,
+        "icp40_ua": pump[40] * 1e6,
+        "icp63_ua": pump[63] * 1e6,
         "icp_mismatch_pct": params["P_ICP_MISMATCH"] * 100,
         "leak_na": params["P_I_LEAK"] * 1e9,
         "reset_ps": params["P_T_RESET"] * 1e12,
@@ -832,6 +904,7 @@ def block_figures(measurements, params):
         fine = modelfit.fine_fit(*zip(*table["fine"]))
         bank = modelfit.bank_fit(*zip(*table["band"]))
         f = table["coarse"][str(BANK_COARSE)]["f"]
+        figures[f"icp40_ua_{label}"] = modelfit.pump_at(params, temp)[40] * 1e6
         figures[f"f_mid_ghz_{label}"] = f[middle] / 1e9
         figures[f"kvco_mid_ghz_per_v_{label}"] = (f[middle + 1] - f[middle - 1]) / (2 * PITCH) / 1e9
         figures[f"fine_step_pct_{label}"] = fine["step"] * 100

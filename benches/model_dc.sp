@@ -4,7 +4,7 @@ Mitrel model bench: pump current and bias start-up at the corner
 * =============================================================================
 * Fields between @ signs are filled in by benches/model.py. Operating points,
 * then one start-up transient at a 20 ps maximum step, the step at which the
-* bias bench's start-up converged.
+* bias bench's start-up converged. The header may set another temperature.
 
 .include @HEADER@
 .include @NETLIST@
@@ -85,7 +85,7 @@ Cw_dnb   dnb      0        {1f*wire_scale}
 
 .control
 let part = @PART@
-if part = 1
+if part <> 2
 * Each op opens a new plot, so values are carried in shell variables.
 
 * =============================================================================
@@ -121,6 +121,8 @@ end
 * =============================================================================
 * Bias start-up from en low
 * =============================================================================
+* Part 3 reads the pump currents alone, for the tables at the other temperatures.
+if part = 1
 * The operating point with the bias off failed at tt, so the run starts from
 * zero (uic) and holds en low for 5 ns, in which the bias cell's clamps set
 * its off state. The cell with its CTAT loop takes up to 12 ns to come within
@@ -136,6 +138,7 @@ meas tran t_up when i_cp=$&i_target rise=1 from=5n
 let bias_start = t_up - 5.01n
 echo "bias_start = $&bias_start"
 echo "bias_current = $&i_final"
+end
 else
 
 * =============================================================================

@@ -84,7 +84,8 @@ module mitrel_analog (
     localparam int FIRED = 85, GPEND = 86;              // sleeper woke, gate opening pending
     localparam int RATIO = 87, LEGAL = 88, RNOW = 89;   // ratio of m and s, its check, ratio in use
     localparam int KA = 90, KB = 91;                    // times of the two charge packets
-    localparam int NR = 92;
+    localparam int VPL = 92, VPM = 93, VPH = 94;        // preset voltages at the temperature
+    localparam int NR = 95;
 
     real r [0:NR-1];
     real ftab [0:P_VT_POINTS-1];
@@ -116,19 +117,29 @@ module mitrel_analog (
         return c;
     endfunction
 
+    // the two table temperatures around temp_c and the weight of the upper one
+    int  temp_a = 1, temp_b = 1;
+    real temp_w = 0.0;
+
+    task temp_weights();
+        if (temp_c <= P_TEMPS[0]) begin
+            temp_a = 0; temp_b = 0; temp_w = 0.0;
+        end else if (temp_c <= P_TEMPS[1]) begin
+            temp_a = 0; temp_b = 1; temp_w = (temp_c - P_TEMPS[0]) / (P_TEMPS[1] - P_TEMPS[0]);
+        end else if (temp_c <= P_TEMPS[2]) begin
+            temp_a = 1; temp_b = 2; temp_w = (temp_c - P_TEMPS[1]) / (P_TEMPS[2] - P_TEMPS[1]);
+        end else begin
+            temp_a = 2; temp_b = 2; temp_w = 0.0;
+        end
+    endtask
+
     task build_table();
         int   ta, tb;
-        real  a, fa, fb, temp;
-        temp = temp_c;
-        if (temp <= P_TEMPS[0]) begin
-            ta = 0; tb = 0; a = 0.0;
-        end else if (temp <= P_TEMPS[1]) begin
-            ta = 0; tb = 1; a = (temp - P_TEMPS[0]) / (P_TEMPS[1] - P_TEMPS[0]);
-        end else if (temp <= P_TEMPS[2]) begin
-            ta = 1; tb = 2; a = (temp - P_TEMPS[1]) / (P_TEMPS[2] - P_TEMPS[1]);
-        end else begin
-            ta = 2; tb = 2; a = 0.0;
-        end
+        real  a, fa, fb;
+        temp_weights();
+        ta = temp_a;
+        tb = temp_b;
+        a = temp_w;
         fa = cap_bank(ta, P_BAND_REF) / cap_bank(ta, band)
            * (1.0 + P_FINE_STEP[ta] * (real'(fine) - 64.0));
         fb = cap_bank(tb, P_BAND_REF) / cap_bank(tb, band)
@@ -199,9 +210,9 @@ module mitrel_analog (
             r[U] = P_I_LEAK;
         end
         case (preset)
-            2'b01:   r[U] = r[U] + P_V_PRE_LO / P_R_PRE;
-            2'b10:   r[U] = r[U] + P_V_PRE_MID / P_R_PRE;
-            2'b11:   r[U] = r[U] + P_V_PRE_HI / P_R_PRE;
+            2'b01:   r[U] = r[U] + r[VPL] / P_R_PRE;
+            2'b10:   r[U] = r[U] + r[VPM] / P_R_PRE;
+            2'b11:   r[U] = r[U] + r[VPH] / P_R_PRE;
             default: ;
         endcase
         r[U] = r[U] / P_C2;
@@ -210,9 +221,17 @@ module mitrel_analog (
         r[G2] = r[W20] * r[U];
     endtask
 
+    // pump current of the trim code and the preset voltages, both interpolated
+    // between the table temperatures, because both follow ib_cp and ib_pre
     task pump_currents();
-        r[IUP] = P_ICP[trim] * (1.0 + 0.5 * P_ICP_MISMATCH);
-        r[IDN] = P_ICP[trim] * (1.0 - 0.5 * P_ICP_MISMATCH);
+        real icp;
+        temp_weights();
+        icp = (1.0 - temp_w) * P_ICP[temp_a * 64 + trim] + temp_w * P_ICP[temp_b * 64 + trim];
+        r[IUP] = icp * (1.0 + 0.5 * P_ICP_MISMATCH);
+        r[IDN] = icp * (1.0 - 0.5 * P_ICP_MISMATCH);
+        r[VPL] = (1.0 - temp_w) * P_V_PRE_LO[temp_a] + temp_w * P_V_PRE_LO[temp_b];
+        r[VPM] = (1.0 - temp_w) * P_V_PRE_MID[temp_a] + temp_w * P_V_PRE_MID[temp_b];
+        r[VPH] = (1.0 - temp_w) * P_V_PRE_HI[temp_a] + temp_w * P_V_PRE_HI[temp_b];
     endtask
 
     // -------------------------------------------------------------------------
@@ -677,10 +696,19 @@ module mitrel_analog (
         predict();
     end
 
-    always @(coarse or band or fine or temp_c) begin
+    always @(coarse or band or fine) begin
         advance($realtime * 1.0e-12);
         build_table();
         `MITREL_TUNE_AT
+        predict();
+    end
+
+    always @(temp_c) begin
+        advance($realtime * 1.0e-12);
+        build_table();
+        `MITREL_TUNE_AT
+        pump_currents();
+        set_input();
         predict();
     end
 

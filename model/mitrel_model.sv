@@ -286,6 +286,30 @@ module mitrel_model;
     // step on every reference edge after the 256th recorded one
     task run_cold();
         cold_start();
+        step_pair_window();
+    endtask
+
+    // calibrate at +temp, ramp to +ramp_a, let track centre fine, then the step
+    task run_drift();
+        cold_start();
+        cycles(4096);
+        ramp_leg(temp_start, ramp_a);
+        centre_fine();
+        step_pair_window();
+    endtask
+
+    // until a strobe after the ramp leaves fine where it was
+    task centre_fine();
+        int last;
+        last = -1;
+        while (fine != last) begin
+            last = fine;
+            strobes(1);
+            cycles(8);
+        end
+    endtask
+
+    task step_pair_window();
         strobes(2);
         record_ref = 1'b1;
         analog.rec_div = 1'b1;
@@ -364,6 +388,7 @@ module mitrel_model;
         else if (scenario == "spread") run_spread();
         else if (scenario == "standby") run_standby();
         else if (scenario == "ramp") run_ramp();
+        else if (scenario == "drift") run_drift();
         else $fatal(1, "unknown scenario %s", scenario);
         finish_run();
     end
@@ -385,7 +410,7 @@ module mitrel_model;
         summary = $fopen({out_dir, "/summary.txt"}, "w");
         $fwrite(summary, "scenario = %s\n", scenario);
         $fwrite(summary, "n_int = %0d\nfrac = %0d\n", n_int, frac);
-        $fwrite(summary, "temp_start = %.3f\n", temp_start);
+        $fwrite(summary, "temp_start = %.3f\ntemp_end = %.3f\n", temp_start, temp_c);
         $fwrite(summary, "coarse = %0d\nband = %0d\nfine = %0d\ntrim = %0d\n",
                 coarse, band, fine, trim);
         $fwrite(summary, "fail_cause = %0d\n", reg_rdata[7:4]);

@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
 
-SCENARIOS = ("cold", "spread", "standby", "ramp", "loop")
+SCENARIOS = ("cold", "spread", "standby", "ramp", "drift", "loop")
 
 # files each scenario must leave behind
 OUTPUTS = {
@@ -24,11 +24,12 @@ OUTPUTS = {
     "spread":  ("summary.txt", "ref.txt", "events.txt"),
     "standby": ("summary.txt", "ref.txt", "events.txt"),
     "ramp":    ("summary.txt", "steps.txt", "events.txt"),
+    "drift":   ("summary.txt", "ref.txt", "div.txt", "events.txt"),
     "loop":    ("summary.txt", "div.txt"),
 }
 
 # simulated time limits (us), generous against the scenarios' own length
-STOP_US = {"cold": 2000, "spread": 2500, "standby": 2500, "loop": 0}
+STOP_US = {"cold": 2000, "spread": 2500, "standby": 2500, "drift": 5000, "loop": 0}
 
 FAIL_CAUSES = {1: "target above range", 2: "target below range", 3: "trim code below 16",
                4: "trim code above 63", 5: "no lock"}

@@ -247,15 +247,15 @@ def fit_parameters(measurements, local_tuning):
         "P_VDD": measurements["vdd"],
         "P_TEMP_NOM": measurements["temp"],
         "P_F_REF": F_REF,
-        "P_ICP": ((up + down) / 2).tolist(),
+        "P_ICP": pump_temperatures(measurements),
         "P_ICP_MISMATCH": float(2 * (up[TRIM_CODE] - down[TRIM_CODE])
                                 / (up[TRIM_CODE] + down[TRIM_CODE])),
         "P_I_LEAK": dc["leak_pump"] + dc["leak_filter"],
         "P_T_RESET": measurements["pfd"]["reset_pulse"],
         "P_R_PRE": dc["preset_r"],
-        "P_V_PRE_LO": dc["preset_low"],
-        "P_V_PRE_MID": dc["preset_mid"],
-        "P_V_PRE_HI": dc["preset_high"],
+        "P_V_PRE_LO": by_temperature(measurements, "preset_low"),
+        "P_V_PRE_MID": by_temperature(measurements, "preset_mid"),
+        "P_V_PRE_HI": by_temperature(measurements, "preset_high"),
         "P_T_BIAS": dc["bias_start"],
         "P_T_DIV": measurements["divider"]["divider_delay"],
         "P_T_WAKE": measurements["divider"]["wake_delay"],
@@ -304,6 +304,41 @@ def pump_table(dc):
         full[codes] = values
         table.append(full)
     return table
+
+
+def temperature_tables(measurements):
+    """The pump and preset measurements at -40, 25 and 125 C, coldest first.
+
+    Without them (the loop-only model, which runs at its corner alone) the
+    corner's own dc measurement stands at each temperature."""
+    tables = measurements.get("temperature")
+    if tables is None:
+        return [measurements["dc"]] * len(TEMPS)
+    temps = sorted(tables, key=float)
+    if tuple(float(t) for t in temps) != TEMPS:
+        raise FitError(f"pump and preset tables at {temps} C, not at -40, 25 and 125 C")
+    return [tables[temp] for temp in temps]
+
+
+def pump_temperatures(measurements):
+    """Mean pump current at every code, temperature by temperature."""
+    table = []
+    for values in temperature_tables(measurements):
+        up, down = pump_table(values)
+        table += ((up + down) / 2).tolist()
+    return table
+
+
+def by_temperature(measurements, name):
+    return [float(values[name]) for values in temperature_tables(measurements)]
+
+
+def pump_at(params, temp=None):
+    """The 64-code pump table at temp (the corner's own by default), interpolated
+    between the table temperatures as the model does."""
+    temp = params["P_TEMP_NOM"] if temp is None else temp
+    tables = np.asarray(params["P_ICP"], dtype=float).reshape(len(TEMPS), 64)
+    return np.array([np.interp(temp, TEMPS, tables[:, code]) for code in range(64)])
 
 
 def tuning_parameters(tune):

@@ -43,7 +43,8 @@ FIGURE         = re.compile(r"^(\w+) = (-?[\d.eE+-]+)\s*$")
 # figures of the whole model run printed for each end of the range
 END_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "relock_us", "ssc_jitter_ps",
                "ssc_dev_min_pct", "ssc_dev_max_pct", "ramp_cal_failures", "ramp_lock_losses",
-               "ramp_fine_min", "ramp_fine_max")
+               "ramp_fine_min", "ramp_fine_max", "drift_bw_min_mhz", "drift_bw_max_mhz",
+               "drift_peaking_db")
 
 
 # -----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 The model is real-number SystemVerilog for Icarus Verilog 13 (`-g2012`), event-driven, with immediate assertions only. `mitrel_analog.sv` holds the analog loop and `mitrel_model.sv` closes it around the real logic of `rtl/` (mitrel_ctrl) with a 250 MHz reference source. `mitrel_loop.sv` runs the analog loop with fixed codes and `rtl/mash2.sv` alone, for the comparison with the transistor loop.
 
-Events are the reference edges, the divided edges, code and enable changes, strobes and the gate opening. Nothing happens per oscillator edge. Between events the filter (states vctrl, nz and vtune) is evaluated in closed form from the eigen decomposition of its state matrix, closed or with the preset switch on. The oscillator phase is the integral of the tuning table of the active coarse setting, linearised at the start of each segment and scaled by the band bank and the fine code, interpolated piecewise between -40, 25 and 125 °C. The next divided edge is found by a Newton step on that phase integral, N = 4M + S output periods after the previous terminal count, and the retimed div_clk follows P_T_DIV later.
+Events are the reference edges, the divided edges, code and enable changes, strobes and the gate opening. Nothing happens per oscillator edge. Between events the filter (states vctrl, nz and vtune) is evaluated in closed form from the eigen decomposition of its state matrix, closed or with the preset switch on. The oscillator phase is the integral of the tuning table of the active coarse setting, linearised at the start of each segment and scaled by the band bank and the fine code, interpolated piecewise between -40, 25 and 125 °C. The pump current and the preset voltages are interpolated between the same temperatures, because they follow ib_cp and ib_pre. The next divided edge is found by a Newton step on that phase integral, N = 4M + S output periods after the previous terminal count, and the retimed div_clk follows P_T_DIV later.
 
 A pfd comparison shorter than 0.5 ns is delivered as two charge packets at the centres of the up and dn pulses, which both end P_T_RESET after the later edge. Longer comparisons run as a pump current in the closed form. With the pump disabled its leakage P_I_LEAK flows into vctrl, and with en_pfd low the detector is held in reset. The monitor compares nz with its two thresholds on the rising edge of strobe, and its outputs are valid P_T_MON later. The output gate takes en_buf on the second falling edge of the ring and opens on the next rising one, so clk_out always starts with a whole pulse.
 
@@ -18,10 +18,10 @@ The parameters come from a generated include, one a corner (`params_<corner>.svh
 |---|---|
 | P_VDD, P_TEMP_NOM, P_F_REF | supply, corner temperature (°C), reference frequency |
 | P_R1, P_C1, P_C2, P_R3, P_C3 | filter elements with the corner's scale |
-| P_R_PRE; P_V_PRE_LO, P_V_PRE_MID, P_V_PRE_HI | preset source resistance into vctrl; presets 01, 10, 11 |
+| P_R_PRE; P_V_PRE_LO, P_V_PRE_MID, P_V_PRE_HI | preset source resistance into vctrl; presets 01, 10, 11, per temperature |
 | P_LAMBDA_CL, P_V_CL, P_VINV_CL | eigenvalues, eigenvectors (columns, row-major) and inverse, loop closed |
 | P_LAMBDA_PR, P_V_PR, P_VINV_PR | the same with the preset switch on |
-| P_ICP [0:63], P_ICP_MISMATCH | pump current against trim code; 2 (Iup - Idn) / (Iup + Idn) |
+| P_ICP [0:191], P_ICP_MISMATCH | pump current, index temperature × 64 + trim code; 2 (Iup - Idn) / (Iup + Idn) |
 | P_I_LEAK, P_T_RESET | current into vctrl with the pump disabled; detector reset pulse |
 | P_TEMPS, P_VT_START, P_VT_STEP, P_VT_POINTS | temperatures of the tables; tuning grid (20 mV or finer) |
 | P_F_TAB | frequency at band P_BAND_REF and fine 64, index (coarse × 3 + temperature) × points + point |
@@ -52,6 +52,7 @@ A = [ -(1/R1 + 1/R3)/C2   1/(R1 C2)    1/(R3 C2)
 | spread | cold start and lock, spread_en set, 18000 cycles recorded from 2000 cycles later |
 | standby | cold start and lock, standby entered, then an exit 6 cycles before the second refresh would start; 2048 cycles recorded from 64 cycles before the exit |
 | ramp | cold start at `+temp`, temperature linear to `+ramp_a` in `+ramp_ms` (2) and back, then to `+ramp_b` and back; fine-step windows recorded |
+| drift | cold start at `+temp`, temperature linear to `+ramp_a` in `+ramp_ms`, strobes until one leaves fine unchanged, then the window of cold with `+step_ps` |
 | loop | `mitrel_loop`: fixed codes, filter voltages and first divided edge, mash2 from reset, reference edges at a given lead |
 
 The plusargs are given in the table below.
@@ -74,13 +75,13 @@ Each file has a header line naming its columns. Times are in seconds and phase i
 
 | File | Line | Columns |
 |---|---|---|
-| summary.txt | `name = value` | codes, fail cause, calibration and lock times, lock voltage, step and exit times, gate opening, fine codes reached, lock losses |
+| summary.txt | `name = value` | codes, start and end temperature, fail cause, calibration and lock times, lock voltage, step and exit times, gate opening, fine codes reached, lock losses |
 | ref.txt | reference cycle of a recorded window | k, nominal edge time, phase, frequency, last comparison error, fine, gate open |
 | div.txt | pfd comparison | index, divided edge, reference edge, error, ratio loaded at that divided edge |
 | events.txt | event | time, kind (locked, cal_done, fail, fine, recal, standby, refresh, exit, gate, temp), value |
 | steps.txt | reference cycle after a fine change | window, k, nominal time, phase, frequency, fine, temperature |
 
-`scripts/modelmeas.py` computes every figure from these files: bandwidth and peaking from the step pair, spread deviation and jitter, relock time, and the ramps' lock losses, fine codes and largest fine-step excursion.
+`scripts/modelmeas.py` computes every figure from these files: bandwidth and peaking from the step pair (cold or drift), spread deviation and jitter, relock time, and the ramps' lock losses, fine codes and largest fine-step excursion.
 
 ## 5 Accuracy and CPU
 
