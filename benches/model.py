@@ -442,9 +442,11 @@ def measure_dc(run):
                             SHUNT="1e14", CODES=PUMP_CODES[0])
     result.update(log_figures(pump_leak, ("leak_pump",), "model_dc_leak"))
     # The leakage point failed at ff with 1e14 ohm on the re-biased ring; 1e13
-    # ohm draws 35 fA a node, under 1% of the leakage read at tt.
+    # ohm draws 35 fA a node, under 1% of the leakage read at tt. With the pump
+    # and preset currents mixed from CTAT shares it failed at ff with both and
+    # solved with 1e15 ohm (-4.48 pA against -4.57 pA with 3e14 ohm).
     failures = []
-    for shunt in ("1e14", "1e13"):
+    for shunt in ("1e14", "1e13", "1e15"):
         try:
             leakage = run.ngspice("model_preset.sp", "model_preset_leak", PART=1, SHUNT=shunt)
             break

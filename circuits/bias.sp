@@ -1,5 +1,5 @@
 * =============================================================================
-* bias.sp  Constant-gm bias with a CTAT share for the ring
+* bias.sp  Constant-gm bias with CTAT shares for ring, pump, presets
 * =============================================================================
 
 .subckt bias vdd vss en ib_cp ib_vco ib_pre
@@ -36,7 +36,7 @@ Nkick   vbp     st   vbn  vss  nmos_rvt  l=20n  nfin=1   $ 1 fin: injects start 
 * -----------------------------------------------------------------------------
 * The amplifier holds vres at the Vgs of Nvgs, so Rctat carries Vgs/R, which
 * falls with temperature. Nvgs runs at twice that current and is mirrored
-* into ib_vco by Novco_ct.
+* into ib_vco, ib_cp and ib_pre.
 Npvgs   vgs     vamp vdd  vdd  pmos_lvt  l=40n  nfin=4   $ 4 fins: twice the resistor branch, 3.7 uA
 Nvgs    vgs     vgs  vss  vss  nmos_rvt  l=40n  nfin=1   $ 1 fin: Vgs 0.42 V at tt, 25 C
 Npres   vres    vamp vdd  vdd  pmos_lvt  l=40n  nfin=2   $ 2 fins: 1.9 uA into Rctat
@@ -73,8 +73,17 @@ Noffa   vamp    en   vdd  vdd  pmos_rvt  l=20n  nfin=1   $ 1 fin: clamps vamp to
 * -----------------------------------------------------------------------------
 * Outputs
 * -----------------------------------------------------------------------------
-Nocp    ib_cp   vbn  vss  vss  nmos_lvt  l=40n  nfin=2   $ 2 fins: 10 uA, matches Nn1
-Nopre   ib_pre  vbn  vss  vss  nmos_lvt  l=40n  nfin=2   $ 2 fins: 10 uA
+* ib_cp and ib_pre mix 5.2 uA of constant-gm current (+52% from -40 to 125 C
+* at tt) with 5.8 uA of CTAT current (-6%), so they rise by 19.5% and offset
+* the fall of the ring's gain at held codes (0.82x at tt). The loop gain set by
+* a calibration then holds when the temperature moves. ib_pre takes the same
+* mix, so the trim presets keep following the pump current.
+Nocp_gm  ib_cp  vbn  vss  vss  nmos_lvt  l=40n  nfin=1   $ 1 fin: constant-gm share, 5.2 uA
+Nocp_ct  ib_cp  vgs  vss  vss  nmos_rvt  l=40n  nfin=1   $ 1 fin: CTAT share, 3.8 uA, as Nvgs
+Nocp_cl  ib_cp  vgs  vss  vss  nmos_rvt  l=80n  nfin=1   $ 1 fin at 80 nm: 2.1 uA more CTAT, sets the slope
+Nopre_gm ib_pre vbn  vss  vss  nmos_lvt  l=40n  nfin=1   $ equal to Nocp_gm
+Nopre_ct ib_pre vgs  vss  vss  nmos_rvt  l=40n  nfin=1   $ equal to Nocp_ct
+Nopre_cl ib_pre vgs  vss  vss  nmos_rvt  l=80n  nfin=1   $ equal to Nocp_cl
 
 * ib_vco is 1.9 uA of constant-gm current (+59% from -40 to 125 C at tt) and
 * 18.1 uA of CTAT current (-5%).

@@ -18,16 +18,17 @@ Noffr    ib_cp  en     vdd    vdd  pmos_rvt   l=20n  nfin=1   $ 1 fin: stops the
 * -----------------------------------------------------------------------------
 * Trim DAC
 * -----------------------------------------------------------------------------
-* ib_cp (10 uA) sets 1 uA a fin. Each bit is switched at its gate, either to
-* ib_cp or to vdd, so no switch sits in the current path. The selected bits sum
-* into the vbn diode and the sink copies it, so Icp = trim x 1 uA.
-Nref     ib_cp  ib_cp  vdd    vdd  pmos_lvt   l=40n  nfin=10  $ 10 fins: 1 uA a fin
-Nb0      vbn    g0     vdd    vdd  pmos_lvt   l=40n  nfin=1   $ 1 fin: 1 uA
-Nb1      vbn    g1     vdd    vdd  pmos_lvt   l=40n  nfin=2   $ 2 fins: 2 uA
-Nb2      vbn    g2     vdd    vdd  pmos_lvt   l=40n  nfin=4   $ 4 fins: 4 uA
-Nb3      vbn    g3     vdd    vdd  pmos_lvt   l=40n  nfin=8   $ 8 fins: 8 uA
-Nb4      vbn    g4     vdd    vdd  pmos_lvt   l=40n  nfin=16  $ 16 fins: 16 uA
-Nb5      vbn    g5     vdd    vdd  pmos_lvt   l=40n  nfin=32  $ 32 fins: 32 uA
+* ib_cp (11 uA at tt, 25 C) sets 1.1 uA a fin. Each bit is switched at its
+* gate, either to ib_cp or to vdd, so no switch sits in the current path. The
+* selected bits sum into the vbn diode and the sink copies it, so Icp = trim x
+* ib_cp / 10.
+Nref     ib_cp  ib_cp  vdd    vdd  pmos_lvt   l=40n  nfin=10  $ 10 fins: 1.1 uA a fin
+Nb0      vbn    g0     vdd    vdd  pmos_lvt   l=40n  nfin=1   $ 1 fin: 1.1 uA
+Nb1      vbn    g1     vdd    vdd  pmos_lvt   l=40n  nfin=2   $ 2 fins: 2.2 uA
+Nb2      vbn    g2     vdd    vdd  pmos_lvt   l=40n  nfin=4   $ 4 fins: 4.4 uA
+Nb3      vbn    g3     vdd    vdd  pmos_lvt   l=40n  nfin=8   $ 8 fins: 8.8 uA
+Nb4      vbn    g4     vdd    vdd  pmos_lvt   l=40n  nfin=16  $ 16 fins: 18 uA
+Nb5      vbn    g5     vdd    vdd  pmos_lvt   l=40n  nfin=32  $ 32 fins: 35 uA
 Np0      g0     trim0  ib_cp  vss  nmos_lvt   l=20n  nfin=1   $ 1 fin: gate pass, no DC current
 Np1      g1     trim1  ib_cp  vss  nmos_lvt   l=20n  nfin=1   $ 1 fin: gate pass, no DC current
 Np2      g2     trim2  ib_cp  vss  nmos_lvt   l=20n  nfin=1   $ 1 fin: gate pass, no DC current
@@ -72,7 +73,7 @@ Ndn_r    rep    vdd    ndr    vss  nmos_lvt   l=20n  nfin=1   $ 1 fin: quarter o
 * the output because vbp has to reach from near vss to above vdd/2 over
 * corners and codes, which a mirror-loaded pair cannot do at both ends of the
 * common-mode range.
-Nat      ta     ib_cp  vdd    vdd  pmos_lvt   l=40n  nfin=2   $ 2 fins: 2 uA tail from Nref
+Nat      ta     ib_cp  vdd    vdd  pmos_lvt   l=40n  nfin=2   $ 2 fins: 2.2 uA tail from Nref
 Na1      n1     vctrl  ta     vdd  pmos_slvt  l=40n  nfin=4   $ 4 fins: weak inversion input
 Na2      n2     rep    ta     vdd  pmos_slvt  l=40n  nfin=4   $ 4 fins: weak inversion input
 Na3      n1     n1     vss    vss  nmos_slvt  l=40n  nfin=1   $ 1 fin SLVT: low diode drop
@@ -90,7 +91,7 @@ Nb_1     lb     vctrl  tb     vdd  pmos_slvt  l=40n  nfin=8   $ 8 fins: weak inv
 Nb_2     dummy  dummy  tb     vdd  pmos_slvt  l=40n  nfin=8   $ 8 fins: weak inversion input
 Nb_3     lb     lb     vss    vss  nmos_lvt   l=40n  nfin=2   $ 2 fins: mirror load
 Nb_4     dummy  lb     vss    vss  nmos_lvt   l=40n  nfin=2   $ 2 fins: mirror load
-Nbt      tb     ib_cp  vdd    vdd  pmos_lvt   l=40n  nfin=8   $ 8 fins: 8 uA tail from Nref
+Nbt      tb     ib_cp  vdd    vdd  pmos_lvt   l=40n  nfin=8   $ 8 fins: 8.8 uA tail from Nref
 Cdummy    dummy  vss  {200f*cap_scale}  $ holds dummy through a lone up or dn pulse
 
 * -----------------------------------------------------------------------------

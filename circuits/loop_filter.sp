@@ -18,7 +18,7 @@ C3      vtune  vss    {0.66p*cap_scale}
 * -----------------------------------------------------------------------------
 * The divider is always on (17.5 uA), so no switch sits in it and the middle
 * preset is vdd/2. Its Thevenin resistance (10k) is R_t. Half of ib_pre is
-* pushed in or pulled out, which gives dV = ib_pre x R_t, about 100 mV.
+* pushed in or pulled out, which gives dV = ib_pre x R_t, about 110 mV.
 Rtop    vdd    np     {20k*res_scale}
 Rbot    np     vss    {20k*res_scale}
 
@@ -45,17 +45,17 @@ Nld_n1  lo      preset1  vss  vss  nmos_rvt   l=20n  nfin=1  $ 1 fin: static lev
 * -----------------------------------------------------------------------------
 * Trim offset current
 * -----------------------------------------------------------------------------
-* ib_pre (10 uA) is halved and sourced into np for the high preset (11) or
+* ib_pre (11 uA) is halved and sourced into np for the high preset (11) or
 * turned round and sunk from np for the low preset (01). The mirrors run at
 * 80 nm and low density, because dV must follow ib_pre within 1% while the
 * source has only about 0.27 V across it at ss.
 Npd     ib_pre  ib_pre   vdd  vdd  pmos_lvt   l=80n  nfin=16  $ 16 fins: ib_pre termination
-Nsrc    ns      ib_pre   vdd  vdd  pmos_lvt   l=80n  nfin=8   $ 8 fins: 5 uA source
-Nhi     np      hib      ns   vdd  pmos_slvt  l=20n  nfin=4   $ 4 fins SLVT: a few mV at 5 uA
-Nmir    nm      ib_pre   vdd  vdd  pmos_lvt   l=80n  nfin=8   $ 8 fins: 5 uA for the sink
+Nsrc    ns      ib_pre   vdd  vdd  pmos_lvt   l=80n  nfin=8   $ 8 fins: 5.5 uA source
+Nhi     np      hib      ns   vdd  pmos_slvt  l=20n  nfin=4   $ 4 fins SLVT: a few mV at 5.5 uA
+Nmir    nm      ib_pre   vdd  vdd  pmos_lvt   l=80n  nfin=8   $ 8 fins: 5.5 uA for the sink
 Ndio    nm      nm       vss  vss  nmos_lvt   l=80n  nfin=8   $ 8 fins: sink diode
-Nsnk    nk      nm       vss  vss  nmos_lvt   l=80n  nfin=8   $ 8 fins: 5 uA sink
-Nlo     np      lo       nk   vss  nmos_slvt  l=20n  nfin=4   $ 4 fins SLVT: a few mV at 5 uA
+Nsnk    nk      nm       vss  vss  nmos_lvt   l=80n  nfin=8   $ 8 fins: 5.5 uA sink
+Nlo     np      lo       nk   vss  nmos_slvt  l=20n  nfin=4   $ 4 fins SLVT: a few mV at 5.5 uA
 
 * -----------------------------------------------------------------------------
 * Preset switch
