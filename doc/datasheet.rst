@@ -30,7 +30,7 @@ The two are connected as section 2 lists, and the loop is drawn below.
                  div_clk ──► mash2, spread_profile                     (div_clk domain)
                  ref_clk ──► regs, sequencer, band_search, cp_trim,    (ref_clk domain)
                              lock_detect, track, standby
-          bias (constant gm, CTAT share on ib_vco) ──► ib_cp, ib_vco, ib_pre
+          bias (constant gm with CTAT shares) ──► ib_cp, ib_vco, ib_pre
 
 After ``run`` is set, the sequencer enables the bias cell and waits 640 reference cycles for
 the ring's gate filter to settle. Calibration then runs at the middle preset (vdd/2) with the
@@ -39,8 +39,15 @@ searches the 32 bands, keeps the nearer of two neighbouring bands and ends with 
 search of fine. The pump trim counts the divided clock for GATE reference cycles at the low
 and high trim presets and sets the pump current so that code × Δcount / N meets
 TRIM_TARGET. This cancels the spread of the filter resistor, the bias current and the ring's
-gain together and holds the bandwidth near 5 MHz over ratio, band and corner. The loop is
-then closed and ``locked`` is asserted after four clean 256-cycle windows of lock_detect.
+gain together and puts the bandwidth near 5 MHz over ratio, band and corner at the temperature
+of the calibration. The loop is then closed and ``locked`` is asserted after four clean
+256-cycle windows of lock_detect.
+
+Band and trim are held after calibration. The pump current and the trim presets come from a
+mix of constant-gm and CTAT current that rises by 16 to 23% from -40 to 125 °C, which offsets
+the fall of the ring's gain at fixed codes. A part calibrated at one end of the temperature
+range and run at the other therefore keeps a bandwidth of 4.79 to 5.47 MHz with peaking under
+1.5 dB (model, rows drift_bandwidth_low, drift_bandwidth_high and drift_peaking).
 
 In lock, track strobes vctrl_monitor every 4096 reference cycles and steps fine by one
 against the voltage on C1, which keeps the loop centred as temperature drifts. ``recal`` is

@@ -857,3 +857,15 @@ The loop bench at ff on c017696, which does not carry the exchange (``signoff si
 
 The whole .ci/run of 2c1933c, which carries the exchange, ran the loop at 4 ps at every corner with no stop: at ff settle_ns 97.29, count_errors 0, sign_errors 0, step_error_pct 4.84 and cpu_s 2225.3, and at tt and ss settle_ns 101.47 and 109.64 and step_error_pct 8.78 and 12.41 (8.80 and 12.45 on f7294f6). Every other row of that run reads as in the run of f7294f6 to the printed digits, apart from power (0.7478 against 0.7477 mW). The divider bench, which no row reads, was run once at tt with the exchange and counted every cycle at 5 and 9 GHz (swallow margin 130.29 ps).
 The project's CI failed on f7294f6 with exit 2 in its spec check, and the part of its output that is kept does not name the failing item, so its cause is not known. A whole .ci/run of f7294f6 on a clean clone here met every row that is not pending, with the loop at ff finishing on its repeat at 3 ps. A stop at 3 ps as well, which fails the bench, is one possible cause, and it was not shown. In the run of 2c1933c no corner needed the repeat.
+
+1.30 Bandwidth after a temperature change
+-----------------------------------------
+
+Runs: the model bench (``signoff sim signoff/mitrel.toml model``, one corner a run) on 241d278, which has the old bias cell, and on 4ce8fee, which has the new one, at tt, ss and ff. Each calibrates at one end of -40 to 125 °C, ramps to the other in 0.5 ms, lets track centre fine and then takes the step pair at N = 13.53, 16.8 and 20.0 (rows drift_bandwidth_low, drift_bandwidth_high and drift_peaking). The bias cell was also swept over temperature alone at each corner. Every figure comes from the loop model with its parameters measured on schematic netlists.
+
+- **What failed.** With the old cell a part calibrated at -40 °C read 6.39 to 6.41 MHz at 125 °C at tt and 6.84 to 7.12 MHz at ff, and one calibrated at 125 °C read 3.97 to 4.00 MHz and 3.74 to 3.81 MHz at -40 °C. ss stayed within 4 to 6 MHz (4.21 to 5.71 MHz). Calibrated and run at one temperature the same loop read 5.0 to 5.4 MHz.
+- **Cause.** ib_cp and ib_pre were plain mirrors of the constant-gm core, which rises 1.54, 1.45 and 1.60 times from -40 to 125 °C at tt, ss and ff. The ring's gain at the middle of the control window (band 16, coarse 1) falls to 0.82, 0.80 and 0.83 times over the same range. The trim sets code × Icp × Kvco where it runs, so the loop gain of held codes moved by up to 1.4 times.
+- **The model held the pump and presets at the corner's temperature.** The model bench measured the pump current and the trim presets only at the corner's own temperature, so calibration at another temperature used the wrong preset step and no drift could be seen. Both are now measured at -40, 25 and 125 °C and interpolated like the tuning tables. The filter leakage point at ff then needed a 1e15 Ω shunt with the new cell.
+- **Fix.** ib_cp and ib_pre each take one 40 nm fin of constant-gm current and one 40 nm and one 80 nm fin of the CTAT current that ib_vco already uses. They rise 1.195, 1.156 and 1.225 times from -40 to 125 °C and carry 11.0 µA at tt and 25 °C (10.2 µA before). ib_pre keeps the same mix as ib_cp, because the trim reads the ring's gain over the preset step, which is ib_pre × R_t. A mix in ib_cp alone would let the bandwidth set by a calibration depend on its temperature.
+- **Trials.** One fin of each share (8.9 µA) read 4.58 to 5.82 MHz at ff, too close to 6 MHz. A degenerated constant-gm fin (1 to 15 kΩ) moved the slope little for the current it lost, and two constant-gm fins with three CTAT fins doubled the current.
+- **Result.** drift_bandwidth reads 5.05 to 5.26 MHz at tt, 4.79 to 5.14 MHz at ss and 4.98 to 5.47 MHz at ff, with peaking at most 1.42 dB. The trim codes at the reset target fell from 27, 29 to 30 and 28 to 29 to 25, 28 to 29 and 24, and every other model row is met at each corner.

@@ -256,3 +256,8 @@ The review after the re-biased ring read the bias cell, the ring, the pending li
      - low
      - The jitter budget takes the bias line from .noise of the ring's gate node with the 40 kΩ and 8 pF filter in place.
      - The jitter bench on effe399 at tt, ss and ff: bias line 11.02, 7.33 and 13.55 ps, of which the filter resistor alone gives 4.7 ps at tt, and 15.59, 14.45 and 16.40 ps in total against at most 25 ps (doc/design_notes.rst, section 1.16). In the whole ``.ci/run`` of 78ba7a9 on a clean clone (SIGNOFF OPEN): 15.55, 14.47 and 16.4 ps.
+   * - 33
+     - Calibrated at one temperature end, run at the other: bandwidth 3.7 to 7.1 MHz.
+     - high
+     - ib_cp and ib_pre mix constant-gm and CTAT current.
+     - Model bench rows drift_bandwidth_low, drift_bandwidth_high, drift_peaking at tt, ss, ff on 4ce8fee.
