@@ -58,6 +58,15 @@ filter and stops the dividers. The bias cell and the filter stay on, and every c
 The loop is refreshed by a short relock with the output still gated every REFRESH reference
 cycles (50 µs by default). On exit the output gate opens WAKE_OPEN reference cycles after the
 request (600 ns by default) without waiting for lock, and the output carries no runt pulse.
+Relock time is measured from the reference edge that takes the exit request, made at the
+end of the longest refresh interval with the spread off. The ring's frequency, which clk_out
+carries once the gate is open, is averaged over 64 reference cycles, each average dated at its
+end. Relock is the end of the first window that starts after the gate opens and from which
+every later window stays within 100 ppm of N × 250 MHz, and the worse of two wake timings (the
+first divided edge one output period early or late) is given. The window matters, because in
+steady lock at a fractional ratio the modulator alone moves a one-cycle average by up to
+570 ppm and a 64-cycle average by up to 45 ppm (model bench at tt on 4ce8fee, N = 13.53 and
+16.8).
 
 2 Ports
 =======
