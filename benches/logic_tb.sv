@@ -31,7 +31,7 @@ module logic_tb;
 
     // TRIM_TARGET that calibrates at every corner
     localparam int TRIM_TARGET_LOWEST  = 29952;
-    localparam int TRIM_TARGET_HIGHEST = 42752;
+    localparam int TRIM_TARGET_HIGHEST = 42496;
 
     // =========================================================================
     // Reference, controller and model

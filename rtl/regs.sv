@@ -59,7 +59,7 @@ module regs (
 
     // TRIM_TARGET that calibrates at tt, ss and ff in the model (doc/trim_range.rst)
     localparam logic [15:0] TRIM_TARGET_LOWEST  = 16'd29952;
-    localparam logic [15:0] TRIM_TARGET_HIGHEST = 16'd42752;
+    localparam logic [15:0] TRIM_TARGET_HIGHEST = 16'd42496;
 
     // The spread takes the word down by 0.49993 %, so below this word its low end
     // would leave an integer part of 12 and an instantaneous ratio of 11.

@@ -8,7 +8,7 @@ module regs_tb;
 
     // TRIM_TARGET that calibrates at every corner
     localparam int TRIM_TARGET_LOWEST  = 29952;
-    localparam int TRIM_TARGET_HIGHEST = 42752;
+    localparam int TRIM_TARGET_HIGHEST = 42496;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
