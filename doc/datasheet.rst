@@ -157,7 +157,7 @@ Address  Register     Bits                                                      
 9        CODES        [1:0] coarse, [6:2] band, [13:7] fine, [19:14] trim                read only
 =======  ===========  ==========================================================  =====  ========================================
 
-.. |trim_target_legal| replace:: 29952 to 42752
+.. |trim_target_legal| replace:: 29952 to 42496
 
 Spread is refused below N = 13.0653, where the down-spread would ask the divider for ratio
 11. The output frequency is 250 MHz × (N_INT + FRAC / 2^24) with the spread off, so the
@@ -320,11 +320,11 @@ as loop-range.
 ===================
 
 The bandwidth against TRIM_TARGET and the range that calibrates were found with the model
-(``make trim-range``, revisions a5c1dc2 and f1b9196, parameters measured on schematic
-netlists by the model bench at each corner's own temperature). A target calibrates when the
-trim code lies within 16 to 63, the loop locks and the bandwidth lies within 4 to 6 MHz at
-N = 13.53, 16.8 and 20.0. The range at each corner is given below, and ``doc/trim_range.rst``
-gives the whole sweep.
+(``make trim-range``, revisions c9f0576 and 59301da, parameters measured on schematic
+netlists by the model bench on 4ce8fee at each corner's own temperature). A target calibrates
+when the trim code lies within 16 to 63, the loop locks and the bandwidth lies within 4 to
+6 MHz at N = 13.53, 16.8 and 20.0. The range at each corner is given below, and
+``doc/trim_range.rst`` gives the whole sweep.
 
 .. list-table:: TRIM_TARGET that calibrates
    :header-rows: 1
@@ -335,25 +335,28 @@ gives the whole sweep.
      - Bandwidth at lowest (MHz)
      - Bandwidth at highest (MHz)
    * - tt
-     - 28352
-     - 43200
-     - 4.04 to 4.05
-     - 5.88 to 5.89
+     - 28800
+     - 43008
+     - 4.15 to 4.16
+     - 5.91 to 5.94
    * - ss
-     - 27712
-     - 44864
-     - 4.09 to 4.10
-     - 5.89 to 5.91
+     - 27840
+     - 45440
+     - 4.11
+     - 5.91 to 5.92
    * - ff
-     - 29824
-     - 42816
-     - 4.06 to 4.16
+     - 29760
+     - 42624
+     - 4.07 to 4.20
      - 5.87 to 5.95
 
-The register port accepts 29952 to 42752, the common range rounded inward to a multiple of
-256, and refuses any other value. Every model row is met at both ends of that range at every
-corner, with relock 0.956 µs at 29952 and tt and peaking 1.85 dB at 42752 and ss as the least
-margins. The range has no allowance for mismatch.
+The register port accepts 29952 to 42496, the common range rounded inward to a multiple of
+256, and refuses any other value. Every model row is met at both ends of that range at tt and
+ss. At ff the bandwidth after a temperature change leaves 4 to 6 MHz at both ends: a part
+calibrated at 125 °C and run at -40 °C reads 3.88 MHz at 29952, and one calibrated at -40 °C
+and run at 125 °C reads 6.28 MHz at 42496. A write of CTRL.recal after the temperature has
+moved calibrates again and brings the bandwidth back within 4 to 6 MHz. Every other model row
+is met at both ends at ff. The range has no allowance for mismatch.
 
 9 Logic flow
 ============

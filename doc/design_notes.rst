@@ -869,3 +869,4 @@ Runs: the model bench (``signoff sim signoff/mitrel.toml model``, one corner a r
 - **Fix.** ib_cp and ib_pre each take one 40 nm fin of constant-gm current and one 40 nm and one 80 nm fin of the CTAT current that ib_vco already uses. They rise 1.195, 1.156 and 1.225 times from -40 to 125 °C and carry 11.0 µA at tt and 25 °C (10.2 µA before). ib_pre keeps the same mix as ib_cp, because the trim reads the ring's gain over the preset step, which is ib_pre × R_t. A mix in ib_cp alone would let the bandwidth set by a calibration depend on its temperature.
 - **Trials.** One fin of each share (8.9 µA) read 4.58 to 5.82 MHz at ff, too close to 6 MHz. A degenerated constant-gm fin (1 to 15 kΩ) moved the slope little for the current it lost, and two constant-gm fins with three CTAT fins doubled the current.
 - **Result.** drift_bandwidth reads 5.05 to 5.26 MHz at tt, 4.79 to 5.14 MHz at ss and 4.98 to 5.47 MHz at ff, with peaking at most 1.42 dB. The trim codes at the reset target fell from 27, 29 to 30 and 28 to 29 to 25, 28 to 29 and 24, and every other model row is met at each corner.
+- **Trim range.** With the code at ff down to 24 at the reset target, the bandwidth moves there in steps of about 4%, and the highest target that calibrates at ff fell from 42816 to 42624 (``make trim-range`` on c9f0576). The register's upper bound moved from 42752 to 42496. At the ends of the legal range (59301da) the drift rows are met at tt and ss and missed at ff, with 3.88 MHz at 29952 and 6.28 MHz at 42496, which stands on the pending list as trim-range-drift.

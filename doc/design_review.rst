@@ -249,8 +249,8 @@ The review after the re-biased ring read the bias cell, the ring, the pending li
    * - 31
      - Trim target range not given: TRIM_TARGET was legal whenever not 0, but calibration ends in fail cause 3 at half the reset value.
      - low
-     - The register port refuses TRIM_TARGET outside 29952 to 42752, the range that calibrates at tt, ss and ff in the model, and the datasheet gives the bandwidth against TRIM_TARGET. The model stops on any refused write.
-     - ``make trim-range`` on f1b9196 (doc/trim_range.rst): every model row met at both ends at every corner, least margins relock 0.956 µs at 29952 and tt and peaking 1.85 dB at 42752 and ss. The register unit test and the logic bench's illegal_writes and trim cases check 29951 and 42753 refused and 29952 and 42752 accepted, and tests/test_model_refusal.py checks that the model stops on a refused target.
+     - The register port refuses TRIM_TARGET outside 29952 to 42496, the range that calibrates at tt, ss and ff in the model, and the datasheet gives the bandwidth against TRIM_TARGET. The model stops on any refused write.
+     - ``make trim-range`` on c9f0576 and 59301da (doc/trim_range.rst): every model row met at both ends at tt and ss, and at ff every row but the drift rows, which read 3.88 MHz at 29952 and 6.28 MHz at 42496 (pending row trim-range-drift). The register unit test and the logic bench's illegal_writes and trim cases check 29951 and 42497 refused and 29952 and 42496 accepted, and tests/test_model_refusal.py checks that the model stops on a refused target.
    * - 32
      - Bias filter resistor noise left out of the bias line.
      - low

@@ -30,7 +30,7 @@ The register port of mitrel_ctrl runs on ref_clk. A write of an illegal value is
 | 0 | CTRL | [0] run, [1] standby, [2] spread_en, [3] recal | 0 | recal only in lock or in the fail state |
 | 1 | N_INT | [4:0] | 19 | 13 to 20 |
 | 2 | FRAC | [23:0] of 2^24 | 0 | 0 with N_INT = 20 |
-| 3 | TRIM_TARGET | [15:0], code × dcount × 256 / N at GATE 2048 | 36811 | 29952 to 42752 |
+| 3 | TRIM_TARGET | [15:0], code × dcount × 256 / N at GATE 2048 | 36811 | 29952 to 42496 |
 | 4 | REFRESH | [19:0] reference cycles | 12500 | 2048 or more |
 | 5 | WAKE_OPEN | [9:0] reference cycles | 150 | 16 to 250 |
 | 6 | PRESET_WAIT | [15:0] reference cycles | 2048 | 256 or more |
@@ -38,7 +38,7 @@ The register port of mitrel_ctrl runs on ref_clk. A write of an illegal value is
 | 8 | STATUS | [3:0] state, [7:4] fail cause, [8] locked, [9] cal_done, [10] recal, [11] refused | | read only |
 | 9 | CODES | [1:0] coarse, [6:2] band, [13:7] fine, [19:14] trim | | read only |
 
-Spread is refused below N = 13.0653, where the down-spread would ask the divider for ratio 11. The fail causes are 1 (target above the range), 2 (target below the range), 3 (trim code below 16), 4 (trim code above 63) and 5 (no lock). No legal TRIM_TARGET gives fail cause 3 or 4 at tt, ss or ff in the model (doc/trim_range.rst), and the bandwidth runs from 4.06 to 4.41 MHz at 29952 and from 5.66 to 5.95 MHz at 42752 over the three corners.
+Spread is refused below N = 13.0653, where the down-spread would ask the divider for ratio 11. The fail causes are 1 (target above the range), 2 (target below the range), 3 (trim code below 16), 4 (trim code above 63) and 5 (no lock). No legal TRIM_TARGET gives fail cause 3 or 4 at tt, ss or ff in the model (doc/trim_range.rst), and the bandwidth runs from 4.07 to 4.37 MHz at 29952 and from 5.68 to 5.95 MHz at 42496 over the three corners. At ff a temperature change after calibration takes it to 3.88 MHz at 29952 and 6.28 MHz at 42496, and CTRL.recal brings it back.
 
 ## 2 Results
 
