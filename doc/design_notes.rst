@@ -870,3 +870,4 @@ Runs: the model bench (``signoff sim signoff/mitrel.toml model``, one corner a r
 - **Trials.** One fin of each share (8.9 µA) read 4.58 to 5.82 MHz at ff, too close to 6 MHz. A degenerated constant-gm fin (1 to 15 kΩ) moved the slope little for the current it lost, and two constant-gm fins with three CTAT fins doubled the current.
 - **Result.** drift_bandwidth reads 5.05 to 5.26 MHz at tt, 4.79 to 5.14 MHz at ss and 4.98 to 5.47 MHz at ff, with peaking at most 1.42 dB. The trim codes at the reset target fell from 27, 29 to 30 and 28 to 29 to 25, 28 to 29 and 24, and every other model row is met at each corner.
 - **Trim range.** With the code at ff down to 24 at the reset target, the bandwidth moves there in steps of about 4%, and the highest target that calibrates at ff fell from 42816 to 42624 (``make trim-range`` on c9f0576). The register's upper bound moved from 42752 to 42496. At the ends of the legal range (59301da) the drift rows are met at tt and ss and missed at ff, with 3.88 MHz at 29952 and 6.28 MHz at 42496, which stands on the pending list as trim-range-drift.
+- **Crossings and doubled wires.** The bias, pump and preset benches were run at the four crossings on 79dd80a (``scripts/crossings.py`` with ``--bench`` for each, outside CI). bias_start (3.9 to 8.7 ns) and pump_match (at most 2.26%) are met at each. preset_ratio reads 0.470 with ss devices and ff passives (0.4596 before) and 0.4321 with ff devices and ss passives, which is now met (0.4292 before). The pending row crossing-preset-passives carries both. The model bench at wire_scale 2 on 4ce8fee met every row at tt, ss and ff but the stretch row ramp_fine_excursion, with drift bandwidths of 5.04 to 5.26, 4.79 to 5.12 and 4.90 to 5.46 MHz. The other benches were not run at the crossings or with doubled wires after the change.

@@ -141,6 +141,8 @@ The crossing runs (`make crossings`) were made on revision 9e5e69d, whose circui
 
 The doubled wire-load report (`scripts/wireload.py`, which `make wireload` runs) is recorded in `doc/wireload.rst` for every bench that feeds a row, run again on schematic netlists at wire_scale = 2 on revision f735703 (30 runs) and b2a948a (the three clock_gate runs), against the whole run of b2a948a. The two revisions differ only in the clock gate deck's width measure, which failed at ff with doubled wires on f735703 and was mended (doc/design_notes.rst, section 1.13). No run failed, and every row that was met at wire_scale 1 stays met at wire_scale 2. The stretch row quadrature reads 4.88 deg against 3.446 deg, and the stretch row ramp_fine_excursion, missed at wire_scale 1, reads 48.3 to 52.8 ps. The largest losses of margin are ramp_fine_high at ss (95 to 114 against at most 126), model_match_tt (7.97 to 11.55%), relock at tt (0.90 to 0.92 µs), band_overlap at ff and 125 °C (13.72 to 11.69%), model_match at ff (8.46 to 10.4%) and supply_pushing at ss and 125 °C (104 to 112.3%/V).
 
+The pump and preset currents took their CTAT shares after those runs (4ce8fee). The bias, pump and preset benches were run again at the four crossings on 79dd80a, outside CI, and met their rows there except preset_ratio with ss devices and ff passives (0.470, pending row crossing-preset-passives). The model bench was run again at wire_scale = 2 at tt, ss and ff on 4ce8fee and met every row but the stretch row ramp_fine_excursion, with drift bandwidths of 4.79 to 5.46 MHz. No other bench was run at the crossings or with doubled wires after the change (doc/design_notes.rst, section 1.30).
+
 ## 3 Getting started
 
 Two commands set up and check a fresh machine:
