@@ -231,7 +231,7 @@ The tuning curves at tt and 25 °C are drawn below from the vco bench's sweep by
 ``make figures``. Each setting of coarse and band is measured at the two ends of the control window
 (0.20 V and vdd - 0.20 V) with fine at 64, and the two points are joined by a straight line.
 The local gain about vdd/2 is judged by the row local_gain. The curves come from the vco
-bench on schematic netlists in the whole run of 2c1933c, which the title names.
+bench on schematic netlists in the whole run of 39788b5, which the title names.
 
 .. image:: figures/tuning_tt.png
    :alt: Output frequency against vtune for every coarse and band setting at tt
@@ -242,7 +242,7 @@ bench on schematic netlists in the whole run of 2c1933c, which the title names.
 The lock transients of the whole transistor loop at tt, ss and ff are drawn below from the
 loop bench (``scripts/plot_lock.py`` on each corner's ``loop_wave.txt``). Each run starts from
 the preset codes with a 100 ps phase error. The plots are drawn from the schematic runs of
-the whole run of 2c1933c, with the loop-only model beside them, and each title names its run.
+the whole run of 39788b5, with the loop-only model beside them, and each title names its run.
 
 .. image:: figures/lock_tt.png
    :alt: Phase error against time of the transistor loop at tt
@@ -260,7 +260,7 @@ The phase noise at tt, split by source, is drawn below from the jitter budget. I
 estimate from the ring's impulse sensitivity function and from .noise of the pump, the bias
 and the filter, shaped by the loop, with the modulator's quantization noise from the model.
 The reference is ideal in every bench and is left out. The plot comes from the jitter bench
-on schematic netlists in the whole run of 2c1933c.
+on schematic netlists in the whole run of 39788b5.
 
 .. image:: figures/phase_noise_tt.png
    :alt: Phase noise at tt by source
@@ -363,7 +363,8 @@ is met at both ends at ff. The range has no allowance for mismatch.
 
 The logic was taken through the kit's stock OpenROAD flow (``make flow``,
 ``signoff sim signoff/flow.toml flow`` on revision ea43383, whose logic and flow settings
-are those of 2c1933c). Timing is taken on the routed
+are those of 2c1933c; the flow was not run again after the upper bound of TRIM_TARGET
+moved from 42752 to 42496 in 59301da). Timing is taken on the routed
 and extracted layout of the logic, with parasitics from OpenRCX, propagated clocks and a 5% derate, at the kit's SS
 (0.63 V, 100 °C) and FF (0.77 V, 25 °C) Liberty corners. The figures are given below, and
 ``doc/flow.rst`` describes the constraints.

@@ -240,7 +240,7 @@ The review after the re-biased ring read the bias cell, the ring, the pending li
      - CPU with the loop at three corners: what is left of 200 core-minutes is less than the jitter and flow benches need.
      - medium
      - The pump fault acts on bandwidth_low_tt, a project row of the model bench held at tt, so its fault run reruns one model bench (943 s on a5c1dc2) instead of three.
-     - The whole ``.ci/run`` of 78ba7a9 on a clean clone: 329.9 core-minutes in 69.5 minutes of wall time, over the 200 allowed, with the fault stage at 840 s of wall time. The budget stays open (pending rows ci-cpu-budget, loop-cpu and flow-cpu), and the flow is kept out of CI.
+     - The whole ``.ci/run`` of 78ba7a9 on a clean clone: 329.9 core-minutes in 69.5 minutes of wall time, over the 200 allowed, with the fault stage at 840 s of wall time. That of 39788b5, alone on its machine, used 185.5 core-minutes in 56.1 minutes, with the fault stage at 661 s and each loop run under 30 minutes. The aim of 150 stays open (pending rows ci-cpu-budget and flow-cpu), and the flow is kept out of CI.
    * - 30
      - README's first command fails on a fresh machine, because matplotlib is installed only by .ci/run.
      - medium
@@ -260,4 +260,4 @@ The review after the re-biased ring read the bias cell, the ring, the pending li
      - Calibrated at one temperature end, run at the other: bandwidth 3.7 to 7.1 MHz.
      - high
      - ib_cp and ib_pre mix constant-gm and CTAT current.
-     - Model bench rows drift_bandwidth_low, drift_bandwidth_high, drift_peaking at tt, ss, ff on 4ce8fee.
+     - Model bench rows drift_bandwidth_low, drift_bandwidth_high, drift_peaking at tt, ss, ff; whole run of 39788b5.
