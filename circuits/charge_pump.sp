@@ -41,18 +41,18 @@ Nu2      g2     trim2  vdd    vdd  pmos_rvt   l=20n  nfin=1   $ 1 fin: holds bit
 Nu3      g3     trim3  vdd    vdd  pmos_rvt   l=20n  nfin=1   $ 1 fin: holds bit off
 Nu4      g4     trim4  vdd    vdd  pmos_rvt   l=20n  nfin=1   $ 1 fin: holds bit off
 Nu5      g5     trim5  vdd    vdd  pmos_rvt   l=20n  nfin=1   $ 1 fin: holds bit off
-Ndiode   vbn    vbn    vss    vss  nmos_lvt   l=40n  nfin=32  $ 32 fins: up to 2 uA a fin
+Ndiode   vbn    vbn    vss    vss  nmos_lvt   l=40n  nfin=32  $ 32 fins: 2.1 uA a fin at code 63, tt
 
 * -----------------------------------------------------------------------------
 * Output branch
 * -----------------------------------------------------------------------------
 * The sink copies the diode 1:1. The source is set by the replica loop to match
 * it, so neither needs a cascode.
-Nsrc     nu     vbp    vdd    vdd  pmos_lvt   l=40n  nfin=32  $ 32 fins: 63 uA within 0.2 V of vdd
+Nsrc     nu     vbp    vdd    vdd  pmos_lvt   l=40n  nfin=32  $ 32 fins: 67 uA within 0.2 V of vdd
 Nsink    nd     vbn    vss    vss  nmos_lvt   l=40n  nfin=32  $ 32 fins: 1:1 with Ndiode
-Nup_on   vctrl  upb    nu     vdd  pmos_lvt   l=20n  nfin=8   $ 8 fins: 63 uA at ss, 125 C, 0.665 V
+Nup_on   vctrl  upb    nu     vdd  pmos_lvt   l=20n  nfin=8   $ 8 fins: 56 uA at ss, 125 C, 0.665 V
 Nup_off  dummy  up     nu     vdd  pmos_lvt   l=20n  nfin=8   $ 8 fins: same as Nup_on
-Ndn_on   vctrl  dn     nd     vss  nmos_lvt   l=20n  nfin=4   $ 4 fins: 63 uA at low drop
+Ndn_on   vctrl  dn     nd     vss  nmos_lvt   l=20n  nfin=4   $ 4 fins: 67 uA at low drop
 Ndn_off  dummy  dnb    nd     vss  nmos_lvt   l=20n  nfin=4   $ 4 fins: same as Ndn_on
 
 * -----------------------------------------------------------------------------
