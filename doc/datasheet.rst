@@ -44,10 +44,11 @@ of the calibration. The loop is then closed and ``locked`` is asserted after fou
 256-cycle windows of lock_detect.
 
 Band and trim are held after calibration. The pump current and the trim presets come from a
-mix of constant-gm and CTAT current that rises by 16 to 23% from -40 to 125 °C, which offsets
-the fall of the ring's gain at fixed codes. A part calibrated at one end of the temperature
-range and run at the other therefore keeps a bandwidth of 4.79 to 5.47 MHz with peaking under
-1.5 dB (model, rows drift_bandwidth_low, drift_bandwidth_high and drift_peaking).
+mix of constant-gm and CTAT current that rises by 16 to 23% from -40 to 125 °C (bias bench,
+schematic), which offsets the fall of the ring's gain at fixed codes. A part calibrated at one
+end of the temperature range and run at the other therefore keeps a bandwidth of 4.79 to
+5.47 MHz with peaking under 1.5 dB (model, rows drift_bandwidth_low, drift_bandwidth_high and
+drift_peaking). Both figures come from the whole run of 39788b5.
 
 In lock, track strobes vctrl_monitor every 4096 reference cycles and steps fine by one
 against the voltage on C1, which keeps the loop centred as temperature drifts. ``recal`` is

@@ -866,8 +866,10 @@ Runs: the model bench (``signoff sim signoff/mitrel.toml model``, one corner a r
 - **What failed.** With the old cell a part calibrated at -40 °C read 6.39 to 6.41 MHz at 125 °C at tt and 6.84 to 7.12 MHz at ff, and one calibrated at 125 °C read 3.97 to 4.00 MHz and 3.74 to 3.81 MHz at -40 °C. ss stayed within 4 to 6 MHz (4.21 to 5.71 MHz). Calibrated and run at one temperature the same loop read 5.0 to 5.4 MHz.
 - **Cause.** ib_cp and ib_pre were plain mirrors of the constant-gm core, which rises 1.54, 1.45 and 1.60 times from -40 to 125 °C at tt, ss and ff. The ring's gain at the middle of the control window (band 16, coarse 1) falls to 0.82, 0.80 and 0.83 times over the same range. The trim sets code × Icp × Kvco where it runs, so the loop gain of held codes moved by up to 1.4 times.
 - **The model held the pump and presets at the corner's temperature.** The model bench measured the pump current and the trim presets only at the corner's own temperature, so calibration at another temperature used the wrong preset step and no drift could be seen. Both are now measured at -40, 25 and 125 °C and interpolated like the tuning tables. The filter leakage point at ff then needed a 1e15 Ω shunt with the new cell.
+- **Pump tables at -40 °C.** The new tables at the other temperatures failed at tt and -40 °C at code 26 with shunts of 1e12, 1e13 and 1e11 Ω ("timestep too small" in the operating point). They start with 1e10 Ω (35 pA at vdd/2), whose currents differ from those with 3e12 Ω by 0.02% at most.
 - **Fix.** ib_cp and ib_pre each take one 40 nm fin of constant-gm current and one 40 nm and one 80 nm fin of the CTAT current that ib_vco already uses. They rise 1.195, 1.156 and 1.225 times from -40 to 125 °C and carry 11.0 µA at tt and 25 °C (10.2 µA before). ib_pre keeps the same mix as ib_cp, because the trim reads the ring's gain over the preset step, which is ib_pre × R_t. A mix in ib_cp alone would let the bandwidth set by a calibration depend on its temperature.
 - **Trials.** Each candidate cell was swept over temperature alone, and the chosen ones then ran the model bench's dc and temperature parts with the other measurements of 525a973, followed by the cold and drift pairs. One fin of each share (8.9 µA) read 4.58 to 5.82 MHz at ff, too close to 6 MHz. In the temperature sweep a degenerated constant-gm fin (1 to 15 kΩ) moved the slope little for the current it lost, and two constant-gm fins with three CTAT fins doubled the current.
 - **Result.** drift_bandwidth reads 5.05 to 5.26 MHz at tt, 4.79 to 5.14 MHz at ss and 4.98 to 5.47 MHz at ff, with peaking at most 1.42 dB. The trim codes at the reset target fell from 27, 29 to 30 and 28 to 29 to 25, 28 to 29 and 24, and every other model row is met at each corner. The whole run of 39788b5 read the same drift figures.
 - **Trim range.** With the code at ff down to 24 at the reset target, the bandwidth moves there in steps of about 4%, and the highest target that calibrates at ff fell from 42816 to 42624 (``make trim-range`` on c9f0576). The register's upper bound moved from 42752 to 42496. At the ends of the legal range (59301da) the drift rows are met at tt and ss and missed at ff, with 3.88 MHz at 29952 and 6.28 MHz at 42496, which stands on the pending list as trim-range-drift.
 - **Crossings and doubled wires.** The bias, pump and preset benches were run at the four crossings on 79dd80a (``scripts/crossings.py`` with ``--bench`` for each, outside CI). bias_start (3.9 to 8.7 ns) and pump_match (at most 2.26%) are met at each. preset_ratio reads 0.470 with ss devices and ff passives (0.4596 before) and 0.4321 with ff devices and ss passives, which is now met (0.4292 before). The pending row crossing-preset-passives carries both. The model bench at wire_scale 2 on 4ce8fee met every row at tt, ss and ff but the stretch row ramp_fine_excursion, with drift bandwidths of 5.04 to 5.26, 4.79 to 5.12 and 4.90 to 5.46 MHz. The other benches were not run at the crossings or with doubled wires after the change.
+- **Fault patches after the comment change.** The first whole run of the change (59301da) ended SIGNOFF FAIL in its fault stage, because the patches of pump_bit4_slice and replica_inputs_swapped carried the old DAC and tail comments of charge_pump.sp as context and no longer applied. Their context follows the new comments (79dd80a), and the fault stage of the whole run of 39788b5 caught all three faults. The same care applies to the release fault source_steer_from_dn, whose context was moved with the output comments in fef5ce6 and checked with patch --dry-run.

@@ -21,7 +21,7 @@ The loop is drawn below. Every analog block is a hand-written transistor subcirc
         bias (constant gm with CTAT shares) ──► ib_cp, ib_vco, ib_pre
 ```
 
-The ring takes its fixed share and its fine unit from ib_vco through a gate filter of 320 ns (pole near 500 kHz), and only its two resistor-degenerated tuning paths convert vtune. ib_vco adds a CTAT current (one Vgs forced across a resistor by an amplifier biased from the core) to a degenerated constant-gm share, so it holds within 1% over temperature, and the sequencer waits 640 reference cycles after enabling the bias so that the filter settles. ib_cp and ib_pre mix the same two kinds of current so that they rise by 16 to 23% from -40 to 125 °C, which offsets the fall of the ring's gain at fixed codes. Start-up calibration runs at the middle preset with the divider at ratio 20. Band search raises coarse until the fastest band passes the target, searches the bank, keeps the nearer of two neighbouring bands and ends with a binary search of fine. The trim then counts the divided clock at the low and high presets and sets the pump current so that code × Δf / N meets TRIM_TARGET, which puts the bandwidth near 5 MHz at the temperature of the calibration. Band and trim are then held, and when the temperature moves afterwards from one end of the range to the other the bandwidth stays within 4.79 to 5.47 MHz in the model. In lock, track strobes vctrl_monitor every 4096 reference cycles and steps fine by one against the C1 voltage, which keeps the loop centred as temperature drifts. Standby gates the output glitch-free, stops the ring at its starving gates behind the filter, stops the dividers and refreshes the loop every 50 µs. The bias cell and the filter stay on. An exit opens the output gate from a timer (WAKE_OPEN, 150 reference cycles) without waiting for lock. Relock time is measured from the reference edge that takes the exit request, made at the end of the longest refresh interval with the spread off. The ring's frequency, which clk_out carries once the gate is open, is averaged over 64 reference cycles, each average dated at its end. Relock is the end of the first window that starts after the gate opens and from which every later window stays within 100 ppm of N × 250 MHz, and the worse of two wake timings (the first divided edge one output period early or late) is given. The window matters, because in steady lock at a fractional ratio the modulator alone moves a one-cycle average by up to 570 ppm and a 64-cycle average by up to 45 ppm (model bench at tt on 4ce8fee, N = 13.53 and 16.8).
+The ring takes its fixed share and its fine unit from ib_vco through a gate filter of 320 ns (pole near 500 kHz), and only its two resistor-degenerated tuning paths convert vtune. ib_vco adds a CTAT current (one Vgs forced across a resistor by an amplifier biased from the core) to a degenerated constant-gm share, so it holds within 1% over temperature, and the sequencer waits 640 reference cycles after enabling the bias so that the filter settles. ib_cp and ib_pre mix the same two kinds of current so that they rise by 16 to 23% from -40 to 125 °C (bias bench, schematic, whole run of 39788b5), which offsets the fall of the ring's gain at fixed codes. Start-up calibration runs at the middle preset with the divider at ratio 20. Band search raises coarse until the fastest band passes the target, searches the bank, keeps the nearer of two neighbouring bands and ends with a binary search of fine. The trim then counts the divided clock at the low and high presets and sets the pump current so that code × Δf / N meets TRIM_TARGET, which puts the bandwidth near 5 MHz at the temperature of the calibration. Band and trim are then held, and when the temperature moves afterwards from one end of the range to the other the bandwidth stays within 4.79 to 5.47 MHz (model bench, whole run of 39788b5). In lock, track strobes vctrl_monitor every 4096 reference cycles and steps fine by one against the C1 voltage, which keeps the loop centred as temperature drifts. Standby gates the output glitch-free, stops the ring at its starving gates behind the filter, stops the dividers and refreshes the loop every 50 µs. The bias cell and the filter stay on. An exit opens the output gate from a timer (WAKE_OPEN, 150 reference cycles) without waiting for lock. Relock time is measured from the reference edge that takes the exit request, made at the end of the longest refresh interval with the spread off. The ring's frequency, which clk_out carries once the gate is open, is averaged over 64 reference cycles, each average dated at its end. Relock is the end of the first window that starts after the gate opens and from which every later window stays within 100 ppm of N × 250 MHz, and the worse of two wake timings (the first divided edge one output period early or late) is given. The window matters, because in steady lock at a fractional ratio the modulator alone moves a one-cycle average by up to 570 ppm and a 64-cycle average by up to 45 ppm (model bench at tt on 4ce8fee, N = 13.53 and 16.8).
 
 The register port of mitrel_ctrl runs on ref_clk. A write of an illegal value is refused, the register keeps its value and STATUS.refused is set until STATUS is read.
 
@@ -38,7 +38,7 @@ The register port of mitrel_ctrl runs on ref_clk. A write of an illegal value is
 | 8 | STATUS | [3:0] state, [7:4] fail cause, [8] locked, [9] cal_done, [10] recal, [11] refused | | read only |
 | 9 | CODES | [1:0] coarse, [6:2] band, [13:7] fine, [19:14] trim | | read only |
 
-Spread is refused below N = 13.0653, where the down-spread would ask the divider for ratio 11. The fail causes are 1 (target above the range), 2 (target below the range), 3 (trim code below 16), 4 (trim code above 63) and 5 (no lock). No legal TRIM_TARGET gives fail cause 3 or 4 at tt, ss or ff in the model (doc/trim_range.rst), and the bandwidth runs from 4.07 to 4.37 MHz at 29952 and from 5.68 to 5.95 MHz at 42496 over the three corners. At ff a temperature change after calibration takes it to 3.88 MHz at 29952 and 6.28 MHz at 42496, and CTRL.recal brings it back.
+Spread is refused below N = 13.0653, where the down-spread would ask the divider for ratio 11. The fail causes are 1 (target above the range), 2 (target below the range), 3 (trim code below 16), 4 (trim code above 63) and 5 (no lock). No legal TRIM_TARGET gives fail cause 3 or 4 at tt, ss or ff in the model (doc/trim_range.rst), and the bandwidth runs from 4.07 to 4.37 MHz at 29952 and from 5.68 to 5.95 MHz at 42496 over the three corners (model, `make trim-range` on 59301da). At ff a temperature change after calibration takes it to 3.88 MHz at 29952 and 6.28 MHz at 42496, and CTRL.recal brings it back.
 
 ## 2 Results
 
